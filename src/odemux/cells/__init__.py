@@ -1,0 +1,1 @@
+"""Cells: one sub-package per cell, each with its dataclass, sizing, netlists and layout."""

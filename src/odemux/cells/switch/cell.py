@@ -1,0 +1,57 @@
+"""SwitchPair dataclass and its netlists.
+
+Two series sg13_hv_nmos (gates on `en`) pass inp/inn to outp/outn; a shunt sg13_hv_nmos on each
+output leg (gate on `en_b`) pulls the off leg to vss so coupling through the series switch's
+capacitances lands on a low impedance.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from odemux.cells.common import Mos
+from odemux.kit import Kit, get_kit
+
+PINS = ("inp", "inn", "outp", "outn", "en", "en_b", "vss")
+
+
+@dataclass(frozen=True)
+class SwitchPair:
+    series: Mos
+    shunt: Mos
+    name: str = "odemux_switch"
+    kit_name: str = "ihp-sg13g2"
+    kit: Kit = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self) -> None:
+        kit = get_kit(self.kit_name)
+        object.__setattr__(self, "kit", kit)
+        if not self.name.isidentifier():
+            raise ValueError(f"name = {self.name!r}: a cell name must be a plain identifier")
+        self.series.check("series", kit.nmos_hv, even_fingers=True)
+        self.shunt.check("shunt", kit.nmos_hv, even_fingers=True)
+
+    # Device list: (instance, drain, gate, source, bulk, device). Both netlists come from it.
+    def devices(self) -> list[tuple[str, str, str, str, str, Mos]]:
+        return [
+            ("series_p", "outp", "en", "inp", "vss", self.series),
+            ("series_n", "outn", "en", "inn", "vss", self.series),
+            ("shunt_p", "outp", "en_b", "vss", "vss", self.shunt),
+            ("shunt_n", "outn", "en_b", "vss", "vss", self.shunt),
+        ]
+
+    def spice(self) -> str:
+        """ngspice subcircuit."""
+        model = self.kit.nmos_hv.model
+        lines = [f"* {self.name}: differential series switch with shunts ({self.kit_name})", f".subckt {self.name} {' '.join(PINS)}"]
+        lines += [m.spice_card(n, d, g, s, b, model) for n, d, g, s, b, m in self.devices()]
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines)
+
+    def cdl(self) -> str:
+        """CDL for the kit's KLayout LVS: element cards, subckt name = layout top cell."""
+        model = self.kit.nmos_hv.model
+        lines = [f"* {self.name} CDL for LVS", f".SUBCKT {self.name} {' '.join(PINS)}"]
+        lines += [m.cdl_card(n, d, g, s, b, model) for n, d, g, s, b, m in self.devices()]
+        lines += [".ENDS", ""]
+        return "\n".join(lines)

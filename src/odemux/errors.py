@@ -1,0 +1,25 @@
+"""Error types. Every message names the field (or tool) and the limit it broke."""
+
+
+class OdemuxError(Exception):
+    """Base of every error this library raises on purpose."""
+
+
+class ParameterError(OdemuxError, ValueError):
+    """A cell or bench parameter outside the kit's or the layout's limits."""
+
+
+class UnknownKitError(OdemuxError, LookupError):
+    """A kit name we do not support: reported as `nokit`."""
+
+
+class UnknownCornerError(OdemuxError, LookupError):
+    """A corner name outside the kit's corner sets."""
+
+
+class ToolMissingError(OdemuxError, RuntimeError):
+    """An external tool (ngspice, klayout, magic) is not on this machine."""
+
+
+class ToolFailedError(OdemuxError, RuntimeError):
+    """An external tool ran but did not produce what it must."""
