@@ -40,11 +40,12 @@ class SwitchPair:
             ("shunt_n", "outn", "en_b", "vss", "vss", self.shunt),
         ]
 
-    def spice(self) -> str:
-        """ngspice subcircuit."""
+    def spice(self, with_shunts: bool = True) -> str:
+        """ngspice subcircuit; without the shunts it shows what isolation the shunts add."""
         model = self.kit.nmos_hv.model
+        devices = [dev for dev in self.devices() if with_shunts or not dev[0].startswith("shunt")]
         lines = [f"* {self.name}: differential series switch with shunts ({self.kit_name})", f".subckt {self.name} {' '.join(PINS)}"]
-        lines += [m.spice_card(n, d, g, s, b, model) for n, d, g, s, b, m in self.devices()]
+        lines += [m.spice_card(n, d, g, s, b, model) for n, d, g, s, b, m in devices]
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 

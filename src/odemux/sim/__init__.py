@@ -1,0 +1,1 @@
+"""Simulation: the ngspice runner and parallel corner sweeps."""
