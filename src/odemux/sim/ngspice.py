@@ -37,6 +37,14 @@ def corner_fields(corner: Corner) -> dict[str, object]:
 
 
 @dataclass(frozen=True)
+class Dut:
+    """A device under test: netlist text that defines the subcircuit `cell`."""
+
+    cell: str
+    netlist: str
+
+
+@dataclass(frozen=True)
 class SimResult:
     values: dict[str, float]
     run_dir: Path

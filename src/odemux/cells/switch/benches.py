@@ -1,29 +1,22 @@
 """The SwitchPair benches (decks in odemux/benches/switch) and what each one measures.
 
-`dut` is the netlist text that defines the subcircuit `cell` with the SwitchPair pins: the
-schematic from SwitchPair.spice() or a Magic extraction with the same port order.
+The device under test is a Dut whose netlist defines the subcircuit with the SwitchPair pins:
+the schematic from SwitchPair.spice() or a Magic extraction with the same port order.
 """
 
 from __future__ import annotations
 
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from odemux.kit import Corner, Kit
-from odemux.sim.ngspice import bench_template, corner_fields, fill, run_deck
+from odemux.sim.ngspice import Dut, bench_template, corner_fields, fill, run_deck
 
 VCM = 1.65  # the mixer output's common mode and the amplifier's reference
 SWING = 0.2  # input range around VCM for the on-resistance
 ISO_FREQ = 10e6
 TONE_AMP = 0.1  # transient tone amplitude, small enough to stay linear
-
-
-@dataclass(frozen=True)
-class Dut:
-    cell: str
-    netlist: str
 
 
 def _run(bench: str, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, **fields):

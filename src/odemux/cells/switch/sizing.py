@@ -25,7 +25,7 @@ from odemux.cells.common import Mos
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import SwitchPair
 from odemux.kit import Corner, Kit, get_kit
-from odemux.sim.ngspice import bench_template, corner_fields, fill, run_deck
+from odemux.sim.ngspice import Dut, bench_template, corner_fields, fill, run_deck
 from odemux.sim.pool import parallel_map
 from odemux.spec import rows
 
@@ -140,12 +140,12 @@ def _characterize_corner(job: tuple[Kit, Corner, float, Path]) -> CornerSizing:
 
 def _iso_no_shunt(job: tuple[Kit, Corner, SwitchPair, Path]) -> float:
     kit, corner, cell, root = job
-    return benches.isolation_ac(benches.Dut(cell.name, cell.spice(with_shunts=False)), corner, kit, root / "iso_no_shunt")["worst"]
+    return benches.isolation_ac(Dut(cell.name, cell.spice(with_shunts=False)), corner, kit, root / "iso_no_shunt")["worst"]
 
 
 def _verify(job: tuple[Kit, Corner, SwitchPair, Path]) -> tuple[np.ndarray, float]:
     kit, corner, cell, root = job
-    dut = benches.Dut(cell.name, cell.spice())
+    dut = Dut(cell.name, cell.spice())
     _, curve = benches.ron_dc(dut, corner, kit, root / "ron_dc")
     return curve, benches.isolation_ac(dut, corner, kit, root / "iso_ac")["worst"]
 
