@@ -42,7 +42,7 @@ def measure(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
     iso = benches.isolation_ac(dut, corner, kit, run_dir / "iso_ac")
     iso_tran = benches.isolation_tran(dut, corner, kit, run_dir / "iso_tran")
     cross = []
-    for vin in (benches.VCM, benches.VCM + benches.SWING):
+    for vin in (benches.VCM - benches.SWING, benches.VCM, benches.VCM + benches.SWING):
         ac_p, ac_n = benches.ron_ac(dut, corner, kit, run_dir / f"ron_ac_{vin:.2f}", vin)
         for leg, col, ac in (("p", 1, ac_p), ("n", 2, ac_n)):
             dc = float(np.interp(vin, curve[:, 0], curve[:, col]))

@@ -1,0 +1,5 @@
+import sys
+
+from odemux.cli import main
+
+sys.exit(main())

@@ -1,0 +1,87 @@
+"""The spec table and its checker: each row just past and just inside its limit, the unmet list rules."""
+
+import pytest
+
+from odemux.errors import ParameterError
+from odemux.spec import Row, check, judge, load_spec, released, rows
+
+TABLE = rows("switch")
+
+
+@pytest.mark.parametrize(
+    "row, value, passed",
+    [
+        ("switch.ron", 100.5, False),  # just past the limit
+        ("switch.ron", 99.5, True),  # just inside
+        ("switch.ron", 100.0, True),  # on the limit is met
+        ("switch.isolation", 59.9, False),
+        ("switch.isolation", 60.1, True),
+        ("switch.isolation", 60.0, True),
+    ],
+)
+def test_rows_just_past_and_inside(row, value, passed):
+    result = check(TABLE[row], value, "tt_typ_3.3V_27C", "schematic")
+    assert result.passed is passed
+    assert (result.margin >= 0) is passed
+    assert abs(abs(result.margin) - abs(value - TABLE[row].limit)) < 1e-12
+
+
+def test_spec_rows_have_issue_values():
+    ron, iso = TABLE["switch.ron"], TABLE["switch.isolation"]
+    assert (ron.kind, ron.direction, ron.limit, ron.unit) == ("binding", "<=", 100, "ohm")
+    assert (iso.kind, iso.direction, iso.limit, iso.unit) == ("binding", ">=", 60, "dB")
+    for row in TABLE.values():
+        assert row.source and row.reason and row.conditions
+
+
+def test_sizing_targets_come_from_the_spec():
+    from odemux.cells.switch import sizing
+
+    assert sizing.RON_DESIGN_FRACTION * TABLE["switch.ron"].limit < TABLE["switch.ron"].limit
+    assert sizing.ISO_DESIGN_MARGIN_DB > 0
+
+
+def _row(**kw):
+    base = dict(name="x", cell="c", kind="binding", direction="<=", limit=10.0, unit="ohm", conditions="c", source="s", reason="r")
+    base.update(kw)
+    return Row(**base)
+
+
+def test_limit_change_rules():
+    assert "originally 10 ohm" in _row(limit=20.0, original=10.0, change="why").limit_text()
+    with pytest.raises(ParameterError, match="factor of 2"):
+        _row(limit=20.5, original=10.0, change="why")
+    with pytest.raises(ParameterError, match="factor of 2"):
+        _row(limit=66.1, original=60.0, unit="dB", change="why")
+    _row(limit=54.0, original=60.0, unit="dB", change="why")
+    with pytest.raises(ParameterError, match="reason"):
+        _row(limit=12.0, original=10.0)
+    with pytest.raises(ParameterError, match="kind"):
+        _row(kind="nice")
+    with pytest.raises(ParameterError, match="direction"):
+        _row(direction="<")
+
+
+def test_unmet_list_rules():
+    miss = check(TABLE["switch.ron"], 150.0, "ss_wcs_3.0V_125C", "schematic")
+    met = check(TABLE["switch.ron"], 50.0, "ss_wcs_3.0V_125C", "schematic")
+    listed = [{"row": "switch.ron", "corner": "ss_wcs_3.0V_125C", "reason": "test"}]
+    assert judge([miss], TABLE, [], False) == ["switch.ron at ss_wcs_3.0V_125C (schematic): missed and not on the unmet list"]
+    assert judge([miss], TABLE, listed, False) == []
+    assert "binding miss after a release" in judge([miss], TABLE, listed, True)[0]
+    assert "met now" in judge([met], TABLE, listed, False)[0]
+    assert judge([met], TABLE, [], True) == []
+
+
+def test_release_detection(tmp_path):
+    log = tmp_path / "CHANGELOG.md"
+    log.write_text("# Changelog\n\n## Unreleased\n- work\n")
+    assert not released(log)
+    log.write_text("# Changelog\n\n## [0.1.0] - 2026-12-16\n- release 1\n")
+    assert released(log)
+
+
+def test_spec_file_is_one_table():
+    spec = load_spec()
+    assert set(spec) == {"kit", "corners", "rc_pairing", "rows"}
+    assert len({r["name"] for r in spec["rows"]}) == len(spec["rows"])
