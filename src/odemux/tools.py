@@ -11,11 +11,15 @@ from odemux.errors import ToolFailedError
 from odemux.kit import Kit, require_tool
 
 
-def run_tool(cmd: list[str], cwd: Path, kit: Kit, log_name: str, check: bool = True) -> subprocess.CompletedProcess:
-    """Run `cmd` in `cwd` with the kit's environment; keep stdout+stderr in cwd/log_name."""
+def run_tool(
+    cmd: list[str], cwd: Path, kit: Kit, log_name: str, check: bool = True, env: dict[str, str] | None = None
+) -> subprocess.CompletedProcess:
+    """Run `cmd` in `cwd` with the kit's environment (plus `env` overrides); keep stdout+stderr in cwd/log_name."""
     require_tool(cmd[0])
     cwd.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run(cmd, cwd=cwd, env=kit.env(), stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    full_env = kit.env()
+    full_env.update(env or {})
+    proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (cwd / log_name).write_text(proc.stdout + proc.stderr)
     if check and proc.returncode != 0:
         raise ToolFailedError(f"{Path(cmd[0]).name} exited {proc.returncode}; see {cwd / log_name}")

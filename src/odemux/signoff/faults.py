@@ -1,0 +1,178 @@
+"""Fault injectors for sign-off tests: read a finished GDS, break it on purpose, write a new GDS.
+
+- `short_nets(gds, out, a, b)`: a metal bridge between the pin shapes labelled `a` and `b`.
+- `open_net(gds, out, net)`: remove the Via1 column of one strip under the pin shape of `net`,
+  so one device terminal floats away from its pin.
+- `metal_spacing(gds, out, layer, space_um)`: a small metal box at exactly `space_um` from the
+  outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
+
+All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
+module, and write `out` atomically.
+"""
+
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from odemux.errors import ParameterError
+from odemux.layout import tech
+
+BRIDGE_W_NM = 300
+
+
+def _load(gds: Path, top: str | None) -> tuple[db.Layout, db.Cell]:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"GDS {gds} does not exist")
+    layout = db.Layout(True)
+    layout.read(str(gds))
+    if top is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise ParameterError(f"top: {gds.name} has {len(tops)} top cells; name the one to change")
+        return layout, tops[0]
+    if not layout.has_cell(top):
+        raise ParameterError(f"top = {top!r}: no such cell in {gds.name}")
+    return layout, layout.cell(top)
+
+
+def _save(layout: db.Layout, out: Path) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".gds")
+    os.close(fd)
+    try:
+        layout.write(tmp)
+        os.replace(tmp, out)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    return out
+
+
+def _layer(layout: db.Layout, name: str) -> int:
+    if name not in tech.LAYERS:
+        raise ParameterError(f"layer = {name!r}: not one of {sorted(tech.LAYERS)}")
+    return layout.layer(*tech.LAYERS[name])
+
+
+def pin_box(layout: db.Layout, cell: db.Cell, label: str) -> tuple[str, db.Box]:
+    """(metal, box of the .pin shape under the label `label`)."""
+    for metal, number in tech.PIN_METALS.items():
+        texts = layout.find_layer(number, tech.LABEL_DATATYPE)
+        pins = layout.find_layer(number, tech.PIN_DATATYPE)
+        if texts is None or pins is None:
+            continue
+        for shape in cell.shapes(texts).each():
+            if shape.is_text() and shape.text.string == label:
+                p = db.Point(shape.text.x, shape.text.y)
+                for pshape in cell.shapes(pins).each():
+                    if pshape.bbox().contains(p):
+                        return metal, pshape.bbox()
+    raise ParameterError(f"net label {label!r}: no pin label over a .pin shape in {cell.name}")
+
+
+def short_nets(gds: Path, out: Path, net_a_label: str, net_b_label: str, top: str | None = None) -> Path:
+    """Bridge the pin shapes of two nets with the metal they are on (both must share a metal)."""
+    layout, cell = _load(gds, top)
+    metal_a, a = pin_box(layout, cell, net_a_label)
+    metal_b, b = pin_box(layout, cell, net_b_label)
+    if metal_a != metal_b:
+        raise ParameterError(f"short_nets: {net_a_label!r} is on {metal_a} but {net_b_label!r} on {metal_b}")
+    w = BRIDGE_W_NM
+    x_lo, x_hi = max(a.left, b.left), min(a.right, b.right)
+    y_lo, y_hi = max(a.bottom, b.bottom), min(a.top, b.top)
+    if x_hi - x_lo >= w:  # one vertical bar at the middle of the common x range
+        xm = ((x_lo + x_hi) // 2) // tech.GRID_NM * tech.GRID_NM
+        bridge = [db.Box(xm - w // 2, min(a.top, b.top) - w, xm + w // 2, max(a.bottom, b.bottom) + w)]
+    elif y_hi - y_lo >= w:  # one horizontal bar
+        ym = ((y_lo + y_hi) // 2) // tech.GRID_NM * tech.GRID_NM
+        bridge = [db.Box(min(a.right, b.right) - w, ym - w // 2, max(a.left, b.left) + w, ym + w // 2)]
+    else:  # an L: along a's centre line to b's column, then to b
+        ax, ay = a.center().x // 10 * 10, a.center().y // 10 * 10
+        bx, by = b.center().x // 10 * 10, b.center().y // 10 * 10
+        bridge = [
+            db.Box(min(ax, bx) - w // 2, ay - w // 2, max(ax, bx) + w // 2, ay + w // 2),
+            db.Box(bx - w // 2, min(ay, by) - w // 2, bx + w // 2, max(ay, by) + w // 2),
+        ]
+    shapes = cell.shapes(_layer(layout, metal_a))
+    for box in bridge:
+        shapes.insert(box)
+    return _save(layout, out)
+
+
+def open_net(gds: Path, out: Path, net_label: str, strip: int = 0, top: str | None = None) -> Path:
+    """Remove the Via1 column at the `strip`-th via position (left to right) under the pin shape of
+    `net_label` (a Metal2 strap bar), so that source/drain strip floats away from the pin."""
+    layout, cell = _load(gds, top)
+    metal, bar = pin_box(layout, cell, net_label)
+    if metal != "Metal2":
+        raise ParameterError(f"open_net: {net_label!r} is on {metal}; only Metal2 strap bars are supported")
+    via_layer = _layer(layout, "Via1")
+    vias = [s for s in cell.shapes(via_layer).each() if bar.contains(s.bbox().center())]
+    columns = sorted({s.bbox().center().x for s in vias})
+    if not columns:
+        raise ParameterError(f"open_net: no Via1 under the {net_label!r} pin shape in {cell.name}")
+    if not -len(columns) <= strip < len(columns):
+        raise ParameterError(f"strip = {strip}: the {net_label!r} bar has {len(columns)} via columns")
+    x = columns[strip]
+    shapes = cell.shapes(via_layer)
+    keep = [s.polygon for s in shapes.each() if not (bar.contains(s.bbox().center()) and s.bbox().center().x == x)]
+    shapes.clear()
+    for poly in keep:
+        shapes.insert(poly)
+    return _save(layout, out)
+
+
+def metal_spacing(
+    gds: Path, out: Path, layer: str = "Metal1", space_um: float = 0.18, side: str = "left", top: str | None = None
+) -> Path:
+    """Add a box on `layer` exactly `space_um` beyond the outermost shape of that layer (on `side`),
+    facing the middle of its outer edge. The box is 0.4 x min(0.4, edge) um: wide enough for the
+    width/area rules and short enough to stay below the wide-line spacing rules' parallel run."""
+    if side not in ("left", "right"):
+        raise ParameterError(f"side = {side!r}: not 'left' or 'right'")
+    space = round(space_um * 1000)
+    if space <= 0 or abs(space - space_um * 1000) > 1e-6 or space % tech.GRID_NM:
+        raise ParameterError(f"space_um = {space_um}: must be a positive multiple of {tech.GRID_NM} nm")
+    layout, cell = _load(gds, top)
+    li = _layer(layout, layer)
+    region = db.Region(cell.begin_shapes_rec(li)).merged()
+    if region.is_empty():
+        raise ParameterError(f"layer = {layer!r}: {cell.name} has no such shapes")
+    bb = region.bbox()
+    edge_x = bb.left if side == "left" else bb.right
+    # the outer edge segments of the outermost polygon(s)
+    edges = [e for e in region.edges().each() if e.p1.x == e.p2.x == edge_x]
+    edge = max(edges, key=lambda e: abs(e.p2.y - e.p1.y))
+    y0, y1 = sorted((edge.p1.y, edge.p2.y))
+    h = min(400, y1 - y0)
+    if h < 300:
+        raise ParameterError(f"layer = {layer!r}: outer edge of {y1 - y0} nm is too short for a test box")
+    yb = ((y0 + y1) // 2 - h // 2) // tech.GRID_NM * tech.GRID_NM
+    if side == "left":
+        box = db.Box(edge_x - space - 400, yb, edge_x - space, yb + h)
+    else:
+        box = db.Box(edge_x + space, yb, edge_x + space + 400, yb + h)
+    cell.shapes(li).insert(box)
+    _grow_boundary(layout, cell, box)
+    return _save(layout, out)
+
+
+def _grow_boundary(layout: db.Layout, cell: db.Cell, box: db.Box) -> None:
+    index = layout.find_layer(*tech.LAYERS["prBoundary"])
+    if index is None:
+        return
+    shapes = cell.shapes(index)
+    boxes = [s.bbox() for s in shapes.each()]
+    if not boxes:
+        return
+    grown = boxes[0]
+    for b in boxes[1:]:
+        grown += b
+    shapes.clear()
+    shapes.insert(grown + box)

@@ -1,0 +1,466 @@
+"""Magic behind a small interface: parasitic extraction to an ngspice subcircuit, and a LEF abstract.
+
+Both steps run `magic -dnull -noconsole -rcfile <kit magicrc> script.tcl` in a work folder under
+`run_dir`; the script sources magic_procs.tcl (beside this module) and prints `ODEMUX ...` lines
+that are checked here, because Magic exits 0 whatever happens inside its script.
+
+Extraction: the top cell is flattened (a PCell subcircuit would shadow the kit's model), then
+extracted with style `ngspice(<variant>)` -- the RC variants of the kit's extract section:
+'' (nominal), 'hrhc', 'lrlc', 'hrlc', 'lrhc' (high/low metal R, high/low C). Capacitances are kept
+down to 0 F (cthresh 0). With `resistance=True` (default) `extresist` splits each net into metal
+and contact resistors, and the substrate C of each net is spread over its resistor network (see
+fix_extresist_caps: Magic's own output counts coupling C three times). extresist is known to crash
+on cells with antenna diodes: pass `resistance=False` there for lumped C only. Devices come out as X calls of the kit's subcircuit
+models (sg13_hv_nmos ... w= l= ad= pd= per finger), so the netlist runs with the kit's corner libs.
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+from collections import defaultdict
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from odemux.errors import OdemuxError, ParameterError, ToolFailedError
+from odemux.kit import Kit
+from odemux.tools import run_tool, write_atomic
+
+# RC variants of the kit's `ngspice` extraction style ('' is the nominal one). The kit's `(lvs)`
+# variant is left out on purpose: it writes M cards without parasitics.
+RC_VARIANTS = ("", "hrhc", "lrlc", "hrlc", "lrhc")
+
+# LEF DIRECTION / USE words -> Magic's `port class` / `port use` words.
+LEF_DIRECTIONS = {
+    "INPUT": "input",
+    "OUTPUT": "output",
+    "INOUT": "bidirectional",
+    "OUTPUT TRISTATE": "tristate",
+    "FEEDTHRU": "feedthrough",
+}
+LEF_USES = {"SIGNAL": "signal", "ANALOG": "analog", "POWER": "power", "GROUND": "ground", "CLOCK": "clock"}
+
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class InputFileError(OdemuxError, FileNotFoundError):
+    """An input file (GDS) that does not exist: Magic would silently read an empty cell."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Small parsers (public: tests and benches use them to check an extracted netlist or a LEF).
+# ---------------------------------------------------------------------------------------------
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_number(text: str) -> float:
+    """`0.34p` -> 3.4e-13, `1meg` -> 1e6 (SPICE scale suffixes; trailing unit letters ignored)."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value = float(m.group(1))
+    return value * _SUFFIX[m.group(2).lower()] if m.group(2) else value
+
+
+def _logical_lines(netlist: str) -> list[str]:
+    """Netlist lines with `+` continuations joined and comments dropped."""
+    out: list[str] = []
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def base_net(node: str) -> str:
+    """Net a node belongs to: extresist names the pieces of net `inp` as `inp.t0`, `inp.n3`."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+@dataclass(frozen=True)
+class ExtractedMos:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float  # um, per X call (one finger as Magic writes it)
+    l: float  # um
+
+
+def extracted_devices(netlist: str, models: tuple[str, ...] = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")) -> list[ExtractedMos]:
+    """MOS X calls of a netlist, terminals mapped back to their nets (extresist node pieces merged)."""
+    found = []
+    for line in _logical_lines(netlist):
+        words = line.split(";")[0].split("$")[0].split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or words[5] not in models:
+            continue
+        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        mult = spice_number(params.get("m", "1")) * spice_number(params.get("nf", "1"))
+        found.append(
+            ExtractedMos(
+                name=words[0],
+                drain=base_net(words[1]),
+                gate=base_net(words[2]),
+                source=base_net(words[3]),
+                bulk=base_net(words[4]),
+                model=words[5],
+                w=spice_number(params["w"]) * 1e6 * mult,
+                l=spice_number(params["l"]) * 1e6,
+            )
+        )
+    return found
+
+
+@dataclass(frozen=True)
+class MergedMos:
+    """Fingers that share gate, bulk and the {drain, source} pair: one schematic device."""
+
+    model: str
+    gate: str
+    bulk: str
+    channel: frozenset[str]
+    w_total: float
+    lengths: tuple[float, ...]
+    fingers: int
+
+
+def merged_devices(netlist: str) -> list[MergedMos]:
+    groups: dict[tuple, list[ExtractedMos]] = defaultdict(list)
+    for dev in extracted_devices(netlist):
+        groups[(dev.model, dev.gate, dev.bulk, frozenset((dev.drain, dev.source)))].append(dev)
+    return [
+        MergedMos(model, gate, bulk, channel, sum(d.w for d in devs), tuple(sorted({round(d.l, 6) for d in devs})), len(devs))
+        for (model, gate, bulk, channel), devs in sorted(groups.items(), key=lambda kv: (kv[0][1], sorted(kv[0][3])))
+    ]
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    c_total: float  # F, sum of every C element
+    n_c: int
+    r_total: float  # ohm, sum of every R element (a size figure, not a path resistance)
+    n_r: int
+
+
+def parasitics(netlist: str) -> Parasitics:
+    c = r = 0.0
+    nc = nr = 0
+    for line in _logical_lines(netlist):
+        words = line.split("$")[0].split()
+        if len(words) < 4:
+            continue
+        kind = words[0][0].upper()
+        if kind == "C":
+            c += spice_number(words[3])
+            nc += 1
+        elif kind == "R":
+            r += spice_number(words[3])
+            nr += 1
+    return Parasitics(c, nc, r, nr)
+
+
+def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
+            return tuple(w for w in words[2:] if "=" not in w)
+    raise ToolFailedError(f"no '.subckt {top}' in the netlist")
+
+
+def reorder_ports(netlist: str, top: str, ports: tuple[str, ...]) -> str:
+    """Rewrite the `.subckt top ...` header so its ports are exactly `ports`, in that order."""
+    found = subckt_ports(netlist, top)
+    missing = [p for p in ports if p not in found]
+    extra = [p for p in found if p not in ports]
+    if missing or extra:
+        parts = []
+        if missing:
+            parts.append(f"port(s) {missing} missing (not a label in the layout, or not connected to anything)")
+        if extra:
+            parts.append(f"extra port(s) {extra} not in the requested ports")
+        raise ToolFailedError(f"extracted subcircuit {top}: " + "; ".join(parts) + f"; Magic wrote ports {list(found)}")
+    out: list[str] = []
+    lines = netlist.splitlines()
+    i = 0
+    while i < len(lines):
+        words = lines[i].split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
+            i += 1
+            while i < len(lines) and lines[i].lstrip().startswith("+"):
+                i += 1
+            out.append(f".subckt {top} {' '.join(ports)}")
+            continue
+        out.append(lines[i])
+        i += 1
+    return "\n".join(out) + "\n"
+
+
+@dataclass(frozen=True)
+class LefMacro:
+    name: str
+    size: tuple[float, float] | None
+    pins: dict[str, tuple[str | None, str | None]]  # name -> (DIRECTION, USE)
+
+
+def parse_lef(text: str) -> list[LefMacro]:
+    macros = []
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.S | re.M):
+        name, body = m.group(1), m.group(2)
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+        pins = {}
+        for p in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", body, re.S | re.M):
+            d = re.search(r"^\s*DIRECTION\s+([A-Z ]+?)\s*;", p.group(2), re.M)
+            u = re.search(r"^\s*USE\s+(\S+)\s*;", p.group(2), re.M)
+            pins[p.group(1)] = (d.group(1) if d else None, u.group(1) if u else None)
+        macros.append(LefMacro(name, (float(size.group(1)), float(size.group(2))) if size else None, pins))
+    return macros
+
+
+def _cap_lines(netlist: str) -> list[tuple[int, str, str, str, float]]:
+    """(line index, name, node a, node b, farads) of every C element of a flat netlist."""
+    caps = []
+    for i, raw in enumerate(netlist.splitlines()):
+        words = raw.split("$")[0].split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            caps.append((i, words[0], words[1], words[2], spice_number(words[3])))
+    return caps
+
+
+def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> str:
+    """Undo extresist's double counting of coupling capacitance.
+
+    Magic 8.3's extresist gives each resistor-network node a share of the net's *coupling*
+    capacitance as a capacitor to the substrate (the `$ **FLOATING` lines, plus an increase of the
+    net's own substrate capacitor), while ext2spice still writes every coupling capacitor: each
+    coupling C ends up counted three times. Measured here: total C of the switch doubles.
+
+    Fix: keep every coupling capacitor as written; for each net, spread the net's substrate
+    capacitance from the lumped extraction over its network nodes in the proportions extresist
+    chose (its weights are the node areas). Total C then equals the lumped extraction's.
+    """
+    lumped_ground: dict[str, float] = defaultdict(float)
+    lumped_total = 0.0
+    for _, _, a, b, c in _cap_lines(lumped_netlist):
+        lumped_total += c
+        if b == substrate and a != substrate:
+            lumped_ground[a] += c
+        elif a == substrate and b != substrate:
+            lumped_ground[b] += c
+    lines = rc_netlist.splitlines()
+    by_net: dict[str, list[tuple[int, str, str, float]]] = defaultdict(list)  # net -> (line, name, node, C)
+    for i, name, a, b, c in _cap_lines(rc_netlist):
+        na, nb = base_net(a), base_net(b)
+        if nb == substrate and na != substrate:
+            by_net[na].append((i, name, a, c))
+        elif na == substrate and nb != substrate:
+            by_net[nb].append((i, name, b, c))
+    drop: set[int] = set()
+    for net in set(by_net) | set(lumped_ground):
+        entries = by_net.get(net, [])
+        ground = lumped_ground.get(net, 0.0)
+        # Weight of each node: what extresist put there; the net's main node already carried `ground`.
+        weights = [(i, name, node, c - ground if node == net else c) for i, name, node, c in entries]
+        total = sum(max(w, 0.0) for *_, w in weights)
+        if total <= 0.0:
+            weights = [(i, name, node, 1.0 if node == net else 0.0) for i, name, node, _ in entries]
+            total = sum(w for *_, w in weights)
+        if total <= 0.0:
+            if ground > 0.0:
+                raise ToolFailedError(f"extresist netlist lost the substrate capacitance of net {net!r}")
+            continue
+        for i, name, node, w in weights:
+            value = ground * max(w, 0.0) / total
+            if value > 0.0:
+                lines[i] = f"{name} {node} {substrate} {value * 1e15:.6g}f"
+            else:
+                drop.add(i)
+    fixed = "\n".join(line for i, line in enumerate(lines) if i not in drop) + "\n"
+    got = sum(c for *_, c in _cap_lines(fixed))
+    if abs(got - lumped_total) > 1e-3 * max(lumped_total, 1e-18):
+        raise ToolFailedError(f"capacitance after the extresist fix is {got:.4g} F, the lumped extraction has {lumped_total:.4g} F")
+    return fixed
+
+
+def _substrate_name(ext_file: Path) -> str:
+    m = re.search(r'^substrate\s+"([^"]+)"', ext_file.read_text(), re.M)
+    if not m:
+        raise ToolFailedError(f"no substrate node in {ext_file}")
+    return m.group(1)
+
+
+# ---------------------------------------------------------------------------------------------
+# Running Magic
+# ---------------------------------------------------------------------------------------------
+
+
+def _procs_path() -> Path:
+    return Path(str(resources.files("odemux.signoff").joinpath("magic_procs.tcl")))
+
+
+def _tcl(value: str, field: str) -> str:
+    """A Tcl word in braces; values that would need escaping are refused, naming the field."""
+    if any(ch in value for ch in "{}\\\n\r"):
+        raise ParameterError(f"{field} = {value!r}: braces, backslashes and newlines are not allowed")
+    return "{" + value + "}"
+
+
+def _check_name(value: str, field: str) -> None:
+    if not isinstance(value, str) or not _NAME.match(value):
+        raise ParameterError(f"{field} = {value!r}: must be a plain identifier (letters, digits, _)")
+
+
+def _check_gds(gds: Path) -> Path:
+    path = Path(gds).expanduser().resolve()
+    if not path.is_file():
+        raise InputFileError(f"gds = {str(gds)!r}: no such GDS file (Magic would read an empty cell)")
+    return path
+
+
+def _run_magic(script: str, work: Path, kit: Kit, what: str) -> str:
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    if not kit.magicrc.is_file():
+        raise ToolFailedError(f"the kit's Magic rc file {kit.magicrc} does not exist")
+    (work / "script.tcl").write_text(script)
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "script.tcl"]
+    proc = run_tool(cmd, work, kit, "magic.log", check=False)
+    log = work / "magic.log"
+    text = proc.stdout + proc.stderr
+    errors = re.findall(r"^ODEMUX ERROR (.*)$", text, re.M)
+    if errors:
+        raise ToolFailedError(f"Magic {what}: {errors[0]}; see {log}")
+    if f"ODEMUX DONE {what}" not in text:
+        raise ToolFailedError(f"Magic {what} did not finish (exit {proc.returncode}); see {log}")
+    return text
+
+
+def extract(
+    gds: Path,
+    top: str,
+    run_dir: Path,
+    kit: Kit,
+    variant: str,
+    ports: tuple[str, ...],
+    *,
+    resistance: bool = True,
+) -> Path:
+    """Extract `top` of `gds` with parasitics; return an ngspice netlist `.subckt top <ports>`.
+
+    The file is `run_dir/<top>_pex_<variant or nominal>.spice`; Magic works in a sibling folder
+    `magic_extract_<variant or nominal>/` (log: magic.log there).
+    """
+    if variant not in RC_VARIANTS:
+        raise ParameterError(f"variant = {variant!r} is not one of the kit's RC variants {list(RC_VARIANTS)} ('' = nominal)")
+    _check_name(top, "top")
+    ports = tuple(ports)
+    if not ports:
+        raise ParameterError("ports = (): at least one port is needed")
+    for p in ports:
+        _check_name(p, "ports")
+    if len(set(ports)) != len(ports):
+        raise ParameterError(f"ports = {ports}: a port is listed twice")
+    gds_path = _check_gds(gds)
+    tag = variant or "nominal"
+    run_dir = Path(run_dir).resolve()
+    work = run_dir / f"magic_extract_{tag}"
+    out = run_dir / f"{top}_pex_{tag}.spice"
+    out.unlink(missing_ok=True)  # a failed run must not leave an older result looking current
+    script = "\n".join(
+        [
+            f"source {_tcl(str(_procs_path()), 'magic_procs.tcl path')}",
+            f"odemux_extract {_tcl(str(gds_path), 'gds')} {top} {_tcl(variant, 'variant')} {{{' '.join(ports)}}} {int(resistance)}",
+            "quit -noprompt",
+            "",
+        ]
+    )
+    text = _run_magic(script, work, kit, "extract")
+    styles = re.findall(r'^The current style is "([^"]*)"', text, re.M)
+    if not styles or styles[-1] != f"ngspice({variant})":
+        raise ToolFailedError(f"Magic did not select extraction style ngspice({variant}); see {work / 'magic.log'}")
+    raw = work / f"{top}.spice"
+    if not raw.is_file():
+        raise ToolFailedError(f"Magic wrote no netlist {raw}; see {work / 'magic.log'}")
+    text_raw = raw.read_text()
+    if resistance:
+        lumped = work / f"{top}_lumped.spice"
+        if not lumped.is_file():
+            raise ToolFailedError(f"Magic wrote no lumped netlist {lumped}; see {work / 'magic.log'}")
+        try:
+            text_raw = fix_extresist_caps(text_raw, lumped.read_text(), _substrate_name(work / f"{top}.ext"))
+        except ToolFailedError as err:
+            raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
+    try:
+        body = reorder_ports(text_raw, top, ports)
+    except ToolFailedError as err:
+        raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
+    header = (
+        f"* {top}: parasitic extraction by Magic, style ngspice({variant}), flattened, cthresh 0, "
+        f"{'extresist (metal/contact R, substrate C spread over the R network)' if resistance else 'lumped C, no R'}\n"
+        f"* source: {gds_path}\n"
+    )
+    return write_atomic(out, header + body)
+
+
+def lef(gds: Path, top: str, run_dir: Path, kit: Kit, pins: dict[str, tuple[str, str]]) -> Path:
+    """Write `run_dir/<top>.lef`: SIZE from the prBoundary, one PIN per entry of `pins`.
+
+    pins = {name: (DIRECTION, USE)}, e.g. {'inp': ('INOUT', 'SIGNAL'), 'vss': ('INOUT', 'GROUND')}.
+    """
+    _check_name(top, "top")
+    if not pins:
+        raise ParameterError("pins = {}: at least one pin is needed")
+    words = []
+    for name, spec in pins.items():
+        _check_name(name, "pins")
+        if not (isinstance(spec, tuple) and len(spec) == 2):
+            raise ParameterError(f"pins[{name!r}] = {spec!r}: must be (direction, use)")
+        direction, use = spec
+        if direction not in LEF_DIRECTIONS:
+            raise ParameterError(f"pins[{name!r}].direction = {direction!r} is not one of {list(LEF_DIRECTIONS)}")
+        if use not in LEF_USES:
+            raise ParameterError(f"pins[{name!r}].use = {use!r} is not one of {list(LEF_USES)}")
+        words.append(f"{name} {LEF_DIRECTIONS[direction]} {LEF_USES[use]}")
+    gds_path = _check_gds(gds)
+    run_dir = Path(run_dir).resolve()
+    work = run_dir / "magic_lef"
+    raw = work / f"{top}.lef"
+    out = run_dir / f"{top}.lef"
+    out.unlink(missing_ok=True)
+    script = "\n".join(
+        [
+            f"source {_tcl(str(_procs_path()), 'magic_procs.tcl path')}",
+            f"odemux_lef {_tcl(str(gds_path), 'gds')} {top} {{{' '.join(words)}}} {_tcl(str(raw), 'run_dir')}",
+            "quit -noprompt",
+            "",
+        ]
+    )
+    text = _run_magic(script, work, kit, "lef")
+    log = work / "magic.log"
+    bbox = re.search(r"^ODEMUX BOUNDARY (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+    if not raw.is_file():
+        raise ToolFailedError(f"Magic wrote no LEF {raw}; see {log}")
+    lef_text = raw.read_text()
+    macros = [m for m in parse_lef(lef_text) if m.name == top]
+    if not macros:
+        raise ToolFailedError(f"LEF {raw} has no MACRO {top}; see {log}")
+    macro = macros[0]
+    want = (float(bbox.group(3)) - float(bbox.group(1)), float(bbox.group(4)) - float(bbox.group(2)))
+    if macro.size is None or any(abs(a - b) > 1e-3 for a, b in zip(macro.size, want)):
+        raise ToolFailedError(f"LEF SIZE {macro.size} is not the prBoundary size {want}; see {log}")
+    for name, (direction, use) in pins.items():
+        if macro.pins.get(name) != (direction, use):
+            raise ToolFailedError(f"LEF PIN {name}: got (DIRECTION, USE) {macro.pins.get(name)}, want {(direction, use)}; see {log}")
+    extra = sorted(set(macro.pins) - set(pins))
+    if extra:
+        raise ToolFailedError(f"LEF has PIN(s) {extra} that are not in pins (labels on a .pin layer?); see {log}")
+    return write_atomic(out, lef_text)

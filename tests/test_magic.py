@@ -1,0 +1,200 @@
+"""Magic extraction and LEF (odemux.signoff.magic) on a real SwitchPair layout."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from odemux.cells.common import Mos
+from odemux.cells.switch import PINS, SwitchPair
+from odemux.cells.switch.flow import LEF_PINS
+from odemux.errors import ParameterError, ToolFailedError
+from odemux.kit import get_kit
+from odemux.signoff import magic
+from odemux.sim.ngspice import run_deck
+
+KIT = get_kit()
+VARIANTS = ("", "hrhc", "lrlc")
+
+
+def _draw(tmp: Path) -> tuple[Path, SwitchPair]:
+    from odemux.cells.switch.layout import write_gds
+
+    cell = SwitchPair(series=Mos(160.0, 0.45, 16), shunt=Mos(20.0, 0.45, 4))
+    return write_gds(cell, tmp / f"{cell.name}.gds"), cell
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory) -> tuple[Path, SwitchPair]:
+    return _draw(tmp_path_factory.mktemp("switch_gds"))
+
+
+@pytest.fixture(scope="module")
+def extracted(layout, tmp_path_factory) -> dict[str, str]:
+    """RC variant -> extracted netlist with extresist; key 'lumped' -> nominal, C only."""
+    gds, cell = layout
+    run = tmp_path_factory.mktemp("pex")
+    out = {v: magic.extract(gds, cell.name, run, KIT, v, PINS).read_text() for v in VARIANTS}
+    out["lumped"] = magic.extract(gds, cell.name, run / "lumped", KIT, "", PINS, resistance=False).read_text()
+    return out
+
+
+# ---- extraction -------------------------------------------------------------------------------
+
+
+def test_subckt_has_the_given_ports_in_order(layout, extracted, tmp_path):
+    gds, cell = layout
+    for text in extracted.values():
+        assert magic.subckt_ports(text, cell.name) == PINS
+    # Another order is honoured too (the header is rewritten, not left as Magic wrote it).
+    backwards = tuple(reversed(PINS))
+    text = magic.extract(gds, cell.name, tmp_path, KIT, "", backwards, resistance=False).read_text()
+    assert magic.subckt_ports(text, cell.name) == backwards
+
+
+def test_devices_keep_schematic_w_and_l(layout, extracted):
+    _, cell = layout
+    for variant, text in extracted.items():
+        merged = magic.merged_devices(text)
+        assert len(merged) == 4, (variant, merged)
+        for name, d, g, s, b, mos in cell.devices():
+            match = [m for m in merged if m.gate == g and m.bulk == b and m.channel == frozenset((d, s))]
+            assert len(match) == 1, (variant, name, merged)
+            m = match[0]
+            assert m.model == KIT.nmos_hv.model
+            assert m.w_total == pytest.approx(mos.w, rel=1e-6), (variant, name)
+            assert m.lengths == (pytest.approx(mos.l, rel=1e-6),), (variant, name)
+            assert m.fingers == mos.ng, (variant, name)
+
+
+def test_rc_variants_change_the_parasitics(extracted):
+    nom, hi, lo = (magic.parasitics(extracted[v]) for v in VARIANTS)
+    assert nom.n_c > 10 and nom.n_r > 10  # capacitances and extresist's resistors are there
+    assert hi.c_total > nom.c_total > lo.c_total
+    assert hi.c_total > 1.05 * lo.c_total
+    assert hi.r_total > nom.r_total > lo.r_total
+
+
+def test_extresist_keeps_the_lumped_total_capacitance(extracted):
+    lumped = magic.parasitics(extracted["lumped"])
+    assert lumped.n_r == 0 and lumped.c_total > 0
+    assert magic.parasitics(extracted[""]).c_total == pytest.approx(lumped.c_total, rel=1e-3)
+    assert "FLOATING" not in extracted[""]
+
+
+def test_fix_extresist_caps_spreads_ground_c_and_keeps_coupling():
+    # Shape of Magic's output for one net `d` (coupled to `g`, substrate node `s`): extresist adds
+    # the coupling C (60 aF) again as d.t0->s (40 aF) plus 20 aF on the main node's ground C.
+    lumped = "C0 g d 0.06f\nC1 d s 0.12f\n"
+    rc = "C0 g d 0.06f\nR0 d d.t0 5\nC1 d s 0.14f\nC4 d.t0 s 0.04f $ **FLOATING\n"
+    fixed = magic.fix_extresist_caps(rc, lumped, "s")
+    caps = {line.split()[0]: magic.spice_number(line.split()[3]) for line in fixed.splitlines() if line.startswith("C")}
+    assert caps["C0"] == pytest.approx(0.06e-15)  # coupling untouched
+    assert caps["C1"] + caps["C4"] == pytest.approx(0.12e-15)  # the lumped ground C, no more
+    assert caps["C4"] == pytest.approx(0.12e-15 * 0.04 / 0.06)  # in extresist's proportions
+    assert "R0 d d.t0 5" in fixed
+
+
+def test_extracted_netlist_runs_and_conducts_like_the_schematic(layout, extracted, tmp_path):
+    _, cell = layout
+    # Tight tolerances: the 10 uA drop is only ~0.25 mV.
+    deck = f"""* Ron of both legs: en on, 10 uA pulled out of each output
+.lib cornerMOShv.lib mos_tt
+.option num_threads=1
+.option reltol=1e-6 vntol=1e-10 abstol=1e-15
+.include dut.spice
+Vinp inp 0 DC 1.65
+Vinn inn 0 DC 1.65
+Ven en 0 DC 3.3
+Venb en_b 0 DC 0
+Ip outp 0 DC 10u
+In outn 0 DC 10u
+Xdut inp inn outp outn en en_b 0 {cell.name}
+.control
+op
+let ronp = (v(inp) - v(outp)) / 10u
+let ronn = (v(inn) - v(outn)) / 10u
+echo RESULT ronp $&ronp
+echo RESULT ronn $&ronn
+quit
+.endc
+.end
+"""
+    sch = run_deck(deck, tmp_path / "sch", KIT, {"dut.spice": cell.spice()})
+    lumped = run_deck(deck, tmp_path / "lumped", KIT, {"dut.spice": extracted["lumped"]})
+    ron = {v: run_deck(deck, tmp_path / f"ext_{v or 'nom'}", KIT, {"dut.spice": extracted[v]}) for v in VARIANTS}
+    for leg in ("ronp", "ronn"):
+        assert 1.0 < sch[leg] < 1000.0
+        # Same devices: without wiring resistance the extracted cell conducts like the schematic.
+        assert lumped[leg] == pytest.approx(sch[leg], rel=1e-3)
+        # Wiring only adds resistance, more in the high-R variant; it must not dominate the channel.
+        assert sch[leg] < ron["lrlc"][leg] < ron[""][leg] < ron["hrhc"][leg] < 1.5 * sch[leg], leg
+
+
+def test_unknown_variant_names_the_field(layout, tmp_path):
+    gds, cell = layout
+    with pytest.raises(ParameterError, match=r"variant = 'typ'.*hrhc"):
+        magic.extract(gds, cell.name, tmp_path, KIT, "typ", PINS)
+
+
+def test_wrong_gds_path_is_an_error(layout, tmp_path):
+    _, cell = layout
+    missing = tmp_path / "nothing_here.gds"
+    with pytest.raises(FileNotFoundError, match="nothing_here.gds"):
+        magic.extract(missing, cell.name, tmp_path, KIT, "", PINS)
+    with pytest.raises(FileNotFoundError, match="gds = "):
+        magic.lef(missing, cell.name, tmp_path, KIT, LEF_PINS)
+
+
+def test_wrong_top_cell_is_an_error(layout, tmp_path):
+    gds, _ = layout
+    with pytest.raises(ToolFailedError, match=r"top cell 'not_a_cell' is not in .*magic.log"):
+        magic.extract(gds, "not_a_cell", tmp_path, KIT, "", PINS)
+
+
+def test_missing_port_is_an_error(layout, tmp_path):
+    gds, cell = layout
+    with pytest.raises(ToolFailedError, match=r"no label 'vdd'.*magic.log"):
+        magic.extract(gds, cell.name, tmp_path, KIT, "", PINS + ("vdd",), resistance=False)
+    # A port left out of the list is refused as well: the bench would wire the wrong nets.
+    with pytest.raises(ToolFailedError, match=r"extra port\(s\) \['vss'\]"):
+        magic.extract(gds, cell.name, tmp_path, KIT, "", PINS[:-1], resistance=False)
+
+
+def test_reorder_ports_handles_continuations():
+    text = ".subckt top b a\n+ c\nX1 a b c c sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+    out = magic.reorder_ports(text, "top", ("a", "b", "c"))
+    assert out.splitlines()[0] == ".subckt top a b c"
+    assert "+ c" not in out
+    with pytest.raises(ToolFailedError, match=r"\['d'\] missing"):
+        magic.reorder_ports(text, "top", ("a", "b", "c", "d"))
+
+
+# ---- LEF --------------------------------------------------------------------------------------
+
+
+def _boundary_um(gds: Path, top: str) -> tuple[float, float]:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    box = kdb.Region(ly.cell(top).begin_shapes_rec(ly.layer(189, 4))).bbox().to_dtype(ly.dbu)
+    assert not box.empty()
+    return box.width(), box.height()
+
+
+def test_lef_has_size_and_pins(layout, tmp_path):
+    gds, cell = layout
+    path = magic.lef(gds, cell.name, tmp_path, KIT, LEF_PINS)
+    (macro,) = magic.parse_lef(path.read_text())
+    assert macro.name == cell.name
+    assert macro.size == pytest.approx(_boundary_um(gds, cell.name), abs=1e-3)
+    assert macro.pins == LEF_PINS
+    assert len(macro.pins) == 7
+    assert "END LIBRARY" in path.read_text()
+
+
+def test_lef_bad_direction_names_the_pin(layout, tmp_path):
+    gds, cell = layout
+    with pytest.raises(ParameterError, match=r"pins\['en'\]\.direction = 'IN'"):
+        magic.lef(gds, cell.name, tmp_path, KIT, dict(LEF_PINS, en=("IN", "SIGNAL")))
