@@ -38,6 +38,18 @@ def check_rows(cell_name: str, results: list[dict]) -> tuple[list[Check], list[s
     return checks, judge(checks, table, unmet_entries(), released())
 
 
+def size_and_draw(cell_name: str, out: Path, kit: Kit, workers: int | None):
+    """Size from hand analysis, draw, let the layout's parasitics correct the sizing once, and
+    redraw if the sizes moved. Returns the final sizing and its GDS."""
+    flow = cell_flow(cell_name)
+    sizing = flow.size(out / "sizing", workers)
+    gds = flow.write_gds(sizing.cell, out / f"{sizing.cell.name}.gds")
+    resized = flow.size(out / "sizing_post_layout", workers, **flow.layout_feedback(gds, sizing.cell, out / "layout_feedback", kit))
+    if resized.cell != sizing.cell:
+        gds = flow.write_gds(resized.cell, gds)
+    return resized, gds
+
+
 def run_signoff(cell_name: str, build_root: Path, workers: int | None = None, kit_name: str = "ihp-sg13g2") -> dict:
     flow = cell_flow(cell_name)
     kit = get_kit(kit_name)
@@ -46,12 +58,11 @@ def run_signoff(cell_name: str, build_root: Path, workers: int | None = None, ki
         shutil.rmtree(out)
     out.mkdir(parents=True)
 
-    sizing = flow.size(out / "sizing", workers)
+    sizing, gds = size_and_draw(cell_name, out, kit, workers)
     cell = sizing.cell
     write_atomic(out / "sizing.txt", sizing.report())
     spice = write_atomic(out / f"{cell.name}.spice", cell.spice())
     cdl = write_atomic(out / f"{cell.name}.cdl", cell.cdl())
-    gds = flow.write_gds(cell, out / f"{cell.name}.gds")
 
     problems = [f"layout: {p}" for p in signoff.check_layout(gds, cell.name, flow.PORTS)]
     drc = signoff.drc(gds, cell.name, out / "drc", kit)
@@ -104,7 +115,7 @@ def run_corners(cell_name: str, corner_set: str, build_root: Path, workers: int 
     out = build_root / cell_name / f"corners_{corner_set}"
     if out.exists():
         shutil.rmtree(out)
-    cell = flow.size(out / "sizing", workers).cell
+    cell = size_and_draw(cell_name, out, kit, workers)[0].cell
     results = measure_corners(cell_name, kit, [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners], out / "runs", workers)
     checks, problems = check_rows(cell_name, results)
     report = {

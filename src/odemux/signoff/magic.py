@@ -168,6 +168,16 @@ def parasitics(netlist: str) -> Parasitics:
     return Parasitics(c, nc, r, nr)
 
 
+def coupling(netlist: str, net_a: str, net_b: str) -> float:
+    """Total capacitance (F) between two nets, extresist's node pieces included."""
+    total = 0.0
+    for line in _logical_lines(netlist):
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0].upper() == "C" and {base_net(words[1]), base_net(words[2])} == {net_a, net_b}:
+            total += spice_number(words[3])
+    return total
+
+
 def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
     for line in _logical_lines(netlist):
         words = line.split()

@@ -26,8 +26,17 @@ LEF_PINS = {
 PORTS = PINS
 
 
-def size(run_root: Path, workers: int | None = None) -> SwitchSizing:
-    return size_switch(run_root, workers=workers)
+def size(run_root: Path, workers: int | None = None, **layout_feedback) -> SwitchSizing:
+    return size_switch(run_root, workers=workers, **layout_feedback)
+
+
+def layout_feedback(gds: Path, cell: SwitchPair, run_dir: Path, kit: Kit) -> dict:
+    """What the first layout tells the sizing: the input-to-output coupling of each leg, taken
+    from the high-C extraction (the worst case for isolation)."""
+    from odemux.signoff.magic import coupling, extract
+
+    netlist = extract(gds, cell.name, run_dir, kit, "hrhc", PORTS, resistance=False).read_text()
+    return {"c_io": max(coupling(netlist, "inp", "outp"), coupling(netlist, "inn", "outn"))}
 
 
 def write_gds(cell: SwitchPair, out: Path) -> Path:

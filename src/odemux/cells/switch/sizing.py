@@ -8,9 +8,13 @@ operating Vgs, so the hand formula is the local linearisation at the point it pr
 The worst input level is the top of the swing (least overdrive, most body effect); the series
 width is set so hand Ron there meets the design target at the worst corner of the short set.
 
-Shunt: off-state coupling through the series switch is a current into the output node. With the
-shunt on, that node sees R1 || Rsh instead of R1, so isolation improves by 20 log10(1 + R1/Rsh).
-The isolation without shunts is simulated; the shunt's Rsh then follows from the target.
+Shunt: off-state coupling from input to output is a current into the output node, Y * vin, since
+the coupling impedance is far above R1. Without shunts the node is R1, so the simulated isolation
+without shunts gives the device's own Y = 10^(-iso/20) / R1. The layout adds the capacitance
+C_io between the input and output straps (interleaved source and drain fingers: about
+proportional to W), taken from a Magic extraction of the first layout: Y += 2 pi f C_io. With the
+shunt on, the node is R1 || Rsh, so R1 || Rsh = 10^(-target/20) / Y sets Rsh, and the shunt's
+width follows from the same rds formula at Vgs = VDD, source at vss.
 """
 
 from __future__ import annotations
@@ -94,16 +98,29 @@ class CornerSizing:
     iso_sim_db: float = math.nan
 
 
+def coupling_admittance(iso_no_shunt_db: float, c_io: float) -> float:
+    """|Y| (A/V) of the input-to-output coupling at the isolation frequency: device plus layout."""
+    return 10 ** (-iso_no_shunt_db / 20) / R1 + 2 * math.pi * benches.ISO_FREQ * c_io
+
+
+def shunt_resistance_for(iso_target_db: float, admittance: float) -> float:
+    """Largest Rsh that keeps (R1 || Rsh) * Y at the target; inf when R1 alone is enough."""
+    node = 10 ** (-iso_target_db / 20) / admittance
+    return math.inf if node >= R1 else 1 / (1 / node - 1 / R1)
+
+
 @dataclass
 class SwitchSizing:
     cell: SwitchPair
     ron_target: float
     iso_target_db: float
+    c_io: float  # F, layout coupling input to output per leg (0 before a layout exists)
     corners: list[CornerSizing] = field(default_factory=list)
 
     def hand_iso_db(self, c: CornerSizing) -> float:
         rsh = c.shunt.ron(self.cell.shunt)
-        return c.iso_no_shunt_db + 20 * math.log10(1 + R1 / rsh)
+        node = 1 / (1 / R1 + 1 / rsh)
+        return -20 * math.log10(coupling_admittance(c.iso_no_shunt_db, self.c_io) * node)
 
     def report(self) -> str:
         s, h = self.cell.series, self.cell.shunt
@@ -111,6 +128,7 @@ class SwitchSizing:
             f"SwitchPair sizing ({self.cell.kit_name})",
             f"  targets: Ron <= {self.ron_target:.1f} ohm, isolation >= {self.iso_target_db:.1f} dB at {benches.ISO_FREQ / 1e6:g} MHz",
             f"  series: W = {s.w:g} um, L = {s.l:g} um, ng = {s.ng}   shunt: W = {h.w:g} um, L = {h.l:g} um, ng = {h.ng}",
+            f"  layout coupling input to output per leg (Magic extraction): C_io = {self.c_io * 1e15:.2f} fF",
             "",
             "  corner                 vin   KP uA/V2  Vth V   Vov V   Ron hand  Ron sim",
         ]
@@ -119,7 +137,7 @@ class SwitchSizing:
                 lines.append(
                     f"  {c.corner.name:<20} {vin:5.2f}  {tri.kp * 1e6:8.1f}  {tri.vth:6.3f}  {tri.vov:6.3f}  {tri.ron(s):8.2f}  {sim:7.2f}"
                 )
-        lines += ["", "  corner                 shunt Rsh hand  iso no shunt  iso hand  iso sim (dB)"]
+        lines += ["", "  corner                 shunt Rsh hand  iso no shunt  iso hand  iso sim (dB; hand includes C_io, sim is the schematic)"]
         for c in self.corners:
             lines.append(
                 f"  {c.corner.name:<20} {c.shunt.ron(h):14.1f}  {c.iso_no_shunt_db:12.2f}  {self.hand_iso_db(c):8.2f}  {c.iso_sim_db:7.2f}"
@@ -150,7 +168,8 @@ def _verify(job: tuple[Kit, Corner, SwitchPair, Path]) -> tuple[np.ndarray, floa
     return curve, benches.isolation_ac(dut, corner, kit, root / "iso_ac")["worst"]
 
 
-def size_switch(run_root: Path, kit_name: str = "ihp-sg13g2", workers: int | None = None) -> SwitchSizing:
+def size_switch(run_root: Path, kit_name: str = "ihp-sg13g2", workers: int | None = None, c_io: float = 0.0) -> SwitchSizing:
+    """Size the cell; `c_io` is the layout's input-to-output coupling once a layout exists."""
     kit = get_kit(kit_name)
     spec = rows("switch")
     ron_target = RON_DESIGN_FRACTION * spec["switch.ron"].limit
@@ -168,11 +187,11 @@ def size_switch(run_root: Path, kit_name: str = "ihp-sg13g2", workers: int | Non
     shunt_width = 0.0
     for c, iso in zip(sized, iso_open):
         c.iso_no_shunt_db = iso
-        rsh = R1 / (10 ** (max(iso_target - iso, 0.0) / 20) - 1) if iso < iso_target else math.inf
+        rsh = shunt_resistance_for(iso_target, coupling_admittance(iso, c_io))
         shunt_width = max(shunt_width, c.shunt.width_for(rsh, l) if math.isfinite(rsh) else 0.0)
     cell = SwitchPair(series=series, shunt=mos_for_width(shunt_width, l, kit), kit_name=kit_name)
 
-    sizing = SwitchSizing(cell=cell, ron_target=ron_target, iso_target_db=iso_target, corners=sized)
+    sizing = SwitchSizing(cell=cell, ron_target=ron_target, iso_target_db=iso_target, c_io=c_io, corners=sized)
     for c, (curve, iso) in zip(sized, parallel_map(_verify, [(kit, c.corner, cell, f) for c, f in zip(sized, folders)], workers)):
         ron_worst_leg = np.maximum(curve[:, 1], curve[:, 2])
         c.ron_sim_mid = float(np.interp(benches.VCM, curve[:, 0], ron_worst_leg))
