@@ -2,6 +2,7 @@
 # make setup               install the package, test tools and apt tools
 # make signoff CELL=switch the whole chain for one cell (exits non-zero on any miss)
 # make corners CELL=switch schematic benches over the full corner set on parallel workers
+# make cases CELL=switch   regenerate the committed stimuli in tests/cases/
 # make test                the test suite
 
 CELL ?= switch
@@ -10,7 +11,7 @@ WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
 export PDK := ihp-sg13g2
 
-.PHONY: setup signoff corners size unmet test clean
+.PHONY: setup signoff corners size cases unmet test clean
 
 setup:
 	bash scripts/setup.sh
@@ -23,6 +24,9 @@ corners:
 
 size:
 	$(PYTHON) -m odemux size $(CELL)
+
+cases:
+	$(PYTHON) -m odemux cases $(CELL)
 
 unmet:
 	$(PYTHON) -m odemux unmet

@@ -90,3 +90,15 @@ def test_row_figure_is_the_worst_case(report):
 
 def test_committed_datasheet_is_current(report):
     assert datasheet.render(report) == datasheet.path_for("switch").read_text(), "run `make signoff CELL=switch` and commit the datasheet"
+
+
+def test_hand_analysis_predicts_the_benches(report):
+    """Ron by hand against the schematic (3 %); isolation by hand, with the layout's extracted
+    input-to-output coupling, against the extracted view (3 dB)."""
+    hand = report["sizing"]["hand"]
+    for r in report["rows"]:
+        predicted = hand[r["corner"]][r["row"]]
+        if r["row"] == "switch.ron" and r["view"] == "schematic":
+            assert abs(predicted / r["value"] - 1) < 0.03, r
+        if r["row"] == "switch.isolation" and r["view"] == "extracted":
+            assert abs(predicted - r["value"]) < 3.0, r

@@ -37,13 +37,13 @@ def test_shunt_share_of_isolation(sizing):
     """Isolation without shunts sits near the limit; the shunt adds what the hand formula says (+-3 dB)."""
     for c in sizing.corners:
         assert c.iso_sim_db - c.iso_no_shunt_db > 15
-        assert abs(sizing.hand_iso_db(c) - c.iso_sim_db) < 3
+        assert abs(sizing.hand_iso_db(c, with_layout=False) - c.iso_sim_db) < 3
         assert c.iso_sim_db >= sizing.iso_target_db - 3
 
 
 def test_sizing_report_prints_hand_beside_sim(sizing):
     text = sizing.report()
-    assert "Ron hand  Ron sim" in text and "iso no shunt" in text
+    assert "Ron hand  Ron sim" in text and "hand sch  sim sch" in text
     assert text.count("ss_wcs_3.0V_125C") == 3
 
 

@@ -61,6 +61,14 @@ def cmd_netlist(args) -> int:
     return 0
 
 
+def cmd_cases(args) -> int:
+    from odemux.cells.registry import cell_flow
+
+    written = cell_flow(args.cell).write_cases(Path(args.folder) / args.cell)
+    print(f"{len(written)} bench decks written under {Path(args.folder) / args.cell}")
+    return 0
+
+
 def cmd_spec(args) -> int:
     from odemux.spec import rows
 
@@ -100,6 +108,10 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("cell")
     p.add_argument("--format", default="spice", choices=["spice", "cdl"])
     p.set_defaults(func=cmd_netlist)
+    p = sub.add_parser("cases", help="write the generated stimuli (bench decks at the short corners)")
+    p.add_argument("cell")
+    p.add_argument("--folder", default="tests/cases")
+    p.set_defaults(func=cmd_cases)
     sub.add_parser("spec", help="print the spec table").set_defaults(func=cmd_spec)
     sub.add_parser("unmet", help="print the unmet list").set_defaults(func=cmd_unmet)
     args = parser.parse_args(argv)

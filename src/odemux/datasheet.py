@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from odemux.signoff.magic import parse_lef
 from odemux.spec import REPO, rows
 
 DATASHEETS = REPO / "docs" / "datasheets"
@@ -44,6 +45,7 @@ def render(report: dict) -> str:
     for x in report["crosschecks"]:
         lines.append(f"| {x['quantity']} | {x['corner']} | {x['view']} | {x['leg']} | {x['at']} | {x['bench']:.2f} {x['unit']} | {x['independent']:.2f} {x['unit']} |")
     s, h = report["sizing"]["series"], report["sizing"]["shunt"]
+    (macro,) = parse_lef(Path(report["lef"]).read_text())
     lines += [
         "",
         "## Sizing",
@@ -54,6 +56,14 @@ def render(report: dict) -> str:
         "```",
         report["sizing"]["report"].rstrip(),
         "```",
+        "",
+        "## Pins and abstract",
+        "",
+        f"Cell {macro.name}, {macro.size[0]:g} um x {macro.size[1]:g} um (LEF SIZE, from the prBoundary).",
+        "",
+        "| pin | direction | use |",
+        "|---|---|---|",
+        *[f"| {pin} | {d} | {u} |" for pin, (d, u) in macro.pins.items()],
         "",
         "## Sign-off",
         "",

@@ -92,7 +92,7 @@ def run_signoff(cell_name: str, build_root: Path, workers: int | None = None, ki
         "lef": str(lef),
         "extracted": {v or "nominal": str(p) for v, p in extracted.items()},
         "rc_pairing": {c.name: kit.rc_variant(c) or "nominal" for c in corners},
-        "sizing": {"series": asdict(cell.series), "shunt": asdict(cell.shunt), "report": sizing.report()},
+        "sizing": {"series": asdict(cell.series), "shunt": asdict(cell.shunt), "hand": sizing.hand_figures(), "report": sizing.report()},
         "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
         "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)},
         "rows": [

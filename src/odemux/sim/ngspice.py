@@ -29,7 +29,12 @@ def fill(template: str, values: dict[str, object]) -> str:
     missing = sorted({m for m in FIELD.findall(template) if m not in values})
     if missing:
         raise ParameterError(f"bench fields without a value: {missing}")
-    return FIELD.sub(lambda m: str(values[m.group(1)]), template)
+    return FIELD.sub(lambda m: _text(values[m.group(1)]), template)
+
+
+def _text(value: object) -> str:
+    """Floats without binary noise (1.85, not 1.8499999999999999)."""
+    return f"{value:.12g}" if isinstance(value, float) else str(value)
 
 
 def corner_fields(corner: Corner) -> dict[str, object]:

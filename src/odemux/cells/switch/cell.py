@@ -13,13 +13,14 @@ from odemux.cells.common import Mos
 from odemux.kit import Kit, get_kit
 
 PINS = ("inp", "inn", "outp", "outn", "en", "en_b", "vss")
+TOP = "odemux_switch"
 
 
 @dataclass(frozen=True)
 class SwitchPair:
     series: Mos
     shunt: Mos
-    name: str = "odemux_switch"
+    name: str = TOP
     kit_name: str = "ihp-sg13g2"
     kit: Kit = field(init=False, repr=False, compare=False)
 

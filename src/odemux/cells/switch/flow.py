@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from odemux.cells.switch import benches
-from odemux.cells.switch.cell import PINS, SwitchPair
+from odemux.cells.switch.cell import PINS, TOP, SwitchPair
 from odemux.cells.switch.sizing import SwitchSizing, size_switch
-from odemux.kit import Corner, Kit
+from odemux.kit import Corner, Kit, get_kit
 from odemux.sim.ngspice import Dut
 
 NAME = "switch"
@@ -63,3 +63,8 @@ def measure(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
         "curve": curve.tolist(),
         "crosschecks": cross,
     }
+
+
+def write_cases(folder: Path) -> list[Path]:
+    """Generated stimuli: the bench decks at the short corner set."""
+    return benches.write_cases(folder, TOP, get_kit().short_corners())

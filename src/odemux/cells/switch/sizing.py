@@ -117,10 +117,18 @@ class SwitchSizing:
     c_io: float  # F, layout coupling input to output per leg (0 before a layout exists)
     corners: list[CornerSizing] = field(default_factory=list)
 
-    def hand_iso_db(self, c: CornerSizing) -> float:
+    def hand_iso_db(self, c: CornerSizing, with_layout: bool = True) -> float:
+        """Hand isolation with the shunt: of the schematic, or with the layout's C_io added."""
         rsh = c.shunt.ron(self.cell.shunt)
         node = 1 / (1 / R1 + 1 / rsh)
-        return -20 * math.log10(coupling_admittance(c.iso_no_shunt_db, self.c_io) * node)
+        return -20 * math.log10(coupling_admittance(c.iso_no_shunt_db, self.c_io if with_layout else 0.0) * node)
+
+    def hand_figures(self) -> dict[str, dict[str, float]]:
+        """Hand-analysis value of each spec row per corner, for comparison with the benches."""
+        return {
+            c.corner.name: {"switch.ron": c.series_top.ron(self.cell.series), "switch.isolation": self.hand_iso_db(c)}
+            for c in self.corners
+        }
 
     def report(self) -> str:
         s, h = self.cell.series, self.cell.shunt
@@ -137,10 +145,15 @@ class SwitchSizing:
                 lines.append(
                     f"  {c.corner.name:<20} {vin:5.2f}  {tri.kp * 1e6:8.1f}  {tri.vth:6.3f}  {tri.vov:6.3f}  {tri.ron(s):8.2f}  {sim:7.2f}"
                 )
-        lines += ["", "  corner                 shunt Rsh hand  iso no shunt  iso hand  iso sim (dB; hand includes C_io, sim is the schematic)"]
+        lines += [
+            "",
+            "  isolation in dB; the schematic has no C_io: compare 'hand +C_io' with the extracted results",
+            "  corner                 Rsh hand  no shunt  hand sch  sim sch  hand +C_io",
+        ]
         for c in self.corners:
             lines.append(
-                f"  {c.corner.name:<20} {c.shunt.ron(h):14.1f}  {c.iso_no_shunt_db:12.2f}  {self.hand_iso_db(c):8.2f}  {c.iso_sim_db:7.2f}"
+                f"  {c.corner.name:<20} {c.shunt.ron(h):9.1f}  {c.iso_no_shunt_db:8.2f}  {self.hand_iso_db(c, False):8.2f}"
+                f"  {c.iso_sim_db:7.2f}  {self.hand_iso_db(c):10.2f}"
             )
         return "\n".join(lines) + "\n"
 

@@ -1,0 +1,54 @@
+"""Generated stimuli: the committed decks in tests/cases/ are what the benches run, and they
+carry the conditions the spec rows name."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from odemux.cells.switch import flow
+from odemux.kit import get_kit
+
+CASES = Path(__file__).parent / "cases" / "switch"
+CORNERS = [c.name for c in get_kit().short_corners()]
+
+
+def test_committed_cases_are_current(tmp_path):
+    written = flow.write_cases(tmp_path)
+    assert len(written) == 3 * 4
+    for path in written:
+        committed = CASES / path.relative_to(tmp_path)
+        assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL=switch`"
+    assert sorted(p.relative_to(CASES) for p in CASES.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_deck_runs_one_thread_at_its_corner(corner):
+    c = get_kit().corner_by_name(corner)
+    for deck in (CASES / corner).glob("*.cir"):
+        text = deck.read_text()
+        assert ".option num_threads=1" in text
+        assert f".lib cornerMOShv.lib {c.mos}" in text and f".temp {c.temp:g}" in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_isolation_stimulus_matches_spec_conditions(corner):
+    vdd = get_kit().corner_by_name(corner).vdd
+    text = (CASES / corner / "iso_ac.cir").read_text()
+    assert re.search(r"^Ven\s+en_drv\s+0\s+DC 0$", text, re.M)
+    assert re.search(rf"^Venb\s+enb_drv\s+0\s+DC {vdd:g}$", text, re.M)
+    assert "Rgen en_drv en 2k" in text and "Rgenb enb_drv en_b 2k" in text
+    assert len(re.findall(r"^R\w+ \w+_out[pn] ref 10k$", text, re.M)) == 4
+    assert re.search(r"^Vref\s+ref\s+0\s+DC 1.65$", text, re.M)
+    # one input leg driven per switch copy, single-ended
+    assert len(re.findall(r"AC 1$", text, re.M)) == 2
+    assert re.search(r"^Va_p a_inp .*AC 1$", text, re.M) and re.search(r"^Vb_n b_inn .*AC 1$", text, re.M)
+    assert "ac lin 1 1e+07 1e+07" in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ron_stimulus_matches_spec_conditions(corner):
+    vdd = get_kit().corner_by_name(corner).vdd
+    text = (CASES / corner / "ron_dc.cir").read_text()
+    assert re.search(rf"^Ven\s+en\s+0\s+DC {vdd:g}$", text, re.M) and re.search(r"^Venb\s+en_b\s+0\s+DC 0$", text, re.M)
+    assert "dc Vcm 1.45 1.85 0.05" in text

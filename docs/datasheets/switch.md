@@ -95,11 +95,26 @@ SwitchPair sizing (ihp-sg13g2)
   ff_bcs_3.6V_-40C      1.65     186.9   0.667   1.283      5.38     5.35
   ff_bcs_3.6V_-40C      1.85     216.8   0.862   0.888      6.70     6.64
 
-  corner                 shunt Rsh hand  iso no shunt  iso hand  iso sim (dB; hand includes C_io, sim is the schematic)
-  tt_typ_3.3V_27C                43.9         60.02     83.73   105.80
-  ss_wcs_3.0V_125C               67.8         60.46     80.00   102.72
-  ff_bcs_3.6V_-40C               31.5         59.63     86.56   108.06
+  isolation in dB; the schematic has no C_io: compare 'hand +C_io' with the extracted results
+  corner                 Rsh hand  no shunt  hand sch  sim sch  hand +C_io
+  tt_typ_3.3V_27C           43.9     60.02    107.21   105.80       83.73
+  ss_wcs_3.0V_125C          67.8     60.46    103.90   102.72       80.00
+  ff_bcs_3.6V_-40C          31.5     59.63    109.68   108.06       86.56
 ```
+
+## Pins and abstract
+
+Cell odemux_switch, 69.24 um x 12.755 um (LEF SIZE, from the prBoundary).
+
+| pin | direction | use |
+|---|---|---|
+| inp | INPUT | SIGNAL |
+| inn | INPUT | SIGNAL |
+| outp | OUTPUT | SIGNAL |
+| outn | OUTPUT | SIGNAL |
+| vss | INOUT | GROUND |
+| en | INPUT | SIGNAL |
+| en_b | INPUT | SIGNAL |
 
 ## Sign-off
 
