@@ -1,38 +1,29 @@
-"""SwitchPair layout: kit DRC and LVS, fault injection, layout checks and parameter errors."""
+"""SwitchPair layout: the generated cell, its layout checks and parameter errors."""
 
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from conftest import drop_label, edited_gds
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
+from odemux.cells.switch.cell import TOP
 from odemux.cells.switch.layout import write_gds
 from odemux.errors import ParameterError, ToolFailedError
 from odemux.kit import get_kit
 from odemux.layout import tech
 from odemux.layout.run import generate_gds
-from odemux.signoff import faults
 from odemux.signoff.klayout import drc, lvs
 from odemux.signoff.layout_checks import check_layout
-from odemux.tools import write_atomic
 
 KIT = get_kit()
-MAIN = SwitchPair(series=Mos(160.0, 0.45, 16), shunt=Mos(20.0, 0.45, 4))
 
 
-def _build(cell: SwitchPair, folder: Path) -> tuple[Path, Path]:
-    gds = write_gds(cell, folder / f"{cell.name}.gds")
-    cdl = write_atomic(folder / f"{cell.name}.cdl", cell.cdl())
-    return gds, cdl
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> tuple[Path, Path]:
-    return _build(MAIN, tmp_path_factory.mktemp("switch_layout"))
+def test_main_is_the_signed_off_product(main_cell):
+    assert main_cell.series.w > 300 and main_cell.shunt.w > 20 and main_cell.series.ng % 2 == main_cell.shunt.ng % 2 == 0
 
 
 # ---- the generated cell -------------------------------------------------------------------------
@@ -40,44 +31,29 @@ def built(tmp_path_factory) -> tuple[Path, Path]:
 
 def test_drc_clean(built, tmp_path):
     gds, _ = built
-    result = drc(gds, MAIN.name, tmp_path, KIT)
+    result = drc(gds, TOP, tmp_path, KIT)
     assert result.report.is_file()
     assert result.errors == 0 and result.by_rule == {}, result.by_rule
 
 
 def test_lvs_match(built, tmp_path):
     gds, cdl = built
-    result = lvs(gds, cdl, MAIN.name, tmp_path, KIT)
+    result = lvs(gds, cdl, TOP, tmp_path, KIT)
     assert result.match, result.reasons
     assert result.reasons == [] and result.lvsdb.is_file()
 
 
-@pytest.mark.parametrize(
-    "series, shunt",
-    [(Mos(80.0, 0.45, 8), Mos(8.0, 0.45, 2)), (Mos(120.0, 0.5, 12), Mos(12.0, 0.45, 4))],
-    ids=["80u_8u", "120u_12u"],
-)
-def test_other_sizes_drc_clean_and_lvs_match(series, shunt, tmp_path):
-    cell = SwitchPair(series=series, shunt=shunt)
-    gds, cdl = _build(cell, tmp_path / "cell")
-    assert check_layout(gds, cell.name, PINS) == []
-    result = lvs(gds, cdl, cell.name, tmp_path / "lvs", KIT)
-    assert result.match, result.reasons
-    result = drc(gds, cell.name, tmp_path / "drc", KIT)
-    assert result.errors == 0, result.by_rule
-
-
-def test_one_flat_top_cell_with_four_devices_and_all_pins(built):
+def test_one_flat_top_cell_with_four_devices_and_all_pins(built, main_cell):
     gds, _ = built
     layout = kdb.Layout()
     layout.read(str(gds))
-    assert [c.name for c in layout.top_cells()] == [MAIN.name] and layout.cells() == 1
+    assert [c.name for c in layout.top_cells()] == [TOP] and layout.cells() == 1
     top = layout.top_cell()
     gates = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["GatPoly"]))) & kdb.Region(
         top.begin_shapes_rec(layout.layer(*tech.LAYERS["Activ"]))
     )
-    assert gates.merged().count() == 2 * MAIN.series.ng + 2 * MAIN.shunt.ng
-    assert check_layout(gds, MAIN.name, PINS) == []
+    assert gates.merged().count() == 2 * main_cell.series.ng + 2 * main_cell.shunt.ng
+    assert check_layout(gds, TOP, PINS) == []
 
 
 def test_layout_is_mirror_symmetric_between_the_legs(built):
@@ -93,100 +69,12 @@ def test_layout_is_mirror_symmetric_between_the_legs(built):
         assert (region ^ region.transformed(mirror)).is_empty(), name
 
 
-# ---- faults that LVS must catch -------------------------------------------------------------------
-
-
-def test_short_fails_lvs(built, tmp_path):
-    gds, cdl = built
-    bad = faults.short_nets(gds, tmp_path / "short.gds", "outp", "vss")
-    assert check_layout(bad, MAIN.name, PINS) == []  # still a well-formed cell: only the netlist is wrong
-    result = lvs(bad, cdl, MAIN.name, tmp_path / "lvs", KIT)
-    assert not result.match and result.reasons
-
-
-def test_open_fails_lvs(built, tmp_path):
-    gds, cdl = built
-    bad = faults.open_net(gds, tmp_path / "open.gds", "outp")
-    layout = kdb.Layout()
-    layout.read(str(bad))
-    vias = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS["Via1"])))
-    layout0 = kdb.Layout()
-    layout0.read(str(gds))
-    vias0 = kdb.Region(layout0.top_cell().begin_shapes_rec(layout0.layer(*tech.LAYERS["Via1"])))
-    assert 0 < vias0.count() - vias.count() <= 4  # one strip's via column, nothing else
-    result = lvs(bad, cdl, MAIN.name, tmp_path / "lvs", KIT)
-    assert not result.match and result.reasons
-
-
-@pytest.mark.parametrize("dw_um", [+0.005, -0.005], ids=["w+5nm", "w-5nm"])
-def test_cdl_width_change_fails_lvs(built, tmp_path, dw_um):
-    gds, cdl = built
-    text = cdl.read_text()
-    changed = re.sub(
-        r"^(Mseries_p .* w=)([0-9.]+)u",
-        lambda m: f"{m.group(1)}{float(m.group(2)) + dw_um:.4f}u",
-        text,
-        count=1,
-        flags=re.M,
-    )
-    assert changed != text
-    bad = write_atomic(tmp_path / "changed.cdl", changed)
-    result = lvs(gds, bad, MAIN.name, tmp_path / "lvs", KIT)
-    assert not result.match
-    # the size difference shows as a device pair matched with a warning, which counts as a failure
-    assert any("SERIES_P: MatchWithWarning" in r for r in result.reasons), result.reasons
-
-
-def test_missing_pin_label_fails_lvs(built, tmp_path):
-    """The deck's cross-reference still pairs everything as Match here; only its log says mismatch."""
-    gds, cdl = built
-    bad = _edited(gds, tmp_path / "nolabel.gds", _drop_label("en_b"))
-    result = lvs(bad, cdl, MAIN.name, tmp_path / "lvs", KIT)
-    assert not result.match
-    assert any("Congratulations" in r for r in result.reasons), result.reasons
-
-
-# ---- DRC catches a spacing 5 nm under the rule, and not at the rule -----------------------------
-
-
-@pytest.mark.parametrize("space_um, errors", [(0.175, 1), (0.180, 0)], ids=["0.175", "0.180"])
-def test_metal1_spacing(built, tmp_path, space_um, errors):
-    gds, _ = built
-    bad = faults.metal_spacing(gds, tmp_path / "spacing.gds", layer="Metal1", space_um=space_um)
-    assert check_layout(bad, MAIN.name, PINS) == []
-    result = drc(bad, MAIN.name, tmp_path / "drc", KIT)
-    if errors:
-        assert set(result.by_rule) == {"M1.b"} and result.by_rule["M1.b"] >= 1, result.by_rule
-    else:
-        assert result.errors == 0, result.by_rule
-
-
 # ---- layout checks: each one has a failing case ------------------------------------------------
-
-
-def _edited(gds: Path, out: Path, edit) -> Path:
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    edit(layout, layout.top_cell())
-    layout.write(str(out))
-    return out
-
-
-def _drop_label(name: str):
-    def edit(layout, top):
-        shapes = top.shapes(layout.layer(8, tech.LABEL_DATATYPE))
-        keep = [s.text for s in shapes.each() if s.is_text() and s.text.string != name]
-        assert len(keep) == shapes.size() - 1
-        shapes.clear()
-        for t in keep:
-            shapes.insert(t)
-
-    return edit
 
 
 def test_check_finds_missing_label(built, tmp_path):
     gds, _ = built
-    problems = check_layout(_edited(gds, tmp_path / "nolabel.gds", _drop_label("en_b")), MAIN.name, PINS)
+    problems = check_layout(edited_gds(gds, tmp_path / "nolabel.gds", drop_label("en_b")), TOP, PINS)
     assert len(problems) == 1 and "'en_b'" in problems[0] and "no label" in problems[0]
 
 
@@ -200,7 +88,7 @@ def test_check_finds_label_off_its_pin_shape(built, tmp_path):
         for t in texts:
             shapes.insert(t.moved(0, 50_000) if t.string == "inp" else t)
 
-    problems = check_layout(_edited(gds, tmp_path / "offpin.gds", move_label), MAIN.name, PINS)
+    problems = check_layout(edited_gds(gds, tmp_path / "offpin.gds", move_label), TOP, PINS)
     assert len(problems) == 1 and "'inp'" in problems[0] and ".pin shape" in problems[0]
 
 
@@ -210,7 +98,7 @@ def test_check_finds_missing_boundary(built, tmp_path):
     def drop_boundary(layout, top):
         top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).clear()
 
-    problems = check_layout(_edited(gds, tmp_path / "nobound.gds", drop_boundary), MAIN.name, PINS)
+    problems = check_layout(edited_gds(gds, tmp_path / "nobound.gds", drop_boundary), TOP, PINS)
     assert len(problems) == 1 and "no prBoundary" in problems[0]
 
 
@@ -221,7 +109,7 @@ def test_check_finds_shape_outside_boundary(built, tmp_path):
         bb = top.bbox()
         top.shapes(layout.layer(*tech.LAYERS["Metal2"])).insert(kdb.Box(bb.right + 1000, 0, bb.right + 1500, 500))
 
-    problems = check_layout(_edited(gds, tmp_path / "outside.gds", outside), MAIN.name, PINS)
+    problems = check_layout(edited_gds(gds, tmp_path / "outside.gds", outside), TOP, PINS)
     assert len(problems) == 1 and "outside the prBoundary" in problems[0]
 
 
@@ -231,7 +119,7 @@ def test_check_finds_off_grid_shape(built, tmp_path):
     def off_grid(layout, top):
         top.shapes(layout.layer(*tech.LAYERS["Metal2"])).insert(kdb.Box(1001, 2000, 1501, 2500))
 
-    problems = check_layout(_edited(gds, tmp_path / "offgrid.gds", off_grid), MAIN.name, PINS)
+    problems = check_layout(edited_gds(gds, tmp_path / "offgrid.gds", off_grid), TOP, PINS)
     assert len(problems) == 1 and "off the 5 nm grid" in problems[0] and "10/0 at (1.0010, 2.0000)" in problems[0]
 
 

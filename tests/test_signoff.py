@@ -88,8 +88,10 @@ def test_row_figure_is_the_worst_case(report):
             assert abs(min(mine) - r["value"]) < 0.5
 
 
-def test_committed_datasheet_is_current(report):
+def test_committed_datasheet_and_views_are_current(report):
     assert datasheet.render(report) == datasheet.path_for("switch").read_text(), "run `make signoff CELL=switch` and commit the datasheet"
+    for key, committed in datasheet.view_paths("switch", report).items():
+        assert committed.read_text() == open(report[key]).read(), f"{committed} is stale: run `make signoff CELL=switch`"
 
 
 def test_hand_analysis_predicts_the_benches(report):

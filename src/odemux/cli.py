@@ -29,6 +29,8 @@ def cmd_signoff(args) -> int:
     _print_rows(report)
     if args.datasheet:
         print(f"datasheet: {write_atomic(datasheet.path_for(args.cell), datasheet.render(report))}")
+        for view in datasheet.publish_views(report):
+            print(f"view: {view}")
     for problem in report["problems"]:
         print(f"FAIL: {problem}")
     print(f"signoff {'PASS' if report['pass'] else 'FAIL'}: {Path(args.build) / args.cell / 'signoff.json'}")
@@ -46,17 +48,21 @@ def cmd_corners(args) -> int:
     return 0 if report["pass"] else 1
 
 
-def cmd_size(args) -> int:
-    from odemux.cells.registry import cell_flow
+def _final_sizing(args):
+    """The sizing sign-off uses: hand analysis corrected once by the cell's own layout."""
+    from odemux.flow import size_and_draw
+    from odemux.kit import get_kit
 
-    print(cell_flow(args.cell).size(Path(args.build) / args.cell / "sizing", args.workers).report(), end="")
+    return size_and_draw(args.cell, Path(args.build) / args.cell / "size", get_kit(args.kit), args.workers)[0]
+
+
+def cmd_size(args) -> int:
+    print(_final_sizing(args).report(), end="")
     return 0
 
 
 def cmd_netlist(args) -> int:
-    from odemux.cells.registry import cell_flow
-
-    cell = cell_flow(args.cell).size(Path(args.build) / args.cell / "sizing", args.workers).cell
+    cell = _final_sizing(args).cell
     print(cell.cdl() if args.format == "cdl" else cell.spice(), end="")
     return 0
 
@@ -93,25 +99,20 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--workers", type=int, default=None, help="parallel ngspice workers (default: cores)")
     sub = parser.add_subparsers(dest="command", required=True)
-    p = sub.add_parser("signoff", help="the whole chain for one cell; non-zero exit on any miss")
-    p.add_argument("cell")
-    p.add_argument("--no-datasheet", dest="datasheet", action="store_false", help="do not rewrite docs/datasheets/<cell>.md")
-    p.set_defaults(func=cmd_signoff)
-    p = sub.add_parser("corners", help="schematic benches over a corner set")
-    p.add_argument("cell")
-    p.add_argument("--set", default="full", choices=["short", "full"])
-    p.set_defaults(func=cmd_corners)
-    p = sub.add_parser("size", help="print the sizing report")
-    p.add_argument("cell")
-    p.set_defaults(func=cmd_size)
-    p = sub.add_parser("netlist", help="print the sized cell's netlist")
-    p.add_argument("cell")
-    p.add_argument("--format", default="spice", choices=["spice", "cdl"])
-    p.set_defaults(func=cmd_netlist)
-    p = sub.add_parser("cases", help="write the generated stimuli (bench decks at the short corners)")
-    p.add_argument("cell")
-    p.add_argument("--folder", default="tests/cases")
-    p.set_defaults(func=cmd_cases)
+    cell_commands = [
+        ("signoff", cmd_signoff, "the whole chain for one cell; non-zero exit on any miss",
+         [("--no-datasheet", dict(dest="datasheet", action="store_false", help="do not rewrite docs/datasheets/<cell>.md and views/<cell>/"))]),
+        ("corners", cmd_corners, "schematic benches over a corner set", [("--set", dict(default="full", choices=["short", "full"]))]),
+        ("size", cmd_size, "print the sizing report", []),
+        ("netlist", cmd_netlist, "print the sized cell's netlist", [("--format", dict(default="spice", choices=["spice", "cdl"]))]),
+        ("cases", cmd_cases, "write the generated stimuli (bench decks at the short corners)", [("--folder", dict(default="tests/cases"))]),
+    ]
+    for name, func, help_text, options in cell_commands:
+        p = sub.add_parser(name, help=help_text)
+        p.add_argument("cell")
+        for flag, kwargs in options:
+            p.add_argument(flag, **kwargs)
+        p.set_defaults(func=func)
     sub.add_parser("spec", help="print the spec table").set_defaults(func=cmd_spec)
     sub.add_parser("unmet", help="print the unmet list").set_defaults(func=cmd_unmet)
     args = parser.parse_args(argv)

@@ -1,4 +1,5 @@
-"""Datasheet (Markdown) generated from a sign-off report; committed under docs/datasheets/."""
+"""What sign-off publishes into the repository: the datasheet (docs/datasheets/<cell>.md) and the
+small views (views/<cell>/: ngspice subcircuit, CDL, LEF). GDS and extraction stay in build/."""
 
 from __future__ import annotations
 
@@ -6,8 +7,11 @@ from pathlib import Path
 
 from odemux.signoff.magic import parse_lef
 from odemux.spec import REPO, rows
+from odemux.tools import write_atomic
 
 DATASHEETS = REPO / "docs" / "datasheets"
+VIEWS = REPO / "views"
+PUBLISHED_VIEWS = ("spice", "cdl", "lef")
 
 
 def render(report: dict) -> str:
@@ -70,7 +74,7 @@ def render(report: dict) -> str:
         f"- DRC (kit KLayout deck, density off for a block): {report['drc']['errors']} errors",
         f"- LVS (kit KLayout deck against the CDL): {'match' if report['lvs']['match'] else 'NO MATCH'}",
         f"- Extraction: Magic, RC variant paired per corner as in the table above",
-        f"- Views: {', '.join(Path(report[k]).name for k in ('spice', 'cdl', 'lef'))} (GDS is a build product)",
+        f"- Views in views/{report['cell']}/: {', '.join(Path(report[k]).name for k in PUBLISHED_VIEWS)} (GDS is a build product)",
         "",
     ]
     return "\n".join(lines)
@@ -78,3 +82,14 @@ def render(report: dict) -> str:
 
 def path_for(cell: str) -> Path:
     return DATASHEETS / f"{cell}.md"
+
+
+def view_paths(cell: str, report: dict) -> dict[str, Path]:
+    return {k: VIEWS / cell / Path(report[k]).name for k in PUBLISHED_VIEWS}
+
+
+def publish_views(report: dict) -> list[Path]:
+    published = []
+    for key, target in view_paths(report["cell"], report).items():
+        published.append(write_atomic(target, Path(report[key]).read_text()))
+    return published

@@ -5,6 +5,7 @@
   so one device terminal floats away from its pin.
 - `metal_spacing(gds, out, layer, space_um)`: a small metal box at exactly `space_um` from the
   outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
+- `metal_width(gds, out, layer, width_um)`: a lone metal line `width_um` wide beside the cell.
 
 All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
 module, and write `out` atomically.
@@ -134,11 +135,26 @@ def metal_spacing(
     """Add a box on `layer` exactly `space_um` beyond the outermost shape of that layer (on `side`),
     facing the middle of its outer edge. The box is 0.4 x min(0.4, edge) um: wide enough for the
     width/area rules and short enough to stay below the wide-line spacing rules' parallel run."""
+    return _box_beside(gds, out, layer, _nm(space_um, "space_um"), 400, side, top)
+
+
+def metal_width(gds: Path, out: Path, layer: str = "Metal1", width_um: float = 0.16, top: str | None = None) -> Path:
+    """Add a lone line of `width_um` on `layer`, 1 um left of the layer's outermost shape and
+    1.2 um long (so the area rule holds and only the width rule can speak)."""
+    return _box_beside(gds, out, layer, 1000, _nm(width_um, "width_um"), "left", top, length=1200)
+
+
+def _nm(value_um: float, field: str) -> int:
+    value = round(value_um * 1000)
+    if value <= 0 or abs(value - value_um * 1000) > 1e-6 or value % tech.GRID_NM:
+        raise ParameterError(f"{field} = {value_um}: must be a positive multiple of {tech.GRID_NM} nm")
+    return value
+
+
+def _box_beside(gds: Path, out: Path, layer: str, space: int, width: int, side: str, top: str | None, length: int = 400) -> Path:
+    """A box `width` (x) by up to `length` (y) at `space` from the outermost shape of `layer`."""
     if side not in ("left", "right"):
         raise ParameterError(f"side = {side!r}: not 'left' or 'right'")
-    space = round(space_um * 1000)
-    if space <= 0 or abs(space - space_um * 1000) > 1e-6 or space % tech.GRID_NM:
-        raise ParameterError(f"space_um = {space_um}: must be a positive multiple of {tech.GRID_NM} nm")
     layout, cell = _load(gds, top)
     li = _layer(layout, layer)
     region = db.Region(cell.begin_shapes_rec(li)).merged()
@@ -150,14 +166,14 @@ def metal_spacing(
     edges = [e for e in region.edges().each() if e.p1.x == e.p2.x == edge_x]
     edge = max(edges, key=lambda e: abs(e.p2.y - e.p1.y))
     y0, y1 = sorted((edge.p1.y, edge.p2.y))
-    h = min(400, y1 - y0)
+    h = length if length > 400 else min(length, y1 - y0)
     if h < 300:
         raise ParameterError(f"layer = {layer!r}: outer edge of {y1 - y0} nm is too short for a test box")
     yb = ((y0 + y1) // 2 - h // 2) // tech.GRID_NM * tech.GRID_NM
     if side == "left":
-        box = db.Box(edge_x - space - 400, yb, edge_x - space, yb + h)
+        box = db.Box(edge_x - space - width, yb, edge_x - space, yb + h)
     else:
-        box = db.Box(edge_x + space, yb, edge_x + space + 400, yb + h)
+        box = db.Box(edge_x + space, yb, edge_x + space + width, yb + h)
     cell.shapes(li).insert(box)
     _grow_boundary(layout, cell, box)
     return _save(layout, out)

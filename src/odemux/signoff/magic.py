@@ -335,12 +335,14 @@ def _check_gds(gds: Path) -> Path:
     return path
 
 
-def _run_magic(script: str, work: Path, kit: Kit, what: str) -> str:
+def _run_magic(call: str, work: Path, kit: Kit, what: str) -> str:
+    """Run one procedure of magic_procs.tcl in a fresh `work` folder; return Magic's output."""
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     if not kit.magicrc.is_file():
         raise ToolFailedError(f"the kit's Magic rc file {kit.magicrc} does not exist")
+    script = f"source {_tcl(str(_procs_path()), 'magic_procs.tcl path')}\n{call}\nquit -noprompt\n"
     (work / "script.tcl").write_text(script)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "script.tcl"]
     proc = run_tool(cmd, work, kit, "magic.log", check=False)
@@ -385,15 +387,8 @@ def extract(
     work = run_dir / f"magic_extract_{tag}"
     out = run_dir / f"{top}_pex_{tag}.spice"
     out.unlink(missing_ok=True)  # a failed run must not leave an older result looking current
-    script = "\n".join(
-        [
-            f"source {_tcl(str(_procs_path()), 'magic_procs.tcl path')}",
-            f"odemux_extract {_tcl(str(gds_path), 'gds')} {top} {_tcl(variant, 'variant')} {{{' '.join(ports)}}} {int(resistance)}",
-            "quit -noprompt",
-            "",
-        ]
-    )
-    text = _run_magic(script, work, kit, "extract")
+    call = f"odemux_extract {_tcl(str(gds_path), 'gds')} {top} {_tcl(variant, 'variant')} {{{' '.join(ports)}}} {int(resistance)}"
+    text = _run_magic(call, work, kit, "extract")
     styles = re.findall(r'^The current style is "([^"]*)"', text, re.M)
     if not styles or styles[-1] != f"ngspice({variant})":
         raise ToolFailedError(f"Magic did not select extraction style ngspice({variant}); see {work / 'magic.log'}")
@@ -446,15 +441,8 @@ def lef(gds: Path, top: str, run_dir: Path, kit: Kit, pins: dict[str, tuple[str,
     raw = work / f"{top}.lef"
     out = run_dir / f"{top}.lef"
     out.unlink(missing_ok=True)
-    script = "\n".join(
-        [
-            f"source {_tcl(str(_procs_path()), 'magic_procs.tcl path')}",
-            f"odemux_lef {_tcl(str(gds_path), 'gds')} {top} {{{' '.join(words)}}} {_tcl(str(raw), 'run_dir')}",
-            "quit -noprompt",
-            "",
-        ]
-    )
-    text = _run_magic(script, work, kit, "lef")
+    call = f"odemux_lef {_tcl(str(gds_path), 'gds')} {top} {{{' '.join(words)}}} {_tcl(str(raw), 'run_dir')}"
+    text = _run_magic(call, work, kit, "lef")
     log = work / "magic.log"
     bbox = re.search(r"^ODEMUX BOUNDARY (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
     if not raw.is_file():

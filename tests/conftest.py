@@ -1,0 +1,53 @@
+"""Shared fixtures: the signed-off switch cell and its layout, built once per test module."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from odemux.cells.switch import SwitchPair
+from odemux.cells.switch.layout import write_gds
+from odemux.flow import size_and_draw
+from odemux.kit import get_kit
+from odemux.layout import tech
+from odemux.tools import write_atomic
+
+
+def build_layout(cell: SwitchPair, folder: Path) -> tuple[Path, Path]:
+    """GDS and CDL of `cell` in `folder`."""
+    gds = write_gds(cell, folder / f"{cell.name}.gds")
+    cdl = write_atomic(folder / f"{cell.name}.cdl", cell.cdl())
+    return gds, cdl
+
+
+@pytest.fixture(scope="module")
+def main_cell(tmp_path_factory) -> SwitchPair:
+    """The product: sized by hand analysis and corrected once by its own layout's extraction."""
+    return size_and_draw("switch", tmp_path_factory.mktemp("main"), get_kit(), workers=2)[0].cell
+
+
+@pytest.fixture(scope="module")
+def built(main_cell, tmp_path_factory) -> tuple[Path, Path]:
+    return build_layout(main_cell, tmp_path_factory.mktemp("switch_layout"))
+
+
+def edited_gds(gds: Path, out: Path, edit) -> Path:
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    edit(layout, layout.top_cell())
+    layout.write(str(out))
+    return out
+
+
+def drop_label(name: str):
+    def edit(layout, top):
+        shapes = top.shapes(layout.layer(8, tech.LABEL_DATATYPE))
+        keep = [s.text for s in shapes.each() if s.is_text() and s.text.string != name]
+        assert len(keep) == shapes.size() - 1
+        shapes.clear()
+        for t in keep:
+            shapes.insert(t)
+
+    return edit

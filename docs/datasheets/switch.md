@@ -121,4 +121,4 @@ Cell odemux_switch, 69.24 um x 12.755 um (LEF SIZE, from the prBoundary).
 - DRC (kit KLayout deck, density off for a block): 0 errors
 - LVS (kit KLayout deck against the CDL): match
 - Extraction: Magic, RC variant paired per corner as in the table above
-- Views: odemux_switch.spice, odemux_switch.cdl, odemux_switch.lef (GDS is a build product)
+- Views in views/switch/: odemux_switch.spice, odemux_switch.cdl, odemux_switch.lef (GDS is a build product)
