@@ -13,7 +13,7 @@ from importlib import resources
 from pathlib import Path
 
 from odemux.errors import ParameterError, ToolFailedError
-from odemux.kit import Corner, Kit
+from odemux.kit import Corner, Kit, require_tool
 from odemux.tools import run_tool, write_atomic
 
 FIELD = re.compile(r"\{\{(\w+)\}\}")
@@ -68,6 +68,7 @@ class SimResult:
 
 def run_deck(deck: str, run_dir: Path, kit: Kit, files: dict[str, str] | None = None) -> SimResult:
     """Run one deck in its own folder; `files` are written beside it (e.g. the DUT netlist)."""
+    require_tool("ngspice")  # before the folder exists: a missing tool leaves nothing behind
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)

@@ -1,0 +1,48 @@
+"""A missing tool is a clear error that names it, and leaves no half-written result behind."""
+
+import pytest
+
+from odemux.cells.common import Mos
+from odemux.cells.switch import PINS, SwitchPair
+from odemux.cells.switch.layout import write_gds
+from odemux.errors import ToolMissingError
+from odemux.kit import get_kit
+from odemux.sim.ngspice import run_deck
+from odemux.signoff.magic import extract
+from odemux.tools import write_atomic
+
+CELL = SwitchPair(series=Mos(40.0, 0.45, 4), shunt=Mos(4.0, 0.45, 2))
+
+
+@pytest.fixture
+def no_tools(tmp_path, monkeypatch):
+    empty = tmp_path / "empty_path"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+
+
+def test_missing_ngspice(no_tools, tmp_path):
+    with pytest.raises(ToolMissingError, match="'ngspice'"):
+        run_deck("* nothing\n.end\n", tmp_path / "run", get_kit())
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_klayout(no_tools, tmp_path):
+    out = tmp_path / "gds" / "cell.gds"
+    with pytest.raises(ToolMissingError, match="'klayout'"):
+        write_gds(CELL, out)
+    assert list(out.parent.iterdir()) == []
+
+
+def test_missing_magic(no_tools, tmp_path):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    with pytest.raises(ToolMissingError, match="'magic'"):
+        extract(gds, CELL.name, tmp_path / "ext", get_kit(), "", PINS)
+    assert not list((tmp_path / "ext").glob("*.spice"))
+
+
+def test_write_atomic_leaves_only_the_file(tmp_path):
+    write_atomic(tmp_path / "a" / "x.txt", "one")
+    write_atomic(tmp_path / "a" / "x.txt", "two")
+    assert [p.name for p in (tmp_path / "a").iterdir()] == ["x.txt"] and (tmp_path / "a" / "x.txt").read_text() == "two"
