@@ -5,9 +5,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-export DEBIAN_FRONTEND=noninteractive
-apt-get update -qq
-apt-get install -y -qq make >/dev/null
+if ! command -v make >/dev/null; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -qq
+  apt-get install -y -qq make >/dev/null
+fi
 
 python3 -m pip install -q --disable-pip-version-check -e '.[test]'
 

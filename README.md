@@ -9,14 +9,14 @@ GDS (drawn with klayout.db and the kit's SG13_dev PCells under `klayout -zz -r`)
 
 Main job, the switch sign-off on the embedded default kit (ihp-sg13g2):
 
-    make setup && make signoff CELL=switch
+    bash scripts/setup.sh && make signoff CELL=switch
 
 Tests:
 
-    make setup && make test
+    bash scripts/setup.sh && make test
 
-`make setup` (scripts/setup.sh) installs `make` from Debian, the package with pytest and
-pytest-xdist from PyPI, and checks that the machine's ngspice, KLayout, Magic, the kit under
+`scripts/setup.sh` installs `make` from Debian where it is missing, the package with pytest and
+pytest-xdist from PyPI (editable, into the machine's python3), and checks that the machine's ngspice, KLayout, Magic, the kit under
 `$PDK_ROOT` and `$PYTHON_EXE` (the kit scripts' Python) are there. CI (`.ci/run`) runs the same
 set-up, prints the unmet list and runs `make test`.
 
