@@ -186,3 +186,13 @@ def test_signoff_runners_report_a_wrong_top_cell(built, tmp_path):
         drc(gds, "not_the_top", tmp_path / "drc", KIT)
     result = lvs(gds, cdl, "not_the_top", tmp_path / "lvs", KIT)
     assert not result.match and any("no lvsdb" in r for r in result.reasons), result.reasons
+
+
+def test_cell_writes_its_gds_and_lef(main_cell, tmp_path):
+    from odemux.signoff.magic import parse_lef
+
+    gds = main_cell.write_gds(tmp_path / "cell.gds")
+    assert check_layout(gds, TOP, PINS) == []
+    (macro,) = parse_lef(main_cell.write_lef(gds, tmp_path / "lef").read_text())
+    assert macro.name == TOP and set(macro.pins) == set(PINS)
+    assert macro.pins["vss"] == ("INOUT", "GROUND") and macro.pins["outp"] == ("OUTPUT", "SIGNAL")

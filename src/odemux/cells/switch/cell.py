@@ -8,6 +8,7 @@ capacitances lands on a low impedance.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from odemux.cells.common import Mos
 from odemux.kit import Kit, get_kit
@@ -57,3 +58,16 @@ class SwitchPair:
         lines += [m.cdl_card(n, d, g, s, b, model) for n, d, g, s, b, m in self.devices()]
         lines += [".ENDS", ""]
         return "\n".join(lines)
+
+    def write_gds(self, out: Path) -> Path:
+        """GDS drawn with the kit's PCells (see layout.py); written atomically."""
+        from odemux.cells.switch.layout import write_gds
+
+        return write_gds(self, out)
+
+    def write_lef(self, gds: Path, run_dir: Path) -> Path:
+        """LEF abstract of this cell's GDS, written by Magic."""
+        from odemux.cells.switch.flow import LEF_PINS
+        from odemux.signoff.magic import lef
+
+        return lef(gds, self.name, run_dir, self.kit, LEF_PINS)

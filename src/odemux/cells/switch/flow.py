@@ -40,9 +40,7 @@ def layout_feedback(gds: Path, cell: SwitchPair, run_dir: Path, kit: Kit) -> dic
 
 
 def write_gds(cell: SwitchPair, out: Path) -> Path:
-    from odemux.cells.switch.layout import write_gds as draw
-
-    return draw(cell, out)
+    return cell.write_gds(out)
 
 
 def measure(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:

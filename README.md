@@ -51,6 +51,20 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   rds = 1/(KP (W/L) (Vgs - Vth)) sets the series width at the worst corner of the short set; the
   shunt is sized from the simulated isolation without shunts. See `docs/datasheets/switch.md`.
 
+## As a library
+
+    from pathlib import Path
+    from odemux.cells.common import Mos
+    from odemux.cells.switch import SwitchPair
+
+    cell = SwitchPair(series=Mos(w=348.66, l=0.45, ng=36), shunt=Mos(w=31.84, l=0.45, ng=4))
+    print(cell.spice())                       # ngspice subcircuit, mm_ok=1 on every device
+    gds = cell.write_gds(Path("build/my_switch.gds"))
+    lef = cell.write_lef(gds, Path("build/my_switch_lef"))
+
+A size under the kit's minimum, an odd finger count or an off-grid width raises `ParameterError`
+naming the field and the limit; any kit other than ihp-sg13g2 raises `UnknownKitError` (`nokit`).
+
 ## Tools
 
 ngspice 45 with the kit's OSDI models, KLayout 0.30 (the kit's run_drc.py and run_lvs.py under
