@@ -11,7 +11,7 @@ from odemux.cells.switch import SwitchPair
 from odemux.cells.switch.layout import write_gds
 from odemux.flow import size_and_draw
 from odemux.kit import get_kit
-from odemux.layout import tech
+from odemux.kit import tech
 from odemux.tools import write_atomic
 
 

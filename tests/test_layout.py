@@ -14,7 +14,7 @@ from odemux.cells.switch.cell import TOP
 from odemux.cells.switch.layout import write_gds
 from odemux.errors import ParameterError, ToolFailedError
 from odemux.kit import get_kit
-from odemux.layout import tech
+from odemux.kit import tech
 from odemux.layout.run import generate_gds
 from odemux.signoff.klayout import drc, lvs
 from odemux.signoff.layout_checks import check_layout

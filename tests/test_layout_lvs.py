@@ -11,7 +11,7 @@ from conftest import drop_label, edited_gds
 from odemux.cells.switch import PINS
 from odemux.cells.switch.cell import TOP
 from odemux.kit import get_kit
-from odemux.layout import tech
+from odemux.kit import tech
 from odemux.signoff import faults
 from odemux.signoff.klayout import lvs
 from odemux.signoff.layout_checks import check_layout

@@ -1,6 +1,5 @@
-"""Layout helpers shared by every cell.
+"""Layout helpers shared by every cell (layer numbers and drawing rules: odemux.kit.tech).
 
-`tech`  : SG13G2 layer numbers and the few rule values the helpers draw to (pure Python).
 `prims` : drawing primitives run inside KLayout (or with the standalone `klayout.db` module):
           MOS PCell placement with a shape check, finger straps, gate straps, ptap rows, pins,
           prBoundary.

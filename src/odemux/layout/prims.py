@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from odemux.layout import tech
+from odemux.kit import tech
 
 
 class LayoutError(RuntimeError):

@@ -20,7 +20,7 @@ from pathlib import Path
 import klayout.db as db
 
 from odemux.errors import ParameterError
-from odemux.layout import tech
+from odemux.kit import tech
 
 BRIDGE_W_NM = 300
 

@@ -15,7 +15,7 @@ from typing import Iterable
 
 import klayout.db as db
 
-from odemux.layout import tech
+from odemux.kit import tech
 
 MAX_LISTED = 5
 

@@ -21,7 +21,7 @@ import sys
 if "pypath" in globals() and pypath not in sys.path:  # noqa: F821 - set by `klayout -rd pypath=...`
     sys.path.insert(0, pypath)  # noqa: F821
 
-from odemux.layout import tech  # noqa: E402
+from odemux.kit import tech  # noqa: E402
 from odemux.layout.prims import (  # noqa: E402
     Canvas,
     LayoutError,

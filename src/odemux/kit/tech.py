@@ -1,4 +1,4 @@
-"""SG13G2 layer map and the rule values the layout helpers draw to.
+"""SG13G2 layout facts: the layer map and the rule values the layout helpers draw to.
 
 Pure Python (no KLayout import): used by the KLayout-side drawing helpers and by the Python-side
 checks and fault injectors alike. Lengths are integer nanometres (the layout database unit is 1 nm).

@@ -28,7 +28,7 @@ The command line behind them is `python3 -m odemux --help`.
 
 | path | what |
 |---|---|
-| `src/odemux/kit/` | kit facts in one place: device limits, corner sets, RC pairing, tool paths; `nokit` for anything else |
+| `src/odemux/kit/` | kit facts in one place: device limits, corner sets, RC pairing, tool paths (`__init__.py`), layer map and drawing rules (`tech.py`); `nokit` for anything else |
 | `src/odemux/cells/<cell>/` | one folder per cell: `cell.py` (dataclass, netlists), `sizing.py` (hand analysis on measured device parameters), `benches.py` (what each bench measures), `layout.py` (GDS), `flow.py` (what sign-off needs) |
 | `src/odemux/benches/<cell>/*.cir` | ngspice bench decks with their control scripts; `benches/kit/` holds the device characterisation bench |
 | `src/odemux/sim/` | ngspice runner (run folder per run, one thread) and the parallel worker pool |
