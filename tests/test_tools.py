@@ -46,3 +46,20 @@ def test_write_atomic_leaves_only_the_file(tmp_path):
     write_atomic(tmp_path / "a" / "x.txt", "one")
     write_atomic(tmp_path / "a" / "x.txt", "two")
     assert [p.name for p in (tmp_path / "a").iterdir()] == ["x.txt"] and (tmp_path / "a" / "x.txt").read_text() == "two"
+
+
+def test_missing_input_file_names_the_field(tmp_path):
+    from odemux.errors import InputFileError
+    from odemux.signoff import check_layout, drc, faults, lvs
+
+    missing = tmp_path / "nothing_here.gds"
+    calls = [
+        lambda: drc(missing, "top", tmp_path / "drc", get_kit()),
+        lambda: lvs(missing, missing, "top", tmp_path / "lvs", get_kit()),
+        lambda: check_layout(missing, "top", PINS),
+        lambda: faults.short_nets(missing, tmp_path / "out.gds", "inp", "vss"),
+    ]
+    for call in calls:
+        with pytest.raises(InputFileError, match="gds = .*nothing_here.gds"):
+            call()
+    assert not (tmp_path / "out.gds").exists()

@@ -17,6 +17,10 @@ class UnknownCornerError(OdemuxError, LookupError):
     """A corner name outside the kit's corner sets."""
 
 
+class InputFileError(OdemuxError, FileNotFoundError):
+    """An input file (GDS, netlist) that does not exist; tools like Magic would read it as empty."""
+
+
 class ToolMissingError(OdemuxError, RuntimeError):
     """An external tool (ngspice, klayout, magic) is not on this machine."""
 

@@ -48,9 +48,7 @@ def generate_gds(
             "-rd", f"out={tmp_gds}",
             "-rd", f"pypath={SRC_DIR}",
         ]
-        # Private TMPDIR: the kit's PCell library writes fixed-name preprocessed modules into the temp
-        # folder and deletes them, so parallel KLayout runs sharing /tmp race and lose the library.
-        proc = run_tool(cmd, work, kit, "klayout.txt", check=False, env={"TMPDIR": str(work)})
+        proc = run_tool(cmd, work, kit, "klayout.txt", check=False)
         text = proc.stdout + proc.stderr
         if proc.returncode != 0 or any(m in text for m in _ERROR_MARKERS) or not tmp_gds.is_file():
             tail = "\n".join(text.strip().splitlines()[-12:])

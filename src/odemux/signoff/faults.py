@@ -21,14 +21,13 @@ import klayout.db as db
 
 from odemux.errors import ParameterError
 from odemux.kit import tech
+from odemux.tools import require_file
 
 BRIDGE_W_NM = 300
 
 
 def _load(gds: Path, top: str | None) -> tuple[db.Layout, db.Cell]:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FileNotFoundError(f"GDS {gds} does not exist")
+    gds = require_file(gds, "gds")
     layout = db.Layout(True)
     layout.read(str(gds))
     if top is None:

@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import os
 import shutil
-import tempfile
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -20,7 +19,7 @@ from pathlib import Path
 
 from odemux.errors import ToolFailedError
 from odemux.kit import Kit
-from odemux.tools import run_tool
+from odemux.tools import require_file, run_tool
 
 LVS_PASS = "Congratulations! Netlists match."
 
@@ -33,13 +32,6 @@ def python_exe() -> str:
     return exe
 
 
-def _input(path: Path, what: str) -> Path:
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} {path} does not exist")
-    return path
-
-
 def _fresh_run_dir(run_dir: Path, patterns: tuple[str, ...]) -> Path:
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -47,13 +39,6 @@ def _fresh_run_dir(run_dir: Path, patterns: tuple[str, ...]) -> Path:
         for old in run_dir.glob(pattern):
             old.unlink()
     return run_dir
-
-
-def _run(cmd: list[str], run_dir: Path, kit: Kit, log_name: str):
-    """run_tool with a private TMPDIR: KLayout's start-up loads the kit's PCell library, which writes
-    and deletes fixed-name files in the temp folder, so parallel runs sharing /tmp can race."""
-    with tempfile.TemporaryDirectory(prefix="odemux_kl_") as tmp:
-        return run_tool(cmd, run_dir, kit, log_name, check=False, env={"TMPDIR": tmp})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -83,14 +68,14 @@ def count_lyrdb(report: Path) -> dict[str, int]:
 
 def drc(gds: Path, top: str, run_dir: Path, kit: Kit) -> DrcResult:
     """Full kit DRC (no density) of `top` in `gds`; results and logs stay in `run_dir`."""
-    gds = _input(gds, "GDS")
+    gds = require_file(gds, "gds")
     run_dir = _fresh_run_dir(run_dir, ("*.lyrdb",))
     cmd = [
         python_exe(), str(kit.drc_script),
         f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--mp=1", "--no_density",
     ]
     t0 = time.monotonic()
-    proc = _run(cmd, run_dir, kit, "odemux_drc.txt")
+    proc = run_tool(cmd, run_dir, kit, "odemux_drc.txt", check=False)
     seconds = time.monotonic() - t0
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if proc.returncode not in (0, 1) or len(reports) != 1:
@@ -156,15 +141,15 @@ def lvsdb_mismatches(lvsdb: Path) -> list[str]:
 
 def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, kit: Kit) -> LvsResult:
     """Kit LVS of `top` in `gds` against the CDL netlist `cdl`; artefacts stay in `run_dir`."""
-    gds = _input(gds, "GDS")
-    cdl = _input(cdl, "CDL netlist")
+    gds = require_file(gds, "gds")
+    cdl = require_file(cdl, "cdl")
     run_dir = _fresh_run_dir(run_dir, ("*.lvsdb", "*.log", "*_extracted.cir"))
     cmd = [
         python_exe(), str(kit.lvs_script),
         f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep",
     ]
     t0 = time.monotonic()
-    proc = _run(cmd, run_dir, kit, "odemux_lvs.txt")
+    proc = run_tool(cmd, run_dir, kit, "odemux_lvs.txt", check=False)
     seconds = time.monotonic() - t0
     base = gds.name.split(".")[0]
     lvsdb = run_dir / f"{base}.lvsdb"

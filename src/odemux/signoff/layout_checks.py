@@ -16,14 +16,13 @@ from typing import Iterable
 import klayout.db as db
 
 from odemux.kit import tech
+from odemux.tools import require_file
 
 MAX_LISTED = 5
 
 
 def _layout(gds: Path) -> db.Layout:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FileNotFoundError(f"GDS {gds} does not exist")
+    gds = require_file(gds, "gds")
     layout = db.Layout()
     layout.read(str(gds))
     return layout

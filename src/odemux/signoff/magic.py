@@ -23,9 +23,9 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from odemux.errors import OdemuxError, ParameterError, ToolFailedError
+from odemux.errors import ParameterError, ToolFailedError
 from odemux.kit import Kit
-from odemux.tools import run_tool, write_atomic
+from odemux.tools import require_file, run_tool, write_atomic
 
 # RC variants of the kit's `ngspice` extraction style ('' is the nominal one). The kit's `(lvs)`
 # variant is left out on purpose: it writes M cards without parasitics.
@@ -42,10 +42,6 @@ LEF_DIRECTIONS = {
 LEF_USES = {"SIGNAL": "signal", "ANALOG": "analog", "POWER": "power", "GROUND": "ground", "CLOCK": "clock"}
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-
-
-class InputFileError(OdemuxError, FileNotFoundError):
-    """An input file (GDS) that does not exist: Magic would silently read an empty cell."""
 
 
 # ---------------------------------------------------------------------------------------------
@@ -328,13 +324,6 @@ def _check_name(value: str, field: str) -> None:
         raise ParameterError(f"{field} = {value!r}: must be a plain identifier (letters, digits, _)")
 
 
-def _check_gds(gds: Path) -> Path:
-    path = Path(gds).expanduser().resolve()
-    if not path.is_file():
-        raise InputFileError(f"gds = {str(gds)!r}: no such GDS file (Magic would read an empty cell)")
-    return path
-
-
 def _run_magic(call: str, work: Path, kit: Kit, what: str) -> str:
     """Run one procedure of magic_procs.tcl in a fresh `work` folder; return Magic's output."""
     if work.exists():
@@ -381,7 +370,7 @@ def extract(
         _check_name(p, "ports")
     if len(set(ports)) != len(ports):
         raise ParameterError(f"ports = {ports}: a port is listed twice")
-    gds_path = _check_gds(gds)
+    gds_path = require_file(gds, "gds")
     tag = variant or "nominal"
     run_dir = Path(run_dir).resolve()
     work = run_dir / f"magic_extract_{tag}"
@@ -435,7 +424,7 @@ def lef(gds: Path, top: str, run_dir: Path, kit: Kit, pins: dict[str, tuple[str,
         if use not in LEF_USES:
             raise ParameterError(f"pins[{name!r}].use = {use!r} is not one of {list(LEF_USES)}")
         words.append(f"{name} {LEF_DIRECTIONS[direction]} {LEF_USES[use]}")
-    gds_path = _check_gds(gds)
+    gds_path = require_file(gds, "gds")
     run_dir = Path(run_dir).resolve()
     work = run_dir / "magic_lef"
     raw = work / f"{top}.lef"
