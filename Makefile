@@ -1,38 +1,59 @@
 # odemux: generator library for the SMILE baseband analog demultiplexer (IHP SG13G2).
-# make setup               install the package, test tools and apt tools
-# make signoff CELL=switch the whole chain for one cell (exits non-zero on any miss)
-# make corners CELL=switch schematic benches over the full corner set on parallel workers
-# make cases CELL=switch   regenerate the committed stimuli in tests/cases/
-# make test                the test suite
+# make setup                    the virtual environment .venv with the package (scripts/setup.sh)
+# make signoff CELL=switch      the whole chain for one cell; PARAMS=file signs off given sizes
+# make characterise CELL=...    the schematic part: sizing, netlists, benches, spec, datasheet
+# make corners CELL=switch      schematic benches over the full corner set on parallel workers
+# make size CELL=switch         the sizing report; PARAMS_OUT=file also writes the sized params
+# make cases CELL=switch        regenerate the committed stimuli in tests/cases/
+# make test                     the test suite
+# SPEC=file picks another spec file. odemux exits 0 (met), 1 (a spec, DRC, LVS or layout miss) or
+# 2 (bad input or a tool error); make shows that code as "odemux exit N" and its own "Error N"
+# (GNU make itself exits 2 whenever a recipe fails).
 
 CELL ?= switch
-PYTHON ?= python3
+PARAMS ?=
+PARAMS_OUT ?=
+SPEC ?=
+SET ?= full
 WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
-export PDK := ihp-sg13g2
+VENV := .venv
+ODEMUX := $(VENV)/bin/odemux
+OPTIONS = --workers $(WORKERS) $(if $(SPEC),--spec $(SPEC))
 
-.PHONY: setup signoff corners size cases unmet test clean
+# Run odemux and keep its exit code in make's error line.
+define odemux
+	@$(ODEMUX) $(1) || { rc=$$?; echo "odemux exit $$rc" >&2; exit $$rc; }
+endef
+
+.PHONY: setup signoff characterise corners size cases unmet test clean
 
 setup:
 	bash scripts/setup.sh
 
-signoff:
-	$(PYTHON) -m odemux --workers $(WORKERS) signoff $(CELL)
+$(ODEMUX):
+	@echo "odemux is not set up in this checkout: run 'bash scripts/setup.sh' first" >&2; exit 2
 
-corners:
-	$(PYTHON) -m odemux --workers $(WORKERS) corners $(CELL) --set full
+signoff: $(ODEMUX)
+	$(call odemux,signoff $(CELL) $(OPTIONS) $(if $(PARAMS),--params $(PARAMS)))
 
-size:
-	$(PYTHON) -m odemux size $(CELL)
+characterise: $(ODEMUX)
+	$(call odemux,characterise $(CELL) $(OPTIONS) $(if $(PARAMS),--params $(PARAMS)))
 
-cases:
-	$(PYTHON) -m odemux cases $(CELL)
+corners: $(ODEMUX)
+	$(call odemux,corners $(CELL) $(OPTIONS) --set $(SET) $(if $(PARAMS),--params $(PARAMS)))
 
-unmet:
-	$(PYTHON) -m odemux unmet
+size: $(ODEMUX)
+	$(call odemux,size $(CELL) $(OPTIONS) $(if $(PARAMS_OUT),--write-params $(PARAMS_OUT)))
 
-test:
-	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile
+cases: $(ODEMUX)
+	$(call odemux,cases $(CELL) $(if $(SPEC),--spec $(SPEC)))
+
+unmet: $(ODEMUX)
+	$(call odemux,unmet $(if $(SPEC),--spec $(SPEC)))
+
+test: $(ODEMUX)
+	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS) --dist loadfile
 
 clean:
 	rm -rf build

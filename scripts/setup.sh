@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# Everything odemux needs on a fresh machine of this kind. The EDA tools (ngspice, KLayout, Magic,
-# Netgen) and the IHP kit come with the machine image under /usr/local/bin and $PDK_ROOT; this
-# script checks they are there and installs the rest.
+# Everything odemux needs on a fresh machine of this kind, installed into this checkout only: a
+# virtual environment .venv (so two checkouts never share an install) that sees the machine's
+# Python packages (the klayout module comes with the kit's tools), with odemux, pytest and
+# pytest-xdist from PyPI. The EDA tools (ngspice, KLayout, Magic) and the IHP kit come with the
+# machine image; this script checks they are there.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -11,12 +13,16 @@ if ! command -v make >/dev/null; then
   apt-get install -y -qq make >/dev/null
 fi
 
-python3 -m pip install -q --disable-pip-version-check -e '.[test]'
+[ -x .venv/bin/python ] || python3 -m venv --system-site-packages .venv
+.venv/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
 
 missing=0
 for tool in ngspice klayout magic; do
   command -v "$tool" >/dev/null || { echo "setup: tool '$tool' is missing from PATH" >&2; missing=1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: kit ihp-sg13g2 is missing under PDK_ROOT=${PDK_ROOT:-/opt/pdk}" >&2; missing=1; }
-[ -x "${PYTHON_EXE:-/opt/eda/bin/python3}" ] || { echo "setup: PYTHON_EXE (the kit scripts' Python with klayout) is missing" >&2; missing=1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "setup: PDK_ROOT is not set (on these machines: export PDK_ROOT=/opt/pdk)" >&2; missing=1; }
+kit=$(sed -n "s/^kit: *//p" spec/odemux.yaml)
+[ -d "${PDK_ROOT:-/nonexistent}/$kit/libs.tech" ] || { echo "setup: the kit $kit (spec/odemux.yaml) is missing under PDK_ROOT" >&2; missing=1; }
+[ -x "${PYTHON_EXE:-}" ] || { echo "setup: PYTHON_EXE (the kit scripts' Python, with klayout) is not set or not executable" >&2; missing=1; }
+.venv/bin/python -c "import klayout.db" 2>/dev/null || { echo "setup: the klayout Python module is not importable in .venv" >&2; missing=1; }
 exit $missing

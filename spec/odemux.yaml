@@ -1,27 +1,31 @@
 # odemux specification table: the figures every cell is held to, as data.
-# Rows: name, cell, kind (binding | stretch), direction (<= | >=), limit, unit, conditions,
-# source, reason. A limit may change once, by a factor of 2 at most, for a written engineering
-# reason: then `original` keeps the first figure and `change` the reason; both are printed.
+# The code reads the kit, the back-end pairing, the corner sets and the rows from here; nothing
+# repeats them in Python. Rows: name, cell, kind (binding | stretch), direction (<= | >=), limit,
+# unit, conditions, source, reason. A limit may change once, by a factor of 2 at most, for a
+# written engineering reason: then `original` keeps the first figure and `change` the reason; both
+# are printed.
 kit: ihp-sg13g2
 
+# Back-end corners: each pairs a resistor and a capacitor model corner with the Magic RC extraction
+# variant that goes with them (a slow back end is high R and high C). "nominal" is Magic's plain
+# ngspice style. A corner names its back end; its name is <mos>_<backend>_<vdd>V_<temp>C.
+backend:
+  typ: {res: res_typ, cap: cap_typ, rc: nominal}
+  wcs: {res: res_wcs, cap: cap_wcs, rc: hrhc}
+  bcs: {res: res_bcs, cap: cap_bcs, rc: lrlc}
+
 corners:
-  # The set CI runs: typical and the two extremes.
+  # Sizing and sign-off (schematic and extracted) run this set: typical and the two extremes.
   short:
-    - {mos: mos_tt, res: res_typ, cap: cap_typ, vdd: 3.3, temp: 27}
-    - {mos: mos_ss, res: res_wcs, cap: cap_typ, vdd: 3.0, temp: 125}
-    - {mos: mos_ff, res: res_bcs, cap: cap_typ, vdd: 3.6, temp: -40}
-  # `make corners` runs every combination of these.
+    - {mos: mos_tt, backend: typ, vdd: 3.3, temp: 27}
+    - {mos: mos_ss, backend: wcs, vdd: 3.0, temp: 125}
+    - {mos: mos_ff, backend: bcs, vdd: 3.6, temp: -40}
+  # `make corners` runs every combination of these (5 x 3 x 3 x 3 = 135).
   full:
     mos: [mos_tt, mos_ss, mos_ff, mos_sf, mos_fs]
-    res: [res_typ, res_bcs, res_wcs]
+    backend: [typ, bcs, wcs]
     vdd: [3.0, 3.3, 3.6]
     temp: [-40, 27, 125]
-
-# Magic RC extraction variant paired with each back-end (resistor) corner; "" is Magic's nominal style.
-rc_pairing:
-  res_typ: ""
-  res_wcs: hrhc
-  res_bcs: lrlc
 
 rows:
   - name: switch.ron

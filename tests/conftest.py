@@ -9,8 +9,9 @@ import pytest
 
 from odemux.cells.switch import SwitchPair
 from odemux.cells.switch.layout import write_gds
+from odemux.cells.registry import cell_flow
 from odemux.flow import size_and_draw
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.kit import tech
 from odemux.tools import write_atomic
 
@@ -25,7 +26,7 @@ def build_layout(cell: SwitchPair, folder: Path) -> tuple[Path, Path]:
 @pytest.fixture(scope="module")
 def main_cell(tmp_path_factory) -> SwitchPair:
     """The product: sized by hand analysis and corrected once by its own layout's extraction."""
-    return size_and_draw("switch", tmp_path_factory.mktemp("main"), get_kit(), workers=2)[0].cell
+    return size_and_draw(cell_flow("switch"), tmp_path_factory.mktemp("main"), current().kit(), workers=2)[0].cell
 
 
 @pytest.fixture(scope="module")

@@ -6,15 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from odemux.cells.switch import flow
-from odemux.kit import get_kit
+from odemux.cells.switch.flow import FLOW
+from odemux.spec import current
 
 CASES = Path(__file__).parent / "cases" / "switch"
-CORNERS = [c.name for c in get_kit().short_corners()]
+CORNERS = [c.name for c in current().corner_set("short")]
 
 
 def test_committed_cases_are_current(tmp_path):
-    written = flow.write_cases(tmp_path)
+    written = FLOW.write_cases(tmp_path, current().corner_set("short"))
     assert len(written) == 3 * 4
     for path in written:
         committed = CASES / path.relative_to(tmp_path)
@@ -24,7 +24,7 @@ def test_committed_cases_are_current(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_deck_runs_one_thread_at_its_corner(corner):
-    c = get_kit().corner_by_name(corner)
+    c = current().corner(corner)
     for deck in (CASES / corner).glob("*.cir"):
         text = deck.read_text()
         assert ".option num_threads=1" in text
@@ -33,7 +33,7 @@ def test_every_deck_runs_one_thread_at_its_corner(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_isolation_stimulus_matches_spec_conditions(corner):
-    vdd = get_kit().corner_by_name(corner).vdd
+    vdd = current().corner(corner).vdd
     text = (CASES / corner / "iso_ac.cir").read_text()
     assert re.search(r"^Ven\s+en_drv\s+0\s+DC 0$", text, re.M)
     assert re.search(rf"^Venb\s+enb_drv\s+0\s+DC {vdd:g}$", text, re.M)
@@ -48,7 +48,7 @@ def test_isolation_stimulus_matches_spec_conditions(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_ron_stimulus_matches_spec_conditions(corner):
-    vdd = get_kit().corner_by_name(corner).vdd
+    vdd = current().corner(corner).vdd
     text = (CASES / corner / "ron_dc.cir").read_text()
     assert re.search(rf"^Ven\s+en\s+0\s+DC {vdd:g}$", text, re.M) and re.search(r"^Venb\s+en_b\s+0\s+DC 0$", text, re.M)
     assert "dc Vcm 1.45 1.85 0.05" in text

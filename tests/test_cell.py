@@ -34,7 +34,7 @@ def test_just_inside_limits_pass():
 
 def test_unknown_kit():
     with pytest.raises(UnknownKitError, match="nokit"):
-        SwitchPair(**GOOD, kit_name="sky130A")
+        SwitchPair(**GOOD, kit_name="nokit")
 
 
 def test_frozen():

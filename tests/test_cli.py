@@ -1,42 +1,80 @@
-"""Command-line exit codes: any miss in sign-off or the corner sweep is a non-zero exit."""
+"""Command line: exit codes 0 / 1 / 2, the summary, options on either side of the command."""
+
+import json
+
+import pytest
 
 import odemux.flow
 from odemux.cli import main
 
 
-def _report(passed: bool) -> dict:
+def _report(passed: bool, mode: str = "signoff") -> dict:
+    row = {"row": "switch.ron", "corner": "tt_typ_3.3V_27C", "view": "extracted", "value": 80.0 if passed else 100.5,
+           "limit": 100, "margin": 20.0 if passed else -0.5, "pass": passed}
     return {
-        "cell": "switch",
-        "top": "odemux_switch",
-        "drc": {"errors": 0 if passed else 1},
-        "lvs": {"match": True},
-        "rows": [{"row": "switch.ron", "corner": "tt_typ_3.3V_27C", "view": "extracted", "value": 80.0 if passed else 100.5,
-                  "limit": 100, "margin": 20.0 if passed else -0.5, "pass": passed}],
+        "cell": "switch", "mode": mode, "top": "odemux_switch", "corners": 3,
+        "drc": {"errors": 0 if passed else 1}, "lvs": {"match": True}, "layout": {"problems": []},
+        "rows": [row],
+        "summary": [dict(row, unit="ohm", direction="<=")],
         "problems": [] if passed else ["DRC: 1 errors {'M1.b': 1}", "switch.ron at tt_typ_3.3V_27C (extracted): missed and not on the unmet list"],
         "pass": passed,
     }
 
 
-def test_signoff_exit_codes(monkeypatch, tmp_path, capsys):
-    for passed, code in ((True, 0), (False, 1)):
-        monkeypatch.setattr(odemux.flow, "run_signoff", lambda *a, p=passed: _report(p))
-        assert main(["--build", str(tmp_path), "signoff", "switch", "--no-datasheet"]) == code
-        out = capsys.readouterr().out
-        assert ("signoff PASS" in out) is passed and ("FAIL: DRC: 1 errors" in out) is not passed
-        assert ("100.50 ohm" in out and "MISSED" in out) is not passed
+def _fake_run(passed: bool):
+    def run_cell(cell, mode, folder, workers, given):
+        (folder / f"{mode}.json").write_text(json.dumps(_report(passed, mode)))
+        return _report(passed, mode)
+
+    return run_cell
+
+
+@pytest.mark.parametrize("passed, code", [(True, 0), (False, 1)], ids=["met", "miss"])
+def test_signoff_exit_codes_and_summary(monkeypatch, tmp_path, capsys, passed, code):
+    monkeypatch.setattr(odemux.flow, "run_cell", _fake_run(passed))
+    assert main(["signoff", "switch", "--build", str(tmp_path), "--no-publish"]) == code
+    out = capsys.readouterr().out
+    assert ("signoff PASS" in out) is passed and ("FAIL: DRC: 1 errors" in out) is not passed
+    assert ("100.50 ohm" in out and "MISSED" in out) is not passed
+    kept = [p.name for p in tmp_path.iterdir() if not p.name.startswith(".")]
+    assert kept == (["switch"] if passed else [next(n for n in kept if n.startswith("switch.failed-"))])
+
+
+def test_options_before_or_after_the_command(monkeypatch, tmp_path, capsys):
+    seen = []
+    monkeypatch.setattr(odemux.flow, "run_cell", lambda cell, mode, folder, workers, given: seen.append(workers) or _report(True))
+    assert main(["--workers", "3", "signoff", "switch", "--build", str(tmp_path / "a"), "--no-publish"]) == 0
+    assert main(["--build", str(tmp_path / "b"), "signoff", "--workers", "5", "switch", "--no-publish"]) == 0
+    assert main(["--workers", "2", "signoff", "switch", "--workers", "6", "--build", str(tmp_path / "c"), "--no-publish"]) == 0
+    assert seen == [3, 5, 6]
+    assert (tmp_path / "a" / "switch").is_dir() and (tmp_path / "b" / "switch").is_dir()
 
 
 def test_corners_exit_code_on_a_miss(monkeypatch, tmp_path, capsys):
-    report = dict(_report(False), set="full", corners=135)
+    report = dict(_report(False), set="full", corners=135, mode="corners")
     monkeypatch.setattr(odemux.flow, "run_corners", lambda *a: report)
-    assert main(["--build", str(tmp_path), "corners", "switch"]) == 1
-    assert "135 corners: FAIL" in capsys.readouterr().out
+    assert main(["corners", "switch", "--build", str(tmp_path), "--params", "views/switch/odemux_switch.params.yaml"]) == 1
+    out = capsys.readouterr().out
+    assert "worst case per row over 135 corners" in out and "corners FAIL" in out
 
 
-def test_unmet_list_printout(monkeypatch, capsys):
-    import odemux.spec
+def test_version_and_help(capsys):
+    assert main(["--version"]) == 0
+    assert capsys.readouterr().out.startswith("odemux 0.")
+    assert main(["signoff", "--help"]) == 0
+    out = capsys.readouterr().out
+    for text in ("{switch}", "--params FILE", "exit codes:", "0    done", "1    a miss", "2    bad input"):
+        assert text in out
 
-    monkeypatch.setattr(odemux.spec, "unmet_entries", lambda: [{"row": "switch.isolation", "corner": "all", "reason": "shunt too small"}])
-    assert main(["unmet"]) == 0
+
+def test_unmet_list_printout(tmp_path, capsys):
+    import shutil
+
+    from odemux.spec import current
+
+    spec = tmp_path / "odemux.yaml"
+    shutil.copy(current().file, spec)
+    (tmp_path / "unmet.yaml").write_text("unmet:\n  - {row: switch.isolation, corner: all, reason: shunt too small}\n")
+    assert main(["unmet", "--spec", str(spec)]) == 0
     out = capsys.readouterr().out
     assert "1 figure(s) not yet met" in out and "switch.isolation at all: shunt too small" in out

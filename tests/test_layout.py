@@ -13,13 +13,13 @@ from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.cell import TOP
 from odemux.cells.switch.layout import write_gds
 from odemux.errors import ParameterError, ToolFailedError
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.kit import tech
 from odemux.layout.run import generate_gds
 from odemux.signoff.klayout import drc, lvs
 from odemux.signoff.layout_checks import check_layout
 
-KIT = get_kit()
+KIT = current().kit()
 
 
 def test_main_is_the_signed_off_product(main_cell):
@@ -149,15 +149,15 @@ def test_bad_sizes_raise_before_any_file(tmp_path, series, shunt, message):
 
 
 def test_write_gds_checks_sizes_itself(tmp_path):
-    """write_gds re-checks (a cell altered after construction) and applies the layout's own limit."""
+    """write_gds re-checks (a cell altered after construction), the layout's own limit included."""
     out = tmp_path / "bad.gds"
     cell = SwitchPair(series=Mos(160.0, 0.45, 16), shunt=Mos(20.0, 0.45, 4))
     object.__setattr__(cell, "series", Mos(160.0, 0.45, 15))
     with pytest.raises(ParameterError, match=r"series\.ng = 15"):
         write_gds(cell, out)
-    tall = SwitchPair(series=Mos(64.0, 0.45, 2), shunt=Mos(20.0, 0.45, 4))  # 32 um fingers: kit-legal
-    with pytest.raises(ParameterError, match=r"series\.w = 64\.0 um gives 32 um per finger, above .* 30\.0 um"):
-        write_gds(tall, out)
+    object.__setattr__(cell, "series", Mos(64.0, 0.45, 2))  # 32 um fingers: kit-legal, too tall for the layout
+    with pytest.raises(ParameterError, match=r"series\.w = 64\.0 um gives 32 um per finger, above the layout's maximum 30\.0 um"):
+        write_gds(cell, out)
     assert not out.exists() and list(tmp_path.iterdir()) == []
 
 

@@ -8,12 +8,12 @@ from conftest import build_layout
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.cell import TOP
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.signoff import faults
 from odemux.signoff.klayout import drc, lvs
 from odemux.signoff.layout_checks import check_layout
 
-KIT = get_kit()
+KIT = current().kit()
 
 
 @pytest.mark.parametrize(

@@ -10,14 +10,14 @@ import pytest
 from conftest import drop_label, edited_gds
 from odemux.cells.switch import PINS
 from odemux.cells.switch.cell import TOP
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.kit import tech
 from odemux.signoff import faults
 from odemux.signoff.klayout import lvs
 from odemux.signoff.layout_checks import check_layout
 from odemux.tools import write_atomic
 
-KIT = get_kit()
+KIT = current().kit()
 
 
 def test_short_fails_lvs(built, tmp_path):

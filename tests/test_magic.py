@@ -9,13 +9,13 @@ import pytest
 
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
-from odemux.cells.switch.flow import LEF_PINS
+from odemux.cells.switch.flow import FLOW
 from odemux.errors import ParameterError, ToolFailedError
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.signoff import magic
 from odemux.sim.ngspice import run_deck
 
-KIT = get_kit()
+KIT = current().kit()
 VARIANTS = ("", "hrhc", "lrlc")
 
 
@@ -145,7 +145,7 @@ def test_wrong_gds_path_is_an_error(layout, tmp_path):
     with pytest.raises(FileNotFoundError, match="nothing_here.gds"):
         magic.extract(missing, cell.name, tmp_path, KIT, "", PINS)
     with pytest.raises(FileNotFoundError, match="gds = "):
-        magic.lef(missing, cell.name, tmp_path, KIT, LEF_PINS)
+        magic.lef(missing, cell.name, tmp_path, KIT, FLOW.lef_pins)
 
 
 def test_wrong_top_cell_is_an_error(layout, tmp_path):
@@ -185,11 +185,11 @@ def _boundary_um(gds: Path, top: str) -> tuple[float, float]:
 
 def test_lef_has_size_and_pins(layout, tmp_path):
     gds, cell = layout
-    path = magic.lef(gds, cell.name, tmp_path, KIT, LEF_PINS)
+    path = magic.lef(gds, cell.name, tmp_path, KIT, FLOW.lef_pins)
     (macro,) = magic.parse_lef(path.read_text())
     assert macro.name == cell.name
     assert macro.size == pytest.approx(_boundary_um(gds, cell.name), abs=1e-3)
-    assert macro.pins == LEF_PINS
+    assert macro.pins == FLOW.lef_pins
     assert len(macro.pins) == 7
     assert "END LIBRARY" in path.read_text()
 
@@ -197,4 +197,4 @@ def test_lef_has_size_and_pins(layout, tmp_path):
 def test_lef_bad_direction_names_the_pin(layout, tmp_path):
     gds, cell = layout
     with pytest.raises(ParameterError, match=r"pins\['en'\]\.direction = 'IN'"):
-        magic.lef(gds, cell.name, tmp_path, KIT, dict(LEF_PINS, en=("IN", "SIGNAL")))
+        magic.lef(gds, cell.name, tmp_path, KIT, dict(FLOW.lef_pins, en=("IN", "SIGNAL")))

@@ -3,35 +3,45 @@
 import json
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from odemux import datasheet
-from odemux.kit import get_kit
-from odemux.spec import rows
+from odemux.spec import current, rows
 
 VIEWS = ("schematic", "extracted")
 
 
 @pytest.fixture(scope="module")
-def report(tmp_path_factory):
+def run(tmp_path_factory) -> tuple[dict, Path]:
     build = tmp_path_factory.mktemp("build")
     proc = subprocess.run(
-        [sys.executable, "-m", "odemux", "--build", str(build), "--workers", "4", "signoff", "switch", "--no-datasheet"],
+        [sys.executable, "-m", "odemux", "signoff", "switch", "--build", str(build), "--workers", "4", "--no-publish"],
         capture_output=True, text=True, stdin=subprocess.DEVNULL,
     )
     print(proc.stdout, proc.stderr)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    return json.loads((build / "switch" / "signoff.json").read_text())
+    folder = build / "switch"
+    assert f"signoff PASS: {folder / 'signoff.json'}" in proc.stdout
+    return json.loads((folder / "signoff.json").read_text()), folder
 
 
-def test_views_and_paths(report):
+@pytest.fixture(scope="module")
+def report(run) -> dict:
+    return run[0]
+
+
+def test_views_and_paths(run):
+    report, folder = run
     top = report["top"]
-    for key in ("gds", "cdl", "spice", "lef"):
-        assert report[key].endswith((".gds", ".cdl", ".spice", ".lef")) and top in report[key]
-    lef = open(report["lef"]).read()
+    files = report["files"]
+    for key, ending in (("gds", ".gds"), ("cdl", ".cdl"), ("spice", ".spice"), ("lef", ".lef"), ("params", ".params.yaml")):
+        assert files[key].endswith(ending) and top in files[key] and (folder / files[key]).is_file()
+    lef = (folder / files["lef"]).read_text()
     assert f"MACRO {top}" in lef and lef.count("  PIN ") + lef.count("\n  PIN") >= 7
-    assert f".subckt {top} inp inn outp outn en en_b vss" in open(report["spice"]).read()
+    assert f".subckt {top} inp inn outp outn en en_b vss" in (folder / files["spice"]).read_text()
+    assert sorted(p.name for p in folder.parent.iterdir() if not p.name.startswith(".")) == ["switch"], "no running or failed folder left"
 
 
 def test_drc_clean_and_lvs_match(report):
@@ -41,7 +51,7 @@ def test_drc_clean_and_lvs_match(report):
 
 
 def test_every_row_met_at_every_short_corner_and_view(report):
-    corners = [c.name for c in get_kit().short_corners()]
+    corners = [c.name for c in current().corner_set("short")]
     table = rows("switch")
     got = {(r["row"], r["corner"], r["view"]): r for r in report["rows"]}
     assert len(got) == len(report["rows"]) == len(table) * len(corners) * len(VIEWS)
@@ -52,12 +62,15 @@ def test_every_row_met_at_every_short_corner_and_view(report):
                 assert r["pass"] and r["limit"] == row.limit and row.passes(r["value"]), r
 
 
-def test_extraction_is_paired_and_real(report):
-    kit = get_kit()
-    assert report["rc_pairing"] == {c.name: kit.rc_variant(c) or "nominal" for c in kit.short_corners()}
-    assert set(report["extracted"]) == {"nominal", "hrhc", "lrlc"}
-    for path in report["extracted"].values():
-        text = open(path).read()
+def test_extraction_is_paired_and_real(report, run):
+    short = current().corner_set("short")
+    assert report["rc_pairing"] == {c.name: c.rc for c in short} == {
+        "tt_typ_3.3V_27C": "nominal", "ss_wcs_3.0V_125C": "hrhc", "ff_bcs_3.6V_-40C": "lrlc"}
+    assert [(c["res"], c["cap"]) for c in report["corners"]] == [("res_typ", "cap_typ"), ("res_wcs", "cap_wcs"), ("res_bcs", "cap_bcs")]
+    folder = run[1]
+    assert set(report["files"]["extracted"]) == {"nominal", "hrhc", "lrlc"}
+    for path in report["files"]["extracted"].values():
+        text = (folder / path).read_text()
         assert any(line.upper().startswith("C") for line in text.splitlines()), "no parasitic capacitance extracted"
     # the extracted view carries parasitics the schematic has not: its figures differ
     by = {(r["row"], r["corner"], r["view"]): r["value"] for r in report["rows"]}
@@ -88,10 +101,26 @@ def test_row_figure_is_the_worst_case(report):
             assert abs(min(mine) - r["value"]) < 0.5
 
 
-def test_committed_datasheet_and_views_are_current(report):
-    assert datasheet.render(report) == datasheet.path_for("switch").read_text(), "run `make signoff CELL=switch` and commit the datasheet"
-    for key, committed in datasheet.view_paths("switch", report).items():
-        assert committed.read_text() == open(report[key]).read(), f"{committed} is stale: run `make signoff CELL=switch`"
+def test_committed_datasheet_and_views_are_current(run):
+    """What a passing sign-off publishes is what the checkout holds: run `make signoff CELL=switch` and commit."""
+    report, folder = run
+    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in datasheet.VIEW_KEYS}}
+    targets = datasheet.targets(report)
+    assert set(targets) == set(sources) and targets["datasheet"] == current().root / "docs" / "datasheets" / "switch.md"
+    for key, committed in targets.items():
+        assert committed.read_text() == sources[key].read_text(), f"{committed} is stale: run `make signoff CELL=switch`"
+
+
+def test_summary_is_the_least_margin_of_each_row(report):
+    """The summary's figure per row is the worst over corners and views (a max taken for a min would show)."""
+    table = rows("switch")
+    assert [s["row"] for s in report["summary"]] == list(table)
+    for s in report["summary"]:
+        mine = [r for r in report["rows"] if r["row"] == s["row"]]
+        worst = min(mine, key=lambda r: r["margin"])
+        assert (s["value"], s["corner"], s["view"]) == (worst["value"], worst["corner"], worst["view"])
+        values = [r["value"] for r in mine]
+        assert s["value"] == (max(values) if table[s["row"]].direction == "<=" else min(values))
 
 
 def test_hand_analysis_predicts_the_benches(report):

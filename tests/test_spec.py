@@ -3,7 +3,7 @@
 import pytest
 
 from odemux.errors import ParameterError
-from odemux.spec import Row, check, judge, load_spec, released, rows
+from odemux.spec import Row, UnmetEntry, check, current, judge, released, rows
 
 TABLE = rows("switch")
 
@@ -65,12 +65,15 @@ def test_limit_change_rules():
 def test_unmet_list_rules():
     miss = check(TABLE["switch.ron"], 150.0, "ss_wcs_3.0V_125C", "schematic")
     met = check(TABLE["switch.ron"], 50.0, "ss_wcs_3.0V_125C", "schematic")
-    listed = [{"row": "switch.ron", "corner": "ss_wcs_3.0V_125C", "reason": "test"}]
-    assert judge([miss], TABLE, [], False) == ["switch.ron at ss_wcs_3.0V_125C (schematic): missed and not on the unmet list"]
+    listed = (UnmetEntry("switch.ron", "ss_wcs_3.0V_125C", "test"),)
+    assert judge([miss], TABLE, (), False) == ["switch.ron at ss_wcs_3.0V_125C (schematic): missed and not on the unmet list"]
     assert judge([miss], TABLE, listed, False) == []
     assert "binding miss after a release" in judge([miss], TABLE, listed, True)[0]
     assert "met now" in judge([met], TABLE, listed, False)[0]
-    assert judge([met], TABLE, [], True) == []
+    assert judge([met], TABLE, (), True) == []
+    # an entry for a corner this run did not check is neither used nor stale
+    other = check(TABLE["switch.ron"], 50.0, "tt_typ_3.3V_27C", "schematic")
+    assert judge([other], TABLE, listed, False) == []
 
 
 def test_release_detection(tmp_path):
@@ -82,6 +85,6 @@ def test_release_detection(tmp_path):
 
 
 def test_spec_file_is_one_table():
-    spec = load_spec()
-    assert set(spec) == {"kit", "corners", "rc_pairing", "rows"}
-    assert len({r["name"] for r in spec["rows"]}) == len(spec["rows"])
+    spec = current()
+    assert spec.file == current().root / "spec" / "odemux.yaml" and spec.unmet_file.name == "unmet.yaml"
+    assert len(spec.rows) == len(set(spec.rows))

@@ -6,7 +6,7 @@ import pytest
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import SwitchPair
 from odemux.cells.switch.sizing import mos_for_width, size_switch
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.sim.ngspice import Dut
 from odemux.spec import check, rows
 
@@ -30,7 +30,7 @@ def test_series_sized_at_worst_short_corner(sizing):
     assert worst.series_top.ron(sizing.cell.series) <= sizing.ron_target
     # one finger pair fewer would miss the target: the size is the smallest that meets it
     s = sizing.cell.series
-    assert worst.series_top.ron(mos_for_width(s.w - 2 * 10.0, s.l, get_kit())) > sizing.ron_target
+    assert worst.series_top.ron(mos_for_width(s.w - 2 * 10.0, s.l, current().kit())) > sizing.ron_target
 
 
 def test_shunt_share_of_isolation(sizing):
@@ -48,10 +48,10 @@ def test_sizing_report_prints_hand_beside_sim(sizing):
 
 
 def test_quarter_width_series_switch_fails_ron(sizing, tmp_path):
-    kit = get_kit()
+    kit = current().kit()
     good = sizing.cell
     bad = SwitchPair(series=mos_for_width(good.series.w / 4, good.series.l, kit), shunt=good.shunt)
-    slow = kit.short_corners()[1]
+    slow = current().corner_set("short")[1]
     row = rows("switch")["switch.ron"]
     ron_good, _ = benches.ron_dc(Dut(good.name, good.spice()), slow, kit, tmp_path / "good")
     ron_bad, _ = benches.ron_dc(Dut(bad.name, bad.spice()), slow, kit, tmp_path / "bad")

@@ -6,7 +6,7 @@ from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.layout import write_gds
 from odemux.errors import ToolMissingError
-from odemux.kit import get_kit
+from odemux.spec import current
 from odemux.sim.ngspice import run_deck
 from odemux.signoff.magic import extract
 from odemux.tools import write_atomic
@@ -23,7 +23,7 @@ def no_tools(tmp_path, monkeypatch):
 
 def test_missing_ngspice(no_tools, tmp_path):
     with pytest.raises(ToolMissingError, match="'ngspice'"):
-        run_deck("* nothing\n.end\n", tmp_path / "run", get_kit())
+        run_deck("* nothing\n.end\n", tmp_path / "run", current().kit())
     assert not (tmp_path / "run").exists()
 
 
@@ -38,7 +38,7 @@ def test_missing_magic(no_tools, tmp_path):
     gds = tmp_path / "cell.gds"
     gds.write_bytes(b"")
     with pytest.raises(ToolMissingError, match="'magic'"):
-        extract(gds, CELL.name, tmp_path / "ext", get_kit(), "", PINS)
+        extract(gds, CELL.name, tmp_path / "ext", current().kit(), "", PINS)
     assert not list((tmp_path / "ext").glob("*.spice"))
 
 
@@ -54,8 +54,8 @@ def test_missing_input_file_names_the_field(tmp_path):
 
     missing = tmp_path / "nothing_here.gds"
     calls = [
-        lambda: drc(missing, "top", tmp_path / "drc", get_kit()),
-        lambda: lvs(missing, missing, "top", tmp_path / "lvs", get_kit()),
+        lambda: drc(missing, "top", tmp_path / "drc", current().kit()),
+        lambda: lvs(missing, missing, "top", tmp_path / "lvs", current().kit()),
         lambda: check_layout(missing, "top", PINS),
         lambda: faults.short_nets(missing, tmp_path / "out.gds", "inp", "vss"),
     ]

@@ -1,129 +1,333 @@
-"""Command line: odemux {signoff,corners,size,netlist,spec,unmet} ..."""
+"""odemux: size, characterise and sign off the cells of the SMILE baseband demultiplexer.
+
+Runs inside an odemux checkout: the spec (spec/odemux.yaml) and the unmet list (spec/unmet.yaml)
+are found from the working folder, or given with --spec. Options go before or after the command.
+"""
 
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
+from importlib.metadata import PackageNotFoundError, version
 from pathlib import Path
 
-from odemux.errors import OdemuxError
+import yaml
+
+from odemux import progress
+from odemux.cells.registry import CELL_FLOWS
+from odemux.errors import OdemuxError, ParameterError
+
+EXIT_MET, EXIT_MISS, EXIT_ERROR, EXIT_INTERRUPTED = 0, 1, 2, 130
+
+EPILOG = """exit codes:
+  0    done: every row met, DRC clean, LVS match, layout checks passed
+  1    a miss: a spec row not on the unmet list, DRC, LVS or a layout check; the run's folder is
+       kept as <target>.failed-<stamp>, the previous result, views/ and the datasheet are untouched
+  2    bad input or a tool error (argument, params file, spec, kit, tool, folder, a busy cell)
+  130  interrupted (Ctrl-C or SIGTERM): tools stopped, the partial folder kept as .failed-<stamp>
+make keeps the code in its message ("odemux exit N"); make itself exits 2 on any failed recipe.
+"""
 
 
-def _print_rows(report: dict) -> None:
-    from odemux.spec import rows
-
-    table = rows(report["cell"])
-    for r in report["rows"]:
-        verdict = "met" if r["pass"] else "MISSED"
-        unit = table[r["row"]].unit
-        print(f"  {r['row']:<18} {r['corner']:<20} {r.get('view', 'schematic'):<10} {r['value']:9.2f} {unit:<4} limit {r['limit']:g}  margin {r['margin']:+.2f}  {verdict}")
+def _version() -> str:
+    try:
+        return version("odemux")
+    except PackageNotFoundError:
+        return "unknown (not installed)"
 
 
-def cmd_signoff(args) -> int:
+def _workers(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1 or str(value) != text.strip():
+        raise argparse.ArgumentTypeError(f"must be a whole number of workers >= 1, got {text!r}")
+    return value
+
+
+def _common(parser: argparse.ArgumentParser, top: bool) -> None:
+    """The options every command takes, before or after its name; a value given after wins."""
+    default = (lambda value: value) if top else (lambda value: argparse.SUPPRESS)
+    parser.add_argument("--spec", type=Path, metavar="FILE", default=default(None),
+                        help="spec file (default: spec/odemux.yaml of the checkout around the working folder); "
+                             "its unmet list is unmet.yaml beside it")
+    parser.add_argument("--build", type=Path, metavar="DIR", default=default(None),
+                        help="build folder (default: build/ of the checkout)")
+    parser.add_argument("--workers", type=_workers, metavar="N", default=default(None),
+                        help="parallel ngspice workers, a whole number >= 1 (default: the number of cores)")
+
+
+def _corner_set_help() -> str:
+    from odemux import spec
+
+    try:
+        sets = sorted(spec.load(*spec.locate()).corner_sets)
+    except OdemuxError:
+        sets = list(spec.REQUIRED_SETS)
+    return f"corner set of the spec, one of {{{','.join(sets)}}} (default: full)"
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(prog="odemux", description=__doc__, epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--version", action="version", version=f"odemux {_version()}")
+    _common(parser, top=True)
+    sub = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    cells = sorted(CELL_FLOWS)
+    cell_help = f"the cell, one of {{{','.join(cells)}}}"
+    params_help = "sign off exactly these sizes (a YAML file of the cell's dataclass fields, as `size --write-params` writes it)"
+
+    def command(name: str, func, help_text: str, cell: bool = True) -> argparse.ArgumentParser:
+        p = sub.add_parser(name, help=help_text, description=help_text, epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+        _common(p, top=False)
+        if cell:
+            p.add_argument("cell", choices=cells, metavar="CELL", help=cell_help)
+        p.set_defaults(func=func)
+        return p
+
+    p = command("signoff", cmd_run, "the whole chain for one cell: sizing, netlists, layout, DRC, LVS, extraction, benches, spec, LEF, datasheet")
+    p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
+    p.add_argument("--no-publish", dest="publish", action="store_false", help="do not write views/<cell>/ and docs/datasheets/<cell>.md")
+    p = command("characterise", cmd_run, "the schematic part for one cell: sizing, netlists, benches at the short corners, spec, datasheet")
+    p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
+    p.add_argument("--no-publish", dest="publish", action="store_false", help="do not publish (only a cell without a layout publishes here)")
+    p = command("corners", cmd_corners, "schematic benches over a corner set of the spec, on parallel workers")
+    p.add_argument("--set", default="full", metavar="NAME", help=_corner_set_help())
+    p.add_argument("--params", type=Path, metavar="FILE", help="run these sizes instead of sizing the cell")
+    p = command("size", cmd_size, "size the cell by hand analysis and print the sizing report")
+    p.add_argument("--params", type=Path, metavar="FILE", help="analyse these sizes instead of choosing them")
+    p.add_argument("--write-params", type=Path, metavar="FILE", help="also write the sized cell's params (the format --params reads)")
+    p = command("netlist", cmd_netlist, "print the sized cell's netlist")
+    p.add_argument("--format", default="spice", choices=["spice", "cdl"], help="spice (ngspice subcircuit) or cdl (for LVS); default spice")
+    p.add_argument("--params", type=Path, metavar="FILE", help="these sizes instead of sizing the cell")
+    p = command("cases", cmd_cases, "write the generated stimuli: every bench deck at the short corners")
+    p.add_argument("--folder", type=Path, default=Path("tests/cases"), metavar="DIR", help="where (default tests/cases); decks go to DIR/<cell>/")
+    command("spec", cmd_spec, "print the spec table", cell=False)
+    command("unmet", cmd_unmet, "print the unmet list", cell=False)
+    return parser
+
+
+# ---------------------------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------------------------
+
+
+def load_params(flow, path: Path):
+    """The cell of a params file: its dataclass's fields, validated like any cell."""
+    from odemux.cells.common import from_params
+    from odemux.tools import require_file
+
+    path = require_file(path, "--params")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as err:
+        raise ParameterError(f"--params {path}: not valid YAML: {getattr(err, 'problem', err)}") from None
+    return from_params(flow.cell_type, data, f"--params {path}")
+
+
+def _build_root(args) -> Path:
+    from odemux.spec import current
+
+    if args.build is not None:
+        return args.build
+    root = current().root
+    return (root / "build") if root else Path("build")
+
+
+def _tools(flow, command: str, given) -> tuple[tuple[str, ...], bool]:
+    """(tools, needs $PYTHON_EXE) of a command on a cell."""
+    draws = flow.has_layout and not (command == "corners" and given is not None)
+    tools = ("ngspice", *(("klayout", "magic") if draws else ()))
+    return tools, command == "signoff" and flow.has_layout
+
+
+def _run_in_build(args, target: str, work) -> int:
+    """Check, lock the cell, run `work(folder, given)` in a fresh folder, keep it only if it passes."""
+    from odemux import preflight
+    from odemux.build import BuildRun, CellLock
+    from odemux.cells.registry import cell_flow
+    from odemux.spec import current
+
+    flow = cell_flow(args.cell)
+    given = load_params(flow, args.params) if getattr(args, "params", None) else None
+    build_root = _build_root(args)
+    tools, needs_python = _tools(flow, args.command, given)
+    folders = {"--build": build_root}
+    if getattr(args, "publish", False):
+        from odemux.datasheet import publishes
+
+        if publishes(flow, args.command):
+            root = current().root
+            if root is None:
+                raise ParameterError("not inside an odemux checkout: nothing to publish into; pass --no-publish")
+            folders.update({"datasheet folder": root / "docs" / "datasheets", "views folder": root / "views" / flow.name})
+    preflight.check(current().kit(), tools, needs_python, folders)
+    progress.start(f"odemux {args.command} {args.cell}")
+    with CellLock(build_root, flow.name), BuildRun(build_root / target) as run:
+        report = work(flow, run.work, given)
+        if report.get("pass", True):
+            run.commit()
+    folder = run.target if run.failed is None else run.failed
+    return _finish(args, flow, report, folder)
+
+
+def _finish(args, flow, report: dict, folder: Path) -> int:
     from odemux import datasheet
-    from odemux.flow import run_signoff
-    from odemux.tools import write_atomic
 
-    report = run_signoff(args.cell, Path(args.build), args.workers, args.kit)
-    print(f"{report['top']}: DRC {report['drc']['errors']} errors, LVS {'match' if report['lvs']['match'] else 'NO MATCH'}")
-    _print_rows(report)
-    if args.datasheet:
-        print(f"datasheet: {write_atomic(datasheet.path_for(args.cell), datasheet.render(report))}")
-        for view in datasheet.publish_views(report):
-            print(f"view: {view}")
+    if "summary" not in report:
+        return EXIT_MET
+    _print_summary(report, folder)
+    if report["pass"] and getattr(args, "publish", False) and datasheet.publishes(flow, args.command):
+        for path in datasheet.publish(report, folder):
+            print(f"published: {path}")
+    verdict = "PASS" if report["pass"] else "FAIL"
+    print(f"{args.command} {verdict}: {folder / (report['mode'] + '.json')}")
+    if not report["pass"]:
+        print(f"(the previous {folder.name.split('.failed-')[0]} and anything published were left as they were)")
+    return EXIT_MET if report["pass"] else EXIT_MISS
+
+
+def _print_summary(report: dict, folder: Path) -> None:
+    print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over "
+          f"{report.get('corners') if isinstance(report.get('corners'), int) else len(report['corners'])} corners")
+    print(f"  {'row':<20} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
+    for s in report["summary"]:
+        verdict = "met" if s["pass"] else "MISSED"
+        print(f"  {s['row']:<20} {s['value']:>8.2f} {s['unit']:<3}  {s['corner']:<20} {s['view']:<10} "
+              f"{s['direction']} {s['limit']:<7g}  {s['margin']:>+10.2f}  {verdict}")
+    if "drc" in report:
+        print(f"  DRC {report['drc']['errors']} errors, LVS {'match' if report['lvs']['match'] else 'NO MATCH'}, "
+              f"layout checks {'passed' if not report['layout']['problems'] else 'FAILED'}")
     for problem in report["problems"]:
         print(f"FAIL: {problem}")
-    print(f"signoff {'PASS' if report['pass'] else 'FAIL'}: {Path(args.build) / args.cell / 'signoff.json'}")
-    return 0 if report["pass"] else 1
+
+
+# ---------------------------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------------------------
+
+
+def cmd_run(args) -> int:
+    from odemux.flow import run_cell
+
+    if args.command == "signoff":
+        from odemux.cells.registry import cell_flow
+
+        if not cell_flow(args.cell).has_layout:
+            raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
+    target = args.cell if args.command == "signoff" else f"{args.cell}-characterise"
+    return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given))
 
 
 def cmd_corners(args) -> int:
     from odemux.flow import run_corners
+    from odemux.spec import current
 
-    report = run_corners(args.cell, args.set, Path(args.build), args.workers, args.kit)
-    _print_rows(report)
-    for problem in report["problems"]:
-        print(f"FAIL: {problem}")
-    print(f"{report['corners']} corners: {'PASS' if report['pass'] else 'FAIL'}")
-    return 0 if report["pass"] else 1
+    current().corner_set(args.set)  # an unknown set is bad input, before anything runs
+    return _run_in_build(args, f"{args.cell}-corners-{args.set}", lambda flow, folder, given: run_corners(flow.name, args.set, folder, args.workers, given))
 
 
-def _final_sizing(args):
-    """The sizing sign-off uses: hand analysis corrected once by the cell's own layout."""
+def _sized(args, folder: Path, flow, given):
     from odemux.flow import size_and_draw
-    from odemux.kit import get_kit
+    from odemux.spec import current
 
-    return size_and_draw(args.cell, Path(args.build) / args.cell / "size", get_kit(args.kit), args.workers)[0]
+    return size_and_draw(flow, folder, current().kit(), args.workers, given)[0]
 
 
 def cmd_size(args) -> int:
-    print(_final_sizing(args).report(), end="")
-    return 0
+    from odemux.build import writable_folder
+    from odemux.cells.common import params_yaml
+    from odemux.tools import write_atomic
+
+    out = args.write_params
+    if out is not None:
+        if out.is_dir():
+            raise ParameterError(f"--write-params = {out}: is a folder; give a file name")
+        writable_folder(out.parent, "--write-params folder")
+    sizing = {}
+
+    def work(flow, folder, given):
+        sizing["result"] = _sized(args, folder, flow, given)
+        write_atomic(folder / "sizing.txt", sizing["result"].report())
+        return {}
+
+    code = _run_in_build(args, f"{args.cell}-size", work)
+    print(sizing["result"].report(), end="")
+    if out is not None:
+        print(f"params: {write_atomic(out, params_yaml(sizing['result'].cell))}")
+    return code
 
 
 def cmd_netlist(args) -> int:
-    cell = _final_sizing(args).cell
-    print(cell.cdl() if args.format == "cdl" else cell.spice(), end="")
-    return 0
+    cells = {}
+
+    def work(flow, folder, given):
+        cells["cell"] = given or _sized(args, folder, flow, None).cell
+        return {}
+
+    code = _run_in_build(args, f"{args.cell}-size", work)
+    print(cells["cell"].cdl() if args.format == "cdl" else cells["cell"].spice(), end="")
+    return code
 
 
 def cmd_cases(args) -> int:
+    from odemux.build import writable_folder
     from odemux.cells.registry import cell_flow
+    from odemux.flow import SIGNOFF_SET
+    from odemux.spec import current
 
-    written = cell_flow(args.cell).write_cases(Path(args.folder) / args.cell)
-    print(f"{len(written)} bench decks written under {Path(args.folder) / args.cell}")
-    return 0
+    folder = writable_folder(args.folder, "--folder") / args.cell
+    written = cell_flow(args.cell).write_cases(folder, current().corner_set(SIGNOFF_SET))
+    print(f"{len(written)} bench decks written under {folder}")
+    return EXIT_MET
 
 
 def cmd_spec(args) -> int:
-    from odemux.spec import rows
+    from odemux.spec import current
 
-    for row in rows().values():
+    spec = current()
+    print(f"{spec.file}: kit {spec.kit_name}; corner sets " + ", ".join(f"{k} ({len(v)})" for k, v in spec.corner_sets.items()))
+    for row in spec.rows.values():
         print(f"{row.name:<18} {row.kind:<8} {row.limit_text():<24} {row.source}: {row.reason}")
-    return 0
+    return EXIT_MET
 
 
 def cmd_unmet(args) -> int:
-    from odemux.spec import unmet_entries
+    from odemux.spec import current
 
-    entries = unmet_entries()
-    print(f"unmet list: {len(entries)} figure(s) not yet met")
-    for e in entries:
-        print(f"  {e['row']} at {e.get('corner', 'all')}: {e['reason']}")
-    return 0
+    spec = current()
+    print(f"unmet list ({spec.unmet_file}): {len(spec.unmet)} figure(s) not yet met")
+    for e in spec.unmet:
+        print(f"  {e.row} at {e.corner}: {e.reason}")
+    return EXIT_MET
+
+
+def _interrupt(signum, frame) -> None:
+    raise KeyboardInterrupt(f"signal {signum}")
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="odemux", description=__doc__)
-    parser.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
-    parser.add_argument("--build", default="build", help="build folder")
-    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice workers (default: cores)")
-    sub = parser.add_subparsers(dest="command", required=True)
-    cell_commands = [
-        ("signoff", cmd_signoff, "the whole chain for one cell; non-zero exit on any miss",
-         [("--no-datasheet", dict(dest="datasheet", action="store_false", help="do not rewrite docs/datasheets/<cell>.md and views/<cell>/"))]),
-        ("corners", cmd_corners, "schematic benches over a corner set", [("--set", dict(default="full", choices=["short", "full"]))]),
-        ("size", cmd_size, "print the sizing report", []),
-        ("netlist", cmd_netlist, "print the sized cell's netlist", [("--format", dict(default="spice", choices=["spice", "cdl"]))]),
-        ("cases", cmd_cases, "write the generated stimuli (bench decks at the short corners)", [("--folder", dict(default="tests/cases"))]),
-    ]
-    for name, func, help_text, options in cell_commands:
-        p = sub.add_parser(name, help=help_text)
-        p.add_argument("cell")
-        for flag, kwargs in options:
-            p.add_argument(flag, **kwargs)
-        p.set_defaults(func=func)
-    sub.add_parser("spec", help="print the spec table").set_defaults(func=cmd_spec)
-    sub.add_parser("unmet", help="print the unmet list").set_defaults(func=cmd_unmet)
-    args = parser.parse_args(argv)
+    parser = build_parser()
     try:
-        from odemux.kit import get_kit
+        args = parser.parse_args(argv)
+    except SystemExit as exc:  # --help, --version and argparse's own errors (exit 2)
+        return int(exc.code or 0)
+    previous = signal.signal(signal.SIGTERM, _interrupt)
+    try:
+        from odemux import spec
 
-        get_kit(args.kit)
-        return args.func(args)
+        with spec.using(args.spec):
+            return args.func(args)
     except OdemuxError as exc:
         print(f"odemux: error: {exc}", file=sys.stderr)
-        return 2
+        return EXIT_ERROR
+    except KeyboardInterrupt:
+        print("odemux: interrupted: tools stopped; the partial run folder was kept as <target>.failed-<stamp>", file=sys.stderr)
+        return EXIT_INTERRUPTED
+    finally:
+        progress.stop()
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

@@ -27,3 +27,15 @@ class ToolMissingError(OdemuxError, RuntimeError):
 
 class ToolFailedError(OdemuxError, RuntimeError):
     """An external tool ran but did not produce what it must."""
+
+
+class SpecError(OdemuxError, ValueError):
+    """spec/odemux.yaml or the unmet list is broken: names the file, the row and the field."""
+
+
+class SetupError(OdemuxError, RuntimeError):
+    """The machine is not ready for a run (a variable, the kit, a tool, a folder): says what to do."""
+
+
+class RunBusyError(OdemuxError, RuntimeError):
+    """Another run is working on the same cell in the same build folder."""

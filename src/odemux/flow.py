@@ -1,128 +1,206 @@
-"""The chain every cell goes through: size -> netlists -> GDS -> layout checks -> DRC -> LVS ->
-extraction per RC variant -> benches on schematic and extracted views -> spec check -> LEF ->
-signoff.json and datasheet. Any miss makes the run fail."""
+"""The chain every cell goes through, knowing cells only through their CellFlow (cells/base.py).
+
+characterise: size -> netlists -> benches at the spec's short corners -> spec check -> report.
+signoff adds, for a cell with a layout: layout checks -> DRC -> LVS -> extraction per RC variant
+-> the benches again on every extracted view -> LEF. Each run writes into the folder it is given
+(build.BuildRun decides whether that folder becomes the result); paths in its report are relative
+to that folder. Any miss makes the report fail.
+"""
 
 from __future__ import annotations
 
 import json
-import shutil
 from dataclasses import asdict
 from pathlib import Path
 
-from odemux import signoff
+from odemux import progress, signoff
+from odemux.cells.base import Cell, CellFlow, Sizing
+from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
-from odemux.kit import Corner, Kit, get_kit
+from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
-from odemux.spec import Check, check, judge, released, rows, unmet_entries
+from odemux.spec import Check, Spec, check, current, judge, worst_by_row
 from odemux.tools import write_atomic
 
+SIGNOFF_SET = "short"  # the corner set sizing and sign-off run
 
-def _measure(job: tuple[str, Kit, Corner, str, Dut, Path]) -> dict:
-    cell_name, kit, corner, view, dut, run_dir = job
+
+def _measure(job: tuple[str, Kit, Corner, Dut, Path]) -> dict:
+    cell_name, kit, corner, dut, run_dir = job
     return cell_flow(cell_name).measure(dut, corner, kit, run_dir)
 
 
-def measure_corners(cell_name: str, kit: Kit, jobs: list[tuple[Corner, str, Dut]], run_root: Path, workers: int | None) -> list[dict]:
+def measure_corners(flow: CellFlow, kit: Kit, jobs: list[tuple[Corner, str, Dut]], run_root: Path, workers: int | None) -> list[dict]:
     """Run the cell's benches for each (corner, view, dut), one run folder per job."""
-    work = [(cell_name, kit, c, view, dut, run_root / view / c.name) for c, view, dut in jobs]
-    results = parallel_map(_measure, work, workers)
+    work = [(flow.name, kit, c, dut, run_root / view / c.name) for c, view, dut in jobs]
+    results = parallel_map(_measure, work, workers, "benches")
     for (c, view, _), result in zip(jobs, results):
         result.update(corner=c.name, view=view)
     return results
 
 
-def check_rows(cell_name: str, results: list[dict]) -> tuple[list[Check], list[str]]:
-    table = rows(cell_name)
+def check_rows(flow: CellFlow, spec: Spec, results: list[dict]) -> tuple[list[Check], list[str]]:
+    """Every measured figure against its row; a row with no bench, or a bench with no row, is a miss too."""
+    table = spec.rows_for(flow.name)
+    problems = []
+    for r in results:
+        measured = set(r["rows"])
+        problems += [f"{name}: the spec row has no bench in cell {flow.name!r}" for name in sorted(set(table) - measured)]
+        problems += [f"{name}: measured by cell {flow.name!r} but not a row of {spec.file}" for name in sorted(measured - set(table))]
+        if problems:
+            return [], sorted(set(problems))
     checks = [check(table[name], value, r["corner"], r["view"]) for r in results for name, value in r["rows"].items()]
-    return checks, judge(checks, table, unmet_entries(), released())
+    return checks, judge(checks, table, spec.unmet, spec.released)
 
 
-def size_and_draw(cell_name: str, out: Path, kit: Kit, workers: int | None):
-    """Size from hand analysis, draw, let the layout's parasitics correct the sizing once, and
-    redraw if the sizes moved. Returns the final sizing and its GDS."""
-    flow = cell_flow(cell_name)
+def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, given: Cell | None = None) -> tuple[Sizing, Path | None]:
+    """Hand-analysis sizing, drawn when the cell has a layout. Designed sizes: the first layout's
+    parasitics correct the sizing once, and the cell is redrawn if its sizes moved. Given sizes:
+    drawn once and analysed with what their layout tells, never re-sized."""
+    if given is not None:
+        gds = given.write_gds(out / f"{given.name}.gds") if flow.has_layout else None
+        feedback = flow.layout_feedback(gds, given, out / "layout_feedback", kit) if gds else {}
+        return flow.size(out / "sizing", workers, given=given, **feedback), gds
     sizing = flow.size(out / "sizing", workers)
-    gds = flow.write_gds(sizing.cell, out / f"{sizing.cell.name}.gds")
-    resized = flow.size(out / "sizing_post_layout", workers, **flow.layout_feedback(gds, sizing.cell, out / "layout_feedback", kit))
+    if not flow.has_layout:
+        return sizing, None
+    gds = sizing.cell.write_gds(out / f"{sizing.cell.name}.gds")
+    feedback = flow.layout_feedback(gds, sizing.cell, out / "layout_feedback", kit)
+    if not feedback:
+        return sizing, gds
+    resized = flow.size(out / "sizing_post_layout", workers, **feedback)
     if resized.cell != sizing.cell:
-        gds = flow.write_gds(resized.cell, gds)
+        gds = resized.cell.write_gds(gds)
     return resized, gds
 
 
-def run_signoff(cell_name: str, build_root: Path, workers: int | None = None, kit_name: str = "ihp-sg13g2") -> dict:
-    flow = cell_flow(cell_name)
-    kit = get_kit(kit_name)
-    out = build_root / cell_name
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
+def steps(flow: CellFlow, mode: str) -> list[str]:
+    layout = mode == "signoff" and flow.has_layout
+    return ["sizing", "netlists", *(["layout checks", "DRC", "LVS", "extraction"] if layout else []), "benches",
+            *(["LEF"] if layout else []), "report"]
 
-    sizing, gds = size_and_draw(cell_name, out, kit, workers)
+
+def row_records(checks: list[Check]) -> list[dict]:
+    return [{"row": c.row, "corner": c.corner, "view": c.view, "value": c.value, "limit": c.limit, "margin": c.margin, "pass": c.passed}
+            for c in checks]
+
+
+def summary(checks: list[Check], spec: Spec) -> list[dict]:
+    """Per row: the worst figure over every corner and view, where it is, and its margin."""
+    return [
+        {"row": name, "unit": spec.rows[name].unit, "direction": spec.rows[name].direction, "limit": c.limit,
+         "value": c.value, "corner": c.corner, "view": c.view, "margin": c.margin, "pass": c.passed}
+        for name, c in worst_by_row(checks).items()
+    ]
+
+
+def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, given: Cell | None = None) -> dict:
+    """characterise or signoff one cell into the fresh folder `out`; returns the report (also
+    written to out/<mode>.json, with the datasheet as out/datasheet.md)."""
+    from odemux import datasheet
+
+    flow = cell_flow(cell_name)
+    spec = current()
+    kit = spec.kit()
+    corners = spec.corner_set(SIGNOFF_SET)
+    names = steps(flow, mode)
+    layout = "DRC" in names
+
+    def step(name: str) -> None:
+        progress.step(names.index(name) + 1, len(names), name)
+
+    step("sizing")
+    sizing, gds = size_and_draw(flow, out, kit, workers, given)
     cell = sizing.cell
     write_atomic(out / "sizing.txt", sizing.report())
-    spice = write_atomic(out / f"{cell.name}.spice", cell.spice())
-    cdl = write_atomic(out / f"{cell.name}.cdl", cell.cdl())
-
-    problems = [f"layout: {p}" for p in signoff.check_layout(gds, cell.name, flow.PORTS)]
-    drc = signoff.drc(gds, cell.name, out / "drc", kit)
-    if drc.errors:
-        problems.append(f"DRC: {drc.errors} errors {drc.by_rule}")
-    lvs = signoff.lvs(gds, cdl, cell.name, out / "lvs", kit)
-    if not lvs.match:
-        problems.append(f"LVS: no match: {lvs.reasons}")
-
-    corners = kit.short_corners()
-    variants = sorted({kit.rc_variant(c) for c in corners})
-    extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v or 'nominal'}", kit, v, flow.PORTS) for v in variants}
+    step("netlists")
+    files = {
+        "spice": write_atomic(out / f"{cell.name}.spice", cell.spice()).name,
+        "cdl": write_atomic(out / f"{cell.name}.cdl", cell.cdl()).name,
+        "params": write_atomic(out / f"{cell.name}.params.yaml", params_yaml(cell)).name,
+    }
+    problems: list[str] = []
+    layout_report: dict = {}
     jobs = [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners]
-    jobs += [(c, "extracted", Dut(cell.name, extracted[kit.rc_variant(c)].read_text())) for c in corners]
-    results = measure_corners(cell_name, kit, jobs, out / "runs", workers)
-    checks, row_problems = check_rows(cell_name, results)
+    if layout:
+        files["gds"] = gds.name
+        step("layout checks")
+        layout_problems = signoff.check_layout(gds, cell.name, flow.ports)
+        problems += [f"layout: {p}" for p in layout_problems]
+        step("DRC")
+        drc = signoff.drc(gds, cell.name, out / "drc", kit)
+        if drc.errors:
+            problems.append(f"DRC: {drc.errors} errors {drc.by_rule}")
+        step("LVS")
+        lvs = signoff.lvs(gds, out / files["cdl"], cell.name, out / "lvs", kit)
+        if not lvs.match:
+            problems.append(f"LVS: no match: {lvs.reasons}")
+        step("extraction")
+        variants = sorted({c.rc for c in corners})
+        extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, "" if v == "nominal" else v, flow.ports) for v in variants}
+        files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
+        jobs += [(c, "extracted", Dut(cell.name, extracted[c.rc].read_text())) for c in corners]
+        layout_report.update(layout={"problems": layout_problems}, drc={"errors": drc.errors, "by_rule": drc.by_rule},
+                      lvs={"match": lvs.match, "reasons": list(lvs.reasons)})
+    step("benches")
+    results = measure_corners(flow, kit, jobs, out / "runs", workers)
+    checks, row_problems = check_rows(flow, spec, results)
     problems += row_problems
-    lef = signoff.lef(gds, cell.name, out / "lef", kit, flow.LEF_PINS)
-
+    if layout:
+        step("LEF")
+        files["lef"] = signoff.lef(gds, cell.name, out / "lef", kit, flow.lef_pins).relative_to(out).as_posix()
+    step("report")
     report = {
         "cell": cell_name,
+        "mode": mode,
         "top": cell.name,
         "kit": kit.name,
-        "gds": str(gds),
-        "cdl": str(cdl),
-        "spice": str(spice),
-        "lef": str(lef),
-        "extracted": {v or "nominal": str(p) for v, p in extracted.items()},
-        "rc_pairing": {c.name: kit.rc_variant(c) or "nominal" for c in corners},
-        "sizing": {"series": asdict(cell.series), "shunt": asdict(cell.shunt), "hand": sizing.hand_figures(), "report": sizing.report()},
-        "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
-        "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)},
-        "rows": [
-            {"row": c.row, "corner": c.corner, "view": c.view, "value": c.value, "limit": c.limit, "margin": c.margin, "pass": c.passed}
-            for c in checks
-        ],
+        "spec": str(spec.file),
+        "params": params_of(cell),
+        "params_given": given is not None,
+        "corners": [dict(asdict(c), name=c.name) for c in corners],
+        "rc_pairing": {c.name: c.rc for c in corners},
+        "files": files,
+        "sizing": {"hand": sizing.hand_figures(), "report": sizing.report()},
+        **layout_report,
+        "rows": row_records(checks),
+        "summary": summary(checks, spec),
         "crosschecks": [dict(x, corner=r["corner"], view=r["view"]) for r in results for x in r["crosschecks"]],
+        "crosscheck_note": flow.crosscheck_note,
         "problems": problems,
         "pass": not problems,
     }
-    write_atomic(out / "signoff.json", json.dumps(report, indent=2) + "\n")
+    write_atomic(out / f"{mode}.json", json.dumps(report, indent=2) + "\n")
+    write_atomic(out / "datasheet.md", datasheet.render(report, out, flow))
     return report
 
 
-def run_corners(cell_name: str, corner_set: str, build_root: Path, workers: int | None = None, kit_name: str = "ihp-sg13g2") -> dict:
-    """Schematic benches over a corner set (`full`: 5 MOS x 3 RES x 3 V x 3 T) on parallel workers."""
+def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None = None, given: Cell | None = None) -> dict:
+    """Schematic benches over a corner set of the spec, on parallel workers, into the fresh folder `out`."""
     flow = cell_flow(cell_name)
-    kit = get_kit(kit_name)
-    corners = kit.corner_set(corner_set)
-    out = build_root / cell_name / f"corners_{corner_set}"
-    if out.exists():
-        shutil.rmtree(out)
-    cell = size_and_draw(cell_name, out, kit, workers)[0].cell
-    results = measure_corners(cell_name, kit, [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners], out / "runs", workers)
-    checks, problems = check_rows(cell_name, results)
+    spec = current()
+    kit = spec.kit()
+    corners = spec.corner_set(corner_set)
+    names = ["sizing", "benches", "report"] if given is None else ["benches", "report"]
+    if given is None:
+        progress.step(1, len(names), "sizing")
+    cell = given or size_and_draw(flow, out, kit, workers)[0].cell
+    progress.step(names.index("benches") + 1, len(names), "benches")
+    results = measure_corners(flow, kit, [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners], out / "runs", workers)
+    progress.step(len(names), len(names), "report")
+    checks, problems = check_rows(flow, spec, results)
     report = {
         "cell": cell_name,
+        "mode": "corners",
+        "top": cell.name,
+        "spec": str(spec.file),
         "set": corner_set,
         "corners": len(corners),
-        "rows": [{"row": c.row, "corner": c.corner, "value": c.value, "limit": c.limit, "margin": c.margin, "pass": c.passed} for c in checks],
+        "params": params_of(cell),
+        "params_given": given is not None,
+        "rows": row_records(checks),
+        "summary": summary(checks, spec),
         "problems": problems,
         "pass": not problems,
     }

@@ -1,21 +1,44 @@
-"""The spec table (spec/odemux.yaml) and the checker that holds measured figures against it."""
+"""The spec (spec/odemux.yaml) and the unmet list (spec/unmet.yaml): loaded, validated against the
+kit they name, and the checker that holds measured figures against the rows.
+
+Both files are found from the checkout the command runs in: the nearest folder at or above the
+working directory that holds spec/odemux.yaml. `using(FILE)` (the command line's --spec) picks
+another spec file; its unmet list is the unmet.yaml beside it. Nothing is read from wherever the
+package happens to be installed. Every error names the file, the row (or entry) and the field.
+"""
 
 from __future__ import annotations
 
+import math
+import os
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
+from typing import Iterator
 
 import yaml
 
-from odemux.errors import ParameterError
+from odemux.errors import ParameterError, SpecError, UnknownCornerError
+from odemux.kit import KITS, Corner, Kit, get_kit
 
-REPO = Path(__file__).resolve().parents[2]
-SPEC_FILE = REPO / "spec" / "odemux.yaml"
-UNMET_FILE = REPO / "spec" / "unmet.yaml"
-CHANGELOG = REPO / "CHANGELOG.md"
-
+SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
+UNMET_NAME = "unmet.yaml"  # beside the spec file
+TOP_KEYS = ("kit", "backend", "corners", "rows")
+BACKEND_KEYS = ("res", "cap", "rc")
+CORNER_KEYS = ("mos", "backend", "vdd", "temp")
 ROW_FIELDS = ("name", "cell", "kind", "direction", "limit", "unit", "conditions", "source", "reason")
+ROW_CHANGE_FIELDS = ("original", "change")
+UNMET_FIELDS = ("row", "corner", "reason")
+KINDS = ("binding", "stretch")
+DIRECTIONS = ("<=", ">=")
+# Sizing and sign-off run the `short` set; `odemux corners` runs `full` unless told otherwise.
+REQUIRED_SETS = ("short", "full")
+
+
+def is_number(value: object) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass(frozen=True)
@@ -33,10 +56,14 @@ class Row:
     change: str | None = None
 
     def __post_init__(self) -> None:
-        if self.kind not in ("binding", "stretch"):
-            raise ParameterError(f"spec row {self.name}: kind {self.kind!r} is not binding or stretch")
-        if self.direction not in ("<=", ">="):
-            raise ParameterError(f"spec row {self.name}: direction {self.direction!r} is not <= or >=")
+        if self.kind not in KINDS:
+            raise ParameterError(f"spec row {self.name}: kind {self.kind!r} is not one of {list(KINDS)}")
+        if self.direction not in DIRECTIONS:
+            raise ParameterError(f"spec row {self.name}: direction {self.direction!r} is not one of {list(DIRECTIONS)}")
+        for field in ("limit", "original"):
+            value = getattr(self, field)
+            if not (is_number(value) or (field == "original" and value is None)):
+                raise ParameterError(f"spec row {self.name}: field '{field}' = {value!r} is not a finite number")
         if self.original is not None:
             self._check_change()
 
@@ -66,20 +93,265 @@ class Row:
         return text
 
 
-def load_spec(path: Path = SPEC_FILE) -> dict:
-    return yaml.safe_load(path.read_text())
+@dataclass(frozen=True)
+class UnmetEntry:
+    row: str
+    corner: str  # a corner name, or "all"
+    reason: str
 
 
-def rows(cell: str | None = None, path: Path = SPEC_FILE) -> dict[str, Row]:
+@dataclass(frozen=True)
+class Spec:
+    file: Path
+    unmet_file: Path
+    root: Path | None  # the checkout: docs/, views/ and CHANGELOG.md; None outside one
+    kit_name: str
+    backends: dict[str, dict[str, str]]
+    corner_sets: dict[str, tuple[Corner, ...]]
+    rows: dict[str, Row]
+    unmet: tuple[UnmetEntry, ...]
+
+    def kit(self) -> Kit:
+        return get_kit(self.kit_name)
+
+    def rows_for(self, cell: str) -> dict[str, Row]:
+        return {name: row for name, row in self.rows.items() if row.cell == cell}
+
+    def corner_set(self, name: str) -> tuple[Corner, ...]:
+        if name not in self.corner_sets:
+            raise UnknownCornerError(f"corner set {name!r} is not one of {sorted(self.corner_sets)} in {self.file}")
+        return self.corner_sets[name]
+
+    def corner(self, name: str) -> Corner:
+        for corners in self.corner_sets.values():
+            for corner in corners:
+                if corner.name == name:
+                    return corner
+        raise UnknownCornerError(f"corner {name!r} is in none of the corner sets {sorted(self.corner_sets)} of {self.file}")
+
+    @property
+    def released(self) -> bool:
+        return self.root is not None and released(self.root / "CHANGELOG.md")
+
+
+# ---------------------------------------------------------------------------------------------
+# Finding and loading
+# ---------------------------------------------------------------------------------------------
+
+_chosen_file: Path | None = None
+_cache: dict[tuple, Spec] = {}
+
+
+def checkout_root(cwd: Path | None = None) -> Path | None:
+    """The nearest folder at or above `cwd` that holds spec/odemux.yaml."""
+    here = Path(cwd or os.getcwd()).resolve()
+    return next((d for d in (here, *here.parents) if (d / SPEC_PATH).is_file()), None)
+
+
+def locate(spec_file: Path | None = None, cwd: Path | None = None) -> tuple[Path, Path, Path | None]:
+    """(spec file, unmet file, checkout root) for a run in `cwd`."""
+    root = checkout_root(cwd)
+    if spec_file is None:
+        if root is None:
+            raise SpecError(f"no {SPEC_PATH} in {Path(cwd or os.getcwd()).resolve()} or any folder above it: "
+                            "run odemux inside an odemux checkout, or pass --spec FILE")
+        spec_file = root / SPEC_PATH
+    spec_file = Path(spec_file).expanduser().resolve()
+    return spec_file, spec_file.with_name(UNMET_NAME), root
+
+
+@contextmanager
+def using(spec_file: Path | None) -> Iterator[Spec]:
+    """Within the block, `spec_file` (None: the checkout's) is the spec of this process (and of the
+    workers it forks); it is validated on entry."""
+    global _chosen_file
+    previous = _chosen_file
+    spec = load(*locate(spec_file))
+    _chosen_file = spec.file
+    try:
+        yield spec
+    finally:
+        _chosen_file = previous
+
+
+def current() -> Spec:
+    return load(*locate(_chosen_file))
+
+
+def load(spec_file: Path, unmet_file: Path, root: Path | None = None) -> Spec:
+    """The validated spec; cached until either file changes."""
+    key = (spec_file, _stamp(spec_file), unmet_file, _stamp(unmet_file), root)
+    if key not in _cache:
+        _cache[key] = _parse(spec_file, unmet_file, root)
+    return _cache[key]
+
+
+def _stamp(path: Path) -> tuple[int, int] | None:
+    try:
+        st = path.stat()
+    except OSError:
+        return None
+    return st.st_mtime_ns, st.st_size
+
+
+def _read_yaml(path: Path, what: str) -> object:
+    if not path.is_file():
+        raise SpecError(f"{path}: the {what} does not exist (it belongs in the checkout's spec/ folder)")
+    try:
+        return yaml.safe_load(path.read_text())
+    except yaml.YAMLError as err:
+        mark = getattr(err, "problem_mark", None)
+        where = f" at line {mark.line + 1}, column {mark.column + 1}" if mark else ""
+        raise SpecError(f"{path}: the {what} is not valid YAML{where}: {getattr(err, 'problem', err)}") from None
+
+
+def _mapping(value: object, where: str, keys: tuple[str, ...], optional: tuple[str, ...] = ()) -> dict:
+    """`value` as a mapping with exactly `keys` (plus any of `optional`), else an error naming the field."""
+    if not isinstance(value, dict):
+        raise SpecError(f"{where}: must be a mapping with fields {list(keys)}, got {type(value).__name__}")
+    missing = [k for k in keys if k not in value]
+    if missing:
+        raise SpecError(f"{where}: missing field(s) {missing}")
+    unknown = sorted(str(k) for k in value if k not in keys and k not in optional)
+    if unknown:
+        raise SpecError(f"{where}: unknown field(s) {unknown} (known: {list(keys + optional)})")
+    return value
+
+
+def _text(value: object, where: str) -> str:
+    if not isinstance(value, str) or not value.strip():
+        raise SpecError(f"{where}: must be a non-empty text, got {value!r}")
+    return value
+
+
+def _list(value: object, where: str) -> list:
+    if not isinstance(value, list) or not value:
+        raise SpecError(f"{where}: must be a non-empty list, got {value!r}")
+    return value
+
+
+def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
+    data = _mapping(_read_yaml(spec_file, "spec file"), str(spec_file), TOP_KEYS)
+    kit_name = _text(data["kit"], f"{spec_file}: field 'kit'")
+    if kit_name not in KITS:
+        raise SpecError(f"{spec_file}: field 'kit' = {kit_name!r}: nokit, not a kit this library supports ({sorted(KITS)})")
+    kit = get_kit(kit_name)  # PDK_ROOT unset or the kit not installed: an error that names them
+    backends = _backends(data["backend"], f"{spec_file}: backend", kit)
+    corner_sets = _corner_sets(data["corners"], f"{spec_file}: corners", kit, backends)
+    rows = _rows(data["rows"], spec_file)
+    unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
+    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, rows, unmet)
+
+
+def _backends(raw: object, where: str, kit: Kit) -> dict[str, dict[str, str]]:
+    if not isinstance(raw, dict) or not raw:
+        raise SpecError(f"{where}: must map back-end corner names to {{res, cap, rc}}")
+    backends = {}
+    for name, value in raw.items():
+        here = f"{where}.{name}"
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9]*", name):
+            raise SpecError(f"{here}: a back-end corner name is lower-case letters and digits (it is part of corner names)")
+        entry = _mapping(value, here, BACKEND_KEYS)
+        for field, allowed in (("res", kit.res_corners), ("cap", kit.cap_corners), ("rc", kit.rc_variants)):
+            if entry[field] not in allowed:
+                raise SpecError(f"{here}: field '{field}' = {entry[field]!r} is not one of {list(allowed)} of kit {kit.name}")
+        backends[name] = {k: entry[k] for k in BACKEND_KEYS}
+    return backends
+
+
+def _corner_sets(raw: object, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> dict[str, tuple[Corner, ...]]:
+    if not isinstance(raw, dict):
+        raise SpecError(f"{where}: must map corner-set names to a list of corners or to lists to combine")
+    missing = [s for s in REQUIRED_SETS if s not in raw]
+    if missing:
+        raise SpecError(f"{where}: missing corner set(s) {missing}")
+    sets = {}
+    for set_name, value in raw.items():
+        here = f"{where}.{set_name}"
+        if isinstance(value, dict):  # every combination of the listed values
+            entry = _mapping(value, here, CORNER_KEYS)
+            lists = [_list(entry[k], f"{here}: field '{k}'") for k in CORNER_KEYS]
+            points = [(f"{here}: {dict(zip(CORNER_KEYS, p))}", dict(zip(CORNER_KEYS, p))) for p in product(*lists)]
+        else:
+            points = [(f"{here}[{i}]", _mapping(p, f"{here}[{i}]", CORNER_KEYS)) for i, p in enumerate(_list(value, here))]
+        corners = [_corner(point, at, kit, backends) for at, point in points]
+        names = [c.name for c in corners]
+        twice = sorted({n for n in names if names.count(n) > 1})
+        if twice:
+            raise SpecError(f"{here}: corner(s) {twice} listed twice")
+        sets[str(set_name)] = tuple(corners)
+    return sets
+
+
+def _corner(point: dict, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> Corner:
+    backend = point["backend"]
+    if backend not in backends:
+        raise SpecError(f"{where}: field 'backend' = {backend!r} is not one of the spec's back-end corners {sorted(backends)}")
+    for field in ("vdd", "temp"):
+        if not is_number(point[field]):
+            raise SpecError(f"{where}: field '{field}' = {point[field]!r} is not a number")
+    try:
+        return kit.corner(point["mos"], backend, **backends[backend], vdd=point["vdd"], temp=point["temp"])
+    except UnknownCornerError as err:
+        raise SpecError(f"{where}: {err}") from None
+
+
+def _rows(raw: object, spec_file: Path) -> dict[str, Row]:
+    from odemux.cells.registry import CELL_FLOWS
+
     table = {}
-    for raw in load_spec(path)["rows"]:
-        missing = [f for f in ROW_FIELDS if f not in raw]
-        if missing:
-            raise ParameterError(f"spec row {raw.get('name', '?')}: missing fields {missing}")
-        row = Row(**raw)
-        if cell is None or row.cell == cell:
-            table[row.name] = row
+    for i, value in enumerate(_list(raw, f"{spec_file}: rows")):
+        name = value.get("name", f"#{i}") if isinstance(value, dict) else f"#{i}"
+        here = f"{spec_file}: row {name}"
+        entry = _mapping(value, here, ROW_FIELDS, ROW_CHANGE_FIELDS)
+        for field in ("name", "cell", "unit", "conditions", "source", "reason"):
+            _text(entry[field], f"{here}: field '{field}'")
+        if entry["cell"] not in CELL_FLOWS:
+            raise SpecError(f"{here}: field 'cell' = {entry['cell']!r} is not one of the cells {sorted(CELL_FLOWS)}")
+        if name in table:
+            raise SpecError(f"{here}: the row name is used twice")
+        try:
+            table[name] = Row(**entry)
+        except ParameterError as err:
+            raise SpecError(f"{spec_file}: {err}") from None
     return table
+
+
+def _unmet(unmet_file: Path, rows: dict[str, Row], corners: set[str]) -> tuple[UnmetEntry, ...]:
+    data = _mapping(_read_yaml(unmet_file, "unmet list"), str(unmet_file), ("unmet",))
+    raw = data["unmet"] or []
+    if not isinstance(raw, list):
+        raise SpecError(f"{unmet_file}: field 'unmet' must be a list of entries {{row, corner, reason}}")
+    entries = []
+    for i, value in enumerate(raw):
+        here = f"{unmet_file}: entry {i}"
+        entry = _mapping(value, here, UNMET_FIELDS)
+        if entry["row"] not in rows:
+            raise SpecError(f"{here}: field 'row' = {entry['row']!r} is not a row of the spec")
+        if entry["corner"] != "all" and entry["corner"] not in corners:
+            raise SpecError(f"{here}: field 'corner' = {entry['corner']!r} is not 'all' nor a corner of any corner set")
+        entries.append(UnmetEntry(entry["row"], entry["corner"], _text(entry["reason"], f"{here}: field 'reason'")))
+    return tuple(entries)
+
+
+# ---------------------------------------------------------------------------------------------
+# Shortcuts on the current spec
+# ---------------------------------------------------------------------------------------------
+
+
+def rows(cell: str | None = None) -> dict[str, Row]:
+    spec = current()
+    return dict(spec.rows) if cell is None else spec.rows_for(cell)
+
+
+def released(changelog: Path) -> bool:
+    """True once the CHANGELOG holds a release entry: from then on a binding miss always fails."""
+    return changelog.exists() and re.search(r"^## \[?\d+\.\d+\.\d+", changelog.read_text(), re.M) is not None
+
+
+# ---------------------------------------------------------------------------------------------
+# Checking figures
+# ---------------------------------------------------------------------------------------------
 
 
 @dataclass(frozen=True)
@@ -92,38 +364,33 @@ class Check:
     margin: float
     passed: bool
 
-    def line(self, unit: str) -> str:
-        verdict = "met" if self.passed else "MISSED"
-        return f"{self.row:<20} {self.corner:<20} {self.view:<10} {self.value:10.3f} {unit:<4} limit {self.limit:g}  margin {self.margin:+.3f}  {verdict}"
-
 
 def check(row: Row, value: float, corner: str, view: str) -> Check:
     return Check(row.name, corner, view, value, row.limit, row.margin(value), row.passes(value))
 
 
-def unmet_entries(path: Path = UNMET_FILE) -> list[dict]:
-    return yaml.safe_load(path.read_text()).get("unmet") or []
-
-
-def released(changelog: Path = CHANGELOG) -> bool:
-    """True once the CHANGELOG holds a release entry: from then on a binding miss always fails."""
-    return changelog.exists() and re.search(r"^## \[?\d+\.\d+\.\d+", changelog.read_text(), re.M) is not None
-
-
-def judge(checks: list[Check], table: dict[str, Row], unmet: list[dict], is_released: bool) -> list[str]:
+def judge(checks: list[Check], table: dict[str, Row], unmet: tuple[UnmetEntry, ...], is_released: bool) -> list[str]:
     """Problems that fail the run: a miss not on the unmet list, a binding miss after release, a stale entry."""
-    listed = {(e["row"], e.get("corner", "all")) for e in unmet}
+    listed = {(e.row, e.corner) for e in unmet}
     problems = []
     for c in checks:
-        on_list = (c.row, c.corner) in listed or (c.row, "all") in listed
         if c.passed:
             continue
         if is_released and table[c.row].kind == "binding":
             problems.append(f"{c.row} at {c.corner} ({c.view}): binding miss after a release")
-        elif not on_list:
+        elif (c.row, c.corner) not in listed and (c.row, "all") not in listed:
             problems.append(f"{c.row} at {c.corner} ({c.view}): missed and not on the unmet list")
     missed = {(c.row, c.corner) for c in checks if not c.passed} | {(c.row, "all") for c in checks if not c.passed}
-    for row, corner in listed:
-        if any(c.row == row for c in checks) and (row, corner) not in missed:
+    for row, corner in sorted(listed):
+        if any(c.row == row and corner in ("all", c.corner) for c in checks) and (row, corner) not in missed:
             problems.append(f"unmet list entry {row} at {corner} is met now: remove it")
     return problems
+
+
+def worst_by_row(checks: list[Check]) -> dict[str, Check]:
+    """The check with the least margin of each row: the figure that matters."""
+    worst: dict[str, Check] = {}
+    for c in checks:
+        if c.row not in worst or c.margin < worst[c.row].margin:
+            worst[c.row] = c
+    return worst

@@ -1,8 +1,10 @@
-"""Running external tools: one place that checks the tool exists, logs its output and writes atomically."""
+"""Running external tools: one place that checks the tool exists, logs its output, and never
+leaves a tool running when the run is interrupted; and writing files atomically."""
 
 from __future__ import annotations
 
 import os
+import signal
 import subprocess
 import tempfile
 from pathlib import Path
@@ -16,16 +18,34 @@ def run_tool(cmd: list[str], cwd: Path, kit: Kit, log_name: str, check: bool = T
 
     Each run gets a private TMPDIR: KLayout's start-up loads the kit's PCell library, which writes
     and deletes fixed-name files in the temp folder, so parallel runs sharing /tmp race and lose it.
+    The tool runs in a process group of its own (the kit's DRC runner starts KLayout as a child):
+    if this process is interrupted, the whole group is killed before the interrupt goes on.
     """
     require_tool(cmd[0])
     cwd.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="odemux_tmp_") as private_tmp:
         env = dict(kit.env(), TMPDIR=private_tmp)
-        proc = subprocess.run(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (cwd / log_name).write_text(proc.stdout + proc.stderr)
+        proc = subprocess.Popen(
+            cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+            text=True, start_new_session=True,
+        )
+        try:
+            stdout, stderr = proc.communicate()
+        except BaseException:
+            _kill_group(proc)
+            raise
+    (cwd / log_name).write_text(stdout + stderr)
     if check and proc.returncode != 0:
         raise ToolFailedError(f"{Path(cmd[0]).name} exited {proc.returncode}; see {cwd / log_name}")
-    return proc
+    return subprocess.CompletedProcess(cmd, proc.returncode, stdout, stderr)
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    proc.wait()
 
 
 def require_file(path: Path, field: str) -> Path:
@@ -36,11 +56,23 @@ def require_file(path: Path, field: str) -> Path:
     return resolved
 
 
+def file_mode() -> int:
+    """What open() would give a new file here: 0666 less the umask (0644 under the usual 022)."""
+    umask = os.umask(0)
+    os.umask(umask)
+    return 0o666 & ~umask
+
+
 def write_atomic(path: Path, text: str) -> Path:
-    """Write text so that a reader never sees a half-written file."""
+    """Write text so that a reader never sees a half-written file; ordinary permissions."""
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as handle:
-        handle.write(text)
-    os.replace(tmp, path)
+    try:
+        os.fchmod(fd, file_mode())  # mkstemp makes 0600 files
+        with os.fdopen(fd, "w") as handle:
+            handle.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
     return path

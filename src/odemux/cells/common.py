@@ -1,7 +1,11 @@
-"""Checks and netlist cards shared by every cell."""
+"""Checks, parameter files and netlist cards shared by every cell."""
 
 from __future__ import annotations
 
+import dataclasses
+import math
+import numbers
+import typing
 from dataclasses import dataclass
 
 from odemux.errors import ParameterError
@@ -13,6 +17,23 @@ def on_grid(value_um: float, grid_um: float) -> bool:
     return abs(steps - round(steps)) < 1e-6
 
 
+def is_real(value: object) -> bool:
+    """A finite number; booleans are not sizes."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def default_kit_name() -> str:
+    """The kit the checkout's spec names (spec/odemux.yaml `kit`)."""
+    from odemux.spec import current
+
+    return current().kit_name
+
+
+def check_cell_name(name: object) -> None:
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ParameterError(f"name = {name!r}: a cell name must be a plain identifier (letters, digits, _; not starting with a digit)")
+
+
 @dataclass(frozen=True)
 class Mos:
     """One multi-finger MOS device: total width w, length l (um), ng fingers."""
@@ -21,13 +42,23 @@ class Mos:
     l: float
     ng: int
 
+    def __post_init__(self) -> None:
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            if not is_real(value):
+                raise ParameterError(f"Mos.{name} = {value!r}: must be a finite number of micrometres")
+            object.__setattr__(self, name, float(value))
+        if isinstance(self.ng, bool) or not isinstance(self.ng, numbers.Integral):
+            raise ParameterError(f"Mos.ng = {self.ng!r}: the finger count must be a whole number")
+        object.__setattr__(self, "ng", int(self.ng))  # numpy integers are welcome; store a plain int
+
     @property
     def w_finger(self) -> float:
         return self.w / self.ng
 
-    def check(self, field: str, limits: DeviceLimits, even_fingers: bool) -> None:
+    def check(self, field: str, limits: DeviceLimits, even_fingers: bool, w_finger_max: float | None = None) -> None:
         """Raise ParameterError naming `field` and the limit it breaks."""
-        if not isinstance(self.ng, int) or self.ng < 1:
+        if self.ng < 1:
             raise ParameterError(f"{field}.ng = {self.ng!r}: finger count must be a positive integer")
         if even_fingers and self.ng % 2:
             raise ParameterError(f"{field}.ng = {self.ng}: the layout needs an even finger count (sources on both outer edges)")
@@ -37,6 +68,11 @@ class Mos:
             raise ParameterError(
                 f"{field}.w = {self.w} um gives {self.w_finger:.4g} um per finger, below the kit minimum "
                 f"{limits.w_min_finger} um for {limits.model}"
+            )
+        if w_finger_max is not None and self.w_finger > w_finger_max + 1e-9:
+            raise ParameterError(
+                f"{field}.w = {self.w} um gives {self.w_finger:.4g} um per finger, above the layout's maximum "
+                f"{w_finger_max} um per finger; use more fingers"
             )
         for name, value in (("l", self.l), ("w/ng", self.w_finger)):
             if not on_grid(value, limits.grid):
@@ -49,3 +85,52 @@ class Mos:
     def cdl_card(self, name: str, d: str, g: str, s: str, b: str, model: str) -> str:
         """CDL element card for the kit's LVS (ng is not compared; W is the total width)."""
         return f"M{name} {d} {g} {s} {b} {model} w={self.w:.4f}u l={self.l:.4f}u ng={self.ng} m=1"
+
+
+# ---------------------------------------------------------------------------------------------
+# Parameter files: a cell's init fields as a mapping (nested dataclasses as nested mappings)
+# ---------------------------------------------------------------------------------------------
+
+
+def _init_fields(cls: type) -> dict[str, dataclasses.Field]:
+    return {f.name: f for f in dataclasses.fields(cls) if f.init}
+
+
+def params_of(obj: object) -> dict:
+    """The init fields of a dataclass instance as plain data, the format of a params file."""
+    return {
+        name: params_of(value) if dataclasses.is_dataclass(value) else value
+        for name, value in ((n, getattr(obj, n)) for n in _init_fields(type(obj)))
+    }
+
+
+def params_yaml(obj: object) -> str:
+    """A params file: what `odemux size --write-params` writes and `--params` reads."""
+    import yaml
+
+    return f"# {type(obj).__name__} params (sizes in um); odemux signoff <cell> --params FILE signs off exactly these\n" + yaml.safe_dump(
+        params_of(obj), sort_keys=False
+    )
+
+
+def from_params(cls: type, data: object, where: str):
+    """Build dataclass `cls` from a mapping of its init fields; errors name `where` and the field."""
+    fields = _init_fields(cls)
+    if not isinstance(data, dict):
+        raise ParameterError(f"{where}: must be a mapping of {cls.__name__}'s fields {list(fields)}, got {type(data).__name__}")
+    unknown = sorted(str(k) for k in data if k not in fields)
+    if unknown:
+        raise ParameterError(f"{where}: unknown field(s) {unknown}; {cls.__name__} has {list(fields)}")
+    required = [n for n, f in fields.items() if f.default is dataclasses.MISSING and f.default_factory is dataclasses.MISSING]
+    missing = [n for n in required if n not in data]
+    if missing:
+        raise ParameterError(f"{where}: missing field(s) {missing} of {cls.__name__}")
+    hints = typing.get_type_hints(cls)
+    kwargs = {}
+    for name, value in data.items():
+        hint = hints[name]
+        kwargs[name] = from_params(hint, value, f"{where}.{name}") if dataclasses.is_dataclass(hint) else value
+    try:
+        return cls(**kwargs)
+    except ParameterError as err:
+        raise ParameterError(f"{where}: {err}") from None

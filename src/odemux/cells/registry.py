@@ -1,16 +1,16 @@
-"""The cells the command line and the flows know by name."""
+"""The cells the command line and the chain know by name: cell -> the module holding its FLOW."""
 
 from __future__ import annotations
 
 import importlib
-from types import ModuleType
 
 from odemux.errors import ParameterError
 
 CELL_FLOWS = {"switch": "odemux.cells.switch.flow"}
 
 
-def cell_flow(name: str) -> ModuleType:
+def cell_flow(name: str):
+    """The CellFlow (cells/base.py) of cell `name`."""
     if name not in CELL_FLOWS:
         raise ParameterError(f"CELL={name!r} is not one of {sorted(CELL_FLOWS)}")
-    return importlib.import_module(CELL_FLOWS[name])
+    return importlib.import_module(CELL_FLOWS[name]).FLOW

@@ -1,6 +1,9 @@
-"""Kit facts in one place: device limits, corner sets, RC pairing and tool paths.
+"""Kit facts in one place: device limits, the model-library corner sections and RC extraction
+variants the kit offers, supply and temperature ranges, and tool paths.
 
-Only IHP SG13G2 is supported. Any other name raises UnknownKitError ("nokit").
+Which corners a run uses, how back-end corners pair, and which kit the project is built on are
+the spec's choices (spec/odemux.yaml); this module only says what the kit has. A kit name this
+module does not implement raises UnknownKitError ("nokit").
 """
 
 from __future__ import annotations
@@ -8,12 +11,9 @@ from __future__ import annotations
 import os
 import shutil
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
 from odemux.errors import ToolMissingError, UnknownCornerError, UnknownKitError
-
-DEFAULT_KIT = "ihp-sg13g2"
 
 
 @dataclass(frozen=True)
@@ -28,17 +28,25 @@ class DeviceLimits:
 
 @dataclass(frozen=True)
 class Corner:
-    """One simulation corner: process corners of each device family, supply and temperature."""
+    """One simulation corner: the MOS corner, a back-end corner (resistor and capacitor model
+    corners with the RC extraction variant paired with them), supply and temperature."""
 
     mos: str
+    backend: str
     res: str
     cap: str
+    rc: str  # "nominal" or a Magic RC variant such as "hrhc"
     vdd: float
     temp: float
 
     @property
     def name(self) -> str:
-        return f"{self.mos.removeprefix('mos_')}_{self.res.removeprefix('res_')}_{self.vdd:.1f}V_{self.temp:g}C"
+        return f"{self.mos.removeprefix('mos_')}_{self.backend}_{self.vdd:.1f}V_{self.temp:g}C"
+
+    @property
+    def magic_variant(self) -> str:
+        """The suffix of Magic's ngspice(...) extraction style: '' is the nominal style."""
+        return "" if self.rc == "nominal" else self.rc
 
 
 @dataclass(frozen=True)
@@ -47,58 +55,29 @@ class Kit:
     root: Path
     nmos_hv: DeviceLimits
     pmos_hv: DeviceLimits
+    # Sections of the kit's corner libraries (cornerMOShv.lib, cornerRES.lib, cornerCAP.lib).
     mos_corners: tuple[str, ...]
     res_corners: tuple[str, ...]
     cap_corners: tuple[str, ...]
-    supplies: tuple[float, ...]
-    temperatures: tuple[float, ...]
-    vdd_nominal: float
-    # Magic RC extraction variant paired with each resistor (back-end) corner:
-    # a slow back end is high R and high C, a fast one low R and low C.
-    rc_variant_by_res: dict[str, str]
+    # RC variants of Magic's ngspice extraction style; "nominal" is the plain style.
+    rc_variants: tuple[str, ...]
+    supply_range: tuple[float, float]  # V, the HV devices' rated supply
+    temp_range: tuple[float, float]  # degC, where the models are qualified
 
-    # ---- corners -------------------------------------------------------
-    def corner(self, mos: str, res: str, vdd: float, temp: float, cap: str = "cap_typ") -> Corner:
+    def corner(self, mos: str, backend: str, res: str, cap: str, rc: str, vdd: float, temp: float) -> Corner:
+        """A corner built from names the kit has; an unknown one names the field and the choices."""
         for field, value, allowed in (
             ("mos", mos, self.mos_corners),
             ("res", res, self.res_corners),
             ("cap", cap, self.cap_corners),
-            ("vdd", vdd, self.supplies),
-            ("temp", temp, self.temperatures),
+            ("rc", rc, self.rc_variants),
         ):
             if value not in allowed:
-                raise UnknownCornerError(f"corner field '{field}'={value!r} is not one of {list(allowed)} of kit {self.name}")
-        return Corner(mos, res, cap, vdd, temp)
-
-    def short_corners(self) -> tuple[Corner, ...]:
-        """Typical and the two extremes: the set CI runs."""
-        return (
-            self.corner("mos_tt", "res_typ", 3.3, 27),
-            self.corner("mos_ss", "res_wcs", 3.0, 125),
-            self.corner("mos_ff", "res_bcs", 3.6, -40),
-        )
-
-    def full_corners(self) -> tuple[Corner, ...]:
-        """Every MOS x RES x supply x temperature combination (5 x 3 x 3 x 3)."""
-        return tuple(
-            self.corner(m, r, v, t)
-            for m, r, v, t in product(self.mos_corners, self.res_corners, self.supplies, self.temperatures)
-        )
-
-    def corner_set(self, name: str) -> tuple[Corner, ...]:
-        sets = {"short": self.short_corners, "full": self.full_corners}
-        if name not in sets:
-            raise UnknownCornerError(f"corner set {name!r} is not one of {sorted(sets)}")
-        return sets[name]()
-
-    def corner_by_name(self, name: str) -> Corner:
-        for corner in self.full_corners():
-            if corner.name == name:
-                return corner
-        raise UnknownCornerError(f"corner {name!r} is not a corner of kit {self.name}")
-
-    def rc_variant(self, corner: Corner) -> str:
-        return self.rc_variant_by_res[corner.res]
+                raise UnknownCornerError(f"corner field '{field}' = {value!r} is not one of {list(allowed)} of kit {self.name}")
+        for field, value, (low, high), unit in (("vdd", vdd, self.supply_range, "V"), ("temp", temp, self.temp_range, "C")):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise UnknownCornerError(f"corner field '{field}' = {value!r} is outside kit {self.name}'s range {low:g} to {high:g} {unit}")
+        return Corner(mos, backend, res, cap, rc, float(vdd), float(temp))
 
     # ---- files and tools ----------------------------------------------
     @property
@@ -123,7 +102,7 @@ class Kit:
 
     @property
     def magicrc(self) -> Path:
-        return self.tech / "magic" / "ihp-sg13g2.magicrc"
+        return self.tech / "magic" / f"{self.name}.magicrc"
 
     def env(self) -> dict[str, str]:
         """Environment for every tool subprocess: the kit named explicitly (the machine default is another kit)."""
@@ -135,16 +114,7 @@ class Kit:
         return env
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def get_kit(name: str = DEFAULT_KIT) -> Kit:
-    if name != DEFAULT_KIT:
-        raise UnknownKitError(f"nokit: kit {name!r} is not supported (supported: {DEFAULT_KIT})")
-    root = pdk_root() / name
-    if not root.is_dir():
-        raise UnknownKitError(f"nokit: kit {name!r} is not installed under PDK_ROOT={root.parent}")
+def _ihp_sg13g2(name: str, root: Path) -> Kit:
     return Kit(
         name=name,
         root=root,
@@ -153,11 +123,31 @@ def get_kit(name: str = DEFAULT_KIT) -> Kit:
         mos_corners=("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"),
         res_corners=("res_typ", "res_bcs", "res_wcs"),
         cap_corners=("cap_typ", "cap_bcs", "cap_wcs"),
-        supplies=(3.0, 3.3, 3.6),
-        temperatures=(-40, 27, 125),
-        vdd_nominal=3.3,
-        rc_variant_by_res={"res_typ": "", "res_wcs": "hrhc", "res_bcs": "lrlc"},
+        rc_variants=("nominal", "hrhc", "lrlc", "hrlc", "lrhc"),
+        supply_range=(3.0, 3.6),
+        temp_range=(-40.0, 125.0),
     )
+
+
+# The kits this library implements, by the name the spec gives.
+KITS = {"ihp-sg13g2": _ihp_sg13g2}
+
+
+def pdk_root() -> Path:
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise UnknownKitError("PDK_ROOT is not set: point it at the folder that holds the process kits (e.g. export PDK_ROOT=/opt/pdk)")
+    return Path(value)
+
+
+def get_kit(name: str) -> Kit:
+    """The kit `name`, installed under $PDK_ROOT; any other name is `nokit`."""
+    if name not in KITS:
+        raise UnknownKitError(f"nokit: kit {name!r} is not supported (supported: {sorted(KITS)})")
+    root = pdk_root() / name
+    if not (root / "libs.tech").is_dir():
+        raise UnknownKitError(f"nokit: kit {name!r} is not installed under PDK_ROOT={root.parent} (no {root / 'libs.tech'})")
+    return KITS[name](name, root)
 
 
 def require_tool(name: str) -> str:
@@ -166,3 +156,14 @@ def require_tool(name: str) -> str:
     if path is None:
         raise ToolMissingError(f"tool '{name}' is not on PATH; install it (see README) before running this step")
     return path
+
+
+def python_exe() -> str:
+    """$PYTHON_EXE: the Python that runs the kit's run_drc.py and run_lvs.py (it needs the klayout module)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise ToolMissingError("PYTHON_EXE is not set: point it at the Python that has the klayout module and runs the "
+                               "kit's run_drc.py and run_lvs.py (on these machines: export PYTHON_EXE=/opt/eda/bin/python3)")
+    if shutil.which(exe) is None:
+        raise ToolMissingError(f"PYTHON_EXE = {exe!r} is not an executable; point it at the Python that has the klayout module")
+    return exe

@@ -10,26 +10,16 @@
 
 from __future__ import annotations
 
-import os
-import shutil
 import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from odemux.errors import ToolFailedError
-from odemux.kit import Kit
+from odemux.kit import Kit, python_exe
 from odemux.tools import require_file, run_tool
 
 LVS_PASS = "Congratulations! Netlists match."
-
-
-def python_exe() -> str:
-    """Interpreter for the kit's runner scripts ($PYTHON_EXE, else python3 on PATH)."""
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe:
-        raise ToolFailedError("no Python for the kit's DRC/LVS runners: set PYTHON_EXE or put python3 on PATH")
-    return exe
 
 
 def _fresh_run_dir(run_dir: Path, patterns: tuple[str, ...]) -> Path:

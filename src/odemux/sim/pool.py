@@ -1,10 +1,18 @@
-"""Parallel workers for corner sweeps: one process, one run folder and one ngspice thread per job."""
+"""Parallel workers for corner sweeps: one process, one run folder and one ngspice thread per job.
+
+An interrupt or a failed job stops the pool at once: the workers are terminated (SIGTERM), and
+each one kills the tool it was running (tools.run_tool) before it exits, so nothing is orphaned.
+"""
 
 from __future__ import annotations
 
+import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
+import signal
+import sys
 from typing import Callable, Iterable, TypeVar
+
+from odemux import progress
 
 T = TypeVar("T")
 R = TypeVar("R")
@@ -14,11 +22,39 @@ def default_workers() -> int:
     return max(1, os.cpu_count() or 1)
 
 
-def parallel_map(func: Callable[[T], R], jobs: Iterable[T], workers: int | None = None) -> list[R]:
+def _stop_on_sigterm() -> None:
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit(128 + signal.SIGTERM))
+    signal.signal(signal.SIGINT, signal.SIG_IGN)  # the parent decides; it terminates us
+
+
+class _Indexed:
+    def __init__(self, func: Callable):
+        self.func = func
+
+    def __call__(self, item: tuple[int, object]) -> tuple[int, object]:
+        index, job = item
+        return index, self.func(job)
+
+
+def parallel_map(func: Callable[[T], R], jobs: Iterable[T], workers: int | None = None, label: str = "jobs") -> list[R]:
     """Results in job order. The worker count is a count, never a time limit."""
     jobs = list(jobs)
-    workers = min(workers or default_workers(), len(jobs)) if jobs else 1
-    if workers <= 1:
-        return [func(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(func, jobs))
+    count = min(workers or default_workers(), len(jobs)) if jobs else 1
+    results: list = [None] * len(jobs)
+    if count <= 1:
+        for i, job in enumerate(jobs):
+            results[i] = func(job)
+            progress.count(label, i + 1, len(jobs))
+        return results
+    pool = multiprocessing.get_context("fork").Pool(count, initializer=_stop_on_sigterm)
+    try:
+        for done, (index, result) in enumerate(pool.imap_unordered(_Indexed(func), enumerate(jobs)), start=1):
+            results[index] = result
+            progress.count(label, done, len(jobs))
+    except BaseException:
+        pool.terminate()
+        pool.join()
+        raise
+    pool.close()
+    pool.join()
+    return results

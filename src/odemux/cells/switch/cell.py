@@ -10,11 +10,15 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odemux.cells.common import Mos
+from odemux.cells.common import Mos, check_cell_name, default_kit_name
+from odemux.errors import ParameterError
 from odemux.kit import Kit, get_kit
 
 PINS = ("inp", "inn", "outp", "outn", "en", "en_b", "vss")
 TOP = "odemux_switch"
+# The layout's limit on top of the kit's: substrate ties run above and below the device row only,
+# so a finger must stay short enough that all of its active is within 20 um of a tie (LU.b).
+W_FINGER_MAX_UM = 30.0
 
 
 @dataclass(frozen=True)
@@ -22,16 +26,23 @@ class SwitchPair:
     series: Mos
     shunt: Mos
     name: str = TOP
-    kit_name: str = "ihp-sg13g2"
+    kit_name: str = field(default_factory=default_kit_name)
     kit: Kit = field(init=False, repr=False, compare=False)
 
     def __post_init__(self) -> None:
-        kit = get_kit(self.kit_name)
-        object.__setattr__(self, "kit", kit)
-        if not self.name.isidentifier():
-            raise ValueError(f"name = {self.name!r}: a cell name must be a plain identifier")
-        self.series.check("series", kit.nmos_hv, even_fingers=True)
-        self.shunt.check("shunt", kit.nmos_hv, even_fingers=True)
+        check_cell_name(self.name)
+        if not isinstance(self.kit_name, str):
+            raise ParameterError(f"kit_name = {self.kit_name!r}: must be a kit name")
+        object.__setattr__(self, "kit", get_kit(self.kit_name))
+        self.validate()
+
+    def validate(self) -> None:
+        """Every size against the kit and the layout; the layout re-checks before drawing."""
+        for field_name in ("series", "shunt"):
+            mos = getattr(self, field_name)
+            if not isinstance(mos, Mos):
+                raise ParameterError(f"{field_name} = {mos!r}: must be a Mos(w, l, ng)")
+            mos.check(field_name, self.kit.nmos_hv, even_fingers=True, w_finger_max=W_FINGER_MAX_UM)
 
     # Device list: (instance, drain, gate, source, bulk, device). Both netlists come from it.
     def devices(self) -> list[tuple[str, str, str, str, str, Mos]]:
@@ -67,7 +78,7 @@ class SwitchPair:
 
     def write_lef(self, gds: Path, run_dir: Path) -> Path:
         """LEF abstract of this cell's GDS, written by Magic."""
-        from odemux.cells.switch.flow import LEF_PINS
+        from odemux.cells.switch.flow import FLOW
         from odemux.signoff.magic import lef
 
-        return lef(gds, self.name, run_dir, self.kit, LEF_PINS)
+        return lef(gds, self.name, run_dir, self.kit, FLOW.lef_pins)

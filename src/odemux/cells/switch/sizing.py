@@ -28,10 +28,10 @@ import numpy as np
 from odemux.cells.common import Mos
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import SwitchPair
-from odemux.kit import Corner, Kit, get_kit
+from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut, bench_template, corner_fields, fill, run_deck
 from odemux.sim.pool import parallel_map
-from odemux.spec import rows
+from odemux.spec import current
 
 # Size Ron for 80 % of its limit: near threshold at the slow corner Ron moves about 6 % per
 # 10 mV of Vth, and the layout adds strap resistance.
@@ -116,6 +116,7 @@ class SwitchSizing:
     iso_target_db: float
     c_io: float  # F, layout coupling input to output per leg (0 before a layout exists)
     corners: list[CornerSizing] = field(default_factory=list)
+    given: bool = False  # sizes taken as given (a params file) and analysed, not chosen
 
     def hand_iso_db(self, c: CornerSizing, with_layout: bool = True) -> float:
         """Hand isolation with the shunt: of the schematic, or with the layout's C_io added."""
@@ -135,7 +136,8 @@ class SwitchSizing:
         lines = [
             f"SwitchPair sizing ({self.cell.kit_name})",
             f"  targets: Ron <= {self.ron_target:.1f} ohm, isolation >= {self.iso_target_db:.1f} dB at {benches.ISO_FREQ / 1e6:g} MHz",
-            f"  series: W = {s.w:g} um, L = {s.l:g} um, ng = {s.ng}   shunt: W = {h.w:g} um, L = {h.l:g} um, ng = {h.ng}",
+            f"  series: W = {s.w:g} um, L = {s.l:g} um, ng = {s.ng}   shunt: W = {h.w:g} um, L = {h.l:g} um, ng = {h.ng}"
+            + ("   (given sizes, analysed as they are)" if self.given else ""),
             f"  layout coupling input to output per leg (Magic extraction): C_io = {self.c_io * 1e15:.2f} fF",
             "",
             "  corner                 vin   KP uA/V2  Vth V   Vov V   Ron hand  Ron sim",
@@ -181,31 +183,34 @@ def _verify(job: tuple[Kit, Corner, SwitchPair, Path]) -> tuple[np.ndarray, floa
     return curve, benches.isolation_ac(dut, corner, kit, root / "iso_ac")["worst"]
 
 
-def size_switch(run_root: Path, kit_name: str = "ihp-sg13g2", workers: int | None = None, c_io: float = 0.0) -> SwitchSizing:
-    """Size the cell; `c_io` is the layout's input-to-output coupling once a layout exists."""
-    kit = get_kit(kit_name)
-    spec = rows("switch")
-    ron_target = RON_DESIGN_FRACTION * spec["switch.ron"].limit
-    iso_target = spec["switch.isolation"].limit + ISO_DESIGN_MARGIN_DB
-    l = kit.nmos_hv.l_min  # shortest channel: least Ron and least capacitance per siemens
-    corners = kit.short_corners()
+def size_switch(run_root: Path, workers: int | None = None, c_io: float = 0.0, given: SwitchPair | None = None) -> SwitchSizing:
+    """Size the cell at the spec's short corners; `c_io` is the layout's input-to-output coupling
+    once a layout exists. With `given`, analyse exactly those sizes instead of choosing them."""
+    spec = current()
+    kit = spec.kit()
+    table = spec.rows_for("switch")
+    ron_target = RON_DESIGN_FRACTION * table["switch.ron"].limit
+    iso_target = table["switch.isolation"].limit + ISO_DESIGN_MARGIN_DB
+    l = given.series.l if given else kit.nmos_hv.l_min  # shortest channel: least Ron and least C per siemens
+    corners = spec.corner_set("short")
     folders = [run_root / c.name for c in corners]
 
-    sized = parallel_map(_characterize_corner, [(kit, c, l, f) for c, f in zip(corners, folders)], workers)
-    series = mos_for_width(max(c.series_top.width_for(ron_target, l) for c in sized), l, kit)
+    sized = parallel_map(_characterize_corner, [(kit, c, l, f) for c, f in zip(corners, folders)], workers, "sizing: device characterisation")
+    series = given.series if given else mos_for_width(max(c.series_top.width_for(ron_target, l) for c in sized), l, kit)
 
     # The shunt does not change the off-state coupling it is sized against; any legal one will do here.
-    probe = SwitchPair(series=series, shunt=mos_for_width(0, l, kit), kit_name=kit_name)
-    iso_open = parallel_map(_iso_no_shunt, [(kit, c, probe, f) for c, f in zip(corners, folders)], workers)
+    probe = SwitchPair(series=series, shunt=mos_for_width(0, l, kit), kit_name=kit.name)
+    iso_open = parallel_map(_iso_no_shunt, [(kit, c, probe, f) for c, f in zip(corners, folders)], workers, "sizing: isolation without shunts")
     shunt_width = 0.0
     for c, iso in zip(sized, iso_open):
         c.iso_no_shunt_db = iso
         rsh = shunt_resistance_for(iso_target, coupling_admittance(iso, c_io))
         shunt_width = max(shunt_width, c.shunt.width_for(rsh, l) if math.isfinite(rsh) else 0.0)
-    cell = SwitchPair(series=series, shunt=mos_for_width(shunt_width, l, kit), kit_name=kit_name)
+    cell = given or SwitchPair(series=series, shunt=mos_for_width(shunt_width, l, kit), kit_name=kit.name)
 
-    sizing = SwitchSizing(cell=cell, ron_target=ron_target, iso_target_db=iso_target, c_io=c_io, corners=sized)
-    for c, (curve, iso) in zip(sized, parallel_map(_verify, [(kit, c.corner, cell, f) for c, f in zip(sized, folders)], workers)):
+    sizing = SwitchSizing(cell=cell, ron_target=ron_target, iso_target_db=iso_target, c_io=c_io, corners=sized, given=given is not None)
+    checks = parallel_map(_verify, [(kit, c.corner, cell, f) for c, f in zip(sized, folders)], workers, "sizing: hand against simulation")
+    for c, (curve, iso) in zip(sized, checks):
         ron_worst_leg = np.maximum(curve[:, 1], curve[:, 2])
         c.ron_sim_mid = float(np.interp(benches.VCM, curve[:, 0], ron_worst_leg))
         c.ron_sim_top = float(np.interp(benches.VCM + benches.SWING, curve[:, 0], ron_worst_leg))
