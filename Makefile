@@ -6,7 +6,7 @@
 # make size CELL=switch         the sizing report; PARAMS_OUT=file also writes the sized params
 # make cases CELL=switch        regenerate the committed stimuli in tests/cases/
 # make test                     the test suite
-# SPEC=file picks another spec file. odemux exits 0 (met), 1 (a spec, DRC, LVS or layout miss) or
+# SPEC=file picks another spec file, BUILD=dir another build folder. odemux exits 0 (met), 1 (a spec, DRC, LVS or layout miss) or
 # 2 (bad input or a tool error); make shows that code as "odemux exit N" and its own "Error N"
 # (GNU make itself exits 2 whenever a recipe fails).
 
@@ -15,11 +15,12 @@ PARAMS ?=
 PARAMS_OUT ?=
 SPEC ?=
 SET ?= full
+BUILD ?=
 WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
 VENV := .venv
 ODEMUX := $(VENV)/bin/odemux
-OPTIONS = --workers $(WORKERS) $(if $(SPEC),--spec $(SPEC))
+OPTIONS = --workers $(WORKERS) $(if $(SPEC),--spec $(SPEC)) $(if $(BUILD),--build $(BUILD))
 
 # Run odemux and keep its exit code in make's error line.
 define odemux

@@ -78,3 +78,44 @@ def test_unmet_list_printout(tmp_path, capsys):
     assert main(["unmet", "--spec", str(spec)]) == 0
     out = capsys.readouterr().out
     assert "1 figure(s) not yet met" in out and "switch.isolation at all: shunt too small" in out
+
+
+def _make(*args: str):
+    import subprocess
+
+    from odemux.spec import current
+
+    return subprocess.run(["make", "-s", "-C", str(current().root), *args], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def _one_corner_spec(tmp_path, ron_limit: float):
+    import yaml
+
+    from odemux.spec import current
+
+    data = yaml.safe_load(current().file.read_text())
+    data["corners"]["full"] = {"mos": ["mos_tt"], "backend": ["typ"], "vdd": [3.3], "temp": [27]}
+    next(r for r in data["rows"] if r["name"] == "switch.ron")["limit"] = ron_limit
+    path = tmp_path / f"spec_{ron_limit:g}" / "odemux.yaml"
+    path.parent.mkdir()
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    (path.parent / "unmet.yaml").write_text("unmet: []\n")
+    return path
+
+
+@pytest.mark.parametrize("ron_limit, code", [(100, 0), (10, 1)], ids=["met", "miss"])
+def test_make_keeps_the_exit_code_in_its_message(tmp_path, ron_limit, code):
+    """A miss is 'odemux exit 1' through make, a bad input 'odemux exit 2' (make itself exits 2 for both)."""
+    from odemux.spec import current
+
+    params = current().root / "views" / "switch" / "odemux_switch.params.yaml"
+    proc = _make("corners", "CELL=switch", f"SPEC={_one_corner_spec(tmp_path, ron_limit)}", f"PARAMS={params}", "WORKERS=1",
+                 f"BUILD={tmp_path / 'build'}")
+    assert proc.returncode == (0 if code == 0 else 2), proc.stdout + proc.stderr
+    assert ("odemux exit 1" in proc.stderr) is (code == 1) and "odemux exit 2" not in proc.stderr
+    assert f"corners {'PASS' if code == 0 else 'FAIL'}" in proc.stdout
+
+
+def test_make_reports_bad_input_as_exit_2(tmp_path):
+    proc = _make("unmet", f"SPEC={tmp_path / 'none.yaml'}")
+    assert proc.returncode == 2 and "odemux exit 2" in proc.stderr and "the spec file does not exist" in proc.stderr

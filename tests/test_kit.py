@@ -42,5 +42,5 @@ def test_unknown_corner_field_is_named(field, value):
 
 def test_corner_at_the_range_edges_and_its_name():
     corner = KIT.corner(**dict(GOOD, vdd=3.6, temp=-40))
-    assert corner.name == "tt_typ_3.6V_-40C" and corner.magic_variant == ""
-    assert KIT.corner(**dict(GOOD, rc="hrhc", vdd=3.0, temp=125)).magic_variant == "hrhc"
+    assert corner.name == "tt_typ_3.6V_-40C" and (corner.vdd, corner.temp) == (3.6, -40.0)
+    assert KIT.corner(**dict(GOOD, rc="hrhc", vdd=3.0, temp=125)).rc == "hrhc"

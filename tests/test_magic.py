@@ -16,7 +16,7 @@ from odemux.signoff import magic
 from odemux.sim.ngspice import run_deck
 
 KIT = current().kit()
-VARIANTS = ("", "hrhc", "lrlc")
+VARIANTS = ("nominal", "hrhc", "lrlc")
 
 
 def _draw(tmp: Path) -> tuple[Path, SwitchPair]:
@@ -37,7 +37,7 @@ def extracted(layout, tmp_path_factory) -> dict[str, str]:
     gds, cell = layout
     run = tmp_path_factory.mktemp("pex")
     out = {v: magic.extract(gds, cell.name, run, KIT, v, PINS).read_text() for v in VARIANTS}
-    out["lumped"] = magic.extract(gds, cell.name, run / "lumped", KIT, "", PINS, resistance=False).read_text()
+    out["lumped"] = magic.extract(gds, cell.name, run / "lumped", KIT, "nominal", PINS, resistance=False).read_text()
     return out
 
 
@@ -50,7 +50,7 @@ def test_subckt_has_the_given_ports_in_order(layout, extracted, tmp_path):
         assert magic.subckt_ports(text, cell.name) == PINS
     # Another order is honoured too (the header is rewritten, not left as Magic wrote it).
     backwards = tuple(reversed(PINS))
-    text = magic.extract(gds, cell.name, tmp_path, KIT, "", backwards, resistance=False).read_text()
+    text = magic.extract(gds, cell.name, tmp_path, KIT, "nominal", backwards, resistance=False).read_text()
     assert magic.subckt_ports(text, cell.name) == backwards
 
 
@@ -80,8 +80,8 @@ def test_rc_variants_change_the_parasitics(extracted):
 def test_extresist_keeps_the_lumped_total_capacitance(extracted):
     lumped = magic.parasitics(extracted["lumped"])
     assert lumped.n_r == 0 and lumped.c_total > 0
-    assert magic.parasitics(extracted[""]).c_total == pytest.approx(lumped.c_total, rel=1e-3)
-    assert "FLOATING" not in extracted[""]
+    assert magic.parasitics(extracted["nominal"]).c_total == pytest.approx(lumped.c_total, rel=1e-3)
+    assert "FLOATING" not in extracted["nominal"]
 
 
 def test_fix_extresist_caps_spreads_ground_c_and_keeps_coupling():
@@ -124,18 +124,18 @@ quit
 """
     sch = run_deck(deck, tmp_path / "sch", KIT, {"dut.spice": cell.spice()})
     lumped = run_deck(deck, tmp_path / "lumped", KIT, {"dut.spice": extracted["lumped"]})
-    ron = {v: run_deck(deck, tmp_path / f"ext_{v or 'nom'}", KIT, {"dut.spice": extracted[v]}) for v in VARIANTS}
+    ron = {v: run_deck(deck, tmp_path / f"ext_{v}", KIT, {"dut.spice": extracted[v]}) for v in VARIANTS}
     for leg in ("ronp", "ronn"):
         assert 1.0 < sch[leg] < 1000.0
         # Same devices: without wiring resistance the extracted cell conducts like the schematic.
         assert lumped[leg] == pytest.approx(sch[leg], rel=1e-3)
         # Wiring only adds resistance, more in the high-R variant; it must not dominate the channel.
-        assert sch[leg] < ron["lrlc"][leg] < ron[""][leg] < ron["hrhc"][leg] < 1.5 * sch[leg], leg
+        assert sch[leg] < ron["lrlc"][leg] < ron["nominal"][leg] < ron["hrhc"][leg] < 1.5 * sch[leg], leg
 
 
 def test_unknown_variant_names_the_field(layout, tmp_path):
     gds, cell = layout
-    with pytest.raises(ParameterError, match=r"variant = 'typ'.*hrhc"):
+    with pytest.raises(ParameterError, match=r"variant = 'typ' is not one of the kit's RC variants \['nominal', 'hrhc'"):
         magic.extract(gds, cell.name, tmp_path, KIT, "typ", PINS)
 
 
@@ -143,7 +143,7 @@ def test_wrong_gds_path_is_an_error(layout, tmp_path):
     _, cell = layout
     missing = tmp_path / "nothing_here.gds"
     with pytest.raises(FileNotFoundError, match="nothing_here.gds"):
-        magic.extract(missing, cell.name, tmp_path, KIT, "", PINS)
+        magic.extract(missing, cell.name, tmp_path, KIT, "nominal", PINS)
     with pytest.raises(FileNotFoundError, match="gds = "):
         magic.lef(missing, cell.name, tmp_path, KIT, FLOW.lef_pins)
 
@@ -151,16 +151,16 @@ def test_wrong_gds_path_is_an_error(layout, tmp_path):
 def test_wrong_top_cell_is_an_error(layout, tmp_path):
     gds, _ = layout
     with pytest.raises(ToolFailedError, match=r"top cell 'not_a_cell' is not in .*magic.log"):
-        magic.extract(gds, "not_a_cell", tmp_path, KIT, "", PINS)
+        magic.extract(gds, "not_a_cell", tmp_path, KIT, "nominal", PINS)
 
 
 def test_missing_port_is_an_error(layout, tmp_path):
     gds, cell = layout
     with pytest.raises(ToolFailedError, match=r"no label 'vdd'.*magic.log"):
-        magic.extract(gds, cell.name, tmp_path, KIT, "", PINS + ("vdd",), resistance=False)
+        magic.extract(gds, cell.name, tmp_path, KIT, "nominal", PINS + ("vdd",), resistance=False)
     # A port left out of the list is refused as well: the bench would wire the wrong nets.
     with pytest.raises(ToolFailedError, match=r"extra port\(s\) \['vss'\]"):
-        magic.extract(gds, cell.name, tmp_path, KIT, "", PINS[:-1], resistance=False)
+        magic.extract(gds, cell.name, tmp_path, KIT, "nominal", PINS[:-1], resistance=False)
 
 
 def test_reorder_ports_handles_continuations():

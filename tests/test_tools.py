@@ -38,7 +38,7 @@ def test_missing_magic(no_tools, tmp_path):
     gds = tmp_path / "cell.gds"
     gds.write_bytes(b"")
     with pytest.raises(ToolMissingError, match="'magic'"):
-        extract(gds, CELL.name, tmp_path / "ext", current().kit(), "", PINS)
+        extract(gds, CELL.name, tmp_path / "ext", current().kit(), "nominal", PINS)
     assert not list((tmp_path / "ext").glob("*.spice"))
 
 

@@ -11,7 +11,7 @@ from __future__ import annotations
 import fcntl
 import os
 import shutil
-import time
+from datetime import datetime
 from pathlib import Path
 
 from odemux.errors import RunBusyError, SetupError
@@ -70,7 +70,7 @@ class BuildRun:
 
     def __init__(self, target: Path):
         self.target = Path(target).absolute()
-        self.stamp = time.strftime("%Y%m%d-%H%M%S") + f"-{os.getpid()}"
+        self.stamp = datetime.now().strftime("%Y%m%d-%H%M%S-%f") + f"-{os.getpid()}"
         self.work = self.target.with_name(f"{self.target.name}.running-{self.stamp}")
         self.failed: Path | None = None
         self._committed = False

@@ -138,7 +138,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
             problems.append(f"LVS: no match: {lvs.reasons}")
         step("extraction")
         variants = sorted({c.rc for c in corners})
-        extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, "" if v == "nominal" else v, flow.ports) for v in variants}
+        extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
         jobs += [(c, "extracted", Dut(cell.name, extracted[c.rc].read_text())) for c in corners]
         layout_report.update(layout={"problems": layout_problems}, drc={"errors": drc.errors, "by_rule": drc.by_rule},

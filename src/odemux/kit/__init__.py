@@ -43,11 +43,6 @@ class Corner:
     def name(self) -> str:
         return f"{self.mos.removeprefix('mos_')}_{self.backend}_{self.vdd:.1f}V_{self.temp:g}C"
 
-    @property
-    def magic_variant(self) -> str:
-        """The suffix of Magic's ngspice(...) extraction style: '' is the nominal style."""
-        return "" if self.rc == "nominal" else self.rc
-
 
 @dataclass(frozen=True)
 class Kit:
@@ -59,7 +54,8 @@ class Kit:
     mos_corners: tuple[str, ...]
     res_corners: tuple[str, ...]
     cap_corners: tuple[str, ...]
-    # RC variants of Magic's ngspice extraction style; "nominal" is the plain style.
+    # RC variants of Magic's ngspice extraction style; "nominal" is the plain style. The kit's
+    # `(lvs)` variant is left out on purpose: it writes M cards without parasitics.
     rc_variants: tuple[str, ...]
     supply_range: tuple[float, float]  # V, the HV devices' rated supply
     temp_range: tuple[float, float]  # degC, where the models are qualified

@@ -5,8 +5,9 @@ Both steps run `magic -dnull -noconsole -rcfile <kit magicrc> script.tcl` in a w
 that are checked here, because Magic exits 0 whatever happens inside its script.
 
 Extraction: the top cell is flattened (a PCell subcircuit would shadow the kit's model), then
-extracted with style `ngspice(<variant>)` -- the RC variants of the kit's extract section:
-'' (nominal), 'hrhc', 'lrlc', 'hrlc', 'lrhc' (high/low metal R, high/low C). Capacitances are kept
+extracted with style `ngspice(<variant>)` -- the RC variants of the kit's extract section
+(Kit.rc_variants): 'nominal' (the plain `ngspice()` style), 'hrhc', 'lrlc', 'hrlc', 'lrhc' (high/low
+metal R, high/low C). Capacitances are kept
 down to 0 F (cthresh 0). With `resistance=True` (default) `extresist` splits each net into metal
 and contact resistors, and the substrate C of each net is spread over its resistor network (see
 fix_extresist_caps: Magic's own output counts coupling C three times). extresist is known to crash
@@ -26,10 +27,6 @@ from pathlib import Path
 from odemux.errors import ParameterError, ToolFailedError
 from odemux.kit import Kit
 from odemux.tools import require_file, run_tool, write_atomic
-
-# RC variants of the kit's `ngspice` extraction style ('' is the nominal one). The kit's `(lvs)`
-# variant is left out on purpose: it writes M cards without parasitics.
-RC_VARIANTS = ("", "hrhc", "lrlc", "hrlc", "lrhc")
 
 # LEF DIRECTION / USE words -> Magic's `port class` / `port use` words.
 LEF_DIRECTIONS = {
@@ -357,11 +354,12 @@ def extract(
 ) -> Path:
     """Extract `top` of `gds` with parasitics; return an ngspice netlist `.subckt top <ports>`.
 
-    The file is `run_dir/<top>_pex_<variant or nominal>.spice`; Magic works in a sibling folder
-    `magic_extract_<variant or nominal>/` (log: magic.log there).
+    The file is `run_dir/<top>_pex_<variant>.spice`; Magic works in a sibling folder
+    `magic_extract_<variant>/` (log: magic.log there).
     """
-    if variant not in RC_VARIANTS:
-        raise ParameterError(f"variant = {variant!r} is not one of the kit's RC variants {list(RC_VARIANTS)} ('' = nominal)")
+    if variant not in kit.rc_variants:
+        raise ParameterError(f"variant = {variant!r} is not one of the kit's RC variants {list(kit.rc_variants)}")
+    style = "" if variant == "nominal" else variant  # Magic's plain ngspice() style
     _check_name(top, "top")
     ports = tuple(ports)
     if not ports:
@@ -371,16 +369,15 @@ def extract(
     if len(set(ports)) != len(ports):
         raise ParameterError(f"ports = {ports}: a port is listed twice")
     gds_path = require_file(gds, "gds")
-    tag = variant or "nominal"
     run_dir = Path(run_dir).resolve()
-    work = run_dir / f"magic_extract_{tag}"
-    out = run_dir / f"{top}_pex_{tag}.spice"
+    work = run_dir / f"magic_extract_{variant}"
+    out = run_dir / f"{top}_pex_{variant}.spice"
     out.unlink(missing_ok=True)  # a failed run must not leave an older result looking current
-    call = f"odemux_extract {_tcl(str(gds_path), 'gds')} {top} {_tcl(variant, 'variant')} {{{' '.join(ports)}}} {int(resistance)}"
+    call = f"odemux_extract {_tcl(str(gds_path), 'gds')} {top} {_tcl(style, 'variant')} {{{' '.join(ports)}}} {int(resistance)}"
     text = _run_magic(call, work, kit, "extract")
     styles = re.findall(r'^The current style is "([^"]*)"', text, re.M)
-    if not styles or styles[-1] != f"ngspice({variant})":
-        raise ToolFailedError(f"Magic did not select extraction style ngspice({variant}); see {work / 'magic.log'}")
+    if not styles or styles[-1] != f"ngspice({style})":
+        raise ToolFailedError(f"Magic did not select extraction style ngspice({style}); see {work / 'magic.log'}")
     raw = work / f"{top}.spice"
     if not raw.is_file():
         raise ToolFailedError(f"Magic wrote no netlist {raw}; see {work / 'magic.log'}")
@@ -398,7 +395,7 @@ def extract(
     except ToolFailedError as err:
         raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
     header = (
-        f"* {top}: parasitic extraction by Magic, style ngspice({variant}), flattened, cthresh 0, "
+        f"* {top}: parasitic extraction by Magic, style ngspice({style}), flattened, cthresh 0, "
         f"{'extresist (metal/contact R, substrate C spread over the R network)' if resistance else 'lumped C, no R'}\n"
         f"* source: {gds_path}\n"
     )

@@ -7,7 +7,7 @@ GDS (drawn with klayout.db and the kit's SG13_dev PCells under `klayout -zz -r`)
 
 ## The two commands (fresh machine)
 
-Main job, the switch sign-off on the embedded default kit (ihp-sg13g2):
+Main job, the switch sign-off on the embedded default kit (ihp-sg13g2, named in `spec/odemux.yaml`):
 
     bash scripts/setup.sh && make signoff CELL=switch
 
@@ -15,29 +15,74 @@ Tests:
 
     bash scripts/setup.sh && make test
 
-`scripts/setup.sh` installs `make` from Debian where it is missing, the package with pytest and
-pytest-xdist from PyPI (editable, into the machine's python3), and checks that the machine's ngspice, KLayout, Magic, the kit under
-`$PDK_ROOT` and `$PYTHON_EXE` (the kit scripts' Python) are there. CI (`.ci/run`) runs the same
-set-up, prints the unmet list and runs `make test`.
+`scripts/setup.sh` installs `make` from Debian where it is missing, makes a virtual environment
+`.venv` inside this checkout (so two checkouts never share an install; it sees the machine's Python
+packages, which bring the klayout module that comes with the kit's tools), installs the package
+with pytest and pytest-xdist from PyPI into it (editable), and checks that the machine's ngspice,
+KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
+CI (`.ci/run`) runs the same set-up, prints the unmet list and runs `make test`.
 
-Other targets: `make corners CELL=switch` (full corner set, 5 MOS x 3 RES x 3 V x 3 T, on
-parallel workers, one run folder each), `make size CELL=switch` (sizing report), `make unmet`.
-The command line behind them is `python3 -m odemux --help`.
+## Running the chain
+
+The command line is `.venv/bin/odemux` (`odemux --help` lists the commands, the choices of every
+argument and the exit codes); the Makefile wraps it. It runs inside a checkout: the spec and the
+unmet list are read from `spec/` of the checkout around the working folder (or `--spec FILE`, with
+`unmet.yaml` beside it), never from where the package is installed. Options go before or after
+the command.
+
+| make | odemux | what |
+|---|---|---|
+| `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS, extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
+| `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
+| `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
+| `make size CELL=switch PARAMS_OUT=my_switch.yaml` | `odemux size switch --write-params my_switch.yaml` | the sizing report; writes the sized cell's params |
+| `make cases CELL=switch` | `odemux cases switch` | regenerate the committed stimuli in `tests/cases/` |
+
+Sign-off of sizes of your own: write the params (the cell dataclass's fields; `size --write-params`
+writes them, and every sign-off publishes them as `views/<cell>/<top>.params.yaml`), edit, and
+
+    .venv/bin/odemux size switch --write-params my_switch.yaml
+    .venv/bin/odemux signoff switch --params my_switch.yaml      # or: make signoff CELL=switch PARAMS=my_switch.yaml
+
+signs off exactly those sizes: the hand analysis is run on them for the report, nothing is re-sized.
+
+Runs never lose a result. Each run builds into a fresh folder (`build/<cell>.running-<stamp>`;
+`build/<cell>` for a sign-off, `build/<cell>-characterise`, `build/<cell>-corners-<set>`,
+`build/<cell>-size` for the others) and replaces its target only when it completes and passes. A
+failing or interrupted run leaves the previous result, `views/` and the datasheet untouched and
+keeps its own folder as `<target>.failed-<stamp>`. A second run on the same cell in the same build
+folder is refused at once (a lock that dies with its process). Everything a run needs (tools,
+`$PYTHON_EXE` and its klayout module, `PDK_ROOT` and the kit, the spec and the unmet list, the
+folders it writes) is checked before anything is created. Long steps print progress on stderr
+(step, count done of total, elapsed); each run ends with the worst figure of every row, its
+corner and margin, and the path of its JSON.
+
+Exit codes (the same through make, which shows them as `odemux exit N`; GNU make itself exits 2
+whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
+
+| code | meaning |
+|---|---|
+| 0 | done: every row met, DRC clean, LVS match, layout checks passed |
+| 1 | a miss: a spec row not on the unmet list, DRC, LVS or a layout check |
+| 2 | bad input or a tool error: an argument, a params file, the spec, the kit, a tool, a folder, a busy cell |
+| 130 | interrupted (Ctrl-C or SIGTERM): every tool stopped, the partial folder kept as `.failed-<stamp>` |
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `src/odemux/kit/` | kit facts in one place: device limits, corner sets, RC pairing, tool paths (`__init__.py`), layer map and drawing rules (`tech.py`); `nokit` for anything else |
-| `src/odemux/cells/<cell>/` | one folder per cell: `cell.py` (dataclass, netlists), `sizing.py` (hand analysis on measured device parameters), `benches.py` (what each bench measures), `layout.py` (GDS), `flow.py` (what sign-off needs) |
+| `src/odemux/kit/` | kit facts in one place: device limits, the corner-library sections, RC variants, supply and temperature ranges and tool paths (`__init__.py`), layer map and drawing rules (`tech.py`); `nokit` for anything else |
+| `src/odemux/cells/base.py` | the `CellFlow` protocol: all the chain knows of a cell; `cells/registry.py` names the cells |
+| `src/odemux/cells/<cell>/` | one folder per cell: `cell.py` (dataclass, netlists), `sizing.py` (hand analysis on measured device parameters), `benches.py` (what each bench measures), `layout.py` (GDS), `flow.py` (its `CellFlow`) |
 | `src/odemux/benches/<cell>/*.cir` | ngspice bench decks with their control scripts; `benches/kit/` holds the device characterisation bench |
 | `src/odemux/sim/` | ngspice runner (run folder per run, one thread) and the parallel worker pool |
 | `src/odemux/layout/` | KLayout drawing helpers shared by the cells |
 | `src/odemux/signoff/` | DRC, LVS (kit KLayout decks), extraction and LEF (Magic), layout checks, planted faults |
-| `src/odemux/flow.py` | the chain: size, netlists, GDS, checks, DRC, LVS, extraction, benches per view and corner, spec check, LEF, signoff.json |
-| `spec/odemux.yaml` | the spec table (rows, corner sets, RC pairing) as data |
+| `src/odemux/flow.py` | the chain, for any cell: size, netlists, GDS, checks, DRC, LVS, extraction, benches per view and corner, spec check, LEF, report JSON and datasheet |
+| `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
+| `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets and the rows; validated on load |
 | `spec/unmet.yaml` | the one list of figures not yet met (CI prints it) |
-| `docs/datasheets/` | generated datasheets (committed) |
+| `docs/datasheets/`, `views/<cell>/` | what a passing sign-off publishes (committed): datasheet; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 
 Build products (GDS, run folders, extraction, logs) go to `build/` and are never committed.
@@ -57,13 +102,16 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
     from odemux.cells.common import Mos
     from odemux.cells.switch import SwitchPair
 
+    # inside a checkout (the default kit comes from its spec/odemux.yaml)
     cell = SwitchPair(series=Mos(w=348.66, l=0.45, ng=36), shunt=Mos(w=31.84, l=0.45, ng=4))
     print(cell.spice())                       # ngspice subcircuit, mm_ok=1 on every device
     gds = cell.write_gds(Path("build/my_switch.gds"))
     lef = cell.write_lef(gds, Path("build/my_switch_lef"))
 
-A size under the kit's minimum, an odd finger count or an off-grid width raises `ParameterError`
-naming the field and the limit; any kit other than ihp-sg13g2 raises `UnknownKitError` (`nokit`).
+A size that is not a finite number, under the kit's minimum, off-grid, wider per finger than the
+layout draws, or an odd or zero finger count raises `ParameterError` naming the field and the limit
+(numpy numbers are taken as plain ones); a kit this library does not implement raises
+`UnknownKitError` (`nokit`).
 
 ## Tools
 
