@@ -93,3 +93,16 @@ def _params(root: Path) -> Path:
     path = root / "divider.yaml"
     path.write_text("l_top: 20.0\nl_bot: 20.0\n")
     return path
+
+
+def test_a_spec_row_without_a_bench_and_a_bench_without_a_row_both_fail():
+    from odemux.flow import check_rows
+
+    flow, s = cell_flow("switch"), spec.current()
+    both = {"switch.ron": 50.0, "switch.isolation": 80.0}
+    checks, problems = check_rows(flow, s, [{"rows": both, "corner": "tt_typ_3.3V_27C", "view": "schematic"}])
+    assert problems == [] and len(checks) == 2 and all(c.passed for c in checks)
+    _, problems = check_rows(flow, s, [{"rows": {"switch.ron": 50.0}, "corner": "tt_typ_3.3V_27C", "view": "schematic"}])
+    assert problems == ["switch.isolation: the spec row has no bench in cell 'switch'"]
+    _, problems = check_rows(flow, s, [{"rows": dict(both, **{"switch.gain": 5.0}), "corner": "tt_typ_3.3V_27C", "view": "schematic"}])
+    assert problems == [f"switch.gain: measured by cell 'switch' but not a row of {s.file}"]

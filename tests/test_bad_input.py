@@ -34,6 +34,8 @@ CELL_CASES = [
     ("ng_none", lambda: Mos(40.0, 0.45, None), r"Mos\.ng = None: the finger count must be a whole number"),
     ("finger_wider_than_layout", lambda: SwitchPair(series=Mos(64.0, 0.45, 2), shunt=GOOD_SHUNT),
      r"series\.w = 64\.0 um gives 32 um per finger, above the layout's maximum 30\.0 um"),
+    ("finger_just_wider_than_layout", lambda: SwitchPair(series=Mos(60.01, 0.45, 2), shunt=GOOD_SHUNT),
+     r"series\.w = 60\.01 um gives 30\.005 um per finger, above the layout's maximum 30\.0 um"),
     ("odd_fingers", lambda: SwitchPair(series=Mos(40.0, 0.45, 5), shunt=GOOD_SHUNT), r"series\.ng = 5: the layout needs an even finger count"),
     ("zero_fingers", lambda: SwitchPair(series=GOOD_SERIES, shunt=Mos(4.0, 0.45, 0)), r"shunt\.ng = 0: finger count must be a positive integer"),
     ("negative_fingers", lambda: SwitchPair(series=GOOD_SERIES, shunt=Mos(4.0, 0.45, -2)), r"shunt\.ng = -2: finger count must be a positive"),
@@ -51,6 +53,10 @@ CELL_CASES = [
 def test_bad_cell_parameter(make, message):
     with pytest.raises(ParameterError, match=message):
         make()
+
+
+def test_just_inside_the_layout_finger_limit():
+    assert SwitchPair(series=Mos(60.0, 0.45, 2), shunt=GOOD_SHUNT).series.w_finger == 30.0
 
 
 def test_unknown_kit_in_the_cell():

@@ -119,3 +119,13 @@ def test_make_keeps_the_exit_code_in_its_message(tmp_path, ron_limit, code):
 def test_make_reports_bad_input_as_exit_2(tmp_path):
     proc = _make("unmet", f"SPEC={tmp_path / 'none.yaml'}")
     assert proc.returncode == 2 and "odemux exit 2" in proc.stderr and "the spec file does not exist" in proc.stderr
+
+
+def test_size_writes_the_params_that_sign_off_the_same_cell(tmp_path, capsys):
+    """`size --write-params` writes the sized cell's params: the ones the last sign-off published."""
+    from odemux.spec import current
+
+    out = tmp_path / "my_switch.yaml"
+    assert main(["size", "switch", "--write-params", str(out), "--build", str(tmp_path / "build"), "--workers", "3"]) == 0
+    assert out.read_text() == (current().root / "views" / "switch" / "odemux_switch.params.yaml").read_text()
+    assert f"params: {out}" in capsys.readouterr().out

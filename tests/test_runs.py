@@ -63,7 +63,9 @@ def test_a_failing_signoff_loses_nothing(tmp_path):
     build/switch, views/ and the datasheet untouched; every file it wrote is 0644-like."""
     root = make_checkout(tmp_path, tighten_isolation)
     before = snapshot(root)
-    proc = odemux(["signoff", "switch", "--params", str(PARAMS), "--workers", "4"], cwd=root)
+    mine = tmp_path / "my_switch.yaml"  # sizes of the user's own: a wider shunt
+    mine.write_text(PARAMS.read_text().replace("w: 31.84", "w: 40.0"))
+    proc = odemux(["signoff", "switch", "--params", str(mine), "--workers", "4"], cwd=root)
     out, err = proc.communicate()
     assert proc.returncode == 1, out + err
     assert snapshot(root) == before
@@ -71,6 +73,8 @@ def test_a_failing_signoff_loses_nothing(tmp_path):
     assert not list((root / "build").glob("switch.running-*"))
     report = json.loads((failed / "signoff.json").read_text())
     assert report["pass"] is False and report["drc"]["errors"] == 0 and report["lvs"]["match"]
+    assert report["params_given"] and report["params"] == yaml.safe_load(mine.read_text())  # exactly those sizes
+    assert "shunt: W = 40 um" in report["sizing"]["report"] and "(given sizes, analysed as they are)" in report["sizing"]["report"]
     assert all("switch.isolation" in p for p in report["problems"]) and len(report["problems"]) == 6
     assert f"signoff FAIL: {failed / 'signoff.json'}" in out and "published:" not in out
     modes = {oct(p.stat().st_mode & 0o777) for p in failed.rglob("*") if p.is_file() and not p.is_symlink()}

@@ -164,10 +164,16 @@ def _run_in_build(args, target: str, work) -> int:
             folders.update({"datasheet folder": root / "docs" / "datasheets", "views folder": root / "views" / flow.name})
     preflight.check(current().kit(), tools, needs_python, folders)
     progress.start(f"odemux {args.command} {args.cell}")
-    with CellLock(build_root, flow.name), BuildRun(build_root / target) as run:
-        report = work(flow, run.work, given)
-        if report.get("pass", True):
-            run.commit()
+    run = BuildRun(build_root / target)
+    try:
+        with CellLock(build_root, flow.name), run:
+            report = work(flow, run.work, given)
+            if report.get("pass", True):
+                run.commit()
+    except BaseException:
+        if run.failed is not None:
+            print(f"odemux: this run's partial folder is kept as {run.failed}", file=sys.stderr)
+        raise
     folder = run.target if run.failed is None else run.failed
     return _finish(args, flow, report, folder)
 
@@ -323,7 +329,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"odemux: error: {exc}", file=sys.stderr)
         return EXIT_ERROR
     except KeyboardInterrupt:
-        print("odemux: interrupted: tools stopped; the partial run folder was kept as <target>.failed-<stamp>", file=sys.stderr)
+        print("odemux: interrupted: every tool stopped; the previous result was left as it was", file=sys.stderr)
         return EXIT_INTERRUPTED
     finally:
         progress.stop()

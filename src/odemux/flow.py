@@ -43,13 +43,11 @@ def measure_corners(flow: CellFlow, kit: Kit, jobs: list[tuple[Corner, str, Dut]
 def check_rows(flow: CellFlow, spec: Spec, results: list[dict]) -> tuple[list[Check], list[str]]:
     """Every measured figure against its row; a row with no bench, or a bench with no row, is a miss too."""
     table = spec.rows_for(flow.name)
-    problems = []
-    for r in results:
-        measured = set(r["rows"])
-        problems += [f"{name}: the spec row has no bench in cell {flow.name!r}" for name in sorted(set(table) - measured)]
-        problems += [f"{name}: measured by cell {flow.name!r} but not a row of {spec.file}" for name in sorted(measured - set(table))]
-        if problems:
-            return [], sorted(set(problems))
+    measured = {name for r in results for name in r["rows"]}
+    problems = [f"{name}: the spec row has no bench in cell {flow.name!r}" for name in sorted(set(table) - measured)]
+    problems += [f"{name}: measured by cell {flow.name!r} but not a row of {spec.file}" for name in sorted(measured - set(table))]
+    if problems:
+        return [], problems
     checks = [check(table[name], value, r["corner"], r["view"]) for r in results for name, value in r["rows"].items()]
     return checks, judge(checks, table, spec.unmet, spec.released)
 

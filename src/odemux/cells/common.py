@@ -66,12 +66,12 @@ class Mos:
             raise ParameterError(f"{field}.l = {self.l} um is below the kit minimum {limits.l_min} um for {limits.model}")
         if not self.w > 0 or self.w_finger < limits.w_min_finger:
             raise ParameterError(
-                f"{field}.w = {self.w} um gives {self.w_finger:.4g} um per finger, below the kit minimum "
+                f"{field}.w = {self.w} um gives {self.w_finger:.6g} um per finger, below the kit minimum "
                 f"{limits.w_min_finger} um for {limits.model}"
             )
         if w_finger_max is not None and self.w_finger > w_finger_max + 1e-9:
             raise ParameterError(
-                f"{field}.w = {self.w} um gives {self.w_finger:.4g} um per finger, above the layout's maximum "
+                f"{field}.w = {self.w} um gives {self.w_finger:.6g} um per finger, above the layout's maximum "
                 f"{w_finger_max} um per finger; use more fingers"
             )
         for name, value in (("l", self.l), ("w/ng", self.w_finger)):

@@ -13,9 +13,6 @@ from odemux.cells.switch.sizing import SwitchSizing, size_switch
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 
-# The extraction the sizing reads the layout's coupling from: high C is the worst case for isolation.
-FEEDBACK_RC_VARIANT = "hrhc"
-
 
 class SwitchFlow:
     name = "switch"
@@ -40,11 +37,16 @@ class SwitchFlow:
         return size_switch(run_root, workers=workers, given=given, **layout_feedback)
 
     def layout_feedback(self, gds: Path, cell: SwitchPair, run_dir: Path, kit: Kit) -> dict:
-        """What the first layout tells the sizing: the input-to-output coupling of each leg."""
+        """What the first layout tells the sizing: the input-to-output coupling of the worse leg,
+        at the worst of the RC variants the spec's short corners pair (high C, for this kit)."""
         from odemux.signoff.magic import coupling, extract
+        from odemux.spec import current
 
-        netlist = extract(gds, cell.name, run_dir, kit, FEEDBACK_RC_VARIANT, PINS, resistance=False).read_text()
-        return {"c_io": max(coupling(netlist, "inp", "outp"), coupling(netlist, "inn", "outn"))}
+        c_io = 0.0
+        for variant in sorted({c.rc for c in current().corner_set("short")}):
+            netlist = extract(gds, cell.name, run_dir, kit, variant, PINS, resistance=False).read_text()
+            c_io = max(c_io, coupling(netlist, "inp", "outp"), coupling(netlist, "inn", "outn"))
+        return {"c_io": c_io}
 
     def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
         """Every spec row of the cell, plus the independent benches that check them."""
