@@ -12,7 +12,7 @@ def _report(passed: bool, mode: str = "signoff") -> dict:
     row = {"row": "switch.ron", "corner": "tt_typ_3.3V_27C", "view": "extracted", "value": 80.0 if passed else 100.5,
            "limit": 100, "margin": 20.0 if passed else -0.5, "pass": passed}
     return {
-        "cell": "switch", "mode": mode, "top": "odemux_switch", "corners": 3,
+        "cell": "switch", "mode": mode, "top": "odemux_switch", "corners": [{"name": f"c{i}"} for i in range(3)],
         "drc": {"errors": 0 if passed else 1}, "lvs": {"match": True}, "layout": {"problems": []},
         "rows": [row],
         "summary": [dict(row, unit="ohm", direction="<=")],
@@ -51,7 +51,7 @@ def test_options_before_or_after_the_command(monkeypatch, tmp_path, capsys):
 
 
 def test_corners_exit_code_on_a_miss(monkeypatch, tmp_path, capsys):
-    report = dict(_report(False), set="full", corners=135, mode="corners")
+    report = dict(_report(False), set="full", corners=[{"name": f"c{i}"} for i in range(135)], mode="corners")
     monkeypatch.setattr(odemux.flow, "run_corners", lambda *a: report)
     assert main(["corners", "switch", "--build", str(tmp_path), "--params", "views/switch/odemux_switch.params.yaml"]) == 1
     out = capsys.readouterr().out

@@ -10,7 +10,7 @@ def test_full_corner_set_meets_spec(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "--workers", "4", "corners", "switch", "--set", "full"]) == 0
     report = json.loads((tmp_path / "switch-corners-full" / "corners.json").read_text())
     names = {c.name for c in current().corner_set("full")}
-    assert report["corners"] == len(names) == 135
+    assert len(report["corners"]) == len(names) == 135 and {c["name"] for c in report["corners"]} == names
     assert {r["corner"] for r in report["rows"]} == names
     assert all(r["pass"] for r in report["rows"])
     # one run folder per corner

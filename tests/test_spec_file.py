@@ -73,7 +73,7 @@ def test_editing_a_corner_changes_what_runs(tmp_path, capsys):
     build = tmp_path / "build"
     assert main(["corners", "switch", "--spec", str(path), "--params", str(PARAMS), "--build", str(build), "--workers", "1"]) == 0
     report = json.loads((build / "switch-corners-full" / "corners.json").read_text())
-    assert report["corners"] == 1 and {r["corner"] for r in report["rows"]} == {"sf_wcs_3.0V_125C"}
+    assert [c["name"] for c in report["corners"]] == ["sf_wcs_3.0V_125C"] and {r["corner"] for r in report["rows"]} == {"sf_wcs_3.0V_125C"}
     assert [p.name for p in (build / "switch-corners-full" / "runs" / "schematic").iterdir()] == ["sf_wcs_3.0V_125C"]
     assert main(["cases", "switch", "--spec", str(path), "--folder", str(tmp_path / "cases")]) == 0
     assert sorted(p.name for p in (tmp_path / "cases" / "switch").iterdir()) == ["ff_bcs_3.6V_-40C", "ss_wcs_3.0V_125C", "tt_typ_3.3V_85C"]

@@ -144,7 +144,7 @@ def _tools(flow, command: str, given) -> tuple[tuple[str, ...], bool]:
 
 def _run_in_build(args, target: str, work) -> int:
     """Check, lock the cell, run `work(folder, given)` in a fresh folder, keep it only if it passes."""
-    from odemux import preflight
+    from odemux import datasheet, preflight
     from odemux.build import BuildRun, CellLock
     from odemux.cells.registry import cell_flow
     from odemux.spec import current
@@ -154,14 +154,8 @@ def _run_in_build(args, target: str, work) -> int:
     build_root = _build_root(args)
     tools, needs_python = _tools(flow, args.command, given)
     folders = {"--build": build_root}
-    if getattr(args, "publish", False):
-        from odemux.datasheet import publishes
-
-        if publishes(flow, args.command):
-            root = current().root
-            if root is None:
-                raise ParameterError("not inside an odemux checkout: nothing to publish into; pass --no-publish")
-            folders.update({"datasheet folder": root / "docs" / "datasheets", "views folder": root / "views" / flow.name})
+    if getattr(args, "publish", False) and datasheet.publishes(flow, args.command):
+        folders.update(datasheet.folders(flow.name))
     preflight.check(current().kit(), tools, needs_python, folders)
     progress.start(f"odemux {args.command} {args.cell}")
     run = BuildRun(build_root / target)
@@ -183,7 +177,7 @@ def _finish(args, flow, report: dict, folder: Path) -> int:
 
     if "summary" not in report:
         return EXIT_MET
-    _print_summary(report, folder)
+    _print_summary(report)
     if report["pass"] and getattr(args, "publish", False) and datasheet.publishes(flow, args.command):
         for path in datasheet.publish(report, folder):
             print(f"published: {path}")
@@ -194,9 +188,8 @@ def _finish(args, flow, report: dict, folder: Path) -> int:
     return EXIT_MET if report["pass"] else EXIT_MISS
 
 
-def _print_summary(report: dict, folder: Path) -> None:
-    print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over "
-          f"{report.get('corners') if isinstance(report.get('corners'), int) else len(report['corners'])} corners")
+def _print_summary(report: dict) -> None:
+    print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {len(report['corners'])} corners")
     print(f"  {'row':<20} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
     for s in report["summary"]:
         verdict = "met" if s["pass"] else "MISSED"
@@ -280,8 +273,7 @@ def cmd_netlist(args) -> int:
 def cmd_cases(args) -> int:
     from odemux.build import writable_folder
     from odemux.cells.registry import cell_flow
-    from odemux.flow import SIGNOFF_SET
-    from odemux.spec import current
+    from odemux.spec import SIGNOFF_SET, current
 
     folder = writable_folder(args.folder, "--folder") / args.cell
     written = cell_flow(args.cell).write_cases(folder, current().corner_set(SIGNOFF_SET))

@@ -91,14 +91,19 @@ def publishes(flow: CellFlow, mode: str) -> bool:
     return mode == ("signoff" if flow.has_layout else "characterise")
 
 
-def targets(report: dict) -> dict[str, Path]:
-    """Where a passing run's datasheet and views go in the checkout."""
+def folders(cell: str) -> dict[str, Path]:
+    """The checkout's folders a passing run of `cell` publishes into."""
     root = current().root
     if root is None:
         raise SetupError("not inside an odemux checkout: no folder to publish the datasheet and views into; pass --no-publish")
-    cell = report["cell"]
-    out = {"datasheet": root / "docs" / "datasheets" / f"{cell}.md"}
-    out.update({k: root / "views" / cell / Path(report["files"][k]).name for k in VIEW_KEYS if k in report["files"]})
+    return {"datasheet folder": root / "docs" / "datasheets", "views folder": root / "views" / cell}
+
+
+def targets(report: dict) -> dict[str, Path]:
+    """Where a passing run's datasheet and views go in the checkout."""
+    where = folders(report["cell"])
+    out = {"datasheet": where["datasheet folder"] / f"{report['cell']}.md"}
+    out.update({k: where["views folder"] / Path(report["files"][k]).name for k in VIEW_KEYS if k in report["files"]})
     return out
 
 

@@ -17,13 +17,14 @@ from odemux import progress, signoff
 from odemux.cells.base import Cell, CellFlow, Sizing
 from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
+from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
-from odemux.spec import Check, Spec, check, current, judge, worst_by_row
+from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
 from odemux.tools import write_atomic
 
-SIGNOFF_SET = "short"  # the corner set sizing and sign-off run
+MODES = ("characterise", "signoff")
 
 
 def _measure(job: tuple[str, Kit, Corner, Dut, Path]) -> dict:
@@ -84,6 +85,10 @@ def row_records(checks: list[Check]) -> list[dict]:
             for c in checks]
 
 
+def corner_records(corners: tuple[Corner, ...]) -> list[dict]:
+    return [dict(asdict(c), name=c.name) for c in corners]
+
+
 def summary(checks: list[Check], spec: Spec) -> list[dict]:
     """Per row: the worst figure over every corner and view, where it is, and its margin."""
     return [
@@ -98,6 +103,8 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     written to out/<mode>.json, with the datasheet as out/datasheet.md)."""
     from odemux import datasheet
 
+    if mode not in MODES:
+        raise ParameterError(f"mode = {mode!r} is not one of {list(MODES)}")
     flow = cell_flow(cell_name)
     spec = current()
     kit = spec.kit()
@@ -139,8 +146,8 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
         jobs += [(c, "extracted", Dut(cell.name, extracted[c.rc].read_text())) for c in corners]
-        layout_report.update(layout={"problems": layout_problems}, drc={"errors": drc.errors, "by_rule": drc.by_rule},
-                      lvs={"match": lvs.match, "reasons": list(lvs.reasons)})
+        layout_report = {"layout": {"problems": layout_problems}, "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
+                         "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}}
     step("benches")
     results = measure_corners(flow, kit, jobs, out / "runs", workers)
     checks, row_problems = check_rows(flow, spec, results)
@@ -157,7 +164,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         "spec": str(spec.file),
         "params": params_of(cell),
         "params_given": given is not None,
-        "corners": [dict(asdict(c), name=c.name) for c in corners],
+        "corners": corner_records(corners),
         "rc_pairing": {c.name: c.rc for c in corners},
         "files": files,
         "sizing": {"hand": sizing.hand_figures(), "report": sizing.report()},
@@ -194,7 +201,7 @@ def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None 
         "top": cell.name,
         "spec": str(spec.file),
         "set": corner_set,
-        "corners": len(corners),
+        "corners": corner_records(corners),
         "params": params_of(cell),
         "params_given": given is not None,
         "rows": row_records(checks),

@@ -34,7 +34,8 @@ UNMET_FIELDS = ("row", "corner", "reason")
 KINDS = ("binding", "stretch")
 DIRECTIONS = ("<=", ">=")
 # Sizing and sign-off run the `short` set; `odemux corners` runs `full` unless told otherwise.
-REQUIRED_SETS = ("short", "full")
+SIGNOFF_SET = "short"
+REQUIRED_SETS = (SIGNOFF_SET, "full")
 
 
 def is_number(value: object) -> bool:

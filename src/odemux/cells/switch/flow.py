@@ -40,10 +40,10 @@ class SwitchFlow:
         """What the first layout tells the sizing: the input-to-output coupling of the worse leg,
         at the worst of the RC variants the spec's short corners pair (high C, for this kit)."""
         from odemux.signoff.magic import coupling, extract
-        from odemux.spec import current
+        from odemux.spec import SIGNOFF_SET, current
 
         c_io = 0.0
-        for variant in sorted({c.rc for c in current().corner_set("short")}):
+        for variant in sorted({c.rc for c in current().corner_set(SIGNOFF_SET)}):
             netlist = extract(gds, cell.name, run_dir, kit, variant, PINS, resistance=False).read_text()
             c_io = max(c_io, coupling(netlist, "inp", "outp"), coupling(netlist, "inn", "outn"))
         return {"c_io": c_io}

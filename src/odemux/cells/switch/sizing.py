@@ -31,7 +31,7 @@ from odemux.cells.switch.cell import SwitchPair
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut, bench_template, corner_fields, fill, run_deck
 from odemux.sim.pool import parallel_map
-from odemux.spec import current
+from odemux.spec import SIGNOFF_SET, current
 
 # Size Ron for 80 % of its limit: near threshold at the slow corner Ron moves about 6 % per
 # 10 mV of Vth, and the layout adds strap resistance.
@@ -192,7 +192,7 @@ def size_switch(run_root: Path, workers: int | None = None, c_io: float = 0.0, g
     ron_target = RON_DESIGN_FRACTION * table["switch.ron"].limit
     iso_target = table["switch.isolation"].limit + ISO_DESIGN_MARGIN_DB
     l = given.series.l if given else kit.nmos_hv.l_min  # shortest channel: least Ron and least C per siemens
-    corners = spec.corner_set("short")
+    corners = spec.corner_set(SIGNOFF_SET)
     folders = [run_root / c.name for c in corners]
 
     sized = parallel_map(_characterize_corner, [(kit, c, l, f) for c, f in zip(corners, folders)], workers, "sizing: device characterisation")
