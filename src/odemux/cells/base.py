@@ -13,9 +13,9 @@ from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 
 
-@runtime_checkable
 class Cell(Protocol):
-    """A sized cell: a frozen, validated dataclass."""
+    """A sized cell: a frozen, validated dataclass. A cell whose flow has_layout also has
+    write_gds(out: Path) -> Path."""
 
     name: str  # the subcircuit and layout top cell
     kit_name: str
@@ -23,11 +23,6 @@ class Cell(Protocol):
     def spice(self) -> str: ...
 
     def cdl(self) -> str: ...
-
-
-@runtime_checkable
-class LaidOutCell(Cell, Protocol):
-    def write_gds(self, out: Path) -> Path: ...
 
 
 class Sizing(Protocol):
