@@ -3,6 +3,7 @@
 # make signoff CELL=switch      the whole chain for one cell; PARAMS=file signs off given sizes
 # make characterise CELL=...    the schematic part: sizing, netlists, benches, spec, datasheet
 # make corners CELL=switch      schematic benches over the full corner set on parallel workers
+# make mc CELL=ota RUNS=200     the cell's Monte Carlo alone (RUNS default: the spec's 40; same seed rule)
 # make size CELL=switch         the sizing report; PARAMS_OUT=file also writes the sized params
 # make cases CELL=switch        regenerate the committed stimuli in tests/cases/
 # make test                     the test suite
@@ -15,6 +16,7 @@ PARAMS ?=
 PARAMS_OUT ?=
 SPEC ?=
 SET ?= full
+RUNS ?=
 BUILD ?=
 WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
@@ -27,7 +29,7 @@ define odemux
 	@$(ODEMUX) $(1) || { rc=$$?; echo "odemux exit $$rc" >&2; exit $$rc; }
 endef
 
-.PHONY: setup signoff characterise corners size cases unmet test clean
+.PHONY: setup signoff characterise corners mc size cases unmet test clean
 
 setup:
 	bash scripts/setup.sh
@@ -43,6 +45,9 @@ characterise: $(ODEMUX)
 
 corners: $(ODEMUX)
 	$(call odemux,corners $(CELL) $(OPTIONS) --set $(SET) $(if $(PARAMS),--params $(PARAMS)))
+
+mc: $(ODEMUX)
+	$(call odemux,mc $(CELL) $(OPTIONS) $(if $(RUNS),--runs $(RUNS)) $(if $(PARAMS),--params $(PARAMS)))
 
 size: $(ODEMUX)
 	$(call odemux,size $(CELL) $(OPTIONS) $(if $(PARAMS_OUT),--write-params $(PARAMS_OUT)))

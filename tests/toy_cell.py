@@ -6,7 +6,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odemux.cells.common import check_cell_name, default_kit_name, is_real
+from odemux.cells.base import FlowDefaults
+from odemux.cells.common import check_cell_name, crosscheck, default_kit_name, is_real
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit, get_kit
 from odemux.sim.ngspice import Dut, corner_fields, fill, run_deck
@@ -77,7 +78,7 @@ class DividerSizing:
         return {c.name: {"divider.ratio": self.ratio()} for c in current().corner_set("short")}
 
 
-class DividerFlow:
+class DividerFlow(FlowDefaults):
     name = "divider"
     cell_type = Divider
     ports = PORTS
@@ -95,7 +96,7 @@ class DividerFlow:
         deck = fill(DECK, dict(corner_fields(corner), cell=dut.cell))
         result = run_deck(deck, run_dir, kit, {"dut.spice": dut.netlist})
         return {"rows": {"divider.ratio": result["dc_ratio"]},
-                "crosschecks": [{"quantity": "ratio", "unit": "V/V", "leg": "-", "at": "1 kHz", "bench": result["dc_ratio"], "independent": result["ac_ratio"]}]}
+                "crosschecks": [crosscheck("ratio", "V/V", "DC / 1 kHz", result["dc_ratio"], result["ac_ratio"], 1e-6)]}
 
     def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
         return [write_atomic(folder / c.name / "ratio.cir", fill(DECK, dict(corner_fields(c), cell="toy_divider"))) for c in corners]

@@ -47,6 +47,16 @@ def _workers(text: str) -> int:
     return value
 
 
+def _runs(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 2 or str(value) != text.strip():
+        raise argparse.ArgumentTypeError(f"must be a whole number of Monte Carlo runs >= 2, got {text!r}")
+    return value
+
+
 def _common(parser: argparse.ArgumentParser, top: bool) -> None:
     """The options every command takes, before or after its name; a value given after wins."""
     default = (lambda value: value) if top else (lambda value: argparse.SUPPRESS)
@@ -94,6 +104,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not publish (only a cell without a layout publishes here)")
     p = command("corners", cmd_corners, "schematic benches over a corner set of the spec, on parallel workers")
     p.add_argument("--set", default="full", metavar="NAME", help=_corner_set_help())
+    p.add_argument("--params", type=Path, metavar="FILE", help="run these sizes instead of sizing the cell")
+    p = command("mc", cmd_mc, "the cell's Monte Carlo alone at the spec's corner and seed (run i draws with seed + i)")
+    p.add_argument("--runs", type=_runs, metavar="N", help="number of runs (default: the spec's); the first runs repeat the spec's exactly")
     p.add_argument("--params", type=Path, metavar="FILE", help="run these sizes instead of sizing the cell")
     p = command("size", cmd_size, "size the cell by hand analysis and print the sizing report")
     p.add_argument("--params", type=Path, metavar="FILE", help="analyse these sizes instead of choosing them")
@@ -189,7 +202,9 @@ def _finish(args, flow, report: dict, folder: Path) -> int:
 
 
 def _print_summary(report: dict) -> None:
-    print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {len(report['corners'])} corners")
+    corners = max(len(report["corners"]), len({r["corner"] for r in report["rows"]}))
+    print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {corners} corners"
+          + (f"; Monte Carlo {report['mc']['runs']} runs" if "mc" in report else ""))
     print(f"  {'row':<20} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
     for s in report["summary"]:
         verdict = "met" if s["pass"] else "MISSED"
@@ -225,6 +240,15 @@ def cmd_corners(args) -> int:
 
     current().corner_set(args.set)  # an unknown set is bad input, before anything runs
     return _run_in_build(args, f"{args.cell}-corners-{args.set}", lambda flow, folder, given: run_corners(flow.name, args.set, folder, args.workers, given))
+
+
+def cmd_mc(args) -> int:
+    from odemux.cells.registry import cell_flow
+    from odemux.flow import run_monte_carlo
+
+    if not cell_flow(args.cell).monte_carlo_rows:
+        raise ParameterError(f"cell {args.cell!r} has no Monte Carlo rows")
+    return _run_in_build(args, f"{args.cell}-mc", lambda flow, folder, given: run_monte_carlo(flow.name, folder, args.runs, args.workers, given))
 
 
 def _sized(args, folder: Path, flow, given):

@@ -42,7 +42,10 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
         "|---|---|---|---|",
     ]
     lines += [f"| {r.name} | {r.kind} | {r.limit_text()} | {r.conditions} |" for r in table.values()]
-    lines += ["", "## Worst case per row", "", "| row | worst | corner | view | limit | margin | met |", "|---|---|---|---|---|---|---|"]
+    sets = report.get("corner_sets", {})
+    over = " and ".join(f"the {n} corners of the {name} set" for name, n in sets.items()) or "the corners run"
+    lines += ["", "## Worst case per row", "", f"Over {over}" + (", and the Monte Carlo" if "mc" in report else "") + ".", "",
+              "| row | worst | corner | view | limit | margin | met |", "|---|---|---|---|---|---|---|"]
     for s in report["summary"]:
         lines.append(f"| {s['row']} | {s['value']:.2f} {s['unit']} | {s['corner']} | {s['view']} | {s['direction']} {s['limit']:g} {s['unit']} "
                      f"| {s['margin']:+.2f} {s['unit']} | {'yes' if s['pass'] else 'NO'} |")
@@ -51,13 +54,29 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
     for name, row in table.items():
         for corner in corners:
             found = [by_key.get((name, corner, v)) for v in views]
+            if not any(found):
+                continue  # a row measured elsewhere (the Monte Carlo's corner only)
             met = "yes" if all(x and x["pass"] for x in found) else "NO"
             values = " | ".join(f"{x['value']:.2f} {row.unit}" if x else "-" for x in found)
             lines.append(f"| {name} | {corner} | {report['rc_pairing'][corner]} | {values} | {row.direction} {row.limit:g} {row.unit} | {met} |")
+    if "mc" in report:
+        mc = report["mc"]
+        lines += ["", "## Monte Carlo", "",
+                  f"{mc['runs']} runs at {mc['corner']} (mismatch sections of the MOS, resistor and capacitor libraries), seed {mc['seed']} "
+                  f"(run i draws with seed + i): offset mean {mc['mean']:+.3f} {mc['unit']}, sigma {mc['sigma']:.3f} {mc['unit']}, "
+                  f"3 sigma {mc['three_sigma']:.3f} {mc['unit']}."]
+    lines += _figures_lines(report)
+    for name, path in report["files"].items():
+        if name.startswith("plot_"):
+            lines += ["", f"![{name.removeprefix('plot_')}]({path})"]
+    shown = [x for x in report["crosschecks"] if x["corner"] in corners or x["view"] != "schematic"]
     lines += ["", "## Independent cross-checks", "", report["crosscheck_note"], "",
-              "| quantity | corner | view | leg | at | bench | independent |", "|---|---|---|---|---|---|---|"]
-    for x in report["crosschecks"]:
-        lines.append(f"| {x['quantity']} | {x['corner']} | {x['view']} | {x['leg']} | {x['at']} | {x['bench']:.2f} {x['unit']} | {x['independent']:.2f} {x['unit']} |")
+              f"At the short corners (and the Monte Carlo); {sum(x['agree'] for x in report['crosschecks'])} of "
+              f"{len(report['crosschecks'])} checks over every corner run agree.", "",
+              "| quantity | corner | view | at | bench | independent | tolerance | agree |", "|---|---|---|---|---|---|---|---|"]
+    for x in shown:
+        lines.append(f"| {x['quantity']} | {x['corner']} | {x['view']} | {x['at']} | {x['bench']:.3f} | {x['independent']:.3f} | {x['tolerance']} "
+                     f"| {'yes' if x['agree'] else 'NO'} |")
     lines += ["", "## Sizing", "", "Parameters (sizes in um):" + (" given by a params file, analysed as they are." if report["params_given"] else ""), ""]
     lines += _params_lines(report["params"])
     lines += ["", "```", report["sizing"]["report"].rstrip(), "```"]
@@ -72,6 +91,9 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
         ]
     else:
         lines += ["", "## Pins", "", f"Subcircuit {report['top']}: {' '.join(flow.ports)} (no layout yet)."]
+    if "bias" in report:
+        b = report["bias"]
+        lines.append(f"Bias: {b['amps'] * 1e6:g} uA {b['sense']} {b['pin']} (into an external sink); input common mode {report['vcm']:g} V.")
     lines += ["", "## Sign-off", ""]
     if "drc" in report:
         lines += [
@@ -84,6 +106,21 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
     published = ", ".join(files[k].rsplit("/", 1)[-1] for k in VIEW_KEYS if k in files)
     lines += [f"- Views in views/{report['cell']}/: {published} (GDS is a build product)", ""]
     return "\n".join(lines)
+
+
+def _figures_lines(report: dict) -> list[str]:
+    """Reported figures that are not rows: at the short corners, and the range over every corner."""
+    figures = report.get("figures", [])
+    if not figures:
+        return []
+    short = {c["name"] for c in report["corners"]}
+    lines = ["", "## Other figures", "", "| figure | corner | view | value |", "|---|---|---|---|"]
+    lines += [f"| {f['name']} | {f['corner']} | {f['view']} | {f['value']:.4g} |" for f in figures if f["corner"] in short]
+    for name in dict.fromkeys(f["name"] for f in figures):
+        values = [f for f in figures if f["name"] == name]
+        low, high = min(values, key=lambda f: f["value"]), max(values, key=lambda f: f["value"])
+        lines.append(f"| {name} | range over {len(values)} corner runs | | {low['value']:.4g} ({low['corner']}) to {high['value']:.4g} ({high['corner']}) |")
+    return lines
 
 
 def publishes(flow: CellFlow, mode: str) -> bool:
@@ -99,17 +136,22 @@ def folders(cell: str) -> dict[str, Path]:
     return {"datasheet folder": root / "docs" / "datasheets", "views folder": root / "views" / cell}
 
 
+def _plots(report: dict) -> list[str]:
+    return [k for k in report["files"] if k.startswith("plot_")]
+
+
 def targets(report: dict) -> dict[str, Path]:
-    """Where a passing run's datasheet and views go in the checkout."""
+    """Where a passing run's datasheet (with its pictures beside it) and views go in the checkout."""
     where = folders(report["cell"])
     out = {"datasheet": where["datasheet folder"] / f"{report['cell']}.md"}
+    out.update({k: where["datasheet folder"] / report["files"][k] for k in _plots(report)})
     out.update({k: where["views folder"] / Path(report["files"][k]).name for k in VIEW_KEYS if k in report["files"]})
     return out
 
 
 def publish(report: dict, folder: Path) -> list[Path]:
-    """Copy the datasheet and the views of a passing run from its folder into the checkout."""
+    """Copy the datasheet, its pictures and the views of a passing run from its folder into the checkout."""
     if not report["pass"]:
         raise SetupError("a failing run publishes nothing")
-    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in VIEW_KEYS if k in report["files"]}}
-    return [write_atomic(target, sources[key].read_text()) for key, target in targets(report).items()]
+    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in (*VIEW_KEYS, *_plots(report)) if k in report["files"]}}
+    return [write_atomic(target, sources[key].read_bytes()) for key, target in targets(report).items()]

@@ -1,6 +1,7 @@
 """The chain every cell goes through, knowing cells only through their CellFlow (cells/base.py).
 
-characterise: size -> netlists -> benches at the spec's short corners -> spec check -> report.
+characterise: size -> netlists -> benches at the spec's short corners (and at any other corner set
+the cell asks for) -> its Monte Carlo, if it has one -> spec check -> report.
 signoff adds, for a cell with a layout: layout checks -> DRC -> LVS -> extraction per RC variant
 -> the benches again on every extracted view -> LEF. Each run writes into the folder it is given
 (build.BuildRun decides whether that folder becomes the result); paths in its report are relative
@@ -41,9 +42,12 @@ def measure_corners(flow: CellFlow, kit: Kit, jobs: list[tuple[Corner, str, Dut]
     return results
 
 
-def check_rows(flow: CellFlow, spec: Spec, results: list[dict]) -> tuple[list[Check], list[str]]:
-    """Every measured figure against its row; a row with no bench, or a bench with no row, is a miss too."""
+def check_rows(flow: CellFlow, spec: Spec, results: list[dict], with_monte_carlo: bool = True) -> tuple[list[Check], list[str]]:
+    """Every measured figure against its row; a row with no bench, or a bench with no row, is a
+    miss too. Without the Monte Carlo (`corners`), its rows are not expected."""
     table = spec.rows_for(flow.name)
+    if not with_monte_carlo:
+        table = {name: row for name, row in table.items() if name not in flow.monte_carlo_rows}
     measured = {name for r in results for name in r["rows"]}
     problems = [f"{name}: the spec row has no bench in cell {flow.name!r}" for name in sorted(set(table) - measured)]
     problems += [f"{name}: measured by cell {flow.name!r} but not a row of {spec.file}" for name in sorted(measured - set(table))]
@@ -51,6 +55,30 @@ def check_rows(flow: CellFlow, spec: Spec, results: list[dict]) -> tuple[list[Ch
         return [], problems
     checks = [check(table[name], value, r["corner"], r["view"]) for r in results for name, value in r["rows"].items()]
     return checks, judge(checks, table, spec.unmet, spec.released)
+
+
+def crosscheck_records(results: list[dict]) -> tuple[list[dict], list[str]]:
+    """Every independent check with its corner and view, and a problem for each that disagrees."""
+    records = [dict(x, corner=r["corner"], view=r["view"]) for r in results for x in r["crosschecks"]]
+    problems = [f"cross-check {x['quantity']} at {x['corner']} ({x['view']}, {x['at']}): {x['bench']:.4g} against {x['independent']:.4g} "
+                f"{x['unit']}, outside {x['tolerance']}" for x in records if not x["agree"]]
+    return records, problems
+
+
+def figure_records(results: list[dict]) -> list[dict]:
+    """Reported figures that are not rows (e.g. the supply current), per corner and view."""
+    return [{"name": name, "value": value, "corner": r["corner"], "view": r["view"]} for r in results for name, value in r.get("figures", {}).items()]
+
+
+def dut_of(flow: CellFlow, cell: Cell, netlist: str | None = None) -> Dut:
+    return Dut(cell.name, cell.spice() if netlist is None else netlist, flow.bench_conditions(cell))
+
+
+def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path, workers: int | None, runs: int | None = None) -> dict:
+    """The cell's Monte Carlo at the spec's corner and seed, as a result like a corner's, with its statistics under 'mc'."""
+    mc = spec.monte_carlo
+    result = flow.monte_carlo(dut_of(flow, cell), mc.corner, kit, run_root, runs or mc.runs, mc.seed, workers)
+    return dict(result, corner=mc.corner.name, view="schematic")
 
 
 def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, given: Cell | None = None) -> tuple[Sizing, Path | None]:
@@ -77,6 +105,7 @@ def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, give
 def steps(flow: CellFlow, mode: str) -> list[str]:
     layout = mode == "signoff" and flow.has_layout
     return ["sizing", "netlists", *(["layout checks", "DRC", "LVS", "extraction"] if layout else []), "benches",
+            *(f"{name} set" for name in flow.characterise_sets), *(["Monte Carlo"] if flow.monte_carlo_rows else []),
             *(["LEF"] if layout else []), "report"]
 
 
@@ -127,7 +156,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     }
     problems: list[str] = []
     layout_report: dict = {}
-    jobs = [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners]
+    jobs = [(c, "schematic", dut_of(flow, cell)) for c in corners]
     if layout:
         files["gds"] = gds.name
         step("layout checks")
@@ -145,13 +174,27 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         variants = sorted({c.rc for c in corners})
         extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
-        jobs += [(c, "extracted", Dut(cell.name, extracted[c.rc].read_text())) for c in corners]
+        jobs += [(c, "extracted", dut_of(flow, cell, extracted[c.rc].read_text())) for c in corners]
         layout_report = {"layout": {"problems": layout_problems}, "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
                          "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}}
     step("benches")
     results = measure_corners(flow, kit, jobs, out / "runs", workers)
-    checks, row_problems = check_rows(flow, spec, results)
-    problems += row_problems
+    files.update({f"plot_{name}": path for name, path in flow.plots(results, out).items()})
+    all_results = list(results)
+    for set_name in flow.characterise_sets:
+        step(f"{set_name} set")
+        done = {c.name for c in corners}
+        more = [(c, "schematic", dut_of(flow, cell)) for c in spec.corner_set(set_name) if c.name not in done]
+        all_results += measure_corners(flow, kit, more, out / f"runs_{set_name}", workers)
+    mc_report = {}
+    if flow.monte_carlo_rows:
+        step("Monte Carlo")
+        mc_result = monte_carlo(flow, cell, kit, spec, out / "monte_carlo", workers)
+        all_results.append(mc_result)
+        mc_report = {"mc": mc_result["mc"]}
+    checks, row_problems = check_rows(flow, spec, all_results)
+    crosschecks, crosscheck_problems = crosscheck_records(all_results)
+    problems += row_problems + crosscheck_problems
     if layout:
         step("LEF")
         files["lef"] = signoff.lef(gds, cell.name, out / "lef", kit, flow.lef_pins).relative_to(out).as_posix()
@@ -162,16 +205,23 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         "top": cell.name,
         "kit": kit.name,
         "spec": str(spec.file),
+        "spice": files["spice"],
+        "cdl": files["cdl"],
+        "pins": list(flow.ports),
+        **flow.report_extras(cell),
         "params": params_of(cell),
         "params_given": given is not None,
         "corners": corner_records(corners),
+        "corner_sets": {SIGNOFF_SET: len(corners), **{name: len(spec.corner_set(name)) for name in flow.characterise_sets}},
         "rc_pairing": {c.name: c.rc for c in corners},
         "files": files,
         "sizing": {"hand": sizing.hand_figures(), "report": sizing.report()},
         **layout_report,
         "rows": row_records(checks),
         "summary": summary(checks, spec),
-        "crosschecks": [dict(x, corner=r["corner"], view=r["view"]) for r in results for x in r["crosschecks"]],
+        **mc_report,
+        "figures": figure_records(all_results),
+        "crosschecks": crosschecks,
         "crosscheck_note": flow.crosscheck_note,
         "problems": problems,
         "pass": not problems,
@@ -192,9 +242,11 @@ def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None 
         progress.step(1, len(names), "sizing")
     cell = given or size_and_draw(flow, out, kit, workers)[0].cell
     progress.step(names.index("benches") + 1, len(names), "benches")
-    results = measure_corners(flow, kit, [(c, "schematic", Dut(cell.name, cell.spice())) for c in corners], out / "runs", workers)
+    results = measure_corners(flow, kit, [(c, "schematic", dut_of(flow, cell)) for c in corners], out / "runs", workers)
     progress.step(len(names), len(names), "report")
-    checks, problems = check_rows(flow, spec, results)
+    checks, problems = check_rows(flow, spec, results, with_monte_carlo=False)
+    crosschecks, crosscheck_problems = crosscheck_records(results)
+    problems += crosscheck_problems
     report = {
         "cell": cell_name,
         "mode": "corners",
@@ -206,8 +258,48 @@ def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None 
         "params_given": given is not None,
         "rows": row_records(checks),
         "summary": summary(checks, spec),
+        "figures": figure_records(results),
+        "crosschecks": crosschecks,
         "problems": problems,
         "pass": not problems,
     }
     write_atomic(out / "corners.json", json.dumps(report, indent=2) + "\n")
+    return report
+
+
+def run_monte_carlo(cell_name: str, out: Path, runs: int | None = None, workers: int | None = None, given: Cell | None = None) -> dict:
+    """The cell's Monte Carlo alone (the spec's corner and seed; `runs` overrides the spec's count:
+    the first runs repeat the spec's exactly) into the fresh folder `out`; its rows judged."""
+    flow = cell_flow(cell_name)
+    if not flow.monte_carlo_rows:
+        raise ParameterError(f"cell {cell_name!r} has no Monte Carlo rows")
+    spec = current()
+    kit = spec.kit()
+    names = ["sizing", "Monte Carlo", "report"] if given is None else ["Monte Carlo", "report"]
+    if given is None:
+        progress.step(1, len(names), "sizing")
+    cell = given or size_and_draw(flow, out, kit, workers)[0].cell
+    progress.step(names.index("Monte Carlo") + 1, len(names), "Monte Carlo")
+    result = monte_carlo(flow, cell, kit, spec, out / "monte_carlo", workers, runs)
+    progress.step(len(names), len(names), "report")
+    table = {name: spec.rows_for(flow.name)[name] for name in flow.monte_carlo_rows}
+    checks = [check(table[name], value, result["corner"], result["view"]) for name, value in result["rows"].items()]
+    crosschecks, problems = crosscheck_records([result])
+    problems += judge(checks, table, spec.unmet, spec.released)
+    report = {
+        "cell": cell_name,
+        "mode": "mc",
+        "top": cell.name,
+        "spec": str(spec.file),
+        "corners": corner_records((spec.monte_carlo.corner,)),
+        "params": params_of(cell),
+        "params_given": given is not None,
+        "mc": result["mc"],
+        "rows": row_records(checks),
+        "summary": summary(checks, spec),
+        "crosschecks": crosschecks,
+        "problems": problems,
+        "pass": not problems,
+    }
+    write_atomic(out / "mc.json", json.dumps(report, indent=2) + "\n")
     return report

@@ -25,7 +25,8 @@ from odemux.kit import KITS, Corner, Kit, get_kit
 
 SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
 UNMET_NAME = "unmet.yaml"  # beside the spec file
-TOP_KEYS = ("kit", "backend", "corners", "rows")
+TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "operating", "rows")
+MONTE_CARLO_KEYS = ("corner", "runs", "seed")
 BACKEND_KEYS = ("res", "cap", "rc")
 CORNER_KEYS = ("mos", "backend", "vdd", "temp")
 ROW_FIELDS = ("name", "cell", "kind", "direction", "limit", "unit", "conditions", "source", "reason")
@@ -102,6 +103,16 @@ class UnmetEntry:
 
 
 @dataclass(frozen=True)
+class MonteCarlo:
+    """Mismatch runs at one corner; run i draws with seed + i, so a longer run repeats the first
+    runs exactly and parallel chunks equal one sequential run."""
+
+    corner: Corner
+    runs: int
+    seed: int
+
+
+@dataclass(frozen=True)
 class Spec:
     file: Path
     unmet_file: Path
@@ -109,6 +120,8 @@ class Spec:
     kit_name: str
     backends: dict[str, dict[str, str]]
     corner_sets: dict[str, tuple[Corner, ...]]
+    monte_carlo: MonteCarlo
+    operating: dict[str, dict[str, float]]  # cell -> the bench conditions every bench of it uses
     rows: dict[str, Row]
     unmet: tuple[UnmetEntry, ...]
 
@@ -117,6 +130,13 @@ class Spec:
 
     def rows_for(self, cell: str) -> dict[str, Row]:
         return {name: row for name, row in self.rows.items() if row.cell == cell}
+
+    def operating_for(self, cell: str, keys: tuple[str, ...]) -> dict[str, float]:
+        """The operating conditions of `cell`, which must hold exactly `keys`."""
+        where = f"{self.file}: operating.{cell}"
+        if cell not in self.operating:
+            raise SpecError(f"{where}: missing; cell {cell!r} needs its bench conditions {list(keys)}")
+        return _mapping(self.operating[cell], where, keys)
 
     def corner_set(self, name: str) -> tuple[Corner, ...]:
         if name not in self.corner_sets:
@@ -239,9 +259,40 @@ def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
     kit = get_kit(kit_name)  # PDK_ROOT unset or the kit not installed: an error that names them
     backends = _backends(data["backend"], f"{spec_file}: backend", kit)
     corner_sets = _corner_sets(data["corners"], f"{spec_file}: corners", kit, backends)
+    monte_carlo = _monte_carlo(data["monte_carlo"], f"{spec_file}: monte_carlo", kit, backends)
+    operating = _operating(data["operating"], f"{spec_file}: operating")
     rows = _rows(data["rows"], spec_file)
     unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
-    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, rows, unmet)
+    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, operating, rows, unmet)
+
+
+def _monte_carlo(raw: object, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> MonteCarlo:
+    entry = _mapping(raw, where, MONTE_CARLO_KEYS)
+    corner = _corner(_mapping(entry["corner"], f"{where}.corner", CORNER_KEYS), f"{where}.corner", kit, backends)
+    for field, low in (("runs", 2), ("seed", 0)):
+        value = entry[field]
+        if isinstance(value, bool) or not isinstance(value, int) or value < low:
+            raise SpecError(f"{where}: field '{field}' = {value!r} must be a whole number >= {low}")
+    return MonteCarlo(corner, entry["runs"], entry["seed"])
+
+
+def _operating(raw: object, where: str) -> dict[str, dict[str, float]]:
+    from odemux.cells.registry import CELL_FLOWS
+
+    if not isinstance(raw, dict):
+        raise SpecError(f"{where}: must map cell names to their bench conditions")
+    operating = {}
+    for cell, values in raw.items():
+        here = f"{where}.{cell}"
+        if cell not in CELL_FLOWS:
+            raise SpecError(f"{here}: {cell!r} is not one of the cells {sorted(CELL_FLOWS)}")
+        if not isinstance(values, dict) or not values:
+            raise SpecError(f"{here}: must map condition names to numbers")
+        for name, value in values.items():
+            if not is_number(value) or value <= 0:
+                raise SpecError(f"{here}: field '{name}' = {value!r} is not a positive number")
+        operating[cell] = {str(k): float(v) for k, v in values.items()}
+    return operating
 
 
 def _backends(raw: object, where: str, kit: Kit) -> dict[str, dict[str, str]]:

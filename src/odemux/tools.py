@@ -63,13 +63,13 @@ def file_mode() -> int:
     return 0o666 & ~umask
 
 
-def write_atomic(path: Path, text: str) -> Path:
-    """Write text so that a reader never sees a half-written file; ordinary permissions."""
+def write_atomic(path: Path, text: str | bytes) -> Path:
+    """Write text (or bytes) so that a reader never sees a half-written file; ordinary permissions."""
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
         os.fchmod(fd, file_mode())  # mkstemp makes 0600 files
-        with os.fdopen(fd, "w") as handle:
+        with os.fdopen(fd, "wb" if isinstance(text, bytes) else "w") as handle:
             handle.write(text)
         os.replace(tmp, path)
     except BaseException:

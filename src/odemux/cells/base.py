@@ -45,6 +45,24 @@ class CellFlow(Protocol):
     has_layout: bool  # sign-off adds layout, DRC, LVS, extraction and LEF
     lef_pins: dict[str, tuple[str, str]]  # pin -> (LEF DIRECTION, USE); empty without a layout
     crosscheck_note: str  # what the independent benches are, for the datasheet
+    characterise_sets: tuple[str, ...]  # corner sets run besides the short set (schematic), e.g. ("full",)
+    monte_carlo_rows: tuple[str, ...]  # rows measured by monte_carlo(), not per corner; () for none
+
+    def bench_conditions(self, cell: Cell) -> dict[str, float]:
+        """What the sized cell sets for its benches (e.g. its bias current): the Dut's conditions."""
+        ...
+
+    def report_extras(self, cell: Cell) -> dict:
+        """Keys the cell adds to its report (e.g. its bias pin and current)."""
+        ...
+
+    def monte_carlo(self, dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+        """{'rows': {row: value}, 'mc': {runs, seed, mean, sigma, ...}, 'crosschecks': [...]}; run i draws with seed + i."""
+        ...
+
+    def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
+        """Pictures for the datasheet drawn from the short set's results: {name: file in folder}."""
+        ...
 
     def size(self, run_root: Path, workers: int | None, given: Cell | None = None, **layout_feedback) -> Sizing:
         """Hand analysis: design the sizes, or (given) analyse exactly those sizes without re-sizing."""
@@ -61,3 +79,23 @@ class CellFlow(Protocol):
     def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
         """The generated stimuli: every bench deck at `corners`."""
         ...
+
+
+class FlowDefaults:
+    """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
+    no bench conditions, no extra report keys, no plots."""
+
+    characterise_sets: tuple[str, ...] = ()
+    monte_carlo_rows: tuple[str, ...] = ()
+
+    def bench_conditions(self, cell: Cell) -> dict[str, float]:
+        return {}
+
+    def report_extras(self, cell: Cell) -> dict:
+        return {}
+
+    def monte_carlo(self, dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+        raise NotImplementedError(f"cell {getattr(self, 'name', '?')!r} has no Monte Carlo rows")
+
+    def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
+        return {}

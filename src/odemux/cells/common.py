@@ -9,7 +9,7 @@ import typing
 from dataclasses import dataclass
 
 from odemux.errors import ParameterError
-from odemux.kit import DeviceLimits
+from odemux.kit import CapacitorLimits, DeviceLimits, ResistorLimits
 
 
 def on_grid(value_um: float, grid_um: float) -> bool:
@@ -34,6 +34,21 @@ def check_cell_name(name: object) -> None:
         raise ParameterError(f"name = {name!r}: a cell name must be a plain identifier (letters, digits, _; not starting with a digit)")
 
 
+def _micrometres(obj: object, names: tuple[str, ...]) -> None:
+    """Store each named field as a float; anything but a finite number is an error naming it."""
+    for name in names:
+        value = getattr(obj, name)
+        if not is_real(value):
+            raise ParameterError(f"{type(obj).__name__}.{name} = {value!r}: must be a finite number of micrometres")
+        object.__setattr__(obj, name, float(value))
+
+
+def _check_grid(field: str, values: dict[str, float], grid: float) -> None:
+    for name, value in values.items():
+        if not on_grid(value, grid):
+            raise ParameterError(f"{field}.{name} = {value:.6g} um is off the kit's {grid * 1000:g} nm grid")
+
+
 @dataclass(frozen=True)
 class Mos:
     """One multi-finger MOS device: total width w, length l (um), ng fingers."""
@@ -43,11 +58,7 @@ class Mos:
     ng: int
 
     def __post_init__(self) -> None:
-        for name in ("w", "l"):
-            value = getattr(self, name)
-            if not is_real(value):
-                raise ParameterError(f"Mos.{name} = {value!r}: must be a finite number of micrometres")
-            object.__setattr__(self, name, float(value))
+        _micrometres(self, ("w", "l"))
         if isinstance(self.ng, bool) or not isinstance(self.ng, numbers.Integral):
             raise ParameterError(f"Mos.ng = {self.ng!r}: the finger count must be a whole number")
         object.__setattr__(self, "ng", int(self.ng))  # numpy integers are welcome; store a plain int
@@ -74,9 +85,7 @@ class Mos:
                 f"{field}.w = {self.w} um gives {self.w_finger:.6g} um per finger, above the layout's maximum "
                 f"{w_finger_max} um per finger; use more fingers"
             )
-        for name, value in (("l", self.l), ("w/ng", self.w_finger)):
-            if not on_grid(value, limits.grid):
-                raise ParameterError(f"{field}.{name} = {value:.6g} um is off the kit's {limits.grid * 1000:g} nm grid")
+        _check_grid(field, {"l": self.l, "w/ng": self.w_finger}, limits.grid)
 
     def spice_card(self, name: str, d: str, g: str, s: str, b: str, model: str) -> str:
         """ngspice instance (the kit's MOS models are subcircuits); mm_ok=1 lets mismatch draw."""
@@ -85,6 +94,61 @@ class Mos:
     def cdl_card(self, name: str, d: str, g: str, s: str, b: str, model: str) -> str:
         """CDL element card for the kit's LVS (ng is not compared; W is the total width)."""
         return f"M{name} {d} {g} {s} {b} {model} w={self.w:.4f}u l={self.l:.4f}u ng={self.ng} m=1"
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """One unbent (b=0) rppd segment, w x l in um; the kit's LVS has open problems with bent ones."""
+
+    w: float
+    l: float
+
+    def __post_init__(self) -> None:
+        _micrometres(self, ("w", "l"))
+
+    def check(self, field: str, limits: ResistorLimits) -> None:
+        for name, value, low in (("w", self.w, limits.w_min), ("l", self.l, limits.l_min)):
+            if value < low:
+                raise ParameterError(f"{field}.{name} = {value} um is below the kit minimum {low} um for {limits.model}")
+        _check_grid(field, {"w": self.w, "l": self.l}, limits.grid)
+
+    def spice_card(self, name: str, a: str, b: str, bulk: str, model: str) -> str:
+        return f"X{name} {a} {b} {bulk} {model} w={self.w:.4f}u l={self.l:.4f}u b=0 m=1 mm_ok=1"
+
+    def cdl_card(self, name: str, a: str, b: str, bulk: str, model: str) -> str:
+        return f"R{name} {a} {b} {bulk} {model} w={self.w:.4f}u l={self.l:.4f}u b=0 m=1"
+
+
+@dataclass(frozen=True)
+class Cmim:
+    """One MIM capacitor, w x l in um."""
+
+    w: float
+    l: float
+
+    def __post_init__(self) -> None:
+        _micrometres(self, ("w", "l"))
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+    def check(self, field: str, limits: CapacitorLimits) -> None:
+        for name, value in (("w", self.w), ("l", self.l)):
+            if value < limits.side_min:
+                raise ParameterError(f"{field}.{name} = {value} um is below the kit's minimum side {limits.side_min} um for {limits.model}")
+        if self.area > limits.area_max:
+            raise ParameterError(f"{field}: area {self.area:.6g} um^2 is above the kit's maximum {limits.area_max:g} um^2 for {limits.model}")
+        _check_grid(field, {"w": self.w, "l": self.l}, limits.grid)
+
+    def capacitance(self, limits: CapacitorLimits) -> float:
+        return limits.capacitance(self.w, self.l)
+
+    def spice_card(self, name: str, top: str, bottom: str, model: str) -> str:
+        return f"X{name} {top} {bottom} {model} w={self.w:.4f}u l={self.l:.4f}u m=1 mm_ok=1"
+
+    def cdl_card(self, name: str, top: str, bottom: str, model: str) -> str:
+        return f"C{name} {top} {bottom} {model} w={self.w:.4f}u l={self.l:.4f}u m=1"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -134,3 +198,17 @@ def from_params(cls: type, data: object, where: str):
         return cls(**kwargs)
     except ParameterError as err:
         raise ParameterError(f"{where}: {err}") from None
+
+
+# ---------------------------------------------------------------------------------------------
+# Independent cross-checks: a figure against another bench's, with the tolerance that holds them
+# ---------------------------------------------------------------------------------------------
+
+
+def crosscheck(quantity: str, unit: str, at: str, bench: float, independent: float, tolerance: float,
+               relative: bool = False) -> dict:
+    """One cross-check record; `tolerance` is in the unit, or a fraction of the bench figure when
+    `relative`. A disagreement fails the run (flow.check_crosschecks)."""
+    gap = abs(independent / bench - 1) if relative else abs(independent - bench)
+    return {"quantity": quantity, "unit": unit, "at": at, "bench": bench, "independent": independent,
+            "tolerance": f"{tolerance:.0%}" if relative else f"{tolerance:g} {unit}", "agree": bool(gap <= tolerance)}

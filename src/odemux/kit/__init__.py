@@ -27,6 +27,32 @@ class DeviceLimits:
 
 
 @dataclass(frozen=True)
+class ResistorLimits:
+    """Drawn-size limits of a resistor device, in micrometres. Its sheet and head resistance are
+    measured by a characterisation bench (cells/resistor.py), never typed in."""
+
+    model: str
+    w_min: float
+    l_min: float
+    grid: float = 0.005
+
+
+@dataclass(frozen=True)
+class CapacitorLimits:
+    """Drawn-size limits and the density of a MIM capacitor, in micrometres and farads."""
+
+    model: str
+    side_min: float
+    area_max: float  # um^2
+    area_density: float  # F/um^2
+    perimeter_density: float  # F/um
+    grid: float = 0.005
+
+    def capacitance(self, w: float, l: float) -> float:
+        return self.area_density * w * l + self.perimeter_density * 2 * (w + l)
+
+
+@dataclass(frozen=True)
 class Corner:
     """One simulation corner: the MOS corner, a back-end corner (resistor and capacitor model
     corners with the RC extraction variant paired with them), supply and temperature."""
@@ -50,6 +76,8 @@ class Kit:
     root: Path
     nmos_hv: DeviceLimits
     pmos_hv: DeviceLimits
+    rppd: ResistorLimits
+    cmim: CapacitorLimits
     # Sections of the kit's corner libraries (cornerMOShv.lib, cornerRES.lib, cornerCAP.lib).
     mos_corners: tuple[str, ...]
     res_corners: tuple[str, ...]
@@ -59,6 +87,12 @@ class Kit:
     rc_variants: tuple[str, ...]
     supply_range: tuple[float, float]  # V, the HV devices' rated supply
     temp_range: tuple[float, float]  # degC, where the models are qualified
+    mismatch_suffix: str  # a corner section plus this suffix adds mismatch (mos_tt -> mos_tt_mismatch)
+
+    def mismatch_sections(self, corner: Corner) -> dict[str, str]:
+        """The library sections that add device mismatch to `corner` (for Monte Carlo)."""
+        return {"mos": f"{corner.mos}{self.mismatch_suffix}", "res": f"{corner.res}{self.mismatch_suffix}",
+                "cap": f"{corner.cap}{self.mismatch_suffix}"}
 
     def corner(self, mos: str, backend: str, res: str, cap: str, rc: str, vdd: float, temp: float) -> Corner:
         """A corner built from names the kit has; an unknown one names the field and the choices."""
@@ -116,12 +150,16 @@ def _ihp_sg13g2(name: str, root: Path) -> Kit:
         root=root,
         nmos_hv=DeviceLimits("sg13_hv_nmos", w_min_finger=0.30, l_min=0.45),
         pmos_hv=DeviceLimits("sg13_hv_pmos", w_min_finger=0.30, l_min=0.40),
+        rppd=ResistorLimits("rppd", w_min=0.50, l_min=0.50),  # the PCell's minimum sizes
+        # cap_cmim: the kit's 1.5 fF/um^2 and 0.04 fF/um of perimeter; sides from 1.14 um, area at most 5625 um^2.
+        cmim=CapacitorLimits("cap_cmim", side_min=1.14, area_max=5625.0, area_density=1.5e-15, perimeter_density=0.04e-15),
         mos_corners=("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"),
         res_corners=("res_typ", "res_bcs", "res_wcs"),
         cap_corners=("cap_typ", "cap_bcs", "cap_wcs"),
         rc_variants=("nominal", "hrhc", "lrlc", "hrlc", "lrhc"),
         supply_range=(3.0, 3.6),
         temp_range=(-40.0, 125.0),
+        mismatch_suffix="_mismatch",
     )
 
 

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 import re
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
@@ -43,10 +43,12 @@ def corner_fields(corner: Corner) -> dict[str, object]:
 
 @dataclass(frozen=True)
 class Dut:
-    """A device under test: netlist text that defines the subcircuit `cell`."""
+    """A device under test: netlist text that defines the subcircuit `cell`, and the conditions
+    the cell sets for its benches (e.g. the bias current its design takes)."""
 
     cell: str
     netlist: str
+    conditions: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass(frozen=True)

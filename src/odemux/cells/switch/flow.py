@@ -7,14 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
+from odemux.cells.base import FlowDefaults
+from odemux.cells.common import crosscheck
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import PINS, TOP, SwitchPair
 from odemux.cells.switch.sizing import SwitchSizing, size_switch
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 
+# How closely the independent benches must agree: both catch a factor of 2 (6 dB) and a swapped sign.
+RON_AGREEMENT = 0.02  # DC Ron against small-signal AC Ron
+ISO_AGREEMENT_DB = 0.5  # AC isolation against the transient tone's
 
-class SwitchFlow:
+
+class SwitchFlow(FlowDefaults):
     name = "switch"
     cell_type = SwitchPair
     ports = PINS
@@ -58,10 +64,10 @@ class SwitchFlow:
             ac_p, ac_n = benches.ron_ac(dut, corner, kit, run_dir / f"ron_ac_{vin:.2f}", vin)
             for leg, col, ac in (("p", 1, ac_p), ("n", 2, ac_n)):
                 dc = float(np.interp(vin, curve[:, 0], curve[:, col]))
-                cross.append({"quantity": "ron", "unit": "ohm", "leg": leg, "at": f"vin={vin:.2f} V", "bench": dc, "independent": ac})
+                cross.append(crosscheck("ron", "ohm", f"leg {leg}, vin={vin:.2f} V: DC / AC 1 kHz", dc, ac, RON_AGREEMENT, relative=True))
         for leg in ("p", "n"):
-            cross.append({"quantity": "isolation", "unit": "dB", "leg": leg, "at": f"{benches.ISO_FREQ / 1e6:g} MHz",
-                          "bench": iso[leg], "independent": float(iso_tran[leg])})
+            cross.append(crosscheck("isolation", "dB", f"leg {leg}, {benches.ISO_FREQ / 1e6:g} MHz: AC / transient tone", iso[leg],
+                                    float(iso_tran[leg]), ISO_AGREEMENT_DB))
         return {
             "rows": {"switch.ron": ron_max, "switch.isolation": iso["worst"]},
             "curve": curve.tolist(),

@@ -1,0 +1,13 @@
+* Open-loop DC transfer: inn held at the common mode, inp swept finely across it. The input at
+* which out crosses vref is the offset (with its sign turned: the follower's error), the slope
+* there the DC gain. Writes out against v(inp).
+{{setup}}
+Vinn inn 0 DC {{vcm}}
+Vin inp 0 DC {{vcm}}
+
+.control
+dc Vin {{sweep_start}} {{sweep_stop}} {{sweep_step}}
+wrdata dc_tf.dat v(out)
+quit
+.endc
+.end

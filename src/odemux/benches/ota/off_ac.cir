@@ -1,0 +1,26 @@
+* The OTA's open-loop gain with the channel's switch off: both input resistors grounded (the
+* shunts), so the inputs sit near vref R1/(R1+R2) while out holds vref. R2 reaches inn through a
+* 1e12 H choke: the DC operating point is the difference amplifier's, and at 1 Hz the loop is
+* open. A 1 V AC source behind R3 drives inp; gain = v(out) / (v(inp) - v(inn)).
+{{setup}}
+R1 inn 0 {{r_in}}
+Lservo out fb 1e12
+R2 fb inn {{r_fb}}
+Vdrive drive 0 DC 0 AC 1
+R3 drive inp {{r_in}}
+R4 inp ref {{r_fb}}
+
+.control
+op
+let v_out = v(out)
+let v_inp = v(inp)
+let v_inn = v(inn)
+echo RESULT v_out $&v_out
+echo RESULT v_inp $&v_inp
+echo RESULT v_inn $&v_inn
+ac lin 1 1 1
+let gain_db = db(v(out) / (v(inp) - v(inn)))
+echo RESULT gain_db $&gain_db
+quit
+.endc
+.end

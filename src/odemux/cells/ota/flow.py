@@ -1,0 +1,137 @@
+"""What the chain needs to know about the MillerOta (the CellFlow of cells/base.py): sizing, pins,
+bias, the benches behind each spec row, the independent benches that check them, the Monte Carlo
+and the Bode plot of the datasheet."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from odemux.cells.base import FlowDefaults
+from odemux.cells.common import crosscheck
+from odemux.cells.ota import benches
+from odemux.cells.ota.cell import BIAS_SENSE, PINS, TOP, MillerOta
+from odemux.cells.ota.sizing import IBIAS, OtaSizing, size_ota
+from odemux.kit import Corner, Kit
+from odemux.sim.ngspice import Dut
+from odemux.sim.pool import parallel_map
+
+MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
+OFFSET_ROW = "ota.offset_3sigma"
+SUPPLY_CURRENT = "supply current (uA, reference included)"
+
+
+class OtaFlow(FlowDefaults):
+    name = "ota"
+    cell_type = MillerOta
+    ports = PINS
+    has_layout = False
+    lef_pins: dict[str, tuple[str, str]] = {}
+    characterise_sets = ("full",)  # its benches are cheap: every row at every corner of the full set
+    crosscheck_note = (
+        "Each figure against another bench: DC gain from AC at 1 Hz against the slope of the open-loop DC transfer; GBW\n"
+        "and phase margin from the open-loop AC against the probe's loop gain; phase margin against the second-order\n"
+        "estimate from the overshoot of a 10 mV step in unity-gain feedback; the offset of the follower against the\n"
+        "zero crossing of the open-loop transfer (per corner, and per Monte Carlo run); the swing rows against the\n"
+        "distortion of a 1 kHz, 1.0 V output sine (below -40 dBc where both swing rows are met)."
+    )
+
+    def size(self, run_root: Path, workers: int | None, given: MillerOta | None = None, **layout_feedback) -> OtaSizing:
+        return size_ota(run_root, workers=workers, given=given)
+
+    def layout_feedback(self, gds: Path, cell: MillerOta, run_dir: Path, kit: Kit) -> dict:
+        return {}
+
+    def bench_conditions(self, cell: MillerOta) -> dict[str, float]:
+        return {"ibias": cell.ibias}
+
+    def report_extras(self, cell: MillerOta) -> dict:
+        return {"bias": {"pin": "ibias", "amps": cell.ibias, "sense": BIAS_SENSE}, "vcm": benches.operating()["vcm"]}
+
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True) -> dict:
+        """Every per-corner spec row of the cell, the supply current, and (crosschecks) the
+        independent benches that check them."""
+        ol = benches.open_loop(dut, corner, kit, run_dir / "ol_ac")
+        probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
+        swing = benches.swing(dut, corner, kit, run_dir / "swing_dc")
+        off = benches.off_gain(dut, corner, kit, run_dir / "off_ac")
+        ps = benches.psrr(dut, corner, kit, run_dir / "psrr")
+        gbw, pm_ol = ol.crossing()
+        crossover, pm = probe.crossing()
+        rows = {
+            "ota.dc_gain": ol.dc_gain_db,
+            "ota.gbw": gbw / 1e6,
+            "ota.phase_margin": pm,
+            "ota.swing_pos": swing.positive,
+            "ota.swing_neg": swing.negative,
+            "ota.off_gain": off["gain_db"],
+            "ota.psrr_pos": ps["psrr_pos"],
+            "ota.psrr_neg": ps["psrr_neg"],
+        }
+        result = {"rows": rows, "figures": {SUPPLY_CURRENT: ps["supply_current"] * 1e6}, "crosschecks": []}
+        if not crosschecks:
+            return result
+        tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
+        step = benches.step_response(dut, corner, kit, run_dir / "step")
+        thd = benches.thd(dut, corner, kit, run_dir / "thd")
+        op = benches.operating()
+        swing_met = min(swing.positive, swing.negative) >= 1.0
+        result["crosschecks"] = [
+            crosscheck("dc_gain", "dB", "AC 1 Hz / DC slope", rows["ota.dc_gain"], tf["gain_db"], 1.0),
+            crosscheck("gbw", "MHz", "open loop / probe", rows["ota.gbw"], crossover / 1e6, 0.03, relative=True),
+            crosscheck("phase_margin", "deg", "probe / open loop", pm, pm_ol, 2.0),
+            crosscheck("phase_margin", "deg", f"probe / {benches.STEP * 1e3:g} mV step overshoot {step['overshoot']:.2%}", pm, step["pm_estimate"], 8.0),
+            crosscheck("offset", "mV", "follower / open-loop crossing", (ps["v_out"] - op["vcm"]) * 1e3, tf["offset"] * 1e3, 0.02),
+            {"quantity": "swing", "unit": "V / dBc", "at": f"worse swing / THD of a {benches.THD_OUT_AMP:g} V sine at 1 kHz",
+             "bench": min(swing.positive, swing.negative), "independent": thd,
+             "tolerance": f"THD < {benches.THD_LIMIT_DBC:g} dBc where the swing rows are met",
+             "agree": bool(thd < benches.THD_LIMIT_DBC) if swing_met else True},
+        ]
+        f = ol.freq
+        keep = np.unique(np.round(np.linspace(0, len(f) - 1, 120)).astype(int))
+        result["bode"] = [[float(f[k]), float(20 * np.log10(abs(ol.gain[k]))), float(ol.phase_deg[k])] for k in keep]
+        return result
+
+    # ---- Monte Carlo ---------------------------------------------------------------------
+    monte_carlo_rows = (OFFSET_ROW,)
+
+    def monte_carlo(self, dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+        """Offsets of `runs` Monte Carlo runs two ways (follower error, open-loop crossing): the
+        row is 3 sigma of the follower's; the two ways must agree run by run."""
+        chunks = [(first, min(MC_CHUNK, runs - first)) for first in range(0, runs, MC_CHUNK)]
+        jobs = [(dut, corner, kit, run_root / f"{way}_{first:04d}", way, first, count, seed)
+                for way in benches.MC_WAYS for first, count in chunks]
+        parts = parallel_map(_mc_chunk, jobs, workers, "Monte Carlo")
+        ways = {way: np.concatenate([p for (_, _, _, _, w, *_), p in zip(jobs, parts) if w == way]) * 1e3 for way in benches.MC_WAYS}
+        follower, open_loop = ways["follower"], ways["open_loop"]
+        sigma = float(np.std(follower, ddof=1))
+        worst = int(np.argmax(np.abs(follower - open_loop)))
+        return {
+            "rows": {OFFSET_ROW: 3 * sigma},
+            "mc": {"runs": runs, "seed": seed, "corner": corner.name, "mean": float(np.mean(follower)), "sigma": sigma,
+                   "three_sigma": 3 * sigma, "unit": "mV", "offsets": follower.round(5).tolist(), "open_loop": open_loop.round(5).tolist()},
+            "crosschecks": [
+                crosscheck("offset sigma", "mV", f"{runs} runs: follower / open-loop crossing", sigma, float(np.std(open_loop, ddof=1)), 0.02, relative=True),
+                crosscheck("offset", "mV", f"run {worst} (largest gap): follower / open-loop crossing", float(follower[worst]), float(open_loop[worst]), 0.02),
+            ],
+        }
+
+    def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
+        from odemux.cells.ota.plots import bode_png
+
+        curves = {r["corner"]: r["bode"] for r in results if "bode" in r and r["view"] == "schematic"}
+        return {"bode": bode_png(curves, folder / "ota_bode.png").name} if curves else {}
+
+    def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
+        from odemux.spec import current
+
+        return benches.write_cases(folder, TOP, {"ibias": IBIAS}, corners, current().kit())
+
+
+def _mc_chunk(job) -> np.ndarray:
+    dut, corner, kit, run_dir, way, first, count, seed = job
+    return benches.monte_carlo_offsets(dut, corner, kit, run_dir, way, first, count, seed)
+
+
+FLOW = OtaFlow()
