@@ -52,3 +52,41 @@ def test_ron_stimulus_matches_spec_conditions(corner):
     text = (CASES / corner / "ron_dc.cir").read_text()
     assert re.search(rf"^Ven\s+en\s+0\s+DC {vdd:g}$", text, re.M) and re.search(r"^Venb\s+en_b\s+0\s+DC 0$", text, re.M)
     assert "dc Vcm 1.45 1.85 0.05" in text
+
+
+OTA_CASES = Path(__file__).parent / "cases" / "ota"
+
+
+def test_committed_ota_cases_are_current(tmp_path):
+    """Every OTA deck at the short corners and both Monte Carlo decks at the spec's corner."""
+    from odemux.cells.ota.flow import FLOW as OTA
+
+    written = OTA.write_cases(tmp_path, current().corner_set("short"))
+    assert len(written) == 3 * 10 + 2
+    for path in written:
+        committed = OTA_CASES / path.relative_to(tmp_path)
+        assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL=ota`"
+    assert sorted(p.relative_to(OTA_CASES) for p in OTA_CASES.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ota_decks_carry_the_operating_conditions(corner):
+    """Load 10k || 10p to a fixed 1.65 V at every supply, sources and bias sink to true ground,
+    the corner's three library sections, one thread."""
+    c = current().corner(corner)
+    for deck in (OTA_CASES / corner).glob("*.cir"):
+        text = deck.read_text()
+        assert ".option num_threads=1" in text and f".temp {c.temp:g}" in text
+        mismatch = "_mismatch" if deck.stem.startswith("mc_") else ""
+        for lib, section in (("MOShv", c.mos), ("RES", c.res), ("CAP", c.cap)):
+            assert f".lib corner{lib}.lib {section}{mismatch}\n" in text
+        for line in (f"Vdd vdd 0 DC {c.vdd:g} AC 0", "Vss vss 0 DC 0 AC 0", "Ibias ibias 0 DC 2e-05", "Vref ref 0 DC 1.65",
+                     "RL out ref 10000", "CL out ref 1e-11", "Xdut inp inn out vdd vss ibias odemux_ota"):
+            assert f"\n{line}\n" in text, (deck.name, line)
+    offstate = (OTA_CASES / corner / "off_ac.cir").read_text()
+    assert "R1 inn 0 10000" in offstate and "R3 drive inp 10000" in offstate and "R4 inp ref 50000" in offstate
+    mc = current().monte_carlo
+    if corner == mc.corner.name:
+        for name in ("mc_follower", "mc_open_loop"):
+            text = (OTA_CASES / corner / f"{name}.cir").read_text()
+            assert f"while run < {mc.runs}" in text and f"let seed = {mc.seed} + 0 + run" in text

@@ -1,11 +1,13 @@
 * The OTA's open-loop gain with the channel's switch off: both input resistors grounded (the
-* shunts), so the inputs sit near vref R1/(R1+R2) while out holds vref. R2 reaches inn through a
-* 1e12 H choke: the DC operating point is the difference amplifier's, and at 1 Hz the loop is
-* open. A 1 V AC source behind R3 drives inp; gain = v(out) / (v(inp) - v(inn)).
+* shunts), so the inputs sit near vref R1/(R1+R2) while out holds vref. R2's far end reaches inn
+* through a 1e12 H choke and sits on 1 F to ground: the DC operating point is the difference
+* amplifier's, and at 1 Hz the loop is open with R2 still loading out. A 1 V AC source behind R3
+* drives inp; gain = v(out) / (v(inp) - v(inn)).
 {{setup}}
 R1 inn 0 {{r_in}}
-Lservo out fb 1e12
-R2 fb inn {{r_fb}}
+R2 out fb {{r_fb}}
+Cservo fb 0 1
+Lservo fb inn 1e12
 Vdrive drive 0 DC 0 AC 1
 R3 drive inp {{r_in}}
 R4 inp ref {{r_fb}}

@@ -48,7 +48,11 @@ def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
         "probe": dict(AC_SWEEP),
         "swing_dc": {"half_start": -0.25, "half_stop": 0.25, "half_step": 0.001},
         "off_ac": {},
+        # at the off state's nominal levels; the bench runs at the levels off_ac.cir measured
+        "off_dc": {"v_inn": off_state_cm(op), "v_inp": off_state_cm(op), "sweep_start": off_state_cm(op) - MC_SWEEP_HALF,
+                   "sweep_stop": off_state_cm(op) + MC_SWEEP_HALF, "sweep_step": DC_STEP},
         "psrr": {"freq": PSRR_FREQ},
+        "psrr_ol": {"freq": PSRR_FREQ},
         "dc_tf": {"sweep_start": op["vcm"] - MC_SWEEP_HALF, "sweep_stop": op["vcm"] + MC_SWEEP_HALF, "sweep_step": DC_STEP},
         "step": {"step": STEP, "step_top": op["vcm"] + STEP, "tstep": "0.5n", "tstop": "1.5u"},
         "thd": {"freq": THD_FREQ, "out_amp": THD_OUT_AMP, "half_amp": THD_OUT_AMP / gain / 2, "tstep": "2u", "tstop": "4m"},
@@ -137,6 +141,7 @@ class Swing:
     negative: float  # V below vref
     vout: np.ndarray
     gain: np.ndarray  # incremental gain d vout / d vd along the sweep
+    supply_current: float  # A at zero input, where no current flows in the load or the resistors
 
 
 def swing(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> Swing:
@@ -154,7 +159,7 @@ def swing(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> Swing:
     while hi < len(vd) - 1 and inside[hi + 1]:
         hi += 1
     span = vout[lo:hi + 1]
-    return Swing(float(span.max() - op["vref"]), float(op["vref"] - span.min()), vout, gain)
+    return Swing(float(span.max() - op["vref"]), float(op["vref"] - span.min()), vout, gain, float(cols[mid, 3]))
 
 
 def off_gain(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
@@ -162,9 +167,21 @@ def off_gain(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, flo
     return {k: result[k] for k in ("gain_db", "v_out", "v_inp", "v_inn")}
 
 
+def off_gain_dc(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, off: dict[str, float]) -> float:
+    """The off-state gain (dB) from the slope of a DC transfer around the off state's operating point `off`."""
+    cols = _run("off_dc", dut, corner, kit, run_dir, v_inn=off["v_inn"], v_inp=off["v_inp"], sweep_start=off["v_inp"] - MC_SWEEP_HALF,
+                sweep_stop=off["v_inp"] + MC_SWEEP_HALF).columns("off_dc")
+    return _slope_at(cols[:, 0], cols[:, 1], off["v_out"])[1]
+
+
 def psrr(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
     result = _run("psrr", dut, corner, kit, run_dir)
     return {k: result[k] for k in ("psrr_pos", "psrr_neg", "supply_current", "v_out")}
+
+
+def psrr_open_loop(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
+    result = _run("psrr_ol", dut, corner, kit, run_dir)
+    return {k: result[k] for k in ("psrr_pos", "psrr_neg")}
 
 
 def dc_transfer(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
@@ -172,11 +189,16 @@ def dc_transfer(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, 
     vref) and the slope there in dB."""
     op = operating()
     cols = _run("dc_tf", dut, corner, kit, run_dir).columns("dc_tf")
-    vin, vout = cols[:, 0], cols[:, 1]
-    k = int(np.nonzero(np.diff(np.sign(vout - op["vref"])))[0][0])
-    t = (op["vref"] - vout[k]) / (vout[k + 1] - vout[k])
+    crossing, gain_db = _slope_at(cols[:, 0], cols[:, 1], op["vref"])
+    return {"offset": op["vcm"] - crossing, "gain_db": gain_db}
+
+
+def _slope_at(vin: np.ndarray, vout: np.ndarray, level: float) -> tuple[float, float]:
+    """(input where the output first crosses `level`, the transfer's slope there in dB)."""
+    k = int(np.nonzero(np.diff(np.sign(vout - level)))[0][0])
+    t = (level - vout[k]) / (vout[k + 1] - vout[k])
     slope = (vout[k + 1] - vout[k]) / (vin[k + 1] - vin[k])
-    return {"offset": float(op["vcm"] - (vin[k] + t * (vin[k + 1] - vin[k]))), "gain_db": float(20 * np.log10(abs(slope)))}
+    return float(vin[k] + t * (vin[k + 1] - vin[k])), float(20 * np.log10(abs(slope)))
 
 
 def phase_margin_from_overshoot(overshoot: float) -> float:

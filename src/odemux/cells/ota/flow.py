@@ -33,8 +33,10 @@ class OtaFlow(FlowDefaults):
         "Each figure against another bench: DC gain from AC at 1 Hz against the slope of the open-loop DC transfer; GBW\n"
         "and phase margin from the open-loop AC against the probe's loop gain; phase margin against the second-order\n"
         "estimate from the overshoot of a 10 mV step in unity-gain feedback; the offset of the follower against the\n"
-        "zero crossing of the open-loop transfer (per corner, and per Monte Carlo run); the swing rows against the\n"
-        "distortion of a 1 kHz, 1.0 V output sine (below -40 dBc where both swing rows are met)."
+        "zero crossing of the open-loop transfer (per corner, and per Monte Carlo run); the off-state gain from AC against\n"
+        "the slope of a DC transfer at the same operating point; PSRR of the follower against the ratio of open-loop\n"
+        "gains; the supply current of the follower against the difference amplifier's at zero input; the swing rows\n"
+        "against the distortion of a 1 kHz, 1.0 V output sine (below -40 dBc where both swing rows are met)."
     )
 
     def size(self, run_root: Path, workers: int | None, given: MillerOta | None = None, **layout_feedback) -> OtaSizing:
@@ -73,6 +75,8 @@ class OtaFlow(FlowDefaults):
         if not crosschecks:
             return result
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
+        off_dc = benches.off_gain_dc(dut, corner, kit, run_dir / "off_dc", off)
+        ps_ol = benches.psrr_open_loop(dut, corner, kit, run_dir / "psrr_ol")
         step = benches.step_response(dut, corner, kit, run_dir / "step")
         thd = benches.thd(dut, corner, kit, run_dir / "thd")
         op = benches.operating()
@@ -83,6 +87,11 @@ class OtaFlow(FlowDefaults):
             crosscheck("phase_margin", "deg", "probe / open loop", pm, pm_ol, 2.0),
             crosscheck("phase_margin", "deg", f"probe / {benches.STEP * 1e3:g} mV step overshoot {step['overshoot']:.2%}", pm, step["pm_estimate"], 8.0),
             crosscheck("offset", "mV", "follower / open-loop crossing", (ps["v_out"] - op["vcm"]) * 1e3, tf["offset"] * 1e3, 0.02),
+            crosscheck("off_gain", "dB", "AC 1 Hz / DC slope, both with R2 loading out", off["gain_db"], off_dc, 1.0),
+            crosscheck("psrr_pos", "dB", "follower / open-loop gains", ps["psrr_pos"], ps_ol["psrr_pos"], 1.0),
+            crosscheck("psrr_neg", "dB", "follower / open-loop gains", ps["psrr_neg"], ps_ol["psrr_neg"], 1.0),
+            crosscheck("supply current", "uA", "follower / difference amplifier at zero input", ps["supply_current"] * 1e6,
+                       swing.supply_current * 1e6, 0.01, relative=True),
             {"quantity": "swing", "unit": "V / dBc", "at": f"worse swing / THD of a {benches.THD_OUT_AMP:g} V sine at 1 kHz",
              "bench": min(swing.positive, swing.negative), "independent": thd,
              "tolerance": f"THD < {benches.THD_LIMIT_DBC:g} dBc where the swing rows are met",

@@ -258,16 +258,21 @@ def hand(cell: MillerOta, data: CornerData, op: dict[str, float]) -> Hand:
         "offset_sigma": sigma * 1e3,
         "swing_pos": swing_pos,
         "swing_neg": swing_neg,
-        "off_gain": _off_gain(cell, data, pts, a2, op),
+        "off_gain": _off_gain(cell, data, pts, op),
         "current": (pts["bias"].ids + itail + source.ids) * 1e6,
     }
     return model
 
 
-def _off_gain(cell: MillerOta, data: CornerData, pts: dict[str, DevicePoint], a2: float, op: dict[str, float]) -> float:
+def _off_gain(cell: MillerOta, data: CornerData, pts: dict[str, DevicePoint], op: dict[str, float]) -> float:
     """Open-loop gain with the inputs at the off state's common mode: the pair's Vsd shrinks to
-    (Vin + Vsg) - Vgs(mirror); the second stage holds out at vref as before."""
-    pair, _ = _pair_point(data, cell, pts["tail"].ids / 2, benches.off_state_cm(op), pts["load"].vgs)
+    (Vin + Vsg) - Vgs(mirror); out still holds vref, now also loaded by R2 (to the inputs' level),
+    which takes its current from the driver's share."""
+    off_cm = benches.off_state_cm(op)
+    pair, _ = _pair_point(data, cell, pts["tail"].ids / 2, off_cm, pts["load"].vgs)
+    source = pts["source"]
+    driver = data.nmos_driver.at_current(source.ids - (op["vref"] - off_cm) / op["r_fb"], op["vref"], cell.driver.w)
+    a2 = driver.gm / (driver.gds + source.gds + 1 / op["load_res"] + 1 / op["r_fb"])
     return 20 * math.log10(pair.gm / (pair.gds + pts["load"].gds) * a2)
 
 

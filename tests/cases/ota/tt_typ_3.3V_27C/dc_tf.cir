@@ -1,0 +1,25 @@
+* Open-loop DC transfer: inn held at the common mode, inp swept finely across it. The input at
+* which out crosses vref is the offset (with its sign turned: the follower's error), the slope
+* there the DC gain. Writes out against v(inp).
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.option num_threads=1
+.include dut.spice
+Vdd vdd 0 DC 3.3 AC 0
+Vss vss 0 DC 0 AC 0
+Ibias ibias 0 DC 2e-05
+Vref ref 0 DC 1.65
+RL out ref 10000
+CL out ref 1e-11
+Xdut inp inn out vdd vss ibias odemux_ota
+Vinn inn 0 DC 1.65
+Vin inp 0 DC 1.65
+
+.control
+dc Vin 1.62 1.68 1e-05
+wrdata dc_tf.dat v(out)
+quit
+.endc
+.end

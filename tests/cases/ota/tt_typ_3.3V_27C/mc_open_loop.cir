@@ -1,0 +1,40 @@
+* Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
+* at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
+* mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw.
+.lib cornerMOShv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
+.temp 27
+.option num_threads=1
+.include dut.spice
+Vdd vdd 0 DC 3.3 AC 0
+Vss vss 0 DC 0 AC 0
+Ibias ibias 0 DC 2e-05
+Vref ref 0 DC 1.65
+RL out ref 10000
+CL out ref 1e-11
+Xdut inp inn out vdd vss ibias odemux_ota
+Vinn inn 0 DC 1.65
+Vin inp 0 DC 1.65
+
+.control
+let run = 0
+let offset = vector(40)
+while run < 40
+  let seed = 1216 + 0 + run
+  setseed $&seed
+  reset
+  dc Vin 1.62 1.68 1e-05
+  meas dc crossing when v(out)=1.65
+  let offset[run] = 1.65 - crossing
+  let run = run + 1
+end
+let k = 0
+while k < 40
+  let value = offset[k]
+  echo RESULT offset_$&k $&value
+  let k = k + 1
+end
+quit
+.endc
+.end

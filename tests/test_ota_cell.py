@@ -1,0 +1,149 @@
+"""The MillerOta dataclass, its netlists and its spec rows, without simulation: every size checked
+against the kit with an error naming the field and the limit, kit devices only (mm_ok=1 on each),
+and every new limit just past and just inside, each side."""
+
+from __future__ import annotations
+
+import dataclasses
+import re
+
+import pytest
+
+from odemux.cells.common import Cmim, Mos, Rppd
+from odemux.cells.ota.cell import PINS, MillerOta
+from odemux.cells.ota.flow import FLOW
+from odemux.cli import main
+from odemux.errors import ParameterError, SpecError, UnknownKitError
+from odemux.spec import current
+
+PUBLISHED = current().root / "views" / "ota" / "odemux_ota.params.yaml"
+
+
+def good(**change) -> MillerOta:
+    sizes = dict(pair=Mos(130.06, 2.0, 14), load=Mos(53.46, 4.0, 6), tail=Mos(75.05, 1.0, 10), driver=Mos(228.84, 1.0, 24),
+                 source=Mos(510.34, 1.0, 68), bias=Mos(45.03, 1.0, 6), cc=Cmim(44.725, 44.725), rz=Rppd(1.0, 2.62), ibias=20e-6)
+    sizes.update(change)
+    return MillerOta(**sizes)
+
+
+CASES = [
+    ("pair_length_under_pmos_minimum", dict(pair=Mos(130.0, 0.395, 14)), r"pair\.l = 0\.395 um is below the kit minimum 0\.4 um for sg13_hv_pmos"),
+    ("load_length_under_nmos_minimum", dict(load=Mos(50.0, 0.445, 6)), r"load\.l = 0\.445 um is below the kit minimum 0\.45 um for sg13_hv_nmos"),
+    ("pair_odd_fingers", dict(pair=Mos(130.0, 2.0, 13)), r"pair\.ng = 13: the layout needs an even finger count"),
+    ("driver_finger_under_minimum", dict(driver=Mos(0.58, 1.0, 2)), r"driver\.w = 0\.58 um gives 0\.29 um per finger, below the kit minimum 0\.3"),
+    ("source_off_grid", dict(source=Mos(510.002, 1.0, 2)), r"source\.w/ng = 255\.001 um is off the kit's 5 nm grid"),
+    ("bias_not_mos", dict(bias=(45.0, 1.0, 6)), r"bias = \(45\.0, 1\.0, 6\): must be a Mos"),
+    ("cc_side_under_minimum", dict(cc=Cmim(1.135, 40.0)), r"cc\.w = 1\.135 um is below the kit's minimum side 1\.14 um for cap_cmim"),
+    ("cc_area_over_maximum", dict(cc=Cmim(75.0, 75.005)), r"cc: area 5625\.38 um\^2 is above the kit's maximum 5625 um\^2 for cap_cmim"),
+    ("cc_off_grid", dict(cc=Cmim(44.7251, 44.725)), r"cc\.w = 44\.7251 um is off the kit's 5 nm grid"),
+    ("cc_not_cmim", dict(cc=2e-12), r"cc = 2e-12: must be a Cmim\(w, l\)"),
+    ("rz_width_under_minimum", dict(rz=Rppd(0.495, 2.62)), r"rz\.w = 0\.495 um is below the kit minimum 0\.5 um for rppd"),
+    ("rz_length_under_minimum", dict(rz=Rppd(1.0, 0.495)), r"rz\.l = 0\.495 um is below the kit minimum 0\.5 um for rppd"),
+    ("rz_not_rppd", dict(rz=740.0), r"rz = 740\.0: must be a Rppd\(w, l\)"),
+    ("ibias_too_small", dict(ibias=0.99e-6), r"ibias = 9\.9e-07 A is outside the bias pin's range 1e-06 to 0\.0001 A"),
+    ("ibias_too_large", dict(ibias=100.1e-6), r"ibias = 0\.0001001 A is outside the bias pin's range"),
+    ("ibias_text", dict(ibias="20u"), r"ibias = '20u' A is outside the bias pin's range"),
+    ("name_not_identifier", dict(name="odemux ota"), r"name = 'odemux ota': a cell name must be a plain identifier"),
+]
+
+
+@pytest.mark.parametrize("change, message", [c[1:] for c in CASES], ids=[c[0] for c in CASES])
+def test_bad_size_names_field_and_limit(change, message):
+    with pytest.raises(ParameterError, match=message):
+        good(**change)
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: Cmim(float("nan"), 40.0), r"Cmim\.w = nan: must be a finite number of micrometres"),
+    (lambda: Rppd(1.0, "2u"), r"Rppd\.l = '2u': must be a finite number of micrometres"),
+])
+def test_passive_sizes_are_numbers(make, message):
+    with pytest.raises(ParameterError, match=message):
+        make()
+
+
+def test_limits_just_inside_pass():
+    good(pair=Mos(140.0, 0.4, 14), load=Mos(54.0, 0.45, 6), cc=Cmim(1.14, 40.0), rz=Rppd(0.5, 0.5), ibias=1e-6)
+    good(cc=Cmim(75.0, 75.0), ibias=100e-6)
+
+
+def test_unknown_kit_is_nokit():
+    with pytest.raises(UnknownKitError, match="nokit"):
+        good(kit_name="nokit")
+
+
+def test_netlist_has_kit_devices_only_with_mismatch_enabled():
+    cell = good()
+    spice = cell.spice()
+    assert re.search(rf"^\.subckt odemux_ota {' '.join(PINS)}$", spice, re.M) and PINS == ("inp", "inn", "out", "vdd", "vss", "ibias")
+    cards = [line for line in spice.splitlines() if line and not line.startswith(("*", "."))]
+    assert len(cards) == 10 and all(line.startswith("X") and line.endswith("mm_ok=1") for line in cards)
+    assert sum("sg13_hv_pmos" in line for line in cards) == 5 and sum("sg13_hv_nmos" in line for line in cards) == 3
+    assert any(" rppd " in line and "b=0" in line for line in cards) and any(" cap_cmim " in line for line in cards)
+    # the pair's bulk is its own source (its n-well), every other bulk on a rail
+    assert "Xin_n mir inn tail tail sg13_hv_pmos" in spice and "Xin_p x inp tail tail sg13_hv_pmos" in spice
+    cdl = cell.cdl()
+    assert cdl.count("\nM") == 8 and "\nRrz x cz vss rppd w=1.0000u l=2.6200u b=0 m=1" in cdl and "\nCcc cz out cap_cmim" in cdl
+    assert "mm_ok" not in cdl
+
+
+def test_bias_and_conditions_are_stated():
+    cell = good()
+    assert FLOW.report_extras(cell)["bias"] == {"pin": "ibias", "amps": 20e-6, "sense": "out of pin"}
+    assert FLOW.bench_conditions(cell) == {"ibias": 20e-6}
+    assert current().operating_for("ota", ("vcm", "vref", "load_res", "load_cap", "r_in", "r_fb")) == {
+        "vcm": 1.65, "vref": 1.65, "load_res": 10e3, "load_cap": 10e-12, "r_in": 10e3, "r_fb": 50e3}
+
+
+def test_missing_operating_condition_is_a_spec_error():
+    spec = current()
+    broken = dataclasses.replace(spec, operating={"ota": {"vcm": 1.65}})
+    with pytest.raises(SpecError, match=r"operating\.ota: missing field\(s\) \['vref', 'load_res'"):
+        broken.operating_for("ota", ("vcm", "vref", "load_res"))
+
+
+# Every OTA row just past its limit fails and just inside passes, on each side the issue names.
+JUST_PAST = {
+    "ota.dc_gain": (54.9, 55.1),
+    "ota.gbw": (4.99, 5.01),
+    "ota.phase_margin": (54.9, 55.1),
+    "ota.offset_3sigma": (6.01, 5.99),
+    "ota.swing_pos": (0.99, 1.01),
+    "ota.swing_neg": (0.99, 1.01),
+    "ota.off_gain": (39.9, 40.1),
+    "ota.psrr_pos": (59.9, 60.1),
+    "ota.psrr_neg": (59.9, 60.1),
+}
+
+
+@pytest.mark.parametrize("row", sorted(JUST_PAST))
+def test_just_past_each_limit(row):
+    table = current().rows_for("ota")
+    fail, ok = JUST_PAST[row]
+    assert not table[row].passes(fail) and table[row].passes(ok)
+
+
+def test_the_rows_are_the_issues():
+    table = current().rows_for("ota")
+    assert set(table) == set(JUST_PAST)
+    got = {name: (r.kind, r.direction, r.limit, r.unit) for name, r in table.items()}
+    assert got == {
+        "ota.dc_gain": ("binding", ">=", 55, "dB"), "ota.gbw": ("binding", ">=", 5, "MHz"),
+        "ota.phase_margin": ("binding", ">=", 55, "deg"), "ota.offset_3sigma": ("binding", "<=", 6, "mV"),
+        "ota.swing_pos": ("binding", ">=", 1.0, "V"), "ota.swing_neg": ("binding", ">=", 1.0, "V"),
+        "ota.off_gain": ("binding", ">=", 40, "dB"), "ota.psrr_pos": ("stretch", ">=", 60, "dB"),
+        "ota.psrr_neg": ("stretch", ">=", 60, "dB")}
+    mc = current().monte_carlo
+    assert (mc.runs, mc.corner.name) == (40, "tt_typ_3.3V_27C")
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["signoff", "ota"], "cell 'ota' has no layout yet: `odemux characterise ota` is its sign-off at schematic level"),
+    (["mc", "switch"], "cell 'switch' has no Monte Carlo rows"),
+    (["mc", "ota", "--runs", "1"], "--runs: must be a whole number of Monte Carlo runs >= 2, got '1'"),
+    (["mc", "ota", "--runs", "forty"], "--runs: must be a whole number of Monte Carlo runs >= 2, got 'forty'"),
+])
+def test_bad_command_line(argv, message, tmp_path, capsys):
+    assert main([*argv, "--build", str(tmp_path / "build")]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
