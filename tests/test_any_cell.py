@@ -60,7 +60,7 @@ def test_a_cell_without_layout_is_characterised_and_published(checkout, capsys):
     root = checkout(0.45)
     assert main(["characterise", "divider", "--workers", "2"]) == 0
     out = capsys.readouterr().out
-    report = json.loads((root / "build" / "divider-characterise" / "characterise.json").read_text())
+    report = json.loads((root / "build" / "divider" / "characterise.json").read_text())
     assert report["pass"] and report["params"] == {"l_top": 20.0, "l_bot": 20.0, "w": 1.0, "name": "toy_divider", "kit_name": spec.current().kit_name}
     assert {r["view"] for r in report["rows"]} == {"schematic"} and len(report["rows"]) == 3
     for r in report["rows"]:  # equal rppd segments: one half, whatever the resistor corner
@@ -86,7 +86,7 @@ def test_a_miss_of_the_second_cell_fails_and_publishes_nothing(checkout, capsys)
     assert main(["characterise", "divider", "--workers", "1", "--params", str(_params(root))]) == 1
     out = capsys.readouterr().out
     assert "divider.ratio" in out and "MISSED" in out and not (root / "docs").exists() and not (root / "views").exists()
-    assert len(list((root / "build").glob("divider-characterise.failed-*"))) == 1
+    assert len(list((root / "build").glob("divider.failed-*"))) == 1
 
 
 def _params(root: Path) -> Path:

@@ -6,20 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from odemux.cells.switch.flow import FLOW
+from odemux.cells.registry import cell_flow
 from odemux.spec import current
 
 CASES = Path(__file__).parent / "cases" / "switch"
 CORNERS = [c.name for c in current().corner_set("short")]
 
 
-def test_committed_cases_are_current(tmp_path):
-    written = FLOW.write_cases(tmp_path, current().corner_set("short"))
-    assert len(written) == 3 * 4
+@pytest.mark.parametrize("cell, count", [("switch", 3 * 4), ("ota", 3 * 10 + 2)])
+def test_committed_cases_are_current(cell, count, tmp_path):
+    """Every deck at the short corners (the OTA adds both Monte Carlo decks at the spec's corner)."""
+    folder = Path(__file__).parent / "cases" / cell
+    written = cell_flow(cell).write_cases(tmp_path, current().corner_set("short"))
+    assert len(written) == count
     for path in written:
-        committed = CASES / path.relative_to(tmp_path)
-        assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL=switch`"
-    assert sorted(p.relative_to(CASES) for p in CASES.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
+        committed = folder / path.relative_to(tmp_path)
+        assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL={cell}`"
+    assert sorted(p.relative_to(folder) for p in folder.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -55,18 +58,6 @@ def test_ron_stimulus_matches_spec_conditions(corner):
 
 
 OTA_CASES = Path(__file__).parent / "cases" / "ota"
-
-
-def test_committed_ota_cases_are_current(tmp_path):
-    """Every OTA deck at the short corners and both Monte Carlo decks at the spec's corner."""
-    from odemux.cells.ota.flow import FLOW as OTA
-
-    written = OTA.write_cases(tmp_path, current().corner_set("short"))
-    assert len(written) == 3 * 10 + 2
-    for path in written:
-        committed = OTA_CASES / path.relative_to(tmp_path)
-        assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL=ota`"
-    assert sorted(p.relative_to(OTA_CASES) for p in OTA_CASES.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

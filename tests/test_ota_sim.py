@@ -29,7 +29,7 @@ PER_CORNER_ROWS = ["ota.dc_gain", "ota.gbw", "ota.phase_margin", "ota.swing_pos"
 def run(tmp_path_factory):
     build = tmp_path_factory.mktemp("ota")
     code = main(["characterise", "ota", "--build", str(build), "--workers", WORKERS, "--no-publish"])
-    folder = build / "ota-characterise"
+    folder = build / "ota"
     report = json.loads((folder / "characterise.json").read_text())
     assert code == 0, report["problems"]
     return report, folder

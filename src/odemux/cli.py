@@ -37,24 +37,23 @@ def _version() -> str:
         return "unknown (not installed)"
 
 
-def _workers(text: str) -> int:
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1 or str(value) != text.strip():
-        raise argparse.ArgumentTypeError(f"must be a whole number of workers >= 1, got {text!r}")
-    return value
+def _whole_number(what: str, minimum: int):
+    """An argparse type: a whole number of `what`, at least `minimum`."""
+
+    def parse(text: str) -> int:
+        try:
+            value = int(text)
+        except ValueError:
+            value = minimum - 1
+        if value < minimum or str(value) != text.strip():
+            raise argparse.ArgumentTypeError(f"must be a whole number of {what} >= {minimum}, got {text!r}")
+        return value
+
+    return parse
 
 
-def _runs(text: str) -> int:
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 2 or str(value) != text.strip():
-        raise argparse.ArgumentTypeError(f"must be a whole number of Monte Carlo runs >= 2, got {text!r}")
-    return value
+_workers = _whole_number("workers", 1)
+_runs = _whole_number("Monte Carlo runs", 2)
 
 
 def _common(parser: argparse.ArgumentParser, top: bool) -> None:
@@ -223,14 +222,15 @@ def _print_summary(report: dict) -> None:
 
 
 def cmd_run(args) -> int:
+    from odemux.cells.registry import cell_flow
+    from odemux.datasheet import publishes
     from odemux.flow import run_cell
 
-    if args.command == "signoff":
-        from odemux.cells.registry import cell_flow
-
-        if not cell_flow(args.cell).has_layout:
-            raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
-    target = args.cell if args.command == "signoff" else f"{args.cell}-characterise"
+    flow = cell_flow(args.cell)
+    if args.command == "signoff" and not flow.has_layout:
+        raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
+    # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>.
+    target = args.cell if publishes(flow, args.command) else f"{args.cell}-characterise"
     return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given))
 
 

@@ -34,6 +34,18 @@ def check_cell_name(name: object) -> None:
         raise ParameterError(f"name = {name!r}: a cell name must be a plain identifier (letters, digits, _; not starting with a digit)")
 
 
+def bind_kit(cell) -> None:
+    """A frozen cell dataclass's __post_init__: check its name and kit name, attach its kit (the
+    `kit` field), then its own validate()."""
+    from odemux.kit import get_kit
+
+    check_cell_name(cell.name)
+    if not isinstance(cell.kit_name, str):
+        raise ParameterError(f"kit_name = {cell.kit_name!r}: must be a kit name")
+    object.__setattr__(cell, "kit", get_kit(cell.kit_name))
+    cell.validate()
+
+
 def _micrometres(obj: object, names: tuple[str, ...]) -> None:
     """Store each named field as a float; anything but a finite number is an error naming it."""
     for name in names:

@@ -13,9 +13,10 @@ the reference current flows OUT of the ibias pin into an external sink.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from odemux.cells.common import Cmim, Mos, Rppd, check_cell_name, default_kit_name, is_real
+
+from odemux.cells.common import Cmim, Mos, Rppd, bind_kit, default_kit_name, is_real
 from odemux.errors import ParameterError
-from odemux.kit import Kit, get_kit
+from odemux.kit import Kit
 
 PINS = ("inp", "inn", "out", "vdd", "vss", "ibias")
 TOP = "odemux_ota"
@@ -52,11 +53,7 @@ class MillerOta:
     kit: Kit = field(init=False, repr=False, compare=False)
 
     def __post_init__(self) -> None:
-        check_cell_name(self.name)
-        if not isinstance(self.kit_name, str):
-            raise ParameterError(f"kit_name = {self.kit_name!r}: must be a kit name")
-        object.__setattr__(self, "kit", get_kit(self.kit_name))
-        self.validate()
+        bind_kit(self)
 
     def validate(self) -> None:
         """Every size against the kit: MOS minimums and an even finger count (the pair splits into

@@ -10,9 +10,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odemux.cells.common import Mos, check_cell_name, default_kit_name
+from odemux.cells.common import Mos, bind_kit, default_kit_name
 from odemux.errors import ParameterError
-from odemux.kit import Kit, get_kit
+from odemux.kit import Kit
 
 PINS = ("inp", "inn", "outp", "outn", "en", "en_b", "vss")
 TOP = "odemux_switch"
@@ -30,11 +30,7 @@ class SwitchPair:
     kit: Kit = field(init=False, repr=False, compare=False)
 
     def __post_init__(self) -> None:
-        check_cell_name(self.name)
-        if not isinstance(self.kit_name, str):
-            raise ParameterError(f"kit_name = {self.kit_name!r}: must be a kit name")
-        object.__setattr__(self, "kit", get_kit(self.kit_name))
-        self.validate()
+        bind_kit(self)
 
     def validate(self) -> None:
         """Every size against the kit and the layout; the layout re-checks before drawing."""

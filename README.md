@@ -18,7 +18,8 @@ Tests:
 `scripts/setup.sh` installs `make` from Debian where it is missing, makes a virtual environment
 `.venv` inside this checkout (so two checkouts never share an install; it sees the machine's Python
 packages, which bring the klayout module that comes with the kit's tools), installs the package
-with pytest and pytest-xdist from PyPI into it (editable), and checks that the machine's ngspice,
+with numpy, PyYAML, matplotlib (the datasheet's Bode plot), pytest and pytest-xdist from PyPI
+into it (editable), and checks that the machine's ngspice,
 KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
 CI (`.ci/run`) runs the same set-up, prints the unmet list and runs `make test`.
 
@@ -34,7 +35,9 @@ the command.
 |---|---|---|
 | `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS, extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
+| `make characterise CELL=ota` | `odemux characterise ota` | the OTA (no layout yet): sizing, netlists, benches at the short corners and at all 135 of the full set, the 40-run Monte Carlo, spec, cross-checks, datasheet with a Bode plot; writes `build/ota/characterise.json` and publishes |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
+| `make mc CELL=ota RUNS=200` | `odemux mc ota --runs 200` | the cell's Monte Carlo alone at the spec's corner and seed; run i always draws with seed + i, so the first 40 runs are the spec's |
 | `make size CELL=switch PARAMS_OUT=my_switch.yaml` | `odemux size switch --write-params my_switch.yaml` | the sizing report; writes the sized cell's params |
 | `make cases CELL=switch` | `odemux cases switch` | regenerate the committed stimuli in `tests/cases/` |
 
@@ -47,8 +50,9 @@ writes them, and every sign-off publishes them as `views/<cell>/<top>.params.yam
 signs off exactly those sizes: the hand analysis is run on them for the report, nothing is re-sized.
 
 Runs never lose a result. Each run builds into a fresh folder (`build/<cell>.running-<stamp>`;
-`build/<cell>` for a sign-off, `build/<cell>-characterise`, `build/<cell>-corners-<set>`,
-`build/<cell>-size` for the others) and replaces its target only when it completes and passes. A
+`build/<cell>` for the cell's highest level: sign-off once it has a layout, else characterise;
+`build/<cell>-characterise`, `build/<cell>-corners-<set>`, `build/<cell>-mc`, `build/<cell>-size`
+for the others) and replaces its target only when it completes and passes. A
 failing or interrupted run leaves the previous result, `views/` and the datasheet untouched and
 keeps its own folder as `<target>.failed-<stamp>`. A second run on the same cell in the same build
 folder is refused at once (a lock that dies with its process). Everything a run needs (tools,
@@ -74,15 +78,16 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 | `src/odemux/kit/` | kit facts in one place: device limits, the corner-library sections, RC variants, supply and temperature ranges and tool paths (`__init__.py`), layer map and drawing rules (`tech.py`); `nokit` for anything else |
 | `src/odemux/cells/base.py` | the `CellFlow` protocol: all the chain knows of a cell; `cells/registry.py` names the cells |
 | `src/odemux/cells/<cell>/` | one folder per cell: `cell.py` (dataclass, netlists), `sizing.py` (hand analysis on measured device parameters), `benches.py` (what each bench measures), `layout.py` (GDS), `flow.py` (its `CellFlow`) |
-| `src/odemux/benches/<cell>/*.cir` | ngspice bench decks with their control scripts; `benches/kit/` holds the device characterisation bench |
+| `src/odemux/cells/devices.py` | device parameters for hand analysis from characterisation benches: MOS gm/Id tables (ids, gm, gds, cgg, cgdol, cjd, vth per um over Vgs and Vds), A_VT from a small Monte Carlo, rppd sheet and heads, cmim densities |
+| `src/odemux/benches/<cell>/*.cir` | ngspice bench decks with their control scripts; `benches/kit/` holds the device characterisation benches |
 | `src/odemux/sim/` | ngspice runner (run folder per run, one thread) and the parallel worker pool |
 | `src/odemux/layout/` | KLayout drawing helpers shared by the cells |
 | `src/odemux/signoff/` | DRC, LVS (kit KLayout decks), extraction and LEF (Magic), layout checks, planted faults |
 | `src/odemux/flow.py` | the chain, for any cell: size, netlists, GDS, checks, DRC, LVS, extraction, benches per view and corner, spec check, LEF, report JSON and datasheet |
 | `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
-| `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets and the rows; validated on load |
+| `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), each cell's bench conditions (`operating`) and the rows; validated on load |
 | `spec/unmet.yaml` | the one list of figures not yet met (CI prints it) |
-| `docs/datasheets/`, `views/<cell>/` | what a passing sign-off publishes (committed): datasheet; spice, CDL, LEF and params |
+| `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 
 Build products (GDS, run folders, extraction, logs) go to `build/` and are never committed.
@@ -95,6 +100,15 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   characterisation bench at the switch's own bias (body effect included), then
   rds = 1/(KP (W/L) (Vgs - Vth)) sets the series width at the worst corner of the short set; the
   shunt is sized from the simulated isolation without shunts. See `docs/datasheets/switch.md`.
+- `ota` — `MillerOta`: the channel's two-stage Miller OTA (schematic level; its layout is the next
+  issue). PMOS input pair with its bulk on its source (so the OTA stays linear at the 0.275 V input
+  level of a channel whose switch is off), NMOS mirror, NMOS common-source second stage with a PMOS
+  current source, Miller `cap_cmim` with an `rppd` nulling resistor, PMOS bias diode on `ibias`.
+  Pins `inp inn out vdd vss ibias`; `ibias` takes 20 uA drawn out of the pin by an external sink.
+  Sized by hand analysis (gm/Id on measured tables, Pelgrom with measured A_VT) in one pass; the
+  sizing report sets hand beside simulation. Rows: DC gain, GBW, phase margin (probe), swing each
+  side in the gain -5 difference amplifier, gain with the switch off, PSRR (stretch), offset
+  3 sigma from the Monte Carlo; every figure checked by a second bench. See `docs/datasheets/ota.md`.
 
 ## As a library
 
