@@ -9,7 +9,10 @@ import re
 
 import pytest
 
-from odemux.cells.common import Cmim, Mos, Rppd
+import numpy as np
+
+from odemux.cells.common import Cmim, Mos, Rppd, crosscheck
+from odemux.cells.ota import benches
 from odemux.cells.ota.cell import PINS, MillerOta
 from odemux.cells.ota.flow import FLOW
 from odemux.cli import main
@@ -147,3 +150,64 @@ def test_bad_command_line(argv, message, tmp_path, capsys):
     assert main([*argv, "--build", str(tmp_path / "build")]) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
+
+
+# ---- the measurement functions on known curves: the sense, the definition's limit, each side ----
+
+
+def test_loop_crossing_of_a_known_two_pole_loop():
+    """T(s) = A0 / ((1 + s/p1)(1 + s/p2)): its 0 dB crossing and phase margin solved by hand."""
+    a0, p1, p2 = 1000.0, 1e3, 20e6
+    f = np.logspace(0, 9, 2000)
+    loop = benches.Loop(f, a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)))
+    fine = np.logspace(5, 8, 300001)
+    exact = fine[np.argmax(np.abs(a0 / ((1 + 1j * fine / p1) * (1 + 1j * fine / p2))) < 1)]
+    pm_exact = 180 - np.degrees(np.arctan(exact / p1) + np.arctan(exact / p2))
+    crossing, pm = loop.crossing()
+    assert abs(crossing / exact - 1) < 2e-3 and abs(pm - pm_exact) < 0.1
+    assert abs(loop.dc_gain_db - 60) < 1e-3
+
+
+def test_phase_margin_from_overshoot_follows_the_second_order_table():
+    # damping 0.5: 16.3 % overshoot, 51.8 deg; damping 0.7: 4.6 %, 65.2 deg (the textbook pairs)
+    assert abs(benches.phase_margin_from_overshoot(0.163) - 51.8) < 0.3
+    assert abs(benches.phase_margin_from_overshoot(0.046) - 65.2) < 0.3
+    assert benches.phase_margin_from_overshoot(0.0) == pytest.approx(76.35, abs=0.01)
+
+
+@pytest.mark.parametrize("drop, inside", [(0.029, True), (0.031, False)])
+def test_swing_edge_is_three_percent_of_gain(drop, inside):
+    """A transfer of gain -5 that steps down by `drop` beyond vout = 2.9 V: just inside 3 % the
+    swing runs to the sweep's edge, just past it stops at 2.9 V. The low side is the mirror image."""
+    vd = np.linspace(-0.4, 0.4, 801)
+    knee = np.clip(vd, -0.25, 0.25)
+    vout = 1.65 - 5 * knee - 5 * (1 - drop) * (vd - knee)
+    swing = benches.swing_from_sweep(vd, vout, np.zeros_like(vd), 1.65)
+    if inside:
+        assert swing.positive > 1.9 and swing.negative > 1.9
+    else:
+        assert abs(swing.positive - 1.25) < 0.011 and abs(swing.negative - 1.25) < 0.011
+
+
+@pytest.mark.parametrize("independent, relative, tolerance, agree", [
+    (1.0299, True, 0.03, True), (1.0301, True, 0.03, False), (0.9701, True, 0.03, True), (0.9699, True, 0.03, False),
+    (1.99, False, 1.0, True), (2.01, False, 1.0, False), (0.01, False, 1.0, True), (-0.01, False, 1.0, False),
+])
+def test_crosscheck_gate_just_past_each_side(independent, relative, tolerance, agree):
+    assert crosscheck("x", "u", "here", 1.0, independent, tolerance, relative)["agree"] is agree
+
+
+def test_a_disagreeing_crosscheck_fails_the_run():
+    from odemux.flow import crosscheck_records
+
+    results = [{"corner": "c", "view": "schematic", "crosschecks": [crosscheck("gbw", "MHz", "open loop / probe", 10.0, 10.5, 0.03, relative=True)]}]
+    records, problems = crosscheck_records(results)
+    assert records[0]["corner"] == "c" and len(problems) == 1 and "cross-check gbw at c" in problems[0]
+
+
+def test_two_runs_are_enough_for_the_monte_carlo_command(tmp_path):
+    """The --runs limit just inside: 2 runs run (1 was refused above)."""
+    import json
+
+    assert main(["mc", "ota", "--runs", "2", "--params", str(PUBLISHED), "--build", str(tmp_path), "--workers", "2"]) == 0
+    assert json.loads((tmp_path / "ota-mc" / "mc.json").read_text())["mc"]["runs"] == 2

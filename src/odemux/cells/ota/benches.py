@@ -147,9 +147,13 @@ class Swing:
 def swing(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> Swing:
     """The output range around vref, contiguous through zero input, over which the incremental
     gain stays within SWING_TOLERANCE of its value at zero input. A sweep edge caps the figure."""
-    op = operating()
     cols = _run("swing_dc", dut, corner, kit, run_dir).columns("swing_dc")
-    vd, vout = 2 * cols[:, 0], cols[:, 1]
+    return swing_from_sweep(2 * cols[:, 0], cols[:, 1], cols[:, 3], operating()["vref"])
+
+
+def swing_from_sweep(vd: np.ndarray, vout: np.ndarray, supply: np.ndarray, vref: float) -> Swing:
+    """The swing of a transfer vout(vd): the output range, contiguous through vd = 0, where the
+    incremental gain stays within SWING_TOLERANCE of its value at vd = 0."""
     gain = np.gradient(vout, vd)
     mid = int(np.argmin(np.abs(vd)))
     inside = np.abs(gain / gain[mid] - 1) <= SWING_TOLERANCE
@@ -159,7 +163,7 @@ def swing(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> Swing:
     while hi < len(vd) - 1 and inside[hi + 1]:
         hi += 1
     span = vout[lo:hi + 1]
-    return Swing(float(span.max() - op["vref"]), float(op["vref"] - span.min()), vout, gain, float(cols[mid, 3]))
+    return Swing(float(span.max() - vref), float(vref - span.min()), vout, gain, float(supply[mid]))
 
 
 def off_gain(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:

@@ -281,7 +281,7 @@ def _off_gain(cell: MillerOta, data: CornerData, pts: dict[str, DevicePoint], op
 # ---------------------------------------------------------------------------------------------
 
 
-def design(data: list[CornerData], kit: Kit, op: dict[str, float], limits: dict[str, float]) -> MillerOta:
+def design(data: list[CornerData], kit: Kit, op: dict[str, float], limits: dict[str, float]) -> tuple[MillerOta, list[str]]:
     """Sizes from the typical corner's tables (the first of the short set), with GBW designed at
     the slowest short corner; one pass, no simulation of candidate sizes."""
     typ = data[0]
@@ -341,7 +341,16 @@ def design(data: list[CornerData], kit: Kit, op: dict[str, float], limits: dict[
     gm6 = typ.nmos_driver.at_current(i2, op["vref"], driver.w).gm
     rz_l = _round_up(typ.passives.rppd_length(RZ_TIMES_GM6 / gm6), kit.rppd.grid)
     rz = Rppd(RZ_W, max(kit.rppd.l_min, rz_l))
-    return MillerOta(pair=pair, load=load, tail=tail, driver=driver, source=source, bias=bias, cc=cc, rz=rz, ibias=IBIAS, kit_name=kit.name)
+    notes = [
+        f"design: swing {swing:.2f} V needs {i_peak * 1e6:.0f} uA into 10k || R2, so I2 = {SOURCE_OVER_PEAK:g} x that = {i2 * 1e6:.0f} uA"
+        f" ({source.ng} of the bias diode's {bias.ng} fingers)",
+        f"        C1 ~ {c1_estimate * 1e15:.0f} fF, Cc = {CC_OVER_C1:g} x C1 = {cc_farads * 1e12:.2f} pF; GBW {gbw / 1e6:.2f} MHz at the slowest corner"
+        f" -> Itail {2 * id1 * 1e6:.1f} uA; Rz = {RZ_TIMES_GM6:g} / gm6",
+        f"        offset: 3 sigma designed to {OFFSET_DESIGN_FRACTION:.0%} of the limit, sigma {sigma_each * 1e3:.2f} mV each for pair and mirror"
+        f" (A_VT {a_pair * 1e3:.2f} / {a_load * 1e3:.2f} mV um)",
+    ]
+    cell = MillerOta(pair=pair, load=load, tail=tail, driver=driver, source=source, bias=bias, cc=cc, rz=rz, ibias=IBIAS, kit_name=kit.name)
+    return cell, notes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -356,6 +365,7 @@ class OtaSizing:
     simulated: dict[str, dict[str, float]] = field(default_factory=dict)  # corner -> symbol -> value
     a_vt: dict[str, tuple[float, float]] = field(default_factory=dict)  # corner -> (pair, load) mV um
     given: bool = False
+    notes: list[str] = field(default_factory=list)  # how the design arrived at its sizes
 
     def hand_figures(self) -> dict[str, dict[str, float]]:
         """Hand value of each spec row (and the sizing's other figures) per corner."""
@@ -369,6 +379,7 @@ class OtaSizing:
             "  second stage with a PMOS current source; Miller Cc with Rz in series; PMOS bias diode on ibias (current out of the pin).",
             f"  ibias = {c.ibias * 1e6:g} uA; Cc = {c.cc.w:g} x {c.cc.l:g} um; Rz = rppd {c.rz.w:g} x {c.rz.l:g} um",
         ]
+        lines += [f"  {note}" for note in self.notes]
         for name in ("pair", "load", "tail", "driver", "source", "bias"):
             m = getattr(c, name)
             lines.append(f"  {name:<7} W = {m.w:8.3f} um  L = {m.l:g} um  ng = {m.ng}")
@@ -422,8 +433,8 @@ def size_ota(run_root: Path, workers: int | None = None, given: MillerOta | None
     folders = [run_root / c.name for c in corners]
     data = parallel_map(_characterise, [(kit, c, f) for c, f in zip(corners, folders)], workers, "sizing: device characterisation")
     limits = {name: row.limit for name, row in spec.rows_for("ota").items()}
-    cell = given or design(data, kit, op, limits)
-    sizing = OtaSizing(cell, [hand(cell, d, op) for d in data], given=given is not None,
+    cell, notes = (given, []) if given else design(data, kit, op, limits)
+    sizing = OtaSizing(cell, [hand(cell, d, op) for d in data], given=given is not None, notes=notes,
                        a_vt={d.corner.name: (d.a_vt_pair * 1e3, d.a_vt_load * 1e3) for d in data})
     sims = parallel_map(_simulate, [(kit, c, cell, f / "check") for c, f in zip(corners, folders)], workers, "sizing: hand against simulation")
     sizing.simulated = {c.name: s for c, s in zip(corners, sims)}

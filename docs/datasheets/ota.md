@@ -145,6 +145,9 @@ MillerOta sizing (ihp-sg13g2)
   PMOS input pair (bulk on its source) for the 0.275 V off-state common mode; NMOS mirror; NMOS common-source
   second stage with a PMOS current source; Miller Cc with Rz in series; PMOS bias diode on ibias (current out of the pin).
   ibias = 20 uA; Cc = 44.725 x 44.725 um; Rz = rppd 1 x 4.065 um
+  design: swing 1.25 V needs 150 uA into 10k || R2, so I2 = 1.5 x that = 227 uA (68 of the bias diode's 6 fingers)
+          C1 ~ 559 fF, Cc = 5 x C1 = 3.00 pF; GBW 6.50 MHz at the slowest corner -> Itail 33.3 uA; Rz = 3 / gm6
+          offset: 3 sigma designed to 60% of the limit, sigma 0.85 mV each for pair and mirror (A_VT 7.43 / 11.11 mV um)
   pair    W =  130.060 um  L = 2 um  ng = 14
   load    W =   53.460 um  L = 4 um  ng = 6
   tail    W =   75.050 um  L = 1 um  ng = 10
