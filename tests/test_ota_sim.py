@@ -15,7 +15,7 @@ import yaml
 from odemux import datasheet
 from odemux.cells.common import from_params, params_of
 from odemux.cells.ota.cell import MillerOta
-from odemux.cells.ota.flow import FLOW, SUPPLY_CURRENT
+from odemux.cells.ota.flow import FLOW, OFF_INPUT, OFF_OUTPUT, SUPPLY_CURRENT
 from odemux.cli import main
 from odemux.flow import dut_of
 from odemux.spec import current
@@ -64,6 +64,15 @@ def test_report_has_what_the_channel_needs(run):
     assert len(currents) == 135 and all(200 < f["value"] < 400 for f in currents)
 
 
+def test_off_state_stays_linear_at_every_corner(run):
+    """Switch off: the inputs at vref R1/(R1+R2) = 0.275 V and the output holding vref = 1.65 V
+    (a prototype that left linear operation there railed its output to 15 mV)."""
+    report, _ = run
+    for name, level, tolerance in ((OFF_INPUT, 0.275, 0.005), (OFF_OUTPUT, 1.65, 0.005)):
+        values = [f["value"] for f in report["figures"] if f["name"] == name]
+        assert len(values) == 135 and all(abs(v - level) < tolerance for v in values), name
+
+
 def test_hand_analysis_against_simulation(run):
     """The sizing's hand figures against the chain's simulations at the short corners: GBW within
     25 %, DC gain within 4 dB, PM within 10 deg, swing within 0.15 V; offset sigma within 40 %
@@ -83,6 +92,12 @@ def test_hand_analysis_against_simulation(run):
         assert abs(current_sim / hand["current"] - 1) < 0.05, corner
     typical = hands[report["mc"]["corner"]]
     assert abs(report["mc"]["sigma"] / typical["offset_sigma"] - 1) < 0.40
+    # the sizing's own Monte Carlo at each short corner, and its own bench figures beside the chain's
+    own = report["sizing"]["simulated"]
+    assert set(own) == set(hands)
+    for corner, hand in hands.items():
+        assert abs(own[corner]["offset_sigma"] / hand["offset_sigma"] - 1) < 0.40, corner
+        assert own[corner]["ota.gbw"] == sim[("ota.gbw", corner)] and own[corner]["ota.phase_margin"] == sim[("ota.phase_margin", corner)]
     assert "hand against simulation at the short corners" in report["sizing"]["report"]
 
 

@@ -77,6 +77,9 @@ class DividerSizing:
 
         return {c.name: {"divider.ratio": self.ratio()} for c in current().corner_set("short")}
 
+    def simulated_figures(self) -> dict[str, dict[str, float]]:
+        return {}  # the toy's only check is the chain's own bench
+
 
 class DividerFlow(FlowDefaults):
     name = "divider"

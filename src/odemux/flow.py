@@ -215,7 +215,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         "corner_sets": {SIGNOFF_SET: len(corners), **{name: len(spec.corner_set(name)) for name in flow.characterise_sets}},
         "rc_pairing": {c.name: c.rc for c in corners},
         "files": files,
-        "sizing": {"hand": sizing.hand_figures(), "report": sizing.report()},
+        "sizing": {"hand": sizing.hand_figures(), "simulated": sizing.simulated_figures(), "report": sizing.report()},
         **layout_report,
         "rows": row_records(checks),
         "summary": summary(checks, spec),

@@ -36,6 +36,10 @@ class Sizing(Protocol):
         """{corner name: {row name: hand-analysis value}}."""
         ...
 
+    def simulated_figures(self) -> dict[str, dict[str, float]]:
+        """{corner name: {name: value}}: the sizing's own simulation of the same figures."""
+        ...
+
 
 @runtime_checkable
 class CellFlow(Protocol):

@@ -20,6 +20,7 @@ from odemux.sim.pool import parallel_map
 MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
 OFFSET_ROW = "ota.offset_3sigma"
 SUPPLY_CURRENT = "supply current (uA, reference included)"
+OFF_INPUT, OFF_OUTPUT = "off state: inn (V)", "off state: out (V)"  # linear operation there holds out at vref
 
 
 class OtaFlow(FlowDefaults):
@@ -71,7 +72,8 @@ class OtaFlow(FlowDefaults):
             "ota.psrr_pos": ps["psrr_pos"],
             "ota.psrr_neg": ps["psrr_neg"],
         }
-        result = {"rows": rows, "figures": {SUPPLY_CURRENT: ps["supply_current"] * 1e6}, "crosschecks": []}
+        figures = {SUPPLY_CURRENT: ps["supply_current"] * 1e6, OFF_INPUT: off["v_inn"], OFF_OUTPUT: off["v_out"]}
+        result = {"rows": rows, "figures": figures, "crosschecks": []}
         if not crosschecks:
             return result
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")

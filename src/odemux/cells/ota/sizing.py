@@ -371,6 +371,10 @@ class OtaSizing:
         """Hand value of each spec row (and the sizing's other figures) per corner."""
         return {h.corner.name: {ROW_OF.get(k, k): v for k, v in h.figures.items()} for h in self.hands}
 
+    def simulated_figures(self) -> dict[str, dict[str, float]]:
+        """The sizing's simulation of the same figures (the benches, and a Monte Carlo per corner)."""
+        return {corner: {ROW_OF.get(k, k): v for k, v in values.items()} for corner, values in self.simulated.items()}
+
     def report(self) -> str:
         c = self.cell
         lines = [

@@ -131,6 +131,10 @@ class SwitchSizing:
             for c in self.corners
         }
 
+    def simulated_figures(self) -> dict[str, dict[str, float]]:
+        """The sizing's simulation of the same figures: worse leg's Ron at the top input level, schematic isolation."""
+        return {c.corner.name: {"switch.ron": c.ron_sim_top, "switch.isolation": c.iso_sim_db} for c in self.corners}
+
     def report(self) -> str:
         s, h = self.cell.series, self.cell.shunt
         lines = [

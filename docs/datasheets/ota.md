@@ -71,9 +71,17 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | figure | corner | view | value |
 |---|---|---|---|
 | supply current (uA, reference included) | tt_typ_3.3V_27C | schematic | 282.3 |
+| off state: inn (V) | tt_typ_3.3V_27C | schematic | 0.275 |
+| off state: out (V) | tt_typ_3.3V_27C | schematic | 1.65 |
 | supply current (uA, reference included) | ss_wcs_3.0V_125C | schematic | 281.5 |
+| off state: inn (V) | ss_wcs_3.0V_125C | schematic | 0.275 |
+| off state: out (V) | ss_wcs_3.0V_125C | schematic | 1.65 |
 | supply current (uA, reference included) | ff_bcs_3.6V_-40C | schematic | 283.4 |
+| off state: inn (V) | ff_bcs_3.6V_-40C | schematic | 0.2749 |
+| off state: out (V) | ff_bcs_3.6V_-40C | schematic | 1.65 |
 | supply current (uA, reference included) | range over 135 corner runs | | 281.1 (ss_typ_3.0V_-40C) to 283.5 (ff_typ_3.6V_125C) |
+| off state: inn (V) | range over 135 corner runs | | 0.2749 (sf_typ_3.0V_-40C) to 0.275 (fs_typ_3.0V_125C) |
+| off state: out (V) | range over 135 corner runs | | 1.65 (sf_typ_3.0V_-40C) to 1.65 (fs_typ_3.0V_125C) |
 
 ![bode](ota_bode.png)
 
