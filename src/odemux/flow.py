@@ -231,17 +231,24 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     return report
 
 
+def _given_or_sized(flow: CellFlow, out: Path, kit: Kit, workers: int | None, given: Cell | None, work: str) -> tuple[Cell, list[str]]:
+    """The cell to run `work` on: the given sizes, or sized here (a step of its own); and the
+    run's step names, with `work` announced."""
+    names = ["sizing", work, "report"] if given is None else [work, "report"]
+    if given is None:
+        progress.step(1, len(names), "sizing")
+    cell = given or size_and_draw(flow, out, kit, workers)[0].cell
+    progress.step(names.index(work) + 1, len(names), work)
+    return cell, names
+
+
 def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None = None, given: Cell | None = None) -> dict:
     """Schematic benches over a corner set of the spec, on parallel workers, into the fresh folder `out`."""
     flow = cell_flow(cell_name)
     spec = current()
     kit = spec.kit()
     corners = spec.corner_set(corner_set)
-    names = ["sizing", "benches", "report"] if given is None else ["benches", "report"]
-    if given is None:
-        progress.step(1, len(names), "sizing")
-    cell = given or size_and_draw(flow, out, kit, workers)[0].cell
-    progress.step(names.index("benches") + 1, len(names), "benches")
+    cell, names = _given_or_sized(flow, out, kit, workers, given, "benches")
     results = measure_corners(flow, kit, [(c, "schematic", dut_of(flow, cell)) for c in corners], out / "runs", workers)
     progress.step(len(names), len(names), "report")
     checks, problems = check_rows(flow, spec, results, with_monte_carlo=False)
@@ -275,11 +282,7 @@ def run_monte_carlo(cell_name: str, out: Path, runs: int | None = None, workers:
         raise ParameterError(f"cell {cell_name!r} has no Monte Carlo rows")
     spec = current()
     kit = spec.kit()
-    names = ["sizing", "Monte Carlo", "report"] if given is None else ["Monte Carlo", "report"]
-    if given is None:
-        progress.step(1, len(names), "sizing")
-    cell = given or size_and_draw(flow, out, kit, workers)[0].cell
-    progress.step(names.index("Monte Carlo") + 1, len(names), "Monte Carlo")
+    cell, names = _given_or_sized(flow, out, kit, workers, given, "Monte Carlo")
     result = monte_carlo(flow, cell, kit, spec, out / "monte_carlo", workers, runs)
     progress.step(len(names), len(names), "report")
     table = {name: spec.rows_for(flow.name)[name] for name in flow.monte_carlo_rows}

@@ -153,9 +153,6 @@ class Cmim:
             raise ParameterError(f"{field}: area {self.area:.6g} um^2 is above the kit's maximum {limits.area_max:g} um^2 for {limits.model}")
         _check_grid(field, {"w": self.w, "l": self.l}, limits.grid)
 
-    def capacitance(self, limits: CapacitorLimits) -> float:
-        return limits.capacitance(self.w, self.l)
-
     def spice_card(self, name: str, top: str, bottom: str, model: str) -> str:
         return f"X{name} {top} {bottom} {model} w={self.w:.4f}u l={self.l:.4f}u m=1 mm_ok=1"
 

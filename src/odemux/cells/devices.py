@@ -49,11 +49,6 @@ class DevicePoint:
         return self.gm / self.ids
 
     @property
-    def vdsat_estimate(self) -> float:
-        """2 Id / gm: the saturation voltage of the square law, about 2 to 3 kT/q in weak inversion."""
-        return 2 * self.ids / self.gm
-
-    @property
     def c_drain(self) -> float:
         """Capacitance the drain adds to its node: junction and gate-drain overlap."""
         return self.cjd + self.cgdol

@@ -29,7 +29,7 @@ class DeviceLimits:
 @dataclass(frozen=True)
 class ResistorLimits:
     """Drawn-size limits of a resistor device, in micrometres. Its sheet and head resistance are
-    measured by a characterisation bench (cells/resistor.py), never typed in."""
+    measured by a characterisation bench (cells/devices.py), never typed in."""
 
     model: str
     w_min: float
@@ -39,17 +39,13 @@ class ResistorLimits:
 
 @dataclass(frozen=True)
 class CapacitorLimits:
-    """Drawn-size limits and the density of a MIM capacitor, in micrometres and farads."""
+    """Drawn-size limits of a MIM capacitor, in micrometres. Its area and perimeter density are
+    measured by a characterisation bench (cells/devices.py), never typed in."""
 
     model: str
     side_min: float
     area_max: float  # um^2
-    area_density: float  # F/um^2
-    perimeter_density: float  # F/um
     grid: float = 0.005
-
-    def capacitance(self, w: float, l: float) -> float:
-        return self.area_density * w * l + self.perimeter_density * 2 * (w + l)
 
 
 @dataclass(frozen=True)
@@ -151,8 +147,7 @@ def _ihp_sg13g2(name: str, root: Path) -> Kit:
         nmos_hv=DeviceLimits("sg13_hv_nmos", w_min_finger=0.30, l_min=0.45),
         pmos_hv=DeviceLimits("sg13_hv_pmos", w_min_finger=0.30, l_min=0.40),
         rppd=ResistorLimits("rppd", w_min=0.50, l_min=0.50),  # the PCell's minimum sizes
-        # cap_cmim: the kit's 1.5 fF/um^2 and 0.04 fF/um of perimeter; sides from 1.14 um, area at most 5625 um^2.
-        cmim=CapacitorLimits("cap_cmim", side_min=1.14, area_max=5625.0, area_density=1.5e-15, perimeter_density=0.04e-15),
+        cmim=CapacitorLimits("cap_cmim", side_min=1.14, area_max=5625.0),  # the PCell's sides and the kit's largest area
         mos_corners=("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"),
         res_corners=("res_typ", "res_bcs", "res_wcs"),
         cap_corners=("cap_typ", "cap_bcs", "cap_wcs"),

@@ -75,10 +75,6 @@ class MillerOta:
             raise ParameterError(f"ibias = {self.ibias!r} A is outside the bias pin's range {low:g} to {high:g} A")
         object.__setattr__(self, "ibias", float(self.ibias))
 
-    @property
-    def cc_farads(self) -> float:
-        return self.cc.capacitance(self.kit.cmim)
-
     def mos_devices(self) -> list[tuple[str, str, str, str, str, Mos, str]]:
         """(instance, drain, gate, source, bulk, size, model) of every transistor."""
         n, p = self.kit.nmos_hv.model, self.kit.pmos_hv.model

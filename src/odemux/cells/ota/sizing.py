@@ -169,11 +169,6 @@ def _first_stage(data: CornerData, cell: MillerOta, vdd: float, vcm: float) -> t
     return {"bias": bias, "tail": tail, "load": load, "pair": pair}, tail.ids
 
 
-def _closed_gain_error(a: float, beta: float) -> float:
-    """1/T of the difference amplifier: its gain's relative shortfall from -R2/R1."""
-    return 1 / max(a * beta, 1e-30)
-
-
 def _swing(data: CornerData, cell: MillerOta, vdd: float, a1: float, bias: DevicePoint, op: dict[str, float]) -> tuple[float, float]:
     """Hand swing: scan the output; at each level the source's current (at its Vsd) less the load
     current is the driver's; the driver's gm and gds at that current and Vds give A; the edge is
