@@ -35,6 +35,17 @@ monte_carlo:
   runs: 40
   seed: 1216
 
+# The demultiplexer's operating point: what the channel's four-slot bench runs, and later the
+# controller and the reconstruction filters. Each slot lasts 1 / (channels x channel_rate).
+multiplex:
+  channels: 4
+  band: 5.0e+4  # Hz per antenna
+  channel_rate: 2.5e+5  # Hz: each channel's sample rate, >= band x channels (200 kHz) with 25 % margin
+  gap: 5.0e-8  # s: the non-overlap gap between slots
+  tone: 1.25e+4  # Hz: the test tone, channel_rate / 20 (a whole number of frames per period)
+  amplitude: 0.15  # V: differential, per antenna
+  phase_step: 30.0  # deg: antenna k at k x phase_step
+
 # Bench conditions per cell, used by every bench of that cell (volts, ohms, farads).
 operating:
   ota:
@@ -44,6 +55,13 @@ operating:
     load_cap: 1.0e-11
     r_in: 10000.0  # the difference amplifier around the OTA (test equipment here): R1 = R3
     r_fb: 50000.0  # R2 = R4, gain -R2/R1 = -5
+  channel:
+    vcm: 1.65  # the multiplexed input's common mode (the mixer output's)
+    vref: 1.65  # the output reference pin
+    load_res: 10000.0  # the channel's bench load, 10 kOhm || 10 pF to vref
+    load_cap: 1.0e-11
+    r_in: 10000.0  # R1 = R3 (rppd)
+    r_fb: 50000.0  # R2 = R4 (rppd): gain -R2/R1 = -5
 
 rows:
   - name: switch.ron
@@ -175,3 +193,109 @@ rows:
     conditions: as ota.psrr_pos, 1 V AC on vss
     source: issue 6
     reason: as ota.psrr_pos, for ground bounce
+  - name: channel.gain_low
+    cell: channel
+    kind: binding
+    direction: ">="
+    limit: 4.85
+    unit: V/V
+    conditions: >-
+      |v(out) / (v(inp) - v(inn))| at 1 kHz, AC, switch on (en = VDD, en_b = 0), inputs at the
+      common mode 1.65 V, vref 1.65 V, load 10 kOhm || 10 pF to vref; every corner
+    source: brief
+    reason: the closed-loop gain -R2/R1 = 5 V/V within 3 %, this side
+  - name: channel.gain_high
+    cell: channel
+    kind: binding
+    direction: "<="
+    limit: 5.15
+    unit: V/V
+    conditions: as channel.gain_low
+    source: brief
+    reason: the closed-loop gain -R2/R1 = 5 V/V within 3 %, the other side
+  - name: channel.phase_error
+    cell: channel
+    kind: binding
+    direction: "<="
+    limit: 5
+    unit: deg
+    conditions: >-
+      the four-slot bench (spec `multiplex`): four channels share the multiplexed input, which
+      holds antenna k's tone during slot k; each output low-pass filtered (bench equipment) and
+      fitted at the tone by least squares over whole periods after the start-up; the largest
+      error of (phase of channel k - phase of channel 0) against k x 30 deg; the short corners
+    source: brief
+    reason: the demultiplexer must keep each antenna's phase for the array's direction finding
+  - name: channel.switched_gain_error
+    cell: channel
+    kind: binding
+    direction: "<="
+    limit: 3
+    unit: "%"
+    conditions: >-
+      the four-slot bench: the worst channel's recovered tone amplitude over its antenna's
+      amplitude, against 5 x (on-time / period), as |ratio - 1|; the short corners
+    source: issue 7
+    reason: >-
+      the phase row cannot see a channel whose output rails between slots (a prototype did so
+      and still recovered the phase to 0.01 deg, with 25 % too much gain); 3 % as the gain row
+  - name: channel.off_level
+    cell: channel
+    kind: binding
+    direction: "<="
+    limit: 20
+    unit: mV
+    conditions: >-
+      |v(out) - vref| with the switch held off (en = 0, en_b = VDD, DC), inputs at 1.65 V, load
+      10 kOhm || 10 pF to vref; every corner
+    source: issue 7
+    reason: >-
+      between its slots a channel must return to vref, or its held error enters the recovered
+      tone (1 % of the 0.75 V output is 7.5 mV) and the reconstruction filters' range
+  - name: channel.phase_margin
+    cell: channel
+    kind: binding
+    direction: ">="
+    limit: 55
+    unit: deg
+    conditions: >-
+      the channel's own loop (beta = 1/6 with the rppd parasitics), double injection between out
+      and R2's output end, switch on, load 10 kOhm || 10 pF; every corner
+    source: issue 7
+    reason: >-
+      the closed loop settles each 1 us slot without ringing into the next; 55 deg as the OTA's
+      own row
+  - name: channel.offset_3sigma
+    cell: channel
+    kind: binding
+    direction: "<="
+    limit: 6
+    unit: mV
+    conditions: >-
+      3 times the standard deviation of the input-referred offset, (v(out) - vref) / -5 with the
+      switch on and both inputs at 1.65 V, over the spec's fixed-seed Monte Carlo (MOS, resistor
+      and capacitor mismatch) at typical
+    source: issue 7
+    reason: >-
+      as ota.offset_3sigma: 4 % of the 0.15 V antenna amplitude at 3 sigma, a DC term the phase
+      fit removes
+  - name: channel.crosstalk
+    cell: channel
+    kind: stretch
+    direction: "<="
+    limit: -40
+    unit: dB
+    conditions: >-
+      the four-slot bench with only antenna 1's tone on (the others at zero differential): the
+      largest recovered tone amplitude of another channel relative to channel 1's; the short corners
+    source: brief
+    reason: one antenna must not appear in another's channel above 1 % of its own amplitude
+  - name: channel.supply_current
+    cell: channel
+    kind: stretch
+    direction: "<="
+    limit: 1
+    unit: mA
+    conditions: the current out of vdd, switch on, inputs at 1.65 V (the bias reference included); every corner
+    source: brief
+    reason: four channels within a 4 mA budget of the receiver's baseband

@@ -13,16 +13,18 @@ CASES = Path(__file__).parent / "cases" / "switch"
 CORNERS = [c.name for c in current().corner_set("short")]
 
 
-@pytest.mark.parametrize("cell, count", [("switch", 3 * 4), ("ota", 3 * 10 + 2)])
+@pytest.mark.parametrize("cell, count", [("switch", 3 * 4), ("ota", 3 * 10 + 2), ("channel", 3 * 7 + 2 + 2)])
 def test_committed_cases_are_current(cell, count, tmp_path):
-    """Every deck at the short corners (the OTA adds both Monte Carlo decks at the spec's corner)."""
+    """Every deck at the short corners (the OTA and the channel add both Monte Carlo decks at the
+    spec's corner, the channel the four-slot bench's two PWL stimuli)."""
     folder = Path(__file__).parent / "cases" / cell
     written = cell_flow(cell).write_cases(tmp_path, current().corner_set("short"))
     assert len(written) == count
     for path in written:
         committed = folder / path.relative_to(tmp_path)
         assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL={cell}`"
-    assert sorted(p.relative_to(folder) for p in folder.rglob("*.cir")) == sorted(p.relative_to(tmp_path) for p in written)
+    committed = [p for pattern in ("*.cir", "*.inc") for p in folder.rglob(pattern)]
+    assert sorted(p.relative_to(folder) for p in committed) == sorted(p.relative_to(tmp_path) for p in written)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -81,3 +83,41 @@ def test_ota_decks_carry_the_operating_conditions(corner):
         for name in ("mc_follower", "mc_open_loop"):
             text = (OTA_CASES / corner / f"{name}.cir").read_text()
             assert f"while run < {mc.runs}" in text and f"let seed = {mc.seed} + 0 + run" in text
+
+
+CHANNEL_CASES = Path(__file__).parent / "cases" / "channel"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_channel_decks_carry_the_operating_conditions(corner):
+    """The corner's library sections, one thread, supplies from true ground, vref 1.65 V, the
+    bias sink and the load 10k || 10p to vref on every channel; the switch on or off as named."""
+    c = current().corner(corner)
+    for deck in (CHANNEL_CASES / corner).glob("*.cir"):
+        text = deck.read_text()
+        assert ".option num_threads=1" in text and f".temp {c.temp:g}" in text
+        mismatch = "_mismatch" if deck.stem.startswith("mc_") else ""
+        for lib, section in (("MOShv", c.mos), ("RES", c.res), ("CAP", c.cap)):
+            assert f".lib corner{lib}.lib {section}{mismatch}\n" in text
+        for line in (f"Vdd vdd 0 DC {c.vdd:g} AC 0", "Vss vss 0 DC 0 AC 0", "Vref vref 0 DC 1.65"):
+            assert f"\n{line}\n" in text, (deck.name, line)
+        loads = re.findall(r"^RL(\d?) (out\d?) vref 10000$", text, re.M)
+        assert loads and len(loads) == len(re.findall(r"^CL\d? out\d? vref 1e-11$", text, re.M)) == len(re.findall(r"^Ibias\d? ibias\d? 0 DC 2e-05$", text, re.M))
+        if deck.stem in ("off_dc", "off_tran"):
+            assert "\nVen en 0 DC 0\n" in text and f"\nVenb en_b 0 DC {c.vdd:g}\n" in text
+        elif deck.stem != "four_slot":
+            assert f"\nVen en 0 DC {c.vdd:g}\n" in text and "\nVenb en_b 0 DC 0\n" in text
+    four = (CHANNEL_CASES / corner / "four_slot.cir").read_text()
+    assert len(re.findall(r"^Xdut\d mux_p mux_n en\d en_b\d vref out\d vdd vss ibias\d odemux_channel$", four, re.M)) == 4
+    assert ".include stimulus.inc" in four and "tran 5e-09 0.00024" in four
+    probe = (CHANNEL_CASES / corner / "probe.cir").read_text()
+    assert "Xdut inp inn en en_b vref out vdd vss ibias fb odemux_channel_loop" in probe and "Vprb out fb DC 0 AC 1" in probe
+
+
+def test_channel_stimuli_are_the_spec_tone():
+    mux = current().multiplex
+    text = (CHANNEL_CASES / "stimulus_phase.inc").read_text()
+    assert text.startswith("* multiplexed input: antennas [0, 1, 2, 3] carry the tone; 240 slots of 1 us")
+    alone = (CHANNEL_CASES / "stimulus_crosstalk.inc").read_text()
+    assert alone.startswith("* multiplexed input: antennas [1] carry the tone")
+    assert mux.frames_per_tone == 20

@@ -95,7 +95,7 @@ class DividerFlow(FlowDefaults):
     def layout_feedback(self, gds: Path, cell: Divider, run_dir: Path, kit: Kit) -> dict:
         return {}
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
         deck = fill(DECK, dict(corner_fields(corner), cell=dut.cell))
         result = run_deck(deck, run_dir, kit, {"dut.spice": dut.netlist})
         return {"rows": {"divider.ratio": result["dc_ratio"]},

@@ -204,10 +204,10 @@ def _print_summary(report: dict) -> None:
     corners = max(len(report["corners"]), len({r["corner"] for r in report["rows"]}))
     print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {corners} corners"
           + (f"; Monte Carlo {report['mc']['runs']} runs" if "mc" in report else ""))
-    print(f"  {'row':<20} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
+    print(f"  {'row':<28} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
     for s in report["summary"]:
         verdict = "met" if s["pass"] else "MISSED"
-        print(f"  {s['row']:<20} {s['value']:>8.2f} {s['unit']:<3}  {s['corner']:<20} {s['view']:<10} "
+        print(f"  {s['row']:<28} {s['value']:>8.2f} {s['unit']:<3}  {s['corner']:<20} {s['view']:<10} "
               f"{s['direction']} {s['limit']:<7g}  {s['margin']:>+10.2f}  {verdict}")
     if "drc" in report:
         print(f"  DRC {report['drc']['errors']} errors, LVS {'match' if report['lvs']['match'] else 'NO MATCH'}, "
@@ -311,7 +311,7 @@ def cmd_spec(args) -> int:
     spec = current()
     print(f"{spec.file}: kit {spec.kit_name}; corner sets " + ", ".join(f"{k} ({len(v)})" for k, v in spec.corner_sets.items()))
     for row in spec.rows.values():
-        print(f"{row.name:<18} {row.kind:<8} {row.limit_text():<24} {row.source}: {row.reason}")
+        print(f"{row.name:<28} {row.kind:<8} {row.limit_text():<24} {row.source}: {row.reason}")
     return EXIT_MET
 
 

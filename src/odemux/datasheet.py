@@ -66,6 +66,7 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
                   f"(run i draws with seed + i): offset mean {mc['mean']:+.3f} {mc['unit']}, sigma {mc['sigma']:.3f} {mc['unit']}, "
                   f"3 sigma {mc['three_sigma']:.3f} {mc['unit']}."]
     lines += _figures_lines(report)
+    lines += flow.datasheet_lines(report)
     for name, path in report["files"].items():
         if name.startswith("plot_"):
             lines += ["", f"![{name.removeprefix('plot_')}]({path})"]

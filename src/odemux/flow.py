@@ -28,26 +28,30 @@ from odemux.tools import write_atomic
 MODES = ("characterise", "signoff")
 
 
-def _measure(job: tuple[str, Kit, Corner, Dut, Path]) -> dict:
-    cell_name, kit, corner, dut, run_dir = job
-    return cell_flow(cell_name).measure(dut, corner, kit, run_dir)
+def _measure(job: tuple[str, Kit, Corner, Dut, Path, bool]) -> dict:
+    cell_name, kit, corner, dut, run_dir, signoff_set = job
+    return cell_flow(cell_name).measure(dut, corner, kit, run_dir, signoff_set=signoff_set)
 
 
-def measure_corners(flow: CellFlow, kit: Kit, jobs: list[tuple[Corner, str, Dut]], run_root: Path, workers: int | None) -> list[dict]:
-    """Run the cell's benches for each (corner, view, dut), one run folder per job."""
-    work = [(flow.name, kit, c, dut, run_root / view / c.name) for c, view, dut in jobs]
+def measure_corners(flow: CellFlow, kit: Kit, jobs: list[tuple[Corner, str, Dut]], run_root: Path, workers: int | None,
+                    signoff_set: bool = True) -> list[dict]:
+    """Run the cell's benches for each (corner, view, dut), one run folder per job; outside the
+    sign-off set without the cell's signoff_set_rows."""
+    work = [(flow.name, kit, c, dut, run_root / view / c.name, signoff_set) for c, view, dut in jobs]
     results = parallel_map(_measure, work, workers, "benches")
     for (c, view, _), result in zip(jobs, results):
         result.update(corner=c.name, view=view)
     return results
 
 
-def check_rows(flow: CellFlow, spec: Spec, results: list[dict], with_monte_carlo: bool = True) -> tuple[list[Check], list[str]]:
+def check_rows(flow: CellFlow, spec: Spec, results: list[dict], with_monte_carlo: bool = True,
+               with_signoff_set: bool = True) -> tuple[list[Check], list[str]]:
     """Every measured figure against its row; a row with no bench, or a bench with no row, is a
-    miss too. Without the Monte Carlo (`corners`), its rows are not expected."""
+    miss too. Without the Monte Carlo (`corners`), its rows are not expected; nor the rows kept to
+    the sign-off set on another set."""
     table = spec.rows_for(flow.name)
-    if not with_monte_carlo:
-        table = {name: row for name, row in table.items() if name not in flow.monte_carlo_rows}
+    skipped = (() if with_monte_carlo else flow.monte_carlo_rows) + (() if with_signoff_set else flow.signoff_set_rows)
+    table = {name: row for name, row in table.items() if name not in skipped}
     measured = {name for r in results for name in r["rows"]}
     problems = [f"{name}: the spec row has no bench in cell {flow.name!r}" for name in sorted(set(table) - measured)]
     problems += [f"{name}: measured by cell {flow.name!r} but not a row of {spec.file}" for name in sorted(measured - set(table))]
@@ -71,7 +75,7 @@ def figure_records(results: list[dict]) -> list[dict]:
 
 
 def dut_of(flow: CellFlow, cell: Cell, netlist: str | None = None) -> Dut:
-    return Dut(cell.name, cell.spice() if netlist is None else netlist, flow.bench_conditions(cell))
+    return Dut(cell.name, flow.bench_netlist(cell) if netlist is None else netlist, flow.bench_conditions(cell))
 
 
 def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path, workers: int | None, runs: int | None = None) -> dict:
@@ -185,7 +189,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         step(f"{set_name} set")
         done = {c.name for c in corners}
         more = [(c, "schematic", dut_of(flow, cell)) for c in spec.corner_set(set_name) if c.name not in done]
-        all_results += measure_corners(flow, kit, more, out / f"runs_{set_name}", workers)
+        all_results += measure_corners(flow, kit, more, out / f"runs_{set_name}", workers, signoff_set=False)
     mc_report = {}
     if flow.monte_carlo_rows:
         step("Monte Carlo")
@@ -220,6 +224,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         "rows": row_records(checks),
         "summary": summary(checks, spec),
         **mc_report,
+        **flow.report_results(all_results),
         "figures": figure_records(all_results),
         "crosschecks": crosschecks,
         "crosscheck_note": flow.crosscheck_note,
@@ -249,9 +254,10 @@ def run_corners(cell_name: str, corner_set: str, out: Path, workers: int | None 
     kit = spec.kit()
     corners = spec.corner_set(corner_set)
     cell, names = _given_or_sized(flow, out, kit, workers, given, "benches")
-    results = measure_corners(flow, kit, [(c, "schematic", dut_of(flow, cell)) for c in corners], out / "runs", workers)
+    signoff_set = corner_set == SIGNOFF_SET
+    results = measure_corners(flow, kit, [(c, "schematic", dut_of(flow, cell)) for c in corners], out / "runs", workers, signoff_set)
     progress.step(len(names), len(names), "report")
-    checks, problems = check_rows(flow, spec, results, with_monte_carlo=False)
+    checks, problems = check_rows(flow, spec, results, with_monte_carlo=False, with_signoff_set=signoff_set)
     crosschecks, crosscheck_problems = crosscheck_records(results)
     problems += crosscheck_problems
     report = {

@@ -25,8 +25,9 @@ from odemux.kit import KITS, Corner, Kit, get_kit
 
 SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
 UNMET_NAME = "unmet.yaml"  # beside the spec file
-TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "operating", "rows")
+TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "multiplex", "operating", "rows")
 MONTE_CARLO_KEYS = ("corner", "runs", "seed")
+MULTIPLEX_KEYS = ("channels", "band", "channel_rate", "gap", "tone", "amplitude", "phase_step")
 BACKEND_KEYS = ("res", "cap", "rc")
 CORNER_KEYS = ("mos", "backend", "vdd", "temp")
 ROW_FIELDS = ("name", "cell", "kind", "direction", "limit", "unit", "conditions", "source", "reason")
@@ -113,6 +114,37 @@ class MonteCarlo:
 
 
 @dataclass(frozen=True)
+class Multiplex:
+    """The demultiplexer's operating point: N channels share one input in turn, slot k of each
+    frame belonging to channel k; antenna k carries the test tone at phase k x phase_step."""
+
+    channels: int
+    band: float  # Hz per antenna
+    channel_rate: float  # Hz: frames per second
+    gap: float  # s between slots
+    tone: float  # Hz
+    amplitude: float  # V differential
+    phase_step: float  # deg
+
+    @property
+    def frame(self) -> float:
+        return 1 / self.channel_rate
+
+    @property
+    def slot(self) -> float:
+        return self.frame / self.channels
+
+    @property
+    def on_time(self) -> float:
+        """Each channel's switch is on for its slot less the gap."""
+        return self.slot - self.gap
+
+    @property
+    def frames_per_tone(self) -> int:
+        return round(self.channel_rate / self.tone)
+
+
+@dataclass(frozen=True)
 class Spec:
     file: Path
     unmet_file: Path
@@ -121,6 +153,7 @@ class Spec:
     backends: dict[str, dict[str, str]]
     corner_sets: dict[str, tuple[Corner, ...]]
     monte_carlo: MonteCarlo
+    multiplex: Multiplex
     operating: dict[str, dict[str, float]]  # cell -> the bench conditions every bench of it uses
     rows: dict[str, Row]
     unmet: tuple[UnmetEntry, ...]
@@ -260,10 +293,11 @@ def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
     backends = _backends(data["backend"], f"{spec_file}: backend", kit)
     corner_sets = _corner_sets(data["corners"], f"{spec_file}: corners", kit, backends)
     monte_carlo = _monte_carlo(data["monte_carlo"], f"{spec_file}: monte_carlo", kit, backends)
+    multiplex = _multiplex(data["multiplex"], f"{spec_file}: multiplex")
     operating = _operating(data["operating"], f"{spec_file}: operating")
     rows = _rows(data["rows"], spec_file)
     unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
-    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, operating, rows, unmet)
+    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, operating, rows, unmet)
 
 
 def _monte_carlo(raw: object, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> MonteCarlo:
@@ -274,6 +308,26 @@ def _monte_carlo(raw: object, where: str, kit: Kit, backends: dict[str, dict[str
         if isinstance(value, bool) or not isinstance(value, int) or value < low:
             raise SpecError(f"{where}: field '{field}' = {value!r} must be a whole number >= {low}")
     return MonteCarlo(corner, entry["runs"], entry["seed"])
+
+
+def _multiplex(raw: object, where: str) -> Multiplex:
+    entry = _mapping(raw, where, MULTIPLEX_KEYS)
+    for name in MULTIPLEX_KEYS:
+        if not is_number(entry[name]) or entry[name] <= 0:
+            raise SpecError(f"{where}: field '{name}' = {entry[name]!r} is not a positive number")
+    channels = entry["channels"]
+    if isinstance(channels, float) or channels < 2:
+        raise SpecError(f"{where}: field 'channels' = {channels!r} must be a whole number >= 2")
+    mux = Multiplex(**{k: (channels if k == "channels" else float(entry[k])) for k in MULTIPLEX_KEYS})
+    if mux.channel_rate < mux.band * mux.channels:
+        raise SpecError(f"{where}: channel_rate {mux.channel_rate:g} Hz is below band x channels = {mux.band * mux.channels:g} Hz")
+    if not mux.tone < mux.band:
+        raise SpecError(f"{where}: tone {mux.tone:g} Hz must lie inside the band {mux.band:g} Hz")
+    if abs(mux.channel_rate / mux.tone - mux.frames_per_tone) > 1e-9 * mux.frames_per_tone:
+        raise SpecError(f"{where}: channel_rate / tone = {mux.channel_rate / mux.tone:g} must be a whole number of frames per tone period")
+    if not mux.gap < mux.slot / 2:
+        raise SpecError(f"{where}: gap {mux.gap:g} s must be under half a slot ({mux.slot / 2:g} s)")
+    return mux
 
 
 def _operating(raw: object, where: str) -> dict[str, dict[str, float]]:

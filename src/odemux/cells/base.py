@@ -51,6 +51,11 @@ class CellFlow(Protocol):
     crosscheck_note: str  # what the independent benches are, for the datasheet
     characterise_sets: tuple[str, ...]  # corner sets run besides the short set (schematic), e.g. ("full",)
     monte_carlo_rows: tuple[str, ...]  # rows measured by monte_carlo(), not per corner; () for none
+    signoff_set_rows: tuple[str, ...]  # rows measured at the sign-off (short) set only, e.g. a long transient
+
+    def bench_netlist(self, cell: Cell) -> str:
+        """What the benches include as the DUT's netlist: the cell's spice, and any variant its benches use."""
+        ...
 
     def bench_conditions(self, cell: Cell) -> dict[str, float]:
         """What the sized cell sets for its benches (e.g. its bias current): the Dut's conditions."""
@@ -76,8 +81,17 @@ class CellFlow(Protocol):
         """What the first layout tells the sizing (keyword arguments of size); {} when nothing."""
         ...
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
-        """{'rows': {row: value}, 'crosschecks': [...]} for one corner and view."""
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
+        """{'rows': {row: value}, 'crosschecks': [...]} for one corner and view; outside the
+        sign-off set (signoff_set False) without the signoff_set_rows."""
+        ...
+
+    def report_results(self, results: list[dict]) -> dict:
+        """Keys the cell adds to its report from its bench results (e.g. a per-channel table)."""
+        ...
+
+    def datasheet_lines(self, report: dict) -> list[str]:
+        """The cell's own datasheet section (markdown lines) from its report."""
         ...
 
     def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
@@ -87,10 +101,21 @@ class CellFlow(Protocol):
 
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
-    no bench conditions, no extra report keys, no plots."""
+    no rows kept to the sign-off set, no bench conditions, the plain netlist, no extra report keys
+    or datasheet section, no plots."""
 
     characterise_sets: tuple[str, ...] = ()
     monte_carlo_rows: tuple[str, ...] = ()
+    signoff_set_rows: tuple[str, ...] = ()
+
+    def bench_netlist(self, cell: Cell) -> str:
+        return cell.spice()
+
+    def report_results(self, results: list[dict]) -> dict:
+        return {}
+
+    def datasheet_lines(self, report: dict) -> list[str]:
+        return []
 
     def bench_conditions(self, cell: Cell) -> dict[str, float]:
         return {}

@@ -132,6 +132,42 @@ class Rppd:
 
 
 @dataclass(frozen=True)
+class RppdChain:
+    """`segments` equal unbent rppd segments w x l (um) in series: a resistor built from a unit,
+    so two chains of one unit keep their ratio over sheet, head and temperature corners."""
+
+    w: float
+    l: float
+    segments: int
+
+    def __post_init__(self) -> None:
+        _micrometres(self, ("w", "l"))
+        if isinstance(self.segments, bool) or not isinstance(self.segments, numbers.Integral):
+            raise ParameterError(f"RppdChain.segments = {self.segments!r}: must be a whole number")
+        object.__setattr__(self, "segments", int(self.segments))
+
+    @property
+    def unit(self) -> Rppd:
+        return Rppd(self.w, self.l)
+
+    def check(self, field: str, limits: ResistorLimits) -> None:
+        if self.segments < 1:
+            raise ParameterError(f"{field}.segments = {self.segments}: a chain needs at least 1 segment")
+        self.unit.check(field, limits)
+
+    def _nodes(self, name: str, a: str, b: str) -> list[tuple[str, str, str]]:
+        """(instance, from, to) of each segment, a to b through nets <name>_1 .. <name>_<n-1>."""
+        nets = [a, *(f"{name}_{k}" for k in range(1, self.segments)), b]
+        return [(f"{name}_{k}", nets[k], nets[k + 1]) for k in range(self.segments)]
+
+    def spice_cards(self, name: str, a: str, b: str, bulk: str, model: str) -> list[str]:
+        return [self.unit.spice_card(i, x, y, bulk, model) for i, x, y in self._nodes(name, a, b)]
+
+    def cdl_cards(self, name: str, a: str, b: str, bulk: str, model: str) -> list[str]:
+        return [self.unit.cdl_card(i, x, y, bulk, model) for i, x, y in self._nodes(name, a, b)]
+
+
+@dataclass(frozen=True)
 class Cmim:
     """One MIM capacitor, w x l in um."""
 

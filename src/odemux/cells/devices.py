@@ -4,8 +4,8 @@
   grid of |Vgs| and |Vds| (source and bulk together). Hand analysis reads a device at its current
   density and its Vds: the gm/Id way of sizing, on the kit's own model.
 - threshold mismatch A_VT (mV um) of a device from a small Monte Carlo of two equal devices.
-- rppd sheet (ohm per um of length at one width) and head resistance; cmim area and perimeter
-  density.
+- rppd sheet (ohm per um of length at one width) and head resistance, and the mismatch of one
+  rppd unit from a small Monte Carlo of two equal units; cmim area and perimeter density.
 Every number here comes from a simulation of the kit's models at the corner asked for.
 """
 
@@ -171,3 +171,11 @@ def passives(kit: Kit, corner: Corner, rppd_w: float, run_dir: Path) -> Passives
     # C = a s^2 + 4 p s for the two squares: two equations in area density a and perimeter density p.
     a, p = np.linalg.solve([[s1 * s1, 4 * s1], [s2 * s2, 4 * s2]], [r["c_small"], r["c_large"]])
     return Passives(corner.name, rppd_w, per_um, r["r_short"] - per_um * l1, float(a), float(p))
+
+
+def rppd_mismatch(kit: Kit, corner: Corner, w: float, l: float, run_dir: Path) -> float:
+    """Relative sigma of one rppd unit w x l (a fraction) from MISMATCH_RUNS runs of two equal units."""
+    deck = fill(bench_template("kit", "rppd_mismatch"), dict(
+        corner_fields(corner), res=kit.mismatch_sections(corner)["res"], w=w, l=l, runs=MISMATCH_RUNS, seed=MISMATCH_SEED,
+    ))
+    return run_deck(deck, run_dir, kit)["sigma_unit"]

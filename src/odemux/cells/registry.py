@@ -6,7 +6,7 @@ import importlib
 
 from odemux.errors import ParameterError
 
-CELL_FLOWS = {"switch": "odemux.cells.switch.flow", "ota": "odemux.cells.ota.flow"}
+CELL_FLOWS = {"switch": "odemux.cells.switch.flow", "ota": "odemux.cells.ota.flow", "channel": "odemux.cells.channel.flow"}
 
 
 def cell_flow(name: str):

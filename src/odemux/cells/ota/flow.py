@@ -52,7 +52,7 @@ class OtaFlow(FlowDefaults):
     def report_extras(self, cell: MillerOta) -> dict:
         return {"bias": {"pin": "ibias", "amps": cell.ibias, "sense": BIAS_SENSE}, "vcm": benches.operating()["vcm"]}
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True) -> dict:
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True, signoff_set: bool = True) -> dict:
         """Every per-corner spec row of the cell, the supply current, and (crosschecks) the
         independent benches that check them."""
         ol = benches.open_loop(dut, corner, kit, run_dir / "ol_ac")

@@ -4,19 +4,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from odemux.tools import write_atomic
+from odemux.plots import pyplot, save_png
 
 
 def bode_png(curves: dict[str, list[list[float]]], out: Path) -> Path:
     """`curves`: corner -> [[f Hz, gain dB, phase deg], ...]. Written atomically."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import io
-
-    import matplotlib.pyplot as plt
-
-    fig, (ax_gain, ax_phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
+    fig, (ax_gain, ax_phase) = pyplot().subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
     for corner, points in curves.items():
         f, gain, phase = zip(*points)
         ax_gain.semilogx(f, gain, label=corner)
@@ -29,8 +22,4 @@ def bode_png(curves: dict[str, list[list[float]]], out: Path) -> Path:
     ax_gain.legend(fontsize=7)
     for ax in (ax_gain, ax_phase):
         ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    buffer = io.BytesIO()
-    fig.savefig(buffer, format="png", metadata={"Software": None})
-    plt.close(fig)
-    return write_atomic(out, buffer.getvalue())
+    return save_png(fig, out)

@@ -85,7 +85,7 @@ class CornerData:
     passives: Passives
 
 
-def _characterise(job: tuple[Kit, Corner, Path]) -> CornerData:
+def characterise_corner(job: tuple[Kit, Corner, Path]) -> CornerData:
     kit, corner, root = job
     tables = {
         "pmos_bias": mos_table(kit, corner, "pmos", L_PMOS_BIAS, root / "pmos_bias"),
@@ -143,7 +143,7 @@ class Hand:
             (1 + s / p["p1"]) * (1 + s / p["p2"]) * (1 + s / p["p3"]) * (1 + s / p["mirror"]))
 
 
-def _pair_point(data: CornerData, cell: MillerOta, id1: float, vcm: float, vgs3: float) -> tuple[DevicePoint, float]:
+def pair_point(data: CornerData, cell: MillerOta, id1: float, vcm: float, vgs3: float) -> tuple[DevicePoint, float]:
     """The pair at its current with the gate at vcm and the drain at the mirror's Vgs: (point, source voltage)."""
     vsg = 0.8
     for _ in range(4):  # the pair's Vsd depends on its own Vsg: a few fixed-point steps settle it
@@ -165,7 +165,7 @@ def _first_stage(data: CornerData, cell: MillerOta, vdd: float, vcm: float) -> t
     for _ in range(3):
         tail = data.pmos_bias.point(bias.vgs, max(vdd - vs, data.pmos_bias.vds[0]), cell.tail.w)
         load = _diode(data.nmos_load, tail.ids / 2, cell.load.w)
-        pair, vs = _pair_point(data, cell, tail.ids / 2, vcm, load.vgs)
+        pair, vs = pair_point(data, cell, tail.ids / 2, vcm, load.vgs)
     return {"bias": bias, "tail": tail, "load": load, "pair": pair}, tail.ids
 
 
@@ -264,7 +264,7 @@ def _off_gain(cell: MillerOta, data: CornerData, pts: dict[str, DevicePoint], op
     (Vin + Vsg) - Vgs(mirror); out still holds vref, now also loaded by R2 (to the inputs' level),
     which takes its current from the driver's share."""
     off_cm = benches.off_state_cm(op)
-    pair, _ = _pair_point(data, cell, pts["tail"].ids / 2, off_cm, pts["load"].vgs)
+    pair, _ = pair_point(data, cell, pts["tail"].ids / 2, off_cm, pts["load"].vgs)
     source = pts["source"]
     driver = data.nmos_driver.at_current(source.ids - (op["vref"] - off_cm) / op["r_fb"], op["vref"], cell.driver.w)
     a2 = driver.gm / (driver.gds + source.gds + 1 / op["load_res"] + 1 / op["r_fb"])
@@ -430,7 +430,7 @@ def size_ota(run_root: Path, workers: int | None = None, given: MillerOta | None
     op = benches.operating()
     corners = spec.corner_set(SIGNOFF_SET)
     folders = [run_root / c.name for c in corners]
-    data = parallel_map(_characterise, [(kit, c, f) for c, f in zip(corners, folders)], workers, "sizing: device characterisation")
+    data = parallel_map(characterise_corner, [(kit, c, f) for c, f in zip(corners, folders)], workers, "sizing: device characterisation")
     limits = {name: row.limit for name, row in spec.rows_for("ota").items()}
     cell, notes = (given, []) if given else design(data, kit, op, limits)
     sizing = OtaSizing(cell, [hand(cell, d, op) for d in data], given=given is not None, notes=notes,

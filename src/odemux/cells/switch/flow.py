@@ -54,7 +54,7 @@ class SwitchFlow(FlowDefaults):
             c_io = max(c_io, coupling(netlist, "inp", "outp"), coupling(netlist, "inn", "outn"))
         return {"c_io": c_io}
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict:
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
         """Every spec row of the cell, plus the independent benches that check them."""
         ron_max, curve = benches.ron_dc(dut, corner, kit, run_dir / "ron_dc")
         iso = benches.isolation_ac(dut, corner, kit, run_dir / "iso_ac")

@@ -1,0 +1,1 @@
+"""One demultiplexer channel: switch, OTA and the rppd difference amplifier."""

@@ -1,0 +1,257 @@
+"""What the chain needs to know about the Channel (the CellFlow of cells/base.py): the blocks and
+resistors, the benches behind each spec row, the independent benches that check them, the
+Monte Carlo, the four-slot phase bench and its datasheet section and plot."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from odemux.cells.base import FlowDefaults
+from odemux.cells.channel import benches
+from odemux.cells.channel.cell import PINS, TOP, Channel
+from odemux.cells.channel.sizing import ChannelSizing, size_channel
+from odemux.cells.common import crosscheck
+from odemux.cells.ota.cell import BIAS_SENSE
+from odemux.kit import Corner, Kit
+from odemux.sim.ngspice import Dut
+from odemux.sim.pool import parallel_map
+from odemux.spec import current
+
+MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
+OFFSET_ROW = "channel.offset_3sigma"
+FOUR_SLOT_ROWS = ("channel.phase_error", "channel.switched_gain_error", "channel.crosstalk")
+PSRR_POS, PSRR_NEG = "PSRR+ at 1 kHz (dB)", "PSRR- at 1 kHz (dB)"
+CROSSOVER = "loop crossover (MHz)"
+BALANCE = "four-slot amplitude balance, max/min - 1 (%)"
+# Agreement of the independent benches: each catches a factor of 2 and a swapped sign.
+GAIN_AGREEMENT = 0.005  # AC against the DC slope
+PHASE_AGREEMENT_DEG = 0.5  # four-slot: least squares of the filtered outputs against the DFT of the raw ones
+AMPLITUDE_AGREEMENT = 0.005
+CROSSTALK_AGREEMENT_DB = 3.0
+# Below this (dB), far under the crosstalk limit, both ways read the transient's numerical floor.
+CROSSTALK_FLOOR_DB = -80.0
+PLOT_POINTS = 200  # per channel and period of the tone, in the report's curve
+
+
+class ChannelFlow(FlowDefaults):
+    name = "channel"
+    cell_type = Channel
+    ports = PINS
+    has_layout = False
+    lef_pins: dict[str, tuple[str, str]] = {}
+    characterise_sets = ("full",)  # every per-corner row at every corner; the four-slot rows at the short set
+    signoff_set_rows = FOUR_SLOT_ROWS
+    crosscheck_note = (
+        "Each figure against another bench: the closed-loop gain from AC at 1 kHz against the slope of the DC transfer\n"
+        "(and its sense: 180 deg at 1 kHz against a falling transfer); phase margin and crossover from the probe against a\n"
+        "choke-broken loop; PSRR of the closed loop against |1 + T| over the open-loop supply gain; the supply current of\n"
+        "the operating point against the DC transfer's at zero input; the offset of the operating point against the DC\n"
+        "transfer's null (per corner, and per Monte Carlo run); the off level of the operating point against the mean of a\n"
+        "transient with the antenna tone on the inputs; the four-slot phases and amplitudes from a least-squares fit of the\n"
+        "filtered outputs against the DFT of the raw outputs over the same whole periods."
+    )
+
+    def size(self, run_root: Path, workers: int | None, given: Channel | None = None, **layout_feedback) -> ChannelSizing:
+        return size_channel(run_root, workers=workers, given=given)
+
+    def layout_feedback(self, gds: Path, cell: Channel, run_dir: Path, kit: Kit) -> dict:
+        return {}
+
+    def bench_conditions(self, cell: Channel) -> dict[str, float]:
+        return {"ibias": cell.ota.ibias}
+
+    def bench_netlist(self, cell: Channel) -> str:
+        """The channel and its loop-gain variant (the probe's break inside the difference amplifier)."""
+        return cell.spice() + cell.loop_spice()
+
+    def report_extras(self, cell: Channel) -> dict:
+        spec = current()
+        mux = spec.multiplex
+        return {
+            "bias": {"pin": "ibias", "amps": cell.ota.ibias, "sense": BIAS_SENSE},
+            "vcm": benches.operating()["vcm"],
+            "operating_point": {
+                **{k: getattr(mux, k) for k in ("channels", "band", "channel_rate", "gap", "tone", "amplitude", "phase_step")},
+                "slot": mux.slot, "on_time": mux.on_time, "multiplex_rate": mux.channels * mux.channel_rate,
+                **benches.operating(),
+            },
+        }
+
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True, signoff_set: bool = True) -> dict:
+        """Every per-corner row, the supply and loop figures and (crosschecks) the benches that
+        check them; at the sign-off set also the four-slot bench's rows."""
+        on = benches.on_state(dut, corner, kit, run_dir / "on_ac")
+        probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
+        off = benches.off_level(dut, corner, kit, run_dir / "off_dc")
+        crossover, pm = probe.crossing()
+        rows = {
+            "channel.gain_low": on["gain"],
+            "channel.gain_high": on["gain"],
+            "channel.phase_margin": pm,
+            "channel.off_level": abs(off) * 1e3,
+            "channel.supply_current": on["supply_current"] * 1e3,
+        }
+        figures = {PSRR_POS: on["psrr_pos"], PSRR_NEG: on["psrr_neg"], CROSSOVER: crossover / 1e6}
+        result = {"rows": rows, "figures": figures, "crosschecks": []}
+        if crosschecks:
+            result["crosschecks"] = self._crosschecks(dut, corner, kit, run_dir, on, off, crossover, pm)
+        if signoff_set:
+            self._four_slot(dut, corner, kit, run_dir, result, crosschecks)
+        return result
+
+    @staticmethod
+    def _crosschecks(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, on: dict, off: float, crossover: float, pm: float) -> list[dict]:
+        op = benches.operating()
+        g = benches.gain(op)
+        tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
+        loop, psrr = benches.open_loop(dut, corner, kit, run_dir / "loop_ol")
+        off_tran = benches.off_transient(dut, corner, kit, run_dir / "off_tran")
+        crossover_ol, pm_ol = loop.crossing()
+        return [
+            crosscheck("gain", "V/V", "AC 1 kHz / DC slope", on["gain"], abs(tf["slope"]), GAIN_AGREEMENT, relative=True),
+            crosscheck("gain sense", "deg", "AC phase at 1 kHz / DC slope (180 when falling)", abs(on["gain_phase"]),
+                       180.0 if tf["slope"] < 0 else 0.0, 2.0),
+            crosscheck("phase_margin", "deg", "probe / choke-broken loop", pm, pm_ol, 2.0),
+            crosscheck("loop crossover", "MHz", "probe / choke-broken loop", crossover / 1e6, crossover_ol / 1e6, 0.03, relative=True),
+            crosscheck("psrr_pos", "dB", "closed loop / |1 + T| over the open-loop supply gain", on["psrr_pos"], psrr["psrr_pos"], 1.0),
+            crosscheck("psrr_neg", "dB", "closed loop / |1 + T| over the open-loop supply gain", on["psrr_neg"], psrr["psrr_neg"], 1.0),
+            crosscheck("supply current", "mA", "operating point / DC transfer at zero input", on["supply_current"] * 1e3,
+                       tf["supply_current"] * 1e3, 0.01, relative=True),
+            crosscheck("offset", "mV", "operating point (v(out) - vref) / -G / DC transfer's null", (on["v_out"] - op["vref"]) / -g * 1e3,
+                       tf["offset"] * 1e3, 0.01),
+            crosscheck("off_level", "mV", f"operating point / transient mean, the tone on the inputs leaking {off_tran['leak_db']:.0f} dB",
+                       off * 1e3, off_tran["off_level"] * 1e3, 0.05),
+        ]
+
+    @staticmethod
+    def _four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, result: dict, crosschecks: bool) -> None:
+        """The four-slot rows: phase error, switched gain and crosstalk, with the per-channel table."""
+        mux = current().multiplex
+        g = benches.gain(benches.operating())
+        run = benches.run_four_slot(dut, corner, kit, run_dir / "four_slot")
+        rec = benches.recovered(run, mux)
+        errors = benches.phase_errors(rec["phase"], mux)
+        ideal = g * mux.on_time / mux.frame
+        ratio = rec["amplitude"] / mux.amplitude / ideal
+        talk = benches.run_four_slot(dut, corner, kit, run_dir / "crosstalk", tones_on=(benches.CROSSTALK_ANTENNA,))
+        rec_talk = benches.recovered(talk, mux)
+        others = [c for c in range(mux.channels) if c != benches.CROSSTALK_ANTENNA]
+        k = benches.CROSSTALK_ANTENNA
+
+        def crosstalk_db(amplitude: np.ndarray) -> float:
+            return float(20 * np.log10(max(amplitude[others]) / amplitude[k]))
+
+        result["rows"].update({
+            "channel.phase_error": float(np.max(np.abs(errors))),
+            "channel.switched_gain_error": float(np.max(np.abs(ratio - 1)) * 100),
+            "channel.crosstalk": crosstalk_db(rec_talk["amplitude"]),
+        })
+        result["figures"][BALANCE] = float((rec["amplitude"].max() / rec["amplitude"].min() - 1) * 100)
+        result["phase"] = [{"channel": c, "phase": float(rec["phase"][c]), "error": float(errors[c]), "amplitude": float(rec["amplitude"][c]),
+                            "switched_gain": float(rec["amplitude"][c] / mux.amplitude)} for c in range(mux.channels)]
+        result["phase_ideal_switched_gain"] = ideal
+        last = benches.window(run.t, mux.tone, 1)
+        step = max(1, len(last) // PLOT_POINTS)
+        result["four_slot_curve"] = {"t": (run.t[last][::step] - run.t[last][0]).tolist(),
+                                     "filtered": (run.filtered[last][::step] / abs(benches.filter_response(mux, mux.tone))).T.round(6).tolist()}
+        if not crosschecks:
+            return
+        errors_dft = benches.phase_errors(rec["phase_dft"], mux)
+        checks = [crosscheck("phase", "deg", f"channel {c} - channel 0: filtered least squares / raw DFT", float(rec["phase"][c] - rec["phase"][0]),
+                             float(rec["phase_dft"][c] - rec["phase_dft"][0]), PHASE_AGREEMENT_DEG) for c in range(1, mux.channels)]
+        checks.append(crosscheck("phase_error", "deg", "row: filtered least squares / raw DFT", result["rows"]["channel.phase_error"],
+                                 float(np.max(np.abs(errors_dft))), PHASE_AGREEMENT_DEG))
+        checks += [crosscheck("switched gain", "V/V", f"channel {c}: filtered least squares / raw DFT", float(rec["amplitude"][c] / mux.amplitude),
+                              float(rec["amplitude_dft"][c] / mux.amplitude), AMPLITUDE_AGREEMENT, relative=True) for c in range(mux.channels)]
+        balance_dft = float((rec["amplitude_dft"].max() / rec["amplitude_dft"].min() - 1) * 100)
+        checks.append(crosscheck("amplitude balance", "%", "filtered least squares / raw DFT", result["figures"][BALANCE], balance_dft, 0.1))
+        checks.append(crosstalk_crosscheck(crosstalk_db(rec_talk["amplitude"]), crosstalk_db(rec_talk["amplitude_dft"])))
+        result["crosschecks"] += checks
+
+    # ---- Monte Carlo ---------------------------------------------------------------------
+    monte_carlo_rows = (OFFSET_ROW,)
+
+    def monte_carlo(self, dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+        """Input-referred offsets of `runs` runs two ways (operating point, DC transfer null), and
+        the off level's spread: the row is 3 sigma of the operating point's offsets."""
+        mc = monte_carlo_figures(dut, corner, kit, run_root, runs, seed, workers)
+        on, null = np.array(mc["offsets"]), np.array(mc["null_offsets"])
+        worst = int(np.argmax(np.abs(on - null)))
+        return {
+            "rows": {OFFSET_ROW: 3 * mc["sigma"]},
+            "mc": {"corner": corner.name, **{k: v for k, v in mc.items() if not k.startswith("off_")}},
+            "crosschecks": [
+                crosscheck("offset sigma", "mV", f"{runs} runs: operating point / DC transfer null", mc["sigma"], float(np.std(null, ddof=1)), 0.02,
+                           relative=True),
+                crosscheck("offset", "mV", f"run {worst} (largest gap): operating point / DC transfer null", float(on[worst]), float(null[worst]), 0.02),
+            ],
+        }
+
+    def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
+        from odemux.cells.channel.plots import recovered_png
+
+        curves = [r for r in results if "four_slot_curve" in r and r["view"] == "schematic"]
+        return {"recovered": recovered_png(curves[0]["four_slot_curve"], curves[0]["corner"], current().multiplex,
+                                           folder / "channel_recovered.png").name} if curves else {}
+
+    def report_results(self, results: list[dict]) -> dict:
+        """The four-slot table per corner: each channel's fitted phase, error and amplitude."""
+        return {"phase": {r["corner"]: {"channels": r["phase"], "ideal_switched_gain": r["phase_ideal_switched_gain"]}
+                          for r in results if "phase" in r and r["view"] == "schematic"}}
+
+    def datasheet_lines(self, report: dict) -> list[str]:
+        mux = current().multiplex
+        lines = ["", "## Four-slot phase bench", "",
+                 f"{mux.channels} channels share the multiplexed input; slot {mux.slot * 1e6:g} us, gap {mux.gap * 1e9:g} ns, tone {mux.tone / 1e3:g} kHz,"
+                 f" {mux.amplitude:g} V differential per antenna, antenna k at k x {mux.phase_step:g} deg. Phases are fitted over"
+                 f" {benches.FIT_PERIODS} whole periods after {benches.SETTLE_PERIODS} of start-up; the channel's inversion is removed.", "",
+                 "| corner | channel | phase (deg) | error (deg) | amplitude (V) | switched gain (V/V) | ideal 5 x on-time / frame |",
+                 "|---|---|---|---|---|---|---|"]
+        for corner, table in report.get("phase", {}).items():
+            for ch in table["channels"]:
+                lines.append(f"| {corner} | {ch['channel']} | {ch['phase']:.3f} | {ch['error']:+.4f} | {ch['amplitude']:.5f} | "
+                             f"{ch['switched_gain']:.4f} | {table['ideal_switched_gain']:.4f} |")
+        return lines
+
+    def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
+        """The decks name the DUT's subcircuit and its bias current only (its netlist is dut.spice):
+        the published OTA's current."""
+        from odemux.cells.channel.sizing import published_block
+
+        dut = Dut(TOP, "", {"ibias": published_block("ota").ibias})
+        return benches.write_cases(folder, dut, corners, current().kit())
+
+
+def crosstalk_crosscheck(fit_db: float, dft_db: float) -> dict:
+    """Crosstalk two ways; far below its limit both read the transient's numerical floor, where
+    only the verdict matters."""
+    return {"quantity": "crosstalk", "unit": "dB", "at": "filtered least squares / raw DFT", "bench": fit_db, "independent": dft_db,
+            "tolerance": f"{CROSSTALK_AGREEMENT_DB:g} dB, or both below {CROSSTALK_FLOOR_DB:g} dB (the transient's floor)",
+            "agree": bool(abs(fit_db - dft_db) <= CROSSTALK_AGREEMENT_DB or max(fit_db, dft_db) < CROSSTALK_FLOOR_DB)}
+
+
+def _mc_chunk(job) -> dict[str, np.ndarray]:
+    dut, corner, kit, run_dir, bench, first, count, seed = job
+    return benches.monte_carlo_levels(dut, corner, kit, run_dir, bench, first, count, seed)
+
+
+def monte_carlo_figures(dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+    """Input-referred offsets (mV) per run from the operating point, (v(out) - vref) / -G, and from
+    the DC transfer's null; the off level (mV) per run; their statistics."""
+    g = benches.gain(benches.operating())
+    chunks = [(first, min(MC_CHUNK, runs - first)) for first in range(0, runs, MC_CHUNK)]
+    jobs = [(dut, corner, kit, run_root / f"{bench}_{first:04d}", bench, first, count, seed) for bench in benches.MC_DECKS for first, count in chunks]
+    parts = parallel_map(_mc_chunk, jobs, workers, "Monte Carlo")
+    joined = {key: np.concatenate([p[key] for p in parts if key in p]) for key in ("on", "off", "null")}
+    offsets = joined["on"] / -g * 1e3
+    null = -joined["null"] * 1e3
+    off = joined["off"] * 1e3
+    sigma = float(np.std(offsets, ddof=1))
+    return {"runs": runs, "seed": seed, "mean": float(np.mean(offsets)), "sigma": sigma, "three_sigma": 3 * sigma, "unit": "mV",
+            "offsets": offsets.round(5).tolist(), "null_offsets": null.round(5).tolist(),
+            "off_mean": float(np.mean(off)), "off_sigma": float(np.std(off, ddof=1)), "off_levels": off.round(5).tolist()}
+
+
+FLOW = ChannelFlow()

@@ -1,0 +1,28 @@
+* The channel with its switch held off (en = 0, en_b = VDD), inputs at the common mode: the
+* output's distance from vref.
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp -40
+.option num_threads=1
+.include dut.spice
+Vdd vdd 0 DC 3.6 AC 0
+Vss vss 0 DC 0 AC 0
+Vref vref 0 DC 1.65
+Vcm cm 0 DC 1.65
+Vdp inp cm DC 0 AC 0
+Edn inn cm inp cm -1
+Ven en 0 DC 0
+Venb en_b 0 DC 3.6
+Ibias ibias 0 DC 2e-05
+RL out vref 10000
+CL out vref 1e-11
+Xdut inp inn en en_b vref out vdd vss ibias odemux_channel
+
+.control
+op
+let off_level = v(out) - 1.65
+echo RESULT off_level $&off_level
+quit
+.endc
+.end

@@ -1,0 +1,188 @@
+"""The channel through the chain: `characterise channel` composes the published switch and OTA with
+its rppd difference amplifier, runs every per-corner row at the 135 corners, the four-slot rows at
+the short set and the Monte Carlo, checks each figure against an independent bench, and writes the
+report and the datasheet. These tests read that run, and plant the issue's two faults."""
+
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from odemux import datasheet
+from odemux.cells.channel import benches
+from odemux.cells.channel.cell import Channel
+from odemux.cells.channel.flow import FLOW
+from odemux.cells.common import from_params, params_of
+from odemux.cli import main
+from odemux.flow import check_rows, dut_of
+from odemux.spec import SIGNOFF_SET, check, current
+
+WORKERS = "4"  # the test run shares the machine with the other test files
+PUBLISHED = current().root / "views" / "channel" / "odemux_channel.params.yaml"
+PER_CORNER_ROWS = ["channel.gain_low", "channel.gain_high", "channel.phase_margin", "channel.off_level", "channel.supply_current"]
+FOUR_SLOT_ROWS = ["channel.phase_error", "channel.switched_gain_error", "channel.crosstalk"]
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    build = tmp_path_factory.mktemp("channel")
+    code = main(["characterise", "channel", "--build", str(build), "--workers", WORKERS, "--no-publish"])
+    folder = build / "channel"
+    report = json.loads((folder / "characterise.json").read_text())
+    assert code == 0, report["problems"]
+    return report, folder
+
+
+def cell_of(folder: Path) -> Channel:
+    return from_params(Channel, yaml.safe_load((folder / "odemux_channel.params.yaml").read_text()), "params")
+
+
+def test_every_row_met_where_the_issue_runs_it(run):
+    report, _ = run
+    full = {c.name for c in current().corner_set("full")}
+    short = {c.name for c in current().corner_set(SIGNOFF_SET)}
+    assert report["pass"] and not report["problems"] and not current().unmet
+    for row in PER_CORNER_ROWS:
+        got = [r for r in report["rows"] if r["row"] == row]
+        assert {r["corner"] for r in got} == full and all(r["pass"] for r in got), row
+    for row in FOUR_SLOT_ROWS:
+        got = [r for r in report["rows"] if r["row"] == row]
+        assert {r["corner"] for r in got} == short and all(r["pass"] for r in got), row
+    (offset,) = [r for r in report["rows"] if r["row"] == "channel.offset_3sigma"]
+    assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
+    assert math.isclose(offset["value"], report["mc"]["three_sigma"])
+
+
+def test_report_has_the_keys_of_the_issue(run):
+    report, folder = run
+    assert set(report) >= {"top", "spice", "pins", "bias", "rows", "crosschecks", "mc", "phase", "operating_point"}
+    assert report["top"] == "odemux_channel" and report["pins"] == ["inp", "inn", "en", "en_b", "vref", "out", "vdd", "vss", "ibias"]
+    assert (folder / report["spice"]).read_text().startswith("* odemux_switch")
+    assert report["operating_point"]["tone"] == 12.5e3 and report["operating_point"]["slot"] == pytest.approx(1e-6)
+    for corner, table in report["phase"].items():
+        assert corner in {c.name for c in current().corner_set(SIGNOFF_SET)}
+        assert [c["channel"] for c in table["channels"]] == [0, 1, 2, 3]
+        assert table["channels"][0]["error"] == 0
+        for ch in table["channels"]:
+            assert abs(ch["error"]) < 5 and abs(ch["switched_gain"] / table["ideal_switched_gain"] - 1) < 0.03
+            assert ch["phase"] == pytest.approx(table["channels"][0]["phase"] + 30 * ch["channel"], abs=5)
+
+
+def test_the_blocks_are_the_published_ones(run):
+    report, folder = run
+    cell = cell_of(folder)
+    root = current().root
+    for name in ("switch", "ota"):
+        published = yaml.safe_load((root / "views" / name / f"odemux_{name}.params.yaml").read_text())
+        assert params_of(getattr(cell, name)) == published
+    assert cell.r_fb.segments == 5 and cell.r_in.segments == 1 and cell.r_fb.l == cell.r_in.l and cell.r_fb.w == cell.r_in.w
+
+
+def test_hand_analysis_against_simulation(run):
+    """The sizing report's hand figures beside its own simulation: gaps inside 25 % (or a few
+    degrees and a few tenths of a mV where the figure is a margin or a small level)."""
+    report, _ = run
+    hand, sim = report["sizing"]["hand"], report["sizing"]["simulated"]
+    assert set(hand) == set(sim) == {c.name for c in current().corner_set(SIGNOFF_SET)}
+    for corner in hand:
+        h, s = hand[corner], sim[corner]
+        assert abs(s["channel.gain_low"] / h["channel.gain_low"] - 1) < 0.005
+        assert abs(s["channel.phase_margin"] - h["channel.phase_margin"]) < 3
+        for key in ("crossover", "offset_sigma", "off_sigma", "channel.supply_current"):
+            assert abs(s[key] / h[key] - 1) < 0.25, (corner, key)
+        assert s["channel.off_level"] < 1.0 and h["channel.off_level"] < 1.0
+
+
+def test_offset_against_the_otas_and_the_resistors(run):
+    """The channel's input offset is the OTA's times the noise gain over the gain (1.2): the
+    resistor term vanishes with the inputs at vref. Checked against the OTA's own hand sigma."""
+    report, _ = run
+    mc = report["mc"]
+    tt = report["sizing"]["hand"][current().monte_carlo.corner.name]
+    ota_sigma = tt["offset_sigma"] / 1.2
+    assert 0.5 < ota_sigma < 1.5  # mV, the OTA's datasheet range
+    assert abs(mc["sigma"] / tt["offset_sigma"] - 1) < 0.25
+    assert mc["sigma"] > 0.2 and len(set(mc["offsets"])) == mc["runs"]
+    assert np.max(np.abs(np.array(mc["offsets"]) - np.array(mc["null_offsets"]))) < 0.02
+
+
+def test_each_figure_agrees_with_an_independent_bench(run):
+    report, _ = run
+    assert all(x["agree"] for x in report["crosschecks"])
+    short = {c.name for c in current().corner_set(SIGNOFF_SET)}
+    kinds = {x["quantity"] for x in report["crosschecks"]}
+    assert kinds >= {"gain", "gain sense", "phase_margin", "loop crossover", "psrr_pos", "psrr_neg", "supply current", "offset",
+                     "off_level", "phase", "phase_error", "switched gain", "crosstalk", "offset sigma"}
+    for corner in short:
+        got = [x for x in report["crosschecks"] if x["corner"] == corner and x["quantity"] == "phase"]
+        assert len(got) == 3 and all(abs(x["bench"] - x["independent"]) <= 0.5 for x in got)
+
+
+def test_monte_carlo_repeats_run_by_run_whatever_the_count(run, tmp_path):
+    report, folder = run
+    assert main(["mc", "channel", "--runs", "6", "--params", str(folder / "odemux_channel.params.yaml"),
+                 "--build", str(tmp_path), "--workers", WORKERS]) == 0
+    shorter = json.loads((tmp_path / "channel-mc" / "mc.json").read_text())
+    assert shorter["mc"]["runs"] == 6 and shorter["mc"]["offsets"] == report["mc"]["offsets"][:6]
+
+
+def test_half_length_r2_fails_the_gain_row(run, tmp_path):
+    """The planted fault: R2 (and R4) at half length; the gain rows fail at every short corner."""
+    _, folder = run
+    params = yaml.safe_load((folder / "odemux_channel.params.yaml").read_text())
+    params["r_fb"]["l"] = round(params["r_fb"]["l"] / 2 / 0.005) * 0.005  # on the kit's grid
+    faulty = from_params(Channel, params, "fault")
+    spec, kit = current(), current().kit()
+    results = []
+    for corner in spec.corner_set(SIGNOFF_SET):
+        result = FLOW.measure(dut_of(FLOW, faulty), corner, kit, tmp_path / corner.name, crosschecks=False, signoff_set=False)
+        results.append(dict(result, corner=corner.name, view="schematic"))
+    checks, problems = check_rows(FLOW, spec, results, with_monte_carlo=False, with_signoff_set=False)
+    gain = [c for c in checks if c.row == "channel.gain_low"]
+    assert len(gain) == 3 and all(not c.passed and 2.3 < c.value < 2.7 for c in gain)
+    assert all(any(p.startswith(f"channel.gain_low at {c.corner}") for p in problems) for c in gain)
+
+
+def test_reversed_slot_order_fails_the_phase_row(run, tmp_path):
+    """The planted fault: the bench turns the channels on in reverse (channel 3 first); each
+    channel recovers another antenna, the progression changes sign and the phase row fails."""
+    _, folder = run
+    spec, kit = current(), current().kit()
+    corner = spec.corner_set(SIGNOFF_SET)[0]
+    mux = spec.multiplex
+    four = benches.run_four_slot(dut_of(FLOW, cell_of(folder)), corner, kit, tmp_path / "reversed", order=(3, 2, 1, 0))
+    rec = benches.recovered(four, mux)
+    steps = np.diff(rec["phase"])
+    assert np.allclose(benches.wrap(steps), -mux.phase_step, atol=0.5)
+    error = float(np.max(np.abs(benches.phase_errors(rec["phase"], mux))))
+    verdict = check(spec.rows["channel.phase_error"], error, corner.name, "schematic")
+    assert not verdict.passed and error > 100
+
+
+def test_params_file_rebuilds_the_characterised_cell(run):
+    report, folder = run
+    cell = cell_of(folder)
+    assert params_of(cell) == report["params"] and cell.spice() == (folder / report["spice"]).read_text()
+    assert dut_of(FLOW, cell).conditions == {"ibias": report["bias"]["amps"]}
+
+
+def test_committed_datasheet_plot_and_views_are_current(run):
+    """What a passing characterise publishes is what the checkout holds: run `make characterise CELL=channel` and commit."""
+    report, folder = run
+    targets = datasheet.targets(report)
+    assert set(targets) == {"datasheet", "plot_recovered", "spice", "cdl", "params"}
+    assert targets["plot_recovered"] == current().root / "docs" / "datasheets" / "channel_recovered.png"
+    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in targets if k != "datasheet"}}
+    for key, committed in targets.items():
+        assert committed.read_bytes() == sources[key].read_bytes(), f"{committed} is stale: run `make characterise CELL=channel` and commit"
+    assert PUBLISHED == targets["params"]
+    sheet = targets["datasheet"].read_text()
+    for text in ("## Monte Carlo", "## Four-slot phase bench", "![recovered](channel_recovered.png)", "hand against simulation",
+                 "135 corners of the full set"):
+        assert text in sheet
+    assert Path(targets["plot_recovered"]).stat().st_size < 100_000

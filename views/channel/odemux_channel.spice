@@ -1,0 +1,37 @@
+* odemux_switch: differential series switch with shunts (ihp-sg13g2)
+.subckt odemux_switch inp inn outp outn en en_b vss
+Xseries_p outp en inp vss sg13_hv_nmos w=348.6600u l=0.4500u ng=36 m=1 mm_ok=1
+Xseries_n outn en inn vss sg13_hv_nmos w=348.6600u l=0.4500u ng=36 m=1 mm_ok=1
+Xshunt_p outp en_b vss vss sg13_hv_nmos w=31.8400u l=0.4500u ng=4 m=1 mm_ok=1
+Xshunt_n outn en_b vss vss sg13_hv_nmos w=31.8400u l=0.4500u ng=4 m=1 mm_ok=1
+.ends odemux_switch
+* odemux_ota: two-stage Miller OTA (ihp-sg13g2); ibias: 20 uA out of pin
+.subckt odemux_ota inp inn out vdd vss ibias
+Xin_n mir inn tail tail sg13_hv_pmos w=130.0600u l=2.0000u ng=14 m=1 mm_ok=1
+Xin_p x inp tail tail sg13_hv_pmos w=130.0600u l=2.0000u ng=14 m=1 mm_ok=1
+Xload_d mir mir vss vss sg13_hv_nmos w=53.4600u l=4.0000u ng=6 m=1 mm_ok=1
+Xload_o x mir vss vss sg13_hv_nmos w=53.4600u l=4.0000u ng=6 m=1 mm_ok=1
+Xtail tail ibias vdd vdd sg13_hv_pmos w=75.0500u l=1.0000u ng=10 m=1 mm_ok=1
+Xdriver out x vss vss sg13_hv_nmos w=228.8400u l=1.0000u ng=24 m=1 mm_ok=1
+Xsource out ibias vdd vdd sg13_hv_pmos w=510.3400u l=1.0000u ng=68 m=1 mm_ok=1
+Xbias ibias ibias vdd vdd sg13_hv_pmos w=45.0300u l=1.0000u ng=6 m=1 mm_ok=1
+Xrz x cz vss rppd w=1.0000u l=4.0650u b=0 m=1 mm_ok=1
+Xcc cz out cap_cmim w=44.7250u l=44.7250u m=1 mm_ok=1
+.ends odemux_ota
+* odemux_channel: demultiplexer channel (ihp-sg13g2), gain -R2/R1
+.subckt odemux_channel inp inn en en_b vref out vdd vss ibias
+Xswitch inp inn sw_p sw_n en en_b vss odemux_switch
+Xr1_0 sw_p amp_n vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr2_0 out r2_1 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr2_1 r2_1 r2_2 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr2_2 r2_2 r2_3 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr2_3 r2_3 r2_4 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr2_4 r2_4 amp_n vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr3_0 sw_n amp_p vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr4_0 vref r4_1 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr4_1 r4_1 r4_2 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr4_2 r4_2 r4_3 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr4_3 r4_3 r4_4 vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xr4_4 r4_4 amp_p vss rppd w=2.0000u l=77.1150u b=0 m=1 mm_ok=1
+Xota amp_p amp_n out vdd vss ibias odemux_ota
+.ends odemux_channel

@@ -18,7 +18,7 @@ Tests:
 `scripts/setup.sh` installs `make` from Debian where it is missing, makes a virtual environment
 `.venv` inside this checkout (so two checkouts never share an install; it sees the machine's Python
 packages, which bring the klayout module that comes with the kit's tools), installs the package
-with numpy, PyYAML, matplotlib (the datasheet's Bode plot), pytest and pytest-xdist from PyPI
+with numpy, PyYAML, matplotlib (the datasheets' plots), pytest and pytest-xdist from PyPI
 into it (editable), and checks that the machine's ngspice,
 KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
 CI (`.ci/run`) runs the same set-up, prints the unmet list and runs `make test`.
@@ -36,6 +36,7 @@ the command.
 | `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS, extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
 | `make characterise CELL=ota` | `odemux characterise ota` | the OTA (no layout yet): sizing, netlists, benches at the short corners and at all 135 of the full set, the 40-run Monte Carlo, spec, cross-checks, datasheet with a Bode plot; writes `build/ota/characterise.json` and publishes |
+| `make characterise CELL=channel` | `odemux characterise channel` | one channel (the published switch and OTA with the rppd difference amplifier): every per-corner row at the 135 corners, the four-slot phase bench at the short set, the 40-run Monte Carlo with resistor mismatch; writes `build/channel/characterise.json` (with `phase` and `operating_point`) and publishes |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
 | `make mc CELL=ota RUNS=200` | `odemux mc ota --runs 200` | the cell's Monte Carlo alone at the spec's corner and seed; run i always draws with seed + i, so the first 40 runs are the spec's |
 | `make size CELL=switch PARAMS_OUT=my_switch.yaml` | `odemux size switch --write-params my_switch.yaml` | the sizing report; writes the sized cell's params |
@@ -85,7 +86,7 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 | `src/odemux/signoff/` | DRC, LVS (kit KLayout decks), extraction and LEF (Magic), layout checks, planted faults |
 | `src/odemux/flow.py` | the chain, for any cell: size, netlists, GDS, checks, DRC, LVS, extraction, benches per view and corner, spec check, LEF, report JSON and datasheet |
 | `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
-| `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), each cell's bench conditions (`operating`) and the rows; validated on load |
+| `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), the demultiplexer's operating point (`multiplex`), each cell's bench conditions (`operating`) and the rows; validated on load |
 | `spec/unmet.yaml` | the one list of figures not yet met (CI prints it) |
 | `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
@@ -109,6 +110,20 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   sizing report sets hand beside simulation. Rows: DC gain, GBW, phase margin (probe), swing each
   side in the gain -5 difference amplifier, gain with the switch off, PSRR (stretch), offset
   3 sigma from the Monte Carlo; every figure checked by a second bench. See `docs/datasheets/ota.md`.
+
+- `channel` — `Channel`: one demultiplexer channel at schematic level. The published `SwitchPair`
+  feeds the published `MillerOta` wired as a difference amplifier: R1 from the switch's outp to the
+  OTA's inverting input, R2 from out back to it, R3 from outn to the other input, R4 from there to
+  `vref`; every resistor a chain of one unbent rppd unit (R1 = R3 one unit, R2 = R4 five), so the
+  gain -R2/R1 = -5 holds over the resistor corners. The unit's length comes from the measured rppd
+  sheet and heads, its width from the measured rppd mismatch (the off level's 3 sigma). Pins
+  `inp inn en en_b vref out vdd vss ibias`. The spec's `multiplex` section holds the operating point
+  (4 channels, 50 kHz per antenna, 250 kHz per channel, 1 us slots, 50 ns gap, 12.5 kHz test tone,
+  0.15 V per antenna at k x 30 deg). Rows: gain within 3 % each side, loop phase margin, off level,
+  supply current (stretch) at every corner; the four-slot bench's phase error, switched gain and
+  crosstalk (stretch) at the short set; input offset 3 sigma from the Monte Carlo. The four-slot
+  bench's stimulus is written by Python as PWL into `tests/cases/channel/`. See
+  `docs/datasheets/channel.md` and `docs/milestone-1.md` (the rows confirmed against hand analysis).
 
 ## As a library
 
