@@ -13,7 +13,6 @@ import numpy as np
 import pytest
 import yaml
 
-from odemux import datasheet
 from odemux.cells.channel import benches
 from odemux.cells.channel.cell import Channel
 from odemux.cells.channel.flow import FLOW
@@ -21,6 +20,8 @@ from odemux.cells.common import from_params, params_of
 from odemux.cli import main
 from odemux.flow import check_rows, dut_of
 from odemux.spec import SIGNOFF_SET, check, current
+
+from conftest import assert_published_current
 
 WORKERS = "4"  # the test run shares the machine with the other test files
 PUBLISHED = current().root / "views" / "channel" / "odemux_channel.params.yaml"
@@ -174,15 +175,9 @@ def test_params_file_rebuilds_the_characterised_cell(run):
 def test_committed_datasheet_plot_and_views_are_current(run):
     """What a passing characterise publishes is what the checkout holds: run `make characterise CELL=channel` and commit."""
     report, folder = run
-    targets = datasheet.targets(report)
-    assert set(targets) == {"datasheet", "plot_recovered", "spice", "cdl", "params"}
-    assert targets["plot_recovered"] == current().root / "docs" / "datasheets" / "channel_recovered.png"
-    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in targets if k != "datasheet"}}
-    for key, committed in targets.items():
-        assert committed.read_bytes() == sources[key].read_bytes(), f"{committed} is stale: run `make characterise CELL=channel` and commit"
-    assert PUBLISHED == targets["params"]
+    targets = assert_published_current(report, folder, {"plot_recovered"})
+    assert targets["plot_recovered"].name == "channel_recovered.png" and PUBLISHED == targets["params"]
     sheet = targets["datasheet"].read_text()
     for text in ("## Monte Carlo", "## Four-slot phase bench", "![recovered](channel_recovered.png)", "hand against simulation",
                  "135 corners of the full set"):
         assert text in sheet
-    assert Path(targets["plot_recovered"]).stat().st_size < 100_000

@@ -205,9 +205,11 @@ def test_a_disagreeing_crosscheck_fails_the_run():
     assert records[0]["corner"] == "c" and len(problems) == 1 and "cross-check gbw at c" in problems[0]
 
 
-def test_two_runs_are_enough_for_the_monte_carlo_command(tmp_path):
-    """The --runs limit just inside: 2 runs run (1 was refused above)."""
+@pytest.mark.parametrize("runs", [2, 6])
+def test_two_runs_are_enough_for_the_monte_carlo_command(runs, tmp_path):
+    """The --runs limit just inside: 2 runs run (1 was refused above); 6 runs leave a chunk of one
+    run, which the decks index like any other."""
     import json
 
-    assert main(["mc", "ota", "--runs", "2", "--params", str(PUBLISHED), "--build", str(tmp_path), "--workers", "2"]) == 0
-    assert json.loads((tmp_path / "ota-mc" / "mc.json").read_text())["mc"]["runs"] == 2
+    assert main(["mc", "ota", "--runs", str(runs), "--params", str(PUBLISHED), "--build", str(tmp_path), "--workers", "2"]) == 0
+    assert len(json.loads((tmp_path / "ota-mc" / "mc.json").read_text())["mc"]["offsets"]) == runs

@@ -6,19 +6,19 @@ from __future__ import annotations
 
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 import yaml
 
-from odemux import datasheet
 from odemux.cells.common import from_params, params_of
 from odemux.cells.ota.cell import MillerOta
 from odemux.cells.ota.flow import FLOW, OFF_INPUT, OFF_OUTPUT, SUPPLY_CURRENT
 from odemux.cli import main
 from odemux.flow import dut_of
 from odemux.spec import current
+
+from conftest import assert_published_current
 
 WORKERS = "4"  # the test run shares the machine with the other test files
 PUBLISHED = current().root / "views" / "ota" / "odemux_ota.params.yaml"
@@ -167,15 +167,8 @@ def test_params_file_rebuilds_the_characterised_cell(run):
 def test_committed_datasheet_plot_and_views_are_current(run):
     """What a passing characterise publishes is what the checkout holds: run `make characterise CELL=ota` and commit."""
     report, folder = run
-    targets = datasheet.targets(report)
-    assert set(targets) == {"datasheet", "plot_bode", "spice", "cdl", "params"}
-    assert targets["datasheet"] == current().root / "docs" / "datasheets" / "ota.md"
-    assert targets["plot_bode"] == current().root / "docs" / "datasheets" / "ota_bode.png"
-    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in targets if k != "datasheet"}}
-    for key, committed in targets.items():
-        assert committed.read_bytes() == sources[key].read_bytes(), f"{committed} is stale: run `make characterise CELL=ota` and commit"
-    assert PUBLISHED == targets["params"]
+    targets = assert_published_current(report, folder, {"plot_bode"})
+    assert targets["plot_bode"].name == "ota_bode.png" and PUBLISHED == targets["params"]
     sheet = targets["datasheet"].read_text()
     for text in ("## Monte Carlo", "![bode](ota_bode.png)", "hand against simulation", "out of pin", "135 corners of the full set"):
         assert text in sheet
-    assert Path(targets["plot_bode"]).stat().st_size < 100_000

@@ -41,6 +41,23 @@ class Sizing(Protocol):
         ...
 
 
+class FiguresByRow:
+    """hand_figures() and simulated_figures() of a sizing that keeps its figures under short
+    symbols: `hands` (each with a corner and its figures) and `simulated` (corner -> figures);
+    `row_of` gives the spec row of the symbols that are rows."""
+
+    row_of: dict[str, str] = {}
+
+    def hand_figures(self) -> dict[str, dict[str, float]]:
+        return {h.corner.name: self._named(h.figures) for h in self.hands}
+
+    def simulated_figures(self) -> dict[str, dict[str, float]]:
+        return {corner: self._named(values) for corner, values in self.simulated.items()}
+
+    def _named(self, figures: dict[str, float]) -> dict[str, float]:
+        return {self.row_of.get(k, k): v for k, v in figures.items()}
+
+
 @runtime_checkable
 class CellFlow(Protocol):
     name: str  # the cell's name in the spec and on the command line

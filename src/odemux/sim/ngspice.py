@@ -41,6 +41,23 @@ def corner_fields(corner: Corner) -> dict[str, object]:
     return {"mos": corner.mos, "res": corner.res, "cap": corner.cap, "vdd": corner.vdd, "temp": corner.temp}
 
 
+def bench_header(corner: Corner, kit: Kit, dut_file: str, mismatch: bool = False) -> list[str]:
+    """The first lines of a cell's bench: the corner's MOS, resistor and capacitor library sections
+    (their mismatch sections for a Monte Carlo), the temperature, one thread, the DUT's file, and
+    vdd and vss from true ground (AC 0, for PSRR runs to alter)."""
+    sections = kit.mismatch_sections(corner) if mismatch else {"mos": corner.mos, "res": corner.res, "cap": corner.cap}
+    return [
+        f".lib cornerMOShv.lib {sections['mos']}",
+        f".lib cornerRES.lib {sections['res']}",
+        f".lib cornerCAP.lib {sections['cap']}",
+        f".temp {corner.temp:g}",
+        ".option num_threads=1",
+        f".include {dut_file}",
+        f"Vdd vdd 0 DC {corner.vdd:g} AC 0",
+        "Vss vss 0 DC 0 AC 0",
+    ]
+
+
 @dataclass(frozen=True)
 class Dut:
     """A device under test: netlist text that defines the subcircuit `cell`, and the conditions

@@ -8,8 +8,9 @@ Venb en_b 0 DC 0
 {{dut}}
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let null = vector({{runs}})
+let null = vector({{runs}} + 1)
 while run < {{runs}}
   let seed = {{seed}} + {{first}} + run
   setseed $&seed

@@ -5,8 +5,9 @@ Vin inp 0 DC {{vcm}}
 Vfb out inn DC 0
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let offset = vector({{runs}})
+let offset = vector({{runs}} + 1)
 while run < {{runs}}
   let seed = {{seed}} + {{first}} + run
   setseed $&seed

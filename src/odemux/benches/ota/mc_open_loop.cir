@@ -6,8 +6,9 @@ Vinn inn 0 DC {{vcm}}
 Vin inp 0 DC {{vcm}}
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let offset = vector({{runs}})
+let offset = vector({{runs}} + 1)
 while run < {{runs}}
   let seed = {{seed}} + {{first}} + run
   setseed $&seed

@@ -19,7 +19,7 @@ from odemux.cells.channel.cell import LOOP_PINS, PINS
 from odemux.cells.ota.benches import Loop
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
-from odemux.sim.ngspice import Dut, bench_template, fill, run_deck
+from odemux.sim.ngspice import Dut, bench_header, bench_template, fill, run_deck
 from odemux.spec import Multiplex, current
 from odemux.tools import write_atomic
 
@@ -52,18 +52,7 @@ def gain(op: dict[str, float]) -> float:
 
 
 def setup(corner: Corner, kit: Kit, op: dict[str, float], mismatch: bool = False) -> str:
-    sections = kit.mismatch_sections(corner) if mismatch else {"mos": corner.mos, "res": corner.res, "cap": corner.cap}
-    return "\n".join([
-        f".lib cornerMOShv.lib {sections['mos']}",
-        f".lib cornerRES.lib {sections['res']}",
-        f".lib cornerCAP.lib {sections['cap']}",
-        f".temp {corner.temp:g}",
-        ".option num_threads=1",
-        f".include {DUT_FILE}",
-        f"Vdd vdd 0 DC {corner.vdd:g} AC 0",
-        "Vss vss 0 DC 0 AC 0",
-        f"Vref vref 0 DC {op['vref']:g}",
-    ])
+    return "\n".join([*bench_header(corner, kit, DUT_FILE, mismatch), f"Vref vref 0 DC {op['vref']:g}"])
 
 
 def dut_lines(cell: str, conditions: dict[str, float], op: dict[str, float], suffix: str = "", loop: bool = False,

@@ -33,6 +33,7 @@ import yaml
 
 from odemux.cells.channel import benches
 from odemux.cells.channel.cell import Channel
+from odemux.cells.base import FiguresByRow
 from odemux.cells.common import RppdChain, from_params
 from odemux.cells.devices import Passives, passives, rppd_mismatch
 from odemux.cells.ota.cell import MillerOta
@@ -169,19 +170,14 @@ def _simulate(job: tuple[Kit, Corner, Channel, Path]) -> dict[str, float]:
 
 
 @dataclass
-class ChannelSizing:
+class ChannelSizing(FiguresByRow):
+    row_of = ROW_OF  # not a field: the spec rows among the figures
     cell: Channel
     hands: list[ChannelHand]
     sigma_unit: dict[str, float]  # corner -> relative sigma of one unit at the chosen size
     simulated: dict[str, dict[str, float]] = field(default_factory=dict)
     given: bool = False
     notes: list[str] = field(default_factory=list)
-
-    def hand_figures(self) -> dict[str, dict[str, float]]:
-        return {h.corner.name: {ROW_OF.get(k, k): v for k, v in h.figures.items()} for h in self.hands}
-
-    def simulated_figures(self) -> dict[str, dict[str, float]]:
-        return {corner: {ROW_OF.get(k, k): v for k, v in values.items()} for corner, values in self.simulated.items()}
 
     def report(self) -> str:
         c = self.cell

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from odemux.kit import Corner, Kit
-from odemux.sim.ngspice import Dut, bench_template, fill, run_deck
+from odemux.sim.ngspice import Dut, bench_header, bench_template, fill, run_deck
 from odemux.spec import current
 from odemux.tools import write_atomic
 
@@ -60,16 +60,8 @@ def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
 
 
 def setup(corner: Corner, kit: Kit, cell: str, conditions: dict[str, float], op: dict[str, float], mismatch: bool = False) -> str:
-    sections = kit.mismatch_sections(corner) if mismatch else {"mos": corner.mos, "res": corner.res, "cap": corner.cap}
     return "\n".join([
-        f".lib cornerMOShv.lib {sections['mos']}",
-        f".lib cornerRES.lib {sections['res']}",
-        f".lib cornerCAP.lib {sections['cap']}",
-        f".temp {corner.temp:g}",
-        ".option num_threads=1",
-        f".include {DUT_FILE}",
-        f"Vdd vdd 0 DC {corner.vdd:g} AC 0",
-        "Vss vss 0 DC 0 AC 0",
+        *bench_header(corner, kit, DUT_FILE, mismatch),
         f"Ibias ibias 0 DC {conditions['ibias']:.6g}",
         f"Vref ref 0 DC {op['vref']:g}",
         f"RL out ref {op['load_res']:g}",

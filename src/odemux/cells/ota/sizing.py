@@ -35,6 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
+from odemux.cells.base import FiguresByRow
 from odemux.cells.common import Cmim, Mos, Rppd
 from odemux.cells.devices import DevicePoint, MosTable, Passives, mos_table, passives, threshold_mismatch
 from odemux.cells.ota import benches
@@ -354,21 +355,14 @@ def design(data: list[CornerData], kit: Kit, op: dict[str, float], limits: dict[
 
 
 @dataclass
-class OtaSizing:
+class OtaSizing(FiguresByRow):
+    row_of = ROW_OF  # not a field: the spec rows among the figures
     cell: MillerOta
     hands: list[Hand]
     simulated: dict[str, dict[str, float]] = field(default_factory=dict)  # corner -> symbol -> value
     a_vt: dict[str, tuple[float, float]] = field(default_factory=dict)  # corner -> (pair, load) mV um
     given: bool = False
     notes: list[str] = field(default_factory=list)  # how the design arrived at its sizes
-
-    def hand_figures(self) -> dict[str, dict[str, float]]:
-        """Hand value of each spec row (and the sizing's other figures) per corner."""
-        return {h.corner.name: {ROW_OF.get(k, k): v for k, v in h.figures.items()} for h in self.hands}
-
-    def simulated_figures(self) -> dict[str, dict[str, float]]:
-        """The sizing's simulation of the same figures (the benches, and a Monte Carlo per corner)."""
-        return {corner: {ROW_OF.get(k, k): v for k, v in values.items()} for corner, values in self.simulated.items()}
 
     def report(self) -> str:
         c = self.cell

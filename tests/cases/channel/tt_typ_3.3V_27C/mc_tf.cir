@@ -21,8 +21,9 @@ CL out vref 1e-11
 Xdut inp inn en en_b vref out vdd vss ibias odemux_channel
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let null = vector(40)
+let null = vector(40 + 1)
 while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed

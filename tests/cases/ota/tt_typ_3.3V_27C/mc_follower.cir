@@ -17,8 +17,9 @@ Vin inp 0 DC 1.65
 Vfb out inn DC 0
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let offset = vector(40)
+let offset = vector(40 + 1)
 while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed

@@ -18,8 +18,9 @@ Vinn inn 0 DC 1.65
 Vin inp 0 DC 1.65
 
 .control
+* one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
 let run = 0
-let offset = vector(40)
+let offset = vector(40 + 1)
 while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed
