@@ -62,19 +62,27 @@ def test_ron_stimulus_matches_spec_conditions(corner):
 OTA_CASES = Path(__file__).parent / "cases" / "ota"
 
 
+def assert_bench_header(deck: Path, c) -> str:
+    """A cell bench's header: the corner's three library sections (their mismatch sections in a
+    Monte Carlo deck), its temperature, one thread, supplies from true ground. Returns the text."""
+    text = deck.read_text()
+    assert ".option num_threads=1" in text and f".temp {c.temp:g}" in text
+    mismatch = "_mismatch" if deck.stem.startswith("mc_") else ""
+    for lib, section in (("MOShv", c.mos), ("RES", c.res), ("CAP", c.cap)):
+        assert f".lib corner{lib}.lib {section}{mismatch}\n" in text, deck.name
+    for line in (f"Vdd vdd 0 DC {c.vdd:g} AC 0", "Vss vss 0 DC 0 AC 0"):
+        assert f"\n{line}\n" in text, (deck.name, line)
+    return text
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_ota_decks_carry_the_operating_conditions(corner):
     """Load 10k || 10p to a fixed 1.65 V at every supply, sources and bias sink to true ground,
     the corner's three library sections, one thread."""
     c = current().corner(corner)
     for deck in (OTA_CASES / corner).glob("*.cir"):
-        text = deck.read_text()
-        assert ".option num_threads=1" in text and f".temp {c.temp:g}" in text
-        mismatch = "_mismatch" if deck.stem.startswith("mc_") else ""
-        for lib, section in (("MOShv", c.mos), ("RES", c.res), ("CAP", c.cap)):
-            assert f".lib corner{lib}.lib {section}{mismatch}\n" in text
-        for line in (f"Vdd vdd 0 DC {c.vdd:g} AC 0", "Vss vss 0 DC 0 AC 0", "Ibias ibias 0 DC 2e-05", "Vref ref 0 DC 1.65",
-                     "RL out ref 10000", "CL out ref 1e-11", "Xdut inp inn out vdd vss ibias odemux_ota"):
+        text = assert_bench_header(deck, c)
+        for line in ("Ibias ibias 0 DC 2e-05", "Vref ref 0 DC 1.65", "RL out ref 10000", "CL out ref 1e-11", "Xdut inp inn out vdd vss ibias odemux_ota"):
             assert f"\n{line}\n" in text, (deck.name, line)
     offstate = (OTA_CASES / corner / "off_ac.cir").read_text()
     assert "R1 inn 0 10000" in offstate and "R3 drive inp 10000" in offstate and "R4 inp ref 50000" in offstate
@@ -94,13 +102,8 @@ def test_channel_decks_carry_the_operating_conditions(corner):
     bias sink and the load 10k || 10p to vref on every channel; the switch on or off as named."""
     c = current().corner(corner)
     for deck in (CHANNEL_CASES / corner).glob("*.cir"):
-        text = deck.read_text()
-        assert ".option num_threads=1" in text and f".temp {c.temp:g}" in text
-        mismatch = "_mismatch" if deck.stem.startswith("mc_") else ""
-        for lib, section in (("MOShv", c.mos), ("RES", c.res), ("CAP", c.cap)):
-            assert f".lib corner{lib}.lib {section}{mismatch}\n" in text
-        for line in (f"Vdd vdd 0 DC {c.vdd:g} AC 0", "Vss vss 0 DC 0 AC 0", "Vref vref 0 DC 1.65"):
-            assert f"\n{line}\n" in text, (deck.name, line)
+        text = assert_bench_header(deck, c)
+        assert "\nVref vref 0 DC 1.65\n" in text, deck.name
         loads = re.findall(r"^RL(\d?) (out\d?) vref 10000$", text, re.M)
         assert loads and len(loads) == len(re.findall(r"^CL\d? out\d? vref 1e-11$", text, re.M)) == len(re.findall(r"^Ibias\d? ibias\d? 0 DC 2e-05$", text, re.M))
         if deck.stem in ("off_dc", "off_tran"):

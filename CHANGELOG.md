@@ -1,6 +1,39 @@
 # Changelog
 
-## Unreleased
+## [0.1.0] - 2026-12-16
+
+Release 1: one demultiplexer channel at schematic level, with its benches over corners and
+mismatch, and the first milestone on the rows (`docs/milestone-1.md`: every limit confirmed, none
+changed). The unmet list is empty. From this release on, a binding miss fails CI.
+
+- Channel (issue 7): `Channel` composes the published `SwitchPair` and `MillerOta` with an rppd
+  difference amplifier, gain -R2/R1 = -5: every resistor a chain of one unbent rppd unit (R1 one,
+  R2 five), its length from the measured sheet and heads, its width (2 um) from the measured rppd
+  mismatch so the off level's 3 sigma stays inside its row. The spec gains the demultiplexer's
+  operating point (`multiplex`) and nine channel rows. Benches: gain at 1 kHz and by DC transfer,
+  loop gain by a probe inside the difference amplifier and by a choke break, PSRR two ways, off
+  level two ways, supply current, a 40-run Monte Carlo with MOS and resistor mismatch (offset two
+  ways), and the four-slot phase bench (four channels on one multiplexed PWL input written into
+  `tests/cases/channel/`, bench filters, least-squares fit against a DFT of the raw outputs) with
+  its crosstalk run. Planted faults: R2 at half length fails the gain rows; the slot order
+  reversed fails the phase row.
+- Worst margins of release 1 (schematic; per-corner rows over the 135 corners, four-slot rows
+  over the short set, offsets over the 40-run Monte Carlo):
+  - channel gain 4.977 V/V (ss_bcs_3.0V_125C) against >= 4.85, and 4.993 (ff_wcs_3.6V_-40C)
+    against <= 5.15; switched gain 0.99 % from ideal (ss) against 3 %; phase error 0.0003 deg
+    against 5 deg; loop phase margin 78.95 deg (ff_bcs_3.6V_-40C); off level 0.42 mV against
+    20 mV; input offset 3 sigma 2.85 mV against 6 mV; crosstalk -150 dB; supply 0.284 mA per
+    channel against 1 mA;
+  - OTA: phase margin 60.39 deg against 55 (sf_bcs_3.0V_-40C), GBW 6.57 MHz against 5
+    (ss_wcs_3.0V_125C), DC gain 74.55 dB against 55, offset 3 sigma 2.17 mV against 6, swing
+    1.24 V against 1.0, off-state gain 59.0 dB against 40;
+  - switch (signed off, extracted): Ron 82.9 ohm against 100, isolation 78.3 dB against 60.
+- The chain: rows a cell measures only at the sign-off set (`signoff_set_rows`), a cell's own bench
+  netlist (the channel's loop-gain variant), report keys and a datasheet section from its results;
+  one bench header for every cell's decks; Monte Carlo decks index a chunk of one run (ngspice made
+  `vector(1)` a scalar, which failed `mc ota --runs 6` as well).
+
+### Earlier work in this release (issues 2, 5, 6)
 - SwitchPair: dataclass, sizing from measured KP/Vth, benches over corners, spec check, layout,
   DRC, LVS, Magic extraction per RC corner, re-simulation, LEF and datasheet (issue 2).
 - The chain as a designer meets it (issue 5): runs build into a fresh folder and replace the last

@@ -23,6 +23,12 @@ into it (editable), and checks that the machine's ngspice,
 KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
 CI (`.ci/run`) runs the same set-up, prints the unmet list and runs `make test`.
 
+## Releases
+
+`v0.1.0` (release 1, see `CHANGELOG.md`): one channel at schematic level with its benches over
+corners and Monte Carlo, the input switch signed off with its layout, and the milestone on the rows
+(`docs/milestone-1.md`). Since this release a binding miss fails CI even when it is on the unmet list.
+
 ## Running the chain
 
 The command line is `.venv/bin/odemux` (`odemux --help` lists the commands, the choices of every
