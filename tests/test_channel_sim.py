@@ -117,8 +117,17 @@ def test_each_figure_agrees_with_an_independent_bench(run):
     assert all(x["agree"] for x in report["crosschecks"])
     short = {c.name for c in current().corner_set(SIGNOFF_SET)}
     kinds = {x["quantity"] for x in report["crosschecks"]}
-    assert kinds >= {"gain", "gain sense", "phase_margin", "loop crossover", "psrr_pos", "psrr_neg", "supply current", "offset",
-                     "off_level", "phase", "phase_error", "switched gain", "crosstalk", "offset sigma"}
+    tolerances = {
+        "gain": {"0.5%"}, "gain sense": {"2 deg"}, "phase_margin": {"2 deg"}, "loop crossover": {"3%"}, "psrr_pos": {"1 dB"},
+        "psrr_neg": {"1 dB"}, "supply current": {"1%"}, "offset": {"0.01 mV", "0.02 mV"}, "off_level": {"0.05 mV"},
+        "phase": {"0.5 deg"}, "phase_error": {"0.5 deg"}, "switched gain": {"0.5%"}, "amplitude balance": {"0.1 %"},
+        "crosstalk": {"3 dB, or both below -80 dB (the transient's floor)"}, "offset sigma": {"2%"},
+    }
+    seen = {}
+    for x in report["crosschecks"]:
+        seen.setdefault(x["quantity"], set()).add(x["tolerance"])
+    assert kinds == set(tolerances) and seen == tolerances
+    assert len([x for x in report["crosschecks"] if x["quantity"] == "gain"]) == 135
     for corner in short:
         got = [x for x in report["crosschecks"] if x["corner"] == corner and x["quantity"] == "phase"]
         assert len(got) == 3 and all(abs(x["bench"] - x["independent"]) <= 0.5 for x in got)

@@ -256,4 +256,4 @@ def crosscheck(quantity: str, unit: str, at: str, bench: float, independent: flo
     `relative`. A disagreement fails the run (flow.check_crosschecks)."""
     gap = abs(independent / bench - 1) if relative else abs(independent - bench)
     return {"quantity": quantity, "unit": unit, "at": at, "bench": bench, "independent": independent,
-            "tolerance": f"{tolerance:.0%}" if relative else f"{tolerance:g} {unit}", "agree": bool(gap <= tolerance)}
+            "tolerance": f"{tolerance * 100:g}%" if relative else f"{tolerance:g} {unit}", "agree": bool(gap <= tolerance)}

@@ -207,12 +207,14 @@ class ChannelFlow(FlowDefaults):
                  f"{mux.channels} channels share the multiplexed input; slot {mux.slot * 1e6:g} us, gap {mux.gap * 1e9:g} ns, tone {mux.tone / 1e3:g} kHz,"
                  f" {mux.amplitude:g} V differential per antenna, antenna k at k x {mux.phase_step:g} deg. Phases are fitted over"
                  f" {benches.FIT_PERIODS} whole periods after {benches.SETTLE_PERIODS} of start-up; the channel's inversion is removed.", "",
-                 "| corner | channel | phase (deg) | error (deg) | amplitude (V) | switched gain (V/V) | ideal 5 x on-time / frame |",
-                 "|---|---|---|---|---|---|---|"]
+                 "| corner | channel | phase (deg) | error (deg) | amplitude (V) | switched gain (V/V) | hand: gain x on-time / frame "
+                 "| ideal: 5 x on-time / frame |",
+                 "|---|---|---|---|---|---|---|---|"]
+        hand = report["sizing"]["hand"]
         for corner, table in report.get("phase", {}).items():
             for ch in table["channels"]:
                 lines.append(f"| {corner} | {ch['channel']} | {ch['phase']:.3f} | {ch['error']:+.4f} | {ch['amplitude']:.5f} | "
-                             f"{ch['switched_gain']:.4f} | {table['ideal_switched_gain']:.4f} |")
+                             f"{ch['switched_gain']:.4f} | {hand[corner]['switched_gain']:.4f} | {table['ideal_switched_gain']:.4f} |")
         return lines
 
     def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:

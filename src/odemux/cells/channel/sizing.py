@@ -48,7 +48,7 @@ from odemux.spec import SIGNOFF_SET, current
 OFF_SPREAD_FRACTION = 0.9  # the off level's 3 sigma over mismatch, against its limit
 REF_W = 1.0  # um: the unit width at which the rppd mismatch is measured
 WIDTH_STEP = 0.5  # um: unit widths come in these steps
-SYMBOLS = ("gain", "phase_margin", "crossover", "offset_sigma", "off_level", "off_sigma", "current", "switched_gain")
+SYMBOLS = ("gain", "phase_margin", "crossover", "offset_sigma", "off_level", "off_sigma", "current")  # in the table
 UNITS = {"gain": "V/V", "phase_margin": "deg", "crossover": "MHz", "offset_sigma": "mV", "off_level": "mV", "off_sigma": "mV",
          "current": "mA", "switched_gain": "V/V"}
 RELATIVE = ("crossover", "offset_sigma", "off_sigma", "current")  # gaps shown in %
@@ -204,9 +204,9 @@ class ChannelSizing(FiguresByRow):
                 cells.append(f"{hv:8.3f} / {sv:8.3f} ({gap:+6.1f}{'%' if rel else ''})")
             lines.append(f"  {sym:<14} {UNITS[sym]:<4} " + " ".join(f"{x:>30}" for x in cells))
         lines += [
-            "  (switched_gain: the four-slot bench runs in the chain, not here; its hand value is gain x on-time / frame.",
-            "   off_level: the hand term is the driver's Vgs shift alone, an upper estimate; the simulated level also holds",
-            "   the pair's and the mirror's own systematic terms, of either sign, and so sits below it.)",
+            "  (off_level: the hand term is the driver's Vgs shift alone, an upper estimate; the simulated level also holds",
+            "   the pair's and the mirror's own systematic terms, of either sign, and so sits below it. The switched gain's hand",
+            "   value, gain x on-time / frame, stands beside the four-slot bench in the datasheet's four-slot table.)",
         ]
         return "\n".join(lines) + "\n"
 

@@ -91,20 +91,20 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 
 4 channels share the multiplexed input; slot 1 us, gap 50 ns, tone 12.5 kHz, 0.15 V differential per antenna, antenna k at k x 30 deg. Phases are fitted over 2 whole periods after 1 of start-up; the channel's inversion is removed.
 
-| corner | channel | phase (deg) | error (deg) | amplitude (V) | switched gain (V/V) | ideal 5 x on-time / frame |
-|---|---|---|---|---|---|---|
-| tt_typ_3.3V_27C | 0 | -0.439 | +0.0000 | 0.17671 | 1.1781 | 1.1875 |
-| tt_typ_3.3V_27C | 1 | 29.561 | +0.0000 | 0.17671 | 1.1781 | 1.1875 |
-| tt_typ_3.3V_27C | 2 | 59.561 | +0.0001 | 0.17671 | 1.1781 | 1.1875 |
-| tt_typ_3.3V_27C | 3 | 89.561 | +0.0000 | 0.17671 | 1.1781 | 1.1875 |
-| ss_wcs_3.0V_125C | 0 | -0.620 | +0.0000 | 0.17636 | 1.1757 | 1.1875 |
-| ss_wcs_3.0V_125C | 1 | 29.380 | -0.0003 | 0.17636 | 1.1757 | 1.1875 |
-| ss_wcs_3.0V_125C | 2 | 59.380 | -0.0002 | 0.17636 | 1.1757 | 1.1875 |
-| ss_wcs_3.0V_125C | 3 | 89.380 | -0.0002 | 0.17636 | 1.1757 | 1.1875 |
-| ff_bcs_3.6V_-40C | 0 | -0.327 | +0.0000 | 0.17697 | 1.1798 | 1.1875 |
-| ff_bcs_3.6V_-40C | 1 | 29.673 | -0.0001 | 0.17697 | 1.1798 | 1.1875 |
-| ff_bcs_3.6V_-40C | 2 | 59.673 | +0.0001 | 0.17697 | 1.1798 | 1.1875 |
-| ff_bcs_3.6V_-40C | 3 | 89.674 | +0.0001 | 0.17697 | 1.1798 | 1.1875 |
+| corner | channel | phase (deg) | error (deg) | amplitude (V) | switched gain (V/V) | hand: gain x on-time / frame | ideal: 5 x on-time / frame |
+|---|---|---|---|---|---|---|---|
+| tt_typ_3.3V_27C | 0 | -0.439 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| tt_typ_3.3V_27C | 1 | 29.561 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| tt_typ_3.3V_27C | 2 | 59.561 | +0.0001 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| tt_typ_3.3V_27C | 3 | 89.561 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| ss_wcs_3.0V_125C | 0 | -0.620 | +0.0000 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ss_wcs_3.0V_125C | 1 | 29.380 | -0.0003 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ss_wcs_3.0V_125C | 2 | 59.380 | -0.0002 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ss_wcs_3.0V_125C | 3 | 89.380 | -0.0002 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ff_bcs_3.6V_-40C | 0 | -0.327 | +0.0000 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ff_bcs_3.6V_-40C | 1 | 29.673 | -0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ff_bcs_3.6V_-40C | 2 | 59.673 | +0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ff_bcs_3.6V_-40C | 3 | 89.674 | +0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
 
 ![recovered](channel_recovered.png)
 
@@ -122,7 +122,7 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 
 | quantity | corner | view | at | bench | independent | tolerance | agree |
 |---|---|---|---|---|---|---|---|
-| gain | tt_typ_3.3V_27C | schematic | AC 1 kHz / DC slope | 4.990 | 4.990 | 0% | yes |
+| gain | tt_typ_3.3V_27C | schematic | AC 1 kHz / DC slope | 4.990 | 4.990 | 0.5% | yes |
 | gain sense | tt_typ_3.3V_27C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.965 | 180.000 | 2 deg | yes |
 | phase_margin | tt_typ_3.3V_27C | schematic | probe / choke-broken loop | 81.206 | 81.128 | 2 deg | yes |
 | loop crossover | tt_typ_3.3V_27C | schematic | probe / choke-broken loop | 1.614 | 1.625 | 3% | yes |
@@ -135,13 +135,13 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | phase | tt_typ_3.3V_27C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | tt_typ_3.3V_27C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
 | phase_error | tt_typ_3.3V_27C | schematic | row: filtered least squares / raw DFT | 0.000 | 0.000 | 0.5 deg | yes |
-| switched gain | tt_typ_3.3V_27C | schematic | channel 0: filtered least squares / raw DFT | 1.178 | 1.178 | 0% | yes |
-| switched gain | tt_typ_3.3V_27C | schematic | channel 1: filtered least squares / raw DFT | 1.178 | 1.178 | 0% | yes |
-| switched gain | tt_typ_3.3V_27C | schematic | channel 2: filtered least squares / raw DFT | 1.178 | 1.178 | 0% | yes |
-| switched gain | tt_typ_3.3V_27C | schematic | channel 3: filtered least squares / raw DFT | 1.178 | 1.178 | 0% | yes |
+| switched gain | tt_typ_3.3V_27C | schematic | channel 0: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
+| switched gain | tt_typ_3.3V_27C | schematic | channel 1: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
+| switched gain | tt_typ_3.3V_27C | schematic | channel 2: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
+| switched gain | tt_typ_3.3V_27C | schematic | channel 3: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
 | amplitude balance | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | 0.000 | 0.001 | 0.1 % | yes |
 | crosstalk | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | -170.760 | -159.538 | 3 dB, or both below -80 dB (the transient's floor) | yes |
-| gain | ss_wcs_3.0V_125C | schematic | AC 1 kHz / DC slope | 4.980 | 4.980 | 0% | yes |
+| gain | ss_wcs_3.0V_125C | schematic | AC 1 kHz / DC slope | 4.980 | 4.980 | 0.5% | yes |
 | gain sense | ss_wcs_3.0V_125C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.951 | 180.000 | 2 deg | yes |
 | phase_margin | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop | 82.927 | 82.856 | 2 deg | yes |
 | loop crossover | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop | 1.148 | 1.157 | 3% | yes |
@@ -154,13 +154,13 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | phase | ss_wcs_3.0V_125C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | ss_wcs_3.0V_125C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
 | phase_error | ss_wcs_3.0V_125C | schematic | row: filtered least squares / raw DFT | 0.000 | 0.000 | 0.5 deg | yes |
-| switched gain | ss_wcs_3.0V_125C | schematic | channel 0: filtered least squares / raw DFT | 1.176 | 1.176 | 0% | yes |
-| switched gain | ss_wcs_3.0V_125C | schematic | channel 1: filtered least squares / raw DFT | 1.176 | 1.176 | 0% | yes |
-| switched gain | ss_wcs_3.0V_125C | schematic | channel 2: filtered least squares / raw DFT | 1.176 | 1.176 | 0% | yes |
-| switched gain | ss_wcs_3.0V_125C | schematic | channel 3: filtered least squares / raw DFT | 1.176 | 1.176 | 0% | yes |
+| switched gain | ss_wcs_3.0V_125C | schematic | channel 0: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
+| switched gain | ss_wcs_3.0V_125C | schematic | channel 1: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
+| switched gain | ss_wcs_3.0V_125C | schematic | channel 2: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
+| switched gain | ss_wcs_3.0V_125C | schematic | channel 3: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
 | amplitude balance | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | 0.001 | 0.000 | 0.1 % | yes |
 | crosstalk | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | -150.083 | -135.350 | 3 dB, or both below -80 dB (the transient's floor) | yes |
-| gain | ff_bcs_3.6V_-40C | schematic | AC 1 kHz / DC slope | 4.993 | 4.993 | 0% | yes |
+| gain | ff_bcs_3.6V_-40C | schematic | AC 1 kHz / DC slope | 4.993 | 4.993 | 0.5% | yes |
 | gain sense | ff_bcs_3.6V_-40C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.974 | 180.000 | 2 deg | yes |
 | phase_margin | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop | 78.954 | 78.861 | 2 deg | yes |
 | loop crossover | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop | 2.164 | 2.180 | 3% | yes |
@@ -173,10 +173,10 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | phase | ff_bcs_3.6V_-40C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | ff_bcs_3.6V_-40C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
 | phase_error | ff_bcs_3.6V_-40C | schematic | row: filtered least squares / raw DFT | 0.000 | 0.000 | 0.5 deg | yes |
-| switched gain | ff_bcs_3.6V_-40C | schematic | channel 0: filtered least squares / raw DFT | 1.180 | 1.180 | 0% | yes |
-| switched gain | ff_bcs_3.6V_-40C | schematic | channel 1: filtered least squares / raw DFT | 1.180 | 1.180 | 0% | yes |
-| switched gain | ff_bcs_3.6V_-40C | schematic | channel 2: filtered least squares / raw DFT | 1.180 | 1.180 | 0% | yes |
-| switched gain | ff_bcs_3.6V_-40C | schematic | channel 3: filtered least squares / raw DFT | 1.180 | 1.180 | 0% | yes |
+| switched gain | ff_bcs_3.6V_-40C | schematic | channel 0: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
+| switched gain | ff_bcs_3.6V_-40C | schematic | channel 1: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
+| switched gain | ff_bcs_3.6V_-40C | schematic | channel 2: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
+| switched gain | ff_bcs_3.6V_-40C | schematic | channel 3: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
 | amplitude balance | ff_bcs_3.6V_-40C | schematic | filtered least squares / raw DFT | 0.000 | 0.000 | 0.1 % | yes |
 | crosstalk | ff_bcs_3.6V_-40C | schematic | filtered least squares / raw DFT | -199.426 | -137.176 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: operating point / DC transfer null | 0.952 | 0.953 | 2% | yes |
@@ -212,10 +212,9 @@ Channel sizing (ihp-sg13g2)
   off_level      mV        0.291 /    0.214 (  -0.1)      0.596 /    0.072 (  -0.5)      0.249 /    0.334 (  +0.1)
   off_sigma      mV       5.599 /    4.426 ( -21.0%)     5.680 /    4.557 ( -19.8%)     5.464 /    4.270 ( -21.9%)
   current        mA       0.283 /    0.282 (  -0.1%)     0.282 /    0.282 (  -0.1%)     0.284 /    0.283 (  -0.1%)
-  switched_gain  V/V       1.185 /      nan (  +nan)      1.183 /      nan (  +nan)      1.186 /      nan (  +nan)
-  (switched_gain: the four-slot bench runs in the chain, not here; its hand value is gain x on-time / frame.
-   off_level: the hand term is the driver's Vgs shift alone, an upper estimate; the simulated level also holds
-   the pair's and the mirror's own systematic terms, of either sign, and so sits below it.)
+  (off_level: the hand term is the driver's Vgs shift alone, an upper estimate; the simulated level also holds
+   the pair's and the mirror's own systematic terms, of either sign, and so sits below it. The switched gain's hand
+   value, gain x on-time / frame, stands beside the four-slot bench in the datasheet's four-slot table.)
 ```
 
 ## Pins
