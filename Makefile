@@ -6,6 +6,7 @@
 # make mc CELL=ota RUNS=200     the cell's Monte Carlo alone (RUNS default: the spec's 40; same seed rule)
 # make size CELL=switch         the sizing report; PARAMS_OUT=file also writes the sized params
 # make cases CELL=switch        regenerate the committed stimuli in tests/cases/
+# make unmet                    the one list: figures not yet met, entries of the brief not yet built (CHECK=1: audit the ledger)
 # make test                     the test suite
 # SPEC=file picks another spec file, BUILD=dir another build folder. odemux exits 0 (met), 1 (a spec, DRC, LVS or layout miss) or
 # 2 (bad input or a tool error); make shows that code as "odemux exit N" and its own "Error N"
@@ -17,6 +18,7 @@ PARAMS_OUT ?=
 SPEC ?=
 SET ?= full
 RUNS ?=
+CHECK ?=
 BUILD ?=
 WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
@@ -56,7 +58,7 @@ cases: $(ODEMUX)
 	$(call odemux,cases $(CELL) $(if $(SPEC),--spec $(SPEC)))
 
 unmet: $(ODEMUX)
-	$(call odemux,unmet $(if $(SPEC),--spec $(SPEC)))
+	$(call odemux,unmet $(if $(SPEC),--spec $(SPEC)) $(if $(CHECK),--check))
 
 test: $(ODEMUX)
 	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS) --dist loadfile

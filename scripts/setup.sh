@@ -2,15 +2,17 @@
 # Everything odemux needs on a fresh machine of this kind, installed into this checkout only: a
 # virtual environment .venv (so two checkouts never share an install) that sees the machine's
 # Python packages (the klayout module comes with the kit's tools), with odemux, pytest and
-# pytest-xdist from PyPI. The EDA tools (ngspice, KLayout, Magic) and the IHP kit come with the
-# machine image; this script checks they are there.
+# pytest-xdist from PyPI, and make and git from Debian where they are missing. The EDA tools
+# (ngspice, KLayout, Magic) and the IHP kit come with the machine image; this script checks them.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-if ! command -v make >/dev/null; then
+# make runs the commands; git is read by the ledger check (odemux unmet --check) and its tests.
+needed=$(for tool in make git; do command -v "$tool" >/dev/null || echo "$tool"; done)
+if [ -n "$needed" ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -qq
-  apt-get install -y -qq make >/dev/null
+  apt-get install -y -qq $needed >/dev/null
 fi
 
 [ -x .venv/bin/python ] || python3 -m venv --system-site-packages .venv

@@ -1,9 +1,9 @@
 # odemux specification table: the figures every cell is held to, as data.
 # The code reads the kit, the back-end pairing, the corner sets and the rows from here; nothing
 # repeats them in Python. Rows: name, cell, kind (binding | stretch), direction (<= | >=), limit,
-# unit, conditions, source, reason. A limit may change once, by a factor of 2 at most, for a
-# written engineering reason: then `original` keeps the first figure and `change` the reason; both
-# are printed.
+# unit, conditions, source, reason. A limit never changes: a row whose source is the brief carries
+# the brief's own figure (spec/brief.yaml, checked on load), and every row keeps the direction,
+# limit, unit and kind it was first committed with (`odemux unmet --check` reads the history).
 kit: ihp-sg13g2
 
 # Back-end corners: each pairs a resistor and a capacitor model corner with the Magic RC extraction

@@ -54,6 +54,24 @@ def drop_label(name: str):
     return edit
 
 
+CHECKOUT_BRIEF = current().brief.file  # read before a test leaves the checkout
+
+
+def write_spec_folder(folder: Path, data: dict | str, unmet: str = "unmet: []\n") -> Path:
+    """A spec file of our own in `folder` (a mapping is dumped as YAML), with its unmet list and the
+    checkout's brief beside it, as --spec reads them; returns the spec file."""
+    import shutil
+
+    import yaml
+
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "odemux.yaml"
+    path.write_text(data if isinstance(data, str) else yaml.safe_dump(data, sort_keys=False))
+    (folder / "unmet.yaml").write_text(unmet)
+    shutil.copy(CHECKOUT_BRIEF, folder / "brief.yaml")
+    return path
+
+
 def assert_published_current(report: dict, folder: Path, plots: set[str]) -> dict[str, Path]:
     """What a passing run of the report's cell publishes is what the checkout holds (datasheet, the
     plots named, spice, CDL, params); returns the targets."""

@@ -17,6 +17,8 @@ from odemux.cells.base import CellFlow
 from odemux.cells.registry import CELL_FLOWS, cell_flow
 from odemux.cli import main
 
+from conftest import write_spec_folder
+
 CHAIN = ("flow.py", "cli.py", "datasheet.py", "build.py", "preflight.py", "progress.py", "sim/pool.py")
 CELL_WORDS = re.compile(r"\b(switch|SwitchPair|series|shunt|ron|isolation|odemux_switch)\b", re.I)
 
@@ -45,11 +47,9 @@ def checkout(tmp_path, monkeypatch):
 
     def make(limit: float) -> Path:
         root = tmp_path / f"checkout_{limit}"
-        (root / "spec").mkdir(parents=True)
         data = yaml.safe_load(spec.current().file.read_text())
         data["rows"].append(dict(copy.deepcopy(DIVIDER_ROW), limit=limit))
-        (root / "spec" / "odemux.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
-        (root / "spec" / "unmet.yaml").write_text("unmet: []\n")
+        write_spec_folder(root / "spec", data)
         monkeypatch.chdir(root)
         return root
 

@@ -22,6 +22,8 @@ from odemux.errors import ParameterError, SpecError, UnknownKitError
 from odemux.flow import check_rows
 from odemux.spec import current
 
+from conftest import write_spec_folder
+
 VIEWS = current().root / "views"
 
 
@@ -142,10 +144,9 @@ def test_bad_multiplex_point_is_a_spec_error(change, message, tmp_path):
     spec_file, _, _ = locate()
     data = yaml.safe_load(spec_file.read_text())
     data["multiplex"].update(change)
-    (tmp_path / "odemux.yaml").write_text(yaml.safe_dump(data))
-    (tmp_path / "unmet.yaml").write_text("unmet: []\n")
+    path = write_spec_folder(tmp_path, data)
     with pytest.raises(SpecError, match=message):
-        load(tmp_path / "odemux.yaml", tmp_path / "unmet.yaml")
+        load(path, tmp_path / "unmet.yaml")
 
 
 def test_multiplex_point_just_inside_its_limits(tmp_path):
@@ -155,9 +156,7 @@ def test_multiplex_point_just_inside_its_limits(tmp_path):
     spec_file, _, _ = locate()
     data = yaml.safe_load(spec_file.read_text())
     data["multiplex"].update(channel_rate=2.0e5, gap=0.6249e-6)
-    (tmp_path / "odemux.yaml").write_text(yaml.safe_dump(data))
-    (tmp_path / "unmet.yaml").write_text("unmet: []\n")
-    mux = load(tmp_path / "odemux.yaml", tmp_path / "unmet.yaml").multiplex
+    mux = load(write_spec_folder(tmp_path, data), tmp_path / "unmet.yaml").multiplex
     assert mux.frames_per_tone == 16 and math.isclose(mux.slot, 1.25e-6)
 
 

@@ -7,6 +7,8 @@ import pytest
 import odemux.flow
 from odemux.cli import main
 
+from conftest import write_spec_folder
+
 
 def _report(passed: bool, mode: str = "signoff") -> dict:
     row = {"row": "switch.ron", "corner": "tt_typ_3.3V_27C", "view": "extracted", "value": 80.0 if passed else 100.5,
@@ -68,16 +70,16 @@ def test_version_and_help(capsys):
 
 
 def test_unmet_list_printout(tmp_path, capsys):
-    import shutil
-
+    """The one list: the unmet figure first, then the brief's unbuilt entries; the last line counts both."""
     from odemux.spec import current
 
-    spec = tmp_path / "odemux.yaml"
-    shutil.copy(current().file, spec)
-    (tmp_path / "unmet.yaml").write_text("unmet:\n  - {row: switch.isolation, corner: all, reason: shunt too small}\n")
+    spec = write_spec_folder(tmp_path, current().file.read_text(),
+                             unmet="unmet:\n  - {row: switch.isolation, corner: all, reason: shunt too small}\n")
     assert main(["unmet", "--spec", str(spec)]) == 0
     out = capsys.readouterr().out
-    assert "1 figure(s) not yet met" in out and "switch.isolation at all: shunt too small" in out
+    unbuilt = current().brief.unbuilt()
+    assert "figures not yet met: 1" in out and "  switch.isolation at all: shunt too small" in out
+    assert out.splitlines()[-1] == f"{len(unbuilt) + 1} entries on the list"
 
 
 def _make(*args: str):
@@ -96,11 +98,7 @@ def _one_corner_spec(tmp_path, ron_limit: float):
     data = yaml.safe_load(current().file.read_text())
     data["corners"]["full"] = {"mos": ["mos_tt"], "backend": ["typ"], "vdd": [3.3], "temp": [27]}
     next(r for r in data["rows"] if r["name"] == "switch.ron")["limit"] = ron_limit
-    path = tmp_path / f"spec_{ron_limit:g}" / "odemux.yaml"
-    path.parent.mkdir()
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    (path.parent / "unmet.yaml").write_text("unmet: []\n")
-    return path
+    return write_spec_folder(tmp_path / f"spec_{ron_limit:g}", data)
 
 
 @pytest.mark.parametrize("ron_limit, code", [(100, 0), (10, 1)], ids=["met", "miss"])

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import signal
 import subprocess
 import sys
@@ -22,6 +21,8 @@ from odemux.cli import main
 from odemux.errors import RunBusyError, SetupError
 from odemux.tools import file_mode
 
+from conftest import write_spec_folder
+
 CHECKOUT = spec.current().root
 PARAMS = CHECKOUT / "views" / "switch" / "odemux_switch.params.yaml"
 KEPT = "last good result\n"
@@ -30,12 +31,10 @@ KEPT = "last good result\n"
 def make_checkout(tmp: Path, edit_spec=None) -> Path:
     """A checkout of our own: the spec files (edited), a datasheet, views and a last good build."""
     root = tmp / "checkout"
-    (root / "spec").mkdir(parents=True)
     data = yaml.safe_load(spec.current().file.read_text())
     if edit_spec:
         edit_spec(data)
-    (root / "spec" / "odemux.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
-    shutil.copy(spec.current().unmet_file, root / "spec" / "unmet.yaml")
+    write_spec_folder(root / "spec", data, spec.current().unmet_file.read_text())
     for kept in ("docs/datasheets/switch.md", "views/switch/odemux_switch.spice", "build/switch/signoff.json"):
         (root / kept).parent.mkdir(parents=True, exist_ok=True)
         (root / kept).write_text(KEPT)

@@ -3,7 +3,7 @@
 import pytest
 
 from odemux.errors import ParameterError
-from odemux.spec import Row, UnmetEntry, check, current, judge, released, rows
+from odemux.spec import Attempt, Row, UnmetEntry, check, current, judge, released, rows
 
 TABLE = rows("switch")
 
@@ -47,15 +47,11 @@ def _row(**kw):
     return Row(**base)
 
 
-def test_limit_change_rules():
-    assert "originally 10 ohm" in _row(limit=20.0, original=10.0, change="why").limit_text()
-    with pytest.raises(ParameterError, match="factor of 2"):
-        _row(limit=20.5, original=10.0, change="why")
-    with pytest.raises(ParameterError, match="factor of 2"):
-        _row(limit=66.1, original=60.0, unit="dB", change="why")
-    _row(limit=54.0, original=60.0, unit="dB", change="why")
-    with pytest.raises(ParameterError, match="reason"):
-        _row(limit=12.0, original=10.0)
+def test_a_row_has_no_way_to_change_its_limit():
+    """The limit-change allowance is gone: a row has one limit, printed as it is."""
+    assert _row(limit=20.0).limit_text() == "<= 20 ohm"
+    with pytest.raises(TypeError):
+        _row(limit=20.0, original=10.0, change="why")
     with pytest.raises(ParameterError, match="kind"):
         _row(kind="nice")
     with pytest.raises(ParameterError, match="direction"):
@@ -68,7 +64,15 @@ def test_unmet_list_rules():
     listed = (UnmetEntry("switch.ron", "ss_wcs_3.0V_125C", "test"),)
     assert judge([miss], TABLE, (), False) == ["switch.ron at ss_wcs_3.0V_125C (schematic): missed and not on the unmet list"]
     assert judge([miss], TABLE, listed, False) == []
-    assert "binding miss after a release" in judge([miss], TABLE, listed, True)[0]
+    assert "binding miss after a release, not shown out of reach" in judge([miss], TABLE, listed, True)[0]
+    # the only listed miss that may stand at a release: three recorded attempts and an analysis
+    attempts = tuple(Attempt("2ed43a4", "wider", 101.0 + i) for i in range(3))
+    out_of_reach = (UnmetEntry("switch.ron", "all", "test", attempts, "why"),)
+    assert judge([miss], TABLE, out_of_reach, True) == []
+    two = (UnmetEntry("switch.ron", "all", "test", attempts[:2], "why"),)
+    assert "not shown out of reach" in judge([miss], TABLE, two, True)[0]
+    # released or not, a miss that is not listed fails
+    assert "missed and not on the unmet list" in judge([miss], TABLE, (), True)[0]
     assert "met now" in judge([met], TABLE, listed, False)[0]
     assert judge([met], TABLE, (), True) == []
     # an entry for a corner this run did not check is neither used nor stale
@@ -80,8 +84,11 @@ def test_release_detection(tmp_path):
     log = tmp_path / "CHANGELOG.md"
     log.write_text("# Changelog\n\n## Unreleased\n- work\n")
     assert not released(log)
-    log.write_text("# Changelog\n\n## [0.1.0] - 2026-12-16\n- release 1\n")
-    assert released(log)
+    log.write_text("# Changelog\n\n## Unreleased\n### Milestone 1, not a release (cut as 0.1.0, withdrawn)\n")
+    assert not released(log)
+    for heading in ("## [0.1.0] - 2026-12-16", "## 0.2.0", "## v1.0.0", "### [0.1.1]"):
+        log.write_text(f"# Changelog\n\n{heading}\n- release\n")
+        assert released(log), heading
 
 
 def test_spec_file_is_one_table():

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import copy
 import json
-from pathlib import Path
 
 import pytest
 import yaml
@@ -15,17 +14,11 @@ from odemux import spec
 from odemux.cli import main
 from odemux.errors import SpecError
 
+from conftest import write_spec_folder as write_spec
+
 CHECKOUT_SPEC = spec.current().file
 PARAMS = spec.current().root / "views" / "switch" / "odemux_switch.params.yaml"
 RAW = yaml.safe_load(CHECKOUT_SPEC.read_text())
-
-
-def write_spec(folder: Path, data: dict | str, unmet: str = "unmet: []\n") -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "odemux.yaml"
-    path.write_text(data if isinstance(data, str) else yaml.safe_dump(data, sort_keys=False))
-    (folder / "unmet.yaml").write_text(unmet)
-    return path
 
 
 def edited(change) -> dict:
@@ -98,7 +91,8 @@ BROKEN = [
     ("unknown_cell", edited(lambda d: row(d, "switch.ron").update(cell="opamp")), r"row switch\.ron: field 'cell' = 'opamp' is not one of the cells \['channel', 'ota', 'switch'\]"),
     ("empty_reason", edited(lambda d: row(d, "switch.ron").update(reason="")), r"row switch\.ron: field 'reason': must be a non-empty text"),
     ("row_twice", edited(lambda d: d["rows"].append(dict(row(d, "switch.ron")))), r"row switch\.ron: the row name is used twice"),
-    ("limit_moved_too_far", edited(lambda d: row(d, "switch.ron").update(limit=201, original=100, change="why")), r"switch\.ron: limit moved from 100 to 201"),
+    ("limit_change_is_gone", edited(lambda d: row(d, "switch.ron").update(limit=201, original=100, change="why")),
+     r"row switch\.ron: unknown field\(s\) \['change', 'original'\]"),
     ("backend_unknown_res", edited(lambda d: d["backend"]["wcs"].update(res="res_hot")), r"backend\.wcs: field 'res' = 'res_hot' is not one of"),
     ("backend_unknown_rc", edited(lambda d: d["backend"]["bcs"].update(rc="lrlclc")), r"backend\.bcs: field 'rc' = 'lrlclc' is not one of"),
     ("corner_unknown_backend", edited(lambda d: d["corners"]["short"][1].update(backend="slow")), r"corners\.short\[1\]: field 'backend' = 'slow' is not one of"),
@@ -126,6 +120,7 @@ def test_broken_spec_is_a_clear_error(tmp_path, data, message):
     assert str(path) in str(err.value)
 
 
+ATTEMPT = "{commit: 2ed43a4, tried: wider series switch, figure: 101.5}"
 UNMET = [
     ("unknown_row", "unmet:\n  - {row: switch.gain, corner: all, reason: later}\n", r"entry 0: field 'row' = 'switch\.gain' is not a row of the spec"),
     ("unknown_corner", "unmet:\n  - {row: switch.ron, corner: tt_typ_3.3V_85C, reason: later}\n",
@@ -133,6 +128,14 @@ UNMET = [
     ("missing_reason", "unmet:\n  - {row: switch.ron, corner: all}\n", r"entry 0: missing field\(s\) \['reason'\]"),
     ("not_a_list", "unmet: switch.ron\n", r"field 'unmet' must be a list of entries"),
     ("broken_yaml", "unmet: [\n", r"the unmet list is not valid YAML"),
+    ("two_attempts", "unmet:\n  - {row: switch.ron, corner: all, reason: r, analysis: a, attempts: [" + ", ".join([ATTEMPT] * 2) + "]}\n",
+     r"entry 0: field 'attempts' holds 2: a row is out of reach only after 3 recorded attempts"),
+    ("attempts_without_analysis", "unmet:\n  - {row: switch.ron, corner: all, reason: r, attempts: [" + ", ".join([ATTEMPT] * 3) + "]}\n",
+     r"entry 0: a row shown out of reach carries both \['attempts', 'analysis'\]"),
+    ("attempt_commit_not_an_id", "unmet:\n  - {row: switch.ron, corner: all, reason: r, analysis: a, attempts: ["
+     + ", ".join([ATTEMPT] * 2 + [ATTEMPT.replace("2ed43a4", "HEAD~1")]) + "]}\n", r"attempts\[2\]: field 'commit' = 'HEAD~1' is not a commit id"),
+    ("attempt_figure_not_a_number", "unmet:\n  - {row: switch.ron, corner: all, reason: r, analysis: a, attempts: ["
+     + ", ".join([ATTEMPT] * 2 + [ATTEMPT.replace("101.5", "high")]) + "]}\n", r"attempts\[2\]: field 'figure' = 'high' is not a finite number"),
 ]
 
 
@@ -147,7 +150,14 @@ def test_broken_unmet_list_is_a_clear_error(tmp_path, text, message):
 def test_a_valid_unmet_entry_loads(tmp_path):
     path = write_spec(tmp_path / "spec", RAW, unmet="unmet:\n  - {row: switch.ron, corner: ss_wcs_3.0V_125C, reason: resizing}\n")
     (entry,) = spec.load(path, path.with_name("unmet.yaml")).unmet
-    assert (entry.row, entry.corner, entry.reason) == ("switch.ron", "ss_wcs_3.0V_125C", "resizing")
+    assert (entry.row, entry.corner, entry.reason) == ("switch.ron", "ss_wcs_3.0V_125C", "resizing") and not entry.out_of_reach
+
+
+def test_three_attempts_and_an_analysis_show_a_row_out_of_reach(tmp_path):
+    text = "unmet:\n  - {row: switch.ron, corner: all, reason: r, analysis: a, attempts: [" + ", ".join([ATTEMPT] * 3) + "]}\n"
+    path = write_spec(tmp_path / "spec", RAW, unmet=text)
+    (entry,) = spec.load(path, path.with_name("unmet.yaml")).unmet
+    assert entry.out_of_reach and [a.figure for a in entry.attempts] == [101.5] * 3 and entry.analysis == "a"
 
 
 def test_the_spec_comes_from_the_working_checkout(tmp_path, monkeypatch, capsys):

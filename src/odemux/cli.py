@@ -116,7 +116,11 @@ def build_parser() -> argparse.ArgumentParser:
     p = command("cases", cmd_cases, "write the generated stimuli: every bench deck at the short corners")
     p.add_argument("--folder", type=Path, default=Path("tests/cases"), metavar="DIR", help="where (default tests/cases); decks go to DIR/<cell>/")
     command("spec", cmd_spec, "print the spec table", cell=False)
-    command("unmet", cmd_unmet, "print the unmet list", cell=False)
+    p = command("unmet", cmd_unmet, "print the one list: every figure not yet met (spec/unmet.yaml) and every entry of the "
+                "brief not yet built (spec/brief.yaml); its last line counts them", cell=False)
+    p.add_argument("--check", action="store_true",
+                   help="also check the ledger is honest: every evidence test is collected by pytest, every evidence file is "
+                        "tracked, no row changed since first committed, no release while the list holds an entry (exit 1 on a miss)")
     return parser
 
 
@@ -316,13 +320,17 @@ def cmd_spec(args) -> int:
 
 
 def cmd_unmet(args) -> int:
+    from odemux import ledger
     from odemux.spec import current
 
     spec = current()
-    print(f"unmet list ({spec.unmet_file}): {len(spec.unmet)} figure(s) not yet met")
-    for e in spec.unmet:
-        print(f"  {e.row} at {e.corner}: {e.reason}")
-    return EXIT_MET
+    problems = ledger.audit(spec) if args.check else []
+    print("\n".join(ledger.render(spec)))
+    if args.check:
+        for problem in problems:
+            print(f"FAIL: {problem}", file=sys.stderr)
+        print(f"ledger check {'FAILED' if problems else 'passed'}: evidence, limits and releases", file=sys.stderr)
+    return EXIT_MISS if problems else EXIT_MET
 
 
 def _interrupt(signum, frame) -> None:

@@ -38,6 +38,10 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
         "",
         "## Specification",
         "",
+        "A limit never changes: the rows the brief names carry its own figures (`spec/brief.yaml`, the ledger). What the "
+        "product still lacks, a figure not yet met or an entry of the brief not yet built, is on the one list that "
+        "`odemux unmet` prints (CI prints it; its last line counts the entries).",
+        "",
         "| row | kind | limit | conditions |",
         "|---|---|---|---|",
     ]

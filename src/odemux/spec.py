@@ -1,10 +1,12 @@
-"""The spec (spec/odemux.yaml) and the unmet list (spec/unmet.yaml): loaded, validated against the
-kit they name, and the checker that holds measured figures against the rows.
+"""The spec (spec/odemux.yaml), the unmet list (spec/unmet.yaml) and the brief (spec/brief.yaml,
+read by odemux.ledger): loaded, validated against the kit they name and against each other, and
+the checker that holds measured figures against the rows.
 
-Both files are found from the checkout the command runs in: the nearest folder at or above the
+The files are found from the checkout the command runs in: the nearest folder at or above the
 working directory that holds spec/odemux.yaml. `using(FILE)` (the command line's --spec) picks
-another spec file; its unmet list is the unmet.yaml beside it. Nothing is read from wherever the
-package happens to be installed. Every error names the file, the row (or entry) and the field.
+another spec file; its unmet list and brief are the unmet.yaml and brief.yaml beside it. Nothing is
+read from wherever the package happens to be installed. Every error names the file, the row (or
+entry) and the field.
 """
 
 from __future__ import annotations
@@ -16,23 +18,30 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
-from typing import Iterator
+from typing import TYPE_CHECKING, Iterator
 
 import yaml
 
 from odemux.errors import ParameterError, SpecError, UnknownCornerError
 from odemux.kit import KITS, Corner, Kit, get_kit
 
+if TYPE_CHECKING:
+    from odemux.ledger import Brief
+
 SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
 UNMET_NAME = "unmet.yaml"  # beside the spec file
+BRIEF_NAME = "brief.yaml"  # beside the spec file: the ledger (odemux.ledger)
 TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "multiplex", "operating", "rows")
 MONTE_CARLO_KEYS = ("corner", "runs", "seed")
 MULTIPLEX_KEYS = ("channels", "band", "channel_rate", "gap", "tone", "amplitude", "phase_step")
 BACKEND_KEYS = ("res", "cap", "rc")
 CORNER_KEYS = ("mos", "backend", "vdd", "temp")
 ROW_FIELDS = ("name", "cell", "kind", "direction", "limit", "unit", "conditions", "source", "reason")
-ROW_CHANGE_FIELDS = ("original", "change")
 UNMET_FIELDS = ("row", "corner", "reason")
+OUT_OF_REACH_FIELDS = ("attempts", "analysis")  # an unmet row shown out of reach carries both
+ATTEMPT_FIELDS = ("commit", "tried", "figure")
+OUT_OF_REACH_ATTEMPTS = 3  # recorded attempts, each with its commit, before a row may stand at a release
+RELEASE_HEADING = re.compile(r"^#+\s*\[?v?(\d+\.\d+\.\d+)", re.M)  # a version section of CHANGELOG.md
 KINDS = ("binding", "stretch")
 DIRECTIONS = ("<=", ">=")
 # Sizing and sign-off run the `short` set; `odemux corners` runs `full` unless told otherwise.
@@ -46,6 +55,9 @@ def is_number(value: object) -> bool:
 
 @dataclass(frozen=True)
 class Row:
+    """A figure the product is held to. Its limit never changes: the brief's rows are held to the
+    brief's own figures (spec/brief.yaml), ours to the figure they were first committed with."""
+
     name: str
     cell: str
     kind: str
@@ -55,32 +67,14 @@ class Row:
     conditions: str
     source: str
     reason: str
-    original: float | None = None
-    change: str | None = None
 
     def __post_init__(self) -> None:
         if self.kind not in KINDS:
             raise ParameterError(f"spec row {self.name}: kind {self.kind!r} is not one of {list(KINDS)}")
         if self.direction not in DIRECTIONS:
             raise ParameterError(f"spec row {self.name}: direction {self.direction!r} is not one of {list(DIRECTIONS)}")
-        for field in ("limit", "original"):
-            value = getattr(self, field)
-            if not (is_number(value) or (field == "original" and value is None)):
-                raise ParameterError(f"spec row {self.name}: field '{field}' = {value!r} is not a finite number")
-        if self.original is not None:
-            self._check_change()
-
-    def _check_change(self) -> None:
-        if not self.change:
-            raise ParameterError(f"spec row {self.name}: a changed limit needs its written reason in `change`")
-        if self.unit == "dB":
-            ok = abs(self.limit - self.original) <= 6.0
-        elif self.unit == "deg":
-            ok = abs(self.limit - self.original) <= 10.0
-        else:
-            ok = 0.5 <= self.limit / self.original <= 2.0
-        if not ok:
-            raise ParameterError(f"spec row {self.name}: limit moved from {self.original} to {self.limit}, more than a factor of 2 (6 dB, 10 deg)")
+        if not is_number(self.limit):
+            raise ParameterError(f"spec row {self.name}: field 'limit' = {self.limit!r} is not a finite number")
 
     def passes(self, value: float) -> bool:
         return value <= self.limit if self.direction == "<=" else value >= self.limit
@@ -90,10 +84,16 @@ class Row:
         return self.limit - value if self.direction == "<=" else value - self.limit
 
     def limit_text(self) -> str:
-        text = f"{self.direction} {self.limit:g} {self.unit}"
-        if self.original is not None:
-            text += f" (originally {self.original:g} {self.unit}: {self.change})"
-        return text
+        return f"{self.direction} {self.limit:g} {self.unit}"
+
+
+@dataclass(frozen=True)
+class Attempt:
+    """One recorded try at an unmet row: the commit that holds it, what was tried, the figure reached."""
+
+    commit: str
+    tried: str
+    figure: float
 
 
 @dataclass(frozen=True)
@@ -101,6 +101,13 @@ class UnmetEntry:
     row: str
     corner: str  # a corner name, or "all"
     reason: str
+    attempts: tuple[Attempt, ...] = ()
+    analysis: str | None = None
+
+    @property
+    def out_of_reach(self) -> bool:
+        """Shown out of reach by analysis and the recorded attempts: the only entry that may stand at a release."""
+        return len(self.attempts) >= OUT_OF_REACH_ATTEMPTS and bool(self.analysis)
 
 
 @dataclass(frozen=True)
@@ -157,6 +164,7 @@ class Spec:
     operating: dict[str, dict[str, float]]  # cell -> the bench conditions every bench of it uses
     rows: dict[str, Row]
     unmet: tuple[UnmetEntry, ...]
+    brief: Brief  # the ledger (spec/brief.yaml beside the spec file)
 
     def kit(self) -> Kit:
         return get_kit(self.kit_name)
@@ -233,8 +241,9 @@ def current() -> Spec:
 
 
 def load(spec_file: Path, unmet_file: Path, root: Path | None = None) -> Spec:
-    """The validated spec; cached until either file changes."""
-    key = (spec_file, _stamp(spec_file), unmet_file, _stamp(unmet_file), root)
+    """The validated spec, with the brief beside it; cached until one of the three files changes."""
+    brief_file = spec_file.with_name(BRIEF_NAME)
+    key = (spec_file, _stamp(spec_file), unmet_file, _stamp(unmet_file), brief_file, _stamp(brief_file), root)
     if key not in _cache:
         _cache[key] = _parse(spec_file, unmet_file, root)
     return _cache[key]
@@ -285,6 +294,8 @@ def _list(value: object, where: str) -> list:
 
 
 def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
+    from odemux.ledger import load_brief
+
     data = _mapping(_read_yaml(spec_file, "spec file"), str(spec_file), TOP_KEYS)
     kit_name = _text(data["kit"], f"{spec_file}: field 'kit'")
     if kit_name not in KITS:
@@ -297,7 +308,8 @@ def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
     operating = _operating(data["operating"], f"{spec_file}: operating")
     rows = _rows(data["rows"], spec_file)
     unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
-    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, operating, rows, unmet)
+    brief = load_brief(spec_file.with_name(BRIEF_NAME), rows, spec_file)
+    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, operating, rows, unmet, brief)
 
 
 def _monte_carlo(raw: object, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> MonteCarlo:
@@ -320,7 +332,7 @@ def _multiplex(raw: object, where: str) -> Multiplex:
         raise SpecError(f"{where}: field 'channels' = {channels!r} must be a whole number >= 2")
     mux = Multiplex(**{k: (channels if k == "channels" else float(entry[k])) for k in MULTIPLEX_KEYS})
     if mux.channel_rate < mux.band * mux.channels:
-        raise SpecError(f"{where}: channel_rate {mux.channel_rate:g} Hz is below band x channels = {mux.band * mux.channels:g} Hz")
+        raise SpecError(f"{where}: channel_rate {mux.channel_rate:.10g} Hz is below band x channels = {mux.band * mux.channels:.10g} Hz")
     if not mux.tone < mux.band:
         raise SpecError(f"{where}: tone {mux.tone:g} Hz must lie inside the band {mux.band:g} Hz")
     if abs(mux.channel_rate / mux.tone - mux.frames_per_tone) > 1e-9 * mux.frames_per_tone:
@@ -409,7 +421,7 @@ def _rows(raw: object, spec_file: Path) -> dict[str, Row]:
     for i, value in enumerate(_list(raw, f"{spec_file}: rows")):
         name = value.get("name", f"#{i}") if isinstance(value, dict) else f"#{i}"
         here = f"{spec_file}: row {name}"
-        entry = _mapping(value, here, ROW_FIELDS, ROW_CHANGE_FIELDS)
+        entry = _mapping(value, here, ROW_FIELDS)
         for field in ("name", "cell", "unit", "conditions", "source", "reason"):
             _text(entry[field], f"{here}: field '{field}'")
         if entry["cell"] not in CELL_FLOWS:
@@ -427,17 +439,41 @@ def _unmet(unmet_file: Path, rows: dict[str, Row], corners: set[str]) -> tuple[U
     data = _mapping(_read_yaml(unmet_file, "unmet list"), str(unmet_file), ("unmet",))
     raw = data["unmet"] or []
     if not isinstance(raw, list):
-        raise SpecError(f"{unmet_file}: field 'unmet' must be a list of entries {{row, corner, reason}}")
+        raise SpecError(f"{unmet_file}: field 'unmet' must be a list of entries {{row, corner, reason}} (plus attempts and analysis)")
     entries = []
     for i, value in enumerate(raw):
         here = f"{unmet_file}: entry {i}"
-        entry = _mapping(value, here, UNMET_FIELDS)
+        entry = _mapping(value, here, UNMET_FIELDS, OUT_OF_REACH_FIELDS)
         if entry["row"] not in rows:
             raise SpecError(f"{here}: field 'row' = {entry['row']!r} is not a row of the spec")
         if entry["corner"] != "all" and entry["corner"] not in corners:
             raise SpecError(f"{here}: field 'corner' = {entry['corner']!r} is not 'all' nor a corner of any corner set")
-        entries.append(UnmetEntry(entry["row"], entry["corner"], _text(entry["reason"], f"{here}: field 'reason'")))
+        attempts, analysis = _out_of_reach(entry, here)
+        entries.append(UnmetEntry(entry["row"], entry["corner"], _text(entry["reason"], f"{here}: field 'reason'"), attempts, analysis))
     return tuple(entries)
+
+
+def _out_of_reach(entry: dict, where: str) -> tuple[tuple[Attempt, ...], str | None]:
+    """The recorded attempts and the analysis of a row shown out of reach; both, or neither."""
+    if not any(k in entry for k in OUT_OF_REACH_FIELDS):
+        return (), None
+    if not all(k in entry for k in OUT_OF_REACH_FIELDS):
+        raise SpecError(f"{where}: a row shown out of reach carries both {list(OUT_OF_REACH_FIELDS)}")
+    raw = entry["attempts"]
+    if not isinstance(raw, list) or len(raw) < OUT_OF_REACH_ATTEMPTS:
+        got = len(raw) if isinstance(raw, list) else raw
+        raise SpecError(f"{where}: field 'attempts' holds {got!r}: a row is out of reach only after {OUT_OF_REACH_ATTEMPTS} recorded attempts")
+    attempts = []
+    for i, value in enumerate(raw):
+        here = f"{where}: attempts[{i}]"
+        a = _mapping(value, here, ATTEMPT_FIELDS)
+        commit = str(a["commit"])
+        if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+            raise SpecError(f"{here}: field 'commit' = {a['commit']!r} is not a commit id (7 to 40 hex digits)")
+        if not is_number(a["figure"]):
+            raise SpecError(f"{here}: field 'figure' = {a['figure']!r} is not a finite number (the figure the attempt reached)")
+        attempts.append(Attempt(commit, _text(a["tried"], f"{here}: field 'tried'"), float(a["figure"])))
+    return tuple(attempts), _text(entry["analysis"], f"{where}: field 'analysis'")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -451,8 +487,8 @@ def rows(cell: str | None = None) -> dict[str, Row]:
 
 
 def released(changelog: Path) -> bool:
-    """True once the CHANGELOG holds a release entry: from then on a binding miss always fails."""
-    return changelog.exists() and re.search(r"^## \[?\d+\.\d+\.\d+", changelog.read_text(), re.M) is not None
+    """True once the CHANGELOG holds a version section: from then on a binding miss fails unless shown out of reach."""
+    return changelog.exists() and RELEASE_HEADING.search(changelog.read_text()) is not None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -476,16 +512,18 @@ def check(row: Row, value: float, corner: str, view: str) -> Check:
 
 
 def judge(checks: list[Check], table: dict[str, Row], unmet: tuple[UnmetEntry, ...], is_released: bool) -> list[str]:
-    """Problems that fail the run: a miss not on the unmet list, a binding miss after release, a stale entry."""
-    listed = {(e.row, e.corner) for e in unmet}
+    """Problems that fail the run: a miss not on the unmet list, released or not; after a release,
+    a binding miss listed but not shown out of reach; a stale entry."""
+    listed = {(e.row, e.corner): e for e in unmet}
     problems = []
     for c in checks:
         if c.passed:
             continue
-        if is_released and table[c.row].kind == "binding":
-            problems.append(f"{c.row} at {c.corner} ({c.view}): binding miss after a release")
-        elif (c.row, c.corner) not in listed and (c.row, "all") not in listed:
+        entry = listed.get((c.row, c.corner)) or listed.get((c.row, "all"))
+        if entry is None:
             problems.append(f"{c.row} at {c.corner} ({c.view}): missed and not on the unmet list")
+        elif is_released and table[c.row].kind == "binding" and not entry.out_of_reach:
+            problems.append(f"{c.row} at {c.corner} ({c.view}): binding miss after a release, not shown out of reach")
     missed = {(c.row, c.corner) for c in checks if not c.passed} | {(c.row, "all") for c in checks if not c.passed}
     for row, corner in sorted(listed):
         if any(c.row == row and corner in ("all", c.corner) for c in checks) and (row, corner) not in missed:

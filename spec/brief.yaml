@@ -1,0 +1,421 @@
+# The brief as data: one entry for each row, cell, view, bench and fault that the brief asks for,
+# in our own short words. This file is the ledger of how far the product is from the brief.
+#
+# Entry: id, group (one of `groups`), what (one line), evidence. While an entry is not built its
+# evidence is empty and `odemux unmet` prints it on the one list. Once it is built, its evidence
+# holds `tests` (pytest node ids that show it, at least one) and `files` (committed files that show
+# it). `odemux unmet --check` fails when a test is not collected by pytest or a file is not tracked.
+#
+# A row entry also holds the brief's own figure and the spec rows (spec/odemux.yaml) that carry it:
+# each named row must have exactly that direction, limit, unit and kind, or the spec does not load.
+# direction `within` is a nominal value with a tolerance in percent on both sides: two spec rows,
+# one ">=" value x (1 - percent/100) and one "<=" value x (1 + percent/100). A limit never changes.
+groups:
+  rows: the brief's table of figures
+  release1: "release 1: one channel at schematic level, its benches, corners and Monte Carlo"
+  release2: "release 2: the channel laid out whole, signed off and extracted, with its views"
+  release3: "release 3: four channels and the blocks around them"
+  faults: planted faults that the gates must catch
+  ci: what CI proves
+  options: options of the next phase
+
+entries:
+  # ---- rows --------------------------------------------------------------------------------
+  - id: row.ota_dc_gain
+    group: rows
+    what: OTA open-loop DC gain
+    figure: {direction: ">=", value: 55, unit: dB, kind: binding}
+    spec_rows: [ota.dc_gain]
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_ota_cell.py::test_just_past_each_limit
+      files: [docs/datasheets/ota.md]
+  - id: row.ota_gbw
+    group: rows
+    what: OTA gain-bandwidth product
+    figure: {direction: ">=", value: 5, unit: MHz, kind: binding}
+    spec_rows: [ota.gbw]
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_ota_cell.py::test_just_past_each_limit
+      files: [docs/datasheets/ota.md]
+  - id: row.ota_phase_margin
+    group: rows
+    what: OTA phase margin
+    figure: {direction: ">=", value: 55, unit: deg, kind: binding}
+    spec_rows: [ota.phase_margin]
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_ota_cell.py::test_just_past_each_limit
+      files: [docs/datasheets/ota.md]
+  - id: row.closed_loop_gain
+    group: rows
+    what: the channel's closed-loop gain -R2/R1, 5 V/V within 3 % on both sides
+    figure: {direction: within, value: 5, percent: 3, unit: V/V, kind: binding}
+    spec_rows: [channel.gain_low, channel.gain_high]
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+        - tests/test_channel_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_channel_cell.py::test_just_past_each_limit
+      files: [docs/datasheets/channel.md]
+  - id: row.input_offset
+    group: rows
+    what: input offset, 3 sigma over the fixed-seed Monte Carlo (the OTA's and the channel's)
+    figure: {direction: "<=", value: 6, unit: mV, kind: binding}
+    spec_rows: [ota.offset_3sigma, channel.offset_3sigma]
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_channel_sim.py::test_offset_against_the_otas_and_the_resistors
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+      files: [docs/datasheets/ota.md, docs/datasheets/channel.md]
+  - id: row.phase_recovery
+    group: rows
+    what: each recovered channel's phase within 5 deg of the 30 deg progression
+    figure: {direction: "<=", value: 5, unit: deg, kind: binding}
+    spec_rows: [channel.phase_error]
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+        - tests/test_channel_cell.py::test_phase_errors_see_the_progression_and_its_sign
+      files: [docs/datasheets/channel.md]
+  - id: row.crosstalk
+    group: rows
+    what: off-channel crosstalk (stretch)
+    figure: {direction: "<=", value: -40, unit: dB, kind: stretch}
+    spec_rows: [channel.crosstalk]
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+        - tests/test_channel_cell.py::test_crosstalk_check_reads_the_floor_far_below_the_limit
+      files: [docs/datasheets/channel.md]
+  - id: row.supply_current
+    group: rows
+    what: supply current per channel (stretch)
+    figure: {direction: "<=", value: 1, unit: mA, kind: stretch}
+    spec_rows: [channel.supply_current]
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+        - tests/test_channel_sim.py::test_each_figure_agrees_with_an_independent_bench
+      files: [docs/datasheets/channel.md]
+
+  # ---- release 1 ---------------------------------------------------------------------------
+  - id: r1.switch
+    group: release1
+    what: the input switch (series NMOS, complementary-driven shunts) sized from rds = 1/(KP W/L |Vgs - Vth|), signed off
+    evidence:
+      tests:
+        - tests/test_switch_sim.py::test_hand_ron_tracks_simulation
+        - tests/test_signoff.py::test_every_row_met_at_every_short_corner_and_view
+      files: [docs/datasheets/switch.md, views/switch/odemux_switch.spice]
+  - id: r1.ota
+    group: release1
+    what: the two-stage Miller OTA sized by hand analysis in code
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_hand_analysis_against_simulation
+        - tests/test_ota_cell.py::test_netlist_has_kit_devices_only_with_mismatch_enabled
+      files: [src/odemux/cells/ota/sizing.py, views/ota/odemux_ota.spice]
+  - id: r1.channel
+    group: release1
+    what: one channel at schematic level, the OTA as an rppd difference amplifier (50k / 10k) into 10 kOhm || 10 pF at 1.65 V
+    evidence:
+      tests:
+        - tests/test_channel_cell.py::test_netlist_is_the_difference_amplifier_of_kit_devices
+        - tests/test_channel_sim.py::test_hand_analysis_against_simulation
+      files: [views/channel/odemux_channel.spice, docs/milestone-1.md]
+  - id: r1.loop_gain_probe
+    group: release1
+    what: loop gain by a probe (the OTA in unity gain, the channel's own loop)
+    evidence:
+      tests:
+        - tests/test_ota_cell.py::test_loop_crossing_of_a_known_two_pole_loop
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_channel_sim.py::test_each_figure_agrees_with_an_independent_bench
+      files: [src/odemux/benches/ota/probe.cir, src/odemux/benches/channel/probe.cir]
+  - id: r1.ac_gain
+    group: release1
+    what: AC gain (the OTA open loop, the channel closed loop)
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+        - tests/test_channel_sim.py::test_each_figure_agrees_with_an_independent_bench
+      files: [src/odemux/benches/ota/ol_ac.cir, src/odemux/benches/channel/on_ac.cir]
+  - id: r1.psrr
+    group: release1
+    what: PSRR from each supply
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_each_figure_agrees_with_an_independent_bench
+      files: [src/odemux/benches/ota/psrr.cir, src/odemux/benches/ota/psrr_ol.cir]
+  - id: r1.switch_ron
+    group: release1
+    what: the switch's on-resistance
+    evidence:
+      tests:
+        - tests/test_signoff.py::test_row_figure_is_the_worst_case
+        - tests/test_cases.py::test_ron_stimulus_matches_spec_conditions
+      files: [src/odemux/benches/switch/ron_dc.cir, src/odemux/benches/switch/ron_ac.cir]
+  - id: r1.off_isolation
+    group: release1
+    what: the switch's off-isolation
+    evidence:
+      tests:
+        - tests/test_signoff.py::test_crosschecks_agree
+        - tests/test_cases.py::test_isolation_stimulus_matches_spec_conditions
+      files: [src/odemux/benches/switch/iso_ac.cir, src/odemux/benches/switch/iso_tran.cir]
+  - id: r1.monte_carlo
+    group: release1
+    what: the 40-run fixed-seed Monte Carlo
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_monte_carlo_repeats_run_by_run_whatever_the_count
+        - tests/test_channel_sim.py::test_monte_carlo_repeats_run_by_run_whatever_the_count
+        - tests/test_ledger.py::test_the_code_runs_the_specs_monte_carlo
+      files: [spec/odemux.yaml]
+  - id: r1.corners
+    group: release1
+    what: corners cornerMOShv x cornerRES at 3.0 / 3.3 / 3.6 V and -40 / 27 / 125 C
+    evidence:
+      tests:
+        - tests/test_corners.py::test_full_corner_set_meets_spec
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+      files: [spec/odemux.yaml]
+
+  # ---- release 2 ---------------------------------------------------------------------------
+  - id: r2.channel_layout
+    group: release2
+    what: the channel laid out whole (the signed-off switch and OTA, matched rppd arrays)
+  - id: r2.ota_cross_quad
+    group: release2
+    what: the OTA's input pair as a 2 x 2 cross-quad with dummies
+  - id: r2.ota_guard_ring
+    group: release2
+    what: an n-well guard ring around the OTA's input pair
+  - id: r2.layout_check
+    group: release2
+    what: the generator's own layout check of the cross-quad and the guard ring, read from the GDS
+  - id: r2.drc.switch
+    group: release2
+    what: "the switch: the kit's KLayout DRC, full deck (density off on a block), zero errors"
+    evidence:
+      tests:
+        - tests/test_signoff.py::test_drc_clean_and_lvs_match
+        - tests/test_layout.py::test_drc_clean
+      files: [docs/datasheets/switch.md]
+  - id: r2.drc.ota
+    group: release2
+    what: "the OTA: the kit's KLayout DRC, zero errors"
+  - id: r2.drc.channel
+    group: release2
+    what: "the channel: the kit's KLayout DRC, zero errors (density only on a finished tile)"
+  - id: r2.lvs.switch
+    group: release2
+    what: "the switch: the kit's KLayout LVS matches the CDL with pins and device sizes"
+    evidence:
+      tests:
+        - tests/test_signoff.py::test_drc_clean_and_lvs_match
+        - tests/test_layout.py::test_lvs_match
+      files: [views/switch/odemux_switch.cdl]
+  - id: r2.lvs.ota
+    group: release2
+    what: "the OTA: the kit's KLayout LVS matches with pins and device sizes (rppd and cmim included)"
+  - id: r2.lvs.channel
+    group: release2
+    what: "the channel: the kit's KLayout LVS matches with pins and device sizes"
+  - id: r2.extraction.switch
+    group: release2
+    what: "the switch: Magic RC extraction per back-end corner, every row re-simulated on it"
+    evidence:
+      tests:
+        - tests/test_signoff.py::test_extraction_is_paired_and_real
+        - tests/test_signoff.py::test_every_row_met_at_every_short_corner_and_view
+      files: [docs/datasheets/switch.md]
+  - id: r2.extraction.ota
+    group: release2
+    what: "the OTA: Magic RC extraction, every row and the Monte Carlo re-simulated on it"
+  - id: r2.extraction.channel
+    group: release2
+    what: "the channel: Magic RC extraction, every row, the four-slot bench and the Monte Carlo re-simulated on it"
+  - id: r2.lef.switch
+    group: release2
+    what: "the switch: LEF by Magic"
+    evidence:
+      tests:
+        - tests/test_magic.py::test_lef_has_size_and_pins
+        - tests/test_signoff.py::test_committed_datasheet_and_views_are_current
+      files: [views/switch/odemux_switch.lef]
+  - id: r2.lef.ota
+    group: release2
+    what: "the OTA: LEF by Magic"
+  - id: r2.lef.channel
+    group: release2
+    what: "the channel: LEF by Magic"
+  - id: r2.symbol
+    group: release2
+    what: the channel's schematic symbol
+  - id: r2.verilog_a
+    group: release2
+    what: the channel's Verilog-A model, compiled with OpenVAF
+  - id: r2.datasheet
+    group: release2
+    what: the signed-off channel's datasheet with its extracted figures
+
+  # ---- release 3 ---------------------------------------------------------------------------
+  - id: r3.four_channels
+    group: release3
+    what: four channels as one block
+  - id: r3.bias_reference
+    group: release3
+    what: the bias reference
+  - id: r3.controller
+    group: release3
+    what: the one-hot ring-counter controller from sg13g2_stdcell
+  - id: r3.non_overlapping_drives
+    group: release3
+    what: non-overlapping complementary switch drives from the controller
+  - id: r3.reconstruction_filter
+    group: release3
+    what: a gm-C reconstruction low-pass per channel, cutoff between B and fs - B
+  - id: r3.fs_sizing
+    group: release3
+    what: fs sized from fs >= B x N with N = 4 (the spec's multiplex point)
+    evidence:
+      tests:
+        - tests/test_channel_cell.py::test_bad_multiplex_point_is_a_spec_error
+        - tests/test_channel_cell.py::test_multiplex_point_just_inside_its_limits
+        - tests/test_ledger.py::test_the_multiplex_point_holds_fs_at_least_b_times_n
+      files: [spec/odemux.yaml]
+  - id: r3.top_level_bench
+    group: release3
+    what: the top-level bench (four tones at a 30 deg progression multiplexed, demultiplexed, filtered, each channel's phase fitted)
+  - id: r3.verilog_a_vs_transistor
+    group: release3
+    what: the Verilog-A view against the transistor view on the same stimulus
+
+  # ---- faults ------------------------------------------------------------------------------
+  - id: fault.miller_cap_quarter
+    group: faults
+    what: the Miller cap at a quarter of its area fails the phase-margin row
+    evidence:
+      tests: [tests/test_ota_sim.py::test_quarter_miller_cap_fails_phase_margin]
+  - id: fault.r2_half
+    group: faults
+    what: R2 at half its length fails the gain row
+    evidence:
+      tests: [tests/test_channel_sim.py::test_half_length_r2_fails_the_gain_row]
+  - id: fault.ring_counter_reversed
+    group: faults
+    what: the ring counter's slot order reversed flips the phase progression's sign and fails the phase row
+  - id: fault.cross_quad_swap
+    group: faults
+    what: the cross-quad's gate wiring swapped in the GDS fails LVS
+  - id: fault.guard_ring_gap
+    group: faults
+    what: a guard-ring segment removed fails the layout check
+  - id: fault.switch.missized
+    group: faults
+    what: "the switch: a key device mis-sized fails (the Ron row; LVS on a 5 nm width change)"
+    evidence:
+      tests:
+        - tests/test_switch_sim.py::test_quarter_width_series_switch_fails_ron
+        - tests/test_layout_lvs.py::test_cdl_width_change_fails_lvs
+  - id: fault.switch.short
+    group: faults
+    what: "the switch: a net shorted fails LVS"
+    evidence:
+      tests: [tests/test_layout_lvs.py::test_short_fails_lvs]
+  - id: fault.switch.open
+    group: faults
+    what: "the switch: a net opened fails LVS"
+    evidence:
+      tests: [tests/test_layout_lvs.py::test_open_fails_lvs]
+  - id: fault.switch.spacing
+    group: faults
+    what: "the switch: a spacing cut 5 nm under its rule fails DRC"
+    evidence:
+      tests: [tests/test_layout_drc.py::test_drc_just_past_and_on_the_rule]
+  - id: fault.ota.missized
+    group: faults
+    what: "the OTA: a key device mis-sized fails"
+  - id: fault.ota.short
+    group: faults
+    what: "the OTA: a net shorted fails"
+  - id: fault.ota.open
+    group: faults
+    what: "the OTA: a net opened fails"
+  - id: fault.ota.spacing
+    group: faults
+    what: "the OTA: a spacing cut fails DRC"
+  - id: fault.channel.missized
+    group: faults
+    what: "the channel: a key device mis-sized fails"
+  - id: fault.channel.short
+    group: faults
+    what: "the channel: a net shorted fails"
+  - id: fault.channel.open
+    group: faults
+    what: "the channel: a net opened fails"
+  - id: fault.channel.spacing
+    group: faults
+    what: "the channel: a spacing cut fails DRC"
+  - id: fault.controller.missized
+    group: faults
+    what: "the controller: a key cell mis-sized fails"
+  - id: fault.controller.short
+    group: faults
+    what: "the controller: a net shorted fails"
+  - id: fault.controller.open
+    group: faults
+    what: "the controller: a net opened fails"
+  - id: fault.controller.spacing
+    group: faults
+    what: "the controller: a spacing cut fails DRC"
+
+  # ---- CI ----------------------------------------------------------------------------------
+  - id: ci.limits_and_rc_pairs
+    group: ci
+    what: the limits the judge applies, the back-end corner pairing, the Monte Carlo and the multiplex point in the code compared with the spec's by a test
+    evidence:
+      tests:
+        - tests/test_ledger.py::test_the_judge_applies_the_files_limits
+        - tests/test_ledger.py::test_the_decks_use_the_files_backend_pairing
+        - tests/test_signoff.py::test_extraction_is_paired_and_real
+      files: [spec/odemux.yaml]
+  - id: ci.sdc_and_derates
+    group: ci
+    what: the controller's SDC and derates compared with the spec's values by a test
+  - id: ci.liberty_vs_simulation
+    group: ci
+    what: each Liberty entry type we write compared with an independent simulation
+  - id: ci.one_list
+    group: ci
+    what: one list of everything not yet met or built, printed by CI; no release while it holds an entry
+    evidence:
+      tests:
+        - tests/test_ledger.py::test_the_checkout_ledger_is_honest
+        - tests/test_ledger.py::test_a_release_while_the_list_holds_an_entry_fails
+      files: [spec/brief.yaml, spec/unmet.yaml, .ci/run]
+  - id: ci.within_an_hour
+    group: ci
+    what: CI on a clean clone ends within 60 minutes on a machine with 2 cores
+
+  # ---- options -----------------------------------------------------------------------------
+  - id: option.eight_channels
+    group: options
+    what: an eight-channel variant
+  - id: option.lv_build
+    group: options
+    what: a 1.2 V build on the sg13_lv devices
+  - id: option.npn_biased_input
+    group: options
+    what: an input biased by npn13G2

@@ -1,10 +1,29 @@
 # Changelog
 
-## [0.1.0] - 2026-12-16
+No release exists. A release is a version section here plus a git tag, and it is cut only when
+`odemux unmet` prints an empty list (save rows that analysis and three recorded attempts show out
+of reach); `odemux unmet --check`, which CI runs, fails while a version section or a version tag
+stands beside a non-empty list.
 
-Release 1: one demultiplexer channel at schematic level, with its benches over corners and
-mismatch, and the first milestone on the rows (`docs/milestone-1.md`: every limit confirmed, none
-changed). The unmet list is empty. From this release on, a binding miss fails CI.
+## Unreleased
+
+- The brief as a ledger (issue 13): `spec/brief.yaml` holds the brief as data, one entry per row,
+  cell, view, bench and fault, each with the tests and committed files that show it once built.
+  `odemux unmet` prints ONE list (every figure not yet met and every entry not yet built, grouped,
+  counted on its last line); CI prints it. Loading the spec holds each row the brief names to the
+  brief's own figure (direction, limit, unit, kind); `odemux unmet --check` holds every row to the
+  figure it was first committed with, checks that each evidence test is collected and each
+  evidence file tracked, and refuses a release while the list holds an entry. The limit-change
+  allowance (`original`/`change`) is gone: a limit never changes. An unmet row may carry three
+  recorded attempts and an analysis (out of reach), the only entry that may stand at a release.
+  0.1.0 is withdrawn: it was cut while most of the brief was not built.
+
+### Milestone 1 (schematic channel), not a release
+
+Cut on 2026-12-16 as 0.1.0 and withdrawn: the channel's layout, the subsystem of release 3 and the
+options were not built (`odemux unmet` lists them). What milestone 1 holds: one demultiplexer
+channel at schematic level, with its benches over corners and mismatch, and the rows checked
+against hand analysis (`docs/milestone-1.md`: every limit confirmed).
 
 - Channel (issue 7): `Channel` composes the published `SwitchPair` and `MillerOta` with an rppd
   difference amplifier, gain -R2/R1 = -5: every resistor a chain of one unbent rppd unit (R1 one,
@@ -17,7 +36,7 @@ changed). The unmet list is empty. From this release on, a binding miss fails CI
   `tests/cases/channel/`, bench filters, least-squares fit against a DFT of the raw outputs) with
   its crosstalk run. Planted faults: R2 at half length fails the gain rows; the slot order
   reversed fails the phase row.
-- Worst margins of release 1 (schematic; per-corner rows over the 135 corners, four-slot rows
+- Worst margins of milestone 1 (schematic; per-corner rows over the 135 corners, four-slot rows
   over the short set, offsets over the 40-run Monte Carlo):
   - channel gain 4.977 V/V (ss_bcs_3.0V_125C) against >= 4.85, and 4.993 (ff_wcs_3.6V_-40C)
     against <= 5.15; switched gain 0.99 % from ideal (ss) against 3 %; phase error 0.0003 deg
@@ -33,7 +52,7 @@ changed). The unmet list is empty. From this release on, a binding miss fails CI
   one bench header for every cell's decks; Monte Carlo decks index a chunk of one run (ngspice made
   `vector(1)` a scalar, which failed `mc ota --runs 6` as well).
 
-### Earlier work in this release (issues 2, 5, 6)
+### Earlier work in milestone 1 (issues 2, 5, 6)
 - SwitchPair: dataclass, sizing from measured KP/Vth, benches over corners, spec check, layout,
   DRC, LVS, Magic extraction per RC corner, re-simulation, LEF and datasheet (issue 2).
 - The chain as a designer meets it (issue 5): runs build into a fresh folder and replace the last

@@ -15,26 +15,50 @@ Tests:
 
     bash scripts/setup.sh && make test
 
-`scripts/setup.sh` installs `make` from Debian where it is missing, makes a virtual environment
+`scripts/setup.sh` installs `make` and `git` (the ledger check reads the history) from Debian where they are missing, makes a virtual environment
 `.venv` inside this checkout (so two checkouts never share an install; it sees the machine's Python
 packages, which bring the klayout module that comes with the kit's tools), installs the package
 with numpy, PyYAML, matplotlib (the datasheets' plots), pytest and pytest-xdist from PyPI
 into it (editable), and checks that the machine's ngspice,
 KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
-CI (`.ci/run`) runs the same set-up, prints the unmet list and runs `make test`.
+CI (`.ci/run`) runs the same set-up, prints the one list with its ledger check (`odemux unmet
+--check`, see below) and runs `make test`.
+
+## How far the product is from the brief: the ledger
+
+`spec/brief.yaml` is the brief as data: one entry for each row, cell, view, bench and fault the
+brief asks for, in groups (the brief's table of figures, release 1, release 2, release 3, planted
+faults, CI, options). A built entry names its evidence: the tests (pytest node ids) and committed
+files that show it; an entry without evidence is not built. A row entry holds the brief's own
+figure and the spec rows that carry it, and the spec does not load if one of them differs (a
+limit never changes: 55 dB stays 55 dB, 3 % stays 3 %).
+
+`odemux unmet` (`make unmet`) prints ONE list, which CI prints too: first every figure not yet met
+(`spec/unmet.yaml`, with its corner and reason; a row shown out of reach by three recorded
+attempts and an analysis is printed with its best figure), then every entry of the brief not yet
+built, by group, with how many of the group are built. Its last line counts the list
+(`N entries on the list`); it reads `0 entries on the list` only when every entry is built and
+every row met. `odemux unmet --check` (CI runs it) also checks that the ledger is honest: each
+evidence test is collected by pytest and each evidence file is tracked by git, no row has changed
+or gone since it was first committed, and no release stands while the list holds an entry; it
+exits 1 on a miss.
 
 ## Releases
 
-`v0.1.0` (release 1, see `CHANGELOG.md`): one channel at schematic level with its benches over
-corners and Monte Carlo, the input switch signed off with its layout, and the milestone on the rows
-(`docs/milestone-1.md`). Since this release a binding miss fails CI even when it is on the unmet list.
+None yet. A release is a version section in `CHANGELOG.md` plus a git tag, cut only when the list
+is empty (save rows shown out of reach). 0.1.0 was cut while most of the brief was not built and
+is withdrawn. What milestone 1 holds (`CHANGELOG.md`, `docs/milestone-1.md`): one channel at
+schematic level with its benches over the corners and the Monte Carlo, the OTA at schematic level,
+and the input switch signed off with its layout and extraction. A binding miss that is not on the
+unmet list fails CI, released or not; after a release, a listed binding miss fails too unless it
+is shown out of reach.
 
 ## Running the chain
 
 The command line is `.venv/bin/odemux` (`odemux --help` lists the commands, the choices of every
 argument and the exit codes); the Makefile wraps it. It runs inside a checkout: the spec and the
 unmet list are read from `spec/` of the checkout around the working folder (or `--spec FILE`, with
-`unmet.yaml` beside it), never from where the package is installed. Options go before or after
+`unmet.yaml` and `brief.yaml` beside it), never from where the package is installed. Options go before or after
 the command.
 
 | make | odemux | what |
@@ -74,7 +98,7 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 | code | meaning |
 |---|---|
 | 0 | done: every row met, DRC clean, LVS match, layout checks passed |
-| 1 | a miss: a spec row not on the unmet list, DRC, LVS or a layout check |
+| 1 | a miss: a spec row not on the unmet list, DRC, LVS or a layout check; for `unmet --check`, a ledger that is not honest |
 | 2 | bad input or a tool error: an argument, a params file, the spec, the kit, a tool, a folder, a busy cell |
 | 130 | interrupted (Ctrl-C or SIGTERM): every tool stopped, the partial folder kept as `.failed-<stamp>` |
 
@@ -93,7 +117,8 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 | `src/odemux/flow.py` | the chain, for any cell: size, netlists, GDS, checks, DRC, LVS, extraction, benches per view and corner, spec check, LEF, report JSON and datasheet |
 | `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
 | `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), the demultiplexer's operating point (`multiplex`), each cell's bench conditions (`operating`) and the rows; validated on load |
-| `spec/unmet.yaml` | the one list of figures not yet met (CI prints it) |
+| `spec/unmet.yaml` | the figures not yet met, the only place a miss may stand |
+| `spec/brief.yaml`, `src/odemux/ledger.py` | the brief as data and the one list `odemux unmet` prints (with the unmet figures); its checks |
 | `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 

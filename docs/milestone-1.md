@@ -4,9 +4,12 @@ One channel at schematic level on IHP SG13G2 3.3 V devices, with the load of the
 10 pF to 1.65 V) and the spec's operating point (`multiplex`: 4 channels, 1 us slots, 50 ns gap,
 12.5 kHz tone, 0.15 V per antenna). For each row: the hand figure (worst over the three short
 corners, from the sizing reports: `docs/datasheets/{switch,ota,channel}.md`), the simulated worst
-corner (135 corners of the full set unless noted), and the decision. A limit could change once, by
-a factor of 2 at most, for a written reason. **No limit changed: every row is confirmed.** From
-here the rows are fixed.
+corner (135 corners of the full set unless noted), and the decision. **Every row is confirmed.**
+A limit never changes: the brief's rows carry the brief's own figures (`spec/brief.yaml`) and ours
+the figures they were first committed with.
+
+Milestone 1 is not a release: most of the brief (the layouts of release 2, the subsystem of
+release 3, the options) is not built yet. `odemux unmet` prints what is missing, built or met.
 
 | row | limit | hand (worst short corner) | simulated worst | decision | reason |
 |---|---|---|---|---|---|
