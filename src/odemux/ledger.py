@@ -22,7 +22,7 @@ from pathlib import Path
 import yaml
 
 from odemux.errors import SetupError, SpecError
-from odemux.spec import RELEASE_HEADING, SPEC_PATH, Row, Spec, UnmetEntry, _list, _mapping, _read_yaml, _text, is_number
+from odemux.spec import RELEASE_HEADING, SPEC_PATH, Row, Spec, _list, _mapping, _read_yaml, _text, is_number
 
 ROW_GROUP = "rows"
 ENTRY_FIELDS = ("id", "group", "what")
@@ -191,15 +191,6 @@ def _hold_rows_to_brief(brief: Brief, rows: dict[str, Row], spec_file: Path) -> 
 # ---------------------------------------------------------------------------------------------
 
 
-def unmet_open(spec: Spec) -> list[UnmetEntry]:
-    """Unmet entries that stop a release: all but the rows shown out of reach."""
-    return [e for e in spec.unmet if not e.out_of_reach]
-
-
-def list_size(spec: Spec) -> int:
-    return len(spec.unmet) + len(spec.brief.unbuilt())
-
-
 def render(spec: Spec) -> list[str]:
     """The list as CI prints it; the last line counts its entries."""
     brief = spec.brief
@@ -223,7 +214,7 @@ def render(spec: Spec) -> list[str]:
         lines.append(f"  {title} ({len(missing)} of {len(mine)} not built)")
         width = max(len(e.id) for e in missing)
         lines += [f"    {e.id:<{width}}  {e.what}" for e in missing]
-    size = list_size(spec)
+    size = len(spec.unmet) + len(unbuilt)
     lines += ["", f"{size} {'entry' if size == 1 else 'entries'} on the list"]
     return lines
 
@@ -341,7 +332,8 @@ def releases(root: Path) -> list[str]:
 
 
 def _release_problems(spec: Spec, root: Path) -> list[str]:
-    holding = len(unmet_open(spec)) + len(spec.brief.unbuilt())
+    """A release beside any entry but rows shown out of reach."""
+    holding = sum(not e.out_of_reach for e in spec.unmet) + len(spec.brief.unbuilt())
     if not holding:
         return []
     return [f"release {r} stands while the list holds {holding} entries (only rows shown out of reach may stand at a release): "
