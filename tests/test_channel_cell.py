@@ -80,8 +80,8 @@ def test_unknown_kit_is_nokit():
 
 def test_a_block_on_another_kit_is_refused():
     other = dataclasses.replace(SWITCH)
-    object.__setattr__(other, "kit_name", "sky130A")
-    with pytest.raises(ParameterError, match=r"switch\.kit_name = 'sky130A': the channel is on kit 'ihp-sg13g2'"):
+    object.__setattr__(other, "kit_name", "nokit")
+    with pytest.raises(ParameterError, match=r"switch\.kit_name = 'nokit': the channel is on kit 'ihp-sg13g2'"):
         good(switch=other)
 
 
