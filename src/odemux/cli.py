@@ -23,7 +23,8 @@ EXIT_MET, EXIT_MISS, EXIT_ERROR, EXIT_INTERRUPTED = 0, 1, 2, 130
 EPILOG = """exit codes:
   0    done: every row met, DRC clean, LVS match, layout checks passed
   1    a miss: a spec row not on the unmet list, DRC, LVS or a layout check; the run's folder is
-       kept as <target>.failed-<stamp>, the previous result, views/ and the datasheet are untouched
+       kept as <target>.failed-<stamp>, the previous result, views/ and the datasheet are untouched;
+       for `unmet --check`, a ledger that is not honest
   2    bad input or a tool error (argument, params file, spec, kit, tool, folder, a busy cell)
   130  interrupted (Ctrl-C or SIGTERM): tools stopped, the partial folder kept as .failed-<stamp>
 make keeps the code in its message ("odemux exit N"); make itself exits 2 on any failed recipe.
