@@ -290,7 +290,7 @@ def _attempt_problems(spec: Spec, root: Path) -> list[str]:
     return problems
 
 
-def first_committed_rows(root: Path) -> dict[str, tuple[str, dict]]:
+def _first_committed_rows(root: Path) -> dict[str, tuple[str, dict]]:
     """Each row ever committed in spec/odemux.yaml: (the first commit holding it, its fields there)."""
     first: dict[str, tuple[str, dict]] = {}
     commits = _git(root, "log", "--format=%H", "--reverse", "--", SPEC_PATH.as_posix()).stdout.split()
@@ -309,7 +309,7 @@ def first_committed_rows(root: Path) -> dict[str, tuple[str, dict]]:
 def _limit_problems(spec: Spec, root: Path) -> list[str]:
     """A row of ours keeps the direction, limit, unit and kind it was first committed with, and stays."""
     problems = []
-    for name, (commit, raw) in first_committed_rows(root).items():
+    for name, (commit, raw) in _first_committed_rows(root).items():
         here = f"{spec.file.name}: row {name} (first committed in {commit[:10]})"
         if name not in spec.rows:
             problems.append(f"{here} is gone: a row never goes")
@@ -323,7 +323,7 @@ def _limit_problems(spec: Spec, root: Path) -> list[str]:
     return problems
 
 
-def releases(root: Path) -> list[str]:
+def _releases(root: Path) -> list[str]:
     """Version sections of CHANGELOG.md and version tags of the checkout."""
     changelog = root / "CHANGELOG.md"
     found = [f"CHANGELOG.md section {v}" for v in RELEASE_HEADING.findall(changelog.read_text())] if changelog.is_file() else []
@@ -337,4 +337,4 @@ def _release_problems(spec: Spec, root: Path) -> list[str]:
     if not holding:
         return []
     return [f"release {r} stands while the list holds {holding} entries (only rows shown out of reach may stand at a release): "
-            "withdraw it" for r in releases(root)]
+            "withdraw it" for r in _releases(root)]
