@@ -15,6 +15,7 @@ from pathlib import Path
 import yaml
 
 from odemux import progress
+from odemux.cells.base import FAULT_KINDS
 from odemux.cells.registry import CELL_FLOWS
 from odemux.errors import OdemuxError, ParameterError
 
@@ -99,6 +100,10 @@ def build_parser() -> argparse.ArgumentParser:
     p = command("signoff", cmd_run, "the whole chain for one cell: sizing, netlists, layout, DRC, LVS, extraction, benches, spec, LEF, datasheet")
     p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not write views/<cell>/ and docs/datasheets/<cell>.md")
+    p.add_argument("--plant-fault", choices=FAULT_KINDS, metavar="KIND",
+                   help=f"for the gate tests: plant one fault, one of {{{','.join(FAULT_KINDS)}}}, in the drawn GDS before the layout "
+                        "gates (a pin-to-pin short, an opened strap, a metal box 5 nm under its spacing rule, a key device drawn "
+                        "off its schematic size); the run builds into build/<cell>-fault-<KIND> and never publishes")
     p = command("characterise", cmd_run, "the schematic part for one cell: sizing, netlists, benches at the short corners, spec, datasheet")
     p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not publish (only a cell without a layout publishes here)")
@@ -209,6 +214,8 @@ def _print_summary(report: dict) -> None:
     corners = max(len(report["corners"]), len({r["corner"] for r in report["rows"]}))
     print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {corners} corners"
           + (f"; Monte Carlo {report['mc']['runs']} runs" if "mc" in report else ""))
+    if "planted_fault" in report:
+        print(f"  planted fault {report['planted_fault']['kind']}: {report['planted_fault']['what']}")
     print(f"  {'row':<28} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
     for s in report["summary"]:
         verdict = "met" if s["pass"] else "MISSED"
@@ -234,9 +241,13 @@ def cmd_run(args) -> int:
     flow = cell_flow(args.cell)
     if args.command == "signoff" and not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
-    # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>.
+    fault = getattr(args, "plant_fault", None)
+    # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>;
+    # a run with a planted fault builds beside it and publishes nothing, whatever its gates say.
     target = args.cell if publishes(flow, args.command) else f"{args.cell}-characterise"
-    return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given))
+    if fault is not None:
+        target, args.publish = f"{args.cell}-fault-{fault}", False
+    return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given, fault))
 
 
 def cmd_corners(args) -> int:

@@ -15,6 +15,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from odemux import progress, signoff
+from odemux.signoff import faults
 from odemux.cells.base import Cell, CellFlow, Sizing
 from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
@@ -131,14 +132,41 @@ def summary(checks: list[Check], spec: Spec) -> list[dict]:
     ]
 
 
-def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, given: Cell | None = None) -> dict:
+def gate_problems(layout_problems: list[str], drc: signoff.DrcResult, lvs: signoff.LvsResult) -> list[str]:
+    """What the layout gates say: each layout-check problem, DRC's total error count with its
+    rules, and LVS's reasons; empty when the layout passes all three."""
+    problems = [f"layout: {p}" for p in layout_problems]
+    if drc.errors:
+        problems.append(f"DRC: {drc.errors} errors {drc.by_rule}")
+    if not lvs.match:
+        problems.append(f"LVS: no match: {lvs.reasons}")
+    return problems
+
+
+def _stopped(cell_name: str, mode: str, cell: Cell, kit: Kit, corners: tuple[Corner, ...], files: dict, layout_report: dict,
+             problems: list[str], out: Path) -> dict:
+    """The report of a sign-off that stopped at its layout gates: no extraction, benches or LEF."""
+    report = {"cell": cell_name, "mode": mode, "top": cell.name, "kit": kit.name, "params": params_of(cell), "files": files,
+              "corners": corner_records(corners), **layout_report, "rows": [], "summary": [],
+              "problems": [*problems, "stopped after the layout gates: no extraction, benches, spec check or LEF on a failing layout"],
+              "pass": False}
+    write_atomic(out / f"{mode}.json", json.dumps(report, indent=2) + "\n")
+    return report
+
+
+def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, given: Cell | None = None,
+             fault: str | None = None) -> dict:
     """characterise or signoff one cell into the fresh folder `out`; returns the report (also
-    written to out/<mode>.json, with the datasheet as out/datasheet.md)."""
+    written to out/<mode>.json, with the datasheet as out/datasheet.md). `fault` (sign-off of a
+    cell with a layout only) plants one of signoff.faults.FAULT_KINDS in the drawn GDS before the
+    layout gates, for the tests that show each gate catching its fault."""
     from odemux import datasheet
 
     if mode not in MODES:
         raise ParameterError(f"mode = {mode!r} is not one of {list(MODES)}")
     flow = cell_flow(cell_name)
+    if fault is not None and not (mode == "signoff" and flow.has_layout):
+        raise ParameterError(f"fault = {fault!r}: only the sign-off of a cell with a layout draws a GDS to plant it in")
     spec = current()
     kit = spec.kit()
     corners = spec.corner_set(SIGNOFF_SET)
@@ -163,24 +191,24 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     jobs = [(c, "schematic", dut_of(flow, cell)) for c in corners]
     if layout:
         files["gds"] = gds.name
+        if fault is not None:
+            layout_report["planted_fault"] = {"kind": fault, "what": faults.plant(fault, gds, cell, flow.fault_sites)}
         step("layout checks")
         layout_problems = signoff.check_layout(gds, cell.name, flow.ports)
-        problems += [f"layout: {p}" for p in layout_problems]
         step("DRC")
         drc = signoff.drc(gds, cell.name, out / "drc", kit)
-        if drc.errors:
-            problems.append(f"DRC: {drc.errors} errors {drc.by_rule}")
         step("LVS")
         lvs = signoff.lvs(gds, out / files["cdl"], cell.name, out / "lvs", kit)
-        if not lvs.match:
-            problems.append(f"LVS: no match: {lvs.reasons}")
+        layout_report.update({"layout": {"problems": layout_problems}, "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
+                              "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}})
+        problems += gate_problems(layout_problems, drc, lvs)
+        if problems:  # nothing downstream of a layout that fails its gates means anything
+            return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)
         step("extraction")
         variants = sorted({c.rc for c in corners})
         extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
         jobs += [(c, "extracted", dut_of(flow, cell, extracted[c.rc].read_text())) for c in corners]
-        layout_report = {"layout": {"problems": layout_problems}, "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
-                         "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}}
     step("benches")
     results = measure_corners(flow, kit, jobs, out / "runs", workers)
     files.update({f"plot_{name}": path for name, path in flow.plots(results, out).items()})

@@ -6,8 +6,9 @@ and no cell's fields. Sizes travel as the cell dataclass's params (cells.common.
 
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
-from typing import Protocol, runtime_checkable
+from typing import Callable, Protocol, runtime_checkable
 
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
@@ -58,6 +59,21 @@ class FiguresByRow:
         return {self.row_of.get(k, k): v for k, v in figures.items()}
 
 
+FAULT_KINDS = ("short", "open", "spacing", "missized")  # what `odemux signoff --plant-fault` plants
+
+
+@dataclass(frozen=True)
+class FaultSites:
+    """Where signoff.faults.plant breaks a cell: two pin labels to bridge, a pin label on a Metal2
+    strap to open, the metal whose spacing rule to cut, and the cell with one key device drawn off
+    its schematic size (the CDL keeps the right size, so LVS must see the difference)."""
+
+    short: tuple[str, str]
+    open: str
+    missized: Callable[["Cell"], "Cell"]
+    spacing_layer: str = "Metal1"
+
+
 @runtime_checkable
 class CellFlow(Protocol):
     name: str  # the cell's name in the spec and on the command line
@@ -69,6 +85,7 @@ class CellFlow(Protocol):
     characterise_sets: tuple[str, ...]  # corner sets run besides the short set (schematic), e.g. ("full",)
     monte_carlo_rows: tuple[str, ...]  # rows measured by monte_carlo(), not per corner; () for none
     signoff_set_rows: tuple[str, ...]  # rows measured at the sign-off (short) set only, e.g. a long transient
+    fault_sites: FaultSites | None  # where --plant-fault breaks a cell's layout (signoff/faults.py); None without a layout
 
     def bench_netlist(self, cell: Cell) -> str:
         """What the benches include as the DUT's netlist: the cell's spice, and any variant its benches use."""
@@ -118,12 +135,13 @@ class CellFlow(Protocol):
 
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
-    no rows kept to the sign-off set, no bench conditions, the plain netlist, no extra report keys
+    no rows kept to the sign-off set, no fault sites (no layout), no bench conditions, the plain netlist, no extra report keys
     or datasheet section, no plots."""
 
     characterise_sets: tuple[str, ...] = ()
     monte_carlo_rows: tuple[str, ...] = ()
     signoff_set_rows: tuple[str, ...] = ()
+    fault_sites = None
 
     def bench_netlist(self, cell: Cell) -> str:
         return cell.spice()

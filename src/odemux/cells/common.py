@@ -257,3 +257,21 @@ def crosscheck(quantity: str, unit: str, at: str, bench: float, independent: flo
     gap = abs(independent / bench - 1) if relative else abs(independent - bench)
     return {"quantity": quantity, "unit": unit, "at": at, "bench": bench, "independent": independent,
             "tolerance": f"{tolerance * 100:g}%" if relative else f"{tolerance:g} {unit}", "agree": bool(gap <= tolerance)}
+
+
+def unity_gain_by_interpolation(freq, gain) -> tuple[float, float]:
+    """A loop's 0 dB crossing and phase margin found a second way, for the cross-checks: numpy's
+    linear interpolation of log f against |T| in dB over the sweep up to the first point below
+    0 dB, and of the unwrapped phase at that frequency. It shares no code with the benches'
+    crossing finder (cells/ota/benches.py Loop.crossing) so a fault in one shows against the other."""
+    import numpy as np
+
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    mag_db = 20 * np.log10(np.abs(gain))
+    first_below = int(np.argmax(mag_db < 0))
+    if mag_db[first_below] >= 0 or first_below == 0:
+        raise ParameterError("the loop gain does not cross 0 dB inside the sweep")
+    span = slice(first_below - 1, first_below + 1)
+    log_fc = float(np.interp(0.0, mag_db[span][::-1], np.log10(freq[span])[::-1]))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return 10**log_fc, 180.0 + float(np.interp(log_fc, np.log10(freq), phase))

@@ -1,4 +1,6 @@
-"""Fault injectors for sign-off tests: read a finished GDS, break it on purpose, write a new GDS.
+"""Fault injectors: read a finished GDS, break it on purpose, write a new GDS. `plant()` is what
+`odemux signoff CELL --plant-fault KIND` runs on the drawn GDS before the layout gates, so a test
+can show each gate catching its fault on the path a user runs.
 
 - `short_nets(gds, out, a, b)`: a metal bridge between the pin shapes labelled `a` and `b`.
 - `open_net(gds, out, net)`: remove the Via1 column of one strip under the pin shape of `net`,
@@ -7,23 +9,49 @@
   outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
 - `metal_width(gds, out, layer, width_um)`: a lone metal line `width_um` wide beside the cell.
 
+- `plant(kind, gds, cell, sites)`: one of FAULT_KINDS at the places the cell's flow names (FaultSites).
+
 All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
 module, and write `out` atomically.
 """
 
 from __future__ import annotations
 
+import dataclasses
 import os
 import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from odemux.cells.base import FAULT_KINDS, FaultSites
 from odemux.errors import ParameterError
 from odemux.kit import tech
 from odemux.tools import require_file
 
 BRIDGE_W_NM = 300
+SPACING_CUT_NM = 5  # the planted spacing fault sits this far under its rule
+SPACING_RULES_NM = {"Metal1": tech.M1_B, "Metal2": tech.M2_B}
+
+
+def plant(kind: str, gds: Path, cell, sites: FaultSites) -> str:
+    """Break the drawn `gds` of `cell` in place with one fault of `kind`; returns what was done."""
+    if kind not in FAULT_KINDS:
+        raise ParameterError(f"fault = {kind!r}: not one of {list(FAULT_KINDS)}")
+    if kind == "short":
+        short_nets(gds, gds, *sites.short, top=cell.name)
+        return f"pins {sites.short[0]} and {sites.short[1]} bridged on their metal"
+    if kind == "open":
+        open_net(gds, gds, sites.open, top=cell.name)
+        return f"the first Via1 column under the {sites.open} strap removed"
+    if kind == "spacing":
+        space = SPACING_RULES_NM[sites.spacing_layer] - SPACING_CUT_NM
+        metal_spacing(gds, gds, sites.spacing_layer, space / 1000, top=cell.name)
+        return f"a {sites.spacing_layer} box {space} nm from the cell's {sites.spacing_layer}, {SPACING_CUT_NM} nm under the rule"
+    wrong = sites.missized(cell)
+    changed = [f.name for f in dataclasses.fields(cell) if f.compare and getattr(wrong, f.name) != getattr(cell, f.name)]
+    wrong.write_gds(gds)
+    return f"drawn with {', '.join(f'{name} = {getattr(wrong, name)}' for name in changed)} against the schematic's"
 
 
 def _load(gds: Path, top: str | None) -> tuple[db.Layout, db.Cell]:

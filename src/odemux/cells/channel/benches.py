@@ -20,6 +20,7 @@ from odemux.cells.ota.benches import Loop
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut, bench_header, bench_template, fill, run_deck
+from odemux.sim.pool import parallel_map
 from odemux.spec import Multiplex, current
 from odemux.tools import write_atomic
 
@@ -31,6 +32,7 @@ AC_FREQ = 1e3  # Hz: closed-loop gain and PSRR
 AC_SWEEP = {"points_per_decade": 50, "f_start": 10, "f_stop": 1e9}
 TF_HALF = 0.05  # V of Vdp either side (vd = +-0.1 V, out +-0.5 V): inside the swing at every corner
 MC_HALF, MC_STEP = 0.005, 1e-5  # V of Vdp: wider than any Monte Carlo offset, 20 uV of vd per point
+MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
 # The four-slot bench
 SETTLE_PERIODS, FIT_PERIODS = 1, 2  # tone periods: start-up, then the fit window
 TSTEP = 5e-9  # s: the output grid; the enables' edges are TSTEP long
@@ -171,6 +173,28 @@ def monte_carlo_levels(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, bench:
     result = run_deck(mc_deck(bench, dut, corner, kit, first, runs, seed), run_dir, kit, {DUT_FILE: dut.netlist})
     keys = ("on", "off") if bench == "mc_op" else ("null",)
     return {key: np.array([result[f"{key}_{k}"] for k in range(runs)]) for key in keys}
+
+
+def _mc_chunk(job) -> dict[str, np.ndarray]:
+    dut, corner, kit, run_dir, bench, first, count, seed = job
+    return monte_carlo_levels(dut, corner, kit, run_dir, bench, first, count, seed)
+
+
+def monte_carlo_figures(dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
+    """Input-referred offsets (mV) per run from the operating point, (v(out) - vref) / -G, and from
+    the DC transfer's null; the off level (mV) per run; their statistics."""
+    g = gain(operating())
+    chunks = [(first, min(MC_CHUNK, runs - first)) for first in range(0, runs, MC_CHUNK)]
+    jobs = [(dut, corner, kit, run_root / f"{bench}_{first:04d}", bench, first, count, seed) for bench in MC_DECKS for first, count in chunks]
+    parts = parallel_map(_mc_chunk, jobs, workers, "Monte Carlo")
+    joined = {key: np.concatenate([p[key] for p in parts if key in p]) for key in ("on", "off", "null")}
+    offsets = joined["on"] / -g * 1e3
+    null = -joined["null"] * 1e3
+    off = joined["off"] * 1e3
+    sigma = float(np.std(offsets, ddof=1))
+    return {"runs": runs, "seed": seed, "mean": float(np.mean(offsets)), "sigma": sigma, "three_sigma": 3 * sigma, "unit": "mV",
+            "offsets": offsets.round(5).tolist(), "null_offsets": null.round(5).tolist(),
+            "off_mean": float(np.mean(off)), "off_sigma": float(np.std(off, ddof=1)), "off_levels": off.round(5).tolist()}
 
 
 # ---------------------------------------------------------------------------------------------

@@ -12,14 +12,12 @@ from odemux.cells.base import FlowDefaults
 from odemux.cells.channel import benches
 from odemux.cells.channel.cell import PINS, TOP, Channel
 from odemux.cells.channel.sizing import ChannelSizing, size_channel
-from odemux.cells.common import crosscheck
+from odemux.cells.common import crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota.cell import BIAS_SENSE
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
-from odemux.sim.pool import parallel_map
 from odemux.spec import current
 
-MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
 OFFSET_ROW = "channel.offset_3sigma"
 FOUR_SLOT_ROWS = ("channel.phase_error", "channel.switched_gain_error", "channel.crosstalk")
 PSRR_POS, PSRR_NEG = "PSRR+ at 1 kHz (dB)", "PSRR- at 1 kHz (dB)"
@@ -86,13 +84,7 @@ class ChannelFlow(FlowDefaults):
         probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
         off = benches.off_level(dut, corner, kit, run_dir / "off_dc")
         crossover, pm = probe.crossing()
-        rows = {
-            "channel.gain_low": on["gain"],
-            "channel.gain_high": on["gain"],
-            "channel.phase_margin": pm,
-            "channel.off_level": abs(off) * 1e3,
-            "channel.supply_current": on["supply_current"] * 1e3,
-        }
+        rows = per_corner_rows(on, pm, off)
         figures = {PSRR_POS: on["psrr_pos"], PSRR_NEG: on["psrr_neg"], CROSSOVER: crossover / 1e6}
         result = {"rows": rows, "figures": figures, "crosschecks": []}
         if crosschecks:
@@ -108,13 +100,14 @@ class ChannelFlow(FlowDefaults):
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
         loop, psrr = benches.open_loop(dut, corner, kit, run_dir / "loop_ol")
         off_tran = benches.off_transient(dut, corner, kit, run_dir / "off_tran")
-        crossover_ol, pm_ol = loop.crossing()
+        crossover_ol, pm_ol = unity_gain_by_interpolation(loop.freq, loop.gain)
         return [
             crosscheck("gain", "V/V", "AC 1 kHz / DC slope", on["gain"], abs(tf["slope"]), GAIN_AGREEMENT, relative=True),
             crosscheck("gain sense", "deg", "AC phase at 1 kHz / DC slope (180 when falling)", abs(on["gain_phase"]),
                        180.0 if tf["slope"] < 0 else 0.0, 2.0),
-            crosscheck("phase_margin", "deg", "probe / choke-broken loop", pm, pm_ol, 2.0),
-            crosscheck("loop crossover", "MHz", "probe / choke-broken loop", crossover / 1e6, crossover_ol / 1e6, 0.03, relative=True),
+            crosscheck("phase_margin", "deg", "probe / choke-broken loop, interpolated apart", pm, pm_ol, 2.0),
+            crosscheck("loop crossover", "MHz", "probe / choke-broken loop, interpolated apart", crossover / 1e6, crossover_ol / 1e6, 0.03,
+                       relative=True),
             crosscheck("psrr_pos", "dB", "closed loop / |1 + T| over the open-loop supply gain", on["psrr_pos"], psrr["psrr_pos"], 1.0),
             crosscheck("psrr_neg", "dB", "closed loop / |1 + T| over the open-loop supply gain", on["psrr_neg"], psrr["psrr_neg"], 1.0),
             crosscheck("supply current", "mA", "operating point / DC transfer at zero input", on["supply_current"] * 1e3,
@@ -129,25 +122,13 @@ class ChannelFlow(FlowDefaults):
     def _four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, result: dict, crosschecks: bool) -> None:
         """The four-slot rows: phase error, switched gain and crosstalk, with the per-channel table."""
         mux = current().multiplex
-        g = benches.gain(benches.operating())
         run = benches.run_four_slot(dut, corner, kit, run_dir / "four_slot")
         rec = benches.recovered(run, mux)
         errors = benches.phase_errors(rec["phase"], mux)
-        ideal = g * mux.on_time / mux.frame
-        ratio = rec["amplitude"] / mux.amplitude / ideal
+        ideal = ideal_switched_gain(mux)
         talk = benches.run_four_slot(dut, corner, kit, run_dir / "crosstalk", tones_on=(benches.CROSSTALK_ANTENNA,))
         rec_talk = benches.recovered(talk, mux)
-        others = [c for c in range(mux.channels) if c != benches.CROSSTALK_ANTENNA]
-        k = benches.CROSSTALK_ANTENNA
-
-        def crosstalk_db(amplitude: np.ndarray) -> float:
-            return float(20 * np.log10(max(amplitude[others]) / amplitude[k]))
-
-        result["rows"].update({
-            "channel.phase_error": float(np.max(np.abs(errors))),
-            "channel.switched_gain_error": float(np.max(np.abs(ratio - 1)) * 100),
-            "channel.crosstalk": crosstalk_db(rec_talk["amplitude"]),
-        })
+        result["rows"].update(four_slot_rows(rec["phase"], rec["amplitude"], rec_talk["amplitude"], mux))
         result["figures"][BALANCE] = float((rec["amplitude"].max() / rec["amplitude"].min() - 1) * 100)
         result["phase"] = [{"channel": c, "phase": float(rec["phase"][c]), "error": float(errors[c]), "amplitude": float(rec["amplitude"][c]),
                             "switched_gain": float(rec["amplitude"][c] / mux.amplitude)} for c in range(mux.channels)]
@@ -167,7 +148,7 @@ class ChannelFlow(FlowDefaults):
                               float(rec["amplitude_dft"][c] / mux.amplitude), AMPLITUDE_AGREEMENT, relative=True) for c in range(mux.channels)]
         balance_dft = float((rec["amplitude_dft"].max() / rec["amplitude_dft"].min() - 1) * 100)
         checks.append(crosscheck("amplitude balance", "%", "filtered least squares / raw DFT", result["figures"][BALANCE], balance_dft, 0.1))
-        checks.append(crosstalk_crosscheck(crosstalk_db(rec_talk["amplitude"]), crosstalk_db(rec_talk["amplitude_dft"])))
+        checks.append(crosstalk_crosscheck(result["rows"]["channel.crosstalk"], crosstalk_db(rec_talk["amplitude_dft"], benches.CROSSTALK_ANTENNA)))
         result["crosschecks"] += checks
 
     # ---- Monte Carlo ---------------------------------------------------------------------
@@ -176,7 +157,7 @@ class ChannelFlow(FlowDefaults):
     def monte_carlo(self, dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
         """Input-referred offsets of `runs` runs two ways (operating point, DC transfer null), and
         the off level's spread: the row is 3 sigma of the operating point's offsets."""
-        mc = monte_carlo_figures(dut, corner, kit, run_root, runs, seed, workers)
+        mc = benches.monte_carlo_figures(dut, corner, kit, run_root, runs, seed, workers)
         on, null = np.array(mc["offsets"]), np.array(mc["null_offsets"])
         worst = int(np.argmax(np.abs(on - null)))
         return {
@@ -226,34 +207,47 @@ class ChannelFlow(FlowDefaults):
         return benches.write_cases(folder, dut, corners, current().kit())
 
 
+def per_corner_rows(on: dict[str, float], pm: float, off: float) -> dict[str, float]:
+    """The per-corner rows from the benches' figures: the closed-loop gain (both gain rows), the
+    phase margin, the off level as a distance from vref whatever its sign (mV), the current (mA)."""
+    return {
+        "channel.gain_low": on["gain"],
+        "channel.gain_high": on["gain"],
+        "channel.phase_margin": pm,
+        "channel.off_level": abs(off) * 1e3,
+        "channel.supply_current": on["supply_current"] * 1e3,
+    }
+
+
+def ideal_switched_gain(mux) -> float:
+    """What a perfect channel recovers of each antenna: the gain times its share of the frame."""
+    return benches.gain(benches.operating()) * mux.on_time / mux.frame
+
+
+def crosstalk_db(amplitude: np.ndarray, talker: int) -> float:
+    """The largest tone any other channel recovers, relative to the talking antenna's own (dB)."""
+    others = np.delete(np.asarray(amplitude), talker)
+    return float(20 * np.log10(others.max() / amplitude[talker]))
+
+
+def four_slot_rows(phase: np.ndarray, amplitude: np.ndarray, talk_amplitude: np.ndarray, mux) -> dict[str, float]:
+    """The four-slot rows, each the worst channel: the largest phase error, the largest switched-gain
+    error against the ideal (%), and the crosstalk with only antenna CROSSTALK_ANTENNA's tone on."""
+    errors = benches.phase_errors(phase, mux)
+    ratio = np.asarray(amplitude) / mux.amplitude / ideal_switched_gain(mux)
+    return {
+        "channel.phase_error": float(np.max(np.abs(errors))),
+        "channel.switched_gain_error": float(np.max(np.abs(ratio - 1)) * 100),
+        "channel.crosstalk": crosstalk_db(talk_amplitude, benches.CROSSTALK_ANTENNA),
+    }
+
+
 def crosstalk_crosscheck(fit_db: float, dft_db: float) -> dict:
     """Crosstalk two ways; far below its limit both read the transient's numerical floor, where
     only the verdict matters."""
     return {"quantity": "crosstalk", "unit": "dB", "at": "filtered least squares / raw DFT", "bench": fit_db, "independent": dft_db,
             "tolerance": f"{CROSSTALK_AGREEMENT_DB:g} dB, or both below {CROSSTALK_FLOOR_DB:g} dB (the transient's floor)",
             "agree": bool(abs(fit_db - dft_db) <= CROSSTALK_AGREEMENT_DB or max(fit_db, dft_db) < CROSSTALK_FLOOR_DB)}
-
-
-def _mc_chunk(job) -> dict[str, np.ndarray]:
-    dut, corner, kit, run_dir, bench, first, count, seed = job
-    return benches.monte_carlo_levels(dut, corner, kit, run_dir, bench, first, count, seed)
-
-
-def monte_carlo_figures(dut: Dut, corner: Corner, kit: Kit, run_root: Path, runs: int, seed: int, workers: int | None) -> dict:
-    """Input-referred offsets (mV) per run from the operating point, (v(out) - vref) / -G, and from
-    the DC transfer's null; the off level (mV) per run; their statistics."""
-    g = benches.gain(benches.operating())
-    chunks = [(first, min(MC_CHUNK, runs - first)) for first in range(0, runs, MC_CHUNK)]
-    jobs = [(dut, corner, kit, run_root / f"{bench}_{first:04d}", bench, first, count, seed) for bench in benches.MC_DECKS for first, count in chunks]
-    parts = parallel_map(_mc_chunk, jobs, workers, "Monte Carlo")
-    joined = {key: np.concatenate([p[key] for p in parts if key in p]) for key in ("on", "off", "null")}
-    offsets = joined["on"] / -g * 1e3
-    null = -joined["null"] * 1e3
-    off = joined["off"] * 1e3
-    sigma = float(np.std(offsets, ddof=1))
-    return {"runs": runs, "seed": seed, "mean": float(np.mean(offsets)), "sigma": sigma, "three_sigma": 3 * sigma, "unit": "mV",
-            "offsets": offsets.round(5).tolist(), "null_offsets": null.round(5).tolist(),
-            "off_mean": float(np.mean(off)), "off_sigma": float(np.std(off, ddof=1)), "off_levels": off.round(5).tolist()}
 
 
 FLOW = ChannelFlow()

@@ -42,6 +42,7 @@ from odemux.cells.switch.cell import SwitchPair
 from odemux.cells.switch.sizing import Triode, characterize
 from odemux.errors import ParameterError, SpecError
 from odemux.kit import Corner, Kit
+from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, current
 
@@ -154,19 +155,18 @@ def _characterise(job: tuple[Kit, Corner, Channel | None, float, Path]) -> Corne
 
 
 def _simulate(job: tuple[Kit, Corner, Channel, Path]) -> dict[str, float]:
-    """The sizing's own check: the per-corner benches behind each hand figure and a Monte Carlo at this corner."""
-    from odemux.cells.channel.flow import CROSSOVER, FLOW, monte_carlo_figures
-    from odemux.flow import dut_of
-
+    """The sizing's own check, read straight from the per-corner benches behind each hand figure
+    (not from the chain's measure, which this check must stay independent of), and a Monte Carlo
+    at this corner."""
     kit, corner, cell, root = job
-    dut = dut_of(FLOW, cell)
-    measured = FLOW.measure(dut, corner, kit, root, crosschecks=False, signoff_set=False)
+    dut = Dut(cell.name, cell.spice() + cell.loop_spice(), {"ibias": cell.ota.ibias})
+    on = benches.on_state(dut, corner, kit, root / "on_ac")
+    crossover, phase_margin = benches.loop_gain(dut, corner, kit, root / "probe").crossing()
+    off = benches.off_level(dut, corner, kit, root / "off_dc")
     spec = current()
-    mc = monte_carlo_figures(dut, corner, kit, root / "mc", spec.monte_carlo.runs, spec.monte_carlo.seed, workers=1)
-    figures = measured["figures"]
-    return {"gain": measured["rows"]["channel.gain_low"], "phase_margin": measured["rows"]["channel.phase_margin"],
-            "crossover": figures[CROSSOVER], "offset_sigma": mc["sigma"], "off_level": measured["rows"]["channel.off_level"],
-            "off_sigma": mc["off_sigma"], "current": measured["rows"]["channel.supply_current"]}
+    mc = benches.monte_carlo_figures(dut, corner, kit, root / "mc", spec.monte_carlo.runs, spec.monte_carlo.seed, workers=1)
+    return {"gain": on["gain"], "phase_margin": phase_margin, "crossover": crossover / 1e6, "offset_sigma": mc["sigma"],
+            "off_level": abs(off) * 1e3, "off_sigma": mc["off_sigma"], "current": on["supply_current"] * 1e3}
 
 
 @dataclass

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from odemux.cells.base import FlowDefaults
-from odemux.cells.common import crosscheck
+from odemux.cells.common import crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota import benches
 from odemux.cells.ota.cell import BIAS_SENSE, PINS, TOP, MillerOta
 from odemux.cells.ota.sizing import IBIAS, OtaSizing, size_ota
@@ -60,8 +60,8 @@ class OtaFlow(FlowDefaults):
         swing = benches.swing(dut, corner, kit, run_dir / "swing_dc")
         off = benches.off_gain(dut, corner, kit, run_dir / "off_ac")
         ps = benches.psrr(dut, corner, kit, run_dir / "psrr")
-        gbw, pm_ol = ol.crossing()
-        crossover, pm = probe.crossing()
+        gbw, _ = ol.crossing()
+        _, pm = probe.crossing()
         rows = {
             "ota.dc_gain": ol.dc_gain_db,
             "ota.gbw": gbw / 1e6,
@@ -82,11 +82,12 @@ class OtaFlow(FlowDefaults):
         step = benches.step_response(dut, corner, kit, run_dir / "step")
         thd = benches.thd(dut, corner, kit, run_dir / "thd")
         op = benches.operating()
-        swing_met = min(swing.positive, swing.negative) >= 1.0
+        crossover_probe, _ = unity_gain_by_interpolation(probe.freq, probe.gain)
+        _, pm_ol = unity_gain_by_interpolation(ol.freq, ol.gain)
         result["crosschecks"] = [
             crosscheck("dc_gain", "dB", "AC 1 Hz / DC slope", rows["ota.dc_gain"], tf["gain_db"], 1.0),
-            crosscheck("gbw", "MHz", "open loop / probe", rows["ota.gbw"], crossover / 1e6, 0.03, relative=True),
-            crosscheck("phase_margin", "deg", "probe / open loop", pm, pm_ol, 2.0),
+            crosscheck("gbw", "MHz", "open loop / probe, interpolated apart", rows["ota.gbw"], crossover_probe / 1e6, 0.03, relative=True),
+            crosscheck("phase_margin", "deg", "probe / open loop, interpolated apart", pm, pm_ol, 2.0),
             crosscheck("phase_margin", "deg", f"probe / {benches.STEP * 1e3:g} mV step overshoot {step['overshoot']:.2%}", pm, step["pm_estimate"], 8.0),
             crosscheck("offset", "mV", "follower / open-loop crossing", (ps["v_out"] - op["vcm"]) * 1e3, tf["offset"] * 1e3, 0.02),
             crosscheck("off_gain", "dB", "AC 1 Hz / DC slope, both with R2 loading out", off["gain_db"], off_dc, 1.0),
@@ -94,10 +95,7 @@ class OtaFlow(FlowDefaults):
             crosscheck("psrr_neg", "dB", "follower / open-loop gains", ps["psrr_neg"], ps_ol["psrr_neg"], 1.0),
             crosscheck("supply current", "uA", "follower / difference amplifier at zero input", ps["supply_current"] * 1e6,
                        swing.supply_current * 1e6, 0.01, relative=True),
-            {"quantity": "swing", "unit": "V / dBc", "at": f"worse swing / THD of a {benches.THD_OUT_AMP:g} V sine at 1 kHz",
-             "bench": min(swing.positive, swing.negative), "independent": thd,
-             "tolerance": f"THD < {benches.THD_LIMIT_DBC:g} dBc where the swing rows are met",
-             "agree": bool(thd < benches.THD_LIMIT_DBC) if swing_met else True},
+            swing_thd_crosscheck(swing.positive, swing.negative, thd),
         ]
         f = ol.freq
         keep = np.unique(np.round(np.linspace(0, len(f) - 1, 120)).astype(int))
@@ -138,6 +136,20 @@ class OtaFlow(FlowDefaults):
         from odemux.spec import current
 
         return benches.write_cases(folder, TOP, {"ibias": IBIAS}, corners, current().kit())
+
+
+def swing_thd_crosscheck(positive: float, negative: float, thd_dbc: float) -> dict:
+    """The swing rows against distortion: where both swing rows are met (their spec limits), a
+    THD_OUT_AMP sine at the output must stay below THD_LIMIT_DBC; where one is missed the row
+    itself fails, and the THD is reported without a verdict of its own."""
+    from odemux.spec import current
+
+    table = current().rows_for("ota")
+    met = table["ota.swing_pos"].passes(positive) and table["ota.swing_neg"].passes(negative)
+    return {"quantity": "swing", "unit": "V / dBc", "at": f"worse swing / THD of a {benches.THD_OUT_AMP:g} V sine at 1 kHz",
+            "bench": min(positive, negative), "independent": thd_dbc,
+            "tolerance": f"THD < {benches.THD_LIMIT_DBC:g} dBc where the swing rows are met",
+            "agree": bool(thd_dbc < benches.THD_LIMIT_DBC) if met else True}
 
 
 def _mc_chunk(job) -> np.ndarray:

@@ -403,19 +403,19 @@ class OtaSizing(FiguresByRow):
 
 
 def _simulate(job: tuple[Kit, Corner, MillerOta, Path]) -> dict[str, float]:
-    """The sizing's own check: the benches behind each hand figure, and a 40-run offset Monte Carlo."""
-    from odemux.cells.ota.flow import FLOW, SUPPLY_CURRENT as FLOW_SUPPLY_CURRENT
-
+    """The sizing's own check, read straight from the benches behind each hand figure (not from
+    the chain's measure, which this check must stay independent of), and a 40-run offset Monte Carlo."""
     kit, corner, cell, root = job
-    dut = Dut(cell.name, cell.spice(), FLOW.bench_conditions(cell))
-    measured = FLOW.measure(dut, corner, kit, root, crosschecks=False)
-    rows = measured["rows"]
+    dut = Dut(cell.name, cell.spice(), {"ibias": cell.ibias})
+    ol = benches.open_loop(dut, corner, kit, root / "ol_ac")
+    _, phase_margin = benches.loop_gain(dut, corner, kit, root / "probe").crossing()
+    swing = benches.swing(dut, corner, kit, root / "swing_dc")
+    off = benches.off_gain(dut, corner, kit, root / "off_ac")
     spec = current()
     offsets = benches.monte_carlo_offsets(dut, corner, kit, root / "mc", "follower", 0, spec.monte_carlo.runs, spec.monte_carlo.seed)
-    out = {sym: rows[row] for sym, row in ROW_OF.items()}
-    out["offset_sigma"] = float(np.std(offsets, ddof=1) * 1e3)
-    out["current"] = measured["figures"][FLOW_SUPPLY_CURRENT]
-    return out
+    return {"dc_gain": ol.dc_gain_db, "gbw": ol.crossing()[0] / 1e6, "phase_margin": phase_margin, "swing_pos": swing.positive,
+            "swing_neg": swing.negative, "off_gain": off["gain_db"], "offset_sigma": float(np.std(offsets, ddof=1) * 1e3),
+            "current": swing.supply_current * 1e6}
 
 
 def size_ota(run_root: Path, workers: int | None = None, given: MillerOta | None = None) -> OtaSizing:
