@@ -65,8 +65,9 @@ def test_a_cell_without_layout_is_characterised_and_published(checkout, capsys):
     assert {r["view"] for r in report["rows"]} == {"schematic"} and len(report["rows"]) == 3
     for r in report["rows"]:  # equal rppd segments: one half, whatever the resistor corner
         assert abs(r["value"] - 0.5) < 1e-3
-    for x in report["crosschecks"]:
-        assert abs(x["independent"] - x["bench"]) < 1e-6
+    # one DC / AC ratio check per corner of the short set, each agreeing
+    assert len(report["crosschecks"]) == 3 and {x["quantity"] for x in report["crosschecks"]} == {"ratio"}
+    assert all(x["agree"] for x in report["crosschecks"])
     published = sorted(str(p.relative_to(root)) for p in (root / "docs").rglob("*.md")) + sorted(
         str(p.relative_to(root)) for p in (root / "views").rglob("*") if p.is_file())
     assert published == ["docs/datasheets/divider.md", "views/divider/toy_divider.cdl", "views/divider/toy_divider.params.yaml",

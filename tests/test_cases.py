@@ -30,7 +30,9 @@ def test_committed_cases_are_current(cell, count, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_deck_runs_one_thread_at_its_corner(corner):
     c = current().corner(corner)
-    for deck in (CASES / corner).glob("*.cir"):
+    decks = sorted((CASES / corner).glob("*.cir"))
+    assert len(decks) == 4  # ron_dc, ron_ac, iso_ac, iso_tran
+    for deck in decks:
         text = deck.read_text()
         assert ".option num_threads=1" in text
         assert f".lib cornerMOShv.lib {c.mos}" in text and f".temp {c.temp:g}" in text
@@ -80,7 +82,9 @@ def test_ota_decks_carry_the_operating_conditions(corner):
     """Load 10k || 10p to a fixed 1.65 V at every supply, sources and bias sink to true ground,
     the corner's three library sections, one thread."""
     c = current().corner(corner)
-    for deck in (OTA_CASES / corner).glob("*.cir"):
+    decks = sorted((OTA_CASES / corner).glob("*.cir"))
+    assert len(decks) == 10 + 2 * (corner == current().monte_carlo.corner.name)  # the benches, and both Monte Carlo ways
+    for deck in decks:
         text = assert_bench_header(deck, c)
         for line in ("Ibias ibias 0 DC 2e-05", "Vref ref 0 DC 1.65", "RL out ref 10000", "CL out ref 1e-11", "Xdut inp inn out vdd vss ibias odemux_ota"):
             assert f"\n{line}\n" in text, (deck.name, line)
@@ -101,7 +105,9 @@ def test_channel_decks_carry_the_operating_conditions(corner):
     """The corner's library sections, one thread, supplies from true ground, vref 1.65 V, the
     bias sink and the load 10k || 10p to vref on every channel; the switch on or off as named."""
     c = current().corner(corner)
-    for deck in (CHANNEL_CASES / corner).glob("*.cir"):
+    decks = sorted((CHANNEL_CASES / corner).glob("*.cir"))
+    assert len(decks) == 7 + 2 * (corner == current().monte_carlo.corner.name)  # six benches, the four-slot, two Monte Carlo decks
+    for deck in decks:
         text = assert_bench_header(deck, c)
         assert "\nVref vref 0 DC 1.65\n" in text, deck.name
         loads = re.findall(r"^RL(\d?) (out\d?) vref 10000$", text, re.M)

@@ -236,6 +236,7 @@ def test_stimulus_holds_each_antenna_in_its_slot():
     text = benches.pwl_stimulus(MUX, op, (0, 1, 2, 3))
     words = re.findall(r"([\d.]+)u ([\d.]+)", text.split("Vmux_n")[0])
     points = [(float(t) * 1e-6, float(v)) for t, v in words]
+    assert len(points) > 200
     for t, v in points[1:200]:
         slot = int(t / MUX.slot)
         k = slot % MUX.channels

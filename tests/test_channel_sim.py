@@ -6,7 +6,7 @@ report and the datasheet. These tests read that run, and plant the issue's two f
 from __future__ import annotations
 
 import json
-import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +15,7 @@ import yaml
 
 from odemux.cells.channel import benches
 from odemux.cells.channel.cell import Channel
-from odemux.cells.channel.flow import FLOW
+from odemux.cells.channel.flow import FLOW, PHASE_AGREEMENT_DEG
 from odemux.cells.common import from_params, params_of
 from odemux.cli import main
 from odemux.flow import check_rows, dut_of
@@ -56,7 +56,7 @@ def test_every_row_met_where_the_issue_runs_it(run):
         assert {r["corner"] for r in got} == short and all(r["pass"] for r in got), row
     (offset,) = [r for r in report["rows"] if r["row"] == "channel.offset_3sigma"]
     assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
-    assert math.isclose(offset["value"], report["mc"]["three_sigma"])
+    assert offset["value"] == pytest.approx(3 * np.std(report["mc"]["offsets"], ddof=1), rel=1e-4)
 
 
 def test_report_has_the_keys_of_the_issue(run):
@@ -65,13 +65,13 @@ def test_report_has_the_keys_of_the_issue(run):
     assert report["top"] == "odemux_channel" and report["pins"] == ["inp", "inn", "en", "en_b", "vref", "out", "vdd", "vss", "ibias"]
     assert (folder / report["spice"]).read_text().startswith("* odemux_switch")
     assert report["operating_point"]["tone"] == 12.5e3 and report["operating_point"]["slot"] == pytest.approx(1e-6)
+    assert set(report["phase"]) == {c.name for c in current().corner_set(SIGNOFF_SET)}
     for corner, table in report["phase"].items():
-        assert corner in {c.name for c in current().corner_set(SIGNOFF_SET)}
         assert [c["channel"] for c in table["channels"]] == [0, 1, 2, 3]
-        assert table["channels"][0]["error"] == 0
         for ch in table["channels"]:
-            assert abs(ch["error"]) < 5 and abs(ch["switched_gain"] / table["ideal_switched_gain"] - 1) < 0.03
-            assert ch["phase"] == pytest.approx(table["channels"][0]["phase"] + 30 * ch["channel"], abs=5)
+            # hand analysis: no phase error, and each channel the gain times its share of the frame
+            assert abs(ch["error"]) < PHASE_AGREEMENT_DEG
+            assert ch["switched_gain"] == pytest.approx(report["sizing"]["hand"][corner]["switched_gain"], rel=0.01)
 
 
 def test_the_blocks_are_the_published_ones(run):
@@ -85,8 +85,9 @@ def test_the_blocks_are_the_published_ones(run):
 
 
 def test_hand_analysis_against_simulation(run):
-    """The sizing report's hand figures beside its own simulation: gaps inside 25 % (or a few
-    degrees and a few tenths of a mV where the figure is a margin or a small level)."""
+    """The sizing report's hand figures beside its own simulation, each band a little wider than
+    the gap the hand model leaves (a few degrees and tenths of a mV where the figure is a margin
+    or a small level)."""
     report, _ = run
     hand, sim = report["sizing"]["hand"], report["sizing"]["simulated"]
     assert set(hand) == set(sim) == {c.name for c in current().corner_set(SIGNOFF_SET)}
@@ -94,21 +95,27 @@ def test_hand_analysis_against_simulation(run):
         h, s = hand[corner], sim[corner]
         assert abs(s["channel.gain_low"] / h["channel.gain_low"] - 1) < 0.005
         assert abs(s["channel.phase_margin"] - h["channel.phase_margin"]) < 3
-        for key in ("crossover", "offset_sigma", "off_sigma", "channel.supply_current"):
-            assert abs(s[key] / h[key] - 1) < 0.25, (corner, key)
-        assert s["channel.off_level"] < 1.0 and h["channel.off_level"] < 1.0
+        assert abs(s["channel.supply_current"] / h["channel.supply_current"] - 1) < 0.01, corner  # seen -0.1 %
+        assert abs(s["crossover"] / h["crossover"] - 1) < 0.12, corner  # seen -8.3 to -8.9 %
+        assert abs(s["offset_sigma"] / h["offset_sigma"] - 1) < 0.25, corner  # 40 runs: a sample sigma spreads 11 % (1/sqrt(78))
+        # one-sided: the off level's budget is built on the hand figure, which must not read low (seen -20 to -22 %)
+        assert s["off_sigma"] / h["off_sigma"] - 1 < 0.1, corner
+        # mV: the hand figure is the driver's Vgs term alone; the gaps seen are -0.5 to +0.1 mV against a 20 mV row
+        assert abs(s["channel.off_level"] - h["channel.off_level"]) < 0.6, corner
 
 
 def test_offset_against_the_otas_and_the_resistors(run):
-    """The channel's input offset is the OTA's times the noise gain over the gain (1.2): the
-    resistor term vanishes with the inputs at vref. Checked against the OTA's own hand sigma."""
+    """The channel's input offset is the OTA's times the noise gain over the gain, (1 + G)/G = 1.2:
+    the resistor term vanishes with the inputs at vref. Checked against the OTA's own hand sigma."""
     report, _ = run
     mc = report["mc"]
     tt = report["sizing"]["hand"][current().monte_carlo.corner.name]
-    ota_sigma = tt["offset_sigma"] / 1.2
-    assert 0.5 < ota_sigma < 1.5  # mV, the OTA's datasheet range
+    op = report["operating_point"]
+    gain = op["r_fb"] / op["r_in"]
+    ota_hand = float(re.search(r"OTA's hand sigma ([\d.]+) mV", report["sizing"]["report"])[1])
+    assert tt["offset_sigma"] == pytest.approx((1 + gain) / gain * ota_hand, abs=0.002)
     assert abs(mc["sigma"] / tt["offset_sigma"] - 1) < 0.25
-    assert mc["sigma"] > 0.2 and len(set(mc["offsets"])) == mc["runs"]
+    assert len(mc["offsets"]) == mc["runs"] == current().monte_carlo.runs and len(set(mc["offsets"])) == mc["runs"]
     assert np.max(np.abs(np.array(mc["offsets"]) - np.array(mc["null_offsets"]))) < 0.02
 
 
@@ -130,7 +137,10 @@ def test_each_figure_agrees_with_an_independent_bench(run):
     assert len([x for x in report["crosschecks"] if x["quantity"] == "gain"]) == 135
     for corner in short:
         got = [x for x in report["crosschecks"] if x["corner"] == corner and x["quantity"] == "phase"]
-        assert len(got) == 3 and all(abs(x["bench"] - x["independent"]) <= 0.5 for x in got)
+        # channel k recovers antenna k: k phase steps ahead of channel 0
+        assert sorted(round(x["bench"] / current().multiplex.phase_step) for x in got) == [1, 2, 3]
+        assert all(x["bench"] == pytest.approx(current().multiplex.phase_step * round(x["bench"] / current().multiplex.phase_step),
+                                               abs=PHASE_AGREEMENT_DEG) for x in got)
 
 
 def test_monte_carlo_repeats_run_by_run_whatever_the_count(run, tmp_path):
@@ -154,7 +164,8 @@ def test_half_length_r2_fails_the_gain_row(run, tmp_path):
         results.append(dict(result, corner=corner.name, view="schematic"))
     checks, problems = check_rows(FLOW, spec, results, with_monte_carlo=False, with_signoff_set=False)
     gain = [c for c in checks if c.row == "channel.gain_low"]
-    assert len(gain) == 3 and all(not c.passed and 2.3 < c.value < 2.7 for c in gain)
+    # R2 = 5 units at half length: G = R2/R1 = 2.5; Ron and the rppd heads move it well under 1 %
+    assert len(gain) == 3 and all(not c.passed and c.value == pytest.approx(2.5, rel=0.01) for c in gain)
     assert all(any(p.startswith(f"channel.gain_low at {c.corner}") for p in problems) for c in gain)
 
 
@@ -171,7 +182,8 @@ def test_reversed_slot_order_fails_the_phase_row(run, tmp_path):
     assert np.allclose(benches.wrap(steps), -mux.phase_step, atol=0.5)
     error = float(np.max(np.abs(benches.phase_errors(rec["phase"], mux))))
     verdict = check(spec.rows["channel.phase_error"], error, corner.name, "schematic")
-    assert not verdict.passed and error > 100
+    # steps of -30 deg where +30 are due: errors -60 k deg, i.e. 0, -60, -120 and +-180
+    assert not verdict.passed and error == pytest.approx(180, abs=1.5)
 
 
 def test_params_file_rebuilds_the_characterised_cell(run):

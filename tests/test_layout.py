@@ -6,9 +6,10 @@ import re
 
 import klayout.db as kdb
 import pytest
+import yaml
 
 from conftest import drop_label, edited_gds
-from odemux.cells.common import Mos
+from odemux.cells.common import Mos, params_of
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.cell import TOP
 from odemux.cells.switch.layout import write_gds
@@ -23,7 +24,8 @@ KIT = current().kit()
 
 
 def test_main_is_the_signed_off_product(main_cell):
-    assert main_cell.series.w > 300 and main_cell.shunt.w > 20 and main_cell.series.ng % 2 == main_cell.shunt.ng % 2 == 0
+    published = yaml.safe_load((current().root / "views" / "switch" / "odemux_switch.params.yaml").read_text())
+    assert params_of(main_cell) == published
 
 
 # ---- the generated cell -------------------------------------------------------------------------

@@ -8,6 +8,8 @@ from conftest import build_layout
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.cell import TOP
+from odemux.flow import gate_problems
+from odemux.signoff.klayout import LvsResult
 from odemux.spec import current
 from odemux.signoff import faults
 from odemux.signoff.klayout import drc, lvs
@@ -48,7 +50,9 @@ def test_drc_just_past_and_on_the_rule(built, tmp_path, fault, layer, size_um, r
     bad = fault(gds, tmp_path / "fault.gds", layer, size_um)
     assert check_layout(bad, TOP, PINS) == []
     result = drc(bad, TOP, tmp_path / "drc", KIT)
-    if rule:
-        assert set(result.by_rule) == {rule} and result.by_rule[rule] >= 1, result.by_rule
+    if rule:  # the one planted box is one violation, and the total the gate reads counts it
+        assert result.by_rule == {rule: 1} and result.errors == 1, (result.errors, result.by_rule)
+        assert gate_problems([], result, LvsResult(True)) == [f"DRC: 1 errors {{'{rule}': 1}}"]
     else:
-        assert result.errors == 0, result.by_rule
+        assert result.errors == 0 and result.by_rule == {}, result.by_rule
+        assert gate_problems([], result, LvsResult(True)) == []

@@ -25,7 +25,8 @@ def test_short_fails_lvs(built, tmp_path):
     bad = faults.short_nets(gds, tmp_path / "short.gds", "outp", "vss")
     assert check_layout(bad, TOP, PINS) == []  # still a well-formed cell: only the netlist is wrong
     result = lvs(bad, cdl, TOP, tmp_path / "lvs", KIT)
-    assert not result.match and result.reasons
+    # the two nets became one in the layout: LVS names the merged net
+    assert not result.match and any("net layout=outp,vss " in r or "net layout=vss,outp " in r for r in result.reasons), result.reasons
 
 
 def test_open_fails_lvs(built, tmp_path):
@@ -39,7 +40,7 @@ def test_open_fails_lvs(built, tmp_path):
     vias0 = kdb.Region(layout0.top_cell().begin_shapes_rec(layout0.layer(*tech.LAYERS["Via1"])))
     assert 0 < vias0.count() - vias.count() <= 4  # one strip's via column, nothing else
     result = lvs(bad, cdl, TOP, tmp_path / "lvs", KIT)
-    assert not result.match and result.reasons
+    assert not result.match and any("schematic=OUTP: Mismatch" in r for r in result.reasons), result.reasons
 
 
 @pytest.mark.parametrize("dw_um", [+0.005, -0.005], ids=["w+5nm", "w-5nm"])

@@ -383,8 +383,8 @@ def test_the_decks_use_the_files_backend_pairing(tmp_path):
     with spec_module.using(write_spec_folder(tmp_path / "edited_spec", edited)) as spec:
         for cell in sorted(CELL_FLOWS):
             cell_flow(cell).write_cases(tmp_path / "edited" / cell, spec.corner_set("short"))
-    expected = sections_by_corner(edited, tmp_path / "edited")
-    assert expected["ss_wcs_3.0V_125C"]["RES"] == "res_bcs"
+    sections_by_corner(edited, tmp_path / "edited")
+    assert deck_sections((tmp_path / "edited" / "ota" / "ss_wcs_3.0V_125C" / "ol_ac.cir").read_text())["RES"] == "res_bcs"
 
 
 def test_the_code_runs_the_specs_monte_carlo(tmp_path):

@@ -183,8 +183,9 @@ def test_swing_edge_is_three_percent_of_gain(drop, inside):
     knee = np.clip(vd, -0.25, 0.25)
     vout = 1.65 - 5 * knee - 5 * (1 - drop) * (vd - knee)
     swing = benches.swing_from_sweep(vd, vout, np.zeros_like(vd), 1.65)
-    if inside:
-        assert swing.positive > 1.9 and swing.negative > 1.9
+    if inside:  # to the sweep's edge, vd = -+0.4 V: 5 x 0.25 + 5 (1 - drop) x 0.15 either side
+        edge = 5 * 0.25 + 5 * (1 - drop) * 0.15
+        assert swing.positive == pytest.approx(edge, abs=1e-9) and swing.negative == pytest.approx(edge, abs=1e-9)
     else:
         assert abs(swing.positive - 1.25) < 0.011 and abs(swing.negative - 1.25) < 0.011
 

@@ -61,7 +61,10 @@ def test_report_has_what_the_channel_needs(run):
     assert math.isclose(mc["mean"], np.mean(mc["offsets"]), abs_tol=1e-4)
     assert report["corner_sets"] == {"short": 3, "full": 135}
     currents = [f for f in report["figures"] if f["name"] == SUPPLY_CURRENT]
-    assert len(currents) == 135 and all(200 < f["value"] < 400 for f in currents)
+    # the reference's 20 uA mirrored into the tail and the second stage at equal lengths: 20 (1 + W_tail/W_bias + W_source/W_bias)
+    p = report["params"]
+    mirrored = 20 * (1 + p["tail"]["w"] / p["bias"]["w"] + p["source"]["w"] / p["bias"]["w"])
+    assert len(currents) == 135 and all(f["value"] == pytest.approx(mirrored, rel=0.02) for f in currents)
 
 
 def test_off_state_stays_linear_at_every_corner(run):
@@ -74,22 +77,23 @@ def test_off_state_stays_linear_at_every_corner(run):
 
 
 def test_hand_analysis_against_simulation(run):
-    """The sizing's hand figures against the chain's simulations at the short corners: GBW within
-    25 %, DC gain within 4 dB, PM within 10 deg, swing within 0.15 V; offset sigma within 40 %
-    (the Monte Carlo's corner) and the supply current within 5 %."""
+    """The sizing's hand figures against the chain's simulations at the short corners, each band a
+    little wider than the gap the hand model leaves (seen: GBW -5 to -6 %, DC gain +0.3 dB, PM -1.4
+    to -3.2 deg, off gain +1.0 dB, swing 0.00 V, current -0.1 %); the offset sigma within 40 %: a
+    40-run sample sigma has a relative spread of 1/sqrt(2 x 39) = 11 %."""
     report, _ = run
     sim = {(r["row"], r["corner"]): r["value"] for r in report["rows"]}
     hands = report["sizing"]["hand"]
     assert set(hands) == {c.name for c in current().corner_set("short")}
     for corner, hand in hands.items():
-        assert abs(sim[("ota.gbw", corner)] / hand["ota.gbw"] - 1) < 0.25, corner
-        assert abs(sim[("ota.dc_gain", corner)] - hand["ota.dc_gain"]) < 4, corner
-        assert abs(sim[("ota.phase_margin", corner)] - hand["ota.phase_margin"]) < 10, corner
-        assert abs(sim[("ota.off_gain", corner)] - hand["ota.off_gain"]) < 4, corner
+        assert abs(sim[("ota.gbw", corner)] / hand["ota.gbw"] - 1) < 0.10, corner
+        assert abs(sim[("ota.dc_gain", corner)] - hand["ota.dc_gain"]) < 1, corner
+        assert abs(sim[("ota.phase_margin", corner)] - hand["ota.phase_margin"]) < 5, corner
+        assert abs(sim[("ota.off_gain", corner)] - hand["ota.off_gain"]) < 2, corner
         for row in ("ota.swing_pos", "ota.swing_neg"):
-            assert abs(sim[(row, corner)] - hand[row]) < 0.15, (row, corner)
+            assert abs(sim[(row, corner)] - hand[row]) < 0.05, (row, corner)
         current_sim = next(f["value"] for f in report["figures"] if f["name"] == SUPPLY_CURRENT and f["corner"] == corner)
-        assert abs(current_sim / hand["current"] - 1) < 0.05, corner
+        assert abs(current_sim / hand["current"] - 1) < 0.01, corner
     typical = hands[report["mc"]["corner"]]
     assert abs(report["mc"]["sigma"] / typical["offset_sigma"] - 1) < 0.40
     # the sizing's own Monte Carlo at each short corner, and its own bench figures beside the chain's
@@ -116,10 +120,6 @@ def test_each_figure_agrees_with_an_independent_bench(run):
     assert seen == {k: v if isinstance(v, set) else {v} for k, v in expected.items()}
     per_corner = [x for x in report["crosschecks"] if x["quantity"] == "dc_gain"]
     assert len(per_corner) == 135
-    # the row figure is the probe's PM; the overshoot estimate sits on the same side of the limit
-    for x in report["crosschecks"]:
-        if x["quantity"] == "phase_margin":
-            assert (x["bench"] >= 55) == (x["independent"] >= 55 - 8)
 
 
 def test_monte_carlo_repeats_run_by_run_whatever_the_count(run, tmp_path):
@@ -136,7 +136,7 @@ def test_monte_carlo_draws_mismatch(run, tmp_path):
     """The offsets spread (mm_ok=1 on every device) and the two ways see the same draws."""
     report, _ = run
     mc = report["mc"]
-    assert mc["sigma"] > 0.2 and len(set(mc["offsets"])) == mc["runs"]
+    assert len(mc["offsets"]) == mc["runs"] == current().monte_carlo.runs and len(set(mc["offsets"])) == mc["runs"]
     assert np.max(np.abs(np.array(mc["offsets"]) - np.array(mc["open_loop"]))) < 0.02
 
 
@@ -152,8 +152,10 @@ def test_quarter_miller_cap_fails_phase_margin(run, tmp_path):
     faulty = json.loads(next((tmp_path / "build").glob("ota-corners-short.failed-*/corners.json")).read_text())
     pm = {r["corner"]: r for r in faulty["rows"] if r["row"] == "ota.phase_margin"}
     assert len(pm) == 3 and not any(r["pass"] for r in pm.values())
-    good = {r["corner"]: r["value"] for r in report["rows"] if r["row"] == "ota.phase_margin"}
-    assert all(pm[c]["value"] < good[c] - 15 for c in pm)
+    # the step response's second-order estimate, an independent bench, sees the margin fall under the row too
+    step = [x for x in faulty["crosschecks"] if x["quantity"] == "phase_margin" and x["tolerance"] == "8 deg"]
+    limit = current().rows["ota.phase_margin"].limit
+    assert len(step) == 3 and all(x["independent"] < limit for x in step)
 
 
 def test_params_file_rebuilds_the_characterised_cell(run):

@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from odemux import datasheet
+from odemux.cells.switch.flow import FLOW
+from odemux.signoff.magic import parasitics, parse_lef
 from odemux.spec import current, rows
 
 VIEWS = ("schematic", "extracted")
@@ -38,8 +40,8 @@ def test_views_and_paths(run):
     files = report["files"]
     for key, ending in (("gds", ".gds"), ("cdl", ".cdl"), ("spice", ".spice"), ("lef", ".lef"), ("params", ".params.yaml")):
         assert files[key].endswith(ending) and top in files[key] and (folder / files[key]).is_file()
-    lef = (folder / files["lef"]).read_text()
-    assert f"MACRO {top}" in lef and lef.count("  PIN ") + lef.count("\n  PIN") >= 7
+    (macro,) = parse_lef((folder / files["lef"]).read_text())
+    assert macro.name == top and macro.pins == FLOW.lef_pins
     assert f".subckt {top} inp inn outp outn en en_b vss" in (folder / files["spice"]).read_text()
     assert sorted(p.name for p in folder.parent.iterdir() if not p.name.startswith(".")) == ["switch"], "no running or failed folder left"
 
@@ -70,22 +72,22 @@ def test_extraction_is_paired_and_real(report, run):
     folder = run[1]
     assert set(report["files"]["extracted"]) == {"nominal", "hrhc", "lrlc"}
     for path in report["files"]["extracted"].values():
-        text = (folder / path).read_text()
-        assert any(line.upper().startswith("C") for line in text.splitlines()), "no parasitic capacitance extracted"
-    # the extracted view carries parasitics the schematic has not: its figures differ
+        assert parasitics((folder / path).read_text()).n_c > 0, "no parasitic capacitance extracted"
+    # the extracted view carries the wiring's resistance and coupling the schematic has not: at every
+    # corner Ron rises and isolation falls
     by = {(r["row"], r["corner"], r["view"]): r["value"] for r in report["rows"]}
-    assert any(abs(by[(r, c, "extracted")] - by[(r, c, "schematic")]) > 1e-3 for r, c, _ in by)
+    for c in short:
+        assert by[("switch.ron", c.name, "extracted")] > by[("switch.ron", c.name, "schematic")]
+        assert by[("switch.isolation", c.name, "extracted")] < by[("switch.isolation", c.name, "schematic")]
 
 
 def test_crosschecks_agree(report):
     """DC Ron against 1 kHz AC Ron (2 %), AC isolation against a transient tone (0.5 dB): both
     catch a factor of 2 (6 dB) and a swapped sign."""
-    assert report["crosschecks"]
-    for x in report["crosschecks"]:
-        if x["quantity"] == "ron":
-            assert abs(x["independent"] / x["bench"] - 1) < 0.02, x
-        else:
-            assert abs(x["independent"] - x["bench"]) < 0.5, x
+    records = report["crosschecks"]
+    # 3 corners x 2 views x (Ron at 3 input levels x 2 legs + isolation of 2 legs)
+    assert len(records) == 48 and all(x["agree"] for x in records)
+    assert {(x["quantity"], x["tolerance"]) for x in records} == {("ron", "2%"), ("isolation", "0.5 dB")}
 
 
 def test_row_figure_is_the_worst_case(report):
@@ -97,8 +99,11 @@ def test_row_figure_is_the_worst_case(report):
         assert mine
         if r["row"] == "switch.ron":
             assert abs(max(mine) / r["value"] - 1) < 0.02 and min(mine) < 0.8 * r["value"]
-        else:
-            assert abs(min(mine) - r["value"]) < 0.5
+        else:  # the row is the worse of the two legs' AC isolations, which differ once extracted
+            legs = [x["bench"] for x in report["crosschecks"]
+                    if x["corner"] == r["corner"] and x["view"] == r["view"] and x["quantity"] == "isolation"]
+            assert len(legs) == 2 and r["value"] == pytest.approx(min(legs), abs=1e-3)
+            assert r["view"] == "schematic" or max(legs) - min(legs) > 0.1
 
 
 def test_committed_datasheet_and_views_are_current(run):

@@ -1,6 +1,7 @@
 """The spec table and its checker: each row just past and just inside its limit, the unmet list rules."""
 
 import pytest
+import yaml
 
 from odemux.errors import ParameterError
 from odemux.spec import Attempt, Row, UnmetEntry, check, current, judge, released, rows
@@ -32,13 +33,6 @@ def test_spec_rows_have_issue_values():
     assert (iso.kind, iso.direction, iso.limit, iso.unit) == ("binding", ">=", 60, "dB")
     for row in TABLE.values():
         assert row.source and row.reason and row.conditions
-
-
-def test_sizing_targets_come_from_the_spec():
-    from odemux.cells.switch import sizing
-
-    assert sizing.RON_DESIGN_FRACTION * TABLE["switch.ron"].limit < TABLE["switch.ron"].limit
-    assert sizing.ISO_DESIGN_MARGIN_DB > 0
 
 
 def _row(**kw):
@@ -94,4 +88,5 @@ def test_release_detection(tmp_path):
 def test_spec_file_is_one_table():
     spec = current()
     assert spec.file == current().root / "spec" / "odemux.yaml" and spec.unmet_file.name == "unmet.yaml"
-    assert len(spec.rows) == len(set(spec.rows))
+    # the table in file order, each row once (a row given twice is refused on load: test_spec_file)
+    assert list(spec.rows) == [r["name"] for r in yaml.safe_load(spec.file.read_text())["rows"]]

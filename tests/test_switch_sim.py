@@ -5,7 +5,8 @@ import pytest
 
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import SwitchPair
-from odemux.cells.switch.sizing import mos_for_width, size_switch
+from odemux.cells.common import Mos
+from odemux.cells.switch.sizing import ISO_DESIGN_MARGIN_DB, RON_DESIGN_FRACTION, mos_for_width, size_switch
 from odemux.spec import current
 from odemux.sim.ngspice import Dut
 from odemux.spec import check, rows
@@ -21,16 +22,23 @@ def test_hand_ron_tracks_simulation(sizing):
     for c in sizing.corners:
         for tri, sim in ((c.series_mid, c.ron_sim_mid), (c.series_top, c.ron_sim_top)):
             hand = tri.ron(sizing.cell.series)
-            assert abs(hand / sim - 1) < 0.03, (c.corner.name, hand, sim)
+            # one-sided: the sizing relies on hand >= sim, so its Ron errs on the safe side (seen: +0.6 to +1.8 %)
+            assert 0 <= hand / sim - 1 < 0.03, (c.corner.name, hand, sim)
+
+
+def test_sizing_targets_come_from_the_spec(sizing):
+    table = rows("switch")
+    assert sizing.ron_target == RON_DESIGN_FRACTION * table["switch.ron"].limit
+    assert sizing.iso_target_db == table["switch.isolation"].limit + ISO_DESIGN_MARGIN_DB
 
 
 def test_series_sized_at_worst_short_corner(sizing):
     worst = max(sizing.corners, key=lambda c: c.series_top.ron(sizing.cell.series))
     assert worst.corner.mos == "mos_ss"
     assert worst.series_top.ron(sizing.cell.series) <= sizing.ron_target
-    # one finger pair fewer would miss the target: the size is the smallest that meets it
+    # one grid step narrower per finger would miss the target: the size is the smallest that meets it
     s = sizing.cell.series
-    assert worst.series_top.ron(mos_for_width(s.w - 2 * 10.0, s.l, current().kit())) > sizing.ron_target
+    assert worst.series_top.ron(Mos(s.w - s.ng * current().kit().nmos_hv.grid, s.l, s.ng)) > sizing.ron_target
 
 
 def test_shunt_share_of_isolation(sizing):
@@ -38,7 +46,8 @@ def test_shunt_share_of_isolation(sizing):
     for c in sizing.corners:
         assert c.iso_sim_db - c.iso_no_shunt_db > 15
         assert abs(sizing.hand_iso_db(c, with_layout=False) - c.iso_sim_db) < 3
-        assert c.iso_sim_db >= sizing.iso_target_db - 3
+    # the shunt is the narrowest that meets the target by hand at the worst corner
+    assert min(sizing.hand_iso_db(c, with_layout=False) for c in sizing.corners) == pytest.approx(sizing.iso_target_db, abs=0.1)
 
 
 def test_sizing_report_prints_hand_beside_sim(sizing):
@@ -57,7 +66,8 @@ def test_quarter_width_series_switch_fails_ron(sizing, tmp_path):
     ron_bad, _ = benches.ron_dc(Dut(bad.name, bad.spice()), slow, kit, tmp_path / "bad")
     assert check(row, ron_good, slow.name, "schematic").passed
     assert not check(row, ron_bad, slow.name, "schematic").passed
-    assert 3.5 < ron_bad / ron_good < 4.5
+    # Ron = L / (KP W Vov): same L and Vov, so the ratio is the width ratio (the contacts' share moves it < 2 %)
+    assert ron_bad / ron_good == pytest.approx(good.series.w / bad.series.w, rel=0.02)
 
 
 def test_unknown_bench_field_is_an_error():
