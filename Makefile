@@ -8,6 +8,8 @@
 # make cases CELL=switch        regenerate the committed stimuli in tests/cases/
 # make unmet                    the one list: figures not yet met, entries of the brief not yet built (CHECK=1: audit the ledger)
 # make test                     the test suite
+# make mutations                plant each bug of tests/mutations.yaml in a scratch copy, one at a time, and print caught or
+#                               survived per bug (outside CI; ONLY="id ..." picks bugs, MUTATION_JOBS=N runs N at once)
 # SPEC=file picks another spec file, BUILD=dir another build folder. odemux exits 0 (met), 1 (a spec, DRC, LVS or layout miss) or
 # 2 (bad input or a tool error); make shows that code as "odemux exit N" and its own "Error N"
 # (GNU make itself exits 2 whenever a recipe fails).
@@ -22,6 +24,8 @@ CHECK ?=
 BUILD ?=
 WORKERS ?= $(shell nproc)
 TEST_WORKERS ?= 4
+MUTATION_JOBS ?= 2
+ONLY ?=
 VENV := .venv
 ODEMUX := $(VENV)/bin/odemux
 OPTIONS = --workers $(WORKERS) $(if $(SPEC),--spec $(SPEC)) $(if $(BUILD),--build $(BUILD))
@@ -31,7 +35,7 @@ define odemux
 	@$(ODEMUX) $(1) || { rc=$$?; echo "odemux exit $$rc" >&2; exit $$rc; }
 endef
 
-.PHONY: setup signoff characterise corners mc size cases unmet test clean
+.PHONY: setup signoff characterise corners mc size cases unmet test mutations clean
 
 setup:
 	bash scripts/setup.sh
@@ -62,6 +66,9 @@ unmet: $(ODEMUX)
 
 test: $(ODEMUX)
 	$(VENV)/bin/python -m pytest -q -n $(TEST_WORKERS) --dist loadfile
+
+mutations: $(ODEMUX)
+	$(VENV)/bin/python tests/mutations.py --jobs $(MUTATION_JOBS) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf build

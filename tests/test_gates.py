@@ -162,3 +162,17 @@ def test_datasheet_met_column_needs_every_view(schematic, extracted, met):
     text = datasheet.render(_report(schematic, extracted), Path("."), SWITCH)
     worst, per_corner = _met_column(text, "switch.ron")
     assert per_corner == met and worst == met
+
+
+# ---- the summary's figure per row is the least margin --------------------------------------------
+
+def test_summary_takes_the_least_margin_of_each_row():
+    """Ron (<= 100 ohm) at 80, 97 and 90: the worst is 97; isolation (>= 60 dB) at 75, 62 and 70: 62."""
+    spec = current()
+    table = spec.rows_for("switch")
+    from odemux.flow import summary
+
+    checks = [check(table["switch.ron"], v, c, "schematic") for v, c in ((80.0, "a"), (97.0, "b"), (90.0, "c"))]
+    checks += [check(table["switch.isolation"], v, c, "extracted") for v, c in ((75.0, "a"), (62.0, "b"), (70.0, "c"))]
+    worst = {s["row"]: (s["value"], s["corner"], s["margin"]) for s in summary(checks, spec)}
+    assert worst == {"switch.ron": (97.0, "b", pytest.approx(3.0)), "switch.isolation": (62.0, "b", pytest.approx(2.0))}
