@@ -191,11 +191,12 @@ def test_swing_edge_is_three_percent_of_gain(drop, inside):
 
 
 @pytest.mark.parametrize("independent, relative, tolerance, agree", [
-    (1.0299, True, 0.03, True), (1.0301, True, 0.03, False), (0.9701, True, 0.03, True), (0.9699, True, 0.03, False),
-    (1.99, False, 1.0, True), (2.01, False, 1.0, False), (0.01, False, 1.0, True), (-0.01, False, 1.0, False),
+    (10.299, True, 0.03, True), (10.301, True, 0.03, False), (9.701, True, 0.03, True), (9.699, True, 0.03, False),
+    (10.99, False, 1.0, True), (11.01, False, 1.0, False), (9.01, False, 1.0, True), (8.99, False, 1.0, False),
 ])
 def test_crosscheck_gate_just_past_each_side(independent, relative, tolerance, agree):
-    assert crosscheck("x", "u", "here", 1.0, independent, tolerance, relative)["agree"] is agree
+    """Against a bench figure of 10: a relative tolerance is a share of it (3 % is 0.3), an absolute one is in its unit."""
+    assert crosscheck("x", "u", "here", 10.0, independent, tolerance, relative)["agree"] is agree
 
 
 def test_a_disagreeing_crosscheck_fails_the_run():

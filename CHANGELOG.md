@@ -7,6 +7,15 @@ stands beside a non-empty list.
 
 ## Unreleased
 
+- Gates that catch planted bugs (issue 17): `odemux signoff CELL --plant-fault
+  {short,open,spacing,missized}` plants one fault in the drawn GDS before the layout gates; each
+  ends with exit 1 naming its gate, builds beside the cell's folder and publishes nothing. A
+  sign-off whose layout fails its checks, DRC or LVS stops there (it used to reach extraction and
+  end as a tool error). Every row is pinned to its bench by a test on a case with a known answer;
+  every gate has cases just past and on its limit. GBW and phase margin are cross-checked by a
+  second crossing method; the sizings read their simulated figures from the benches (the flow <->
+  sizing import circles are gone). `make mutations` plants each bug of `tests/mutations.yaml`
+  alone and prints caught or survived. Tests that could not fail were made to bind.
 - The brief as a ledger (issue 13): `spec/brief.yaml` holds the brief as data, one entry per row,
   cell, view, bench and fault, each with the tests and committed files that show it once built.
   `odemux unmet` prints ONE list (every figure not yet met and every entry not yet built, grouped,

@@ -63,7 +63,7 @@ the command.
 
 | make | odemux | what |
 |---|---|---|
-| `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS, extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
+| `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
 | `make characterise CELL=ota` | `odemux characterise ota` | the OTA (no layout yet): sizing, netlists, benches at the short corners and at all 135 of the full set, the 40-run Monte Carlo, spec, cross-checks, datasheet with a Bode plot; writes `build/ota/characterise.json` and publishes |
 | `make characterise CELL=channel` | `odemux characterise channel` | one channel (the published switch and OTA with the rppd difference amplifier): every per-corner row at the 135 corners, the four-slot phase bench at the short set, the 40-run Monte Carlo with resistor mismatch; writes `build/channel/characterise.json` (with `phase` and `operating_point`) and publishes |
@@ -101,6 +101,32 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 | 1 | a miss: a spec row not on the unmet list, DRC, LVS or a layout check; for `unmet --check`, a ledger that is not honest |
 | 2 | bad input or a tool error: an argument, a params file, the spec, the kit, a tool, a folder, a busy cell |
 | 130 | interrupted (Ctrl-C or SIGTERM): every tool stopped, the partial folder kept as `.failed-<stamp>` |
+
+## Gates that catch planted bugs
+
+Every gate is shown catching its fault on the path a user runs:
+
+- `odemux signoff switch --plant-fault KIND` (KIND: `short`, `open`, `spacing`, `missized`) plants
+  one fault in the drawn GDS before the layout gates: the `outp` pin bridged to `vss`, the first
+  Via1 column under the `outp` strap removed, a Metal1 box 5 nm under the M1.b spacing rule, or the
+  series devices drawn 0.1 um per finger narrower than the CDL. Each ends with exit 1 and names
+  its gate (`FAIL: LVS: no match: [...]` with the broken net or device, `FAIL: DRC: 1 errors
+  {'M1.b': 1}`). A faulted run builds into `build/<cell>-fault-<KIND>` and never publishes, so
+  `build/<cell>`, `views/` and the datasheet stay as they were. Any sign-off whose layout fails
+  its checks, DRC or LVS stops there with exit 1: nothing is extracted from a layout that does not
+  match its schematic.
+- Each row is pinned to its bench by a test on a case whose answer is known without the bench
+  (`tests/test_row_benches.py`: made-up devices of ideal elements with figures solved by hand,
+  planted four-slot results, legs made unequal on purpose, the Monte Carlo seed rule against a
+  deck of the test's own), and each gate has cases just past and on its limit
+  (`tests/test_gates.py`, `tests/test_signoff_faults.py`).
+- Cross-checks share no code with what they check: GBW and phase margin are found a second way
+  (numpy interpolation on the other bench's data), and the sizings read their simulated figures
+  from the benches, not from the chain's `measure`.
+- `make mutations` (on demand, outside CI; `ONLY="id ..."`, `MUTATION_JOBS=N`) applies each
+  planted bug of `tests/mutations.yaml` alone to a scratch copy of the checkout, runs the tests
+  named for it there and prints caught or survived per bug; it exits 1 if one survived. Tests
+  that compare with committed files are named `test_committed_*` and never count as a catch.
 
 ## Layout of the repository
 

@@ -126,8 +126,8 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 |---|---|---|---|---|---|---|---|
 | gain | tt_typ_3.3V_27C | schematic | AC 1 kHz / DC slope | 4.990 | 4.990 | 0.5% | yes |
 | gain sense | tt_typ_3.3V_27C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.965 | 180.000 | 2 deg | yes |
-| phase_margin | tt_typ_3.3V_27C | schematic | probe / choke-broken loop | 81.206 | 81.128 | 2 deg | yes |
-| loop crossover | tt_typ_3.3V_27C | schematic | probe / choke-broken loop | 1.614 | 1.625 | 3% | yes |
+| phase_margin | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 81.206 | 81.128 | 2 deg | yes |
+| loop crossover | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 1.614 | 1.625 | 3% | yes |
 | psrr_pos | tt_typ_3.3V_27C | schematic | closed loop / |1 + T| over the open-loop supply gain | 100.724 | 100.723 | 1 dB | yes |
 | psrr_neg | tt_typ_3.3V_27C | schematic | closed loop / |1 + T| over the open-loop supply gain | 64.424 | 64.423 | 1 dB | yes |
 | supply current | tt_typ_3.3V_27C | schematic | operating point / DC transfer at zero input | 0.282 | 0.282 | 1% | yes |
@@ -145,8 +145,8 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | crosstalk | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | -170.760 | -159.538 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ss_wcs_3.0V_125C | schematic | AC 1 kHz / DC slope | 4.980 | 4.980 | 0.5% | yes |
 | gain sense | ss_wcs_3.0V_125C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.951 | 180.000 | 2 deg | yes |
-| phase_margin | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop | 82.927 | 82.856 | 2 deg | yes |
-| loop crossover | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop | 1.148 | 1.157 | 3% | yes |
+| phase_margin | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop, interpolated apart | 82.927 | 82.856 | 2 deg | yes |
+| loop crossover | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop, interpolated apart | 1.148 | 1.157 | 3% | yes |
 | psrr_pos | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 94.215 | 94.214 | 1 dB | yes |
 | psrr_neg | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 61.626 | 61.625 | 1 dB | yes |
 | supply current | ss_wcs_3.0V_125C | schematic | operating point / DC transfer at zero input | 0.282 | 0.282 | 1% | yes |
@@ -164,8 +164,8 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | crosstalk | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | -150.083 | -135.350 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ff_bcs_3.6V_-40C | schematic | AC 1 kHz / DC slope | 4.993 | 4.993 | 0.5% | yes |
 | gain sense | ff_bcs_3.6V_-40C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.974 | 180.000 | 2 deg | yes |
-| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop | 78.954 | 78.861 | 2 deg | yes |
-| loop crossover | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop | 2.164 | 2.180 | 3% | yes |
+| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 78.954 | 78.861 | 2 deg | yes |
+| loop crossover | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 2.164 | 2.180 | 3% | yes |
 | psrr_pos | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 104.487 | 104.486 | 1 dB | yes |
 | psrr_neg | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 66.803 | 66.802 | 1 dB | yes |
 | supply current | ff_bcs_3.6V_-40C | schematic | operating point / DC transfer at zero input | 0.283 | 0.283 | 1% | yes |

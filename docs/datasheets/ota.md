@@ -102,8 +102,8 @@ At the short corners (and the Monte Carlo); 1352 of 1352 checks over every corne
 | quantity | corner | view | at | bench | independent | tolerance | agree |
 |---|---|---|---|---|---|---|---|
 | dc_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope | 77.119 | 77.158 | 1 dB | yes |
-| gbw | tt_typ_3.3V_27C | schematic | open loop / probe | 9.106 | 9.061 | 3% | yes |
-| phase_margin | tt_typ_3.3V_27C | schematic | probe / open loop | 65.523 | 66.016 | 2 deg | yes |
+| gbw | tt_typ_3.3V_27C | schematic | open loop / probe, interpolated apart | 9.106 | 9.061 | 3% | yes |
+| phase_margin | tt_typ_3.3V_27C | schematic | probe / open loop, interpolated apart | 65.523 | 66.016 | 2 deg | yes |
 | phase_margin | tt_typ_3.3V_27C | schematic | probe / 10 mV step overshoot 3.92% | 65.523 | 66.087 | 8 deg | yes |
 | offset | tt_typ_3.3V_27C | schematic | follower / open-loop crossing | 0.010 | 0.012 | 0.02 mV | yes |
 | off_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 71.895 | 71.933 | 1 dB | yes |
@@ -112,8 +112,8 @@ At the short corners (and the Monte Carlo); 1352 of 1352 checks over every corne
 | supply current | tt_typ_3.3V_27C | schematic | follower / difference amplifier at zero input | 282.339 | 282.339 | 1% | yes |
 | swing | tt_typ_3.3V_27C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.537 | -81.546 | THD < -40 dBc where the swing rows are met | yes |
 | dc_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope | 75.044 | 74.993 | 1 dB | yes |
-| gbw | ss_wcs_3.0V_125C | schematic | open loop / probe | 6.574 | 6.548 | 3% | yes |
-| phase_margin | ss_wcs_3.0V_125C | schematic | probe / open loop | 68.733 | 69.164 | 2 deg | yes |
+| gbw | ss_wcs_3.0V_125C | schematic | open loop / probe, interpolated apart | 6.574 | 6.548 | 3% | yes |
+| phase_margin | ss_wcs_3.0V_125C | schematic | probe / open loop, interpolated apart | 68.733 | 69.164 | 2 deg | yes |
 | phase_margin | ss_wcs_3.0V_125C | schematic | probe / 10 mV step overshoot 1.83% | 68.733 | 69.294 | 8 deg | yes |
 | offset | ss_wcs_3.0V_125C | schematic | follower / open-loop crossing | 0.040 | 0.039 | 0.02 mV | yes |
 | off_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 65.672 | 65.647 | 1 dB | yes |
@@ -122,8 +122,8 @@ At the short corners (and the Monte Carlo); 1352 of 1352 checks over every corne
 | supply current | ss_wcs_3.0V_125C | schematic | follower / difference amplifier at zero input | 281.544 | 281.544 | 1% | yes |
 | swing | ss_wcs_3.0V_125C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.237 | -78.222 | THD < -40 dBc where the swing rows are met | yes |
 | dc_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope | 78.296 | 78.331 | 1 dB | yes |
-| gbw | ff_bcs_3.6V_-40C | schematic | open loop / probe | 11.896 | 11.819 | 3% | yes |
-| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / open loop | 60.533 | 61.105 | 2 deg | yes |
+| gbw | ff_bcs_3.6V_-40C | schematic | open loop / probe, interpolated apart | 11.896 | 11.819 | 3% | yes |
+| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / open loop, interpolated apart | 60.533 | 61.105 | 2 deg | yes |
 | phase_margin | ff_bcs_3.6V_-40C | schematic | probe / 10 mV step overshoot 7.85% | 60.533 | 61.086 | 8 deg | yes |
 | offset | ff_bcs_3.6V_-40C | schematic | follower / open-loop crossing | -0.010 | -0.007 | 0.02 mV | yes |
 | off_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 73.994 | 73.936 | 1 dB | yes |
