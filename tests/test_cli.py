@@ -24,7 +24,7 @@ def _report(passed: bool, mode: str = "signoff") -> dict:
 
 
 def _fake_run(passed: bool):
-    def run_cell(cell, mode, folder, workers, given):
+    def run_cell(cell, mode, folder, workers, given, fault=None):
         (folder / f"{mode}.json").write_text(json.dumps(_report(passed, mode)))
         return _report(passed, mode)
 
@@ -44,7 +44,7 @@ def test_signoff_exit_codes_and_summary(monkeypatch, tmp_path, capsys, passed, c
 
 def test_options_before_or_after_the_command(monkeypatch, tmp_path, capsys):
     seen = []
-    monkeypatch.setattr(odemux.flow, "run_cell", lambda cell, mode, folder, workers, given: seen.append(workers) or _report(True))
+    monkeypatch.setattr(odemux.flow, "run_cell", lambda cell, mode, folder, workers, given, fault=None: seen.append(workers) or _report(True))
     assert main(["--workers", "3", "signoff", "switch", "--build", str(tmp_path / "a"), "--no-publish"]) == 0
     assert main(["--build", str(tmp_path / "b"), "signoff", "--workers", "5", "switch", "--no-publish"]) == 0
     assert main(["--workers", "2", "signoff", "switch", "--workers", "6", "--build", str(tmp_path / "c"), "--no-publish"]) == 0

@@ -46,8 +46,9 @@ def test_shunt_share_of_isolation(sizing):
     for c in sizing.corners:
         assert c.iso_sim_db - c.iso_no_shunt_db > 15
         assert abs(sizing.hand_iso_db(c, with_layout=False) - c.iso_sim_db) < 3
-    # the shunt is the narrowest that meets the target by hand at the worst corner
-    assert min(sizing.hand_iso_db(c, with_layout=False) for c in sizing.corners) == pytest.approx(sizing.iso_target_db, abs=0.1)
+    # before a layout (no layout coupling) the smallest legal shunt already beats the target by hand
+    assert sizing.c_io == 0 and sizing.cell.shunt == mos_for_width(0, sizing.cell.shunt.l, current().kit())
+    assert min(sizing.hand_iso_db(c, with_layout=False) for c in sizing.corners) > sizing.iso_target_db
 
 
 def test_sizing_report_prints_hand_beside_sim(sizing):
