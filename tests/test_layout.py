@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import re
-
 import klayout.db as kdb
 import pytest
 import yaml
