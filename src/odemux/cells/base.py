@@ -135,8 +135,8 @@ class CellFlow(Protocol):
 
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
-    no rows kept to the sign-off set, no fault sites (no layout), no bench conditions, the plain netlist, no extra report keys
-    or datasheet section, no plots."""
+    no rows kept to the sign-off set, no fault sites (no layout), no bench conditions, the plain
+    netlist, no extra report keys or datasheet section, no plots."""
 
     characterise_sets: tuple[str, ...] = ()
     monte_carlo_rows: tuple[str, ...] = ()

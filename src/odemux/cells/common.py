@@ -261,9 +261,9 @@ def crosscheck(quantity: str, unit: str, at: str, bench: float, independent: flo
 
 def unity_gain_by_interpolation(freq, gain) -> tuple[float, float]:
     """A loop's 0 dB crossing and phase margin found a second way, for the cross-checks: numpy's
-    linear interpolation of log f against |T| in dB over the sweep up to the first point below
+    interpolation of log f against |T| in dB between the two points around the first fall below
     0 dB, and of the unwrapped phase at that frequency. It shares no code with the benches'
-    crossing finder (cells/ota/benches.py Loop.crossing) so a fault in one shows against the other."""
+    crossing finder (cells/ota/benches.py Loop.crossing), so a fault in one shows against the other."""
     import numpy as np
 
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
