@@ -327,7 +327,7 @@ entries:
     what: "the switch: a key device mis-sized fails (odemux signoff switch --plant-fault missized at LVS; the Ron row; LVS on a 5 nm width change)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[missized]
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-missized]
         - tests/test_switch_sim.py::test_quarter_width_series_switch_fails_ron
         - tests/test_layout_lvs.py::test_cdl_width_change_fails_lvs
       files: [src/odemux/signoff/faults.py]
@@ -336,7 +336,7 @@ entries:
     what: "the switch: a net shorted fails LVS (odemux signoff switch --plant-fault short)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[short]
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-short]
         - tests/test_layout_lvs.py::test_short_fails_lvs
       files: [src/odemux/signoff/faults.py]
   - id: fault.switch.open
@@ -344,7 +344,7 @@ entries:
     what: "the switch: a net opened fails LVS (odemux signoff switch --plant-fault open)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[open]
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-open]
         - tests/test_layout_lvs.py::test_open_fails_lvs
       files: [src/odemux/signoff/faults.py]
   - id: fault.switch.spacing
@@ -352,7 +352,7 @@ entries:
     what: "the switch: a spacing cut 5 nm under its rule fails DRC (odemux signoff switch --plant-fault spacing; on the rule it passes)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[spacing]
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-spacing]
         - tests/test_layout_drc.py::test_drc_just_past_and_on_the_rule
       files: [src/odemux/signoff/faults.py]
   - id: fault.ota.missized

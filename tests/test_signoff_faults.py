@@ -1,4 +1,5 @@
-"""Planted layout faults through the sign-off a user runs: `odemux signoff switch --plant-fault KIND`.
+"""Planted layout faults through the sign-off a user runs: `odemux signoff CELL --plant-fault KIND`,
+for every cell with a layout.
 
 Each fault ends with exit 1 and names its gate (DRC with the rule, LVS with the reason), the other
 gates still pass, and the last good build and everything published are left as they were."""
@@ -13,87 +14,102 @@ from pathlib import Path
 import pytest
 
 from odemux.cells.base import FAULT_KINDS
-from odemux.cells.switch.flow import FLOW
-from odemux.signoff.faults import SPACING_CUT_NM, SPACING_RULES_NM
+from odemux.cells.registry import CELL_FLOWS, cell_flow
+from odemux.signoff.faults import SPACING_CUT_NM, SPACING_RULE_NAMES, SPACING_RULES_NM
 from odemux.spec import current
 
-# kind -> (the gate's line on stdout, the gates that must still pass)
-EXPECTED = {
-    "short": ("FAIL: LVS: no match:", "DRC 0 errors, LVS NO MATCH, layout checks passed"),
-    "open": ("FAIL: LVS: no match:", "DRC 0 errors, LVS NO MATCH, layout checks passed"),
-    "spacing": ("FAIL: DRC: 1 errors {'M1.b': 1}", "DRC 1 errors, LVS match, layout checks passed"),
-    "missized": ("FAIL: LVS: no match:", "DRC 0 errors, LVS NO MATCH, layout checks passed"),
-}
-PUBLISHED = ("docs/datasheets/switch.md", "views/switch/odemux_switch.cdl", "views/switch/odemux_switch.spice",
-             "views/switch/odemux_switch.lef", "views/switch/odemux_switch.params.yaml")
+LAID_OUT = [name for name in sorted(CELL_FLOWS) if cell_flow(name).has_layout]
+LVS_MISS = ("FAIL: LVS: no match:", "DRC 0 errors, LVS NO MATCH, layout checks passed")
 
 
-def _published() -> dict[str, bytes]:
+def expected(cell: str, kind: str) -> tuple[str, str]:
+    """(the gate's line on stdout, the summary line that shows the other gates still pass)."""
+    if kind == "spacing":
+        rule = SPACING_RULE_NAMES[cell_flow(cell).fault_sites.spacing_layer]
+        return f"FAIL: DRC: 1 errors {{'{rule}': 1}}", "DRC 1 errors, LVS match, layout checks passed"
+    return LVS_MISS
+
+
+def _published(cell: str) -> dict[str, bytes]:
     root = current().root
-    return {name: (root / name).read_bytes() for name in PUBLISHED}
+    files = [root / "docs" / "datasheets" / f"{cell}.md", *sorted((root / "views" / cell).iterdir())]
+    return {str(f): f.read_bytes() for f in files}
+
+
+def _report(build: Path, cell: str, kind: str) -> dict:
+    (failed,) = build.glob(f"{cell}-fault-{kind}.failed-*")
+    return json.loads((failed / "signoff.json").read_text())
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory) -> dict[str, tuple[subprocess.CompletedProcess, Path, bytes]]:
-    """Every fault at once (one worker each), each in a build folder holding a last good build.
-    Run without --no-publish: a faulted run must publish nothing on its own."""
-    before = _published()
+def runs(tmp_path_factory) -> dict[tuple[str, str], tuple[subprocess.CompletedProcess, Path, bytes]]:
+    """Every fault of every laid-out cell at once (one worker each), each in a build folder holding
+    a last good build. Run without --no-publish: a faulted run must publish nothing on its own."""
+    before = {cell: _published(cell) for cell in LAID_OUT}
     started = {}
-    for kind in FAULT_KINDS:
-        build = tmp_path_factory.mktemp(f"build_{kind}")
-        good = build / "switch" / "signoff.json"
-        good.parent.mkdir()
-        good.write_text('{"pass": true, "mode": "signoff"}\n')
-        cmd = [sys.executable, "-m", "odemux", "signoff", "switch", "--plant-fault", kind, "--build", str(build), "--workers", "1"]
-        started[kind] = (subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True),
-                         build, good.read_bytes())
+    for cell in LAID_OUT:
+        for kind in FAULT_KINDS:
+            build = tmp_path_factory.mktemp(f"build_{cell}_{kind}")
+            good = build / cell / "signoff.json"
+            good.parent.mkdir()
+            good.write_text('{"pass": true, "mode": "signoff"}\n')
+            cmd = [sys.executable, "-m", "odemux", "signoff", cell, "--plant-fault", kind, "--build", str(build), "--workers", "1"]
+            started[(cell, kind)] = (subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True),
+                                     build, good.read_bytes())
     done = {}
-    for kind, (proc, build, good) in started.items():
+    for key, (proc, build, good) in started.items():
         out, err = proc.communicate()
-        done[kind] = (subprocess.CompletedProcess(proc.args, proc.returncode, out, err), build, good)
-    assert _published() == before, "a run with a planted fault changed what the checkout publishes"
+        done[key] = (subprocess.CompletedProcess(proc.args, proc.returncode, out, err), build, good)
+    assert {cell: _published(cell) for cell in LAID_OUT} == before, "a run with a planted fault changed what the checkout publishes"
     return done
 
 
-def test_every_kind_is_planted():
-    assert set(EXPECTED) == set(FAULT_KINDS)
+def test_the_switch_is_laid_out_and_every_kind_is_planted():
+    assert "switch" in LAID_OUT and FAULT_KINDS == ("short", "open", "spacing", "missized")
 
 
 @pytest.mark.parametrize("kind", FAULT_KINDS)
-def test_fault_fails_signoff_at_its_gate(runs, kind):
-    proc, build, good = runs[kind]
+@pytest.mark.parametrize("cell", LAID_OUT)
+def test_fault_fails_signoff_at_its_gate(runs, cell, kind):
+    proc, build, good = runs[(cell, kind)]
     assert proc.returncode == 1, proc.stdout + proc.stderr
-    gate, others = EXPECTED[kind]
+    gate, others = expected(cell, kind)
     assert gate in proc.stdout and others in proc.stdout, proc.stdout
-    assert f"planted fault {kind}:" in proc.stdout
-    assert "stopped after the layout gates" in proc.stdout
+    assert f"planted fault {kind}:" in proc.stdout and "stopped after the layout gates" in proc.stdout
     # the last good build is untouched; the faulted run is kept beside it and was never committed
-    assert (build / "switch" / "signoff.json").read_bytes() == good
-    (failed,) = build.glob(f"switch-fault-{kind}.failed-*")
-    assert not (build / f"switch-fault-{kind}").exists()
-    report = json.loads((failed / "signoff.json").read_text())
+    assert (build / cell / "signoff.json").read_bytes() == good
+    assert not (build / f"{cell}-fault-{kind}").exists()
+    report = _report(build, cell, kind)
     assert report["pass"] is False and report["planted_fault"]["kind"] == kind and report["rows"] == []
 
 
-def test_lvs_names_the_broken_device_or_net(runs):
-    """The LVS reasons point at what was broken: the bridged and opened net, the mis-sized devices."""
-    reasons = {kind: json.loads(next(runs[kind][1].glob(f"switch-fault-{kind}.failed-*/signoff.json")).read_text())["lvs"]["reasons"]
-               for kind in ("short", "open", "missized")}
-    short_a, short_b = FLOW.fault_sites.short
-    assert any(f"layout={short_a},{short_b} " in r or f"layout={short_b},{short_a} " in r for r in reasons["short"]), reasons["short"]
-    assert any(f"schematic={FLOW.fault_sites.open.upper()}: Mismatch" in r for r in reasons["open"]), reasons["open"]
-    assert any("schematic=SERIES_P: Mismatch" in r for r in reasons["missized"]), reasons["missized"]
-    assert not any("SHUNT" in r and "layout=(none)" in r for r in reasons["missized"]), "only the series devices were mis-sized"
+@pytest.mark.parametrize("cell", LAID_OUT)
+def test_lvs_names_the_broken_net_or_device(runs, cell):
+    """The LVS reasons point at what was broken: the bridged and the opened net, the mis-sized devices."""
+    sites = cell_flow(cell).fault_sites
+    reasons = {kind: _report(runs[(cell, kind)][1], cell, kind)["lvs"]["reasons"] for kind in ("short", "open", "missized")}
+    a, b = sites.short
+    assert any(f"layout={a},{b} " in r or f"layout={b},{a} " in r for r in reasons["short"]), reasons["short"]
+    assert any(f"schematic={sites.open.upper()}: Mismatch" in r for r in reasons["open"]), reasons["open"]
+    assert any(" device " in r and ": Mismatch" in r for r in reasons["missized"]), reasons["missized"]
 
 
-def test_spacing_fault_sits_just_under_the_rule(runs):
-    """The box is 5 nm under M1.b; on the rule (0 nm under) the same kit DRC passes (test_layout_drc)."""
-    report = json.loads(next(runs["spacing"][1].glob("switch-fault-spacing.failed-*/signoff.json")).read_text())
-    assert f"{SPACING_RULES_NM['Metal1'] - SPACING_CUT_NM} nm" in report["planted_fault"]["what"]
-    assert report["drc"] == {"errors": 1, "by_rule": {"M1.b": 1}} and report["lvs"]["match"] is True
+def test_the_switch_missizing_hits_only_its_series_devices(runs):
+    reasons = _report(runs[("switch", "missized")][1], "switch", "missized")["lvs"]["reasons"]
+    assert any("schematic=SERIES_P: Mismatch" in r for r in reasons) and any("schematic=SERIES_N: Mismatch" in r for r in reasons)
+    assert not any("layout=(none) schematic=SHUNT" in r for r in reasons), reasons
 
 
-def test_fault_on_a_cell_without_layout_is_bad_input(tmp_path):
+@pytest.mark.parametrize("cell", LAID_OUT)
+def test_spacing_fault_sits_just_under_the_rule(runs, cell):
+    """The box is 5 nm under the spacing rule; on the rule the same kit DRC passes (test_layout_drc)."""
+    layer = cell_flow(cell).fault_sites.spacing_layer
+    report = _report(runs[(cell, "spacing")][1], cell, "spacing")
+    assert f"{SPACING_RULES_NM[layer] - SPACING_CUT_NM} nm" in report["planted_fault"]["what"]
+    assert report["drc"] == {"errors": 1, "by_rule": {SPACING_RULE_NAMES[layer]: 1}} and report["lvs"]["match"] is True
+
+
+def test_fault_on_a_cell_without_layout_or_of_no_kind_is_bad_input(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "odemux", "signoff", "ota", "--plant-fault", "short", "--build", str(tmp_path)],
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert proc.returncode == 2 and "has no layout yet" in proc.stderr

@@ -32,6 +32,7 @@ from odemux.tools import require_file
 BRIDGE_W_NM = 300
 SPACING_CUT_NM = 5  # the planted spacing fault sits this far under its rule
 SPACING_RULES_NM = {"Metal1": tech.M1_B, "Metal2": tech.M2_B}
+SPACING_RULE_NAMES = {"Metal1": "M1.b", "Metal2": "M2.b"}  # the kit deck's names for them
 
 
 def plant(kind: str, gds: Path, cell, sites: FaultSites) -> str:
