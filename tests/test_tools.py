@@ -1,4 +1,9 @@
-"""A missing tool is a clear error that names it, and leaves no half-written result behind."""
+"""Running tools: a missing tool is a clear error that names it and leaves no half-written result
+behind; an interrupt never leaves a tool running."""
+
+import os
+import signal
+import subprocess
 
 import pytest
 
@@ -63,3 +68,29 @@ def test_missing_input_file_names_the_field(tmp_path):
         with pytest.raises(InputFileError, match="gds = .*nothing_here.gds"):
             call()
     assert not (tmp_path / "out.gds").exists()
+
+
+def test_an_interrupt_while_a_tool_starts_still_stops_the_tool(tmp_path, monkeypatch):
+    """SIGINT arriving inside Popen (the tool started, its handle not yet returned): the interrupt
+    goes on once the handle exists, and the tool's whole group is killed, not orphaned."""
+    from odemux import tools
+
+    started = []
+
+    def popen_then_interrupt(*args, **kwargs):
+        proc = real_popen(*args, **kwargs)
+        started.append(proc)
+        os.kill(os.getpid(), signal.SIGINT)  # lands before Popen hands the process back
+        return proc
+
+    real_popen = subprocess.Popen
+    monkeypatch.setattr(tools.subprocess, "Popen", popen_then_interrupt)
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)  # as in the command line, whatever the test runner set
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            tools.run_tool(["sleep", "30"], tmp_path, current().kit(), "sleep.log")
+        assert signal.getsignal(signal.SIGINT) is signal.default_int_handler  # the handler is back
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    (proc,) = started
+    assert proc.returncode == -signal.SIGKILL  # killed and reaped by run_tool

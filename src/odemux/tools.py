@@ -7,6 +7,7 @@ import os
 import signal
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from odemux.errors import InputFileError, ToolFailedError
@@ -25,11 +26,20 @@ def run_tool(cmd: list[str], cwd: Path, kit: Kit, log_name: str, check: bool = T
     cwd.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="odemux_tmp_") as private_tmp:
         env = dict(kit.env(), TMPDIR=private_tmp)
-        proc = subprocess.Popen(
-            cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-            text=True, start_new_session=True,
-        )
+        # Popen returns only once the tool has started; an interrupt landing inside it would leave
+        # the tool running with no handle to stop it, so interrupts wait until the handle exists.
+        held: list[int] = []
+        previous = _hold_interrupts(held)
         try:
+            proc = subprocess.Popen(
+                cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                text=True, start_new_session=True,
+            )
+        finally:
+            _release_interrupts(previous)
+        try:
+            for signum in held:
+                signal.raise_signal(signum)
             stdout, stderr = proc.communicate()
         except BaseException:
             _kill_group(proc)
@@ -38,6 +48,22 @@ def run_tool(cmd: list[str], cwd: Path, kit: Kit, log_name: str, check: bool = T
     if check and proc.returncode != 0:
         raise ToolFailedError(f"{Path(cmd[0]).name} exited {proc.returncode}; see {cwd / log_name}")
     return subprocess.CompletedProcess(cmd, proc.returncode, stdout, stderr)
+
+
+INTERRUPTS = (signal.SIGINT, signal.SIGTERM)
+
+
+def _hold_interrupts(held: list[int]) -> dict:
+    """Record SIGINT and SIGTERM in `held` instead of acting on them (main thread only, where
+    handlers live); returns the handlers to put back."""
+    if threading.current_thread() is not threading.main_thread():
+        return {}
+    return {signum: signal.signal(signum, lambda number, frame: held.append(number)) for signum in INTERRUPTS}
+
+
+def _release_interrupts(previous: dict) -> None:
+    for signum, handler in previous.items():
+        signal.signal(signum, handler)
 
 
 def _kill_group(proc: subprocess.Popen) -> None:
