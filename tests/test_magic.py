@@ -10,6 +10,7 @@ import pytest
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.flow import FLOW
+from odemux.cells.switch.sizing import characterize
 from odemux.errors import ParameterError, ToolFailedError
 from odemux.spec import current
 from odemux.signoff import magic
@@ -125,8 +126,10 @@ quit
     sch = run_deck(deck, tmp_path / "sch", KIT, {"dut.spice": cell.spice()})
     lumped = run_deck(deck, tmp_path / "lumped", KIT, {"dut.spice": extracted["lumped"]})
     ron = {v: run_deck(deck, tmp_path / f"ext_{v}", KIT, {"dut.spice": extracted[v]}) for v in VARIANTS}
+    # the hand law rds = 1/(KP (W/L) Vov) on the series device characterised at this bias
+    hand = characterize(KIT, current().corner("tt_typ_3.3V_27C"), 1.65, cell.series.l, tmp_path / "char").ron(cell.series)
     for leg in ("ronp", "ronn"):
-        assert 1.0 < sch[leg] < 1000.0
+        assert sch[leg] == pytest.approx(hand, rel=0.03)
         # Same devices: without wiring resistance the extracted cell conducts like the schematic.
         assert lumped[leg] == pytest.approx(sch[leg], rel=1e-3)
         # Wiring only adds resistance, more in the high-R variant; it must not dominate the channel.
