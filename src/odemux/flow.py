@@ -15,12 +15,12 @@ from dataclasses import asdict
 from pathlib import Path
 
 from odemux import progress, signoff
-from odemux.signoff import faults
 from odemux.cells.base import Cell, CellFlow, Sizing
 from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
+from odemux.signoff import faults
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
@@ -158,7 +158,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
              fault: str | None = None) -> dict:
     """characterise or signoff one cell into the fresh folder `out`; returns the report (also
     written to out/<mode>.json, with the datasheet as out/datasheet.md). `fault` (sign-off of a
-    cell with a layout only) plants one of signoff.faults.FAULT_KINDS in the drawn GDS before the
+    cell with a layout only) plants one of cells.base.FAULT_KINDS in the drawn GDS before the
     layout gates, for the tests that show each gate catching its fault."""
     from odemux import datasheet
 

@@ -8,7 +8,6 @@ can show each gate catching its fault on the path a user runs.
 - `metal_spacing(gds, out, layer, space_um)`: a small metal box at exactly `space_um` from the
   outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
 - `metal_width(gds, out, layer, width_um)`: a lone metal line `width_um` wide beside the cell.
-
 - `plant(kind, gds, cell, sites)`: one of FAULT_KINDS at the places the cell's flow names (FaultSites).
 
 All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
