@@ -15,8 +15,9 @@ from odemux.cells.ota.benches import THD_LIMIT_DBC
 from odemux.cells.ota.flow import swing_thd_crosscheck
 from odemux.cells.switch.cell import PINS, TOP
 from odemux.cells.switch.flow import FLOW as SWITCH
-from odemux.flow import gate_problems
+from odemux.flow import corner_records, gate_problems, row_records, summary
 from odemux.kit import tech
+from odemux.signoff.faults import pin_box
 from odemux.signoff.klayout import DrcResult, LvsResult, count_lyrdb
 from odemux.signoff.layout_checks import check_grid, check_pins
 from odemux.spec import check, current
@@ -83,16 +84,16 @@ def test_pin_shape_off_its_drawing(built, tmp_path, past_nm):
     gds, _ = built
     layout = kdb.Layout()
     layout.read(str(gds))
-    metal, pin_box = _pin_of(layout, "inp")
+    metal, pin = pin_box(layout, layout.top_cell(), "inp")
     drawing = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS[metal]))).merged()
-    left = drawing.interacting(kdb.Region(pin_box)).bbox().left
+    left = drawing.interacting(kdb.Region(pin)).bbox().left
 
     def stretch(layout, top):
         shapes = top.shapes(layout.layer(*tech.LAYERS[f"{metal}.pin"]))
         for s in list(shapes.each()):
-            if s.bbox() == pin_box:
+            if s.bbox() == pin:
                 shapes.erase(s)
-        shapes.insert(kdb.Box(left - past_nm, pin_box.bottom, pin_box.right, pin_box.top))
+        shapes.insert(kdb.Box(left - past_nm, pin.bottom, pin.right, pin.top))
 
     changed = edited_gds(gds, tmp_path / "pin.gds", stretch)
     edited = kdb.Layout()
@@ -102,12 +103,6 @@ def test_pin_shape_off_its_drawing(built, tmp_path, past_nm):
         assert problems == [f"pin 'inp': {metal}.pin shape is not covered by {metal} drawing"]
     else:
         assert problems == []
-
-
-def _pin_of(layout: kdb.Layout, label: str) -> tuple[str, kdb.Box]:
-    from odemux.signoff.faults import pin_box
-
-    return pin_box(layout, layout.top_cell(), label)
 
 
 # ---- the OTA's swing against its distortion --------------------------------------------------------
@@ -137,8 +132,6 @@ def _report(ron_schematic: float, ron_extracted: float) -> dict:
     checks = [check(table["switch.ron"], ron_schematic, corner.name, "schematic"), check(table["switch.ron"], ron_extracted, corner.name, "extracted"),
               check(table["switch.isolation"], table["switch.isolation"].limit + 10, corner.name, "schematic"),
               check(table["switch.isolation"], table["switch.isolation"].limit + 10, corner.name, "extracted")]
-    from odemux.flow import corner_records, row_records, summary
-
     return {"cell": "switch", "top": TOP, "mode": "signoff", "kit": spec.kit_name, "corners": corner_records((corner,)),
             "rc_pairing": {corner.name: corner.rc}, "rows": row_records(checks), "summary": summary(checks, spec), "crosschecks": [],
             "crosscheck_note": "", "params": {}, "params_given": False, "sizing": {"report": ""}, "files": {}}
@@ -170,8 +163,6 @@ def test_summary_takes_the_least_margin_of_each_row():
     """Ron (<= 100 ohm) at 80, 97 and 90: the worst is 97; isolation (>= 60 dB) at 75, 62 and 70: 62."""
     spec = current()
     table = spec.rows_for("switch")
-    from odemux.flow import summary
-
     checks = [check(table["switch.ron"], v, c, "schematic") for v, c in ((80.0, "a"), (97.0, "b"), (90.0, "c"))]
     checks += [check(table["switch.isolation"], v, c, "extracted") for v, c in ((75.0, "a"), (62.0, "b"), (70.0, "c"))]
     worst = {s["row"]: (s["value"], s["corner"], s["margin"]) for s in summary(checks, spec)}
