@@ -79,12 +79,15 @@ class Mos:
     def w_finger(self) -> float:
         return self.w / self.ng
 
-    def check(self, field: str, limits: DeviceLimits, even_fingers: bool, w_finger_max: float | None = None) -> None:
-        """Raise ParameterError naming `field` and the limit it breaks."""
+    def check(self, field: str, limits: DeviceLimits, finger_multiple: int = 2, why: str = "sources on both outer edges",
+              w_finger_max: float | None = None) -> None:
+        """Raise ParameterError naming `field` and the limit it breaks; the layout wants the finger
+        count to be a multiple of `finger_multiple` for the reason `why`."""
         if self.ng < 1:
             raise ParameterError(f"{field}.ng = {self.ng!r}: finger count must be a positive integer")
-        if even_fingers and self.ng % 2:
-            raise ParameterError(f"{field}.ng = {self.ng}: the layout needs an even finger count (sources on both outer edges)")
+        if self.ng % finger_multiple:
+            count = "an even finger count" if finger_multiple == 2 else f"a finger count that is a multiple of {finger_multiple}"
+            raise ParameterError(f"{field}.ng = {self.ng}: the layout needs {count} ({why})")
         if not self.l > 0 or self.l < limits.l_min:
             raise ParameterError(f"{field}.l = {self.l} um is below the kit minimum {limits.l_min} um for {limits.model}")
         if not self.w > 0 or self.w_finger < limits.w_min_finger:

@@ -23,7 +23,18 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "ThickGateOx": (44, 0),
     "HeatTrans": (51, 0),
     "TEXT": (63, 0),
@@ -34,6 +45,10 @@ PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 # Metals that may carry pins, by drawing layer number.
 PIN_METALS = {"Metal1": 8, "Metal2": 10}
+
+# The metal stack from Metal1 up, and the via between each metal and the one above it.
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
 
 # Rule values used when drawing (nm). Names follow the kit's rule names.
 CNT_A = 160        # Cont size
@@ -49,6 +64,10 @@ V1_C1 = 50         # Metal1 endcap over Via1
 M2_B = 210         # Metal2 space
 M2_E = 240         # Metal2 space next to a line wider than 0.39 um
 M2_C1 = 50         # Metal2 endcap over Via1
+MN_D = 144000      # Metal2-5 minimum area (nm^2)
+NW_B1 = 1800       # NWell space between wells of different nets
+NW_E1 = 620        # NWell enclosure of an N+ tap inside ThickGateOx (the HV rule)
+TM1_A = 1640       # TopMetal1 width
 GAT_C = 180        # GatPoly end cap over Activ
 TGO_B = 270        # ThickGateOx space to Activ outside it
 PSD_C1 = 30        # pSD enclosure of P+Activ

@@ -184,13 +184,12 @@ def mos_variant(canvas: Canvas, pcell: str, w_nm: int, l_nm: int, ng: int, libra
 _DROP = {tech.LAYERS["Metal1.pin"], tech.LAYERS["GatPoly.pin"], tech.LAYERS["TEXT"]}
 
 
-def place_mos(canvas: Canvas, variant: MosGeom, x: int, y: int) -> MosGeom:
-    """Copy the variant's shapes (flat, without its pin marks and texts) with the active's lower-left
-    corner at (x, y); returns the geometry in cell coordinates."""
-    if not (tech.is_on_grid(x) and tech.is_on_grid(y)):
-        raise LayoutError(f"device origin ({x}, {y}) is off the grid")
-    dx, dy = x - variant.active.left, y - variant.active.bottom
-    src = canvas.layout.cell(variant.cell_index)
+def copy_flat(canvas: Canvas, cell_index: int, dx: int, dy: int) -> None:
+    """Copy a (PCell variant) cell's shapes into the canvas, moved by (dx, dy), without its pin
+    marks and texts."""
+    if not (tech.is_on_grid(dx) and tech.is_on_grid(dy)):
+        raise LayoutError(f"copy offset ({dx}, {dy}) is off the grid")
+    src = canvas.layout.cell(cell_index)
     t = db.Trans(dx, dy)
     for li in canvas.layout.layer_indexes():
         info = canvas.layout.get_info(li)
@@ -200,7 +199,30 @@ def place_mos(canvas: Canvas, variant: MosGeom, x: int, y: int) -> MosGeom:
         for shape in src.shapes(li).each():
             if not shape.is_text():
                 target.insert(shape, t)
+
+
+def place_mos(canvas: Canvas, variant: MosGeom, x: int, y: int) -> MosGeom:
+    """Copy the variant's shapes (flat, without its pin marks and texts) with the active's lower-left
+    corner at (x, y); returns the geometry in cell coordinates."""
+    if not (tech.is_on_grid(x) and tech.is_on_grid(y)):
+        raise LayoutError(f"device origin ({x}, {y}) is off the grid")
+    dx, dy = x - variant.active.left, y - variant.active.bottom
+    copy_flat(canvas, variant.cell_index, dx, dy)
     return variant.moved(dx, dy)
+
+
+def pcell_variant(canvas: Canvas, pcell: str, params: dict, must_have: tuple[str, ...], library: str = "SG13_dev") -> tuple[int, dict[str, db.Box]]:
+    """Make a PCell variant (not placed); returns its cell index and the bounding box of each layer
+    in `must_have`, failing loudly when one is empty (the PCell raised)."""
+    cell = canvas.layout.create_cell(pcell, library, params)
+    if cell is None:
+        raise LayoutError(f"PCell {library}.{pcell} not found; run inside KLayout with the kit's KLAYOUT_PATH")
+    sub = Canvas(canvas.layout, cell)
+    boxes = {name: sub.region(name).bbox() for name in must_have}
+    empty = [name for name, b in boxes.items() if b.empty()]
+    if empty:
+        raise LayoutError(f"PCell {library}.{pcell}({params}) drew no {empty}; the PCell probably raised (see stderr)")
+    return cell.cell_index(), boxes
 
 
 def drop_variants(canvas: Canvas, variants: list[MosGeom]) -> None:
@@ -252,6 +274,55 @@ def strap_strips(canvas: Canvas, strips: list[db.Box], y0: int, y1: int) -> db.B
     return canvas.box("Metal2", left, y0, right, y1)
 
 
+def via_fill(canvas: Canvas, via: str, box: db.Box) -> int:
+    """As many vias of `via` (Via1-Via4: one size and space) as fit in `box` with a 50 nm endcap of
+    both metals on every side; draws both metals over the box. Returns the via count."""
+    if via not in tech.VIAS:
+        raise LayoutError(f"{via!r} is not one of {tech.VIAS}")
+    below = tech.METALS[tech.VIAS.index(via)]
+    above = tech.METALS[tech.VIAS.index(via) + 1]
+    pitch = tech.V1_A + tech.V1_B
+    counts = []
+    for span in (box.width(), box.height()):
+        room = span - 2 * tech.V1_C1
+        if room < tech.V1_A:
+            raise LayoutError(f"{via} box {box} is too small for one via")
+        counts.append((room - tech.V1_A) // pitch + 1)
+    nx, ny = counts
+    x0 = box.left + snap_down((box.width() - (nx * pitch - tech.V1_B)) // 2)
+    y0 = box.bottom + snap_down((box.height() - (ny * pitch - tech.V1_B)) // 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            canvas.box(via, x, y, x + tech.V1_A, y + tech.V1_A)
+    canvas.put(below, box)
+    canvas.put(above, box)
+    return nx * ny
+
+
+def stack(canvas: Canvas, box: db.Box, low: str, high: str) -> None:
+    """Vias from metal `low` up to metal `high` filling `box` (each metal drawn over it); the box
+    must meet the upper metals' minimum area."""
+    lo, hi = tech.METALS.index(low), tech.METALS.index(high)
+    if hi <= lo:
+        raise LayoutError(f"stack from {low} to {high}: {high} is not above {low}")
+    if hi >= 2 and box.width() * box.height() < tech.MN_D:
+        raise LayoutError(f"stack box {box} is under the {tech.MN_D} nm^2 metal area")
+    for via in tech.VIAS[lo:hi]:
+        via_fill(canvas, via, box)
+
+
+def line(canvas: Canvas, metal: str, x0: int, y0: int, x1: int, y1: int, width: int) -> db.Box:
+    """A horizontal or vertical wire of `width` centred on the segment (x0, y0)-(x1, y1), with
+    half a width past each end."""
+    if x0 != x1 and y0 != y1:
+        raise LayoutError(f"{metal} line ({x0}, {y0})-({x1}, {y1}) is neither horizontal nor vertical")
+    half = width // 2
+    if 2 * half != width or not tech.is_on_grid(half):
+        raise LayoutError(f"{metal} line width {width} nm does not split into two halves on the grid")
+    return canvas.box(metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
 def strap_gates(canvas: Canvas, dev: MosGeom, side: str, gap: int = 250, bar_h: int = 300) -> tuple[db.Box, db.Box]:
     """Join the gate fingers with a GatPoly bar off the active (below or above) and a row of
     contacts to a Metal1 bar. `gap`: active edge to the Metal1 bar. Returns (poly bar, Metal1 bar)."""
@@ -301,6 +372,41 @@ def ptap_row(canvas: Canvas, x0: int, x1: int, y0: int, h: int = 300, psd_enc: i
     cy0 = snap_down(cy0)
     contact_row(canvas, x0 + tech.CNT_C, x1 - tech.CNT_C, cy0, pitch=tech.CNT_A + 200)
     return canvas.box("Metal1", x0, y0, x1, y0 + h)
+
+
+def ntap_ring(canvas: Canvas, outer: db.Box, width: int = 400) -> list[db.Box]:
+    """A closed N+ tap ring inside `outer`: Activ (no pSD), contact rows on every side and Metal1
+    over it; no PCell texts, so LVS sees a plain connection of the well to the ring's Metal1 net.
+    The caller draws the NWell around it. Returns the Metal1 sides (bottom, top, left, right)."""
+    if width < tech.CNT_A + 2 * tech.CNT_C:
+        raise LayoutError(f"tap ring width {width} nm is below {tech.CNT_A + 2 * tech.CNT_C} nm")
+    l, b, r, t = outer.left, outer.bottom, outer.right, outer.top
+    sides = [db.Box(l, b, r, b + width), db.Box(l, t - width, r, t), db.Box(l, b + width, l + width, t - width), db.Box(r - width, b + width, r, t - width)]
+    pitch = tech.CNT_A + 200
+    c_off = snap_down((width - tech.CNT_A) // 2)
+    for box in sides:
+        canvas.put("Activ", box)
+        canvas.put("Metal1", box)
+    # Rows along the full bottom and top; the left and right columns stop a contact pitch short of
+    # them, so no two contacts meet at a corner closer than the contact space.
+    for y in (b + c_off, t - width + c_off):
+        contact_row(canvas, l + tech.CNT_C, r - tech.CNT_C, y, pitch=pitch)
+    for x in (l + c_off, r - width + c_off):
+        contact_column(canvas, x, b + width + pitch - tech.CNT_A, t - width - pitch + tech.CNT_A, pitch)
+    return sides
+
+
+def contact_column(canvas: Canvas, x0: int, y0: int, y1: int, pitch: int) -> int:
+    """A centred column of contacts within [y0, y1], left edge at x0."""
+    if y1 - y0 < tech.CNT_A:
+        raise LayoutError(f"contact column {y0}..{y1} nm is too short for one contact")
+    n = (y1 - y0 - tech.CNT_A) // pitch + 1
+    span = (n - 1) * pitch + tech.CNT_A
+    ys = y0 + snap_down((y1 - y0 - span) // 2)
+    for i in range(n):
+        y = ys + i * pitch
+        canvas.box("Cont", x0, y, x0 + tech.CNT_A, y + tech.CNT_A)
+    return n
 
 
 # ---------------------------------------------------------------------------------------------

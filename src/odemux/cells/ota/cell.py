@@ -35,6 +35,15 @@ MOS_FIELDS = {
     "source": ("pmos", "second-stage current source"),
     "bias": ("pmos", "bias diode on the ibias pin"),
 }
+# What the layout asks of a finger count (every device has its sources on both outer edges).
+FINGER_MULTIPLE = {
+    "pair": (4, "each side splits into two cross-quad halves of an even finger count"),
+    "load": (4, "the two sides' drains interleave as A B B A in one row"),
+}
+# A dummy at each end of the cross-quad's two rows, of 2 pair fingers, with every terminal on the
+# pair's well (tail): it stays off, and the kit's LVS drops a device whose terminals are all on one
+# net from the layout's netlist, so neither netlist lists the dummies.
+DUMMY_FINGERS = 2
 
 
 @dataclass(frozen=True)
@@ -56,14 +65,14 @@ class MillerOta:
         bind_kit(self)
 
     def validate(self) -> None:
-        """Every size against the kit: MOS minimums and an even finger count (the pair splits into
-        the halves of a cross-quad; every device has its sources on both outer edges), the cmim's
-        side and area, the rppd's width and length, and the bias current's range."""
+        """Every size against the kit: MOS minimums and the finger counts the layout needs
+        (FINGER_MULTIPLE), the cmim's side and area, the rppd's width and length, and the bias
+        current's range."""
         for name, (polarity, _) in MOS_FIELDS.items():
             mos = getattr(self, name)
             if not isinstance(mos, Mos):
                 raise ParameterError(f"{name} = {mos!r}: must be a Mos(w, l, ng)")
-            mos.check(name, self.kit.pmos_hv if polarity == "pmos" else self.kit.nmos_hv, even_fingers=True)
+            mos.check(name, self.kit.pmos_hv if polarity == "pmos" else self.kit.nmos_hv, *FINGER_MULTIPLE.get(name, ()))
         if not isinstance(self.cc, Cmim):
             raise ParameterError(f"cc = {self.cc!r}: must be a Cmim(w, l)")
         self.cc.check("cc", self.kit.cmim)

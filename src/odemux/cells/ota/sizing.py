@@ -39,7 +39,7 @@ from odemux.cells.base import FiguresByRow
 from odemux.cells.common import Cmim, Mos, Rppd
 from odemux.cells.devices import DevicePoint, MosTable, Passives, mos_table, passives, threshold_mismatch
 from odemux.cells.ota import benches
-from odemux.cells.ota.cell import MillerOta
+from odemux.cells.ota.cell import FINGER_MULTIPLE, MillerOta
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
@@ -102,12 +102,12 @@ def characterise_corner(job: tuple[Kit, Corner, Path]) -> CornerData:
     return CornerData(corner, **tables, a_vt_pair=ref["pair"], a_vt_load=ref["load"], passives=passives(kit, corner, RZ_W, root / "passives"))
 
 
-def _even_fingers(width: float, finger_max: float = FINGER_W_MAX) -> int:
-    return 2 * max(1, math.ceil(width / (2 * finger_max)))
+def _fingers(width: float, multiple: int, finger_max: float = FINGER_W_MAX) -> int:
+    return multiple * max(1, math.ceil(width / (multiple * finger_max)))
 
 
-def _mos(width: float, l: float, grid: float, w_min: float) -> Mos:
-    ng = _even_fingers(width)
+def _mos(width: float, l: float, grid: float, w_min: float, multiple: int = 2) -> Mos:
+    ng = _fingers(width, multiple)
     finger = max(w_min, math.ceil(round(width / ng / grid, 6)) * grid)
     return Mos(w=round(finger * ng, 4), l=l, ng=ng)
 
@@ -326,8 +326,8 @@ def design(data: list[CornerData], kit: Kit, op: dict[str, float], limits: dict[
     pair_w = max(id1 / j_pair, (a_pair / sigma_each) ** 2 / L_PAIR)
     gm_ratio = LOAD_GM_ID / PAIR_GM_ID
     load_w = max(id1 / j_load, (gm_ratio * a_load / sigma_each) ** 2 / L_LOAD)
-    pair = _mos(pair_w, L_PAIR, pg.grid, pg.w_min_finger)
-    load = _mos(load_w, L_LOAD, ng.grid, ng.w_min_finger)
+    pair = _mos(pair_w, L_PAIR, pg.grid, pg.w_min_finger, FINGER_MULTIPLE["pair"][0])
+    load = _mos(load_w, L_LOAD, ng.grid, ng.w_min_finger, FINGER_MULTIPLE["load"][0])
 
     # The driver at the load's actual Vgs (a wider load sits lower).
     vgs_load = typ.nmos_load.vgs_for(id1, 1.0, load.w)

@@ -38,7 +38,7 @@ class SwitchPair:
             mos = getattr(self, field_name)
             if not isinstance(mos, Mos):
                 raise ParameterError(f"{field_name} = {mos!r}: must be a Mos(w, l, ng)")
-            mos.check(field_name, self.kit.nmos_hv, even_fingers=True, w_finger_max=W_FINGER_MAX_UM)
+            mos.check(field_name, self.kit.nmos_hv, w_finger_max=W_FINGER_MAX_UM)
 
     # Device list: (instance, drain, gate, source, bulk, device). Both netlists come from it.
     def devices(self) -> list[tuple[str, str, str, str, str, Mos]]:
