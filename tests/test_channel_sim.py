@@ -56,7 +56,7 @@ def test_every_row_met_where_the_issue_runs_it(run):
         assert {r["corner"] for r in got} == short and all(r["pass"] for r in got), row
     (offset,) = [r for r in report["rows"] if r["row"] == "channel.offset_3sigma"]
     assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
-    assert offset["value"] == pytest.approx(3 * np.std(report["mc"]["offsets"], ddof=1), rel=1e-4)
+    assert offset["value"] == pytest.approx(3 * np.std(report["mc"]["schematic"]["offsets"], ddof=1), rel=1e-4)
 
 
 def test_report_has_the_keys_of_the_issue(run):
@@ -108,7 +108,7 @@ def test_offset_against_the_otas_and_the_resistors(run):
     """The channel's input offset is the OTA's times the noise gain over the gain, (1 + G)/G = 1.2:
     the resistor term vanishes with the inputs at vref. Checked against the OTA's own hand sigma."""
     report, _ = run
-    mc = report["mc"]
+    mc = report["mc"]["schematic"]
     tt = report["sizing"]["hand"][current().monte_carlo.corner.name]
     op = report["operating_point"]
     gain = op["r_fb"] / op["r_in"]
@@ -148,7 +148,7 @@ def test_monte_carlo_repeats_run_by_run_whatever_the_count(run, tmp_path):
     assert main(["mc", "channel", "--runs", "6", "--params", str(folder / "odemux_channel.params.yaml"),
                  "--build", str(tmp_path), "--workers", WORKERS]) == 0
     shorter = json.loads((tmp_path / "channel-mc" / "mc.json").read_text())
-    assert shorter["mc"]["runs"] == 6 and shorter["mc"]["offsets"] == report["mc"]["offsets"][:6]
+    assert shorter["mc"]["schematic"]["runs"] == 6 and shorter["mc"]["schematic"]["offsets"] == report["mc"]["schematic"]["offsets"][:6]
 
 
 def test_half_length_r2_fails_the_gain_row(run, tmp_path):

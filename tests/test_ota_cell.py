@@ -214,4 +214,4 @@ def test_two_runs_are_enough_for_the_monte_carlo_command(runs, tmp_path):
     import json
 
     assert main(["mc", "ota", "--runs", str(runs), "--params", str(PUBLISHED), "--build", str(tmp_path), "--workers", "2"]) == 0
-    assert len(json.loads((tmp_path / "ota-mc" / "mc.json").read_text())["mc"]["offsets"]) == runs
+    assert len(json.loads((tmp_path / "ota-mc" / "mc.json").read_text())["mc"]["schematic"]["offsets"]) == runs

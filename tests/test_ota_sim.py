@@ -45,7 +45,7 @@ def test_every_row_met_at_every_corner_and_in_the_monte_carlo(run):
         assert all(r["pass"] and r["view"] == "schematic" for r in got)
     (offset,) = [r for r in report["rows"] if r["row"] == "ota.offset_3sigma"]
     assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
-    assert math.isclose(offset["value"], report["mc"]["three_sigma"])
+    assert math.isclose(offset["value"], report["mc"]["schematic"]["three_sigma"])
     assert not current().unmet
 
 
@@ -55,7 +55,7 @@ def test_report_has_what_the_channel_needs(run):
     assert (folder / report["spice"]).read_text().startswith("* odemux_ota")
     assert report["bias"] == {"pin": "ibias", "amps": 20e-6, "sense": "out of pin"} and report["vcm"] == 1.65
     assert set(report["rows"][0]) >= {"row", "corner", "view", "value", "limit", "pass"}
-    mc = report["mc"]
+    mc = report["mc"]["schematic"]
     assert (mc["runs"], mc["seed"]) == (current().monte_carlo.runs, current().monte_carlo.seed) and len(mc["offsets"]) == mc["runs"]
     assert math.isclose(mc["sigma"], np.std(mc["offsets"], ddof=1), rel_tol=1e-3)
     assert math.isclose(mc["mean"], np.mean(mc["offsets"]), abs_tol=1e-4)
@@ -94,8 +94,8 @@ def test_hand_analysis_against_simulation(run):
             assert abs(sim[(row, corner)] - hand[row]) < 0.05, (row, corner)
         current_sim = next(f["value"] for f in report["figures"] if f["name"] == SUPPLY_CURRENT and f["corner"] == corner)
         assert abs(current_sim / hand["current"] - 1) < 0.01, corner
-    typical = hands[report["mc"]["corner"]]
-    assert abs(report["mc"]["sigma"] / typical["offset_sigma"] - 1) < 0.40
+    typical = hands[report["mc"]["schematic"]["corner"]]
+    assert abs(report["mc"]["schematic"]["sigma"] / typical["offset_sigma"] - 1) < 0.40
     # the sizing's own Monte Carlo at each short corner, and its own bench figures beside the chain's
     own = report["sizing"]["simulated"]
     assert set(own) == set(hands)
@@ -128,14 +128,14 @@ def test_monte_carlo_repeats_run_by_run_whatever_the_count(run, tmp_path):
     assert main(["mc", "ota", "--runs", "43", "--params", str(folder / "odemux_ota.params.yaml"),
                  "--build", str(tmp_path), "--workers", WORKERS]) == 0
     longer = json.loads((tmp_path / "ota-mc" / "mc.json").read_text())
-    assert longer["mc"]["runs"] == 43 and longer["mc"]["offsets"][:40] == report["mc"]["offsets"]
+    assert longer["mc"]["schematic"]["runs"] == 43 and longer["mc"]["schematic"]["offsets"][:40] == report["mc"]["schematic"]["offsets"]
     assert longer["rows"][0]["row"] == "ota.offset_3sigma" and longer["pass"]
 
 
 def test_monte_carlo_draws_mismatch(run, tmp_path):
     """The offsets spread (mm_ok=1 on every device) and the two ways see the same draws."""
     report, _ = run
-    mc = report["mc"]
+    mc = report["mc"]["schematic"]
     assert len(mc["offsets"]) == mc["runs"] == current().monte_carlo.runs and len(set(mc["offsets"])) == mc["runs"]
     assert np.max(np.abs(np.array(mc["offsets"]) - np.array(mc["open_loop"]))) < 0.02
 

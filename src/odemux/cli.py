@@ -15,7 +15,7 @@ from pathlib import Path
 import yaml
 
 from odemux import progress
-from odemux.cells.base import FAULT_KINDS
+from odemux.cells.base import DRAWN_FAULTS, FAULT_KINDS
 from odemux.cells.registry import CELL_FLOWS
 from odemux.errors import OdemuxError, ParameterError
 
@@ -100,10 +100,15 @@ def build_parser() -> argparse.ArgumentParser:
     p = command("signoff", cmd_run, "the whole chain for one cell: sizing, netlists, layout, DRC, LVS, extraction, benches, spec, LEF, datasheet")
     p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not write views/<cell>/ and docs/datasheets/<cell>.md")
-    p.add_argument("--plant-fault", choices=FAULT_KINDS, metavar="KIND",
+    p.add_argument("--plant-fault", choices=FAULT_KINDS + tuple(DRAWN_FAULTS), metavar="KIND",
                    help=f"for the gate tests: plant one fault, one of {{{','.join(FAULT_KINDS)}}}, in the drawn GDS before the layout "
-                        "gates (a pin-to-pin short, an opened strap, a metal box 5 nm under its spacing rule, a key device drawn "
-                        "off its schematic size); the run builds into build/<cell>-fault-<KIND> and never publishes")
+                        "gates (a pin-to-pin short, an opened via stack, a metal box 5 nm under its spacing rule, a key device drawn "
+                        f"off its schematic size), or one the cell's generator draws, {{{','.join(DRAWN_FAULTS)}}} (the OTA's input "
+                        "pair); the run builds into build/<cell>-fault-<KIND> and never publishes")
+    p = command("check-layout", cmd_check_layout, "the layout checks of a cell on any GDS: pins, prBoundary, grid and the "
+                "cell's own (the OTA's cross-quad and guard ring); exit 0 clean, 1 on a miss, 2 on bad input")
+    p.add_argument("--gds", type=Path, required=True, metavar="FILE", help="the GDS to check (its top cell: the cell's name)")
+    p.add_argument("--top", metavar="NAME", help="the top cell to check (default: the cell's own name, e.g. odemux_ota)")
     p = command("characterise", cmd_run, "the schematic part for one cell: sizing, netlists, benches at the short corners, spec, datasheet")
     p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not publish (only a cell without a layout publishes here)")
@@ -212,8 +217,9 @@ def _finish(args, flow, report: dict, folder: Path) -> int:
 
 def _print_summary(report: dict) -> None:
     corners = max(len(report["corners"]), len({r["corner"] for r in report["rows"]}))
+    views = report.get("mc", {})
     print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {corners} corners"
-          + (f"; Monte Carlo {report['mc']['runs']} runs" if "mc" in report else ""))
+          + "".join(f"; Monte Carlo {mc['runs']} runs ({view})" for view, mc in views.items()))
     if "planted_fault" in report:
         print(f"  planted fault {report['planted_fault']['kind']}: {report['planted_fault']['what']}")
     print(f"  {'row':<28} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
@@ -248,6 +254,24 @@ def cmd_run(args) -> int:
     if fault is not None:
         target, args.publish = f"{args.cell}-fault-{fault}", False
     return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given, fault))
+
+
+def cmd_check_layout(args) -> int:
+    from odemux.cells.registry import cell_flow
+    from odemux.flow import layout_checks
+    from odemux.tools import require_file
+
+    flow = cell_flow(args.cell)
+    if not flow.has_layout:
+        raise ParameterError(f"cell {args.cell!r} has no layout yet: nothing to check a GDS against")
+    gds = require_file(args.gds, "--gds")
+    top = args.top or flow.cell_type.__dataclass_fields__["name"].default
+    checks = layout_checks(flow, gds, top)
+    for name, result in checks.items():
+        print(f"  {'pass' if result['pass'] else 'FAIL'}  {name}: {result['detail']}")
+    missed = [name for name, result in checks.items() if not result["pass"]]
+    print(f"check-layout {args.cell} {gds}: " + (f"FAIL ({', '.join(missed)})" if missed else "PASS"))
+    return EXIT_MISS if missed else EXIT_MET
 
 
 def cmd_corners(args) -> int:

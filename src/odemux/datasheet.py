@@ -64,11 +64,11 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
             values = " | ".join(f"{x['value']:.2f} {row.unit}" if x else "-" for x in found)
             lines.append(f"| {name} | {corner} | {report['rc_pairing'][corner]} | {values} | {row.direction} {row.limit:g} {row.unit} | {met} |")
     if "mc" in report:
-        mc = report["mc"]
-        lines += ["", "## Monte Carlo", "",
-                  f"{mc['runs']} runs at {mc['corner']} (mismatch sections of the MOS, resistor and capacitor libraries), seed {mc['seed']} "
-                  f"(run i draws with seed + i): offset mean {mc['mean']:+.3f} {mc['unit']}, sigma {mc['sigma']:.3f} {mc['unit']}, "
-                  f"3 sigma {mc['three_sigma']:.3f} {mc['unit']}."]
+        lines += ["", "## Monte Carlo", ""]
+        for view, mc in report["mc"].items():
+            lines += [f"- {view}: {mc['runs']} runs at {mc['corner']} (mismatch sections of the MOS, resistor and capacitor libraries), "
+                      f"seed {mc['seed']} (run i draws with seed + i): offset mean {mc['mean']:+.3f} {mc['unit']}, sigma {mc['sigma']:.3f} "
+                      f"{mc['unit']}, 3 sigma {mc['three_sigma']:.3f} {mc['unit']}."]
     lines += _figures_lines(report)
     lines += flow.datasheet_lines(report)
     for name, path in report["files"].items():

@@ -79,11 +79,20 @@ def dut_of(flow: CellFlow, cell: Cell, netlist: str | None = None) -> Dut:
     return Dut(cell.name, flow.bench_netlist(cell) if netlist is None else netlist, flow.bench_conditions(cell))
 
 
-def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path, workers: int | None, runs: int | None = None) -> dict:
-    """The cell's Monte Carlo at the spec's corner and seed, as a result like a corner's, with its statistics under 'mc'."""
+def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path, workers: int | None, runs: int | None = None,
+                netlist: str | None = None, view: str = "schematic") -> dict:
+    """The cell's Monte Carlo at the spec's corner and seed, as a result like a corner's, with its
+    statistics under 'mc'; on `netlist` (an extracted view) instead of the cell's own when given."""
     mc = spec.monte_carlo
-    result = flow.monte_carlo(dut_of(flow, cell), mc.corner, kit, run_root, runs or mc.runs, mc.seed, workers)
-    return dict(result, corner=mc.corner.name, view="schematic")
+    result = flow.monte_carlo(dut_of(flow, cell, netlist), mc.corner, kit, run_root, runs or mc.runs, mc.seed, workers)
+    return dict(result, corner=mc.corner.name, view=view)
+
+
+def layout_checks(flow: CellFlow, gds: Path, top: str) -> dict[str, dict]:
+    """Every check of the cell `top` of a GDS that is not DRC or LVS: the pins, prBoundary and grid
+    of every cell, then the cell's own (e.g. its matching): {check: {'pass': bool, 'detail': str}}."""
+    generic = signoff.check_layout(gds, top, flow.ports)
+    return {"pins, boundary, grid": {"pass": not generic, "detail": "; ".join(generic) or "clean"}, **flow.layout_checks(gds, top)}
 
 
 def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, given: Cell | None = None) -> tuple[Sizing, Path | None]:
@@ -194,12 +203,14 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         if fault is not None:
             layout_report["planted_fault"] = {"kind": fault, "what": faults.plant(fault, gds, cell, flow.fault_sites)}
         step("layout checks")
-        layout_problems = signoff.check_layout(gds, cell.name, flow.ports)
+        layout_check = layout_checks(flow, gds, cell.name)
+        layout_problems = [f"{name}: {c['detail']}" for name, c in layout_check.items() if not c["pass"]]
         step("DRC")
         drc = signoff.drc(gds, cell.name, out / "drc", kit)
         step("LVS")
         lvs = signoff.lvs(gds, out / files["cdl"], cell.name, out / "lvs", kit)
-        layout_report.update({"layout": {"problems": layout_problems}, "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
+        layout_report.update({"layout": {"problems": layout_problems}, "layout_check": layout_check,
+                              "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
                               "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}})
         problems += gate_problems(layout_problems, drc, lvs)
         if problems:  # nothing downstream of a layout that fails its gates means anything
@@ -208,6 +219,8 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         variants = sorted({c.rc for c in corners})
         extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
+        netlists = {v: p.read_text() for v, p in extracted.items()}
+        layout_report.update({"extracted": files["extracted"], **flow.extraction_report(cell, netlists, out / "extraction_report", kit)})
         jobs += [(c, "extracted", dut_of(flow, cell, extracted[c.rc].read_text())) for c in corners]
     step("benches")
     results = measure_corners(flow, kit, jobs, out / "runs", workers)
@@ -221,9 +234,14 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     mc_report = {}
     if flow.monte_carlo_rows:
         step("Monte Carlo")
-        mc_result = monte_carlo(flow, cell, kit, spec, out / "monte_carlo", workers)
-        all_results.append(mc_result)
-        mc_report = {"mc": mc_result["mc"]}
+        mc_netlists = {"schematic": None}
+        if layout:  # the extracted view too, at the RC variant the Monte Carlo's corner pairs
+            mc_netlists["extracted"] = extracted[spec.monte_carlo.corner.rc].read_text()
+        mc_report = {"mc": {}}
+        for view, netlist in mc_netlists.items():
+            mc_result = monte_carlo(flow, cell, kit, spec, out / f"monte_carlo_{view}", workers, netlist=netlist, view=view)
+            all_results.append(mc_result)
+            mc_report["mc"][view] = mc_result["mc"]
     checks, row_problems = check_rows(flow, spec, all_results)
     crosschecks, crosscheck_problems = crosscheck_records(all_results)
     problems += row_problems + crosscheck_problems
@@ -331,7 +349,7 @@ def run_monte_carlo(cell_name: str, out: Path, runs: int | None = None, workers:
         "corners": corner_records((spec.monte_carlo.corner,)),
         "params": params_of(cell),
         "params_given": given is not None,
-        "mc": result["mc"],
+        "mc": {"schematic": result["mc"]},
         "rows": row_records(checks),
         "summary": summary(checks, spec),
         "crosschecks": crosschecks,

@@ -59,19 +59,27 @@ class FiguresByRow:
         return {self.row_of.get(k, k): v for k, v in figures.items()}
 
 
-FAULT_KINDS = ("short", "open", "spacing", "missized")  # what `odemux signoff --plant-fault` plants
+FAULT_KINDS = ("short", "open", "spacing", "missized")  # what `odemux signoff --plant-fault` plants in every laid-out cell
+# Faults a cell's own generator draws (a cell lists those it has in FaultSites.drawn): kind -> what it is.
+DRAWN_FAULTS = {
+    "cross_quad_swap": "the second row of the cross-quad drawn with its two halves' gate wiring exchanged",
+    "side_by_side": "the input pair's halves placed side by side (A A / B B), wired correctly",
+    "ring_gap": "one contact pitch cut out of the guard ring's top side",
+}
 
 
 @dataclass(frozen=True)
 class FaultSites:
-    """Where signoff.faults.plant breaks a cell: two pin labels to bridge, a pin label on a Metal2
-    strap to open, the metal whose spacing rule to cut, and the cell with one key device drawn off
-    its schematic size (the CDL keeps the right size, so LVS must see the difference)."""
+    """Where signoff.faults.plant breaks a cell: two pin labels to bridge, a pin label over a
+    Via1 column to open, the metal whose spacing rule to cut, the cell with one key device drawn
+    off its schematic size (the CDL keeps the right size, so LVS must see the difference), and the
+    DRAWN_FAULTS its generator draws (`write_gds(out, variant=kind)`)."""
 
     short: tuple[str, str]
     open: str
     missized: Callable[["Cell"], "Cell"]
     spacing_layer: str = "Metal1"
+    drawn: tuple[str, ...] = ()
 
 
 @runtime_checkable
@@ -115,6 +123,14 @@ class CellFlow(Protocol):
         """What the first layout tells the sizing (keyword arguments of size); {} when nothing."""
         ...
 
+    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
+        """The cell's own checks of the cell `top` of a GDS (e.g. its matching): {check: {'pass': bool, 'detail': str}}."""
+        ...
+
+    def extraction_report(self, cell: Cell, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
+        """Keys the cell adds to its report from its extracted netlists (RC variant -> text)."""
+        ...
+
     def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
         """{'rows': {row: value}, 'crosschecks': [...]} for one corner and view; outside the
         sign-off set (signoff_set False) without the signoff_set_rows."""
@@ -135,8 +151,8 @@ class CellFlow(Protocol):
 
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
-    no rows kept to the sign-off set, no fault sites (no layout), no bench conditions, the plain
-    netlist, no extra report keys or datasheet section, no plots."""
+    no rows kept to the sign-off set, no fault sites (no layout), no layout checks of its own, no
+    bench conditions, the plain netlist, no extra report keys or datasheet section, no plots."""
 
     characterise_sets: tuple[str, ...] = ()
     monte_carlo_rows: tuple[str, ...] = ()
@@ -145,6 +161,12 @@ class FlowDefaults:
 
     def bench_netlist(self, cell: Cell) -> str:
         return cell.spice()
+
+    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
+        return {}
+
+    def extraction_report(self, cell: Cell, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
+        return {}
 
     def report_results(self, results: list[dict]) -> dict:
         return {}

@@ -8,7 +8,8 @@ can show each gate catching its fault on the path a user runs.
 - `metal_spacing(gds, out, layer, space_um)`: a small metal box at exactly `space_um` from the
   outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
 - `metal_width(gds, out, layer, width_um)`: a lone metal line `width_um` wide beside the cell.
-- `plant(kind, gds, cell, sites)`: one of FAULT_KINDS at the places the cell's flow names (FaultSites).
+- `plant(kind, gds, cell, sites)`: one of FAULT_KINDS at the places the cell's flow names (FaultSites),
+  or one of the DRAWN_FAULTS the cell's generator draws.
 
 All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
 module, and write `out` atomically.
@@ -23,7 +24,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from odemux.cells.base import FAULT_KINDS, FaultSites
+from odemux.cells.base import DRAWN_FAULTS, FAULT_KINDS, FaultSites
 from odemux.errors import ParameterError
 from odemux.kit import tech
 from odemux.tools import require_file
@@ -36,8 +37,11 @@ SPACING_RULE_NAMES = {"Metal1": "M1.b", "Metal2": "M2.b"}  # the kit deck's name
 
 def plant(kind: str, gds: Path, cell, sites: FaultSites) -> str:
     """Break the drawn `gds` of `cell` in place with one fault of `kind`; returns what was done."""
-    if kind not in FAULT_KINDS:
-        raise ParameterError(f"fault = {kind!r}: not one of {list(FAULT_KINDS)}")
+    if kind not in FAULT_KINDS + sites.drawn:
+        raise ParameterError(f"fault = {kind!r}: cell {cell.name!r} has the faults {list(FAULT_KINDS + sites.drawn)}")
+    if kind in sites.drawn:
+        cell.write_gds(gds, variant=kind)
+        return DRAWN_FAULTS[kind]
     if kind == "short":
         short_nets(gds, gds, *sites.short, top=cell.name)
         return f"pins {sites.short[0]} and {sites.short[1]} bridged on their metal"

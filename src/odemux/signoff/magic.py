@@ -10,7 +10,7 @@ extracted with style `ngspice(<variant>)` -- the RC variants of the kit's extrac
 metal R, high/low C). Capacitances are kept
 down to 0 F (cthresh 0). With `resistance=True` (default) `extresist` splits each net into metal
 and contact resistors, and the substrate C of each net is spread over its resistor network (see
-fix_extresist_caps: Magic's own output counts coupling C three times). extresist is known to crash
+fix_extresist_caps: Magic's own output moves coupling C about). extresist is known to crash
 on cells with antenna diodes: pass `resistance=False` there for lumped C only. Devices come out as X calls of the kit's subcircuit
 models (sg13_hv_nmos ... w= l= ad= pd= per finger), so the netlist runs with the kit's corner libs.
 """
@@ -39,6 +39,7 @@ LEF_DIRECTIONS = {
 LEF_USES = {"SIGNAL": "signal", "ANALOG": "analog", "POWER": "power", "GROUND": "ground", "CLOCK": "clock"}
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+RSHUNT_OHM = 1e12  # every node of an extracted view to ground (see extract)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -72,9 +73,18 @@ def _logical_lines(netlist: str) -> list[str]:
     return out
 
 
+_PIECE = re.compile(r"\.[tn]\d+$")
+
+
 def base_net(node: str) -> str:
-    """Net a node belongs to: extresist names the pieces of net `inp` as `inp.t0`, `inp.n3`."""
-    return re.sub(r"\.[tn]\d+$", "", node)
+    """Net a node belongs to: extresist names the pieces of net `inp` as `inp.t0`, `inp.n3`, and
+    those of an unlabelled net `a_12_34#` as `a_12_34.t0` (without the `#`)."""
+    return _PIECE.sub("", node).rstrip("#")
+
+
+def is_piece(node: str) -> bool:
+    """Whether a node is one of extresist's pieces of a net rather than the net's own node."""
+    return bool(_PIECE.search(node))
 
 
 @dataclass(frozen=True)
@@ -171,6 +181,27 @@ def coupling(netlist: str, net_a: str, net_b: str) -> float:
     return total
 
 
+def net_capacitance(netlist: str, net: str) -> float:
+    """Total capacitance (F) of every C element on `net` (to anything, extresist's pieces included)."""
+    total = 0.0
+    for line in _logical_lines(netlist):
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0].upper() == "C" and net in (base_net(words[1]), base_net(words[2])):
+            total += spice_number(words[3])
+    return total
+
+
+def device_calls(netlist: str, model: str) -> list[tuple[list[str], dict[str, str]]]:
+    """(nodes as nets, parameters) of every X call of `model` (e.g. the kit's cap_cmim)."""
+    found = []
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if words and words[0][0] in "Xx" and model in words:
+            at = words.index(model)
+            found.append(([base_net(w) for w in words[1:at]], dict(w.split("=", 1) for w in words[at + 1:] if "=" in w)))
+    return found
+
+
 def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
     for line in _logical_lines(netlist):
         words = line.split()
@@ -239,54 +270,63 @@ def _cap_lines(netlist: str) -> list[tuple[int, str, str, str, float]]:
 
 
 def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> str:
-    """Undo extresist's double counting of coupling capacitance.
+    """Rebuild the capacitances of an extresist netlist from the lumped extraction.
 
-    Magic 8.3's extresist gives each resistor-network node a share of the net's *coupling*
-    capacitance as a capacitor to the substrate (the `$ **FLOATING` lines, plus an increase of the
-    net's own substrate capacitor), while ext2spice still writes every coupling capacitor: each
-    coupling C ends up counted three times. Measured here: total C of the switch doubles.
-
-    Fix: keep every coupling capacitor as written; for each net, spread the net's substrate
-    capacitance from the lumped extraction over its network nodes in the proportions extresist
-    chose (its weights are the node areas). Total C then equals the lumped extraction's.
+    Magic 8.3's extresist moves capacitance about: it gives each resistor-network node a share of
+    its net's coupling capacitance as a capacitor to the substrate (the `$ **FLOATING` lines), and
+    for the nets it splits it either keeps the coupling capacitors too (seen on the switch: each
+    coupling C counted three times) or drops them (seen on the OTA's unlabelled nets: 150 of its
+    300 fF of coupling gone). Its capacitors are therefore used only as weights:
+    - each net's substrate C from the lumped extraction is spread over the net's nodes in
+      extresist's proportions (a node of the net's own name counts only what it holds above the
+      lumped value);
+    - each coupling C of the lumped extraction joins the two nets' anchors: the node of the net's
+      own name, or, where extresist left none, its piece holding the most capacitance.
+    Total C then equals the lumped extraction's.
     """
     lumped_ground: dict[str, float] = defaultdict(float)
+    lumped_coupling: dict[tuple[str, str], float] = defaultdict(float)
+    own_node: dict[str, str] = {}
     lumped_total = 0.0
     for _, _, a, b, c in _cap_lines(lumped_netlist):
         lumped_total += c
-        if b == substrate and a != substrate:
-            lumped_ground[a] += c
-        elif a == substrate and b != substrate:
-            lumped_ground[b] += c
-    lines = rc_netlist.splitlines()
-    by_net: dict[str, list[tuple[int, str, str, float]]] = defaultdict(list)  # net -> (line, name, node, C)
-    for i, name, a, b, c in _cap_lines(rc_netlist):
         na, nb = base_net(a), base_net(b)
+        own_node.setdefault(na, a)
+        own_node.setdefault(nb, b)
         if nb == substrate and na != substrate:
-            by_net[na].append((i, name, a, c))
+            lumped_ground[na] += c
         elif na == substrate and nb != substrate:
-            by_net[nb].append((i, name, b, c))
-    drop: set[int] = set()
-    for net in set(by_net) | set(lumped_ground):
-        entries = by_net.get(net, [])
-        ground = lumped_ground.get(net, 0.0)
-        # Weight of each node: what extresist put there; the net's main node already carried `ground`.
-        weights = [(i, name, node, c - ground if node == net else c) for i, name, node, c in entries]
-        total = sum(max(w, 0.0) for *_, w in weights)
+            lumped_ground[nb] += c
+        elif na != nb:
+            lumped_coupling[tuple(sorted((na, nb)))] += c
+    rc_caps = _cap_lines(rc_netlist)
+    weight: dict[str, dict[str, float]] = defaultdict(lambda: defaultdict(float))  # net -> node -> C to substrate
+    for _, _, a, b, c in rc_caps:
+        for node, other in ((a, b), (b, a)):
+            if base_net(other) == substrate and base_net(node) != substrate:
+                weight[base_net(node)][node] += c
+    tokens = set(rc_netlist.split())
+
+    def anchor(net: str) -> str:
+        node = own_node.get(net, net)
+        if node in tokens or not weight.get(net):
+            return node
+        return max(weight[net].items(), key=lambda kv: (kv[1], kv[0]))[0]
+
+    caps: list[tuple[str, str, float]] = []
+    for net in sorted(lumped_ground):
+        ground = lumped_ground[net]
+        shares = {node: (c if is_piece(node) else c - ground) for node, c in weight.get(net, {}).items()}
+        total = sum(max(w, 0.0) for w in shares.values())
         if total <= 0.0:
-            weights = [(i, name, node, 1.0 if node == net else 0.0) for i, name, node, _ in entries]
-            total = sum(w for *_, w in weights)
-        if total <= 0.0:
-            if ground > 0.0:
-                raise ToolFailedError(f"extresist netlist lost the substrate capacitance of net {net!r}")
-            continue
-        for i, name, node, w in weights:
-            value = ground * max(w, 0.0) / total
-            if value > 0.0:
-                lines[i] = f"{name} {node} {substrate} {value * 1e15:.6g}f"
-            else:
-                drop.add(i)
-    fixed = "\n".join(line for i, line in enumerate(lines) if i not in drop) + "\n"
+            shares, total = {anchor(net): 1.0}, 1.0
+        caps += [(node, substrate, ground * w / total) for node, w in sorted(shares.items()) if w > 0.0]
+    caps += [(anchor(a), anchor(b), c) for (a, b), c in sorted(lumped_coupling.items())]
+    drop = {i for i, *_ in rc_caps}
+    lines = [line for i, line in enumerate(rc_netlist.splitlines()) if i not in drop]
+    end = max((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), default=len(lines))
+    new = [f"C{k} {a} {b} {c * 1e15:.6g}f" for k, (a, b, c) in enumerate(caps) if c > 0.0]
+    fixed = "\n".join(lines[:end] + new + lines[end:]) + "\n"
     got = sum(c for *_, c in _cap_lines(fixed))
     if abs(got - lumped_total) > 1e-3 * max(lumped_total, 1e-18):
         raise ToolFailedError(f"capacitance after the extresist fix is {got:.4g} F, the lumped extraction has {lumped_total:.4g} F")
@@ -396,10 +436,27 @@ def extract(
         raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
     header = (
         f"* {top}: parasitic extraction by Magic, style ngspice({style}), flattened, cthresh 0, "
-        f"{'extresist (metal/contact R, substrate C spread over the R network)' if resistance else 'lumped C, no R'}\n"
+        f"{'extresist (metal/contact R, substrate C spread over the R network)' if resistance else 'lumped C, no R'}; "
+        f"mm_ok=1 on every kit device, so a Monte Carlo draws its mismatch\n"
         f"* source: {gds_path}\n"
+        f"* Magic writes an rppd's body as a node that only capacitors touch: 1 TOhm from every node to\n"
+        f"* ground gives it a DC operating point (1 pS, far under any conductance of the cells)\n"
+        f".option rshunt={RSHUNT_OHM:g}\n"
     )
-    return write_atomic(out, header + body)
+    models = (kit.nmos_hv.model, kit.pmos_hv.model, kit.rppd.model, kit.cmim.model)
+    return write_atomic(out, header + with_mismatch(body, models))
+
+
+def with_mismatch(netlist: str, models: tuple[str, ...]) -> str:
+    """`mm_ok=1` added to every X call of one of `models`: the kit's subcircuits draw mismatch only
+    for instances that carry it, and Magic does not write it."""
+    out = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and any(w in models for w in words) and not any(w.startswith("mm_ok=") for w in words):
+            line += " mm_ok=1"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def lef(gds: Path, top: str, run_dir: Path, kit: Kit, pins: dict[str, tuple[str, str]]) -> Path:

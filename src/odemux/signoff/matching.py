@@ -27,16 +27,9 @@ from odemux.errors import InputFileError, ParameterError
 from odemux.kit import tech
 from odemux.tools import require_file
 
-# Layers this check needs that tech.LAYERS does not name: (layer, datatype).
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-METAL3_TEXT = (30, tech.LABEL_DATATYPE)
-METAL4_TEXT = (50, tech.LABEL_DATATYPE)
-METAL5_TEXT = (67, tech.LABEL_DATATYPE)
+# Label layers of the upper metals (text datatype of their drawing layer).
+METAL4_TEXT = (tech.LAYERS["Metal4"][0], tech.LABEL_DATATYPE)
+METAL5_TEXT = (tech.LAYERS["Metal5"][0], tech.LABEL_DATATYPE)
 
 # The conducting stack from the first contact up, bottom to top: (name, drawing layer, label layer or None).
 METAL_STACK = (
@@ -44,12 +37,12 @@ METAL_STACK = (
     ("Metal1", tech.LAYERS["Metal1"], tech.LAYERS["Metal1.text"]),
     ("Via1", tech.LAYERS["Via1"], None),
     ("Metal2", tech.LAYERS["Metal2"], tech.LAYERS["Metal2.text"]),
-    ("Via2", VIA2, None),
-    ("Metal3", METAL3, METAL3_TEXT),
-    ("Via3", VIA3, None),
-    ("Metal4", METAL4, METAL4_TEXT),
-    ("Via4", VIA4, None),
-    ("Metal5", METAL5, METAL5_TEXT),
+    ("Via2", tech.LAYERS["Via2"], None),
+    ("Metal3", tech.LAYERS["Metal3"], tech.LAYERS["Metal3.text"]),
+    ("Via3", tech.LAYERS["Via3"], None),
+    ("Metal4", tech.LAYERS["Metal4"], METAL4_TEXT),
+    ("Via4", tech.LAYERS["Via4"], None),
+    ("Metal5", tech.LAYERS["Metal5"], METAL5_TEXT),
 )
 
 CHECK_NAMES = ("pair halves", "common centroid", "diagonal", "dummies")
@@ -84,6 +77,11 @@ class PairDevice:
 
 def _um(value_nm: float) -> str:
     text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _nm(value_nm: float) -> str:
+    text = f"{value_nm:.2f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
 
 
@@ -444,7 +442,7 @@ def _check_centroid(inputs, by_input, tolerance_nm) -> dict:
     distance = math.hypot(ca[0] - cb[0], ca[1] - cb[1])
     ok = distance <= tolerance_nm + EPS_NM
     verdict = "within" if ok else "more than"
-    return _result(ok, f"centroid of {a} at {_pt(*ca)}, of {b} at {_pt(*cb)}: {distance:.4g} nm apart, "
+    return _result(ok, f"centroid of {a} at {_pt(*ca)}, of {b} at {_pt(*cb)}: {_nm(distance)} nm apart, "
                        f"{verdict} the {tolerance_nm:g} nm tolerance")
 
 

@@ -1,5 +1,5 @@
 * Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
-* at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
+* at which out crosses vref (found in two passes, as there), sign turned to match the follower's error. Same runs and seeds as
 * mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw.
 {{setup}}
 Vinn inn 0 DC {{vcm}}
@@ -13,7 +13,11 @@ while run < {{runs}}
   let seed = {{seed}} + {{first}} + run
   setseed $&seed
   reset
-  dc Vin {{sweep_start}} {{sweep_stop}} {{sweep_step}}
+  dc Vin {{sweep_start}} {{sweep_stop}} {{coarse_step}}
+  meas dc coarse when v(out)={{vref}}
+  let lo = coarse - {{coarse_step}}
+  let hi = coarse + {{coarse_step}}
+  dc Vin $&lo $&hi {{sweep_step}}
   meas dc crossing when v(out)={{vref}}
   let offset[run] = {{vcm}} - crossing
   let run = run + 1

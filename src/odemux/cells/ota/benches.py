@@ -28,7 +28,8 @@ STEP = 0.01  # V: small enough to stay linear (slew-free) at every corner
 THD_FREQ, THD_OUT_AMP, THD_HARMONICS = 1e3, 1.0, 5
 THD_LIMIT_DBC = -40.0
 MC_SWEEP_HALF = 0.03  # V either side of the common mode: wider than any offset of the Monte Carlo
-DC_STEP = 10e-6  # V per point of the open-loop transfer
+DC_STEP = 10e-6  # V per point of the open-loop transfer, within one coarse step of its crossing
+DC_COARSE_STEP = 1e-3  # V per point of the first, coarse pass that finds the crossing
 
 
 def operating() -> dict[str, float]:
@@ -50,10 +51,11 @@ def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
         "off_ac": {},
         # at the off state's nominal levels; the bench runs at the levels off_ac.cir measured
         "off_dc": {"v_inn": off_state_cm(op), "v_inp": off_state_cm(op), "sweep_start": off_state_cm(op) - MC_SWEEP_HALF,
-                   "sweep_stop": off_state_cm(op) + MC_SWEEP_HALF, "sweep_step": DC_STEP},
+                   "sweep_stop": off_state_cm(op) + MC_SWEEP_HALF, "sweep_step": DC_STEP, "coarse_step": DC_COARSE_STEP},
         "psrr": {"freq": PSRR_FREQ},
         "psrr_ol": {"freq": PSRR_FREQ},
-        "dc_tf": {"sweep_start": op["vcm"] - MC_SWEEP_HALF, "sweep_stop": op["vcm"] + MC_SWEEP_HALF, "sweep_step": DC_STEP},
+        "dc_tf": {"sweep_start": op["vcm"] - MC_SWEEP_HALF, "sweep_stop": op["vcm"] + MC_SWEEP_HALF, "sweep_step": DC_STEP,
+                  "coarse_step": DC_COARSE_STEP},
         "step": {"step": STEP, "step_top": op["vcm"] + STEP, "tstep": "0.5n", "tstop": "1.5u"},
         "thd": {"freq": THD_FREQ, "out_amp": THD_OUT_AMP, "half_amp": THD_OUT_AMP / gain / 2, "tstep": "2u", "tstop": "4m"},
     }
@@ -240,7 +242,7 @@ def mc_deck(way: str, cell: str, conditions: dict[str, float], corner: Corner, k
     """The Monte Carlo deck of `way` for runs first .. first+runs-1; run i draws with seed + i."""
     vcm = operating()["vcm"]
     return deck(MC_WAYS[way], cell, conditions, corner, kit, mismatch=True, first=first, runs=runs, seed=seed,
-                sweep_start=vcm - MC_SWEEP_HALF, sweep_stop=vcm + MC_SWEEP_HALF, sweep_step=DC_STEP)
+                sweep_start=vcm - MC_SWEEP_HALF, sweep_stop=vcm + MC_SWEEP_HALF, sweep_step=DC_STEP, coarse_step=DC_COARSE_STEP)
 
 
 def monte_carlo_offsets(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, way: str, first: int, runs: int, seed: int) -> np.ndarray:

@@ -13,6 +13,7 @@ the reference current flows OUT of the ibias pin into an external sink.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from odemux.cells.common import Cmim, Mos, Rppd, bind_kit, default_kit_name, is_real
 from odemux.errors import ParameterError
@@ -116,3 +117,17 @@ class MillerOta:
                   self.cc.cdl_card("cc", "cz", "out", self.kit.cmim.model),
                   ".ENDS", ""]
         return "\n".join(lines)
+
+    def write_gds(self, out: Path, variant: str = "") -> Path:
+        """GDS drawn with the kit's PCells (see layout_klayout.py), written atomically; `variant`
+        draws one of the layout faults the tests plant (cells.base.DRAWN_FAULTS)."""
+        from odemux.cells.ota.layout import write_gds
+
+        return write_gds(self, out, variant)
+
+    def write_lef(self, gds: Path, run_dir: Path) -> Path:
+        """LEF abstract of this cell's GDS, written by Magic."""
+        from odemux.cells.ota.flow import FLOW
+        from odemux.signoff.magic import lef
+
+        return lef(gds, self.name, run_dir, self.kit, FLOW.lef_pins)

@@ -4,31 +4,53 @@ and the Bode plot of the datasheet."""
 
 from __future__ import annotations
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 
-from odemux.cells.base import FlowDefaults
-from odemux.cells.common import crosscheck, unity_gain_by_interpolation
+from odemux.cells.base import FaultSites, FlowDefaults
+from odemux.cells.common import Mos, crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota import benches
-from odemux.cells.ota.cell import BIAS_SENSE, PINS, TOP, MillerOta
-from odemux.cells.ota.sizing import IBIAS, OtaSizing, size_ota
+from odemux.cells.ota.cell import BIAS_SENSE, DUMMY_FINGERS, PINS, TOP, MillerOta
+from odemux.cells.ota.sizing import IBIAS, RZ_W, OtaSizing, size_ota
+from odemux.errors import ToolFailedError
 from odemux.kit import Corner, Kit
+from odemux.signoff import magic
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
+from odemux.spec import SIGNOFF_SET
 
 MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
+CENTROID_TOLERANCE_NM = 5.0  # the cross-quad's two inputs' centroids coincide within this (the layout grid)
 OFFSET_ROW = "ota.offset_3sigma"
 SUPPLY_CURRENT = "supply current (uA, reference included)"
 OFF_INPUT, OFF_OUTPUT = "off state: inn (V)", "off state: out (V)"  # linear operation there holds out at vref
+MISSIZE_PER_FINGER_UM = 0.1  # the planted mis-sizing: the input pair's fingers drawn this much narrower
+
+
+def pair_narrower(cell: MillerOta) -> MillerOta:
+    """The cell with its input pair MISSIZE_PER_FINGER_UM narrower per finger (a planted fault)."""
+    p = cell.pair
+    return dataclasses.replace(cell, pair=Mos(round(p.w - p.ng * MISSIZE_PER_FINGER_UM, 4), p.l, p.ng))
 
 
 class OtaFlow(FlowDefaults):
     name = "ota"
     cell_type = MillerOta
     ports = PINS
-    has_layout = False
-    lef_pins: dict[str, tuple[str, str]] = {}
+    has_layout = True
+    lef_pins = {
+        "inp": ("INPUT", "ANALOG"),
+        "inn": ("INPUT", "ANALOG"),
+        "out": ("OUTPUT", "ANALOG"),
+        "ibias": ("INOUT", "ANALOG"),
+        "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND"),
+    }
+    # out and vss meet at the bottom edge; ibias's pin sits on the one via stack from its gate bar
+    fault_sites = FaultSites(short=("out", "vss"), open="ibias", missized=pair_narrower,
+                             drawn=("cross_quad_swap", "side_by_side", "ring_gap"))
     characterise_sets = ("full",)  # its benches are cheap: every row at every corner of the full set
     crosscheck_note = (
         "Each figure against another bench: DC gain from AC at 1 Hz against the slope of the open-loop DC transfer; GBW\n"
@@ -45,6 +67,13 @@ class OtaFlow(FlowDefaults):
 
     def layout_feedback(self, gds: Path, cell: MillerOta, run_dir: Path, kit: Kit) -> dict:
         return {}
+
+    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
+        """The input pair read back from the GDS: cross-quad (halves, common centroid, diagonal,
+        dummies) and the guard ring (signoff/matching.py)."""
+        from odemux.signoff.matching import layout_checks
+
+        return layout_checks(gds, top, inputs=("inp", "inn"), tolerance_nm=CENTROID_TOLERANCE_NM)
 
     def bench_conditions(self, cell: MillerOta) -> dict[str, float]:
         return {"ibias": cell.ibias}
@@ -126,6 +155,54 @@ class OtaFlow(FlowDefaults):
             ],
         }
 
+    def extraction_report(self, cell: MillerOta, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
+        """The capacitance extracted around Cc and Rz, per RC variant, beside the card's own value
+        at the typical corner (the kit notes warn of a doubly counted cmim in some kit versions:
+        it would show as about the card's value between the plates)."""
+        from odemux.cells.devices import passives
+        from odemux.spec import current
+
+        typical = current().corner_set(SIGNOFF_SET)[0]
+        card = passives(kit, typical, RZ_W, run_dir / "passives").cmim_farads(cell.cc.w, cell.cc.l)
+        return {"miller_cap": {"card_pf": card * 1e12, "corner": typical.name,
+                               "variants": {variant: miller_cap_parasitics(text, cell) for variant, text in netlists.items()}}}
+
+    def datasheet_lines(self, report: dict) -> list[str]:
+        """The layout: floorplan, the cross-quad and guard ring as read back from the GDS, and the
+        extracted capacitance around the Miller cap."""
+        if "layout_check" not in report:
+            return []
+        lines = ["", "## Layout", "",
+                 "Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well "
+                 "under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band "
+                 "(mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x "
+                 "and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom "
+                 "plate (Metal5).", "",
+                 f"- Input pair: a 2 x 2 cross-quad, each input split into two halves of {cell_pair_text(report)}, placed A B / B A "
+                 f"(A: inn, B: inp) with a {DUMMY_FINGERS}-finger dummy at both ends of each row (every terminal on tail). "
+                 "Both rows' gate bars face the rail channel between them; gates drop to their rails on Metal1, drains on Metal3.",
+                 "- Mirror load: one row whose drain strips alternate A B B A A B B A (A: the diode side, mir; B: x), "
+                 "interdigitated with a common centroid; one gate bar, on mir.",
+                 "- Checks of the GDS (read back from the shapes, not the generator's intent):", ""]
+        lines += [f"  - {name}: {'pass' if c['pass'] else 'FAIL'} ({c['detail']})" for name, c in report["layout_check"].items()]
+        lines += ["", "Extracted capacitance around the Miller cap (Magic, per RC variant): the cap_cmim card against the drawn "
+                  "cmim, the parasitic between its plates (a doubly counted MIM would put about its own value there), and each "
+                  "node's total to everything else.", "",
+                  "| RC variant | card w x l (um) | drawn w x l (um) | between the plates (fF) | cz total (fF) | out total (fF) | x total (fF) |",
+                  "|---|---|---|---|---|---|---|"]
+        drawn = f"{report['params']['cc']['w']:g} x {report['params']['cc']['l']:g}"
+        cap = report.get("miller_cap")
+        if cap:
+            for variant, m in cap["variants"].items():
+                lines.append(f"| {variant} | {m['w']:g} x {m['l']:g} | {drawn} | {m['plates_ff']:.2f} | {m['cz_ff']:.1f} | {m['out_ff']:.1f} | {m['x_ff']:.1f} |")
+            worst = max(m["plates_ff"] for m in cap["variants"].values())
+            same = all((m["w"], m["l"]) == (report["params"]["cc"]["w"], report["params"]["cc"]["l"]) for m in cap["variants"].values())
+            lines += ["", f"Found: the card {'keeps' if same else 'does NOT keep'} the drawn size, and at most {worst:.2f} fF sits between "
+                      f"the plates, {worst / (cap['card_pf'] * 1e3):.2%} of the card's {cap['card_pf']:.3f} pF at {cap['corner']}: "
+                      + ("no double count, so the extracted phase margin can be trusted as far as Cc goes." if worst < 0.01 * cap["card_pf"] * 1e3 and same
+                         else "a double count or a changed cap: the extracted phase margin is suspect.")]
+        return lines
+
     def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
         from odemux.cells.ota.plots import bode_png
 
@@ -136,6 +213,26 @@ class OtaFlow(FlowDefaults):
         from odemux.spec import current
 
         return benches.write_cases(folder, TOP, {"ibias": IBIAS}, corners, current().kit())
+
+
+def cell_pair_text(report: dict) -> str:
+    pair = report["params"]["pair"]
+    return f"W {pair['w'] / 2:g} um, L {pair['l']:g} um, {pair['ng'] // 2} fingers"
+
+
+def miller_cap_parasitics(netlist: str, cell: MillerOta) -> dict[str, float]:
+    """The Miller cap's card in an extracted netlist and the capacitance around it: between its
+    plates (cz, out), and the totals on cz, out and x (Rz's other end), in fF."""
+    kit = cell.kit
+    caps = magic.device_calls(netlist, kit.cmim.model)
+    resistors = magic.device_calls(netlist, kit.rppd.model)
+    if len(caps) != 1 or len(resistors) != 1:
+        raise ToolFailedError(f"the extracted OTA has {len(caps)} {kit.cmim.model} and {len(resistors)} {kit.rppd.model}; expected one each")
+    (top, bottom), params = caps[0][0][:2], caps[0][1]
+    x = next(n for n in resistors[0][0][:2] if n != top)
+    return {"w": round(magic.spice_number(params["w"]) * 1e6, 4), "l": round(magic.spice_number(params["l"]) * 1e6, 4),
+            "plates_ff": magic.coupling(netlist, top, bottom) * 1e15, "cz_ff": magic.net_capacitance(netlist, top) * 1e15,
+            "out_ff": magic.net_capacitance(netlist, bottom) * 1e15, "x_ff": magic.net_capacitance(netlist, x) * 1e15}
 
 
 def swing_thd_crosscheck(positive: float, negative: float, thd_dbc: float) -> dict:
