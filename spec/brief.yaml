@@ -198,12 +198,28 @@ entries:
   - id: r2.ota_cross_quad
     group: release2
     what: the OTA's input pair as a 2 x 2 cross-quad with dummies
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_layout_matching.py::test_right_cross_quad_passes_every_check
+      files: [src/odemux/cells/ota/layout_klayout.py, docs/datasheets/ota.md]
   - id: r2.ota_guard_ring
     group: release2
     what: an n-well guard ring around the OTA's input pair
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_layout_matching.py::test_check_layout_command_on_a_closed_ring_and_a_ring_gap[closed-0]
+      files: [src/odemux/cells/ota/layout_klayout.py, docs/datasheets/ota.md]
   - id: r2.layout_check
     group: release2
     what: the generator's own layout check of the cross-quad and the guard ring, read from the GDS
+    evidence:
+      tests:
+        - tests/test_layout_matching.py::test_check_layout_command_on_and_just_past_the_centroid_tolerance[20-1]
+        - tests/test_layout_matching.py::test_check_layout_command_on_a_closed_ring_and_a_ring_gap[gap-1]
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-side_by_side]
+      files: [src/odemux/signoff/matching.py]
   - id: r2.drc.switch
     group: release2
     what: "the switch: the kit's KLayout DRC, full deck (density off on a block), zero errors"
@@ -215,6 +231,11 @@ entries:
   - id: r2.drc.ota
     group: release2
     what: "the OTA: the kit's KLayout DRC, zero errors"
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-spacing]
+      files: [docs/datasheets/ota.md]
   - id: r2.drc.channel
     group: release2
     what: "the channel: the kit's KLayout DRC, zero errors (density only on a finished tile)"
@@ -229,6 +250,11 @@ entries:
   - id: r2.lvs.ota
     group: release2
     what: "the OTA: the kit's KLayout LVS matches with pins and device sizes (rppd and cmim included)"
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-missized]
+      files: [views/ota/odemux_ota.cdl]
   - id: r2.lvs.channel
     group: release2
     what: "the channel: the kit's KLayout LVS matches with pins and device sizes"
@@ -243,6 +269,13 @@ entries:
   - id: r2.extraction.ota
     group: release2
     what: "the OTA: Magic RC extraction, every row and the Monte Carlo re-simulated on it"
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_every_row_met_at_every_corner_and_in_the_monte_carlo
+        - tests/test_ota_sim.py::test_extraction_is_paired_and_every_device_draws_mismatch
+        - tests/test_ota_sim.py::test_extracted_monte_carlo_draws_like_the_schematic
+        - tests/test_ota_sim.py::test_the_miller_cap_extracts_once
+      files: [docs/datasheets/ota.md]
   - id: r2.extraction.channel
     group: release2
     what: "the channel: Magic RC extraction, every row, the four-slot bench and the Monte Carlo re-simulated on it"
@@ -257,6 +290,11 @@ entries:
   - id: r2.lef.ota
     group: release2
     what: "the OTA: LEF by Magic"
+    evidence:
+      tests:
+        - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_ota_sim.py::test_committed_datasheet_plot_and_views_are_current
+      files: [views/ota/odemux_ota.lef]
   - id: r2.lef.channel
     group: release2
     what: "the channel: LEF by Magic"
@@ -307,7 +345,9 @@ entries:
     group: faults
     what: the Miller cap at a quarter of its area fails the phase-margin row
     evidence:
-      tests: [tests/test_ota_sim.py::test_quarter_miller_cap_fails_phase_margin]
+      tests:
+        - tests/test_ota_sim.py::test_quarter_miller_cap_fails_phase_margin
+        - tests/test_ota_sim.py::test_quarter_miller_cap_fails_phase_margin_on_the_extracted_view
   - id: fault.r2_half
     group: faults
     what: R2 at half its length fails the gain row
@@ -319,9 +359,19 @@ entries:
   - id: fault.cross_quad_swap
     group: faults
     what: the cross-quad's gate wiring swapped in the GDS fails LVS
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-cross_quad_swap]
+        - tests/test_signoff_faults.py::test_the_swapped_cross_quad_fails_lvs_and_the_side_by_side_pair_only_the_check
+      files: [src/odemux/cells/ota/layout_klayout.py]
   - id: fault.guard_ring_gap
     group: faults
     what: a guard-ring segment removed fails the layout check
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-ring_gap]
+        - tests/test_signoff_faults.py::test_the_guard_ring_gap_is_seen_by_the_layout_check_alone
+      files: [src/odemux/cells/ota/layout_klayout.py]
   - id: fault.switch.missized
     group: faults
     what: "the switch: a key device mis-sized fails (odemux signoff switch --plant-fault missized at LVS; the Ron row; LVS on a 5 nm width change)"
@@ -357,16 +407,36 @@ entries:
       files: [src/odemux/signoff/faults.py]
   - id: fault.ota.missized
     group: faults
-    what: "the OTA: a key device mis-sized fails"
+    what: "the OTA: a key device mis-sized fails (odemux signoff ota --plant-fault missized: the input pair drawn 0.1 um per finger narrower, at LVS)"
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-missized]
+        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
+      files: [src/odemux/signoff/faults.py]
   - id: fault.ota.short
     group: faults
-    what: "the OTA: a net shorted fails"
+    what: "the OTA: a net shorted fails LVS (odemux signoff ota --plant-fault short: out bridged to vss)"
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-short]
+        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
+      files: [src/odemux/signoff/faults.py]
   - id: fault.ota.open
     group: faults
-    what: "the OTA: a net opened fails"
+    what: "the OTA: a net opened fails LVS (odemux signoff ota --plant-fault open: the via under the ibias pin removed)"
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-open]
+        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
+      files: [src/odemux/signoff/faults.py]
   - id: fault.ota.spacing
     group: faults
-    what: "the OTA: a spacing cut fails DRC"
+    what: "the OTA: a spacing cut 5 nm under its rule fails DRC (odemux signoff ota --plant-fault spacing)"
+    evidence:
+      tests:
+        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-spacing]
+        - tests/test_signoff_faults.py::test_spacing_fault_sits_just_under_the_rule[ota]
+      files: [src/odemux/signoff/faults.py]
   - id: fault.channel.missized
     group: faults
     what: "the channel: a key device mis-sized fails"

@@ -74,15 +74,15 @@ def write_spec_folder(folder: Path, data: dict | str, unmet: str = "unmet: []\n"
 
 def assert_published_current(report: dict, folder: Path, plots: set[str]) -> dict[str, Path]:
     """What a passing run of the report's cell publishes is what the checkout holds (datasheet, the
-    plots named, spice, CDL, params); returns the targets."""
+    plots named, spice, CDL, params, and the LEF of a laid-out cell); returns the targets."""
     from odemux import datasheet
 
     targets = datasheet.targets(report)
-    assert set(targets) == {"datasheet", "spice", "cdl", "params", *plots}
+    assert set(targets) == {"datasheet", "spice", "cdl", "params", *plots, *(["lef"] if "lef" in report["files"] else [])}
     assert targets["datasheet"] == current().root / "docs" / "datasheets" / f"{report['cell']}.md"
     sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in targets if k != "datasheet"}}
     for key, committed in targets.items():
-        assert committed.read_bytes() == sources[key].read_bytes(), f"{committed} is stale: run `make characterise CELL={report['cell']}` and commit"
+        assert committed.read_bytes() == sources[key].read_bytes(), f"{committed} is stale: run `make {report['mode']} CELL={report['cell']}` and commit"
     for key in plots:
         assert targets[key].parent == targets["datasheet"].parent and targets[key].stat().st_size < 100_000
     return targets

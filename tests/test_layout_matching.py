@@ -379,3 +379,61 @@ def test_missing_top_cell_or_pair_gives_failing_entries(tmp_path):
     assert len(results) == 5 and all(not r["pass"] and "top cell 'elsewhere'" in r["detail"] for r in results.values())
     results = layout_checks(gds, TOP, inputs=("vip", "vin"))
     assert all(not r["pass"] and "no HV PMOS gate" in r["detail"] for r in results.values())
+
+
+# ---- through the command a user runs: odemux check-layout ota --gds FILE -------------------------
+
+
+def with_ota_pins(gds: Path) -> Path:
+    """The array as a cell the OTA's pin check accepts: a .pin shape under the inp and inn labels,
+    the other four pins as Metal2 pads, and a prBoundary around everything."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(TOP)
+    for metal in ("Metal1", "Metal2"):
+        texts = layout.find_layer(*tech.LAYERS[f"{metal}.text"])
+        for shape in (top.shapes(texts).each() if texts is not None else ()):
+            if shape.text.string in ("inp", "inn"):
+                p = shape.text
+                top.shapes(layout.layer(*tech.LAYERS[f"{metal}.pin"])).insert(kdb.Box(p.x - 50, p.y - 50, p.x + 50, p.y + 50))
+    bb = top.bbox()
+    for i, name in enumerate(("out", "vdd", "vss", "ibias")):
+        pad = kdb.Box(bb.left + i * 1000, bb.bottom - 1000, bb.left + i * 1000 + 400, bb.bottom - 600)
+        for layer in ("Metal2", "Metal2.pin"):
+            top.shapes(layout.layer(*tech.LAYERS[layer])).insert(pad)
+        top.shapes(layout.layer(*tech.LAYERS["Metal2.text"])).insert(kdb.Text(name, pad.center().x, pad.center().y))
+    top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).insert(top.bbox())
+    layout.write(str(gds))
+    return gds
+
+
+def check_layout_cli(gds: Path, capsys) -> tuple[int, str]:
+    from odemux.cli import main
+
+    code = main(["check-layout", "ota", "--gds", str(gds), "--top", TOP])
+    return code, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("dx, code", [(10, 0), (20, 1)])
+def test_check_layout_command_on_and_just_past_the_centroid_tolerance(tmp_path, capsys, dx, code):
+    """The OTA's own tolerance (5 nm): a centroid offset on it exits 0, 5 nm over it exits 1."""
+    got, out = check_layout_cli(with_ota_pins(draw_array(tmp_path / "shift.gds", shift={(0, 0): dx})), capsys)
+    assert got == code, out
+    assert "pass  pins, boundary, grid: clean" in out
+    assert ("pass" if code == 0 else "FAIL") + f"  common centroid: centroid of inp" in out and f"{dx // 2} nm apart" in out
+
+
+@pytest.mark.parametrize("ring, code", [("closed", 0), ("gap", 1)])
+def test_check_layout_command_on_a_closed_ring_and_a_ring_gap(tmp_path, capsys, ring, code):
+    got, out = check_layout_cli(with_ota_pins(draw_array(tmp_path / "ring.gds", ring=ring)), capsys)
+    assert got == code, out
+    assert ("pass  guard ring: one closed ntap ring" if code == 0 else "FAIL  guard ring: ring open") in out
+
+
+def test_check_layout_command_on_bad_input_exits_2(tmp_path, capsys):
+    from odemux.cli import main
+
+    assert main(["check-layout", "ota", "--gds", str(tmp_path / "missing.gds")]) == 2
+    assert "--gds" in capsys.readouterr().err
+    assert main(["check-layout", "channel", "--gds", str(tmp_path / "missing.gds")]) == 2
+    assert "has no layout yet" in capsys.readouterr().err

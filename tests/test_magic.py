@@ -85,17 +85,41 @@ def test_extresist_keeps_the_lumped_total_capacitance(extracted):
     assert "FLOATING" not in extracted["nominal"]
 
 
+def _caps(netlist: str) -> dict[frozenset, float]:
+    out: dict[frozenset, float] = {}
+    for line in netlist.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            key = frozenset(words[1:3])
+            out[key] = out.get(key, 0.0) + magic.spice_number(words[3])
+    return out
+
+
 def test_fix_extresist_caps_spreads_ground_c_and_keeps_coupling():
     # Shape of Magic's output for one net `d` (coupled to `g`, substrate node `s`): extresist adds
     # the coupling C (60 aF) again as d.t0->s (40 aF) plus 20 aF on the main node's ground C.
     lumped = "C0 g d 0.06f\nC1 d s 0.12f\n"
     rc = "C0 g d 0.06f\nR0 d d.t0 5\nC1 d s 0.14f\nC4 d.t0 s 0.04f $ **FLOATING\n"
+    caps = _caps(magic.fix_extresist_caps(rc, lumped, "s"))
+    assert caps[frozenset(("g", "d"))] == pytest.approx(0.06e-15)  # the coupling, once
+    assert caps[frozenset(("d", "s"))] + caps[frozenset(("d.t0", "s"))] == pytest.approx(0.12e-15)  # the lumped ground C, no more
+    assert caps[frozenset(("d.t0", "s"))] == pytest.approx(0.12e-15 * 0.04 / 0.06)  # in extresist's proportions
+    assert len(caps) == 3
+
+
+def test_fix_extresist_caps_restores_coupling_extresist_dropped():
+    # Shape of Magic's output for an unlabelled net `a_1#` split into pieces a_1.t0 and a_1.n0:
+    # no node of its own name is left, and its coupling to `g` (90 aF) was dropped, its share put
+    # on the pieces' ground C. The coupling comes back once, on its heavier piece.
+    lumped = "C0 g a_1# 0.09f\nC1 a_1# s 0.30f\nC2 g s 0.05f\n"
+    rc = "R0 a_1.t0 a_1.n0 3\nC1 a_1.t0 s 0.30f $ **FLOATING\nC2 a_1.n0 s 0.09f $ **FLOATING\nC3 g s 0.05f\n.ends\n"
     fixed = magic.fix_extresist_caps(rc, lumped, "s")
-    caps = {line.split()[0]: magic.spice_number(line.split()[3]) for line in fixed.splitlines() if line.startswith("C")}
-    assert caps["C0"] == pytest.approx(0.06e-15)  # coupling untouched
-    assert caps["C1"] + caps["C4"] == pytest.approx(0.12e-15)  # the lumped ground C, no more
-    assert caps["C4"] == pytest.approx(0.12e-15 * 0.04 / 0.06)  # in extresist's proportions
-    assert "R0 d d.t0 5" in fixed
+    caps = _caps(fixed)
+    assert caps[frozenset(("g", "a_1.t0"))] == pytest.approx(0.09e-15)
+    assert caps[frozenset(("a_1.t0", "s"))] == pytest.approx(0.30e-15 * 0.30 / 0.39)
+    assert caps[frozenset(("a_1.n0", "s"))] == pytest.approx(0.30e-15 * 0.09 / 0.39)
+    assert caps[frozenset(("g", "s"))] == pytest.approx(0.05e-15)
+    assert fixed.rstrip().endswith(".ends") and "R0 a_1.t0 a_1.n0 3" in fixed
 
 
 def test_extracted_netlist_runs_and_conducts_like_the_schematic(layout, extracted, tmp_path):
@@ -201,3 +225,11 @@ def test_lef_bad_direction_names_the_pin(layout, tmp_path):
     gds, cell = layout
     with pytest.raises(ParameterError, match=r"pins\['en'\]\.direction = 'IN'"):
         magic.lef(gds, cell.name, tmp_path, KIT, dict(FLOW.lef_pins, en=("IN", "SIGNAL")))
+
+
+def test_with_mismatch_marks_every_kit_device_once():
+    netlist = ("X0 d g s b sg13_hv_nmos w=1u l=1u\nX1 a b sub rppd w=1u l=4u\nX2 t b cap_cmim w=5u l=5u mm_ok=1\n"
+               "X3 a b other_sub\nC0 a b 1f\n")
+    marked = magic.with_mismatch(netlist, ("sg13_hv_nmos", "rppd", "cap_cmim")).splitlines()
+    assert marked[0].endswith(" mm_ok=1") and marked[1].endswith(" mm_ok=1")
+    assert marked[2].count("mm_ok=") == 1 and "mm_ok" not in marked[3] + marked[4]

@@ -248,6 +248,8 @@ def cmd_run(args) -> int:
     if args.command == "signoff" and not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
     fault = getattr(args, "plant_fault", None)
+    if fault is not None and flow.has_layout and fault not in FAULT_KINDS + flow.fault_sites.drawn:
+        raise ParameterError(f"--plant-fault: fault = {fault!r}: cell {args.cell!r} has the faults {list(FAULT_KINDS + flow.fault_sites.drawn)}")
     # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>;
     # a run with a planted fault builds beside it and publishes nothing, whatever its gates say.
     target = args.cell if publishes(flow, args.command) else f"{args.cell}-characterise"

@@ -364,13 +364,17 @@ def ptap_row(canvas: Canvas, x0: int, x1: int, y0: int, h: int = 300, psd_enc: i
     """Substrate tie row: P+ Activ (pSD around it), a contact row and Metal1 over it. No `sub!`
     text, so LVS sees it as a plain connection of the substrate to the Metal1 net it touches.
     Returns the Metal1 box."""
-    if h < tech.CNT_A + 2 * tech.CNT_C:
-        raise LayoutError(f"ptap row height {h} nm is below {tech.CNT_A + 2 * tech.CNT_C} nm")
-    canvas.box("Activ", x0, y0, x1, y0 + h)
     canvas.box("pSD", x0 - psd_enc, y0 - psd_enc, x1 + psd_enc, y0 + h + psd_enc)
-    cy0 = y0 + (h - tech.CNT_A) // 2
-    cy0 = snap_down(cy0)
-    contact_row(canvas, x0 + tech.CNT_C, x1 - tech.CNT_C, cy0, pitch=tech.CNT_A + 200)
+    return ntap_row(canvas, x0, x1, y0, h)
+
+
+def ntap_row(canvas: Canvas, x0: int, x1: int, y0: int, h: int = 300) -> db.Box:
+    """Well tie row (inside an NWell the caller draws): N+ Activ (no pSD), a contact row and
+    Metal1 over it, without the PCell's `well` text (a plain connection). Returns the Metal1 box."""
+    if h < tech.CNT_A + 2 * tech.CNT_C:
+        raise LayoutError(f"tap row height {h} nm is below {tech.CNT_A + 2 * tech.CNT_C} nm")
+    canvas.box("Activ", x0, y0, x1, y0 + h)
+    contact_row(canvas, x0 + tech.CNT_C, x1 - tech.CNT_C, snap_down(y0 + (h - tech.CNT_A) // 2), pitch=tech.CNT_A + 200)
     return canvas.box("Metal1", x0, y0, x1, y0 + h)
 
 

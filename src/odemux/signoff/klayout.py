@@ -117,6 +117,11 @@ def lvsdb_mismatches(lvsdb: Path) -> list[str]:
         cname = f"{name(cp.first())}/{name(cp.second())}"
         if cp.status() != ok:
             out.append(f"circuit {cname}: {cp.status()}")
+        if cp.first() is not None and cp.second() is not None:  # a pin the layout lacks pairs with nothing, even in a matching circuit
+            drawn = {part.upper() for p in cp.first().each_pin() if p.name() for part in p.name().split("|")}  # "out|vss": shorted pins
+            for pin in cp.second().each_pin():
+                if pin.name() and pin.name().upper() not in drawn:
+                    out.append(f"{cname} pin layout=(none) schematic={pin.name().upper()}: Mismatch (no such pin in the layout)")
         for kind, pairs in (
             ("net", xref.each_net_pair(cp)),
             ("device", xref.each_device_pair(cp)),

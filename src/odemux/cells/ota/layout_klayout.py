@@ -40,6 +40,7 @@ from odemux.layout.prims import (  # noqa: E402
     mos_variant,
     nm,
     ntap_ring,
+    ntap_row,
     pcell_variant,
     pin,
     place_mos,
@@ -49,12 +50,11 @@ from odemux.layout.prims import (  # noqa: E402
     stack,
     strap_gates,
     strap_strips,
-    contact_row,
     um_str,
     via_fill,
 )
 
-FAULT_VARIANTS = ("swap_gates", "side_by_side", "ring_gap")
+FAULT_VARIANTS = ("cross_quad_swap", "side_by_side", "ring_gap")
 GAP = 1000          # active to active within a row
 BAR = 1200          # Metal2 strap bar height over an active
 RAIL_W, RAIL_SPACE = 400, 300
@@ -155,7 +155,7 @@ def build(p: dict) -> Canvas:
                 continue
             src_strips += d.sources
             gate_net = net
-            if variant == "swap_gates" and r == 1:  # the two diagonal halves of row 2 exchange inputs
+            if variant == "cross_quad_swap" and r == 1:  # row 2's halves exchange inputs: each input's halves share a column
                 gate_net = "inp" if net == "inn" else "inn"
             drain = strap_strips(cv, d.drains, *drn_y)
             w = d.active.width()
@@ -182,8 +182,11 @@ def build(p: dict) -> Canvas:
     # ---- ring, one well and one thick-oxide region around the pair ---------------------------
     sides = ntap_ring(cv, ring, RING_W)
     if variant == "ring_gap":  # one contact pitch cut out of the ring's top side, clear of every strap
-        cut_x = snap_down((ring.left + ring.right) // 2)
-        cut = db.Region(db.Box(cut_x, ring.top - RING_W, cut_x + tech.CNT_A + 200, ring.top))
+        top_side = db.Region(sides[1])
+        contacts = sorted((c.bbox() for c in cv.region("Cont").interacting(top_side).each()), key=lambda b: b.left)
+        middle = contacts[len(contacts) // 2]  # the cut's edges fall half a contact space either side of it
+        half_space = (tech.CNT_A + 200 - middle.width()) // 2
+        cut = db.Region(db.Box(middle.left - half_space, ring.top - RING_W, middle.right + half_space, ring.top))
         for name in ("Activ", "Cont", "Metal1"):
             li = cv.li(name)
             kept = (db.Region(cv.cell.shapes(li)) - cut)
@@ -227,7 +230,7 @@ def build(p: dict) -> Canvas:
     ptgo_top = max(d.tgo.top for d in pdevs)
     ntap_y = ptgo_top + 400
     band_right = source.active.right
-    ntap = ntap_band(cv, ring.left, band_right, ntap_y)
+    ntap = ntap_row(cv, ring.left, band_right, ntap_y, TAP_H)
     cv.box("Metal2", ring.left, vdd_bar.bottom, band_right, ntap.top)
     via_fill(cv, "Via1", db.Box(ring.left, ntap.bottom, band_right, ntap.top))
     pwell = db.Box(ring.left - tech.NW_E1, ibias_bar.bottom - 400, band_right + tech.NW_E1, ntap.top + tech.NW_E1)
@@ -347,6 +350,10 @@ def build(p: dict) -> Canvas:
     line(cv, "Metal3", x_out, out_bottom, x_out, mid(out_pad), TRUNK_W)
 
     # ---- pins at the cell's edge -------------------------------------------------------------
+    # ibias's pin sits on one via column (the open fault removes it); the pad reaches past the
+    # bar's end, so the cell's leftmost Metal1 edge is the pad's alone
+    ibias_pad = db.Box(ibias_bar.left - 100, ibias_bar.bottom - 160, ibias_bar.left + 420, ibias_bar.top + 160)
+    stack(cv, ibias_pad, "Metal1", "Metal2")
     drop_variants(cv, [half, dummy, v_bias, v_tail, v_src, v_load, v_drv])
     for index in sorted((rz_cell, cc_cell), reverse=True):
         cv.layout.delete_cell(index)
@@ -354,20 +361,12 @@ def build(p: dict) -> Canvas:
     for name in ("inn", "inp"):
         rb = rail[name]
         pin(cv, "Metal2", db.Box(core.left, rb[0], ring.left - 1000, rb[1]), name)
-    stack(cv, db.Box(ibias_bar.left, ibias_bar.bottom - 160, ibias_bar.left + PAD, ibias_bar.top + 160), "Metal1", "Metal2")
-    pin(cv, "Metal2", db.Box(core.left, ibias_bar.bottom - 160, ibias_bar.left + PAD, ibias_bar.top + 160), "ibias")
+    pin(cv, "Metal2", db.Box(core.left, ibias_pad.bottom, ibias_pad.right, ibias_pad.top), "ibias")
     pin(cv, "Metal2", db.Box(ring.left, ntap.bottom, band_right, core.top), "vdd")
     pin(cv, "Metal2", db.Box(ring.left, core.bottom, drv.active.right, ptap.top), "vss")
     pin(cv, "Metal2", db.Box(out_pad.left, core.bottom, out_pad.right, out_pad.top), "out")
     pr_boundary(cv)
     return cv
-
-
-def ntap_band(cv: Canvas, x0: int, x1: int, y0: int) -> db.Box:
-    """An N+ tap row (Activ without pSD, contacts, Metal1) tying a well to its Metal1."""
-    cv.box("Activ", x0, y0, x1, y0 + TAP_H)
-    contact_row(cv, x0 + tech.CNT_C, x1 - tech.CNT_C, y0 + snap_down((TAP_H - tech.CNT_A) // 2), pitch=tech.CNT_A + 200)
-    return cv.box("Metal1", x0, y0, x1, y0 + TAP_H)
 
 
 if "params" in globals() and "out" in globals():

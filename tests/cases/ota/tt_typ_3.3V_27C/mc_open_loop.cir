@@ -1,5 +1,5 @@
 * Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
-* at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
+* at which out crosses vref (found in two passes, as there), sign turned to match the follower's error. Same runs and seeds as
 * mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw.
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
@@ -25,7 +25,11 @@ while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed
   reset
-  dc Vin 1.62 1.68 1e-05
+  dc Vin 1.62 1.68 0.001
+  meas dc coarse when v(out)=1.65
+  let lo = coarse - 0.001
+  let hi = coarse + 0.001
+  dc Vin $&lo $&hi 1e-05
   meas dc crossing when v(out)=1.65
   let offset[run] = 1.65 - crossing
   let run = run + 1

@@ -7,6 +7,20 @@ stands beside a non-empty list.
 
 ## Unreleased
 
+- OTA layout (issue 8): `MillerOta` draws its GDS with the kit's PCells: the input pair as a 2 x 2
+  cross-quad with end dummies inside a closed ntap guard ring, the mirror load interdigitated A B B
+  A, PMOS and NMOS bands, Rz and Cc. The pair's and the load's finger counts are now multiples of
+  4 (pair 16 fingers, load 8 a side). `odemux signoff ota` runs the whole chain: its own layout
+  check (`signoff/matching.py` recognises the pair's devices from the GDS: halves, common
+  centroid within 5 nm, A B / B A, end dummies, one closed ring around them; also `odemux
+  check-layout ota --gds FILE`), DRC 0, LVS match, Magic RC extraction per paired variant with
+  `mm_ok=1` on every device and `.option rshunt` (the rppd body is a node only capacitors touch),
+  every row on the extracted view at the short set, the Monte Carlo on both views, a LEF. The
+  OTA's generator draws three planted faults (`cross_quad_swap`, `side_by_side`, `ring_gap`).
+  The extresist capacitances are rebuilt from the lumped extraction (on the OTA, extresist dropped
+  half the coupling capacitance). The OTA's DC transfers run in two passes (coarse, then fine
+  around the crossing): 10x faster on the extracted view. `mc` in a report is now per view.
+  The LVS reasons name a schematic pin the layout lacks.
 - Gates that catch planted bugs (issue 17): `odemux signoff CELL --plant-fault
   {short,open,spacing,missized}` plants one fault in the drawn GDS before the layout gates; each
   ends with exit 1 naming its gate, builds beside the cell's folder and publishes nothing. A

@@ -64,8 +64,9 @@ the command.
 | make | odemux | what |
 |---|---|---|
 | `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
+| `make signoff CELL=ota` | `odemux signoff ota` | the OTA: as the switch, with its own layout check (the cross-quad input pair and its guard ring, read back from the GDS), every row at the 135 corners of the full set (schematic) and at the short set on both views, the 40-run Monte Carlo on both views, the extracted capacitance around the Miller cap; writes `build/ota/signoff.json` and publishes, with a Bode plot |
+| `odemux check-layout ota --gds FILE` | | the layout checks alone on any GDS (pins, prBoundary, grid and the cell's own); exit 0 clean, 1 on a miss, 2 on bad input |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
-| `make characterise CELL=ota` | `odemux characterise ota` | the OTA (no layout yet): sizing, netlists, benches at the short corners and at all 135 of the full set, the 40-run Monte Carlo, spec, cross-checks, datasheet with a Bode plot; writes `build/ota/characterise.json` and publishes |
 | `make characterise CELL=channel` | `odemux characterise channel` | one channel (the published switch and OTA with the rppd difference amplifier): every per-corner row at the 135 corners, the four-slot phase bench at the short set, the 40-run Monte Carlo with resistor mismatch; writes `build/channel/characterise.json` (with `phase` and `operating_point`) and publishes |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
 | `make mc CELL=ota RUNS=200` | `odemux mc ota --runs 200` | the cell's Monte Carlo alone at the spec's corner and seed; run i always draws with seed + i, so the first 40 runs are the spec's |
@@ -106,12 +107,19 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 
 Every gate is shown catching its fault on the path a user runs:
 
-- `odemux signoff switch --plant-fault KIND` (KIND: `short`, `open`, `spacing`, `missized`) plants
-  one fault in the drawn GDS before the layout gates: the `outp` pin bridged to `vss`, the first
-  Via1 column under the `outp` strap removed, a Metal1 box 5 nm under the M1.b spacing rule, or the
-  series devices drawn 0.1 um per finger narrower than the CDL. Each ends with exit 1 and names
-  its gate (`FAIL: LVS: no match: [...]` with the broken net or device, `FAIL: DRC: 1 errors
-  {'M1.b': 1}`). A faulted run builds into `build/<cell>-fault-<KIND>` and never publishes, so
+- `odemux signoff CELL --plant-fault KIND` (KIND: `short`, `open`, `spacing`, `missized` on every
+  laid-out cell) plants one fault in the drawn GDS before the layout gates. On the switch: the
+  `outp` pin bridged to `vss`, the first Via1 column under the `outp` strap removed, a Metal1 box
+  5 nm under the M1.b spacing rule, or the series devices drawn 0.1 um per finger narrower than the
+  CDL; on the OTA: `out` bridged to `vss`, the via under the `ibias` pin removed, the same spacing
+  cut, the input pair drawn narrower. The OTA's generator draws three more: `cross_quad_swap` (row
+  2's halves exchange their gate wiring: LVS and the cross-quad check fail), `side_by_side` (A A /
+  B B, wired right: LVS passes, the cross-quad check fails) and `ring_gap` (one contact pitch cut
+  out of the guard ring: DRC and LVS pass, only the ring check fails). Each ends with exit 1 and
+  names its gate (`FAIL: LVS: no match: [...]` with the broken net or device, `FAIL: DRC: 1 errors
+  {'M1.b': 1}`, `FAIL: layout: diagonal: ...`). The quarter Miller cap is a sizes file:
+  `odemux signoff ota --params` with Cc's sides halved passes its layout gates and fails the phase
+  margin on the extracted view. A faulted run builds into `build/<cell>-fault-<KIND>` and never publishes, so
   `build/<cell>`, `views/` and the datasheet stay as they were. Any sign-off whose layout fails
   its checks, DRC or LVS stops there with exit 1: nothing is extracted from a layout that does not
   match its schematic.
@@ -158,15 +166,19 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   characterisation bench at the switch's own bias (body effect included), then
   rds = 1/(KP (W/L) (Vgs - Vth)) sets the series width at the worst corner of the short set; the
   shunt is sized from the simulated isolation without shunts. See `docs/datasheets/switch.md`.
-- `ota` — `MillerOta`: the channel's two-stage Miller OTA (schematic level; its layout is the next
-  issue). PMOS input pair with its bulk on its source (so the OTA stays linear at the 0.275 V input
+- `ota` — `MillerOta`: the channel's two-stage Miller OTA, laid out and signed off. PMOS input pair with its bulk on its source (so the OTA stays linear at the 0.275 V input
   level of a channel whose switch is off), NMOS mirror, NMOS common-source second stage with a PMOS
   current source, Miller `cap_cmim` with an `rppd` nulling resistor, PMOS bias diode on `ibias`.
   Pins `inp inn out vdd vss ibias`; `ibias` takes 20 uA drawn out of the pin by an external sink.
   Sized by hand analysis (gm/Id on measured tables, Pelgrom with measured A_VT) in one pass; the
   sizing report sets hand beside simulation. Rows: DC gain, GBW, phase margin (probe), swing each
   side in the gain -5 difference amplifier, gain with the switch off, PSRR (stretch), offset
-  3 sigma from the Monte Carlo; every figure checked by a second bench. See `docs/datasheets/ota.md`.
+  3 sigma from the Monte Carlo; every figure checked by a second bench. Layout: the input pair as a
+  2 x 2 cross-quad (A B / B A, each input in two halves of half its fingers, so the pair's finger
+  count is a multiple of 4) with a dummy at both ends of each row inside a closed ntap guard ring on
+  its own well; the mirror load as one row with drains A B B A (common centroid); PMOS and NMOS
+  bands, Rz and Cc on the right; pins on Metal2 at the edge. `signoff/matching.py` reads the
+  cross-quad and the ring back from the GDS. See `docs/datasheets/ota.md`.
 
 - `channel` — `Channel`: one demultiplexer channel at schematic level. The published `SwitchPair`
   feeds the published `MillerOta` wired as a difference amplifier: R1 from the switch's outp to the
