@@ -233,3 +233,16 @@ def test_with_mismatch_marks_every_kit_device_once():
     marked = magic.with_mismatch(netlist, ("sg13_hv_nmos", "rppd", "cap_cmim")).splitlines()
     assert marked[0].endswith(" mm_ok=1") and marked[1].endswith(" mm_ok=1")
     assert marked[2].count("mm_ok=") == 1 and "mm_ok" not in marked[3] + marked[4]
+
+
+def test_canonical_order_gives_one_text_for_one_circuit():
+    """Magic writes the same circuit in another order from run to run, numbering extresist's pieces
+    differently: the canonical text is the same; a changed value is not."""
+    one = (".subckt c a b vss\nX0 a.t0 g.t1 vss.t0 vss sg13_hv_nmos ad=1p w=1u l=1u\nX1 b.t0 g.t0 vss.t1 vss sg13_hv_nmos ad=1p w=1u l=1u\n"
+           "R0 g.t0 g.n0 5.0\nR1 g.n0 g.t1 7.0\nR2 g g.n0 1.0\nC0 a.t0 vss 1.2345678f\nC1 g.n0 b.t0 0.5f\n.ends\n")
+    other = (".subckt c a b vss\nR7 g.n9 g 1\nC3 b.t0 g.n9 0.5f\nX4 b.t0 g.t5 vss.t3 vss sg13_hv_nmos ad=1p w=1u l=1u\n"
+             "R5 g.t2 g.n9 7.0\nC8 vss a.t0 1.2345671f\nX2 a.t0 g.t2 vss.t8 vss sg13_hv_nmos ad=1p w=1u l=1u\nR1 g.n9 g.t5 5\n.ends\n")
+    assert magic.canonical_order(one) == magic.canonical_order(other)
+    assert magic.canonical_order(one) != magic.canonical_order(one.replace("R0 g.t0 g.n0 5.0", "R0 g.t0 g.n0 5.1"))
+    text = magic.canonical_order(one)
+    assert text.startswith(".subckt c a b vss\nX0 ") and text.endswith(".ends\n") and "C5 a.t0 vss 1.235e-15" in text

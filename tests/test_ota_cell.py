@@ -23,16 +23,22 @@ PUBLISHED = current().root / "views" / "ota" / "odemux_ota.params.yaml"
 
 
 def good(**change) -> MillerOta:
-    sizes = dict(pair=Mos(130.06, 2.0, 14), load=Mos(53.46, 4.0, 6), tail=Mos(75.05, 1.0, 10), driver=Mos(228.84, 1.0, 24),
+    sizes = dict(pair=Mos(130.08, 2.0, 16), load=Mos(53.48, 4.0, 8), tail=Mos(75.05, 1.0, 10), driver=Mos(228.84, 1.0, 24),
                  source=Mos(510.34, 1.0, 68), bias=Mos(45.03, 1.0, 6), cc=Cmim(44.725, 44.725), rz=Rppd(1.0, 2.62), ibias=20e-6)
     sizes.update(change)
     return MillerOta(**sizes)
 
 
 CASES = [
-    ("pair_length_under_pmos_minimum", dict(pair=Mos(130.0, 0.395, 14)), r"pair\.l = 0\.395 um is below the kit minimum 0\.4 um for sg13_hv_pmos"),
-    ("load_length_under_nmos_minimum", dict(load=Mos(50.0, 0.445, 6)), r"load\.l = 0\.445 um is below the kit minimum 0\.45 um for sg13_hv_nmos"),
-    ("pair_odd_fingers", dict(pair=Mos(130.0, 2.0, 13)), r"pair\.ng = 13: the layout needs an even finger count"),
+    ("pair_length_under_pmos_minimum", dict(pair=Mos(130.08, 0.395, 16)), r"pair\.l = 0\.395 um is below the kit minimum 0\.4 um for sg13_hv_pmos"),
+    ("load_length_under_nmos_minimum", dict(load=Mos(53.48, 0.445, 8)), r"load\.l = 0\.445 um is below the kit minimum 0\.45 um for sg13_hv_nmos"),
+    ("pair_odd_fingers", dict(pair=Mos(130.0, 2.0, 13)), r"pair\.ng = 13: the layout needs a finger count that is a multiple of 4"),
+    # just past the layout's finger multiples: even, but not halves of an even count / not A B B A
+    ("pair_fingers_not_quartered", dict(pair=Mos(130.06, 2.0, 14)),
+     r"pair\.ng = 14: the layout needs a finger count that is a multiple of 4 \(each side splits into two cross-quad halves"),
+    ("load_fingers_not_quartered", dict(load=Mos(53.46, 4.0, 6)),
+     r"load\.ng = 6: the layout needs a finger count that is a multiple of 4 \(the two sides' drains interleave as A B B A"),
+    ("driver_odd_fingers", dict(driver=Mos(228.85, 1.0, 23)), r"driver\.ng = 23: the layout needs an even finger count \(sources on both outer edges\)"),
     ("driver_finger_under_minimum", dict(driver=Mos(0.58, 1.0, 2)), r"driver\.w = 0\.58 um gives 0\.29 um per finger, below the kit minimum 0\.3"),
     ("source_off_grid", dict(source=Mos(510.002, 1.0, 2)), r"source\.w/ng = 255\.001 um is off the kit's 5 nm grid"),
     ("bias_not_mos", dict(bias=(45.0, 1.0, 6)), r"bias = \(45\.0, 1\.0, 6\): must be a Mos"),
@@ -66,7 +72,7 @@ def test_passive_sizes_are_numbers(make, message):
 
 
 def test_limits_just_inside_pass():
-    good(pair=Mos(140.0, 0.4, 14), load=Mos(54.0, 0.45, 6), cc=Cmim(1.14, 40.0), rz=Rppd(0.5, 0.5), ibias=1e-6)
+    good(pair=Mos(140.0, 0.4, 16), load=Mos(54.0, 0.45, 4), driver=Mos(228.84, 1.0, 2), cc=Cmim(1.14, 40.0), rz=Rppd(0.5, 0.5), ibias=1e-6)
     good(cc=Cmim(75.0, 75.0), ibias=100e-6)
 
 
@@ -141,7 +147,7 @@ def test_the_rows_are_the_issues():
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["signoff", "ota"], "cell 'ota' has no layout yet: `odemux characterise ota` is its sign-off at schematic level"),
+    (["signoff", "channel"], "cell 'channel' has no layout yet: `odemux characterise channel` is its sign-off at schematic level"),
     (["mc", "switch"], "cell 'switch' has no Monte Carlo rows"),
     (["mc", "ota", "--runs", "1"], "--runs: must be a whole number of Monte Carlo runs >= 2, got '1'"),
     (["mc", "ota", "--runs", "forty"], "--runs: must be a whole number of Monte Carlo runs >= 2, got 'forty'"),

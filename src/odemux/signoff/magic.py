@@ -17,6 +17,8 @@ models (sg13_hv_nmos ... w= l= ad= pd= per finger), so the netlist runs with the
 
 from __future__ import annotations
 
+import hashlib
+import math
 import re
 import shutil
 from collections import defaultdict
@@ -284,27 +286,31 @@ def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> 
       own name, or, where extresist left none, its piece holding the most capacitance.
     Total C then equals the lumped extraction's.
     """
-    lumped_ground: dict[str, float] = defaultdict(float)
-    lumped_coupling: dict[tuple[str, str], float] = defaultdict(float)
+    # Sums with math.fsum: exact, so the order Magic wrote the capacitors in cannot show in a digit.
+    grounds: dict[str, list[float]] = defaultdict(list)
+    couplings: dict[tuple[str, str], list[float]] = defaultdict(list)
     own_node: dict[str, str] = {}
-    lumped_total = 0.0
-    for _, _, a, b, c in _cap_lines(lumped_netlist):
-        lumped_total += c
+    lumped_caps = _cap_lines(lumped_netlist)
+    lumped_total = math.fsum(c for *_, c in lumped_caps)
+    for _, _, a, b, c in lumped_caps:
         na, nb = base_net(a), base_net(b)
         own_node.setdefault(na, a)
         own_node.setdefault(nb, b)
         if nb == substrate and na != substrate:
-            lumped_ground[na] += c
+            grounds[na].append(c)
         elif na == substrate and nb != substrate:
-            lumped_ground[nb] += c
+            grounds[nb].append(c)
         elif na != nb:
-            lumped_coupling[tuple(sorted((na, nb)))] += c
+            couplings[tuple(sorted((na, nb)))].append(c)
+    lumped_ground = {net: math.fsum(cs) for net, cs in grounds.items()}
+    lumped_coupling = {pair: math.fsum(cs) for pair, cs in couplings.items()}
     rc_caps = _cap_lines(rc_netlist)
-    weight: dict[str, dict[str, float]] = defaultdict(lambda: defaultdict(float))  # net -> node -> C to substrate
+    to_substrate: dict[str, dict[str, list[float]]] = defaultdict(lambda: defaultdict(list))  # net -> node -> C to substrate
     for _, _, a, b, c in rc_caps:
         for node, other in ((a, b), (b, a)):
             if base_net(other) == substrate and base_net(node) != substrate:
-                weight[base_net(node)][node] += c
+                to_substrate[base_net(node)][node].append(c)
+    weight = {net: {node: math.fsum(cs) for node, cs in nodes.items()} for net, nodes in to_substrate.items()}
     tokens = set(rc_netlist.split())
 
     def anchor(net: str) -> str:
@@ -317,7 +323,7 @@ def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> 
     for net in sorted(lumped_ground):
         ground = lumped_ground[net]
         shares = {node: (c if is_piece(node) else c - ground) for node, c in weight.get(net, {}).items()}
-        total = sum(max(w, 0.0) for w in shares.values())
+        total = math.fsum(max(w, 0.0) for w in shares.values())
         if total <= 0.0:
             shares, total = {anchor(net): 1.0}, 1.0
         caps += [(node, substrate, ground * w / total) for node, w in sorted(shares.items()) if w > 0.0]
@@ -327,10 +333,95 @@ def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> 
     end = max((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), default=len(lines))
     new = [f"C{k} {a} {b} {c * 1e15:.6g}f" for k, (a, b, c) in enumerate(caps) if c > 0.0]
     fixed = "\n".join(lines[:end] + new + lines[end:]) + "\n"
-    got = sum(c for *_, c in _cap_lines(fixed))
+    got = math.fsum(c for *_, c in _cap_lines(fixed))
     if abs(got - lumped_total) > 1e-3 * max(lumped_total, 1e-18):
         raise ToolFailedError(f"capacitance after the extresist fix is {got:.4g} F, the lumped extraction has {lumped_total:.4g} F")
     return fixed
+
+
+REFINE_ROUNDS_MAX = 100  # refinement rounds of canonical_order; each round splits a class or ends it
+VALUE_DIGITS = 4  # significant digits of an extracted R or C: Magic's own sums move the sixth from run to run
+
+
+def canonical_order(netlist: str) -> str:
+    """The same circuit in the same text, whatever order Magic wrote it in.
+
+    Magic walks hash tables keyed by memory addresses: from one run to the next (with another
+    environment, on another machine) it writes the same elements in another order and numbers
+    extresist's pieces of a net differently, and ngspice, which orders its equations as it reads
+    them, then differs in the seventh digit. Here each piece is named from its place in the
+    circuit (its net, then the elements around it and their other nodes, refined until the classes
+    stop splitting; a piece still tied with another is set apart and the refinement goes on), and
+    the elements of the subcircuit are sorted and renumbered. Nodes that are not pieces (ports,
+    nets with their own name, the substrate) keep their names. R and C values keep VALUE_DIGITS
+    significant digits (Magic's sums differ in the sixth), far finer than extraction is accurate."""
+    lines = netlist.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    end = next(i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends"))
+    elements: list[tuple[str, tuple[str, ...], tuple[str, ...]]] = []  # (kind, nodes, model and parameters)
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":  # nodes, then the subcircuit's name, then its parameters (name=value)
+            at = next((i for i, w in enumerate(words) if "=" in w), len(words)) - 1
+            elements.append((kind, tuple(words[1:at]), tuple(words[at:])))
+        elif kind in "RC" and len(words) >= 4:
+            elements.append((kind, tuple(words[1:3]), (f"{spice_number(words[3]):.{VALUE_DIGITS}g}", *words[4:])))
+        else:
+            raise ToolFailedError(f"canonical_order: an element it cannot read: {line!r}")
+    around: dict[str, list[tuple[int, int]]] = defaultdict(list)  # node -> (element, terminal)
+    for e, (_, nodes, _) in enumerate(elements):
+        for t, node in enumerate(nodes):
+            around[node].append((e, t))
+    pieces = sorted(node for node in around if is_piece(node))
+    label = {node: node if not is_piece(node) else f"{base_net(node)}.{_PIECE.search(node).group(0)[1]}" for node in around}
+
+    def refine() -> None:
+        for _ in range(REFINE_ROUNDS_MAX):
+            classes = len(set(label[p] for p in pieces))
+            new = dict(label)
+            for p in pieces:
+                seen = []
+                for e, t in around[p]:
+                    kind, nodes, rest = elements[e]
+                    others = [label[n] for n in nodes]
+                    if kind in "RC":  # two-terminal: the terminals are interchangeable
+                        others = sorted(others)
+                        t = -1
+                    seen.append((kind, rest, t, tuple(others)))
+                new[p] = hashlib.sha1(repr((label[p], sorted(seen))).encode()).hexdigest()[:20]
+            label.update(new)
+            if len(set(label[p] for p in pieces)) == classes:
+                return
+        raise ToolFailedError(f"canonical_order: the node classes still split after {REFINE_ROUNDS_MAX} rounds")
+
+    refine()
+    while True:
+        by_label: dict[str, list[str]] = defaultdict(list)
+        for p in pieces:
+            by_label[label[p]].append(p)
+        tied = sorted(lab for lab, members in by_label.items() if len(members) > 1)
+        if not tied:
+            break
+        label[by_label[tied[0]][0]] += "!"  # set one apart; its twins are interchangeable with it
+        refine()
+    names = {}
+    for net_kind in sorted({(base_net(p), _PIECE.search(p).group(0)[1]) for p in pieces}):
+        members = sorted((p for p in pieces if (base_net(p), _PIECE.search(p).group(0)[1]) == net_kind), key=lambda p: label[p])
+        names.update({p: f"{net_kind[0]}.{net_kind[1]}{k}" for k, p in enumerate(members)})
+    rows = []
+    for kind, nodes, rest in elements:
+        renamed = [names.get(n, n) for n in nodes]
+        if kind in "RC":
+            renamed = sorted(renamed)
+        rows.append((kind, tuple(renamed), rest))
+    order = {"X": 0, "R": 1, "C": 2}
+    rows.sort(key=lambda r: (order[r[0]], r[1], r[2]))
+    body = [f"{kind}{i} {' '.join(nodes)} {' '.join(rest)}" for i, (kind, nodes, rest) in enumerate(rows)]
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
+
 
 
 def _substrate_name(ext_file: Path) -> str:
@@ -444,7 +535,7 @@ def extract(
         f".option rshunt={RSHUNT_OHM:g}\n"
     )
     models = (kit.nmos_hv.model, kit.pmos_hv.model, kit.rppd.model, kit.cmim.model)
-    return write_atomic(out, header + with_mismatch(body, models))
+    return write_atomic(out, header + with_mismatch(canonical_order(body), models))
 
 
 def with_mismatch(netlist: str, models: tuple[str, ...]) -> str:

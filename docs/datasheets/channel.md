@@ -26,12 +26,12 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 |---|---|---|---|---|---|---|
 | channel.gain_low | 4.98 V/V | ss_bcs_3.0V_125C | schematic | >= 4.85 V/V | +0.13 V/V | yes |
 | channel.gain_high | 4.99 V/V | ff_wcs_3.6V_-40C | schematic | <= 5.15 V/V | +0.16 V/V | yes |
-| channel.phase_margin | 78.95 deg | ff_bcs_3.6V_-40C | schematic | >= 55 deg | +23.95 deg | yes |
-| channel.off_level | 0.42 mV | sf_bcs_3.6V_125C | schematic | <= 20 mV | +19.58 mV | yes |
+| channel.phase_margin | 78.94 deg | ff_bcs_3.6V_-40C | schematic | >= 55 deg | +23.94 deg | yes |
+| channel.off_level | 0.50 mV | sf_bcs_3.6V_125C | schematic | <= 20 mV | +19.50 mV | yes |
 | channel.supply_current | 0.28 mA | ff_typ_3.6V_125C | schematic | <= 1 mA | +0.72 mA | yes |
-| channel.phase_error | 0.00 deg | ss_wcs_3.0V_125C | schematic | <= 5 deg | +5.00 deg | yes |
+| channel.phase_error | 0.00 deg | ff_bcs_3.6V_-40C | schematic | <= 5 deg | +5.00 deg | yes |
 | channel.switched_gain_error | 0.99 % | ss_wcs_3.0V_125C | schematic | <= 3 % | +2.01 % | yes |
-| channel.crosstalk | -150.08 dB | ss_wcs_3.0V_125C | schematic | <= -40 dB | +110.08 dB | yes |
+| channel.crosstalk | -149.15 dB | ss_wcs_3.0V_125C | schematic | <= -40 dB | +109.15 dB | yes |
 | channel.offset_3sigma | 2.85 mV | tt_typ_3.3V_27C | schematic | <= 6 mV | +3.15 mV | yes |
 
 ## Results at the 3 corners of the short set
@@ -50,44 +50,44 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | channel.switched_gain_error | tt_typ_3.3V_27C | nominal | 0.79 % | <= 3 % | yes |
 | channel.switched_gain_error | ss_wcs_3.0V_125C | hrhc | 0.99 % | <= 3 % | yes |
 | channel.switched_gain_error | ff_bcs_3.6V_-40C | lrlc | 0.65 % | <= 3 % | yes |
-| channel.off_level | tt_typ_3.3V_27C | nominal | 0.21 mV | <= 20 mV | yes |
-| channel.off_level | ss_wcs_3.0V_125C | hrhc | 0.07 mV | <= 20 mV | yes |
-| channel.off_level | ff_bcs_3.6V_-40C | lrlc | 0.33 mV | <= 20 mV | yes |
-| channel.phase_margin | tt_typ_3.3V_27C | nominal | 81.21 deg | >= 55 deg | yes |
-| channel.phase_margin | ss_wcs_3.0V_125C | hrhc | 82.93 deg | >= 55 deg | yes |
-| channel.phase_margin | ff_bcs_3.6V_-40C | lrlc | 78.95 deg | >= 55 deg | yes |
+| channel.off_level | tt_typ_3.3V_27C | nominal | 0.23 mV | <= 20 mV | yes |
+| channel.off_level | ss_wcs_3.0V_125C | hrhc | 0.11 mV | <= 20 mV | yes |
+| channel.off_level | ff_bcs_3.6V_-40C | lrlc | 0.35 mV | <= 20 mV | yes |
+| channel.phase_margin | tt_typ_3.3V_27C | nominal | 81.19 deg | >= 55 deg | yes |
+| channel.phase_margin | ss_wcs_3.0V_125C | hrhc | 82.92 deg | >= 55 deg | yes |
+| channel.phase_margin | ff_bcs_3.6V_-40C | lrlc | 78.94 deg | >= 55 deg | yes |
 | channel.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.85 mV | <= 6 mV | yes |
-| channel.crosstalk | tt_typ_3.3V_27C | nominal | -170.76 dB | <= -40 dB | yes |
-| channel.crosstalk | ss_wcs_3.0V_125C | hrhc | -150.08 dB | <= -40 dB | yes |
-| channel.crosstalk | ff_bcs_3.6V_-40C | lrlc | -199.43 dB | <= -40 dB | yes |
+| channel.crosstalk | tt_typ_3.3V_27C | nominal | -171.55 dB | <= -40 dB | yes |
+| channel.crosstalk | ss_wcs_3.0V_125C | hrhc | -149.15 dB | <= -40 dB | yes |
+| channel.crosstalk | ff_bcs_3.6V_-40C | lrlc | -199.37 dB | <= -40 dB | yes |
 | channel.supply_current | tt_typ_3.3V_27C | nominal | 0.28 mA | <= 1 mA | yes |
 | channel.supply_current | ss_wcs_3.0V_125C | hrhc | 0.28 mA | <= 1 mA | yes |
 | channel.supply_current | ff_bcs_3.6V_-40C | lrlc | 0.28 mA | <= 1 mA | yes |
 
 ## Monte Carlo
 
-40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean -0.049 mV, sigma 0.952 mV, 3 sigma 2.855 mV.
+- schematic: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean -0.047 mV, sigma 0.950 mV, 3 sigma 2.850 mV.
 
 ## Other figures
 
 | figure | corner | view | value |
 |---|---|---|---|
-| PSRR+ at 1 kHz (dB) | tt_typ_3.3V_27C | schematic | 100.7 |
+| PSRR+ at 1 kHz (dB) | tt_typ_3.3V_27C | schematic | 100.6 |
 | PSRR- at 1 kHz (dB) | tt_typ_3.3V_27C | schematic | 64.42 |
-| loop crossover (MHz) | tt_typ_3.3V_27C | schematic | 1.614 |
-| four-slot amplitude balance, max/min - 1 (%) | tt_typ_3.3V_27C | schematic | 5.293e-05 |
-| PSRR+ at 1 kHz (dB) | ss_wcs_3.0V_125C | schematic | 94.22 |
+| loop crossover (MHz) | tt_typ_3.3V_27C | schematic | 1.615 |
+| four-slot amplitude balance, max/min - 1 (%) | tt_typ_3.3V_27C | schematic | 0.0001431 |
+| PSRR+ at 1 kHz (dB) | ss_wcs_3.0V_125C | schematic | 94.05 |
 | PSRR- at 1 kHz (dB) | ss_wcs_3.0V_125C | schematic | 61.63 |
 | loop crossover (MHz) | ss_wcs_3.0V_125C | schematic | 1.148 |
-| four-slot amplitude balance, max/min - 1 (%) | ss_wcs_3.0V_125C | schematic | 0.0006559 |
-| PSRR+ at 1 kHz (dB) | ff_bcs_3.6V_-40C | schematic | 104.5 |
+| four-slot amplitude balance, max/min - 1 (%) | ss_wcs_3.0V_125C | schematic | 0.0006229 |
+| PSRR+ at 1 kHz (dB) | ff_bcs_3.6V_-40C | schematic | 104.3 |
 | PSRR- at 1 kHz (dB) | ff_bcs_3.6V_-40C | schematic | 66.8 |
-| loop crossover (MHz) | ff_bcs_3.6V_-40C | schematic | 2.164 |
-| four-slot amplitude balance, max/min - 1 (%) | ff_bcs_3.6V_-40C | schematic | 0.0002117 |
-| PSRR+ at 1 kHz (dB) | range over 135 corner runs | | 93.93 (ss_wcs_3.0V_-40C) to 104.6 (sf_bcs_3.6V_-40C) |
+| loop crossover (MHz) | ff_bcs_3.6V_-40C | schematic | 2.166 |
+| four-slot amplitude balance, max/min - 1 (%) | ff_bcs_3.6V_-40C | schematic | 0.0002764 |
+| PSRR+ at 1 kHz (dB) | range over 135 corner runs | | 93.79 (ss_wcs_3.0V_-40C) to 104.4 (sf_bcs_3.6V_-40C) |
 | PSRR- at 1 kHz (dB) | range over 135 corner runs | | 61.63 (ss_wcs_3.0V_125C) to 66.8 (ff_bcs_3.6V_-40C) |
-| loop crossover (MHz) | range over 135 corner runs | | 1.148 (ss_wcs_3.0V_125C) to 2.164 (ff_bcs_3.6V_-40C) |
-| four-slot amplitude balance, max/min - 1 (%) | range over 3 corner runs | | 5.293e-05 (tt_typ_3.3V_27C) to 0.0006559 (ss_wcs_3.0V_125C) |
+| loop crossover (MHz) | range over 135 corner runs | | 1.148 (ss_wcs_3.0V_125C) to 2.166 (ff_bcs_3.6V_-40C) |
+| four-slot amplitude balance, max/min - 1 (%) | range over 3 corner runs | | 0.0001431 (tt_typ_3.3V_27C) to 0.0006229 (ss_wcs_3.0V_125C) |
 
 ## Four-slot phase bench
 
@@ -97,15 +97,15 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 |---|---|---|---|---|---|---|---|
 | tt_typ_3.3V_27C | 0 | -0.439 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
 | tt_typ_3.3V_27C | 1 | 29.561 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
-| tt_typ_3.3V_27C | 2 | 59.561 | +0.0001 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
-| tt_typ_3.3V_27C | 3 | 89.561 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| tt_typ_3.3V_27C | 2 | 59.561 | +0.0000 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
+| tt_typ_3.3V_27C | 3 | 89.561 | -0.0001 | 0.17671 | 1.1781 | 1.1852 | 1.1875 |
 | ss_wcs_3.0V_125C | 0 | -0.620 | +0.0000 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
-| ss_wcs_3.0V_125C | 1 | 29.380 | -0.0003 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
-| ss_wcs_3.0V_125C | 2 | 59.380 | -0.0002 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
-| ss_wcs_3.0V_125C | 3 | 89.380 | -0.0002 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
-| ff_bcs_3.6V_-40C | 0 | -0.327 | +0.0000 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
-| ff_bcs_3.6V_-40C | 1 | 29.673 | -0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
-| ff_bcs_3.6V_-40C | 2 | 59.673 | +0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ss_wcs_3.0V_125C | 1 | 29.380 | -0.0002 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ss_wcs_3.0V_125C | 2 | 59.380 | -0.0001 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ss_wcs_3.0V_125C | 3 | 89.380 | -0.0001 | 0.17636 | 1.1757 | 1.1828 | 1.1875 |
+| ff_bcs_3.6V_-40C | 0 | -0.326 | +0.0000 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ff_bcs_3.6V_-40C | 1 | 29.673 | -0.0002 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
+| ff_bcs_3.6V_-40C | 2 | 59.674 | +0.0000 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
 | ff_bcs_3.6V_-40C | 3 | 89.674 | +0.0001 | 0.17697 | 1.1798 | 1.1859 | 1.1875 |
 
 ![recovered](channel_recovered.png)
@@ -126,13 +126,13 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 |---|---|---|---|---|---|---|---|
 | gain | tt_typ_3.3V_27C | schematic | AC 1 kHz / DC slope | 4.990 | 4.990 | 0.5% | yes |
 | gain sense | tt_typ_3.3V_27C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.965 | 180.000 | 2 deg | yes |
-| phase_margin | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 81.206 | 81.128 | 2 deg | yes |
-| loop crossover | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 1.614 | 1.625 | 3% | yes |
-| psrr_pos | tt_typ_3.3V_27C | schematic | closed loop / |1 + T| over the open-loop supply gain | 100.724 | 100.723 | 1 dB | yes |
+| phase_margin | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 81.195 | 81.117 | 2 deg | yes |
+| loop crossover | tt_typ_3.3V_27C | schematic | probe / choke-broken loop, interpolated apart | 1.615 | 1.626 | 3% | yes |
+| psrr_pos | tt_typ_3.3V_27C | schematic | closed loop / |1 + T| over the open-loop supply gain | 100.552 | 100.551 | 1 dB | yes |
 | psrr_neg | tt_typ_3.3V_27C | schematic | closed loop / |1 + T| over the open-loop supply gain | 64.424 | 64.423 | 1 dB | yes |
 | supply current | tt_typ_3.3V_27C | schematic | operating point / DC transfer at zero input | 0.282 | 0.282 | 1% | yes |
-| offset | tt_typ_3.3V_27C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | -0.014 | -0.015 | 0.01 mV | yes |
-| off_level | tt_typ_3.3V_27C | schematic | operating point / transient mean, the tone on the inputs leaking -298 dB | -0.214 | -0.214 | 0.05 mV | yes |
+| offset | tt_typ_3.3V_27C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | -0.012 | -0.013 | 0.01 mV | yes |
+| off_level | tt_typ_3.3V_27C | schematic | operating point / transient mean, the tone on the inputs leaking -295 dB | -0.233 | -0.233 | 0.05 mV | yes |
 | phase | tt_typ_3.3V_27C | schematic | channel 1 - channel 0: filtered least squares / raw DFT | 30.000 | 30.000 | 0.5 deg | yes |
 | phase | tt_typ_3.3V_27C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | tt_typ_3.3V_27C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
@@ -142,16 +142,16 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | switched gain | tt_typ_3.3V_27C | schematic | channel 2: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
 | switched gain | tt_typ_3.3V_27C | schematic | channel 3: filtered least squares / raw DFT | 1.178 | 1.178 | 0.5% | yes |
 | amplitude balance | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | 0.000 | 0.001 | 0.1 % | yes |
-| crosstalk | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | -170.760 | -159.538 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| crosstalk | tt_typ_3.3V_27C | schematic | filtered least squares / raw DFT | -171.545 | -147.774 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ss_wcs_3.0V_125C | schematic | AC 1 kHz / DC slope | 4.980 | 4.980 | 0.5% | yes |
 | gain sense | ss_wcs_3.0V_125C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.951 | 180.000 | 2 deg | yes |
-| phase_margin | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop, interpolated apart | 82.927 | 82.856 | 2 deg | yes |
+| phase_margin | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop, interpolated apart | 82.918 | 82.847 | 2 deg | yes |
 | loop crossover | ss_wcs_3.0V_125C | schematic | probe / choke-broken loop, interpolated apart | 1.148 | 1.157 | 3% | yes |
-| psrr_pos | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 94.215 | 94.214 | 1 dB | yes |
-| psrr_neg | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 61.626 | 61.625 | 1 dB | yes |
+| psrr_pos | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 94.053 | 94.052 | 1 dB | yes |
+| psrr_neg | ss_wcs_3.0V_125C | schematic | closed loop / |1 + T| over the open-loop supply gain | 61.628 | 61.627 | 1 dB | yes |
 | supply current | ss_wcs_3.0V_125C | schematic | operating point / DC transfer at zero input | 0.282 | 0.282 | 1% | yes |
-| offset | ss_wcs_3.0V_125C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | -0.046 | -0.046 | 0.01 mV | yes |
-| off_level | ss_wcs_3.0V_125C | schematic | operating point / transient mean, the tone on the inputs leaking -137 dB | -0.072 | -0.072 | 0.05 mV | yes |
+| offset | ss_wcs_3.0V_125C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | -0.044 | -0.044 | 0.01 mV | yes |
+| off_level | ss_wcs_3.0V_125C | schematic | operating point / transient mean, the tone on the inputs leaking -136 dB | -0.106 | -0.106 | 0.05 mV | yes |
 | phase | ss_wcs_3.0V_125C | schematic | channel 1 - channel 0: filtered least squares / raw DFT | 30.000 | 30.000 | 0.5 deg | yes |
 | phase | ss_wcs_3.0V_125C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | ss_wcs_3.0V_125C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
@@ -161,16 +161,16 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | switched gain | ss_wcs_3.0V_125C | schematic | channel 2: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
 | switched gain | ss_wcs_3.0V_125C | schematic | channel 3: filtered least squares / raw DFT | 1.176 | 1.176 | 0.5% | yes |
 | amplitude balance | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | 0.001 | 0.000 | 0.1 % | yes |
-| crosstalk | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | -150.083 | -135.350 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| crosstalk | ss_wcs_3.0V_125C | schematic | filtered least squares / raw DFT | -149.155 | -135.626 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ff_bcs_3.6V_-40C | schematic | AC 1 kHz / DC slope | 4.993 | 4.993 | 0.5% | yes |
 | gain sense | ff_bcs_3.6V_-40C | schematic | AC phase at 1 kHz / DC slope (180 when falling) | 179.974 | 180.000 | 2 deg | yes |
-| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 78.954 | 78.861 | 2 deg | yes |
-| loop crossover | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 2.164 | 2.180 | 3% | yes |
-| psrr_pos | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 104.487 | 104.486 | 1 dB | yes |
-| psrr_neg | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 66.803 | 66.802 | 1 dB | yes |
+| phase_margin | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 78.940 | 78.847 | 2 deg | yes |
+| loop crossover | ff_bcs_3.6V_-40C | schematic | probe / choke-broken loop, interpolated apart | 2.166 | 2.181 | 3% | yes |
+| psrr_pos | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 104.310 | 104.309 | 1 dB | yes |
+| psrr_neg | ff_bcs_3.6V_-40C | schematic | closed loop / |1 + T| over the open-loop supply gain | 66.801 | 66.800 | 1 dB | yes |
 | supply current | ff_bcs_3.6V_-40C | schematic | operating point / DC transfer at zero input | 0.283 | 0.283 | 1% | yes |
-| offset | ff_bcs_3.6V_-40C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | 0.008 | 0.009 | 0.01 mV | yes |
-| off_level | ff_bcs_3.6V_-40C | schematic | operating point / transient mean, the tone on the inputs leaking -294 dB | -0.334 | -0.334 | 0.05 mV | yes |
+| offset | ff_bcs_3.6V_-40C | schematic | operating point (v(out) - vref) / -G / DC transfer's null | 0.010 | 0.011 | 0.01 mV | yes |
+| off_level | ff_bcs_3.6V_-40C | schematic | operating point / transient mean, the tone on the inputs leaking -298 dB | -0.352 | -0.352 | 0.05 mV | yes |
 | phase | ff_bcs_3.6V_-40C | schematic | channel 1 - channel 0: filtered least squares / raw DFT | 30.000 | 30.000 | 0.5 deg | yes |
 | phase | ff_bcs_3.6V_-40C | schematic | channel 2 - channel 0: filtered least squares / raw DFT | 60.000 | 60.000 | 0.5 deg | yes |
 | phase | ff_bcs_3.6V_-40C | schematic | channel 3 - channel 0: filtered least squares / raw DFT | 90.000 | 90.000 | 0.5 deg | yes |
@@ -180,16 +180,16 @@ At the short corners (and the Monte Carlo); 1247 of 1247 checks over every corne
 | switched gain | ff_bcs_3.6V_-40C | schematic | channel 2: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
 | switched gain | ff_bcs_3.6V_-40C | schematic | channel 3: filtered least squares / raw DFT | 1.180 | 1.180 | 0.5% | yes |
 | amplitude balance | ff_bcs_3.6V_-40C | schematic | filtered least squares / raw DFT | 0.000 | 0.000 | 0.1 % | yes |
-| crosstalk | ff_bcs_3.6V_-40C | schematic | filtered least squares / raw DFT | -199.426 | -137.176 | 3 dB, or both below -80 dB (the transient's floor) | yes |
-| offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: operating point / DC transfer null | 0.952 | 0.953 | 2% | yes |
-| offset | tt_typ_3.3V_27C | schematic | run 1 (largest gap): operating point / DC transfer null | -2.149 | -2.156 | 0.02 mV | yes |
+| crosstalk | ff_bcs_3.6V_-40C | schematic | filtered least squares / raw DFT | -199.365 | -137.086 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: operating point / DC transfer null | 0.950 | 0.952 | 2% | yes |
+| offset | tt_typ_3.3V_27C | schematic | run 1 (largest gap): operating point / DC transfer null | -2.144 | -2.150 | 0.02 mV | yes |
 
 ## Sizing
 
 Parameters (sizes in um):
 
 - switch: series = {'w': 348.66, 'l': 0.45, 'ng': 36}, shunt = {'w': 31.84, 'l': 0.45, 'ng': 4}, name = odemux_switch, kit_name = ihp-sg13g2
-- ota: pair = {'w': 130.06, 'l': 2.0, 'ng': 14}, load = {'w': 53.46, 'l': 4.0, 'ng': 6}, tail = {'w': 75.05, 'l': 1.0, 'ng': 10}, driver = {'w': 228.84, 'l': 1.0, 'ng': 24}, source = {'w': 510.34, 'l': 1.0, 'ng': 68}, bias = {'w': 45.03, 'l': 1.0, 'ng': 6}, cc = {'w': 44.725, 'l': 44.725}, rz = {'w': 1.0, 'l': 4.065}, ibias = 2e-05, name = odemux_ota, kit_name = ihp-sg13g2
+- ota: pair = {'w': 130.08, 'l': 2.0, 'ng': 16}, load = {'w': 53.48, 'l': 4.0, 'ng': 8}, tail = {'w': 75.05, 'l': 1.0, 'ng': 10}, driver = {'w': 228.84, 'l': 1.0, 'ng': 24}, source = {'w': 510.34, 'l': 1.0, 'ng': 68}, bias = {'w': 45.03, 'l': 1.0, 'ng': 6}, cc = {'w': 44.725, 'l': 44.725}, rz = {'w': 1.0, 'l': 4.065}, ibias = 2e-05, name = odemux_ota, kit_name = ihp-sg13g2
 - r_in: w = 2, l = 77.115, segments = 1
 - r_fb: w = 2, l = 77.115, segments = 5
 - name: odemux_channel
@@ -202,17 +202,17 @@ Channel sizing (ihp-sg13g2)
   R1 = R3: 1 x rppd 2 x 77.115 um; R2 = R4: 5 x rppd 2 x 77.115 um (b=0)
   design: unit of 10 kOhm; at 1 um wide (38.655 um) one unit's sigma is 0.312 %; the off level's 3 sigma at 90% of 20 mV with the OTA's hand sigma 0.781 mV needs 0.176 % -> 2 um wide, 77.115 um long
   tt_typ_3.3V_27C: R1 10000 ohm, R2 50001 ohm, Ron 10.9 ohm, A0 76.9 dB, Cin 722 fF, unit sigma 0.144 %
-  ss_wcs_3.0V_125C: R1 11218 ohm, R2 56091 ohm, Ron 32.0 ohm, A0 74.7 dB, Cin 687 fF, unit sigma 0.144 %
+  ss_wcs_3.0V_125C: R1 11218 ohm, R2 56091 ohm, Ron 32.0 ohm, A0 74.7 dB, Cin 688 fF, unit sigma 0.144 %
   ff_bcs_3.6V_-40C: R1 8920 ohm, R2 44599 ohm, Ron 5.4 ohm, A0 78.2 dB, Cin 762 fF, unit sigma 0.144 %
 
   hand against simulation at the short corners (gap: sim - hand, or sim/hand - 1 in %)
   figure         unit                tt_typ_3.3V_27C               ss_wcs_3.0V_125C               ff_bcs_3.6V_-40C
   gain           V/V       4.990 /    4.990 (  -0.0)      4.980 /    4.980 (  -0.0)      4.993 /    4.993 (  -0.0)
-  phase_margin   deg      81.880 /   81.206 (  -0.7)     83.392 /   82.927 (  -0.5)     79.779 /   78.954 (  -0.8)
-  crossover      MHz      1.760 /    1.614 (  -8.3%)     1.260 /    1.148 (  -8.9%)     2.360 /    2.164 (  -8.3%)
-  offset_sigma   mV       0.937 /    0.952 (  +1.5%)     0.956 /    0.988 (  +3.3%)     0.905 /    0.911 (  +0.7%)
-  off_level      mV        0.291 /    0.214 (  -0.1)      0.596 /    0.072 (  -0.5)      0.249 /    0.334 (  +0.1)
-  off_sigma      mV       5.599 /    4.426 ( -21.0%)     5.680 /    4.557 ( -19.8%)     5.464 /    4.270 ( -21.9%)
+  phase_margin   deg      81.879 /   81.195 (  -0.7)     83.391 /   82.918 (  -0.5)     79.777 /   78.940 (  -0.8)
+  crossover      MHz      1.760 /    1.615 (  -8.3%)     1.260 /    1.148 (  -8.9%)     2.360 /    2.166 (  -8.2%)
+  offset_sigma   mV       0.937 /    0.950 (  +1.4%)     0.956 /    0.986 (  +3.2%)     0.905 /    0.910 (  +0.6%)
+  off_level      mV        0.291 /    0.233 (  -0.1)      0.596 /    0.106 (  -0.5)      0.249 /    0.352 (  +0.1)
+  off_sigma      mV       5.599 /    4.419 ( -21.1%)     5.680 /    4.549 ( -19.9%)     5.464 /    4.263 ( -22.0%)
   current        mA       0.283 /    0.282 (  -0.1%)     0.282 /    0.282 (  -0.1%)     0.284 /    0.283 (  -0.1%)
   (off_level: the hand term is the driver's Vgs shift alone, an upper estimate; the simulated level also holds
    the pair's and the mirror's own systematic terms, of either sign, and so sits below it. The switched gain's hand

@@ -32,7 +32,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | ota.off_gain | 58.97 dB | sf_typ_3.6V_125C | schematic | >= 40 dB | +18.97 dB | yes |
 | ota.psrr_pos | 109.24 dB | ss_wcs_3.0V_125C | extracted | >= 60 dB | +49.24 dB | yes |
 | ota.psrr_neg | 77.06 dB | ss_wcs_3.0V_125C | extracted | >= 60 dB | +17.06 dB | yes |
-| ota.offset_3sigma | 2.17 mV | tt_typ_3.3V_27C | schematic | <= 6 mV | +3.83 mV | yes |
+| ota.offset_3sigma | 2.24 mV | tt_typ_3.3V_27C | extracted | <= 6 mV | +3.76 mV | yes |
 
 ## Results at the 3 corners of the short set
 
@@ -47,7 +47,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | ota.phase_margin | tt_typ_3.3V_27C | nominal | 65.50 deg | 63.85 deg | >= 55 deg | yes |
 | ota.phase_margin | ss_wcs_3.0V_125C | hrhc | 68.71 deg | 67.19 deg | >= 55 deg | yes |
 | ota.phase_margin | ff_bcs_3.6V_-40C | lrlc | 60.52 deg | 58.85 deg | >= 55 deg | yes |
-| ota.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.17 mV | 2.07 mV | <= 6 mV | yes |
+| ota.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.17 mV | 2.24 mV | <= 6 mV | yes |
 | ota.swing_pos | tt_typ_3.3V_27C | nominal | 1.54 V | 1.53 V | >= 1 V | yes |
 | ota.swing_pos | ss_wcs_3.0V_125C | hrhc | 1.24 V | 1.23 V | >= 1 V | yes |
 | ota.swing_pos | ff_bcs_3.6V_-40C | lrlc | 1.80 V | 1.80 V | >= 1 V | yes |
@@ -67,7 +67,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 ## Monte Carlo
 
 - schematic: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean +0.078 mV, sigma 0.722 mV, 3 sigma 2.166 mV.
-- extracted: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean +0.003 mV, sigma 0.689 mV, 3 sigma 2.066 mV.
+- extracted: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean -0.128 mV, sigma 0.747 mV, 3 sigma 2.242 mV.
 
 ## Other figures
 
@@ -171,7 +171,7 @@ At the short corners (and the Monte Carlo); 1384 of 1384 checks over every corne
 | phase_margin | tt_typ_3.3V_27C | extracted | probe / open loop, interpolated apart | 63.845 | 64.447 | 2 deg | yes |
 | phase_margin | tt_typ_3.3V_27C | extracted | probe / 10 mV step overshoot 5.21% | 63.845 | 64.350 | 8 deg | yes |
 | offset | tt_typ_3.3V_27C | extracted | follower / open-loop crossing | 0.010 | 0.006 | 0.02 mV | yes |
-| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.768 | 71.730 | 1 dB | yes |
+| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.768 | 71.729 | 1 dB | yes |
 | psrr_pos | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 115.786 | 115.785 | 1 dB | yes |
 | psrr_neg | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 79.867 | 79.865 | 1 dB | yes |
 | supply current | tt_typ_3.3V_27C | extracted | follower / difference amplifier at zero input | 281.099 | 281.099 | 1% | yes |
@@ -198,8 +198,8 @@ At the short corners (and the Monte Carlo); 1384 of 1384 checks over every corne
 | swing | ff_bcs_3.6V_-40C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.578 | -83.209 | THD < -40 dBc where the swing rows are met | yes |
 | offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: follower / open-loop crossing | 0.722 | 0.722 | 2% | yes |
 | offset | tt_typ_3.3V_27C | schematic | run 25 (largest gap): follower / open-loop crossing | -1.177 | -1.178 | 0.02 mV | yes |
-| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.689 | 0.689 | 2% | yes |
-| offset | tt_typ_3.3V_27C | extracted | run 29 (largest gap): follower / open-loop crossing | -1.047 | -1.048 | 0.02 mV | yes |
+| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.747 | 0.747 | 2% | yes |
+| offset | tt_typ_3.3V_27C | extracted | run 7 (largest gap): follower / open-loop crossing | -0.984 | -0.985 | 0.02 mV | yes |
 
 ## Sizing
 

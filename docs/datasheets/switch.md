@@ -70,24 +70,24 @@ At the short corners (and the Monte Carlo); 48 of 48 checks over every corner ru
 | ron | tt_typ_3.3V_27C | extracted | leg n, vin=1.65 V: DC / AC 1 kHz | 13.965 | 13.961 | 2% | yes |
 | ron | tt_typ_3.3V_27C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 18.798 | 18.795 | 2% | yes |
 | ron | tt_typ_3.3V_27C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 19.268 | 19.260 | 2% | yes |
-| isolation | tt_typ_3.3V_27C | extracted | leg p, 10 MHz: AC / transient tone | 82.955 | 82.956 | 0.5 dB | yes |
-| isolation | tt_typ_3.3V_27C | extracted | leg n, 10 MHz: AC / transient tone | 83.359 | 83.359 | 0.5 dB | yes |
-| ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.45 V: DC / AC 1 kHz | 23.020 | 23.018 | 2% | yes |
-| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.45 V: DC / AC 1 kHz | 23.568 | 23.562 | 2% | yes |
+| isolation | tt_typ_3.3V_27C | extracted | leg p, 10 MHz: AC / transient tone | 82.957 | 82.957 | 0.5 dB | yes |
+| isolation | tt_typ_3.3V_27C | extracted | leg n, 10 MHz: AC / transient tone | 83.361 | 83.362 | 0.5 dB | yes |
+| ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.45 V: DC / AC 1 kHz | 23.019 | 23.017 | 2% | yes |
+| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.45 V: DC / AC 1 kHz | 23.567 | 23.561 | 2% | yes |
 | ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.65 V: DC / AC 1 kHz | 35.231 | 35.223 | 2% | yes |
-| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.65 V: DC / AC 1 kHz | 35.783 | 35.768 | 2% | yes |
-| ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 82.383 | 82.325 | 2% | yes |
-| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 82.944 | 82.869 | 2% | yes |
-| isolation | ss_wcs_3.0V_125C | extracted | leg p, 10 MHz: AC / transient tone | 78.249 | 78.249 | 0.5 dB | yes |
-| isolation | ss_wcs_3.0V_125C | extracted | leg n, 10 MHz: AC / transient tone | 78.551 | 78.551 | 0.5 dB | yes |
-| ron | ff_bcs_3.6V_-40C | extracted | leg p, vin=1.45 V: DC / AC 1 kHz | 6.614 | 6.613 | 2% | yes |
+| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.65 V: DC / AC 1 kHz | 35.782 | 35.767 | 2% | yes |
+| ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 82.382 | 82.324 | 2% | yes |
+| ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 82.943 | 82.869 | 2% | yes |
+| isolation | ss_wcs_3.0V_125C | extracted | leg p, 10 MHz: AC / transient tone | 78.249 | 78.250 | 0.5 dB | yes |
+| isolation | ss_wcs_3.0V_125C | extracted | leg n, 10 MHz: AC / transient tone | 78.551 | 78.552 | 0.5 dB | yes |
+| ron | ff_bcs_3.6V_-40C | extracted | leg p, vin=1.45 V: DC / AC 1 kHz | 6.614 | 6.614 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg n, vin=1.45 V: DC / AC 1 kHz | 7.001 | 7.000 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg p, vin=1.65 V: DC / AC 1 kHz | 7.392 | 7.399 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg n, vin=1.65 V: DC / AC 1 kHz | 7.779 | 7.785 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 8.709 | 8.708 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 9.097 | 9.094 | 2% | yes |
-| isolation | ff_bcs_3.6V_-40C | extracted | leg p, 10 MHz: AC / transient tone | 86.834 | 86.834 | 0.5 dB | yes |
-| isolation | ff_bcs_3.6V_-40C | extracted | leg n, 10 MHz: AC / transient tone | 87.302 | 87.301 | 0.5 dB | yes |
+| isolation | ff_bcs_3.6V_-40C | extracted | leg p, 10 MHz: AC / transient tone | 86.831 | 86.831 | 0.5 dB | yes |
+| isolation | ff_bcs_3.6V_-40C | extracted | leg n, 10 MHz: AC / transient tone | 87.300 | 87.300 | 0.5 dB | yes |
 
 ## Sizing
 
