@@ -67,7 +67,7 @@ def test_every_row_met_at_every_corner_and_in_the_monte_carlo(run):
         assert {r["corner"] for r in got if r["view"] == "schematic"} == full, row
         assert sorted(r["corner"] for r in got if r["view"] == "extracted") == sorted(short), row
         assert all(r["pass"] for r in got)
-    (offset,) = [r for r in report["rows"] if r["row"] == "ota.offset_3sigma"]
+    (offset,) = [r for r in report["rows"] if r["row"] == "ota.offset_3sigma" and r["view"] == "schematic"]
     assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
     assert math.isclose(offset["value"], report["mc"]["schematic"]["three_sigma"])
     assert not current().unmet
@@ -239,16 +239,18 @@ def test_extracted_monte_carlo_draws_like_the_schematic(run):
     assert row["pass"] and row["value"] == pytest.approx(3 * extracted["sigma"])
 
 
-def test_without_mm_ok_the_extracted_view_draws_nothing(run, tmp_path):
-    """Why the extraction adds mm_ok=1: the same 5 runs on the extracted netlist without it all
-    give one offset."""
+def test_mm_ok_decides_whether_the_extracted_view_draws(run, tmp_path):
+    """The extraction writes mm_ok=1 on every device: with mm_ok=0 the same 5 runs of the extracted
+    netlist all give one offset. (Measured: this kit's mismatch sections default mm_ok to 1, so a
+    card without it draws too; the explicit 1 keeps the draw whatever a kit's default.)"""
     report, folder = run
-    text = (folder / report["extracted"]["nominal"]).read_text().replace(" mm_ok=1", "")
+    text = (folder / report["extracted"]["nominal"]).read_text()
     cell = from_params(MillerOta, yaml.safe_load((folder / "odemux_ota.params.yaml").read_text()), "params")
-    mc = current().monte_carlo
-    bare = benches.monte_carlo_offsets(dut_of(FLOW, cell, text), mc.corner, current().kit(), tmp_path, "follower", 0, 5, mc.seed)
-    assert np.ptp(bare) == 0.0
-    assert np.ptp(report["mc"]["extracted"]["offsets"][:5]) > 0.1  # mV
+    mc, kit = current().monte_carlo, current().kit()
+    off = benches.monte_carlo_offsets(dut_of(FLOW, cell, text.replace(" mm_ok=1", " mm_ok=0")), mc.corner, kit, tmp_path / "off", "follower", 0, 5, mc.seed)
+    on = benches.monte_carlo_offsets(dut_of(FLOW, cell, text), mc.corner, kit, tmp_path / "on", "follower", 0, 5, mc.seed)
+    assert np.ptp(off) == 0.0 and np.ptp(on) > 1e-4  # V
+    assert np.allclose(on * 1e3, report["mc"]["extracted"]["offsets"][:5], atol=1e-4)
 
 
 def test_the_miller_cap_extracts_once(run):

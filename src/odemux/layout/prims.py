@@ -346,18 +346,21 @@ def strap_gates(canvas: Canvas, dev: MosGeom, side: str, gap: int = 250, bar_h: 
     return canvas.box("GatPoly", *poly), canvas.box("Metal1", *m1)
 
 
+def _centred_starts(lo: int, hi: int, pitch: int, what: str) -> list[int]:
+    """Start coordinates of as many contacts as fit, centred, at `pitch` within [lo, hi]."""
+    if hi - lo < tech.CNT_A:
+        raise LayoutError(f"{what} {lo}..{hi} nm is too short for one contact")
+    n = (hi - lo - tech.CNT_A) // pitch + 1
+    first = lo + snap_down((hi - lo - ((n - 1) * pitch + tech.CNT_A)) // 2)
+    return [first + i * pitch for i in range(n)]
+
+
 def contact_row(canvas: Canvas, x0: int, x1: int, y0: int, pitch: int | None = None) -> int:
     """A centred row of contacts within [x0, x1], bottom edge at y0."""
-    pitch = pitch or (tech.CNT_A + tech.CNT_B)
-    if x1 - x0 < tech.CNT_A:
-        raise LayoutError(f"contact row {x0}..{x1} nm is too short for one contact")
-    n = (x1 - x0 - tech.CNT_A) // pitch + 1
-    span = (n - 1) * pitch + tech.CNT_A
-    xs = x0 + snap_down((x1 - x0 - span) // 2)
-    for i in range(n):
-        x = xs + i * pitch
+    xs = _centred_starts(x0, x1, pitch or (tech.CNT_A + tech.CNT_B), "contact row")
+    for x in xs:
         canvas.box("Cont", x, y0, x + tech.CNT_A, y0 + tech.CNT_A)
-    return n
+    return len(xs)
 
 
 def ptap_row(canvas: Canvas, x0: int, x1: int, y0: int, h: int = 300, psd_enc: int = 100) -> db.Box:
@@ -402,15 +405,10 @@ def ntap_ring(canvas: Canvas, outer: db.Box, width: int = 400) -> list[db.Box]:
 
 def contact_column(canvas: Canvas, x0: int, y0: int, y1: int, pitch: int) -> int:
     """A centred column of contacts within [y0, y1], left edge at x0."""
-    if y1 - y0 < tech.CNT_A:
-        raise LayoutError(f"contact column {y0}..{y1} nm is too short for one contact")
-    n = (y1 - y0 - tech.CNT_A) // pitch + 1
-    span = (n - 1) * pitch + tech.CNT_A
-    ys = y0 + snap_down((y1 - y0 - span) // 2)
-    for i in range(n):
-        y = ys + i * pitch
+    ys = _centred_starts(y0, y1, pitch, "contact column")
+    for y in ys:
         canvas.box("Cont", x0, y, x0 + tech.CNT_A, y + tech.CNT_A)
-    return n
+    return len(ys)
 
 
 # ---------------------------------------------------------------------------------------------

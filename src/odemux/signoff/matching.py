@@ -138,23 +138,19 @@ class _Shapes:
         self.cell = layout.cell(top)
         self.scale = layout.dbu / tech.DBU_UM   # database units -> nm
 
-    def region(self, ld: tuple[int, int]) -> db.Region:
+    def _flat(self, kind, ld: tuple[int, int]):
+        """Every shape of layer `ld` under the top cell as a `kind` (Region or Texts), in nm."""
         index = self.layout.find_layer(*ld)
         if index is None:
-            return db.Region()
-        region = db.Region(self.cell.begin_shapes_rec(index))
-        if self.scale != 1:
-            region = region.transformed(db.ICplxTrans(self.scale))
-        return region.merged()
+            return kind()
+        flat = kind(self.cell.begin_shapes_rec(index))
+        return flat.transformed(db.ICplxTrans(self.scale)) if self.scale != 1 else flat
+
+    def region(self, ld: tuple[int, int]) -> db.Region:
+        return self._flat(db.Region, ld).merged()
 
     def texts(self, ld: tuple[int, int]) -> db.Texts:
-        index = self.layout.find_layer(*ld)
-        if index is None:
-            return db.Texts()
-        texts = db.Texts(self.cell.begin_shapes_rec(index))
-        if self.scale != 1:
-            texts = texts.transformed(db.ICplxTrans(self.scale))
-        return texts
+        return self._flat(db.Texts, ld)
 
 
 def _shapes(gds: Path, top: str) -> _Shapes:

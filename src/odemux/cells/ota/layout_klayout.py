@@ -68,12 +68,14 @@ BAND_GAP = 3000     # between the pair's well and the NMOS band's gate bars
 TRUNK_PITCH = 1500
 
 
-def half_of(p: dict, field: str) -> tuple[int, int, int]:
+def mos_nm(p: dict, field: str) -> tuple[int, int, int]:
+    """(w, l, ng) of one MOS field of the parameters, in nm."""
     m = p[field]
     return nm(m["w"]), nm(m["l"]), int(m["ng"])
 
 
 def pad_at(cx: int, cy: int, size: int = PAD) -> db.Box:
+    """A square via pad centred on (cx, cy)."""
     h = size // 2
     return db.Box(cx - h, cy - h, cx + h, cy + h)
 
@@ -107,7 +109,7 @@ def build(p: dict) -> Canvas:
     cv = Canvas.new(p["name"])
 
     # ---- the input pair: two rows of D [half] [half] D --------------------------------------
-    pw, pl, png = half_of(p, "pair")
+    pw, pl, png = mos_nm(p, "pair")
     half = mos_variant(cv, "pmosHV", pw // 2, pl, png // 2)
     dummy = mos_variant(cv, "pmosHV", half.finger_w * p["dummy_fingers"], pl, p["dummy_fingers"])
     fw = half.finger_w
@@ -197,9 +199,9 @@ def build(p: dict) -> Canvas:
     cv.put("ThickGateOx", well)
 
     # ---- PMOS band above: bias, tail, source in one vdd well ---------------------------------
-    bw, bl, bng = half_of(p, "bias")
-    tw, tl, tng = half_of(p, "tail")
-    sw, sl, sng = half_of(p, "source")
+    bw, bl, bng = mos_nm(p, "bias")
+    tw, tl, tng = mos_nm(p, "tail")
+    sw, sl, sng = mos_nm(p, "source")
     v_bias = mos_variant(cv, "pmosHV", bw, bl, bng)
     v_tail = mos_variant(cv, "pmosHV", tw, tl, tng)
     v_src = mos_variant(cv, "pmosHV", sw, sl, sng)
@@ -240,8 +242,8 @@ def build(p: dict) -> Canvas:
     cv.put("ThickGateOx", pwell)
 
     # ---- NMOS band below: load (drains A B B A ...), driver ---------------------------------
-    lw, ll, lng = half_of(p, "load")
-    dw, dl, dng = half_of(p, "driver")
+    lw, ll, lng = mos_nm(p, "load")
+    dw, dl, dng = mos_nm(p, "driver")
     v_load = mos_variant(cv, "nmosHV", 2 * lw, ll, 2 * lng)
     v_drv = mos_variant(cv, "nmosHV", dw, dl, dng)
     ntop = well.bottom - BAND_GAP - 550
