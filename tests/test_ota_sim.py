@@ -18,7 +18,7 @@ import yaml
 from odemux.cells.common import from_params, params_of
 from odemux.cells.ota import benches
 from odemux.cells.ota.cell import MillerOta
-from odemux.cells.ota.flow import FLOW, OFF_INPUT, OFF_OUTPUT, SUPPLY_CURRENT
+from odemux.cells.ota.flow import FLOW, OFF_INPUT, OFF_OUTPUT, SINGLE_COUNT_SHARE, SUPPLY_CURRENT
 from odemux.cli import main
 from odemux.flow import dut_of
 from odemux.signoff import magic
@@ -206,6 +206,8 @@ def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
     assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"] == {"match": True, "reasons": []}
     assert set(report) >= {"top", "cdl", "spice", "pins", "bias", "rows", "extracted", "layout_check", "mc", "files"}
     assert report["files"]["gds"] == "odemux_ota.gds" and (folder / report["files"]["lef"]).is_file()
+    lef_size = magic.parse_lef((folder / report["files"]["lef"]).read_text())[0].size  # Magic's reading of the boundary
+    assert (report["size_um"]["width"], report["size_um"]["height"]) == pytest.approx(lef_size, abs=1e-3)
     checks = report["layout_check"]
     assert list(checks) == ["pins, boundary, grid", "pair halves", "common centroid", "diagonal", "dummies", "guard ring"]
     assert all(c["pass"] for c in checks.values()), checks
@@ -261,7 +263,7 @@ def test_the_miller_cap_extracts_once(run):
     assert cap["card_pf"] == pytest.approx(1.5e-3 * drawn["w"] * drawn["l"], rel=0.05)
     for variant, m in cap["variants"].items():
         assert (m["w"], m["l"]) == (drawn["w"], drawn["l"]), variant
-        assert 0 < m["plates_ff"] < 0.01 * cap["card_pf"] * 1e3, variant
+        assert 0 < m["plates_ff"] < SINGLE_COUNT_SHARE * cap["card_pf"] * 1e3, variant
     assert "no double count" in (folder / "datasheet.md").read_text()
 
 

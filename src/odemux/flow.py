@@ -21,6 +21,7 @@ from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.signoff import faults
+from odemux.signoff.layout_checks import boundary_size
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
@@ -215,13 +216,15 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         problems += gate_problems(layout_problems, drc, lvs)
         if problems:  # nothing downstream of a layout that fails its gates means anything
             return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)
+        width, height = boundary_size(gds, cell.name)
+        layout_report["size_um"] = {"width": round(width, 3), "height": round(height, 3), "area_um2": round(width * height, 1)}
         step("extraction")
         variants = sorted({c.rc for c in corners})
         extracted = {v: signoff.extract(gds, cell.name, out / f"extract_{v}", kit, v, flow.ports) for v in variants}
         files["extracted"] = {v: str(p.relative_to(out)) for v, p in extracted.items()}
         netlists = {v: p.read_text() for v, p in extracted.items()}
         layout_report.update({"extracted": files["extracted"], **flow.extraction_report(cell, netlists, out / "extraction_report", kit)})
-        jobs += [(c, "extracted", dut_of(flow, cell, extracted[c.rc].read_text())) for c in corners]
+        jobs += [(c, "extracted", dut_of(flow, cell, netlists[c.rc])) for c in corners]
     step("benches")
     results = measure_corners(flow, kit, jobs, out / "runs", workers)
     files.update({f"plot_{name}": path for name, path in flow.plots(results, out).items()})
@@ -236,7 +239,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         step("Monte Carlo")
         mc_netlists = {"schematic": None}
         if layout:  # the extracted view too, at the RC variant the Monte Carlo's corner pairs
-            mc_netlists["extracted"] = extracted[spec.monte_carlo.corner.rc].read_text()
+            mc_netlists["extracted"] = netlists[spec.monte_carlo.corner.rc]
         mc_report = {"mc": {}}
         for view, netlist in mc_netlists.items():
             mc_result = monte_carlo(flow, cell, kit, spec, out / f"monte_carlo_{view}", workers, netlist=netlist, view=view)

@@ -130,3 +130,10 @@ def check_layout(gds: Path, top: str, pins: Iterable[str]) -> list[str]:
         return [f"top cell {top!r} not found in {Path(gds).name}"]
     cell = layout.cell(top)
     return check_pins(layout, cell, pins) + check_boundary(layout, cell) + check_grid(layout, cell)
+
+
+def boundary_size(gds: Path, top: str) -> tuple[float, float]:
+    """(width, height) in um of the prBoundary of `top` (a layout that passed check_layout)."""
+    layout = _layout(gds)
+    box = _region(layout, layout.cell(top), *tech.LAYERS["prBoundary"]).bbox()
+    return box.width() * layout.dbu, box.height() * layout.dbu

@@ -13,6 +13,9 @@ and contact resistors, and the substrate C of each net is spread over its resist
 fix_extresist_caps: Magic's own output moves coupling C about). extresist is known to crash
 on cells with antenna diodes: pass `resistance=False` there for lumped C only. Devices come out as X calls of the kit's subcircuit
 models (sg13_hv_nmos ... w= l= ad= pd= per finger), so the netlist runs with the kit's corner libs.
+The netlist is written in one canonical order (canonical_order: Magic's own order changes from run
+to run), with mm_ok=1 on every kit device and `.option rshunt` (an rppd body is a node only
+capacitors touch).
 """
 
 from __future__ import annotations

@@ -27,6 +27,9 @@ OFFSET_ROW = "ota.offset_3sigma"
 SUPPLY_CURRENT = "supply current (uA, reference included)"
 OFF_INPUT, OFF_OUTPUT = "off state: inn (V)", "off state: out (V)"  # linear operation there holds out at vref
 MISSIZE_PER_FINGER_UM = 0.1  # the planted mis-sizing: the input pair's fingers drawn this much narrower
+# Capacitance between the Miller cap's plates beyond its card, as a share of the card, under which
+# the extraction counted the MIM once (a double count puts about the card's own value there).
+SINGLE_COUNT_SHARE = 0.01
 
 
 def pair_narrower(cell: MillerOta) -> MillerOta:
@@ -172,13 +175,14 @@ class OtaFlow(FlowDefaults):
         extracted capacitance around the Miller cap."""
         if "layout_check" not in report:
             return []
+        size = report["size_um"]
         lines = ["", "## Layout", "",
-                 "Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well "
+                 f"{size['width']:g} um x {size['height']:g} um ({size['area_um2']:g} um^2 inside the prBoundary). Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well "
                  "under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band "
                  "(mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x "
                  "and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom "
                  "plate (Metal5).", "",
-                 f"- Input pair: a 2 x 2 cross-quad, each input split into two halves of {cell_pair_text(report)}, placed A B / B A "
+                 f"- Input pair: a 2 x 2 cross-quad, each input split into two halves of {pair_half_text(report)}, placed A B / B A "
                  f"(A: inn, B: inp) with a {DUMMY_FINGERS}-finger dummy at both ends of each row (every terminal on tail). "
                  "Both rows' gate bars face the rail channel between them; gates drop to their rails on Metal1, drains on Metal3.",
                  "- Mirror load: one row whose drain strips alternate A B B A A B B A (A: the diode side, mir; B: x), "
@@ -199,7 +203,8 @@ class OtaFlow(FlowDefaults):
             same = all((m["w"], m["l"]) == (report["params"]["cc"]["w"], report["params"]["cc"]["l"]) for m in cap["variants"].values())
             lines += ["", f"Found: the card {'keeps' if same else 'does NOT keep'} the drawn size, and at most {worst:.2f} fF sits between "
                       f"the plates, {worst / (cap['card_pf'] * 1e3):.2%} of the card's {cap['card_pf']:.3f} pF at {cap['corner']}: "
-                      + ("no double count, so the extracted phase margin can be trusted as far as Cc goes." if worst < 0.01 * cap["card_pf"] * 1e3 and same
+                      + ("no double count, so the extracted phase margin can be trusted as far as Cc goes."
+                         if worst < SINGLE_COUNT_SHARE * cap["card_pf"] * 1e3 and same
                          else "a double count or a changed cap: the extracted phase margin is suspect.")]
         return lines
 
@@ -215,7 +220,8 @@ class OtaFlow(FlowDefaults):
         return benches.write_cases(folder, TOP, {"ibias": IBIAS}, corners, current().kit())
 
 
-def cell_pair_text(report: dict) -> str:
+def pair_half_text(report: dict) -> str:
+    """One cross-quad half of the report's input pair, in words."""
     pair = report["params"]["pair"]
     return f"W {pair['w'] / 2:g} um, L {pair['l']:g} um, {pair['ng'] // 2} fingers"
 

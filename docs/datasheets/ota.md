@@ -97,7 +97,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 
 ## Layout
 
-Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band (mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom plate (Metal5).
+169.845 um x 53.76 um (9130.9 um^2 inside the prBoundary). Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band (mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom plate (Metal5).
 
 - Input pair: a 2 x 2 cross-quad, each input split into two halves of W 65.04 um, L 2 um, 8 fingers, placed A B / B A (A: inn, B: inp) with a 2-finger dummy at both ends of each row (every terminal on tail). Both rows' gate bars face the rail channel between them; gates drop to their rails on Metal1, drains on Metal3.
 - Mirror load: one row whose drain strips alternate A B B A A B B A (A: the diode side, mir; B: x), interdigitated with a common centroid; one gate bar, on mir.
