@@ -139,7 +139,6 @@ def build(p: dict) -> Canvas:
         rail[name] = (yb, yb + RAIL_W)
 
     ring = db.Box(-RING_GAP - RING_W, -RING_GAP - RING_W - 400, pair_right + RING_GAP + RING_W, y2 + fw + RING_GAP + RING_W + 400)
-    gate_bars, polys = [], []
     stubs = {name: [] for name in rail_names}  # x positions of the drops onto each rail
     for r, devs in enumerate(rows):
         y = 0 if r == 0 else y2
@@ -148,9 +147,7 @@ def build(p: dict) -> Canvas:
         drn_y = (y + fw - BAR, y + fw) if r == 0 else (y, y + BAR)
         src_strips = []
         for net, d in devs:
-            pb, gb = strap_gates(cv, d, side)
-            gate_bars.append(gb)
-            polys.append(pb)
+            _, gb = strap_gates(cv, d, side)
             if net is None:
                 tie_dummy(cv, d, gb)
                 src_strips += d.strips
@@ -214,8 +211,9 @@ def build(p: dict) -> Canvas:
         x = d.active.right + GAP
     bias, tail, source = pdevs
     pfw = bias.finger_w
-    g = [strap_gates(cv, d, "below") for d in pdevs]
-    ibias_bar = cv.box("Metal1", ring.left - 2000, g[0][1].bottom, g[-1][1].right, g[0][1].top)
+    gate_bars = [strap_gates(cv, d, "below")[1] for d in pdevs]
+    # one Metal1 bar joins the three gate bars (ibias) and runs on left to the pin
+    ibias_bar = cv.box("Metal1", ring.left - 2000, gate_bars[0].bottom, gate_bars[-1].right, gate_bars[0].top)
     d_bias = strap_strips(cv, bias.drains, py, py + BAR)
     d_tail = strap_strips(cv, tail.drains, py, py + BAR)
     d_src = strap_strips(cv, source.drains, py, py + BAR)
