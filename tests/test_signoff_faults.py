@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 from odemux.cells.base import DRAWN_FAULTS, FAULT_KINDS
+from odemux.cells.ota.layout_klayout import FAULT_VARIANTS
 from odemux.cells.registry import CELL_FLOWS, cell_flow
 from odemux.signoff.faults import SPACING_CUT_NM, SPACING_RULE_NAMES, SPACING_RULES_NM
 from odemux.spec import current
@@ -76,7 +77,7 @@ def runs(tmp_path_factory) -> dict[tuple[str, str], tuple[subprocess.CompletedPr
 
 def test_the_switch_and_the_ota_are_laid_out_and_every_kind_is_planted():
     assert {"switch", "ota"} <= set(LAID_OUT) and FAULT_KINDS == ("short", "open", "spacing", "missized")
-    assert cell_flow("ota").fault_sites.drawn == tuple(DRAWN_FAULTS) == tuple(DRAWN_EXPECTED)
+    assert cell_flow("ota").fault_sites.drawn == tuple(DRAWN_FAULTS) == tuple(DRAWN_EXPECTED) == FAULT_VARIANTS  # what its generator draws
 
 
 @pytest.mark.parametrize("cell, kind", PLANTED)

@@ -21,7 +21,6 @@ from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.signoff import faults
-from odemux.signoff.layout_checks import boundary_size
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
@@ -216,7 +215,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         problems += gate_problems(layout_problems, drc, lvs)
         if problems:  # nothing downstream of a layout that fails its gates means anything
             return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)
-        width, height = boundary_size(gds, cell.name)
+        width, height = signoff.boundary_size(gds, cell.name)
         layout_report["size_um"] = {"width": round(width, 3), "height": round(height, 3), "area_um2": round(width * height, 1)}
         step("extraction")
         variants = sorted({c.rc for c in corners})

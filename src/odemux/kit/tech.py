@@ -68,6 +68,7 @@ MN_D = 144000      # Metal2-5 minimum area (nm^2)
 NW_B1 = 1800       # NWell space between wells of different nets
 NW_E1 = 620        # NWell enclosure of an N+ tap inside ThickGateOx (the HV rule)
 TM1_A = 1640       # TopMetal1 width
+TAP_CNT_PITCH = CNT_A + 200  # contacts along a tap row or ring: 200 nm apart, over the 180 nm rule
 GAT_C = 180        # GatPoly end cap over Activ
 TGO_B = 270        # ThickGateOx space to Activ outside it
 PSD_C1 = 30        # pSD enclosure of P+Activ

@@ -377,7 +377,7 @@ def ntap_row(canvas: Canvas, x0: int, x1: int, y0: int, h: int = 300) -> db.Box:
     if h < tech.CNT_A + 2 * tech.CNT_C:
         raise LayoutError(f"tap row height {h} nm is below {tech.CNT_A + 2 * tech.CNT_C} nm")
     canvas.box("Activ", x0, y0, x1, y0 + h)
-    contact_row(canvas, x0 + tech.CNT_C, x1 - tech.CNT_C, snap_down(y0 + (h - tech.CNT_A) // 2), pitch=tech.CNT_A + 200)
+    contact_row(canvas, x0 + tech.CNT_C, x1 - tech.CNT_C, snap_down(y0 + (h - tech.CNT_A) // 2), pitch=tech.TAP_CNT_PITCH)
     return canvas.box("Metal1", x0, y0, x1, y0 + h)
 
 
@@ -389,7 +389,7 @@ def ntap_ring(canvas: Canvas, outer: db.Box, width: int = 400) -> list[db.Box]:
         raise LayoutError(f"tap ring width {width} nm is below {tech.CNT_A + 2 * tech.CNT_C} nm")
     l, b, r, t = outer.left, outer.bottom, outer.right, outer.top
     sides = [db.Box(l, b, r, b + width), db.Box(l, t - width, r, t), db.Box(l, b + width, l + width, t - width), db.Box(r - width, b + width, r, t - width)]
-    pitch = tech.CNT_A + 200
+    pitch = tech.TAP_CNT_PITCH
     c_off = snap_down((width - tech.CNT_A) // 2)
     for box in sides:
         canvas.put("Activ", box)

@@ -2,7 +2,7 @@
 checks, and extraction and LEF with Magic. Planted faults for the gate tests are in faults.py."""
 
 from odemux.signoff.klayout import DrcResult, LvsResult, drc, lvs
-from odemux.signoff.layout_checks import check_layout
+from odemux.signoff.layout_checks import boundary_size, check_layout
 from odemux.signoff.magic import extract, lef
 
-__all__ = ["DrcResult", "LvsResult", "check_layout", "drc", "extract", "lef", "lvs"]
+__all__ = ["DrcResult", "LvsResult", "boundary_size", "check_layout", "drc", "extract", "lef", "lvs"]

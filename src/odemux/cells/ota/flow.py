@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from odemux.cells.base import FaultSites, FlowDefaults
+from odemux.cells.base import DRAWN_FAULTS, FaultSites, FlowDefaults
 from odemux.cells.common import Mos, crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota import benches
 from odemux.cells.ota.cell import BIAS_SENSE, DUMMY_FINGERS, PINS, TOP, MillerOta
@@ -53,7 +53,7 @@ class OtaFlow(FlowDefaults):
     }
     # out and vss meet at the bottom edge; ibias's pin sits on the one via stack from its gate bar
     fault_sites = FaultSites(short=("out", "vss"), open="ibias", missized=pair_narrower,
-                             drawn=("cross_quad_swap", "side_by_side", "ring_gap"))
+                             drawn=tuple(DRAWN_FAULTS))
     characterise_sets = ("full",)  # its benches are cheap: every row at every corner of the full set
     crosscheck_note = (
         "Each figure against another bench: DC gain from AC at 1 Hz against the slope of the open-loop DC transfer; GBW\n"

@@ -184,7 +184,7 @@ def build(p: dict) -> Canvas:
         top_side = db.Region(sides[1])
         contacts = sorted((c.bbox() for c in cv.region("Cont").interacting(top_side).each()), key=lambda b: b.left)
         middle = contacts[len(contacts) // 2]  # the cut's edges fall half a contact space either side of it
-        half_space = (tech.CNT_A + 200 - middle.width()) // 2
+        half_space = (tech.TAP_CNT_PITCH - middle.width()) // 2
         cut = db.Region(db.Box(middle.left - half_space, ring.top - RING_W, middle.right + half_space, ring.top))
         for name in ("Activ", "Cont", "Metal1"):
             li = cv.li(name)
