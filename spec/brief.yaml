@@ -218,7 +218,7 @@ entries:
       tests:
         - tests/test_layout_matching.py::test_check_layout_command_on_and_just_past_the_centroid_tolerance[20-1]
         - tests/test_layout_matching.py::test_check_layout_command_on_a_closed_ring_and_a_ring_gap[gap-1]
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-side_by_side]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-side_by_side]
       files: [src/odemux/signoff/matching.py]
   - id: r2.drc.switch
     group: release2
@@ -234,7 +234,7 @@ entries:
     evidence:
       tests:
         - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-spacing]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-spacing]
       files: [docs/datasheets/ota.md]
   - id: r2.drc.channel
     group: release2
@@ -253,7 +253,7 @@ entries:
     evidence:
       tests:
         - tests/test_ota_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-missized]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-missized]
       files: [views/ota/odemux_ota.cdl]
   - id: r2.lvs.channel
     group: release2
@@ -361,82 +361,145 @@ entries:
     what: the cross-quad's gate wiring swapped in the GDS fails LVS
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-cross_quad_swap]
-        - tests/test_signoff_faults.py::test_the_swapped_cross_quad_fails_lvs_and_the_side_by_side_pair_only_the_check
-      files: [src/odemux/cells/ota/layout_klayout.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-cross_quad_swap]
+        - tests/test_damage.py::test_the_swapped_cross_quad_fails_lvs_and_the_side_by_side_pair_only_the_check
+      files: [tests/test_damage.py]
   - id: fault.guard_ring_gap
     group: faults
     what: a guard-ring segment removed fails the layout check
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-ring_gap]
-        - tests/test_signoff_faults.py::test_the_guard_ring_gap_is_seen_by_the_layout_check_alone
-      files: [src/odemux/cells/ota/layout_klayout.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-ring_gap]
+        - tests/test_damage.py::test_the_guard_ring_gap_is_seen_by_the_layout_check_alone
+      files: [tests/damage.py]
   - id: fault.switch.missized
     group: faults
-    what: "the switch: a key device mis-sized fails (odemux signoff switch --plant-fault missized at LVS; the Ron row; LVS on a 5 nm width change)"
+    what: "the switch: a key device mis-sized fails (a copy drawn 0.1 um per finger narrower, at LVS through odemux verify; the Ron row; LVS on a 5 nm width change)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-missized]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-missized]
         - tests/test_switch_sim.py::test_quarter_width_series_switch_fails_ron
         - tests/test_layout_lvs.py::test_cdl_width_change_fails_lvs
-      files: [src/odemux/signoff/faults.py]
+      files: [tests/damage.py]
   - id: fault.switch.short
     group: faults
-    what: "the switch: a net shorted fails LVS (odemux signoff switch --plant-fault short)"
+    what: "the switch: a net shorted fails LVS (a bridge on a copy of the GDS, through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-short]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-short]
         - tests/test_layout_lvs.py::test_short_fails_lvs
-      files: [src/odemux/signoff/faults.py]
+      files: [tests/damage.py]
   - id: fault.switch.open
     group: faults
-    what: "the switch: a net opened fails LVS (odemux signoff switch --plant-fault open)"
+    what: "the switch: a net opened fails LVS (a Via1 column cut on a copy of the GDS, through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-open]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-open]
         - tests/test_layout_lvs.py::test_open_fails_lvs
-      files: [src/odemux/signoff/faults.py]
+      files: [tests/damage.py]
   - id: fault.switch.spacing
     group: faults
-    what: "the switch: a spacing cut 5 nm under its rule fails DRC (odemux signoff switch --plant-fault spacing; on the rule it passes)"
+    what: "the switch: a spacing cut 5 nm under its rule fails DRC (a box on a copy of the GDS, through odemux verify; on the rule it passes)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[switch-spacing]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-spacing]
         - tests/test_layout_drc.py::test_drc_just_past_and_on_the_rule
-      files: [src/odemux/signoff/faults.py]
+      files: [tests/damage.py]
   - id: fault.ota.missized
     group: faults
-    what: "the OTA: a key device mis-sized fails (odemux signoff ota --plant-fault missized: the input pair drawn 0.1 um per finger narrower, at LVS)"
+    what: "the OTA: a key device mis-sized fails (a copy with the input pair drawn 0.1 um per finger narrower, at LVS through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-missized]
-        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
-      files: [src/odemux/signoff/faults.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-missized]
+        - tests/test_damage.py::test_lvs_names_what_was_broken[ota]
+      files: [tests/damage.py]
   - id: fault.ota.short
     group: faults
-    what: "the OTA: a net shorted fails LVS (odemux signoff ota --plant-fault short: out bridged to vss)"
+    what: "the OTA: a net shorted fails LVS (out bridged to vss on a copy of the GDS, through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-short]
-        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
-      files: [src/odemux/signoff/faults.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-short]
+        - tests/test_damage.py::test_lvs_names_what_was_broken[ota]
+      files: [tests/damage.py]
   - id: fault.ota.open
     group: faults
-    what: "the OTA: a net opened fails LVS (odemux signoff ota --plant-fault open: the via under the ibias pin removed)"
+    what: "the OTA: a net opened fails LVS (the via under the ibias pin removed on a copy of the GDS, through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-open]
-        - tests/test_signoff_faults.py::test_lvs_names_the_broken_net_or_device[ota]
-      files: [src/odemux/signoff/faults.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-open]
+        - tests/test_damage.py::test_lvs_names_what_was_broken[ota]
+      files: [tests/damage.py]
   - id: fault.ota.spacing
     group: faults
-    what: "the OTA: a spacing cut 5 nm under its rule fails DRC (odemux signoff ota --plant-fault spacing)"
+    what: "the OTA: a spacing cut 5 nm under its rule fails DRC (a box on a copy of the GDS, through odemux verify)"
     evidence:
       tests:
-        - tests/test_signoff_faults.py::test_fault_fails_signoff_at_its_gate[ota-spacing]
-        - tests/test_signoff_faults.py::test_spacing_fault_sits_just_under_the_rule[ota]
-      files: [src/odemux/signoff/faults.py]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-spacing]
+        - tests/test_damage.py::test_the_spacing_damage_sits_just_under_the_rule
+      files: [tests/damage.py]
+  - id: fault.switch.lvs_size
+    group: faults
+    what: "the switch, LVS alone: one MOS W and one MOS L 5 nm past the drawn value on a copy of the CDL fail; the tolerance as data, 1.1 of it fails and 0.9 of it passes"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-w_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-l_grid]
+        - tests/test_damage.py::test_lvs_tolerance_is_the_data_s[switch]
+        - tests/test_damage.py::test_lvs_names_what_was_broken[switch]
+      files: [src/odemux/signoff/klayout.py]
+  - id: fault.switch.port_swap
+    group: faults
+    what: "the switch, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL (inp/inn, and outp with vss) fail"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-swap_inputs]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[switch-swap_output_supply]
+        - tests/test_damage.py::test_a_swapped_header_fails_only_as_the_parent_sees_it[switch]
+      files: [src/odemux/signoff/klayout.py]
+  - id: fault.ota.lvs_size
+    group: faults
+    what: "the OTA, LVS alone: one MOS W, one MOS L, the rppd's l and the cmim's w 5 nm past the drawn value on a copy of the CDL fail; the tolerance as data, 1.1 of it fails and 0.9 of it passes"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-w_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-l_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-rppd_l_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-cmim_w_grid]
+        - tests/test_damage.py::test_lvs_tolerance_is_the_data_s[ota]
+      files: [src/odemux/signoff/klayout.py]
+  - id: fault.ota.port_swap
+    group: faults
+    what: "the OTA, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL (inp/inn, and out with vss) fail"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-swap_inputs]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[ota-swap_output_supply]
+        - tests/test_damage.py::test_a_swapped_header_fails_only_as_the_parent_sees_it[ota]
+      files: [src/odemux/signoff/klayout.py]
+  - id: fault.switch.metal_sheet
+    group: faults
+    what: "the switch: a Metal1 sheet over the whole cell (every pin shorted) ends odemux signoff --gds with exit 1 at LVS"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_a_metal_sheet_over_the_cell_ends_signoff_at_lvs[switch]
+  - id: fault.ota.metal_sheet
+    group: faults
+    what: "the OTA: a Metal1 sheet over the whole cell (every pin shorted) ends odemux signoff --gds with exit 1 at LVS"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_a_metal_sheet_over_the_cell_ends_signoff_at_lvs[ota]
+  - id: fault.channel.lvs_size
+    group: faults
+    what: "the channel, LVS alone: one MOS W and one MOS L (and an rppd, a cmim) just past the LVS tolerance on a copy of the CDL fail"
+  - id: fault.channel.port_swap
+    group: faults
+    what: "the channel, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL fail"
+  - id: fault.controller.lvs_size
+    group: faults
+    what: "the controller, LVS alone: one transistor's W or L just past the LVS tolerance on a copy of the CDL fails"
+  - id: fault.controller.port_swap
+    group: faults
+    what: "the controller, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL fail"
   - id: fault.channel.missized
     group: faults
     what: "the channel: a key device mis-sized fails"

@@ -28,10 +28,6 @@ def test_every_registered_cell_implements_the_protocol():
         flow = cell_flow(name)
         assert isinstance(flow, CellFlow) and flow.name == name
         assert set(flow.lef_pins) <= set(flow.ports) and (not flow.has_layout or set(flow.lef_pins) == set(flow.ports))
-        # a cell with a layout names where --plant-fault breaks it: its pins, so the gate tests reach it
-        assert (flow.fault_sites is not None) is flow.has_layout
-        if flow.has_layout:
-            assert set(flow.fault_sites.short) <= set(flow.ports) and flow.fault_sites.open in flow.ports
 
 
 @pytest.mark.parametrize("module", CHAIN)

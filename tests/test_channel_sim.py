@@ -19,6 +19,7 @@ from odemux.cells.channel.flow import FLOW, PHASE_AGREEMENT_DEG
 from odemux.cells.common import from_params, params_of
 from odemux.cli import main
 from odemux.flow import check_rows, dut_of
+from odemux.sim.ngspice import run_deck
 from odemux.spec import SIGNOFF_SET, check, current
 
 from conftest import assert_published_current
@@ -160,7 +161,7 @@ def test_half_length_r2_fails_the_gain_row(run, tmp_path):
     spec, kit = current(), current().kit()
     results = []
     for corner in spec.corner_set(SIGNOFF_SET):
-        result = FLOW.measure(dut_of(FLOW, faulty), corner, kit, tmp_path / corner.name, crosschecks=False, signoff_set=False)
+        result = FLOW.measure(dut_of(FLOW, faulty), corner, kit, tmp_path / corner.name, signoff_set=False)
         results.append(dict(result, corner=corner.name, view="schematic"))
     checks, problems = check_rows(FLOW, spec, results, with_monte_carlo=False, with_signoff_set=False)
     gain = [c for c in checks if c.row == "channel.gain_low"]
@@ -169,14 +170,30 @@ def test_half_length_r2_fails_the_gain_row(run, tmp_path):
     assert all(any(p.startswith(f"channel.gain_low at {c.corner}") for p in problems) for c in gain)
 
 
+def reversed_slot_order(deck: str, channels: int) -> str:
+    """A copy of the four-slot deck whose enables turn channel c on in slot channels - 1 - c: each
+    channel's two PULSE delays move by (channels - 1 - 2c) slots."""
+    slot = current().multiplex.slot
+    out = deck
+    for c in range(channels):
+        shift = (channels - 1 - 2 * c) * slot
+        pattern = re.compile(rf"^(Venb?{c} \S+ 0 PULSE\(\S+ \S+ )(\S+)", re.M)
+        assert len(pattern.findall(out)) == 2, c
+        out = pattern.sub(lambda m: f"{m.group(1)}{float(m.group(2)) + shift:.6g}", out)
+    return out
+
+
 def test_reversed_slot_order_fails_the_phase_row(run, tmp_path):
-    """The planted fault: the bench turns the channels on in reverse (channel 3 first); each
-    channel recovers another antenna, the progression changes sign and the phase row fails."""
+    """The damage: a copy of the four-slot deck turns the channels on in reverse (channel 3 first);
+    each channel recovers another antenna, the progression changes sign and the phase row fails."""
     _, folder = run
     spec, kit = current(), current().kit()
     corner = spec.corner_set(SIGNOFF_SET)[0]
     mux = spec.multiplex
-    four = benches.run_four_slot(dut_of(FLOW, cell_of(folder)), corner, kit, tmp_path / "reversed", order=(3, 2, 1, 0))
+    dut = dut_of(FLOW, cell_of(folder))
+    deck = reversed_slot_order(benches.four_slot_deck(dut, corner, kit), mux.channels)
+    files = {benches.DUT_FILE: dut.netlist, benches.STIMULUS_FILE: benches.pwl_stimulus(mux, benches.operating(), tuple(range(mux.channels)))}
+    four = benches.four_slot_columns(run_deck(deck, tmp_path / "reversed", kit, files).columns("four_slot"), mux.channels)
     rec = benches.recovered(four, mux)
     steps = np.diff(rec["phase"])
     assert np.allclose(benches.wrap(steps), -mux.phase_step, atol=0.5)
@@ -184,6 +201,19 @@ def test_reversed_slot_order_fails_the_phase_row(run, tmp_path):
     verdict = check(spec.rows["channel.phase_error"], error, corner.name, "schematic")
     # steps of -30 deg where +30 are due: errors -60 k deg, i.e. 0, -60, -120 and +-180
     assert not verdict.passed and error == pytest.approx(180, abs=1.5)
+
+
+def test_the_reversed_deck_moves_only_the_enables():
+    """The damage script itself: on the committed deck every enable pulse moves to the mirrored
+    slot and nothing else changes."""
+    mux = current().multiplex
+    deck = (current().root / "tests" / "cases" / "channel" / current().corner_set(SIGNOFF_SET)[0].name / "four_slot.cir").read_text()
+    damaged = reversed_slot_order(deck, mux.channels)
+    changed = [(a, b) for a, b in zip(deck.splitlines(), damaged.splitlines()) if a != b]
+    assert len(changed) == 2 * mux.channels and all(a.split()[0].startswith("Ven") for a, _ in changed)
+    delay = {line.split()[0]: float(line.split()[5]) for _, line in changed}
+    for c in range(mux.channels):
+        assert delay[f"Ven{c}"] == pytest.approx((mux.channels - 1 - c) * mux.slot + mux.gap / 2 - benches.TSTEP / 2, rel=1e-6)
 
 
 def test_params_file_rebuilds_the_characterised_cell(run):

@@ -1,6 +1,7 @@
 """Command line: exit codes 0 / 1 / 2, the summary, options on either side of the command."""
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -24,7 +25,7 @@ def _report(passed: bool, mode: str = "signoff") -> dict:
 
 
 def _fake_run(passed: bool):
-    def run_cell(cell, mode, folder, workers, given, fault=None):
+    def run_cell(cell, mode, folder, workers, given, gds=None, cdl=None):
         (folder / f"{mode}.json").write_text(json.dumps(_report(passed, mode)))
         return _report(passed, mode)
 
@@ -44,7 +45,7 @@ def test_signoff_exit_codes_and_summary(monkeypatch, tmp_path, capsys, passed, c
 
 def test_options_before_or_after_the_command(monkeypatch, tmp_path, capsys):
     seen = []
-    monkeypatch.setattr(odemux.flow, "run_cell", lambda cell, mode, folder, workers, given, fault=None: seen.append(workers) or _report(True))
+    monkeypatch.setattr(odemux.flow, "run_cell", lambda cell, mode, folder, workers, given, gds=None, cdl=None: seen.append(workers) or _report(True))
     assert main(["--workers", "3", "signoff", "switch", "--build", str(tmp_path / "a"), "--no-publish"]) == 0
     assert main(["--build", str(tmp_path / "b"), "signoff", "--workers", "5", "switch", "--no-publish"]) == 0
     assert main(["--workers", "2", "signoff", "switch", "--workers", "6", "--build", str(tmp_path / "c"), "--no-publish"]) == 0
@@ -127,3 +128,39 @@ def test_size_writes_the_params_that_sign_off_the_same_cell(tmp_path, capsys):
     assert main(["size", "switch", "--write-params", str(out), "--build", str(tmp_path / "build"), "--workers", "3"]) == 0
     assert out.read_text() == (current().root / "views" / "switch" / "odemux_switch.params.yaml").read_text()
     assert f"params: {out}" in capsys.readouterr().out
+
+
+def _gds_with_top(path: Path, top: str) -> Path:
+    import klayout.db as db
+
+    layout = db.Layout()
+    cell = layout.create_cell(top)
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["verify", "channel", "--gds", "{gds}"], "cell 'channel' has no layout yet"),
+    (["verify", "switch", "--gds", "{missing}"], "--gds"),
+    (["verify", "switch", "--gds", "{other}"], "no cell 'odemux_switch'"),
+    (["verify", "switch", "--gds", "{gds}", "--cdl", "{nosubckt}"], "no '.SUBCKT odemux_switch ...' line"),
+    (["verify", "switch", "--gds", "{gds}", "--cdl", "{binary}"], "--cdl"),
+    (["verify", "switch", "--gds", "{text}"], "not a layout KLayout reads"),
+    (["signoff", "switch", "--cdl", "{nosubckt}"], "--cdl: goes with --gds"),
+    (["signoff", "channel", "--gds", "{gds}"], "has no layout yet"),
+    (["signoff", "switch", "--gds", "{other}"], "no cell 'odemux_switch'"),
+], ids=["no-layout", "missing-gds", "wrong-top", "cdl-without-subckt", "cdl-binary", "gds-not-a-layout", "cdl-alone",
+        "signoff-no-layout", "signoff-wrong-top"])
+def test_a_given_layout_is_checked_before_anything_runs(tmp_path, capsys, argv, message):
+    """Bad input to verify and signoff --gds: exit 2, one line naming the option, nothing created."""
+    files = {"gds": _gds_with_top(tmp_path / "good.gds", "odemux_switch"), "other": _gds_with_top(tmp_path / "other.gds", "something"),
+             "missing": tmp_path / "missing.gds", "nosubckt": tmp_path / "x.cdl", "binary": tmp_path / "b.cdl", "text": tmp_path / "t.gds"}
+    files["nosubckt"].write_text(".SUBCKT other a b\n.ENDS\n")
+    files["binary"].write_bytes(b"\xff\xfe\x00.SUBCKT")
+    files["text"].write_text("not a layout\n")
+    build = tmp_path / "build"
+    assert main([a.format(**files) for a in argv] + ["--build", str(build)]) == 2
+    err = capsys.readouterr().err
+    assert message in err and "Traceback" not in err, err
+    assert not build.exists()

@@ -17,7 +17,7 @@ from odemux.cells.switch.cell import PINS, TOP
 from odemux.cells.switch.flow import FLOW as SWITCH
 from odemux.flow import corner_records, gate_problems, row_records, summary
 from odemux.kit import tech
-from odemux.signoff.faults import pin_box
+from damage import pin_box
 from odemux.signoff.klayout import DrcResult, LvsResult, count_lyrdb
 from odemux.signoff.layout_checks import check_grid, check_pins
 from odemux.spec import check, current

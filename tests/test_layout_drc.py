@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import pytest
 
+import damage
 from conftest import build_layout
 from odemux.cells.common import Mos
 from odemux.cells.switch import PINS, SwitchPair
@@ -11,7 +12,6 @@ from odemux.cells.switch.cell import TOP
 from odemux.flow import gate_problems
 from odemux.signoff.klayout import LvsResult
 from odemux.spec import current
-from odemux.signoff import faults
 from odemux.signoff.klayout import drc, lvs
 from odemux.signoff.layout_checks import check_layout
 
@@ -36,12 +36,12 @@ def test_other_sizes_drc_clean_and_lvs_match(series, shunt, tmp_path):
 @pytest.mark.parametrize(
     "fault, layer, size_um, rule",
     [
-        (faults.metal_spacing, "Metal1", 0.175, "M1.b"),  # 5 nm under the spacing rule
-        (faults.metal_spacing, "Metal1", 0.180, None),  # on the rule
-        (faults.metal_width, "Metal1", 0.155, "M1.a"),  # 5 nm under the width rule
-        (faults.metal_width, "Metal1", 0.160, None),
-        (faults.metal_spacing, "Metal2", 0.205, "M2.b"),
-        (faults.metal_spacing, "Metal2", 0.210, None),
+        (damage.metal_spacing, "Metal1", 0.175, "M1.b"),  # 5 nm under the spacing rule
+        (damage.metal_spacing, "Metal1", 0.180, None),  # on the rule
+        (damage.metal_width, "Metal1", 0.155, "M1.a"),  # 5 nm under the width rule
+        (damage.metal_width, "Metal1", 0.160, None),
+        (damage.metal_spacing, "Metal2", 0.205, "M2.b"),
+        (damage.metal_spacing, "Metal2", 0.210, None),
     ],
     ids=["M1.b-5nm", "M1.b", "M1.a-5nm", "M1.a", "M2.b-5nm", "M2.b"],
 )

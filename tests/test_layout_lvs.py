@@ -1,4 +1,4 @@
-"""LVS on the switch layout: planted shorts, opens, device-size and label faults must fail."""
+"""LVS on the switch layout: shorts, opens, device-size and label damage on copies must fail."""
 
 from __future__ import annotations
 
@@ -7,12 +7,12 @@ import re
 import klayout.db as kdb
 import pytest
 
+import damage
 from conftest import drop_label, edited_gds
 from odemux.cells.switch import PINS
 from odemux.cells.switch.cell import TOP
 from odemux.spec import current
 from odemux.kit import tech
-from odemux.signoff import faults
 from odemux.signoff.klayout import lvs
 from odemux.signoff.layout_checks import check_layout
 from odemux.tools import write_atomic
@@ -22,7 +22,7 @@ KIT = current().kit()
 
 def test_short_fails_lvs(built, tmp_path):
     gds, cdl = built
-    bad = faults.short_nets(gds, tmp_path / "short.gds", "outp", "vss")
+    bad = damage.short_nets(gds, tmp_path / "short.gds", "outp", "vss")
     assert check_layout(bad, TOP, PINS) == []  # still a well-formed cell: only the netlist is wrong
     result = lvs(bad, cdl, TOP, tmp_path / "lvs", KIT)
     # the two nets became one in the layout: LVS names the merged net
@@ -31,7 +31,7 @@ def test_short_fails_lvs(built, tmp_path):
 
 def test_open_fails_lvs(built, tmp_path):
     gds, cdl = built
-    bad = faults.open_net(gds, tmp_path / "open.gds", "outp")
+    bad = damage.open_net(gds, tmp_path / "open.gds", "outp")
     layout = kdb.Layout()
     layout.read(str(bad))
     vias = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS["Via1"])))

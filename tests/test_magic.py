@@ -1,4 +1,5 @@
-"""Magic extraction and LEF (odemux.signoff.magic) on a real SwitchPair layout."""
+"""Magic extraction and LEF (odemux.signoff.magic) on a real SwitchPair layout, and the OTA's
+extraction (its rppd) at the published sizes."""
 
 from __future__ import annotations
 
@@ -6,8 +7,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+import yaml
 
-from odemux.cells.common import Mos
+from odemux.cells.common import Mos, from_params
+from odemux.cells.ota import benches as ota_benches
+from odemux.cells.ota.cell import PINS as OTA_PINS
+from odemux.cells.ota.cell import MillerOta
 from odemux.cells.switch import PINS, SwitchPair
 from odemux.cells.switch.flow import FLOW
 from odemux.cells.switch.sizing import characterize
@@ -197,6 +202,121 @@ def test_reorder_ports_handles_continuations():
     assert "+ c" not in out
     with pytest.raises(ToolFailedError, match=r"\['d'\] missing"):
         magic.reorder_ports(text, "top", ("a", "b", "c", "d"))
+
+
+# ---- the OTA: its rppd's own region and the operating point ---------------------------------------
+
+OTA_PARAMS = Path(__file__).resolve().parents[1] / "views" / "ota" / "odemux_ota.params.yaml"
+KIT_DEVICES = {KIT.nmos_hv.model, KIT.pmos_hv.model, KIT.rppd.model, KIT.cmim.model}
+TT = "tt_typ_3.3V_27C"
+
+
+@pytest.fixture(scope="module")
+def ota(tmp_path_factory) -> dict:
+    """The OTA at its published sizes, drawn and extracted once (nominal, extresist)."""
+    cell = from_params(MillerOta, yaml.safe_load(OTA_PARAMS.read_text()), "params")
+    tmp = tmp_path_factory.mktemp("ota_pex")
+    gds = cell.write_gds(tmp / f"{cell.name}.gds")
+    path = magic.extract(gds, cell.name, tmp, KIT, "nominal", OTA_PINS)
+    return {"cell": cell, "text": path.read_text(), "magic": tmp / "magic_extract_nominal"}
+
+
+def _follower_op(cell: MillerOta, netlist: str, folder: Path) -> tuple[dict[str, float], str]:
+    """The OTA's own unity-follower bench at vcm (its psrr deck: op first) at tt; values and log."""
+    deck = ota_benches.deck("psrr", cell.name, {"ibias": cell.ibias}, current().corner(TT), KIT)
+    result = run_deck(deck, folder, KIT, {ota_benches.DUT_FILE: netlist})
+    return result.values, (result.run_dir / "ngspice.log").read_text()
+
+
+def _op_failed(log: str) -> bool:
+    """ngspice's signs of an operating point it did not solve: a singular matrix, or the transient
+    ramp it falls back on when gmin and source stepping both fail (its answer is not the op)."""
+    return "singular matrix" in log or "Transient op" in log or "stepping failed" in log
+
+
+def test_ota_extraction_holds_only_kit_devices_and_parasitics(ota):
+    """No simulator option (the old rshunt: an ideal 1 TOhm on every node) and no ideal element:
+    kit device calls, extracted R and C, comments and the subcircuit lines."""
+    kinds = {"X": 0, "R": 0, "C": 0}
+    for line in ota["text"].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        assert "rshunt" not in line.lower(), line
+        if words[0].lower() in (".subckt", ".ends"):
+            continue
+        kind = words[0][0].upper()
+        assert kind in kinds, line  # no V, I, E, F, G, H, B, S, W, L, no .option / .param / .include
+        kinds[kind] += 1
+        if kind == "X":
+            model = next(w for w in reversed(words) if "=" not in w)
+            assert model in KIT_DEVICES, line
+    assert kinds["X"] > 0 and kinds["R"] > 10 and kinds["C"] > 10
+    assert len(magic.device_calls(ota["text"], KIT.rppd.model)) == 1 and len(magic.device_calls(ota["text"], KIT.cmim.model)) == 1
+
+
+def test_ota_rppd_body_is_the_substrate_and_no_node_floats(ota):
+    """The rppd's third pin is vss (the substrate net, as in the CDL's `rz a b vss rppd`), tied by
+    extresist's resistors; Magic's raw netlist has the resistor's own region as a node that only
+    capacitors touch, and the extracted view has no such node left."""
+    text, work = ota["text"], ota["magic"]
+    ext = (work / "odemux_ota.ext").read_text()
+    substrate = "vss"
+    assert f'substrate "{substrate}"' in ext  # Magic's substrate node is vss (the ptaps)
+    ((nodes, _),) = magic.device_calls(text, KIT.rppd.model)
+    assert nodes[2] == substrate, nodes
+    bulk_node = next(line.split()[3] for line in text.splitlines() if line.startswith("X") and " rppd " in line)
+    assert any(line.startswith("R") and bulk_node in line.split()[1:3] for line in text.splitlines()), bulk_node
+    assert magic.floating_nodes(text, OTA_PINS) == []
+    # The cause, read back from Magic's own files: one rsubckt record, its region a node of its own
+    # that floats in the raw netlist (0.72 fF to the substrate, couplings to out and both ends).
+    (region,) = magic.resistor_bodies(ext)
+    assert region.model == KIT.rppd.model and region.bulk == substrate
+    raw = magic.reorder_ports((work / "odemux_ota_lumped.spice").read_text(), "odemux_ota", OTA_PINS)
+    assert magic.floating_nodes(raw, OTA_PINS) == [region.body]
+    assert magic.net_capacitance(raw, magic.base_net(region.body)) > 0.5e-15
+    assert region.body not in text.split()
+    # Its capacitance to the substrate is left to the kit's model (which carries 0.74 fF of its own).
+    header = [line for line in text.splitlines() if line.startswith("*")]
+    assert any("to the bulk left to the kit model" in line for line in header), header
+
+
+def test_ota_extracted_follower_op_converges_without_rshunt(ota, tmp_path):
+    """The extracted OTA as a unity follower at vcm, tt: the operating point solves (no singular
+    matrix, no fallback), the output sits at vcm and the supply current is the schematic's (wiring
+    R only). Magic's netlist with the rppd region left floating fails the same bench."""
+    cell, vcm = ota["cell"], ota_benches.operating()["vcm"]
+    ext, ext_log = _follower_op(cell, ota["text"], tmp_path / "extracted")
+    sch, sch_log = _follower_op(cell, cell.spice(), tmp_path / "schematic")
+    assert not _op_failed(sch_log) and not _op_failed(ext_log), [line for line in ext_log.splitlines() if "Warning" in line][:5]
+    assert ext["v_out"] == pytest.approx(vcm, abs=2e-3)
+    assert ext["v_out"] == pytest.approx(sch["v_out"], abs=0.2e-3)
+    assert ext["supply_current"] == pytest.approx(sch["supply_current"], rel=0.01)
+    raw = magic.reorder_ports((ota["magic"] / "odemux_ota_lumped.spice").read_text(), cell.name, OTA_PINS)
+    _, raw_log = _follower_op(cell, raw, tmp_path / "floating")
+    assert _op_failed(raw_log) and "singular matrix" in raw_log
+
+
+def test_tie_resistor_bodies_moves_the_region_capacitance_onto_the_ends():
+    # Magic's record and netlist for one rppd between a and b over vss, its region node r_1#:
+    # 0.7 fF to the substrate, 0.2 fF to out, 0.1 fF to its own end a.
+    ext = ('device rsubckt rppd 10 20 11 21 w=200 l=813 "vss" "r_1#" 0 0 "a" 200 17200,572 "b" 200 17200,572\n'
+           'device msubckt sg13_hv_nmos 1 2 3 4 l=200 w=1907 "vss" "g" 400 0 "d" 1907 72466,1983 "vss" 1907 72466,1983\n')
+    (region,) = magic.resistor_bodies(ext)
+    assert region == magic.ResistorBody("rppd", "r_1#", ("a", "b"), "vss")
+    netlist = (".subckt t a b out vss\nX0 a b vss rppd l=4u w=1u\nC0 r_1# vss 0.7f\nC1 out r_1# 0.2f\nC2 r_1# a 0.1f\n"
+               "C3 a vss 1f\n.ends\n")
+    assert magic.floating_nodes(netlist, ("a", "b", "out", "vss")) == ["r_1#"]
+    tie = magic.tie_resistor_bodies(netlist, [region], "vss")
+    caps = _caps(tie.netlist)
+    assert caps == pytest.approx({frozenset(("a", "out")): 0.1e-15, frozenset(("b", "out")): 0.1e-15,
+                                  frozenset(("a", "b")): 0.05e-15, frozenset(("a", "vss")): 1e-15})
+    assert (tie.to_bulk, tie.moved, tie.shorted) == pytest.approx((0.7e-15, 0.25e-15, 0.05e-15))
+    assert magic.floating_nodes(tie.netlist, ("a", "b", "out", "vss")) == []
+    assert tie.netlist.rstrip().endswith(".ends") and "X0 a b vss rppd l=4u w=1u" in tie.netlist
+    # A record whose resistor the netlist does not hold is an error, not a silent skip.
+    with pytest.raises(ToolFailedError, match=r"no rppd call between a and c"):
+        magic.tie_resistor_bodies(netlist, [magic.ResistorBody("rppd", "r_1#", ("a", "c"), "vss")], "vss")
 
 
 # ---- LEF --------------------------------------------------------------------------------------

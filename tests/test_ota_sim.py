@@ -223,7 +223,7 @@ def test_extraction_is_paired_and_every_device_draws_mismatch(run):
     for variant, text in texts.items():
         cards = [line for line in text.splitlines() if line.startswith("X")]
         assert cards and all("mm_ok=1" in line for line in cards), variant
-        assert f".option rshunt={magic.RSHUNT_OHM:g}" in text
+        assert ".option" not in text.lower() and magic.floating_nodes(text, tuple(report["pins"])) == [], variant  # no ideal shunt, none needed
     size = {v: magic.parasitics(t) for v, t in texts.items()}
     assert size["lrlc"].c_total < size["nominal"].c_total < size["hrhc"].c_total
     assert size["lrlc"].r_total < size["nominal"].r_total < size["hrhc"].r_total

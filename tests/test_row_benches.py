@@ -16,7 +16,7 @@ from odemux.cells.channel.cell import TOP as CHANNEL
 from odemux.cells.channel.flow import per_corner_rows, four_slot_rows
 from odemux.cells.common import unity_gain_by_interpolation
 from odemux.cells.ota import benches as ota_benches
-from odemux.cells.ota.flow import FLOW as OTA_FLOW
+from odemux.cells.ota.flow import row_benches as ota_row_benches
 from odemux.cells.switch.flow import FLOW as SWITCH_FLOW
 from odemux.sim.ngspice import Dut, run_deck
 from odemux.spec import current
@@ -57,7 +57,7 @@ def _follower_psrr(k: float, f: float) -> float:
 @pytest.fixture(scope="module")
 def ota_rows(tmp_path_factory) -> dict[str, float]:
     dut = Dut("fake_ota", FAKE_OTA, {"ibias": 20e-6})
-    return OTA_FLOW.measure(dut, TT, KIT, tmp_path_factory.mktemp("fake_ota"), crosschecks=False)["rows"]
+    return ota_row_benches(dut, TT, KIT, tmp_path_factory.mktemp("fake_ota"))[0]["rows"]
 
 
 def test_psrr_rows_each_read_their_own_supply(ota_rows):

@@ -55,14 +55,15 @@ def test_write_atomic_leaves_only_the_file(tmp_path):
 
 def test_missing_input_file_names_the_field(tmp_path):
     from odemux.errors import InputFileError
-    from odemux.signoff import check_layout, drc, faults, lvs
+    import damage
+    from odemux.signoff import check_layout, drc, lvs
 
     missing = tmp_path / "nothing_here.gds"
     calls = [
         lambda: drc(missing, "top", tmp_path / "drc", current().kit()),
         lambda: lvs(missing, missing, "top", tmp_path / "lvs", current().kit()),
         lambda: check_layout(missing, "top", PINS),
-        lambda: faults.short_nets(missing, tmp_path / "out.gds", "inp", "vss"),
+        lambda: damage.short_nets(missing, tmp_path / "out.gds", "inp", "vss"),
     ]
     for call in calls:
         with pytest.raises(InputFileError, match="gds = .*nothing_here.gds"):

@@ -15,7 +15,6 @@ from pathlib import Path
 import yaml
 
 from odemux import progress
-from odemux.cells.base import DRAWN_FAULTS, FAULT_KINDS
 from odemux.cells.registry import CELL_FLOWS
 from odemux.errors import OdemuxError, ParameterError
 
@@ -100,11 +99,16 @@ def build_parser() -> argparse.ArgumentParser:
     p = command("signoff", cmd_run, "the whole chain for one cell: sizing, netlists, layout, DRC, LVS, extraction, benches, spec, LEF, datasheet")
     p.add_argument("--params", type=Path, metavar="FILE", help=params_help)
     p.add_argument("--no-publish", dest="publish", action="store_false", help="do not write views/<cell>/ and docs/datasheets/<cell>.md")
-    p.add_argument("--plant-fault", choices=FAULT_KINDS + tuple(DRAWN_FAULTS), metavar="KIND",
-                   help=f"for the gate tests: plant one fault, one of {{{','.join(FAULT_KINDS)}}}, in the drawn GDS before the layout "
-                        "gates (a pin-to-pin short, an opened via stack, a metal box 5 nm under its spacing rule, a key device drawn "
-                        f"off its schematic size), or one the cell's generator draws, {{{','.join(DRAWN_FAULTS)}}} (the OTA's input "
-                        "pair); the run builds into build/<cell>-fault-<KIND> and never publishes")
+    p.add_argument("--gds", type=Path, metavar="FILE",
+                   help="sign off this layout (a designer's own GDS, its top cell the cell's name) instead of drawing one: its sizes "
+                        "come from --params, else from the published views/<cell>/<top>.params.yaml; the layout gates run before "
+                        "anything else; the run builds into build/<cell>-gds and never publishes")
+    p.add_argument("--cdl", type=Path, metavar="FILE", help="with --gds: the CDL that LVS compares with (default: the cell's own, from its sizes)")
+    p = command("verify", cmd_verify, "the layout gates alone on a given GDS: the cell's layout checks, the kit's DRC, and its LVS "
+                "against the cell's published CDL (or --cdl), flat and as a parent sees the cell; builds into build/<cell>-verify, "
+                "publishes nothing; exit 0 clean, 1 on a miss, 2 on bad input")
+    p.add_argument("--gds", type=Path, required=True, metavar="FILE", help="the GDS to verify (its top cell: the cell's own name)")
+    p.add_argument("--cdl", type=Path, metavar="FILE", help="the CDL to compare with (default: the published views/<cell>/<top>.cdl)")
     p = command("check-layout", cmd_check_layout, "the layout checks of a cell on any GDS: pins, prBoundary, grid and the "
                 "cell's own (the OTA's cross-quad and guard ring); exit 0 clean, 1 on a miss, 2 on bad input")
     p.add_argument("--gds", type=Path, required=True, metavar="FILE", help="the GDS to check (its top cell: the cell's name)")
@@ -164,6 +168,8 @@ def _build_root(args) -> Path:
 
 def _tools(flow, command: str, given) -> tuple[tuple[str, ...], bool]:
     """(tools, needs $PYTHON_EXE) of a command on a cell."""
+    if command == "verify":
+        return ("klayout",), True
     draws = flow.has_layout and not (command == "corners" and given is not None)
     tools = ("ngspice", *(("klayout", "magic") if draws else ()))
     return tools, command == "signoff" and flow.has_layout
@@ -220,8 +226,8 @@ def _print_summary(report: dict) -> None:
     views = report.get("mc", {})
     print(f"{report['top']} ({report['cell']}), {report['mode']}: worst case per row over {corners} corners"
           + "".join(f"; Monte Carlo {mc['runs']} runs ({view})" for view, mc in views.items()))
-    if "planted_fault" in report:
-        print(f"  planted fault {report['planted_fault']['kind']}: {report['planted_fault']['what']}")
+    if "layout_given" in report:
+        print(f"  layout given: {report['layout_given']['gds']} (CDL: {report['layout_given']['cdl']})")
     print(f"  {'row':<28} {'worst':>12}  {'corner':<20} {'view':<10} {'limit':>10}  {'margin':>10}")
     for s in report["summary"]:
         verdict = "met" if s["pass"] else "MISSED"
@@ -242,20 +248,66 @@ def _print_summary(report: dict) -> None:
 def cmd_run(args) -> int:
     from odemux.cells.registry import cell_flow
     from odemux.datasheet import publishes
-    from odemux.flow import run_cell
+    from odemux.flow import given_layout, run_cell
 
     flow = cell_flow(args.cell)
     if args.command == "signoff" and not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
-    fault = getattr(args, "plant_fault", None)
-    if fault is not None and flow.has_layout and fault not in FAULT_KINDS + flow.fault_sites.drawn:
-        raise ParameterError(f"--plant-fault: fault = {fault!r}: cell {args.cell!r} has the faults {list(FAULT_KINDS + flow.fault_sites.drawn)}")
     # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>;
-    # a run with a planted fault builds beside it and publishes nothing, whatever its gates say.
+    # a sign-off of a given layout builds beside it and publishes nothing.
     target = args.cell if publishes(flow, args.command) else f"{args.cell}-characterise"
-    if fault is not None:
-        target, args.publish = f"{args.cell}-fault-{fault}", False
-    return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given, fault))
+    gds = getattr(args, "gds", None)
+    cdl = getattr(args, "cdl", None)
+    if cdl is not None and gds is None:
+        raise ParameterError("--cdl: goes with --gds (the drawn layout is compared with the cell's own CDL)")
+    if gds is not None:
+        if not flow.has_layout:
+            raise ParameterError(f"--gds: cell {args.cell!r} has no layout yet")
+        gds, cdl = given_layout(flow, gds, cdl, _top(flow))
+        args.params = args.params or _published(flow, "params.yaml", "--params")
+        target, args.publish = f"{args.cell}-gds", False
+    return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given, gds, cdl))
+
+
+def _top(flow) -> str:
+    return flow.cell_type.__dataclass_fields__["name"].default
+
+
+def _published(flow, suffix: str, option: str) -> Path:
+    """views/<cell>/<top>.<suffix> of the checkout: what the last sign-off published."""
+    from odemux.spec import current
+
+    root = current().root
+    path = (root / "views" / flow.name / f"{_top(flow)}.{suffix}") if root else None
+    if path is None or not path.is_file():
+        raise ParameterError(f"{option}: cell {flow.name!r} has no published {_top(flow)}.{suffix} in views/{flow.name}/; give {option} FILE")
+    return path
+
+
+def cmd_verify(args) -> int:
+    from odemux.cells.registry import cell_flow
+    from odemux.flow import given_layout, verify_layout
+
+    flow = cell_flow(args.cell)
+    if not flow.has_layout:
+        raise ParameterError(f"cell {args.cell!r} has no layout yet: nothing to verify a GDS against")
+    gds, cdl = given_layout(flow, args.gds, args.cdl or _published(flow, "cdl", "--cdl"), _top(flow))
+    reports = {}
+
+    def work(flow, folder, given):
+        reports["verify"] = verify_layout(flow.name, gds, cdl, folder)
+        return reports["verify"]
+
+    _run_in_build(args, f"{args.cell}-verify", work)
+    report = reports["verify"]
+    checks = report["layout_check"]
+    print(f"{report['top']} ({report['cell']}), verify: {gds} against {cdl}")
+    print(f"  layout checks {'passed' if not report['layout']['problems'] else 'FAILED'} ({', '.join(checks)})")
+    print(f"  DRC {report['drc']['errors']} errors, LVS {'match' if report['lvs']['match'] else 'NO MATCH'} (flat and as its parent sees it)")
+    for problem in report["problems"]:
+        print(f"FAIL: {problem}")
+    print(f"verify {'PASS' if report['pass'] else 'FAIL'}: {args.cell} {gds}")
+    return EXIT_MET if report["pass"] else EXIT_MISS
 
 
 def cmd_check_layout(args) -> int:
@@ -267,7 +319,7 @@ def cmd_check_layout(args) -> int:
     if not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: nothing to check a GDS against")
     gds = require_file(args.gds, "--gds")
-    top = args.top or flow.cell_type.__dataclass_fields__["name"].default
+    top = args.top or _top(flow)
     checks = layout_checks(flow, gds, top)
     for name, result in checks.items():
         print(f"  {'pass' if result['pass'] else 'FAIL'}  {name}: {result['detail']}")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from odemux.cells.base import CellFlow
 from odemux.errors import SetupError
+from odemux.signoff.klayout import LVS_TOLERANCES
 from odemux.signoff.magic import parse_lef
 from odemux.spec import current
 from odemux.tools import write_atomic
@@ -103,7 +104,9 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
     if "drc" in report:
         lines += [
             f"- DRC (kit KLayout deck, density off for a block): {report['drc']['errors']} errors",
-            f"- LVS (kit KLayout deck against the CDL): {'match' if report['lvs']['match'] else 'NO MATCH'}",
+            f"- LVS (kit KLayout deck against the CDL): {'match' if report['lvs']['match'] else 'NO MATCH'}; port order "
+            f"{report['lvs']['port_order']}. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative "
+            f"{LVS_TOLERANCES[('rppd', 'l')]:g} (its built-in tolerance: the deck sets none for these devices)",
             "- Extraction: Magic, RC variant paired per corner as in the table above",
         ]
     else:

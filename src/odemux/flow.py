@@ -3,7 +3,10 @@
 characterise: size -> netlists -> benches at the spec's short corners (and at any other corner set
 the cell asks for) -> its Monte Carlo, if it has one -> spec check -> report.
 signoff adds, for a cell with a layout: layout checks -> DRC -> LVS -> extraction per RC variant
--> the benches again on every extracted view -> LEF. Each run writes into the folder it is given
+-> the benches again on every extracted view -> LEF. Given a GDS (a designer's own layout), the
+sign-off takes its sizes as given, runs the layout gates on that GDS first and only then the
+sizing's analysis, the extraction and the rest; verify runs the layout gates alone.
+Each run writes into the folder it is given
 (build.BuildRun decides whether that folder becomes the result); paths in its report are relative
 to that folder. Any miss makes the report fail.
 """
@@ -20,11 +23,10 @@ from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
-from odemux.signoff import faults
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
-from odemux.tools import write_atomic
+from odemux.tools import require_file, write_atomic
 
 MODES = ("characterise", "signoff")
 
@@ -101,8 +103,7 @@ def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, give
     drawn once and analysed with what their layout tells, never re-sized."""
     if given is not None:
         gds = given.write_gds(out / f"{given.name}.gds") if flow.has_layout else None
-        feedback = flow.layout_feedback(gds, given, out / "layout_feedback", kit) if gds else {}
-        return flow.size(out / "sizing", workers, given=given, **feedback), gds
+        return analyse_given(flow, given, gds, out, kit, workers), gds
     sizing = flow.size(out / "sizing", workers)
     if not flow.has_layout:
         return sizing, None
@@ -116,9 +117,19 @@ def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, give
     return resized, gds
 
 
-def steps(flow: CellFlow, mode: str) -> list[str]:
+def analyse_given(flow: CellFlow, cell: Cell, gds: Path | None, out: Path, kit: Kit, workers: int | None) -> Sizing:
+    """The hand analysis of given sizes, with what their layout `gds` (if any) tells; never re-sized."""
+    feedback = flow.layout_feedback(gds, cell, out / "layout_feedback", kit) if gds else {}
+    return flow.size(out / "sizing", workers, given=cell, **feedback)
+
+
+def steps(flow: CellFlow, mode: str, given_gds: bool = False) -> list[str]:
+    """The run's step names; with a given GDS the layout gates come before the sizing's analysis
+    (which extracts the layout), so a broken layout stops at its gates."""
     layout = mode == "signoff" and flow.has_layout
-    return ["sizing", "netlists", *(["layout checks", "DRC", "LVS", "extraction"] if layout else []), "benches",
+    gates = ["layout checks", "DRC", "LVS"] if layout else []
+    head = ["netlists", *gates, "sizing"] if given_gds else ["sizing", "netlists", *gates]
+    return [*head, *(["extraction"] if layout else []), "benches",
             *(f"{name} set" for name in flow.characterise_sets), *(["Monte Carlo"] if flow.monte_carlo_rows else []),
             *(["LEF"] if layout else []), "report"]
 
@@ -152,6 +163,66 @@ def gate_problems(layout_problems: list[str], drc: signoff.DrcResult, lvs: signo
     return problems
 
 
+def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit: Kit, step=lambda name: None) -> tuple[dict, list[str]]:
+    """The layout gates on `gds`: the layout checks, the kit's DRC and LVS against `cdl` (flat,
+    and as a parent sees the cell); (report keys, problems). `step(name)` announces each gate."""
+    step("layout checks")
+    layout_check = layout_checks(flow, gds, top)
+    layout_problems = [f"{name}: {c['detail']}" for name, c in layout_check.items() if not c["pass"]]
+    step("DRC")
+    drc = signoff.drc(gds, top, out / "drc", kit)
+    step("LVS")
+    lvs = signoff.signoff_lvs(gds, cdl, top, flow.ports, out / "lvs", kit)
+    report = {"layout": {"problems": layout_problems}, "layout_check": layout_check,
+              "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
+              "lvs": {"match": lvs.match, "reasons": list(lvs.reasons), "port_order": PORT_ORDER_NOTE}}
+    return report, gate_problems(layout_problems, drc, lvs)
+
+
+PORT_ORDER_NOTE = ("compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, "
+                   "one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped "
+                   ".SUBCKT header then joins the wrong nets); in both, every paired top-level net must carry the same name")
+
+
+def given_layout(flow: CellFlow, gds: Path, cdl: Path | None, top: str) -> tuple[Path, Path | None]:
+    """A designer's GDS (and CDL) checked before anything runs: both readable, the GDS holding the
+    cell `top`, the CDL (when given) defining it; bad input raises ParameterError naming the option."""
+    import klayout.db as db
+
+    gds = require_file(gds, "--gds")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        raise ParameterError(f"--gds {gds}: not a layout KLayout reads ({str(err).splitlines()[0]})") from None
+    if not layout.has_cell(top):
+        raise ParameterError(f"--gds {gds}: no cell {top!r} (its top cells: {[c.name for c in layout.top_cells()]})")
+    if cdl is not None:
+        cdl = require_file(cdl, "--cdl")
+        try:
+            heads = [line.split() for line in cdl.read_text().splitlines() if line.strip().upper().startswith(".SUBCKT")]
+        except UnicodeDecodeError:
+            raise ParameterError(f"--cdl {cdl}: not a text file (not UTF-8)") from None
+        if not any(len(h) > 1 and h[1] == top for h in heads):
+            raise ParameterError(f"--cdl {cdl}: no '.SUBCKT {top} ...' line (the cell's top)")
+    return gds, cdl
+
+
+def verify_layout(cell_name: str, gds: Path, cdl: Path, out: Path) -> dict:
+    """The layout gates alone on a given GDS against a CDL, into the fresh folder `out`; returns
+    the report (also out/verify.json). Nothing is published."""
+    flow = cell_flow(cell_name)
+    kit = current().kit()
+    top = flow.cell_type.__dataclass_fields__["name"].default
+    names = ["layout checks", "DRC", "LVS", "report"]
+    gates, problems = layout_gates(flow, gds, cdl, top, out, kit, lambda name: progress.step(names.index(name) + 1, len(names), name))
+    progress.step(len(names), len(names), "report")
+    report = {"cell": cell_name, "mode": "verify", "top": top, "kit": kit.name, "gds": str(gds), "cdl": str(cdl),
+              **gates, "problems": problems, "pass": not problems}
+    write_atomic(out / "verify.json", json.dumps(report, indent=2) + "\n")
+    return report
+
+
 def _stopped(cell_name: str, mode: str, cell: Cell, kit: Kit, corners: tuple[Corner, ...], files: dict, layout_report: dict,
              problems: list[str], out: Path) -> dict:
     """The report of a sign-off that stopped at its layout gates: no extraction, benches or LEF."""
@@ -164,35 +235,40 @@ def _stopped(cell_name: str, mode: str, cell: Cell, kit: Kit, corners: tuple[Cor
 
 
 def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, given: Cell | None = None,
-             fault: str | None = None) -> dict:
+             gds: Path | None = None, cdl: Path | None = None) -> dict:
     """characterise or signoff one cell into the fresh folder `out`; returns the report (also
-    written to out/<mode>.json, with the datasheet as out/datasheet.md). `fault` (sign-off of a
-    cell with a layout only) plants one of cells.base.FAULT_KINDS in the drawn GDS before the
-    layout gates, for the tests that show each gate catching its fault."""
+    written to out/<mode>.json, with the datasheet as out/datasheet.md). `gds` (sign-off of a cell
+    with a layout, with `given` sizes) signs off that layout instead of a drawn one, against
+    `cdl` when given (else the cell's own CDL); its gates run before the sizing's analysis."""
     from odemux import datasheet
 
     if mode not in MODES:
         raise ParameterError(f"mode = {mode!r} is not one of {list(MODES)}")
     flow = cell_flow(cell_name)
-    if fault is not None and not (mode == "signoff" and flow.has_layout):
-        raise ParameterError(f"fault = {fault!r}: only the sign-off of a cell with a layout draws a GDS to plant it in")
+    if gds is not None and not (mode == "signoff" and flow.has_layout and given is not None):
+        raise ParameterError("--gds: only the sign-off of a cell with a layout, at given sizes, takes a layout of its own")
     spec = current()
     kit = spec.kit()
     corners = spec.corner_set(SIGNOFF_SET)
-    names = steps(flow, mode)
+    names = steps(flow, mode, given_gds=gds is not None)
     layout = "DRC" in names
 
     def step(name: str) -> None:
         progress.step(names.index(name) + 1, len(names), name)
 
-    step("sizing")
-    sizing, gds = size_and_draw(flow, out, kit, workers, given)
-    cell = sizing.cell
-    write_atomic(out / "sizing.txt", sizing.report())
+    sizing, source = None, {}
+    if gds is None:
+        step("sizing")
+        sizing, gds = size_and_draw(flow, out, kit, workers, given)
+        cell = sizing.cell
+    else:
+        cell = given
+        source = {"layout_given": {"gds": str(gds), "cdl": str(cdl) if cdl is not None else "the cell's own"}}
+        gds = write_atomic(out / f"{cell.name}.gds", gds.read_bytes())
     step("netlists")
     files = {
         "spice": write_atomic(out / f"{cell.name}.spice", cell.spice()).name,
-        "cdl": write_atomic(out / f"{cell.name}.cdl", cell.cdl()).name,
+        "cdl": write_atomic(out / f"{cell.name}.cdl", cdl.read_text() if cdl is not None else cell.cdl()).name,
         "params": write_atomic(out / f"{cell.name}.params.yaml", params_yaml(cell)).name,
     }
     problems: list[str] = []
@@ -200,21 +276,16 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     jobs = [(c, "schematic", dut_of(flow, cell)) for c in corners]
     if layout:
         files["gds"] = gds.name
-        if fault is not None:
-            layout_report["planted_fault"] = {"kind": fault, "what": faults.plant(fault, gds, cell, flow.fault_sites)}
-        step("layout checks")
-        layout_check = layout_checks(flow, gds, cell.name)
-        layout_problems = [f"{name}: {c['detail']}" for name, c in layout_check.items() if not c["pass"]]
-        step("DRC")
-        drc = signoff.drc(gds, cell.name, out / "drc", kit)
-        step("LVS")
-        lvs = signoff.lvs(gds, out / files["cdl"], cell.name, out / "lvs", kit)
-        layout_report.update({"layout": {"problems": layout_problems}, "layout_check": layout_check,
-                              "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
-                              "lvs": {"match": lvs.match, "reasons": list(lvs.reasons)}})
-        problems += gate_problems(layout_problems, drc, lvs)
+        layout_report.update(source)
+        gates, problems = layout_gates(flow, gds, out / files["cdl"], cell.name, out, kit, step)
+        layout_report.update(gates)
         if problems:  # nothing downstream of a layout that fails its gates means anything
             return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)
+    if sizing is None:
+        step("sizing")
+        sizing = analyse_given(flow, cell, gds, out, kit, workers)
+    write_atomic(out / "sizing.txt", sizing.report())
+    if layout:
         width, height = signoff.boundary_size(gds, cell.name)
         layout_report["size_um"] = {"width": round(width, 3), "height": round(height, 3), "area_um2": round(width * height, 1)}
         step("extraction")

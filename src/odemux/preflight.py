@@ -29,7 +29,7 @@ def problems(kit: Kit, tools: tuple[str, ...], needs_python_exe: bool, folders: 
         found.append(_kit_file(kit.magicrc, "Magic rc file"))
     if "klayout" in tools:
         try:
-            import klayout.db  # noqa: F401 - layout checks and fault edits run in this process
+            import klayout.db  # noqa: F401 - layout checks and the LVS parent view run in this process
         except ImportError:
             found.append(f"the klayout Python module is not importable by {sys.executable}: run scripts/setup.sh")
     if needs_python_exe:

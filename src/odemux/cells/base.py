@@ -6,9 +6,8 @@ and no cell's fields. Sizes travel as the cell dataclass's params (cells.common.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Protocol, runtime_checkable
+from typing import Protocol, runtime_checkable
 
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
@@ -59,29 +58,6 @@ class FiguresByRow:
         return {self.row_of.get(k, k): v for k, v in figures.items()}
 
 
-FAULT_KINDS = ("short", "open", "spacing", "missized")  # what `odemux signoff --plant-fault` plants in every laid-out cell
-# Faults a cell's own generator draws (a cell lists those it has in FaultSites.drawn): kind -> what it is.
-DRAWN_FAULTS = {
-    "cross_quad_swap": "the second row of the cross-quad drawn with its two halves' gate wiring exchanged",
-    "side_by_side": "the input pair's halves placed side by side (A A / B B), wired correctly",
-    "ring_gap": "one contact pitch cut out of the guard ring's top side",
-}
-
-
-@dataclass(frozen=True)
-class FaultSites:
-    """Where signoff.faults.plant breaks a cell: two pin labels to bridge, a pin label over a
-    Via1 column to open, the metal whose spacing rule to cut, the cell with one key device drawn
-    off its schematic size (the CDL keeps the right size, so LVS must see the difference), and the
-    DRAWN_FAULTS its generator draws (`write_gds(out, variant=kind)`)."""
-
-    short: tuple[str, str]
-    open: str
-    missized: Callable[["Cell"], "Cell"]
-    spacing_layer: str = "Metal1"
-    drawn: tuple[str, ...] = ()
-
-
 @runtime_checkable
 class CellFlow(Protocol):
     name: str  # the cell's name in the spec and on the command line
@@ -93,7 +69,6 @@ class CellFlow(Protocol):
     characterise_sets: tuple[str, ...]  # corner sets run besides the short set (schematic), e.g. ("full",)
     monte_carlo_rows: tuple[str, ...]  # rows measured by monte_carlo(), not per corner; () for none
     signoff_set_rows: tuple[str, ...]  # rows measured at the sign-off (short) set only, e.g. a long transient
-    fault_sites: FaultSites | None  # where --plant-fault breaks a cell's layout (signoff/faults.py); None without a layout
 
     def bench_netlist(self, cell: Cell) -> str:
         """What the benches include as the DUT's netlist: the cell's spice, and any variant its benches use."""
@@ -151,13 +126,12 @@ class CellFlow(Protocol):
 
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
-    no rows kept to the sign-off set, no fault sites (no layout), no layout checks of its own, no
+    no rows kept to the sign-off set, no layout checks of its own, no
     bench conditions, the plain netlist, no extra report keys or datasheet section, no plots."""
 
     characterise_sets: tuple[str, ...] = ()
     monte_carlo_rows: tuple[str, ...] = ()
     signoff_set_rows: tuple[str, ...] = ()
-    fault_sites = None
 
     def bench_netlist(self, cell: Cell) -> str:
         return cell.spice()

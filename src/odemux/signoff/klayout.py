@@ -4,8 +4,19 @@
   `*_full.lyrdb` per rule. The deck exits 1 when it finds violations; that is a result, not a failure.
 - `lvs(gds, cdl, top, run_dir, kit)` runs `run_lvs.py --run_mode=deep`. The deck exits 0 even on a
   mismatch or a crash, so a match needs all of: the log line "Congratulations! Netlists match.", the
-  .lvsdb present, and every cross-reference pair (circuits, nets, devices, pins, subcircuits) with
-  status Match. MatchWithWarning (a device parameter difference such as W) counts as a failure.
+  .lvsdb present, every cross-reference pair (circuits, nets, devices, pins, subcircuits) with
+  status Match, and every paired port net of the top circuit carrying the same name on both sides.
+  MatchWithWarning (a device parameter difference such as W) counts as a failure.
+- `lvs_as_parent(gds, cdl, top, ports, run_dir, kit)` compares the cell as a parent sees it: a
+  flat top cell's pins pair by name, so two ports swapped in its `.SUBCKT` line still match. Here
+  a wrapper cell holds one instance of `top` with its pins' shapes and labels copied up, and the
+  schematic is the CDL plus one X call in the declared port order: a swapped header then connects
+  the wrong nets, which the deck's strict port mode and the name check both see.
+- `signoff_lvs(...)`: both comparisons; a match only when both match.
+
+The tolerances the kit's deck applies are data (LVS_TOLERANCES): it sets none for MOS, rppd and
+cmim, so KLayout compares their W, L, w and l to its built-in relative 1e-6 (measured on the switch:
+0.9e-6 of W or L passes, 1.1e-6 fails, either sign).
 """
 
 from __future__ import annotations
@@ -15,11 +26,19 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odemux.errors import ToolFailedError
+from odemux.errors import ParameterError, ToolFailedError
 from odemux.kit import Kit, python_exe
 from odemux.tools import require_file, run_tool
 
 LVS_PASS = "Congratulations! Netlists match."
+PARENT_SUFFIX = "_parent"  # the wrapper cell of lvs_as_parent: <top>_parent
+# Relative tolerance per (device model, parameter) of the kit's KLayout LVS (see the module docstring).
+LVS_TOLERANCES = {
+    ("sg13_hv_nmos", "w"): 1e-6, ("sg13_hv_nmos", "l"): 1e-6,
+    ("sg13_hv_pmos", "w"): 1e-6, ("sg13_hv_pmos", "l"): 1e-6,
+    ("rppd", "w"): 1e-6, ("rppd", "l"): 1e-6,
+    ("cap_cmim", "w"): 1e-6, ("cap_cmim", "l"): 1e-6,
+}
 
 
 def _fresh_run_dir(run_dir: Path, patterns: tuple[str, ...]) -> Path:
@@ -87,8 +106,10 @@ class LvsResult:
     seconds: float = 0.0
 
 
-def lvsdb_mismatches(lvsdb: Path) -> list[str]:
-    """Every cross-reference pair in the .lvsdb whose status is not Match, as readable lines."""
+def lvsdb_mismatches(lvsdb: Path, top: str | None = None) -> list[str]:
+    """Every cross-reference pair in the .lvsdb whose status is not Match, as readable lines, and
+    every paired port net of the circuit `top` whose layout and schematic names differ (a pair
+    that matched by topology alone, e.g. two symmetric legs' ports exchanged)."""
     import klayout.db as db
 
     lvs = db.LayoutVsSchematic()
@@ -131,6 +152,12 @@ def lvsdb_mismatches(lvsdb: Path) -> list[str]:
             for pair in pairs:
                 if pair.status() != ok:
                     out.append(f"{cname} {kind} layout={name(pair.first())} schematic={name(pair.second())}: {pair.status()}")
+        if top is not None and cp.first() is not None and cp.first().name == top:
+            for pair in xref.each_net_pair(cp):
+                a, b = pair.first(), pair.second()
+                ported = a is not None and b is not None and (a.pin_count() or b.pin_count())
+                if ported and a.name.upper() != b.name.upper():
+                    out.append(f"{cname} net layout={a.name} schematic={b.name}: names differ")
     return out
 
 
@@ -159,7 +186,67 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, kit: Kit) -> LvsResult:
         reasons.append(f"no lvsdb {lvsdb.name} written")
     else:
         try:
-            reasons += lvsdb_mismatches(lvsdb)
+            reasons += lvsdb_mismatches(lvsdb, top)
         except Exception as exc:  # noqa: BLE001 - an unreadable lvsdb is a failed LVS, with the reason
             reasons.append(f"lvsdb {lvsdb.name} unreadable: {exc}")
     return LvsResult(not reasons, reasons, lvsdb if lvsdb.is_file() else None, log if log.is_file() else None, seconds)
+
+
+def parent_view(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], out_dir: Path) -> tuple[Path, Path, str]:
+    """(GDS, CDL, top) of a wrapper cell that instantiates `top` once, as a parent does: the GDS
+    with a new top cell `<top>_parent` holding the instance and a copy of each port's pin shape
+    and label; the CDL with `.SUBCKT <top>_parent <ports>` and one X call in `ports` order."""
+    import klayout.db as db
+
+    from odemux.kit import tech
+
+    gds, cdl = require_file(gds, "gds"), require_file(cdl, "cdl")
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(top):
+        raise ParameterError(f"top = {top!r}: no such cell in {gds.name}")
+    child = layout.cell(top)
+    parent_name = top + PARENT_SUFFIX
+    if layout.has_cell(parent_name):
+        raise ParameterError(f"{gds.name} already holds a cell {parent_name!r}; the parent view needs that name")
+    parent = layout.create_cell(parent_name)
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    for number in tech.PIN_METALS.values():
+        texts = layout.find_layer(number, tech.LABEL_DATATYPE)
+        pins = layout.find_layer(number, tech.PIN_DATATYPE)
+        if texts is None or pins is None:
+            continue
+        drawing = layout.layer(number, 0)
+        for text in child.shapes(texts).each():
+            if not (text.is_text() and text.text.string in ports):
+                continue
+            at = db.Point(text.text.x, text.text.y)
+            for pin in child.shapes(pins).each():
+                if pin.bbox().contains(at):
+                    parent.shapes(pins).insert(pin.bbox())
+                    parent.shapes(drawing).insert(pin.bbox())
+            parent.shapes(texts).insert(text.text)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    parent_gds = out_dir / f"{parent_name}.gds"
+    layout.write(str(parent_gds))
+    parent_cdl = out_dir / f"{parent_name}.cdl"
+    parent_cdl.write_text(cdl.read_text().rstrip("\n") + "\n\n" + f"* {top} as its parent sees it: one instance, ports in the declared order\n"
+                          f".SUBCKT {parent_name} {' '.join(ports)}\nX{top} {' '.join(ports)} {top}\n.ENDS\n")
+    return parent_gds, parent_cdl, parent_name
+
+
+def lvs_as_parent(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_dir: Path, kit: Kit) -> LvsResult:
+    """Kit LVS of `top` instantiated once in a wrapper (parent_view), ports in `ports` order."""
+    run_dir = Path(run_dir)
+    parent_gds, parent_cdl, parent_name = parent_view(gds, cdl, top, ports, run_dir / "view")
+    return lvs(parent_gds, parent_cdl, parent_name, run_dir, kit)
+
+
+def signoff_lvs(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_dir: Path, kit: Kit) -> LvsResult:
+    """The sign-off's LVS: the flat top cell against the CDL, and the cell as its parent sees it;
+    a match only when both match. The result is the flat one's, with the parent view's reasons
+    added (prefixed 'as its parent sees it:')."""
+    flat = lvs(gds, cdl, top, Path(run_dir) / "flat", kit)
+    parent = lvs_as_parent(gds, cdl, top, ports, Path(run_dir) / "parent", kit)
+    reasons = flat.reasons + [f"as its parent sees it: {r}" for r in parent.reasons]
+    return LvsResult(not reasons, reasons, flat.lvsdb, flat.log, flat.seconds + parent.seconds)

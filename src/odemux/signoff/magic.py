@@ -14,8 +14,11 @@ fix_extresist_caps: Magic's own output moves coupling C about). extresist is kno
 on cells with antenna diodes: pass `resistance=False` there for lumped C only. Devices come out as X calls of the kit's subcircuit
 models (sg13_hv_nmos ... w= l= ad= pd= per finger), so the netlist runs with the kit's corner libs.
 The netlist is written in one canonical order (canonical_order: Magic's own order changes from run
-to run), with mm_ok=1 on every kit device and `.option rshunt` (an rppd body is a node only
-capacitors touch).
+to run), with mm_ok=1 on every kit device. A poly resistor's own region (rppd) is a node of its
+own in Magic's extraction that its X call leaves out, so its capacitors would float: they are moved
+onto the resistor's ends (tie_resistor_bodies), and an extracted netlist with any node that only
+capacitors touch is refused (floating_nodes). The netlist holds only the kit's device calls and
+extracted R and C: no ideal element and no simulator option.
 """
 
 from __future__ import annotations
@@ -44,7 +47,6 @@ LEF_DIRECTIONS = {
 LEF_USES = {"SIGNAL": "signal", "ANALOG": "analog", "POWER": "power", "GROUND": "ground", "CLOCK": "clock"}
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-RSHUNT_OHM = 1e12  # every node of an extracted view to ground (see extract)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -342,6 +344,141 @@ def fix_extresist_caps(rc_netlist: str, lumped_netlist: str, substrate: str) -> 
     return fixed
 
 
+# ---------------------------------------------------------------------------------------------
+# Poly resistor bodies: the node Magic gives a resistor's own region
+# ---------------------------------------------------------------------------------------------
+
+_QUOTED = re.compile(r'"([^"]*)"')
+
+
+@dataclass(frozen=True)
+class ResistorBody:
+    """One poly resistor of Magic's extraction: a `device rsubckt` record of the .ext file.
+
+    Why the region floats: the kit's tech file extracts rppd (as rsil and rhigh) with
+    `device rsubcircuit rppd pres *poly nwell,pwell,space/w error`. The resistor's own region
+    (layer pres, the poly between the two heads) is in no rule of the tech file's `connect`
+    section, so Magic makes it a node of its own, named from the device's corner (the OTA's
+    `a_21780_1822#`), and the record carries it where a transistor's gate would be, after the
+    substrate terminal. ext2spice writes the device as `X.. end0 end1 bulk rppd`: two ends and the
+    substrate terminal (`vss`, as the CDL's third pin), never that region. The capacitances Magic
+    extracts for the region (to the substrate under it, to the wires over and beside it) are then
+    the only elements on its node, which has no DC path: ngspice's operating point stops on a
+    singular matrix there, its gmin and source stepping fail too, and the transient ramp it then
+    falls back on gives no operating point (on the OTA: the supply current 5 % low)."""
+
+    model: str
+    body: str  # the resistor region's own node
+    ends: tuple[str, str]  # the X call's two terminal nodes
+    bulk: str  # the X call's third node (the substrate terminal)
+
+
+def resistor_bodies(ext_text: str) -> list[ResistorBody]:
+    """The rsubckt devices of a .ext (or extresist's .res.ext) file, node names as written there:
+    `device rsubckt <model> <box> [params] "<bulk>" "<body>" <len> <attrs> "<end0>" .. "<end1>" ..`."""
+    found = []
+    for line in ext_text.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[:2] != ["device", "rsubckt"]:
+            continue
+        names = _QUOTED.findall(line)
+        if len(names) != 4:
+            raise ToolFailedError(f"a resistor record with {len(names)} nodes, not 4 (bulk, region, two ends): {line!r}")
+        bulk, body, end0, end1 = names
+        found.append(ResistorBody(words[2], body, (end0, end1), bulk))
+    return found
+
+
+@dataclass(frozen=True)
+class BodyTie:
+    netlist: str
+    to_bulk: float  # F between a region and its bulk (or the substrate), left to the kit's model
+    moved: float  # F of the regions' other capacitance, now on the resistors' ends
+    shorted: float  # F of it that landed between an end and itself
+
+
+def tie_resistor_bodies(netlist: str, bodies: list[ResistorBody], substrate: str) -> BodyTie:
+    """Every capacitor on a resistor region's node (see ResistorBody) moved onto that resistor's
+    ends, half on each: the region is the resistor itself, its potential running from one end to
+    the other, and a half at each end is the lumped (pi) form of that.
+    - A capacitor to the resistor's bulk net or to the substrate is dropped: the kit's
+      rppd/rsil/rhigh models carry the region's area and perimeter capacitance to their bulk pin
+      themselves (measured: 0.740 fF for a 1 x 4.065 um rppd, where Magic extracts 0.718 fF for the
+      same region); kept, it would count twice.
+    - A capacitor to another node becomes two of half its value, one from each end to that node
+      (from one region to another: a quarter between each pair of ends).
+    - A capacitor to one of its own ends: the half on that end would join the end to itself, holds
+      no charge and goes; the other half joins the two ends.
+    Nothing else changes; the capacitance before equals after + to_bulk + shorted (checked)."""
+    regions: dict[str, ResistorBody] = {}
+    for res in bodies:
+        if res.body in regions:
+            raise ToolFailedError(f"two resistors share the region node {res.body!r}")
+        regions[res.body] = res
+    calls = []
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) >= 4:
+            calls.append((words[1], words[2], words[3:]))
+    for res in bodies:
+        if not any(res.model in rest and {a, b} == set(res.ends) for a, b, rest in calls):
+            raise ToolFailedError(f"no {res.model} call between {res.ends[0]} and {res.ends[1]} for the resistor region {res.body}")
+    to_bulk: list[float] = []
+    moved: list[tuple[str, str, float]] = []
+    shorted: list[float] = []
+    kept: list[str] = []
+    before = math.fsum(c for *_, c in _cap_lines(netlist))
+    for raw in netlist.splitlines():
+        words = raw.split("$")[0].split()
+        if not (len(words) >= 4 and words[0][0] in "Cc" and (words[1] in regions or words[2] in regions)):
+            kept.append(raw)
+            continue
+        a, b, c = words[1], words[2], spice_number(words[3])
+        if (a in regions) != (b in regions):
+            res, other = (regions[a], b) if a in regions else (regions[b], a)
+            if base_net(other) in (base_net(res.bulk), substrate):
+                to_bulk.append(c)
+                continue
+        sides = [[(end, 0.5) for end in regions[n].ends] if n in regions else [(n, 1.0)] for n in (a, b)]
+        for na, wa in sides[0]:
+            for nb, wb in sides[1]:
+                if na == nb:
+                    shorted.append(c * wa * wb)
+                else:
+                    moved.append((na, nb, c * wa * wb))
+    end = max((i for i, line in enumerate(kept) if line.lower().startswith(".ends")), default=len(kept))
+    new = [f"Cbody{k} {a} {b} {c * 1e15:.6g}f" for k, (a, b, c) in enumerate(moved) if c > 0.0]
+    tied = "\n".join(kept[:end] + new + kept[end:]) + "\n"
+    left = [node for _, _, a, b, _ in _cap_lines(tied) for node in (a, b) if node in regions]
+    if left:
+        raise ToolFailedError(f"capacitors still on the resistor region(s) {sorted(set(left))} after the tie")
+    after = math.fsum(c for *_, c in _cap_lines(tied))
+    dropped = math.fsum(to_bulk) + math.fsum(shorted)
+    if abs(before - after - dropped) > 1e-6 * max(before, 1e-18):
+        raise ToolFailedError(f"capacitance {before:.6g} F before the resistor tie, {after:.6g} + {dropped:.6g} F dropped after")
+    return BodyTie(tied, math.fsum(to_bulk), math.fsum(c for *_, c in moved), math.fsum(shorted))
+
+
+def floating_nodes(netlist: str, ports: tuple[str, ...] = ()) -> list[str]:
+    """Nodes that only capacitors touch (`ports` aside: the bench drives them). Such a node has no
+    DC path and the operating point fails on it (singular matrix)."""
+    capacitive: set[str] = set()
+    conductive: set[str] = set()
+    for line in _logical_lines(netlist):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("."):
+            continue
+        kind = words[0][0].upper()
+        if kind == "C":
+            capacitive.update(words[1:3])
+        elif kind == "X":  # nodes, then the subcircuit's name, then its parameters (name=value)
+            at = next((i for i, w in enumerate(words) if "=" in w), len(words)) - 1
+            conductive.update(words[1:at])
+        else:
+            conductive.update(words[1:3])
+    return sorted(capacitive - conductive - set(ports))
+
+
 REFINE_ROUNDS_MAX = 100  # refinement rounds of canonical_order; each round splits a class or ends it
 VALUE_DIGITS = 4  # significant digits of an extracted R or C: Magic's own sums move the sixth from run to run
 
@@ -425,6 +562,10 @@ def canonical_order(netlist: str) -> str:
     body = [f"{kind}{i} {' '.join(nodes)} {' '.join(rest)}" for i, (kind, nodes, rest) in enumerate(rows)]
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
 
+
+
+def _femto(farads: float) -> str:
+    return f"{farads * 1e15:.{VALUE_DIGITS}g} fF"
 
 
 def _substrate_name(ext_file: Path) -> str:
@@ -516,26 +657,33 @@ def extract(
     if not raw.is_file():
         raise ToolFailedError(f"Magic wrote no netlist {raw}; see {work / 'magic.log'}")
     text_raw = raw.read_text()
-    if resistance:
-        lumped = work / f"{top}_lumped.spice"
-        if not lumped.is_file():
-            raise ToolFailedError(f"Magic wrote no lumped netlist {lumped}; see {work / 'magic.log'}")
-        try:
-            text_raw = fix_extresist_caps(text_raw, lumped.read_text(), _substrate_name(work / f"{top}.ext"))
-        except ToolFailedError as err:
-            raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
+    ext = work / f"{top}.ext"
     try:
-        body = reorder_ports(text_raw, top, ports)
-    except ToolFailedError as err:
+        substrate = _substrate_name(ext)
+        if resistance:
+            lumped = work / f"{top}_lumped.spice"
+            if not lumped.is_file():
+                raise ToolFailedError(f"Magic wrote no lumped netlist {lumped}")
+            text_raw = fix_extresist_caps(text_raw, lumped.read_text(), substrate)
+        # The resistors with the node names of the netlist at hand: extresist's pieces are in its .res.ext.
+        regions = resistor_bodies((work / f"{top}.res.ext" if resistance else ext).read_text())
+        if sorted(r.body for r in regions) != sorted(r.body for r in resistor_bodies(ext.read_text())):
+            raise ToolFailedError("the resistors of the .res.ext are not those of the .ext")
+        tie = tie_resistor_bodies(text_raw, regions, substrate)
+        body = reorder_ports(tie.netlist, top, ports)
+        floating = floating_nodes(body, ports)
+        if floating:
+            raise ToolFailedError(f"node(s) {floating[:5]} of the extracted netlist only capacitors touch: no DC operating point")
+    except (ToolFailedError, OSError) as err:
         raise ToolFailedError(f"{err}; see {work / 'magic.log'}") from None
     header = (
         f"* {top}: parasitic extraction by Magic, style ngspice({style}), flattened, cthresh 0, "
         f"{'extresist (metal/contact R, substrate C spread over the R network)' if resistance else 'lumped C, no R'}; "
         f"mm_ok=1 on every kit device, so a Monte Carlo draws its mismatch\n"
         f"* source: {gds_path}\n"
-        f"* Magic writes an rppd's body as a node that only capacitors touch: 1 TOhm from every node to\n"
-        f"* ground gives it a DC operating point (1 pS, far under any conductance of the cells)\n"
-        f".option rshunt={RSHUNT_OHM:g}\n"
+        f"* poly resistor regions (a node of their own in Magic, in no device call): {len(regions)}, their C moved onto\n"
+        f"* the resistors' ends: {_femto(tie.to_bulk)} to the bulk left to the kit model, {_femto(tie.moved)} moved, "
+        f"{_femto(tie.shorted)} on an end itself dropped\n"
     )
     models = (kit.nmos_hv.model, kit.pmos_hv.model, kit.rppd.model, kit.cmim.model)
     return write_atomic(out, header + with_mismatch(canonical_order(body), models))

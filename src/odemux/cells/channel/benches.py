@@ -17,7 +17,6 @@ import numpy as np
 
 from odemux.cells.channel.cell import LOOP_PINS, PINS
 from odemux.cells.ota.benches import Loop
-from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut, bench_header, bench_template, fill, run_deck
 from odemux.sim.pool import parallel_map
@@ -237,17 +236,17 @@ def filter_response(mux: Multiplex, f: float) -> complex:
     return 1 / (1 + 1j * f / mux.band) ** FILTER_POLES
 
 
-def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex, order: tuple[int, ...]) -> str:
-    """Every channel with its enables, load and filter. Channel c is on in slot order[c]."""
+def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex) -> str:
+    """Every channel with its enables, load and filter. Channel c is on in slot c."""
     edge = TSTEP
     width = mux.on_time - edge  # the pulse's width at half height is the on-time
     cap = filter_capacitance(mux)
     lines = []
     for c in range(mux.channels):
-        delay = order[c] * mux.slot + mux.gap / 2 - edge / 2
+        delay = c * mux.slot + mux.gap / 2 - edge / 2
         pulse = f"{delay:.6g} {edge:g} {edge:g} {width:.6g} {mux.frame:.6g}"
         lines += [
-            f"* channel {c}: on in slot {order[c]}",
+            f"* channel {c}: on in slot {c}",
             f"Ven{c} en{c} 0 PULSE(0 {corner.vdd:g} {pulse})",
             f"Venb{c} en_b{c} 0 PULSE({corner.vdd:g} 0 {pulse})",
             dut_lines(dut.cell, dut.conditions, op, suffix=str(c), nets={"inp": "mux_p", "inn": "mux_n", "en": f"en{c}", "en_b": f"en_b{c}"}),
@@ -261,15 +260,12 @@ def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex
     return "\n".join(lines)
 
 
-def four_slot_deck(dut: Dut, corner: Corner, kit: Kit, order: tuple[int, ...] | None = None) -> str:
+def four_slot_deck(dut: Dut, corner: Corner, kit: Kit) -> str:
     op, mux = operating(), current().multiplex
-    order = tuple(range(mux.channels)) if order is None else order
-    if sorted(order) != list(range(mux.channels)):
-        raise ParameterError(f"order = {order}: the slot order must place each of the {mux.channels} channels in one slot")
     vectors = " ".join([*(f"v(out{c})" for c in range(mux.channels)), *(f"v(flt{c})" for c in range(mux.channels))])
     return fill(bench_template("channel", "four_slot"), {
         "setup": setup(corner, kit, op), "channels": mux.channels, "gap": f"{mux.gap:g}", "filter_corner": f"{mux.band:g}",
-        "channel_lines": channel_lines(dut, corner, op, mux, order), "vectors": vectors,
+        "channel_lines": channel_lines(dut, corner, op, mux), "vectors": vectors,
         "tstep": f"{TSTEP:g}", "tstop": f"{(SETTLE_PERIODS + FIT_PERIODS) / mux.tone:.6g}",
     })
 
@@ -319,14 +315,17 @@ class FourSlot:
     filtered: np.ndarray
 
 
-def run_four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, tones_on: tuple[int, ...] | None = None,
-                  order: tuple[int, ...] | None = None) -> FourSlot:
+def run_four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, tones_on: tuple[int, ...] | None = None) -> FourSlot:
     op, mux = operating(), current().multiplex
     tones_on = tuple(range(mux.channels)) if tones_on is None else tones_on
     files = {DUT_FILE: dut.netlist, STIMULUS_FILE: pwl_stimulus(mux, op, tones_on)}
-    cols = run_deck(four_slot_deck(dut, corner, kit, order), run_dir, kit, files).columns("four_slot")
-    n = mux.channels
-    return FourSlot(cols[:, 0], cols[:, 1:2 * n:2], cols[:, 2 * n + 1::2])
+    return four_slot_columns(run_deck(four_slot_deck(dut, corner, kit), run_dir, kit, files).columns("four_slot"), mux.channels)
+
+
+def four_slot_columns(cols: np.ndarray, channels: int) -> FourSlot:
+    """The four-slot deck's written columns (time, then out and flt of each channel, each a pair
+    of columns) as a FourSlot."""
+    return FourSlot(cols[:, 0], cols[:, 1:2 * channels:2], cols[:, 2 * channels + 1::2])
 
 
 def recovered(run: FourSlot, mux: Multiplex) -> dict[str, np.ndarray]:

@@ -77,20 +77,18 @@ class ChannelFlow(FlowDefaults):
             },
         }
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True, signoff_set: bool = True) -> dict:
-        """Every per-corner row, the supply and loop figures and (crosschecks) the benches that
-        check them; at the sign-off set also the four-slot bench's rows."""
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
+        """Every per-corner row, the supply and loop figures and the benches that check them; at
+        the sign-off set also the four-slot bench's rows."""
         on = benches.on_state(dut, corner, kit, run_dir / "on_ac")
         probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
         off = benches.off_level(dut, corner, kit, run_dir / "off_dc")
         crossover, pm = probe.crossing()
         rows = per_corner_rows(on, pm, off)
         figures = {PSRR_POS: on["psrr_pos"], PSRR_NEG: on["psrr_neg"], CROSSOVER: crossover / 1e6}
-        result = {"rows": rows, "figures": figures, "crosschecks": []}
-        if crosschecks:
-            result["crosschecks"] = self._crosschecks(dut, corner, kit, run_dir, on, off, crossover, pm)
+        result = {"rows": rows, "figures": figures, "crosschecks": self._crosschecks(dut, corner, kit, run_dir, on, off, crossover, pm)}
         if signoff_set:
-            self._four_slot(dut, corner, kit, run_dir, result, crosschecks)
+            self._four_slot(dut, corner, kit, run_dir, result)
         return result
 
     @staticmethod
@@ -119,7 +117,7 @@ class ChannelFlow(FlowDefaults):
         ]
 
     @staticmethod
-    def _four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, result: dict, crosschecks: bool) -> None:
+    def _four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, result: dict) -> None:
         """The four-slot rows: phase error, switched gain and crosstalk, with the per-channel table."""
         mux = current().multiplex
         run = benches.run_four_slot(dut, corner, kit, run_dir / "four_slot")
@@ -137,8 +135,6 @@ class ChannelFlow(FlowDefaults):
         step = max(1, len(last) // PLOT_POINTS)
         result["four_slot_curve"] = {"t": (run.t[last][::step] - run.t[last][0]).tolist(),
                                      "filtered": (run.filtered[last][::step] / abs(benches.filter_response(mux, mux.tone))).T.round(6).tolist()}
-        if not crosschecks:
-            return
         errors_dft = benches.phase_errors(rec["phase_dft"], mux)
         checks = [crosscheck("phase", "deg", f"channel {c} - channel 0: filtered least squares / raw DFT", float(rec["phase"][c] - rec["phase"][0]),
                              float(rec["phase_dft"][c] - rec["phase_dft"][0]), PHASE_AGREEMENT_DEG) for c in range(1, mux.channels)]

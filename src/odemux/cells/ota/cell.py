@@ -118,12 +118,11 @@ class MillerOta:
                   ".ENDS", ""]
         return "\n".join(lines)
 
-    def write_gds(self, out: Path, variant: str = "") -> Path:
-        """GDS drawn with the kit's PCells (see layout_klayout.py), written atomically; `variant`
-        draws one of the layout faults the tests plant (cells.base.DRAWN_FAULTS)."""
+    def write_gds(self, out: Path) -> Path:
+        """GDS drawn with the kit's PCells (see layout_klayout.py), written atomically."""
         from odemux.cells.ota.layout import write_gds
 
-        return write_gds(self, out, variant)
+        return write_gds(self, out)
 
     def write_lef(self, gds: Path, run_dir: Path) -> Path:
         """LEF abstract of this cell's GDS, written by Magic."""

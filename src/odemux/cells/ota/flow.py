@@ -4,13 +4,12 @@ and the Bode plot of the datasheet."""
 
 from __future__ import annotations
 
-import dataclasses
 from pathlib import Path
 
 import numpy as np
 
-from odemux.cells.base import DRAWN_FAULTS, FaultSites, FlowDefaults
-from odemux.cells.common import Mos, crosscheck, unity_gain_by_interpolation
+from odemux.cells.base import FlowDefaults
+from odemux.cells.common import crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota import benches
 from odemux.cells.ota.cell import BIAS_SENSE, DUMMY_FINGERS, PINS, TOP, MillerOta
 from odemux.cells.ota.sizing import IBIAS, RZ_W, OtaSizing, size_ota
@@ -26,16 +25,33 @@ CENTROID_TOLERANCE_NM = 5.0  # the cross-quad's two inputs' centroids coincide w
 OFFSET_ROW = "ota.offset_3sigma"
 SUPPLY_CURRENT = "supply current (uA, reference included)"
 OFF_INPUT, OFF_OUTPUT = "off state: inn (V)", "off state: out (V)"  # linear operation there holds out at vref
-MISSIZE_PER_FINGER_UM = 0.1  # the planted mis-sizing: the input pair's fingers drawn this much narrower
 # Capacitance between the Miller cap's plates beyond its card, as a share of the card, under which
 # the extraction counted the MIM once (a double count puts about the card's own value there).
 SINGLE_COUNT_SHARE = 0.01
 
 
-def pair_narrower(cell: MillerOta) -> MillerOta:
-    """The cell with its input pair MISSIZE_PER_FINGER_UM narrower per finger (a planted fault)."""
-    p = cell.pair
-    return dataclasses.replace(cell, pair=Mos(round(p.w - p.ng * MISSIZE_PER_FINGER_UM, 4), p.l, p.ng))
+def row_benches(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> tuple[dict, tuple]:
+    """The benches behind the per-corner rows: ({'rows', 'figures', 'crosschecks': []}, and the
+    open-loop, probe, swing, PSRR and off-state results the cross-checks read)."""
+    ol = benches.open_loop(dut, corner, kit, run_dir / "ol_ac")
+    probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
+    swing = benches.swing(dut, corner, kit, run_dir / "swing_dc")
+    off = benches.off_gain(dut, corner, kit, run_dir / "off_ac")
+    ps = benches.psrr(dut, corner, kit, run_dir / "psrr")
+    gbw, _ = ol.crossing()
+    _, pm = probe.crossing()
+    rows = {
+        "ota.dc_gain": ol.dc_gain_db,
+        "ota.gbw": gbw / 1e6,
+        "ota.phase_margin": pm,
+        "ota.swing_pos": swing.positive,
+        "ota.swing_neg": swing.negative,
+        "ota.off_gain": off["gain_db"],
+        "ota.psrr_pos": ps["psrr_pos"],
+        "ota.psrr_neg": ps["psrr_neg"],
+    }
+    figures = {SUPPLY_CURRENT: ps["supply_current"] * 1e6, OFF_INPUT: off["v_inn"], OFF_OUTPUT: off["v_out"]}
+    return {"rows": rows, "figures": figures, "crosschecks": []}, (ol, probe, swing, ps, off)
 
 
 class OtaFlow(FlowDefaults):
@@ -51,9 +67,6 @@ class OtaFlow(FlowDefaults):
         "vdd": ("INOUT", "POWER"),
         "vss": ("INOUT", "GROUND"),
     }
-    # out and vss meet at the bottom edge; ibias's pin sits on the one via stack from its gate bar
-    fault_sites = FaultSites(short=("out", "vss"), open="ibias", missized=pair_narrower,
-                             drawn=tuple(DRAWN_FAULTS))
     characterise_sets = ("full",)  # its benches are cheap: every row at every corner of the full set
     crosscheck_note = (
         "Each figure against another bench: DC gain from AC at 1 Hz against the slope of the open-loop DC transfer; GBW\n"
@@ -84,30 +97,11 @@ class OtaFlow(FlowDefaults):
     def report_extras(self, cell: MillerOta) -> dict:
         return {"bias": {"pin": "ibias", "amps": cell.ibias, "sense": BIAS_SENSE}, "vcm": benches.operating()["vcm"]}
 
-    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, crosschecks: bool = True, signoff_set: bool = True) -> dict:
-        """Every per-corner spec row of the cell, the supply current, and (crosschecks) the
-        independent benches that check them."""
-        ol = benches.open_loop(dut, corner, kit, run_dir / "ol_ac")
-        probe = benches.loop_gain(dut, corner, kit, run_dir / "probe")
-        swing = benches.swing(dut, corner, kit, run_dir / "swing_dc")
-        off = benches.off_gain(dut, corner, kit, run_dir / "off_ac")
-        ps = benches.psrr(dut, corner, kit, run_dir / "psrr")
-        gbw, _ = ol.crossing()
-        _, pm = probe.crossing()
-        rows = {
-            "ota.dc_gain": ol.dc_gain_db,
-            "ota.gbw": gbw / 1e6,
-            "ota.phase_margin": pm,
-            "ota.swing_pos": swing.positive,
-            "ota.swing_neg": swing.negative,
-            "ota.off_gain": off["gain_db"],
-            "ota.psrr_pos": ps["psrr_pos"],
-            "ota.psrr_neg": ps["psrr_neg"],
-        }
-        figures = {SUPPLY_CURRENT: ps["supply_current"] * 1e6, OFF_INPUT: off["v_inn"], OFF_OUTPUT: off["v_out"]}
-        result = {"rows": rows, "figures": figures, "crosschecks": []}
-        if not crosschecks:
-            return result
+    def measure(self, dut: Dut, corner: Corner, kit: Kit, run_dir: Path, signoff_set: bool = True) -> dict:
+        """Every per-corner spec row of the cell, the supply current, and the independent
+        benches that check them."""
+        result, (ol, probe, swing, ps, off) = row_benches(dut, corner, kit, run_dir)
+        rows, pm = result["rows"], result["rows"]["ota.phase_margin"]
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
         off_dc = benches.off_gain_dc(dut, corner, kit, run_dir / "off_dc", off)
         ps_ol = benches.psrr_open_loop(dut, corner, kit, run_dir / "psrr_ol")

@@ -14,18 +14,17 @@ from odemux.signoff.layout_checks import check_layout
 SCRIPT = Path(__file__).with_name("layout_klayout.py")
 
 
-def layout_params(cell: MillerOta, variant: str = "") -> dict:
+def layout_params(cell: MillerOta) -> dict:
     def mos(m):
         return {"w": round(m.w, 4), "l": round(m.l, 4), "ng": m.ng}
 
     sizes = {name: mos(getattr(cell, name)) for name in ("pair", "load", "tail", "driver", "source", "bias")}
     return {"name": cell.name, **sizes, "cc": {"w": cell.cc.w, "l": cell.cc.l}, "rz": {"w": cell.rz.w, "l": cell.rz.l},
-            "dummy_fingers": DUMMY_FINGERS, "variant": variant}
+            "dummy_fingers": DUMMY_FINGERS}
 
 
-def write_gds(cell: MillerOta, out: Path, variant: str = "") -> Path:
-    """Write the GDS of `cell` (top cell `cell.name`) to `out`, atomically; returns `out`.
-    `variant` draws one of the layout faults the tests plant (layout_klayout.FAULT_VARIANTS)."""
+def write_gds(cell: MillerOta, out: Path) -> Path:
+    """Write the GDS of `cell` (top cell `cell.name`) to `out`, atomically; returns `out`."""
     cell.validate()  # again: a frozen cell can still be altered with object.__setattr__
-    return generate_gds(SCRIPT, layout_params(cell, variant), Path(out), cell.name, cell.kit,
+    return generate_gds(SCRIPT, layout_params(cell), Path(out), cell.name, cell.kit,
                         check=lambda gds, top: check_layout(gds, top, PINS))

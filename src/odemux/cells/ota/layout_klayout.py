@@ -19,8 +19,6 @@ gates drop to their rail on Metal1, drains on Metal3. The mirror load is one row
 alternate A B B A (A = the diode side, mir), so both sides share a centroid. Vertical Metal3 trunks
 right of the ring carry mir and x down to the NMOS band and out from the PMOS source to the driver
 and the cap's bottom plate (Metal5); Rz joins x to the cap's top plate (TopMetal1) by a via stack.
-
-`variant` draws the planted layout faults of the tests (FAULT_VARIANTS); "" is the real cell.
 """
 
 import sys
@@ -54,7 +52,6 @@ from odemux.layout.prims import (  # noqa: E402
     via_fill,
 )
 
-FAULT_VARIANTS = ("cross_quad_swap", "side_by_side", "ring_gap")
 GAP = 1000          # active to active within a row
 BAR = 1200          # Metal2 strap bar height over an active
 RAIL_W, RAIL_SPACE = 400, 300
@@ -103,9 +100,6 @@ def tie_dummy(cv: Canvas, dev, gate_bar: db.Box) -> None:
 
 
 def build(p: dict) -> Canvas:
-    variant = p.get("variant", "")
-    if variant not in ("",) + FAULT_VARIANTS:
-        raise LayoutError(f"variant {variant!r} is not one of {('',) + FAULT_VARIANTS}")
     cv = Canvas.new(p["name"])
 
     # ---- the input pair: two rows of D [half] [half] D --------------------------------------
@@ -114,8 +108,6 @@ def build(p: dict) -> Canvas:
     dummy = mos_variant(cv, "pmosHV", half.finger_w * p["dummy_fingers"], pl, p["dummy_fingers"])
     fw = half.finger_w
     rows_nets = [("inn", "inp"), ("inp", "inn")]  # gate nets of the halves, row 1 then row 2: A B / B A
-    if variant == "side_by_side":
-        rows_nets = [("inn", "inn"), ("inp", "inp")]
     drain_of = {"inn": "mir", "inp": "x"}
     # Channel between the rows: row 1's gate bar (above it), four rails, row 2's gate bar (below it).
     rail_names = ("inn", "mir", "x", "inp")
@@ -153,18 +145,15 @@ def build(p: dict) -> Canvas:
                 src_strips += d.strips
                 continue
             src_strips += d.sources
-            gate_net = net
-            if variant == "cross_quad_swap" and r == 1:  # row 2's halves exchange inputs: each input's halves share a column
-                gate_net = "inp" if net == "inn" else "inn"
             drain = strap_strips(cv, d.drains, *drn_y)
             w = d.active.width()
             # row 1 drops at 1/3 and 1/4 of the half, row 2 at 2/3 and 3/4: no two drops meet
             gx = snap_down(d.active.left + w * (1 if r == 0 else 2) // 3)
             dx = snap_down(d.active.left + w * (1 if r == 0 else 3) // 4)
-            ry = rail[gate_net]
+            ry = rail[net]
             cv.box("Metal1", gx - STUB_W // 2, min(gb.bottom, ry[0]), gx + STUB_W // 2, max(gb.top, ry[1]))
             via_fill(cv, "Via1", db.Box(gx - STUB_W // 2, ry[0], gx + STUB_W // 2, ry[1]))
-            stubs[gate_net].append(gx)
+            stubs[net].append(gx)
             dy = rail[drain_of[net]]
             dcy = (drain.bottom + drain.top) // 2
             stack(cv, pad_at(dx, dcy), "Metal2", "Metal3")
@@ -179,18 +168,7 @@ def build(p: dict) -> Canvas:
             via_fill(cv, "Via1", db.Box(x0, src.bottom, x0 + RING_W, src.top))
 
     # ---- ring, one well and one thick-oxide region around the pair ---------------------------
-    sides = ntap_ring(cv, ring, RING_W)
-    if variant == "ring_gap":  # one contact pitch cut out of the ring's top side, clear of every strap
-        top_side = db.Region(sides[1])
-        contacts = sorted((c.bbox() for c in cv.region("Cont").interacting(top_side).each()), key=lambda b: b.left)
-        middle = contacts[len(contacts) // 2]  # the cut's edges fall half a contact space either side of it
-        half_space = (tech.TAP_CNT_PITCH - middle.width()) // 2
-        cut = db.Region(db.Box(middle.left - half_space, ring.top - RING_W, middle.right + half_space, ring.top))
-        for name in ("Activ", "Cont", "Metal1"):
-            li = cv.li(name)
-            kept = (db.Region(cv.cell.shapes(li)) - cut)
-            cv.cell.shapes(li).clear()
-            cv.cell.shapes(li).insert(kept)
+    ntap_ring(cv, ring, RING_W)
     well = ring.enlarged(tech.NW_E1, tech.NW_E1)
     cv.put("NWell", well)
     cv.put("ThickGateOx", well)

@@ -3,13 +3,12 @@ layout feedback, pins, and the benches behind each spec row and each independent
 
 from __future__ import annotations
 
-import dataclasses
 from pathlib import Path
 
 import numpy as np
 
-from odemux.cells.base import FaultSites, FlowDefaults
-from odemux.cells.common import Mos, crosscheck
+from odemux.cells.base import FlowDefaults
+from odemux.cells.common import crosscheck
 from odemux.cells.switch import benches
 from odemux.cells.switch.cell import PINS, TOP, SwitchPair
 from odemux.cells.switch.sizing import SwitchSizing, size_switch
@@ -19,13 +18,6 @@ from odemux.sim.ngspice import Dut
 # How closely the independent benches must agree: both catch a factor of 2 (6 dB) and a swapped sign.
 RON_AGREEMENT = 0.02  # DC Ron against small-signal AC Ron
 ISO_AGREEMENT_DB = 0.5  # AC isolation against the transient tone's
-MISSIZE_PER_FINGER_UM = 0.1  # the planted mis-sizing: the series fingers drawn this much narrower
-
-
-def series_narrower(cell: SwitchPair) -> SwitchPair:
-    """The cell with its series devices MISSIZE_PER_FINGER_UM narrower per finger (a planted fault)."""
-    s = cell.series
-    return dataclasses.replace(cell, series=Mos(round(s.w - s.ng * MISSIZE_PER_FINGER_UM, 4), s.l, s.ng))
 
 
 class SwitchFlow(FlowDefaults):
@@ -42,7 +34,6 @@ class SwitchFlow(FlowDefaults):
         "en_b": ("INPUT", "SIGNAL"),
         "vss": ("INOUT", "GROUND"),
     }
-    fault_sites = FaultSites(short=("outp", "vss"), open="outp", missized=series_narrower)
     crosscheck_note = (
         "Each figure above against another bench: DC Ron against small-signal AC Ron at 1 kHz; AC isolation against\n"
         "the fitted amplitude of a transient tone."

@@ -1,6 +1,6 @@
-"""Fault injectors: read a finished GDS, break it on purpose, write a new GDS. `plant()` is what
-`odemux signoff CELL --plant-fault KIND` runs on the drawn GDS before the layout gates, so a test
-can show each gate catching its fault on the path a user runs.
+"""Damage scripts: a test applies one to a COPY of a finished GDS (KLayout Python, the standalone
+`klayout.db` module) and then runs the command a user runs on that copy (`odemux verify`, or
+`odemux signoff --gds`) to show a gate catching it. Nothing here is part of the product.
 
 - `short_nets(gds, out, a, b)`: a metal bridge between the pin shapes labelled `a` and `b`.
 - `open_net(gds, out, net)`: remove the Via1 column of one strip under the pin shape of `net`,
@@ -8,54 +8,30 @@ can show each gate catching its fault on the path a user runs.
 - `metal_spacing(gds, out, layer, space_um)`: a small metal box at exactly `space_um` from the
   outermost shape of `layer`, where it meets nothing else (the prBoundary is grown to cover it).
 - `metal_width(gds, out, layer, width_um)`: a lone metal line `width_um` wide beside the cell.
-- `plant(kind, gds, cell, sites)`: one of FAULT_KINDS at the places the cell's flow names (FaultSites),
-  or one of the DRAWN_FAULTS the cell's generator draws.
+- `metal_sheet(gds, out, layer)`: one sheet of `layer` over the whole cell (every pin on it shorted).
+- `ring_gap(gds, out)`: one contact pitch cut out of the top side of the cell's closed tap ring.
+- `open_site(gds, top, pins)`: the pin whose Metal2 pin shape sits over the fewest Via1 columns
+  (where open_net takes the most off a pin), found from the GDS.
 
-All work on the flat top cell (what the cell generators write) with the standalone `klayout.db`
-module, and write `out` atomically.
+Each writes `out` atomically and leaves `gds` as it was.
 """
 
 from __future__ import annotations
 
-import dataclasses
 import os
 import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
-from odemux.cells.base import DRAWN_FAULTS, FAULT_KINDS, FaultSites
 from odemux.errors import ParameterError
 from odemux.kit import tech
 from odemux.tools import require_file
 
 BRIDGE_W_NM = 300
-SPACING_CUT_NM = 5  # the planted spacing fault sits this far under its rule
+SPACING_CUT_NM = 5  # a spacing damage sits this far under its rule
 SPACING_RULES_NM = {"Metal1": tech.M1_B, "Metal2": tech.M2_B}
 SPACING_RULE_NAMES = {"Metal1": "M1.b", "Metal2": "M2.b"}  # the kit deck's names for them
-
-
-def plant(kind: str, gds: Path, cell, sites: FaultSites) -> str:
-    """Break the drawn `gds` of `cell` in place with one fault of `kind`; returns what was done."""
-    if kind not in FAULT_KINDS + sites.drawn:
-        raise ParameterError(f"fault = {kind!r}: cell {cell.name!r} has the faults {list(FAULT_KINDS + sites.drawn)}")
-    if kind in sites.drawn:
-        cell.write_gds(gds, variant=kind)
-        return DRAWN_FAULTS[kind]
-    if kind == "short":
-        short_nets(gds, gds, *sites.short, top=cell.name)
-        return f"pins {sites.short[0]} and {sites.short[1]} bridged on their metal"
-    if kind == "open":
-        open_net(gds, gds, sites.open, top=cell.name)
-        return f"the first Via1 column under the {sites.open} strap removed"
-    if kind == "spacing":
-        space = SPACING_RULES_NM[sites.spacing_layer] - SPACING_CUT_NM
-        metal_spacing(gds, gds, sites.spacing_layer, space / 1000, top=cell.name)
-        return f"a {sites.spacing_layer} box {space} nm from the cell's {sites.spacing_layer}, {SPACING_CUT_NM} nm under the rule"
-    wrong = sites.missized(cell)
-    changed = [f.name for f in dataclasses.fields(cell) if f.compare and getattr(wrong, f.name) != getattr(cell, f.name)]
-    wrong.write_gds(gds)
-    return f"drawn with {', '.join(f'{name} = {getattr(wrong, name)}' for name in changed)} against the schematic's"
 
 
 def _load(gds: Path, top: str | None) -> tuple[db.Layout, db.Cell]:
@@ -223,3 +199,58 @@ def _grow_boundary(layout: db.Layout, cell: db.Cell, box: db.Box) -> None:
         grown += b
     shapes.clear()
     shapes.insert(grown + box)
+
+
+def metal_sheet(gds: Path, out: Path, layer: str = "Metal1", top: str | None = None) -> Path:
+    """One box of `layer` over the cell's whole prBoundary: every pin on that metal is shorted."""
+    layout, cell = _load(gds, top)
+    index = layout.find_layer(*tech.LAYERS["prBoundary"])
+    if index is None or cell.shapes(index).is_empty():
+        raise ParameterError(f"{cell.name}: no prBoundary to cover")
+    box = db.Region(cell.shapes(index)).bbox()
+    cell.shapes(_layer(layout, layer)).insert(box)
+    return _save(layout, out)
+
+
+def ring_gap(gds: Path, out: Path, top: str | None = None) -> Path:
+    """Cut one contact pitch out of the middle of the top side of the cell's one closed Activ ring
+    (the tap ring: an Activ polygon with a hole), on Activ, Cont and Metal1, clear of the strap
+    that joins it: the cut is centred on the ring's middle contact and as wide as the contact
+    pitch, so its edges fall half a contact space either side of that contact."""
+    layout, cell = _load(gds, top)
+    activ = db.Region(cell.begin_shapes_rec(_layer(layout, "Activ"))).merged()
+    rings = [p for p in activ.each() if p.holes() > 0]
+    if len(rings) != 1:
+        raise ParameterError(f"{cell.name}: {len(rings)} closed Activ rings; ring_gap cuts exactly one")
+    ring = rings[0].bbox()
+    hole_top = max(pt.y for pt in rings[0].each_point_hole(0))
+    side = db.Region(db.Box(ring.left, hole_top, ring.right, ring.top))
+    contacts = sorted((c.bbox() for c in db.Region(cell.begin_shapes_rec(_layer(layout, "Cont"))).interacting(side).each()),
+                      key=lambda b: b.left)
+    if not contacts:
+        raise ParameterError(f"{cell.name}: no contacts on the ring's top side")
+    middle = contacts[len(contacts) // 2]
+    half_space = (tech.TAP_CNT_PITCH - middle.width()) // 2
+    cut = db.Region(db.Box(middle.left - half_space, hole_top, middle.right + half_space, ring.top))
+    for name in ("Activ", "Cont", "Metal1"):
+        shapes = cell.shapes(_layer(layout, name))
+        kept = db.Region(shapes) - cut
+        shapes.clear()
+        shapes.insert(kept)
+    return _save(layout, out)
+
+
+def open_site(gds: Path, top: str, pins: tuple[str, ...]) -> str:
+    """Of `pins`, the one whose Metal2 pin shape sits over the fewest Via1 columns (at least one;
+    the first in `pins` order on a tie): there cutting one column takes the most off the pin."""
+    layout, cell = _load(gds, top)
+    vias = [s.bbox().center() for s in cell.shapes(_layer(layout, "Via1")).each()]
+    columns = {}
+    for name in pins:
+        metal, bar = pin_box(layout, cell, name)
+        count = len({v.x for v in vias if bar.contains(v)}) if metal == "Metal2" else 0
+        if count:
+            columns[name] = count
+    if not columns:
+        raise ParameterError(f"{cell.name}: no pin of {list(pins)} sits over a Via1")
+    return min(columns, key=lambda name: (columns[name], pins.index(name)))
