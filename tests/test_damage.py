@@ -144,7 +144,8 @@ def cases_of(cell: str) -> list[Case]:
     if cell == "ota":
         names += ["rppd_l_grid", "cmim_w_grid", "ring_gap", *SOURCE_PATCHES]
     passing = {"good", "w_inside_tolerance"}
-    return [Case(cell, n, passes=n in passing) for n in names] + [Case(cell, "metal1_sheet", "signoff")]
+    given = [Case(cell, "metal1_sheet", "signoff")] + ([Case(cell, "good_signoff", "signoff", passes=True)] if cell == "switch" else [])
+    return [Case(cell, n, passes=n in passing) for n in names] + given
 
 
 CASES = [c for cell in LAID_OUT for c in cases_of(cell)]
@@ -188,7 +189,7 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
     elif case.name in SOURCE_PATCHES:
         shutil.copy(draw_with_patched_source(cell, case.name, folder / "patched"), out_gds)
     else:
-        assert case.name == "good", case.name
+        assert case.name in ("good", "good_signoff"), case.name
     return out_gds, out_cdl
 
 
@@ -217,7 +218,7 @@ def runs(drawn, tmp_path_factory) -> dict[tuple[str, str], tuple[subprocess.Comp
         gds, cdl = prepare(case, folder / "copy", *drawn[case.cell])
         build = folder / "build"
         cmd = [sys.executable, "-m", "odemux", case.command, case.cell, "--gds", str(gds), "--build", str(build), "--workers", "1"]
-        if case.name != "good":  # "good": the published CDL by default (verify) or the cell's own (signoff)
+        if not case.name.startswith("good"):  # "good": the published CDL by default (verify) or the cell's own (signoff)
             cmd += ["--cdl", str(cdl)]
         proc = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
         return proc, build, gds, cdl
@@ -332,6 +333,17 @@ def test_a_metal_sheet_over_the_cell_ends_signoff_at_lvs(runs, cell):
     assert proc.returncode == 1 and "FAIL: LVS: no match:" in proc.stdout and "stopped after the layout gates" in proc.stdout, proc.stdout + proc.stderr
     report = report_of(build, cell, "signoff")
     assert report["lvs"]["match"] is False and report["rows"] == [] and "layout_given" in report
+
+
+def test_signoff_of_a_given_layout_runs_the_whole_chain_and_publishes_nothing(runs):
+    """The switch's own layout through `signoff --gds`: gates, then the sizing's analysis on that
+    layout, extraction per RC variant, every row on both views; a pass that stays in build/switch-gds."""
+    proc, build, gds, _ = runs[("switch", "good_signoff")]
+    report = report_of(build, "switch", "signoff")
+    assert report["pass"] and report["layout_given"] == {"gds": str(gds), "cdl": "the cell's own"}
+    assert {r["view"] for r in report["rows"]} == {"schematic", "extracted"} and all(r["pass"] for r in report["rows"])
+    assert set(report["extracted"]) == set(report["rc_pairing"].values()) and report["params_given"] is True
+    assert "published:" not in proc.stdout and "signoff PASS" in proc.stdout
 
 
 def test_the_guard_ring_gap_is_seen_by_the_layout_check_alone(runs):

@@ -203,7 +203,7 @@ def test_committed_datasheet_plot_and_views_are_current(run):
 
 def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
     report, folder = run
-    assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"] == {"match": True, "reasons": []}
+    assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"]["match"] is True and report["lvs"]["reasons"] == []
     assert set(report) >= {"top", "cdl", "spice", "pins", "bias", "rows", "extracted", "layout_check", "mc", "files"}
     assert report["files"]["gds"] == "odemux_ota.gds" and (folder / report["files"]["lef"]).is_file()
     lef_size = magic.parse_lef((folder / report["files"]["lef"]).read_text())[0].size  # Magic's reading of the boundary

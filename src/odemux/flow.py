@@ -181,7 +181,7 @@ def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit:
 
 PORT_ORDER_NOTE = ("compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, "
                    "one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped "
-                   ".SUBCKT header then joins the wrong nets); in both, every paired top-level net must carry the same name")
+                   ".SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name")
 
 
 def given_layout(flow: CellFlow, gds: Path, cdl: Path | None, top: str) -> tuple[Path, Path | None]:

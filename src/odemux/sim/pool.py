@@ -19,7 +19,8 @@ R = TypeVar("R")
 
 
 def default_workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    """The cores this process may run on (its affinity: `taskset` or a container limits it), not the machine's."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _stop_on_sigterm() -> None:

@@ -1,6 +1,9 @@
 * Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
-* at which out crosses vref (found in two passes, as there), sign turned to match the follower's error. Same runs and seeds as
-* mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw.
+* at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
+* mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw. The crossing
+* is found by halving the input range {{bisections}} times, one operating point per halving (a DC
+* sweep starts with a direct Newton iteration, which can settle on the rppd's pinched-off point:
+* see the set-up's noopiter).
 {{setup}}
 Vinn inn 0 DC {{vcm}}
 Vin inp 0 DC {{vcm}}
@@ -13,13 +16,22 @@ while run < {{runs}}
   let seed = {{seed}} + {{first}} + run
   setseed $&seed
   reset
-  dc Vin {{sweep_start}} {{sweep_stop}} {{coarse_step}}
-  meas dc coarse when v(out)={{vref}}
-  let lo = coarse - {{coarse_step}}
-  let hi = coarse + {{coarse_step}}
-  dc Vin $&lo $&hi {{sweep_step}}
-  meas dc crossing when v(out)={{vref}}
-  let offset[run] = {{vcm}} - crossing
+  let lo = {{sweep_start}}
+  let hi = {{sweep_stop}}
+  let halving = 0
+  while halving < {{bisections}}
+    let mid = (lo + hi) / 2
+    alter Vin dc = $&mid
+    op
+    if v(out) < {{vref}}
+      let lo = mid
+    else
+      let hi = mid
+    end
+    destroy
+    let halving = halving + 1
+  end
+  let offset[run] = {{vcm}} - (lo + hi) / 2
   let run = run + 1
 end
 let k = 0

@@ -28,6 +28,7 @@ STEP = 0.01  # V: small enough to stay linear (slew-free) at every corner
 THD_FREQ, THD_OUT_AMP, THD_HARMONICS = 1e3, 1.0, 5
 THD_LIMIT_DBC = -40.0
 MC_SWEEP_HALF = 0.03  # V either side of the common mode: wider than any offset of the Monte Carlo
+MC_BISECTIONS = 17  # halvings of the Monte Carlo's open-loop search: 2 x 30 mV / 2^17 = 0.46 uV, far inside its 0.02 mV agreement
 DC_STEP = 10e-6  # V per point of the open-loop transfer, within one coarse step of its crossing
 DC_COARSE_STEP = 1e-3  # V per point of the first, coarse pass that finds the crossing
 
@@ -62,8 +63,20 @@ def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
 
 
 def setup(corner: Corner, kit: Kit, cell: str, conditions: dict[str, float], op: dict[str, float], mismatch: bool = False) -> str:
+    """Every OTA bench's first lines: the corner, the operating point found by gmin stepping from
+    the start (noopiter), the bias, the load and the DUT.
+
+    Why noopiter: the rppd model (r3_cmc) pinches off when its ends sit far from its body, so Rz
+    with an end thousands of volts away carries no current, and that point solves the circuit too
+    (the Miller node has no other DC path). ngspice's first, direct Newton iteration from all nodes
+    at 0 V found it on the OTA's extracted view (ff_bcs, -40 C, low RC: the Miller node at
+    -8e15 V, 2 A from vdd) and took it as converged; gmin stepping starts from a well-conditioned
+    circuit and finds the real operating point, the same one wherever the direct iteration
+    converges. A DC sweep starts each point with a direct iteration whatever the option, so the
+    Monte Carlo's open-loop way finds its crossing by operating points (mc_open_loop.cir)."""
     return "\n".join([
         *bench_header(corner, kit, DUT_FILE, mismatch),
+        ".option noopiter",
         f"Ibias ibias 0 DC {conditions['ibias']:.6g}",
         f"Vref ref 0 DC {op['vref']:g}",
         f"RL out ref {op['load_res']:g}",
@@ -242,7 +255,7 @@ def mc_deck(way: str, cell: str, conditions: dict[str, float], corner: Corner, k
     """The Monte Carlo deck of `way` for runs first .. first+runs-1; run i draws with seed + i."""
     vcm = operating()["vcm"]
     return deck(MC_WAYS[way], cell, conditions, corner, kit, mismatch=True, first=first, runs=runs, seed=seed,
-                sweep_start=vcm - MC_SWEEP_HALF, sweep_stop=vcm + MC_SWEEP_HALF, sweep_step=DC_STEP, coarse_step=DC_COARSE_STEP)
+                sweep_start=vcm - MC_SWEEP_HALF, sweep_stop=vcm + MC_SWEEP_HALF, bisections=MC_BISECTIONS)
 
 
 def monte_carlo_offsets(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, way: str, first: int, runs: int, seed: int) -> np.ndarray:

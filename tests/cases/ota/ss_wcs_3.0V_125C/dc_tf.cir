@@ -10,6 +10,7 @@
 .include dut.spice
 Vdd vdd 0 DC 3 AC 0
 Vss vss 0 DC 0 AC 0
+.option noopiter
 Ibias ibias 0 DC 2e-05
 Vref ref 0 DC 1.65
 RL out ref 10000

@@ -1,6 +1,9 @@
 * Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
-* at which out crosses vref (found in two passes, as there), sign turned to match the follower's error. Same runs and seeds as
-* mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw.
+* at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
+* mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw. The crossing
+* is found by halving the input range 17 times, one operating point per halving (a DC
+* sweep starts with a direct Newton iteration, which can settle on the rppd's pinched-off point:
+* see the set-up's noopiter).
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
@@ -9,6 +12,7 @@
 .include dut.spice
 Vdd vdd 0 DC 3.3 AC 0
 Vss vss 0 DC 0 AC 0
+.option noopiter
 Ibias ibias 0 DC 2e-05
 Vref ref 0 DC 1.65
 RL out ref 10000
@@ -25,13 +29,22 @@ while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed
   reset
-  dc Vin 1.62 1.68 0.001
-  meas dc coarse when v(out)=1.65
-  let lo = coarse - 0.001
-  let hi = coarse + 0.001
-  dc Vin $&lo $&hi 1e-05
-  meas dc crossing when v(out)=1.65
-  let offset[run] = 1.65 - crossing
+  let lo = 1.62
+  let hi = 1.68
+  let halving = 0
+  while halving < 17
+    let mid = (lo + hi) / 2
+    alter Vin dc = $&mid
+    op
+    if v(out) < 1.65
+      let lo = mid
+    else
+      let hi = mid
+    end
+    destroy
+    let halving = halving + 1
+  end
+  let offset[run] = 1.65 - (lo + hi) / 2
   let run = run + 1
 end
 let k = 0

@@ -7,6 +7,22 @@ stands beside a non-empty list.
 
 ## Unreleased
 
+- Planted faults leave the product (issue 22): `--plant-fault`, `run_cell(fault=)`, the fault
+  tables and sites of the cells, the OTA generator's fault variants, the four-slot bench's slot
+  `order=` and `measure(crosschecks=False)` are gone. A designer's own layout has a user path:
+  `odemux verify CELL --gds FILE [--cdl FILE]` (layout checks, DRC, LVS; exit 0/1/2; builds into
+  `build/<cell>-verify`, publishes nothing) and `odemux signoff CELL --gds FILE [--cdl FILE]` (the
+  whole sign-off of that layout at the published or given sizes, its layout gates first; builds into
+  `build/<cell>-gds`, never publishes). The tests damage copies (`tests/damage.py` on a GDS, text
+  edits on a CDL or a four-slot deck, patches on a scratch copy of the generator's source) and run
+  those commands. LVS now also compares each cell as its parent sees it (a wrapper cell with one
+  instance against the CDL plus one X call in the declared port order) and requires paired port
+  nets to carry the same names: two ports swapped in the `.SUBCKT` line fail (flat, they matched).
+  The kit deck's built-in relative tolerance on MOS, rppd and cmim sizes (1e-6, measured) is data
+  (`LVS_TOLERANCES`), with a case just inside and just past it. The extracted views carry no
+  `.option rshunt`: the rppd's own region, a node Magic gives no device terminal, has its
+  capacitors moved onto the resistor's ends, and a netlist with a node only capacitors touch is
+  refused.
 - OTA layout (issue 8): `MillerOta` draws its GDS with the kit's PCells: the input pair as a 2 x 2
   cross-quad with end dummies inside a closed ntap guard ring, the mirror load interdigitated A B B
   A, PMOS and NMOS bands, Rz and Cc. The pair's and the load's finger counts are now multiples of
@@ -14,7 +30,7 @@ stands beside a non-empty list.
   check (`signoff/matching.py` recognises the pair's devices from the GDS: halves, common
   centroid within 5 nm, A B / B A, end dummies, one closed ring around them; also `odemux
   check-layout ota --gds FILE`), DRC 0, LVS match, Magic RC extraction per paired variant with
-  `mm_ok=1` on every device and `.option rshunt` (the rppd body is a node only capacitors touch),
+  `mm_ok=1` on every device and (until issue 22) an ideal shunt option on every node,
   every row on the extracted view at the short set, the Monte Carlo on both views, a LEF. The
   OTA's generator draws three planted faults (`cross_quad_swap`, `side_by_side`, `ring_gap`).
   The extresist capacitances are rebuilt from the lumped extraction (on the OTA, extresist dropped

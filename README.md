@@ -66,6 +66,8 @@ the command.
 | `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make signoff CELL=ota` | `odemux signoff ota` | the OTA: as the switch, with its own layout check (the cross-quad input pair and its guard ring, read back from the GDS), every row at the 135 corners of the full set (schematic) and at the short set on both views, the 40-run Monte Carlo on both views, the extracted capacitance around the Miller cap; writes `build/ota/signoff.json` and publishes, with a Bode plot |
 | `odemux check-layout ota --gds FILE` | | the layout checks alone on any GDS (pins, prBoundary, grid and the cell's own); exit 0 clean, 1 on a miss, 2 on bad input |
+| `odemux verify switch --gds FILE [--cdl FILE]` | | the layout gates alone on a layout you drew or edited: the cell's layout checks, the kit's DRC, and LVS against the published CDL (or yours), flat and as a parent sees the cell; builds into `build/<cell>-verify`, publishes nothing; exit 0 / 1 / 2 |
+| `odemux signoff switch --gds FILE [--cdl FILE]` | | the whole sign-off of that layout instead of a drawn one, at the published sizes (or `--params`): its layout gates first, then the sizing's analysis, extraction, benches on both views, spec and LEF; builds into `build/<cell>-gds`, never publishes |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
 | `make characterise CELL=channel` | `odemux characterise channel` | one channel (the published switch and OTA with the rppd difference amplifier): every per-corner row at the 135 corners, the four-slot phase bench at the short set, the 40-run Monte Carlo with resistor mismatch; writes `build/channel/characterise.json` (with `phase` and `operating_point`) and publishes |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
@@ -80,6 +82,16 @@ writes them, and every sign-off publishes them as `views/<cell>/<top>.params.yam
     .venv/bin/odemux signoff switch --params my_switch.yaml      # or: make signoff CELL=switch PARAMS=my_switch.yaml
 
 signs off exactly those sizes: the hand analysis is run on them for the report, nothing is re-sized.
+
+A layout of your own (a hand edit of the drawn cell, say in KLayout): take the GDS a sign-off
+drew, edit it, and check it, then sign it off whole:
+
+    cp build/switch/odemux_switch.gds my_switch.gds        # edit my_switch.gds, keep the top cell's name
+    .venv/bin/odemux verify switch --gds my_switch.gds      # layout checks, DRC, LVS against views/switch/odemux_switch.cdl
+    .venv/bin/odemux signoff switch --gds my_switch.gds     # and extraction, benches on both views, spec, LEF
+
+`--cdl FILE` compares with a netlist of your own instead (its `.SUBCKT` named as the cell's top;
+the schematic view's benches still run the sizes of `--params` or the published ones).
 
 Runs never lose a result. Each run builds into a fresh folder (`build/<cell>.running-<stamp>`;
 `build/<cell>` for the cell's highest level: sign-off once it has a layout, else characterise;
@@ -105,29 +117,40 @@ whenever a recipe fails, so scripts that need 0/1/2 call `.venv/bin/odemux`):
 
 ## Gates that catch planted bugs
 
-Every gate is shown catching its fault on the path a user runs:
+Every gate is shown catching its fault on the path a user runs. A fault is damage a test does to
+a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the product:
 
-- `odemux signoff CELL --plant-fault KIND` (KIND: `short`, `open`, `spacing`, `missized` on every
-  laid-out cell) plants one fault in the drawn GDS before the layout gates. On the switch: the
-  `outp` pin bridged to `vss`, the first Via1 column under the `outp` strap removed, a Metal1 box
-  5 nm under the M1.b spacing rule, or the series devices drawn 0.1 um per finger narrower than the
-  CDL; on the OTA: `out` bridged to `vss`, the via under the `ibias` pin removed, the same spacing
-  cut, the input pair drawn narrower. The OTA's generator draws three more: `cross_quad_swap` (row
-  2's halves exchange their gate wiring: LVS and the cross-quad check fail), `side_by_side` (A A /
-  B B, wired right: LVS passes, the cross-quad check fails) and `ring_gap` (one contact pitch cut
-  out of the guard ring: DRC and LVS pass, only the ring check fails). Each ends with exit 1 and
-  names its gate (`FAIL: LVS: no match: [...]` with the broken net or device, `FAIL: DRC: 1 errors
-  {'M1.b': 1}`, `FAIL: layout: diagonal: ...`). The quarter Miller cap is a sizes file:
-  `odemux signoff ota --params` with Cc's sides halved passes its layout gates and fails the phase
-  margin on the extracted view. A faulted run builds into `build/<cell>-fault-<KIND>` and never publishes, so
-  `build/<cell>`, `views/` and the datasheet stay as they were. Any sign-off whose layout fails
-  its checks, DRC or LVS stops there with exit 1: nothing is extracted from a layout that does not
-  match its schematic.
+- `tests/test_damage.py` draws each laid-out cell from its published sizes, damages a copy and
+  runs `odemux verify CELL --gds COPY [--cdl COPY]` (or `odemux signoff CELL --gds COPY`) on it.
+  The sites are found from the GDS and the pins (`tests/damage.py`): the first output pin bridged
+  to the ground pin; one Via1 column cut under the pin with the fewest of them (the switch's vss,
+  the OTA's ibias); a Metal1 box 5 nm under the M1.b spacing rule; the first device drawn 0.1 um
+  per finger narrower than the CDL; a Metal1 sheet over the whole cell (`signoff --gds`: it stops
+  at LVS, before any extraction); on the OTA, one contact pitch cut out of the guard ring (DRC and
+  LVS pass, only the ring check fails) and two generator faults drawn by a patched scratch copy of
+  its source: row 2's halves with their gate wiring exchanged (LVS and the cross-quad check fail)
+  and the halves side by side, A A / B B, wired right (only the cross-quad check fails).
+- LVS-only damage on a copy of the CDL, the GDS untouched (DRC 0): one MOS W and one MOS L a grid
+  step (5 nm) past the drawn value, the OTA's rppd l and cmim w the same; W moved by 1.1 of the
+  deck's tolerance fails and by 0.9 of it passes (the kit's KLayout deck, the sign-off's one LVS
+  engine, compares these sizes to a relative 1e-6 of its own: `LVS_TOLERANCES`); two ports
+  swapped in the `.SUBCKT` line (the inputs, and the output with the ground). A flat top cell's
+  pins pair by name, so the swap matches flat: LVS also compares the cell as its parent sees it
+  (a wrapper cell with one instance and its pins copied up, against the CDL plus one X call in
+  the declared port order) and requires every paired port net to carry the same name on both
+  sides. Each damage ends with exit 1 and names its gate (`FAIL: LVS: no match: [...]` with the
+  broken net or device, `FAIL: DRC: 1 errors {'M1.b': 1}`, `FAIL: layout: diagonal: ...`), and
+  nothing is published.
+- The quarter Miller cap is a sizes file: `odemux signoff ota --params` with Cc's sides halved
+  passes its layout gates and fails the phase margin on the extracted view. R2 at half length is a
+  params file of the channel; the reversed slot order is an edited copy of the four-slot deck.
+- Any sign-off whose layout fails its checks, DRC or LVS stops there with exit 1: nothing is
+  extracted from a layout that does not match its schematic.
 - Each row is pinned to its bench by a test on a case whose answer is known without the bench
   (`tests/test_row_benches.py`: made-up devices of ideal elements with figures solved by hand,
   planted four-slot results, legs made unequal on purpose, the Monte Carlo seed rule against a
   deck of the test's own), and each gate has cases just past and on its limit
-  (`tests/test_gates.py`, `tests/test_signoff_faults.py`).
+  (`tests/test_gates.py`, `tests/test_damage.py`).
 - Cross-checks share no code with what they check: GBW and phase margin are found a second way
   (numpy interpolation on the other bench's data), and the sizings read their simulated figures
   from the benches, not from the chain's `measure`.

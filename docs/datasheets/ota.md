@@ -29,10 +29,10 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | ota.phase_margin | 58.85 deg | ff_bcs_3.6V_-40C | extracted | >= 55 deg | +3.85 deg | yes |
 | ota.swing_pos | 1.23 V | ss_wcs_3.0V_125C | extracted | >= 1 V | +0.23 V | yes |
 | ota.swing_neg | 1.55 V | ss_wcs_3.0V_125C | extracted | >= 1 V | +0.55 V | yes |
-| ota.off_gain | 58.97 dB | sf_typ_3.6V_125C | schematic | >= 40 dB | +18.97 dB | yes |
+| ota.off_gain | 58.98 dB | sf_typ_3.6V_125C | schematic | >= 40 dB | +18.98 dB | yes |
 | ota.psrr_pos | 109.24 dB | ss_wcs_3.0V_125C | extracted | >= 60 dB | +49.24 dB | yes |
 | ota.psrr_neg | 77.06 dB | ss_wcs_3.0V_125C | extracted | >= 60 dB | +17.06 dB | yes |
-| ota.offset_3sigma | 2.24 mV | tt_typ_3.3V_27C | extracted | <= 6 mV | +3.76 mV | yes |
+| ota.offset_3sigma | 2.31 mV | tt_typ_3.3V_27C | extracted | <= 6 mV | +3.69 mV | yes |
 
 ## Results at the 3 corners of the short set
 
@@ -47,7 +47,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | ota.phase_margin | tt_typ_3.3V_27C | nominal | 65.50 deg | 63.85 deg | >= 55 deg | yes |
 | ota.phase_margin | ss_wcs_3.0V_125C | hrhc | 68.71 deg | 67.19 deg | >= 55 deg | yes |
 | ota.phase_margin | ff_bcs_3.6V_-40C | lrlc | 60.52 deg | 58.85 deg | >= 55 deg | yes |
-| ota.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.17 mV | 2.24 mV | <= 6 mV | yes |
+| ota.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.17 mV | 2.31 mV | <= 6 mV | yes |
 | ota.swing_pos | tt_typ_3.3V_27C | nominal | 1.54 V | 1.53 V | >= 1 V | yes |
 | ota.swing_pos | ss_wcs_3.0V_125C | hrhc | 1.24 V | 1.23 V | >= 1 V | yes |
 | ota.swing_pos | ff_bcs_3.6V_-40C | lrlc | 1.80 V | 1.80 V | >= 1 V | yes |
@@ -56,7 +56,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | ota.swing_neg | ff_bcs_3.6V_-40C | lrlc | 1.58 V | 1.58 V | >= 1 V | yes |
 | ota.off_gain | tt_typ_3.3V_27C | nominal | 71.82 dB | 71.77 dB | >= 40 dB | yes |
 | ota.off_gain | ss_wcs_3.0V_125C | hrhc | 65.63 dB | 65.54 dB | >= 40 dB | yes |
-| ota.off_gain | ff_bcs_3.6V_-40C | lrlc | 73.91 dB | 73.86 dB | >= 40 dB | yes |
+| ota.off_gain | ff_bcs_3.6V_-40C | lrlc | 73.91 dB | 73.87 dB | >= 40 dB | yes |
 | ota.psrr_pos | tt_typ_3.3V_27C | nominal | 116.10 dB | 115.79 dB | >= 60 dB | yes |
 | ota.psrr_pos | ss_wcs_3.0V_125C | hrhc | 109.59 dB | 109.24 dB | >= 60 dB | yes |
 | ota.psrr_pos | ff_bcs_3.6V_-40C | lrlc | 119.86 dB | 119.59 dB | >= 60 dB | yes |
@@ -67,7 +67,7 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 ## Monte Carlo
 
 - schematic: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean +0.078 mV, sigma 0.722 mV, 3 sigma 2.166 mV.
-- extracted: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean -0.128 mV, sigma 0.747 mV, 3 sigma 2.242 mV.
+- extracted: 40 runs at tt_typ_3.3V_27C (mismatch sections of the MOS, resistor and capacitor libraries), seed 1216 (run i draws with seed + i): offset mean +0.026 mV, sigma 0.771 mV, 3 sigma 2.313 mV.
 
 ## Other figures
 
@@ -114,11 +114,11 @@ Extracted capacitance around the Miller cap (Magic, per RC variant): the cap_cmi
 
 | RC variant | card w x l (um) | drawn w x l (um) | between the plates (fF) | cz total (fF) | out total (fF) | x total (fF) |
 |---|---|---|---|---|---|---|
-| hrhc | 44.725 x 44.725 | 44.725 x 44.725 | 3.82 | 12.4 | 107.6 | 94.1 |
-| lrlc | 44.725 x 44.725 | 44.725 x 44.725 | 2.85 | 10.1 | 85.8 | 80.2 |
-| nominal | 44.725 x 44.725 | 44.725 x 44.725 | 3.33 | 11.3 | 96.7 | 87.2 |
+| hrhc | 44.725 x 44.725 | 44.725 x 44.725 | 3.83 | 12.5 | 107.6 | 94.2 |
+| lrlc | 44.725 x 44.725 | 44.725 x 44.725 | 2.86 | 10.2 | 85.8 | 80.2 |
+| nominal | 44.725 x 44.725 | 44.725 x 44.725 | 3.34 | 11.3 | 96.7 | 87.2 |
 
-Found: the card keeps the drawn size, and at most 3.82 fF sits between the plates, 0.13% of the card's 3.008 pF at tt_typ_3.3V_27C: no double count, so the extracted phase margin can be trusted as far as Cc goes.
+Found: the card keeps the drawn size, and at most 3.83 fF sits between the plates, 0.13% of the card's 3.008 pF at tt_typ_3.3V_27C: no double count, so the extracted phase margin can be trusted as far as Cc goes.
 
 ![bode](ota_bode.png)
 
@@ -166,40 +166,40 @@ At the short corners (and the Monte Carlo); 1384 of 1384 checks over every corne
 | psrr_neg | ff_bcs_3.6V_-40C | schematic | follower / open-loop gains | 82.354 | 82.353 | 1 dB | yes |
 | supply current | ff_bcs_3.6V_-40C | schematic | follower / difference amplifier at zero input | 283.439 | 283.439 | 1% | yes |
 | swing | ff_bcs_3.6V_-40C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.578 | -83.285 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope | 76.958 | 76.935 | 1 dB | yes |
+| dc_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope | 76.959 | 76.936 | 1 dB | yes |
 | gbw | tt_typ_3.3V_27C | extracted | open loop / probe, interpolated apart | 8.871 | 8.812 | 3% | yes |
-| phase_margin | tt_typ_3.3V_27C | extracted | probe / open loop, interpolated apart | 63.845 | 64.447 | 2 deg | yes |
-| phase_margin | tt_typ_3.3V_27C | extracted | probe / 10 mV step overshoot 5.21% | 63.845 | 64.350 | 8 deg | yes |
+| phase_margin | tt_typ_3.3V_27C | extracted | probe / open loop, interpolated apart | 63.846 | 64.448 | 2 deg | yes |
+| phase_margin | tt_typ_3.3V_27C | extracted | probe / 10 mV step overshoot 5.21% | 63.846 | 64.350 | 8 deg | yes |
 | offset | tt_typ_3.3V_27C | extracted | follower / open-loop crossing | 0.010 | 0.006 | 0.02 mV | yes |
-| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.768 | 71.729 | 1 dB | yes |
-| psrr_pos | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 115.786 | 115.785 | 1 dB | yes |
-| psrr_neg | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 79.867 | 79.865 | 1 dB | yes |
-| supply current | tt_typ_3.3V_27C | extracted | follower / difference amplifier at zero input | 281.099 | 281.099 | 1% | yes |
+| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.769 | 71.801 | 1 dB | yes |
+| psrr_pos | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 115.790 | 115.789 | 1 dB | yes |
+| psrr_neg | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 79.868 | 79.867 | 1 dB | yes |
+| supply current | tt_typ_3.3V_27C | extracted | follower / difference amplifier at zero input | 281.094 | 281.094 | 1% | yes |
 | swing | tt_typ_3.3V_27C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.527 | -81.336 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope | 74.871 | 74.815 | 1 dB | yes |
+| dc_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope | 74.872 | 74.817 | 1 dB | yes |
 | gbw | ss_wcs_3.0V_125C | extracted | open loop / probe, interpolated apart | 6.408 | 6.372 | 3% | yes |
 | phase_margin | ss_wcs_3.0V_125C | extracted | probe / open loop, interpolated apart | 67.194 | 67.741 | 2 deg | yes |
-| phase_margin | ss_wcs_3.0V_125C | extracted | probe / 10 mV step overshoot 2.82% | 67.194 | 67.685 | 8 deg | yes |
+| phase_margin | ss_wcs_3.0V_125C | extracted | probe / 10 mV step overshoot 2.82% | 67.194 | 67.686 | 8 deg | yes |
 | offset | ss_wcs_3.0V_125C | extracted | follower / open-loop crossing | 0.030 | 0.029 | 0.02 mV | yes |
 | off_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 65.544 | 65.521 | 1 dB | yes |
-| psrr_pos | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 109.238 | 109.237 | 1 dB | yes |
-| psrr_neg | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 77.059 | 77.058 | 1 dB | yes |
-| supply current | ss_wcs_3.0V_125C | extracted | follower / difference amplifier at zero input | 280.333 | 280.333 | 1% | yes |
-| swing | ss_wcs_3.0V_125C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.227 | -77.991 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope | 78.141 | 78.085 | 1 dB | yes |
+| psrr_pos | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 109.242 | 109.240 | 1 dB | yes |
+| psrr_neg | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 77.060 | 77.059 | 1 dB | yes |
+| supply current | ss_wcs_3.0V_125C | extracted | follower / difference amplifier at zero input | 280.329 | 280.328 | 1% | yes |
+| swing | ss_wcs_3.0V_125C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.227 | -77.992 | THD < -40 dBc where the swing rows are met | yes |
+| dc_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope | 78.141 | 78.086 | 1 dB | yes |
 | gbw | ff_bcs_3.6V_-40C | extracted | open loop / probe, interpolated apart | 11.567 | 11.472 | 3% | yes |
 | phase_margin | ff_bcs_3.6V_-40C | extracted | probe / open loop, interpolated apart | 58.846 | 59.520 | 2 deg | yes |
 | phase_margin | ff_bcs_3.6V_-40C | extracted | probe / 10 mV step overshoot 9.37% | 58.846 | 59.316 | 8 deg | yes |
 | offset | ff_bcs_3.6V_-40C | extracted | follower / open-loop crossing | -0.010 | -0.012 | 0.02 mV | yes |
-| off_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 73.865 | 73.914 | 1 dB | yes |
-| psrr_pos | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 119.588 | 119.587 | 1 dB | yes |
-| psrr_neg | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 82.245 | 82.244 | 1 dB | yes |
-| supply current | ff_bcs_3.6V_-40C | extracted | follower / difference amplifier at zero input | 282.246 | 282.246 | 1% | yes |
+| off_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 73.865 | 73.915 | 1 dB | yes |
+| psrr_pos | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 119.594 | 119.593 | 1 dB | yes |
+| psrr_neg | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 82.248 | 82.247 | 1 dB | yes |
+| supply current | ff_bcs_3.6V_-40C | extracted | follower / difference amplifier at zero input | 282.240 | 282.240 | 1% | yes |
 | swing | ff_bcs_3.6V_-40C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.578 | -83.209 | THD < -40 dBc where the swing rows are met | yes |
 | offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: follower / open-loop crossing | 0.722 | 0.722 | 2% | yes |
-| offset | tt_typ_3.3V_27C | schematic | run 25 (largest gap): follower / open-loop crossing | -1.177 | -1.178 | 0.02 mV | yes |
-| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.747 | 0.747 | 2% | yes |
-| offset | tt_typ_3.3V_27C | extracted | run 7 (largest gap): follower / open-loop crossing | -0.984 | -0.985 | 0.02 mV | yes |
+| offset | tt_typ_3.3V_27C | schematic | run 13 (largest gap): follower / open-loop crossing | -0.150 | -0.145 | 0.02 mV | yes |
+| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.771 | 0.770 | 2% | yes |
+| offset | tt_typ_3.3V_27C | extracted | run 18 (largest gap): follower / open-loop crossing | -0.820 | -0.825 | 0.02 mV | yes |
 
 ## Sizing
 
@@ -273,6 +273,6 @@ Bias: 20 uA out of pin ibias (into an external sink); input common mode 1.65 V.
 ## Sign-off
 
 - DRC (kit KLayout deck, density off for a block): 0 errors
-- LVS (kit KLayout deck against the CDL): match
+- LVS (kit KLayout deck against the CDL): match; port order compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped .SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative 1e-06 (its built-in tolerance: the deck sets none for these devices)
 - Extraction: Magic, RC variant paired per corner as in the table above
 - Views in views/ota/: odemux_ota.spice, odemux_ota.cdl, odemux_ota.lef, odemux_ota.params.yaml (GDS is a build product)

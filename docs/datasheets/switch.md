@@ -71,7 +71,7 @@ At the short corners (and the Monte Carlo); 48 of 48 checks over every corner ru
 | ron | tt_typ_3.3V_27C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 18.798 | 18.795 | 2% | yes |
 | ron | tt_typ_3.3V_27C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 19.268 | 19.260 | 2% | yes |
 | isolation | tt_typ_3.3V_27C | extracted | leg p, 10 MHz: AC / transient tone | 82.957 | 82.957 | 0.5 dB | yes |
-| isolation | tt_typ_3.3V_27C | extracted | leg n, 10 MHz: AC / transient tone | 83.361 | 83.362 | 0.5 dB | yes |
+| isolation | tt_typ_3.3V_27C | extracted | leg n, 10 MHz: AC / transient tone | 83.361 | 83.361 | 0.5 dB | yes |
 | ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.45 V: DC / AC 1 kHz | 23.019 | 23.017 | 2% | yes |
 | ron | ss_wcs_3.0V_125C | extracted | leg n, vin=1.45 V: DC / AC 1 kHz | 23.567 | 23.561 | 2% | yes |
 | ron | ss_wcs_3.0V_125C | extracted | leg p, vin=1.65 V: DC / AC 1 kHz | 35.231 | 35.223 | 2% | yes |
@@ -87,7 +87,7 @@ At the short corners (and the Monte Carlo); 48 of 48 checks over every corner ru
 | ron | ff_bcs_3.6V_-40C | extracted | leg p, vin=1.85 V: DC / AC 1 kHz | 8.709 | 8.708 | 2% | yes |
 | ron | ff_bcs_3.6V_-40C | extracted | leg n, vin=1.85 V: DC / AC 1 kHz | 9.097 | 9.094 | 2% | yes |
 | isolation | ff_bcs_3.6V_-40C | extracted | leg p, 10 MHz: AC / transient tone | 86.831 | 86.831 | 0.5 dB | yes |
-| isolation | ff_bcs_3.6V_-40C | extracted | leg n, 10 MHz: AC / transient tone | 87.300 | 87.300 | 0.5 dB | yes |
+| isolation | ff_bcs_3.6V_-40C | extracted | leg n, 10 MHz: AC / transient tone | 87.300 | 87.299 | 0.5 dB | yes |
 
 ## Sizing
 
@@ -136,6 +136,6 @@ Cell odemux_switch, 69.24 um x 12.755 um (LEF SIZE, from the prBoundary).
 ## Sign-off
 
 - DRC (kit KLayout deck, density off for a block): 0 errors
-- LVS (kit KLayout deck against the CDL): match
+- LVS (kit KLayout deck against the CDL): match; port order compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped .SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative 1e-06 (its built-in tolerance: the deck sets none for these devices)
 - Extraction: Magic, RC variant paired per corner as in the table above
 - Views in views/switch/: odemux_switch.spice, odemux_switch.cdl, odemux_switch.lef, odemux_switch.params.yaml (GDS is a build product)
