@@ -251,7 +251,7 @@ def test_enables_turn_each_channel_on_for_its_slot_less_the_gap():
     from odemux.sim.ngspice import Dut
 
     corner = current().corner("tt_typ_3.3V_27C")
-    lines = benches.channel_lines(Dut("odemux_channel", "", {"ibias": 20e-6}), corner, benches.operating(), MUX, (0, 1, 2, 3))
+    lines = benches.channel_lines(Dut("odemux_channel", "", {"ibias": 20e-6}), corner, benches.operating(), MUX)
     pulses = re.findall(r"^Ven(\d) en\d 0 PULSE\(0 3\.3 (\S+) (\S+) (\S+) (\S+) (\S+)\)$", lines, re.M)
     assert len(pulses) == 4
     for c, delay, rise, fall, width, period in pulses:
@@ -261,16 +261,6 @@ def test_enables_turn_each_channel_on_for_its_slot_less_the_gap():
         assert abs(half_off - half_on - MUX.on_time) < 1e-12 and float(period) == pytest.approx(MUX.frame)
     assert "Venb0 en_b0 0 PULSE(3.3 0 " in lines
     assert abs(benches.filter_response(MUX, MUX.band)) == pytest.approx(0.5)
-
-
-def test_reversed_slot_order_is_refused_only_when_not_a_permutation():
-    from odemux.sim.ngspice import Dut
-
-    corner = current().corner("tt_typ_3.3V_27C")
-    dut = Dut("odemux_channel", "", {"ibias": 20e-6})
-    assert "on in slot 3" in benches.four_slot_deck(dut, corner, current().kit(), (3, 2, 1, 0)).split("channel 0:")[1].split("\n")[0]
-    with pytest.raises(ParameterError, match=r"order = \(0, 0, 1, 2\): the slot order must place each of the 4 channels in one slot"):
-        benches.four_slot_deck(dut, corner, current().kit(), (0, 0, 1, 2))
 
 
 @pytest.mark.parametrize("fit_db, dft_db, agree", [

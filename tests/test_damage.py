@@ -262,7 +262,9 @@ EXPECTED = {
     "cross_quad_swap": ("FAIL: layout: diagonal: ", LVS_ONLY, "layout checks FAILED"),
     "side_by_side": ("FAIL: layout: diagonal: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
     **{name: ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed")
-       for name in ("w_grid", "l_grid", "w_past_tolerance", "rppd_l_grid", "cmim_w_grid", "swap_inputs", "swap_output_supply")},
+       for name in ("w_grid", "l_grid", "w_past_tolerance", "rppd_l_grid", "cmim_w_grid")},
+    **{name: ("FAIL: LVS: no match:", f"{LVS_ONLY} (flat: match; as its parent sees it: NO MATCH)", "layout checks passed")
+       for name in ("swap_inputs", "swap_output_supply")},
 }
 
 

@@ -303,7 +303,9 @@ def cmd_verify(args) -> int:
     checks = report["layout_check"]
     print(f"{report['top']} ({report['cell']}), verify: {gds} against {cdl}")
     print(f"  layout checks {'passed' if not report['layout']['problems'] else 'FAILED'} ({', '.join(checks)})")
-    print(f"  DRC {report['drc']['errors']} errors, LVS {'match' if report['lvs']['match'] else 'NO MATCH'} (flat and as its parent sees it)")
+    lvs = report["lvs"]
+    print(f"  DRC {report['drc']['errors']} errors, LVS {'match' if lvs['match'] else 'NO MATCH'} "
+          f"(flat: {'match' if lvs['flat'] else 'NO MATCH'}; as its parent sees it: {'match' if lvs['as_parent'] else 'NO MATCH'})")
     for problem in report["problems"]:
         print(f"FAIL: {problem}")
     print(f"verify {'PASS' if report['pass'] else 'FAIL'}: {args.cell} {gds}")

@@ -23,6 +23,7 @@ from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
+from odemux.signoff.klayout import PARENT_REASON
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
@@ -175,7 +176,8 @@ def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit:
     lvs = signoff.signoff_lvs(gds, cdl, top, flow.ports, out / "lvs", kit)
     report = {"layout": {"problems": layout_problems}, "layout_check": layout_check,
               "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
-              "lvs": {"match": lvs.match, "reasons": list(lvs.reasons), "port_order": PORT_ORDER_NOTE}}
+              "lvs": {"match": lvs.match, "flat": all(r.startswith(PARENT_REASON) for r in lvs.reasons), "as_parent": lvs.parent.match,
+                      "reasons": list(lvs.reasons), "port_order": PORT_ORDER_NOTE}}
     return report, gate_problems(layout_problems, drc, lvs)
 
 

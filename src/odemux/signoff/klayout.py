@@ -32,6 +32,7 @@ from odemux.tools import require_file, run_tool
 
 LVS_PASS = "Congratulations! Netlists match."
 PARENT_SUFFIX = "_parent"  # the wrapper cell of lvs_as_parent: <top>_parent
+PARENT_REASON = "as its parent sees it: "  # how signoff_lvs marks the parent view's reasons
 # Relative tolerance per (device model, parameter) of the kit's KLayout LVS (see the module docstring).
 LVS_TOLERANCES = {
     ("sg13_hv_nmos", "w"): 1e-6, ("sg13_hv_nmos", "l"): 1e-6,
@@ -104,6 +105,7 @@ class LvsResult:
     lvsdb: Path | None = None
     log: Path | None = None
     seconds: float = 0.0
+    parent: "LvsResult | None" = None  # signoff_lvs: the comparison as the cell's parent sees it
 
 
 def lvsdb_mismatches(lvsdb: Path, top: str | None = None) -> list[str]:
@@ -248,5 +250,5 @@ def signoff_lvs(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_dir:
     added (prefixed 'as its parent sees it:')."""
     flat = lvs(gds, cdl, top, Path(run_dir) / "flat", kit)
     parent = lvs_as_parent(gds, cdl, top, ports, Path(run_dir) / "parent", kit)
-    reasons = flat.reasons + [f"as its parent sees it: {r}" for r in parent.reasons]
-    return LvsResult(not reasons, reasons, flat.lvsdb, flat.log, flat.seconds + parent.seconds)
+    reasons = flat.reasons + [PARENT_REASON + r for r in parent.reasons]
+    return LvsResult(not reasons, reasons, flat.lvsdb, flat.log, flat.seconds + parent.seconds, parent)
