@@ -1,18 +1,16 @@
-* Open-loop DC transfer: inn held at the common mode, inp swept finely across it. The input at
-* which out crosses vref is the offset (with its sign turned: the follower's error), the slope
-* there the DC gain. Two passes: a coarse sweep finds the crossing, a fine one within a coarse
-* step either side of it gives the data. Writes out against v(inp).
+* Open-loop DC transfer around the common mode: the input at which out crosses vref (the offset)
+* and the slope there (the DC gain), by halving the input range, one operating point per halving
+* (bisection in benches.py).
 {{setup}}
 Vinn inn 0 DC {{vcm}}
-Vin inp 0 DC {{vcm}}
+Vbase base 0 DC {{vcm}}
+Vin inp base DC 0
 
 .control
-dc Vin {{sweep_start}} {{sweep_stop}} {{coarse_step}}
-meas dc coarse when v(out)={{vref}}
-let lo = coarse - {{coarse_step}}
-let hi = coarse + {{coarse_step}}
-dc Vin $&lo $&hi {{sweep_step}}
-wrdata dc_tf.dat v(out)
+{{bisection}}
+let offset = -crossing
+echo RESULT offset $&offset
+echo RESULT slope $&slope
 quit
 .endc
 .end

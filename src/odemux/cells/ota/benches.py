@@ -28,9 +28,8 @@ STEP = 0.01  # V: small enough to stay linear (slew-free) at every corner
 THD_FREQ, THD_OUT_AMP, THD_HARMONICS = 1e3, 1.0, 5
 THD_LIMIT_DBC = -40.0
 MC_SWEEP_HALF = 0.03  # V either side of the common mode: wider than any offset of the Monte Carlo
-MC_BISECTIONS = 17  # halvings of the Monte Carlo's open-loop search: 2 x 30 mV / 2^17 = 0.46 uV, far inside its 0.02 mV agreement
-DC_STEP = 10e-6  # V per point of the open-loop transfer, within one coarse step of its crossing
-DC_COARSE_STEP = 1e-3  # V per point of the first, coarse pass that finds the crossing
+BISECTIONS = 16  # halvings of an open-loop search for the crossing: 2 x 30 mV / 2^16 = 0.9 uV, far inside the 0.02 mV offset agreement
+SLOPE_HALF = 5e-6  # V either side of the crossing for the open-loop slope: out moves about 70 mV at 80 dB
 
 
 def operating() -> dict[str, float]:
@@ -42,6 +41,28 @@ def off_state_cm(op: dict[str, float]) -> float:
     return op["vref"] * op["r_in"] / (op["r_in"] + op["r_fb"])
 
 
+def bisection(level: float, slope: bool = False) -> str:
+    """Control lines that find the step `crossing` of the source Vin (in series with the deck's
+    base level, from -MC_SWEEP_HALF to +MC_SWEEP_HALF) at which v(out) crosses `level`, rising:
+    BISECTIONS halvings, one operating point each (found by gmin stepping: see setup). With
+    `slope`, also `slope`, dv(out)/dVin between operating points SLOPE_HALF either side of it.
+    Vin steps from 0 V, not from the base, because `$&` writes a value with six digits: 1.65001 V
+    would hide the microvolts. Every vector is made before the first operating point, so none
+    lives in a plot that is destroyed."""
+    lines = [f"let lo = {-MC_SWEEP_HALF:g}", f"let hi = {MC_SWEEP_HALF:g}", "let mid = 0", "let crossing = 0", "let halving = 0",
+             "let out_lo = 0", "let out_hi = 0", "let slope = 0",
+             f"while halving < {BISECTIONS}",
+             "  let mid = (lo + hi) / 2", "  alter Vin dc = $&mid", "  op",
+             f"  if v(out) < {level:.9g}", "    let lo = mid", "  else", "    let hi = mid", "  end",
+             "  destroy", "  let halving = halving + 1", "end",
+             "let crossing = (lo + hi) / 2"]
+    if slope:
+        for side, sign in (("lo", "-"), ("hi", "+")):
+            lines += [f"let mid = crossing {sign} {SLOPE_HALF:g}", "alter Vin dc = $&mid", "op", f"let out_{side} = v(out)", "destroy"]
+        lines.append(f"let slope = (out_hi - out_lo) / {2 * SLOPE_HALF:g}")
+    return "\n".join(lines)
+
+
 # What each deck runs with besides the set-up: its stimulus.
 def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
     gain = op["r_fb"] / op["r_in"]
@@ -50,13 +71,12 @@ def stimuli(op: dict[str, float]) -> dict[str, dict[str, object]]:
         "probe": dict(AC_SWEEP),
         "swing_dc": {"half_start": -0.25, "half_stop": 0.25, "half_step": 0.001},
         "off_ac": {},
-        # at the off state's nominal levels; the bench runs at the levels off_ac.cir measured
-        "off_dc": {"v_inn": off_state_cm(op), "v_inp": off_state_cm(op), "sweep_start": off_state_cm(op) - MC_SWEEP_HALF,
-                   "sweep_stop": off_state_cm(op) + MC_SWEEP_HALF, "sweep_step": DC_STEP, "coarse_step": DC_COARSE_STEP},
+        # at the off state's nominal levels (out at vref); the bench runs at the levels off_ac.cir measured
+        "off_dc": {"v_inn": off_state_cm(op), "v_inp": off_state_cm(op),
+                   "bisection": bisection(op["vref"], slope=True)},
         "psrr": {"freq": PSRR_FREQ},
         "psrr_ol": {"freq": PSRR_FREQ},
-        "dc_tf": {"sweep_start": op["vcm"] - MC_SWEEP_HALF, "sweep_stop": op["vcm"] + MC_SWEEP_HALF, "sweep_step": DC_STEP,
-                  "coarse_step": DC_COARSE_STEP},
+        "dc_tf": {"bisection": bisection(op["vref"], slope=True)},
         "step": {"step": STEP, "step_top": op["vcm"] + STEP, "tstep": "0.5n", "tstop": "1.5u"},
         "thd": {"freq": THD_FREQ, "out_amp": THD_OUT_AMP, "half_amp": THD_OUT_AMP / gain / 2, "tstep": "2u", "tstop": "4m"},
     }
@@ -72,8 +92,9 @@ def setup(corner: Corner, kit: Kit, cell: str, conditions: dict[str, float], op:
     at 0 V found it on the OTA's extracted view (ff_bcs, -40 C, low RC: the Miller node at
     -8e15 V, 2 A from vdd) and took it as converged; gmin stepping starts from a well-conditioned
     circuit and finds the real operating point, the same one wherever the direct iteration
-    converges. A DC sweep starts each point with a direct iteration whatever the option, so the
-    Monte Carlo's open-loop way finds its crossing by operating points (mc_open_loop.cir)."""
+    converges. A DC sweep starts each point with a direct iteration whatever the option (and one
+    of the extracted open-loop sweeps found the pinched point there), so the open-loop benches
+    find their crossing by operating points (bisection)."""
     return "\n".join([
         *bench_header(corner, kit, DUT_FILE, mismatch),
         ".option noopiter",
@@ -179,10 +200,11 @@ def off_gain(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, flo
 
 
 def off_gain_dc(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, off: dict[str, float]) -> float:
-    """The off-state gain (dB) from the slope of a DC transfer around the off state's operating point `off`."""
-    cols = _run("off_dc", dut, corner, kit, run_dir, v_inn=off["v_inn"], v_inp=off["v_inp"], sweep_start=off["v_inp"] - MC_SWEEP_HALF,
-                sweep_stop=off["v_inp"] + MC_SWEEP_HALF).columns("off_dc")
-    return _slope_at(cols[:, 0], cols[:, 1], off["v_out"])[1]
+    """The off-state gain (dB) from the slope of the DC transfer where out crosses its off-state
+    level, around the off state's operating point `off`."""
+    result = _run("off_dc", dut, corner, kit, run_dir, v_inn=off["v_inn"], v_inp=off["v_inp"],
+                  bisection=bisection(off["v_out"], slope=True))
+    return float(20 * np.log10(abs(result["slope"])))
 
 
 def psrr(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
@@ -198,18 +220,8 @@ def psrr_open_loop(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[st
 def dc_transfer(dut: Dut, corner: Corner, kit: Kit, run_dir: Path) -> dict[str, float]:
     """Open-loop DC transfer: the offset (follower sense: vcm minus the input where out crosses
     vref) and the slope there in dB."""
-    op = operating()
-    cols = _run("dc_tf", dut, corner, kit, run_dir).columns("dc_tf")
-    crossing, gain_db = _slope_at(cols[:, 0], cols[:, 1], op["vref"])
-    return {"offset": op["vcm"] - crossing, "gain_db": gain_db}
-
-
-def _slope_at(vin: np.ndarray, vout: np.ndarray, level: float) -> tuple[float, float]:
-    """(input where the output first crosses `level`, the transfer's slope there in dB)."""
-    k = int(np.nonzero(np.diff(np.sign(vout - level)))[0][0])
-    t = (level - vout[k]) / (vout[k + 1] - vout[k])
-    slope = (vout[k + 1] - vout[k]) / (vin[k + 1] - vin[k])
-    return float(vin[k] + t * (vin[k + 1] - vin[k])), float(20 * np.log10(abs(slope)))
+    result = _run("dc_tf", dut, corner, kit, run_dir)
+    return {"offset": result["offset"], "gain_db": float(20 * np.log10(abs(result["slope"])))}
 
 
 def phase_margin_from_overshoot(overshoot: float) -> float:
@@ -253,9 +265,8 @@ MC_WAYS = {"follower": "mc_follower", "open_loop": "mc_open_loop"}
 
 def mc_deck(way: str, cell: str, conditions: dict[str, float], corner: Corner, kit: Kit, first: int, runs: int, seed: int) -> str:
     """The Monte Carlo deck of `way` for runs first .. first+runs-1; run i draws with seed + i."""
-    vcm = operating()["vcm"]
     return deck(MC_WAYS[way], cell, conditions, corner, kit, mismatch=True, first=first, runs=runs, seed=seed,
-                sweep_start=vcm - MC_SWEEP_HALF, sweep_stop=vcm + MC_SWEEP_HALF, bisections=MC_BISECTIONS)
+                bisection=bisection(operating()["vref"]))
 
 
 def monte_carlo_offsets(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, way: str, first: int, runs: int, seed: int) -> np.ndarray:

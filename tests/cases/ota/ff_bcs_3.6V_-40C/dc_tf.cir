@@ -1,7 +1,6 @@
-* Open-loop DC transfer: inn held at the common mode, inp swept finely across it. The input at
-* which out crosses vref is the offset (with its sign turned: the follower's error), the slope
-* there the DC gain. Two passes: a coarse sweep finds the crossing, a fine one within a coarse
-* step either side of it gives the data. Writes out against v(inp).
+* Open-loop DC transfer around the common mode: the input at which out crosses vref (the offset)
+* and the slope there (the DC gain), by halving the input range, one operating point per halving
+* (bisection in benches.py).
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
@@ -17,15 +16,45 @@ RL out ref 10000
 CL out ref 1e-11
 Xdut inp inn out vdd vss ibias odemux_ota
 Vinn inn 0 DC 1.65
-Vin inp 0 DC 1.65
+Vbase base 0 DC 1.65
+Vin inp base DC 0
 
 .control
-dc Vin 1.62 1.68 0.001
-meas dc coarse when v(out)=1.65
-let lo = coarse - 0.001
-let hi = coarse + 0.001
-dc Vin $&lo $&hi 1e-05
-wrdata dc_tf.dat v(out)
+let lo = -0.03
+let hi = 0.03
+let mid = 0
+let crossing = 0
+let halving = 0
+let out_lo = 0
+let out_hi = 0
+let slope = 0
+while halving < 16
+  let mid = (lo + hi) / 2
+  alter Vin dc = $&mid
+  op
+  if v(out) < 1.65
+    let lo = mid
+  else
+    let hi = mid
+  end
+  destroy
+  let halving = halving + 1
+end
+let crossing = (lo + hi) / 2
+let mid = crossing - 5e-06
+alter Vin dc = $&mid
+op
+let out_lo = v(out)
+destroy
+let mid = crossing + 5e-06
+alter Vin dc = $&mid
+op
+let out_hi = v(out)
+destroy
+let slope = (out_hi - out_lo) / 1e-05
+let offset = -crossing
+echo RESULT offset $&offset
+echo RESULT slope $&slope
 quit
 .endc
 .end

@@ -1,9 +1,7 @@
 * Monte Carlo offset, way 2: the open-loop transfer of dc_tf.cir per run; the offset is the input
 * at which out crosses vref, sign turned to match the follower's error. Same runs and seeds as
 * mc_follower.cir, and the same draws: the DUT's devices are the only ones that draw. The crossing
-* is found by halving the input range 17 times, one operating point per halving (a DC
-* sweep starts with a direct Newton iteration, which can settle on the rppd's pinched-off point:
-* see the set-up's noopiter).
+* is found by halving the input range, one operating point per halving (bisection in benches.py).
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
@@ -19,7 +17,8 @@ RL out ref 10000
 CL out ref 1e-11
 Xdut inp inn out vdd vss ibias odemux_ota
 Vinn inn 0 DC 1.65
-Vin inp 0 DC 1.65
+Vbase base 0 DC 1.65
+Vin inp base DC 0
 
 .control
 * one element more than the runs: ngspice makes vector(1) a scalar, which cannot be indexed
@@ -29,22 +28,28 @@ while run < 40
   let seed = 1216 + 0 + run
   setseed $&seed
   reset
-  let lo = 1.62
-  let hi = 1.68
-  let halving = 0
-  while halving < 17
-    let mid = (lo + hi) / 2
-    alter Vin dc = $&mid
-    op
-    if v(out) < 1.65
-      let lo = mid
-    else
-      let hi = mid
-    end
-    destroy
-    let halving = halving + 1
+let lo = -0.03
+let hi = 0.03
+let mid = 0
+let crossing = 0
+let halving = 0
+let out_lo = 0
+let out_hi = 0
+let slope = 0
+while halving < 16
+  let mid = (lo + hi) / 2
+  alter Vin dc = $&mid
+  op
+  if v(out) < 1.65
+    let lo = mid
+  else
+    let hi = mid
   end
-  let offset[run] = 1.65 - (lo + hi) / 2
+  destroy
+  let halving = halving + 1
+end
+let crossing = (lo + hi) / 2
+  let offset[run] = -crossing
   let run = run + 1
 end
 let k = 0

@@ -136,70 +136,70 @@ At the short corners (and the Monte Carlo); 1384 of 1384 checks over every corne
 
 | quantity | corner | view | at | bench | independent | tolerance | agree |
 |---|---|---|---|---|---|---|---|
-| dc_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope | 77.007 | 77.073 | 1 dB | yes |
+| dc_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope | 77.007 | 77.005 | 1 dB | yes |
 | gbw | tt_typ_3.3V_27C | schematic | open loop / probe, interpolated apart | 9.107 | 9.062 | 3% | yes |
 | phase_margin | tt_typ_3.3V_27C | schematic | probe / open loop, interpolated apart | 65.505 | 65.998 | 2 deg | yes |
 | phase_margin | tt_typ_3.3V_27C | schematic | probe / 10 mV step overshoot 3.94% | 65.505 | 66.053 | 8 deg | yes |
 | offset | tt_typ_3.3V_27C | schematic | follower / open-loop crossing | 0.010 | 0.011 | 0.02 mV | yes |
-| off_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 71.821 | 71.782 | 1 dB | yes |
+| off_gain | tt_typ_3.3V_27C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 71.821 | 71.818 | 1 dB | yes |
 | psrr_pos | tt_typ_3.3V_27C | schematic | follower / open-loop gains | 116.100 | 116.099 | 1 dB | yes |
 | psrr_neg | tt_typ_3.3V_27C | schematic | follower / open-loop gains | 79.973 | 79.972 | 1 dB | yes |
 | supply current | tt_typ_3.3V_27C | schematic | follower / difference amplifier at zero input | 282.339 | 282.339 | 1% | yes |
 | swing | tt_typ_3.3V_27C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.537 | -81.421 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope | 74.931 | 74.907 | 1 dB | yes |
+| dc_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope | 74.931 | 74.935 | 1 dB | yes |
 | gbw | ss_wcs_3.0V_125C | schematic | open loop / probe, interpolated apart | 6.574 | 6.548 | 3% | yes |
 | phase_margin | ss_wcs_3.0V_125C | schematic | probe / open loop, interpolated apart | 68.711 | 69.143 | 2 deg | yes |
 | phase_margin | ss_wcs_3.0V_125C | schematic | probe / 10 mV step overshoot 1.85% | 68.711 | 69.254 | 8 deg | yes |
 | offset | ss_wcs_3.0V_125C | schematic | follower / open-loop crossing | 0.040 | 0.037 | 0.02 mV | yes |
-| off_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 65.630 | 65.607 | 1 dB | yes |
+| off_gain | ss_wcs_3.0V_125C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 65.630 | 65.630 | 1 dB | yes |
 | psrr_pos | ss_wcs_3.0V_125C | schematic | follower / open-loop gains | 109.586 | 109.584 | 1 dB | yes |
 | psrr_neg | ss_wcs_3.0V_125C | schematic | follower / open-loop gains | 77.163 | 77.162 | 1 dB | yes |
 | supply current | ss_wcs_3.0V_125C | schematic | follower / difference amplifier at zero input | 281.544 | 281.544 | 1% | yes |
 | swing | ss_wcs_3.0V_125C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.237 | -78.095 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope | 78.182 | 78.248 | 1 dB | yes |
+| dc_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope | 78.182 | 78.188 | 1 dB | yes |
 | gbw | ff_bcs_3.6V_-40C | schematic | open loop / probe, interpolated apart | 11.897 | 11.821 | 3% | yes |
 | phase_margin | ff_bcs_3.6V_-40C | schematic | probe / open loop, interpolated apart | 60.521 | 61.095 | 2 deg | yes |
 | phase_margin | ff_bcs_3.6V_-40C | schematic | probe / 10 mV step overshoot 7.87% | 60.521 | 61.065 | 8 deg | yes |
 | offset | ff_bcs_3.6V_-40C | schematic | follower / open-loop crossing | -0.010 | -0.009 | 0.02 mV | yes |
-| off_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 73.909 | 73.958 | 1 dB | yes |
+| off_gain | ff_bcs_3.6V_-40C | schematic | AC 1 Hz / DC slope, both with R2 loading out | 73.909 | 73.906 | 1 dB | yes |
 | psrr_pos | ff_bcs_3.6V_-40C | schematic | follower / open-loop gains | 119.862 | 119.861 | 1 dB | yes |
 | psrr_neg | ff_bcs_3.6V_-40C | schematic | follower / open-loop gains | 82.354 | 82.353 | 1 dB | yes |
 | supply current | ff_bcs_3.6V_-40C | schematic | follower / difference amplifier at zero input | 283.439 | 283.439 | 1% | yes |
 | swing | ff_bcs_3.6V_-40C | schematic | worse swing / THD of a 1 V sine at 1 kHz | 1.578 | -83.285 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope | 76.959 | 76.936 | 1 dB | yes |
+| dc_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope | 76.959 | 76.965 | 1 dB | yes |
 | gbw | tt_typ_3.3V_27C | extracted | open loop / probe, interpolated apart | 8.871 | 8.812 | 3% | yes |
 | phase_margin | tt_typ_3.3V_27C | extracted | probe / open loop, interpolated apart | 63.846 | 64.448 | 2 deg | yes |
 | phase_margin | tt_typ_3.3V_27C | extracted | probe / 10 mV step overshoot 5.21% | 63.846 | 64.350 | 8 deg | yes |
-| offset | tt_typ_3.3V_27C | extracted | follower / open-loop crossing | 0.010 | 0.006 | 0.02 mV | yes |
-| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.769 | 71.801 | 1 dB | yes |
+| offset | tt_typ_3.3V_27C | extracted | follower / open-loop crossing | 0.010 | 0.007 | 0.02 mV | yes |
+| off_gain | tt_typ_3.3V_27C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 71.769 | 71.766 | 1 dB | yes |
 | psrr_pos | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 115.790 | 115.789 | 1 dB | yes |
 | psrr_neg | tt_typ_3.3V_27C | extracted | follower / open-loop gains | 79.868 | 79.867 | 1 dB | yes |
 | supply current | tt_typ_3.3V_27C | extracted | follower / difference amplifier at zero input | 281.094 | 281.094 | 1% | yes |
 | swing | tt_typ_3.3V_27C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.527 | -81.336 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope | 74.872 | 74.817 | 1 dB | yes |
+| dc_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope | 74.872 | 74.869 | 1 dB | yes |
 | gbw | ss_wcs_3.0V_125C | extracted | open loop / probe, interpolated apart | 6.408 | 6.372 | 3% | yes |
 | phase_margin | ss_wcs_3.0V_125C | extracted | probe / open loop, interpolated apart | 67.194 | 67.741 | 2 deg | yes |
 | phase_margin | ss_wcs_3.0V_125C | extracted | probe / 10 mV step overshoot 2.82% | 67.194 | 67.686 | 8 deg | yes |
 | offset | ss_wcs_3.0V_125C | extracted | follower / open-loop crossing | 0.030 | 0.029 | 0.02 mV | yes |
-| off_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 65.544 | 65.521 | 1 dB | yes |
+| off_gain | ss_wcs_3.0V_125C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 65.544 | 65.544 | 1 dB | yes |
 | psrr_pos | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 109.242 | 109.240 | 1 dB | yes |
 | psrr_neg | ss_wcs_3.0V_125C | extracted | follower / open-loop gains | 77.060 | 77.059 | 1 dB | yes |
 | supply current | ss_wcs_3.0V_125C | extracted | follower / difference amplifier at zero input | 280.329 | 280.328 | 1% | yes |
 | swing | ss_wcs_3.0V_125C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.227 | -77.992 | THD < -40 dBc where the swing rows are met | yes |
-| dc_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope | 78.141 | 78.086 | 1 dB | yes |
+| dc_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope | 78.141 | 78.144 | 1 dB | yes |
 | gbw | ff_bcs_3.6V_-40C | extracted | open loop / probe, interpolated apart | 11.567 | 11.472 | 3% | yes |
 | phase_margin | ff_bcs_3.6V_-40C | extracted | probe / open loop, interpolated apart | 58.846 | 59.520 | 2 deg | yes |
 | phase_margin | ff_bcs_3.6V_-40C | extracted | probe / 10 mV step overshoot 9.37% | 58.846 | 59.316 | 8 deg | yes |
-| offset | ff_bcs_3.6V_-40C | extracted | follower / open-loop crossing | -0.010 | -0.012 | 0.02 mV | yes |
-| off_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 73.865 | 73.915 | 1 dB | yes |
+| offset | ff_bcs_3.6V_-40C | extracted | follower / open-loop crossing | -0.010 | -0.011 | 0.02 mV | yes |
+| off_gain | ff_bcs_3.6V_-40C | extracted | AC 1 Hz / DC slope, both with R2 loading out | 73.865 | 73.862 | 1 dB | yes |
 | psrr_pos | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 119.594 | 119.593 | 1 dB | yes |
 | psrr_neg | ff_bcs_3.6V_-40C | extracted | follower / open-loop gains | 82.248 | 82.247 | 1 dB | yes |
 | supply current | ff_bcs_3.6V_-40C | extracted | follower / difference amplifier at zero input | 282.240 | 282.240 | 1% | yes |
 | swing | ff_bcs_3.6V_-40C | extracted | worse swing / THD of a 1 V sine at 1 kHz | 1.578 | -83.209 | THD < -40 dBc where the swing rows are met | yes |
 | offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: follower / open-loop crossing | 0.722 | 0.722 | 2% | yes |
-| offset | tt_typ_3.3V_27C | schematic | run 13 (largest gap): follower / open-loop crossing | -0.150 | -0.145 | 0.02 mV | yes |
-| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.771 | 0.770 | 2% | yes |
-| offset | tt_typ_3.3V_27C | extracted | run 18 (largest gap): follower / open-loop crossing | -0.820 | -0.825 | 0.02 mV | yes |
+| offset | tt_typ_3.3V_27C | schematic | run 22 (largest gap): follower / open-loop crossing | 0.960 | 0.961 | 0.02 mV | yes |
+| offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: follower / open-loop crossing | 0.771 | 0.771 | 2% | yes |
+| offset | tt_typ_3.3V_27C | extracted | run 30 (largest gap): follower / open-loop crossing | 1.023 | 1.024 | 0.02 mV | yes |
 
 ## Sizing
 
