@@ -27,8 +27,9 @@ stands beside a non-empty list.
   extracted view: the OTA's benches now find operating points by gmin stepping from the start
   (`noopiter`), and its open-loop benches (DC transfer, off-state DC slope, the Monte Carlo's
   open-loop way) find their crossing by halving the input step, one operating point each, in
-  place of DC sweeps. The OTA's extracted Monte Carlo 3 sigma moved from 2.24 to 2.31 mV; the DC
-  slopes now agree with the AC gains to 0.01 dB.
+  place of DC sweeps. The OTA's extracted Monte Carlo 3 sigma moved from 2.24 to 2.31 mV (the tied netlist's
+  canonical order puts 42 of its 166 device calls elsewhere, and each run draws per device in
+  netlist order: another sample of 40); the DC slopes now agree with the AC gains to 0.01 dB.
 - OTA layout (issue 8): `MillerOta` draws its GDS with the kit's PCells: the input pair as a 2 x 2
   cross-quad with end dummies inside a closed ntap guard ring, the mirror load interdigitated A B B
   A, PMOS and NMOS bands, Rz and Cc. The pair's and the load's finger counts are now multiples of
