@@ -35,8 +35,8 @@ ROOT = current().root
 LAID_OUT = [name for name in sorted(CELL_FLOWS) if cell_flow(name).has_layout]
 GRID_UM = 0.005  # one step of the layout grid
 MISSIZE_PER_FINGER_UM = 0.1  # a mis-sized copy draws its first device this much narrower per finger
-# Runs at once: each runs one tool at a time; the suite's other files share the cores.
-PARALLEL_RUNS = max(1, len(os.sched_getaffinity(0)) // 2)
+# Runs at once: each runs one tool at a time, and this file's runs outlast the suite's others.
+PARALLEL_RUNS = max(1, len(os.sched_getaffinity(0)))
 # Patches to a scratch copy of the generator's source: the faults only a generator draws.
 # (file under src/odemux, text that must occur exactly once, its replacement)
 OTA_GENERATOR = "cells/ota/layout_klayout.py"
@@ -148,7 +148,7 @@ def cases_of(cell: str) -> list[Case]:
     return [Case(cell, n, passes=n in passing) for n in names] + given
 
 
-CASES = [c for cell in LAID_OUT for c in cases_of(cell)]
+CASES = sorted((c for cell in LAID_OUT for c in cases_of(cell)), key=lambda c: c.command != "signoff")  # the longest first
 
 
 def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]:

@@ -47,9 +47,17 @@ def snapshot(root: Path) -> dict[str, str]:
         "build/switch/signoff.json": (root / "build" / "switch" / "signoff.json").read_text()}
 
 
+def _interrupts_as_a_terminal_sends_them() -> None:
+    """In the child: SIGINT acted on, as in a shell's foreground job. A background job of a
+    non-interactive shell (a CI script started with &) starts with SIGINT ignored, and Python then
+    keeps ignoring it: the signal these tests send would be lost."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def odemux(args: list[str], cwd: Path, **popen) -> subprocess.Popen:
     return subprocess.Popen([sys.executable, "-m", "odemux", *args], cwd=cwd, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, **popen)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=_interrupts_as_a_terminal_sends_them, **popen)
 
 
 def tighten_isolation(data: dict) -> None:
