@@ -6,7 +6,7 @@
 # make mc CELL=ota RUNS=200     the cell's Monte Carlo alone (RUNS default: the spec's 40; same seed rule)
 # make size CELL=switch         the sizing report; PARAMS_OUT=file also writes the sized params
 # make cases CELL=switch        regenerate the committed stimuli in tests/cases/
-# make unmet                    the one list: figures not yet met, entries of the brief not yet built (CHECK=1: audit the ledger)
+# make unmet                    the one list: figures not yet met, deliverables of the specification not yet built (CHECK=1: audit the ledger)
 # make test                     the test suite
 # make mutations                plant each bug of tests/mutations.yaml in a scratch copy, one at a time, and print caught or
 #                               survived per bug (outside CI; ONLY="id ..." picks bugs, MUTATION_JOBS=N runs N at once)

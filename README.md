@@ -24,18 +24,18 @@ KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Pyt
 CI (`.ci/run`) runs the same set-up, prints the one list with its ledger check (`odemux unmet
 --check`, see below) and runs `make test`.
 
-## How far the product is from the brief: the ledger
+## How far the product is from its specification: the ledger
 
-`spec/brief.yaml` is the brief as data: one entry for each row, cell, view, bench and fault the
-brief asks for, in groups (the brief's table of figures, release 1, release 2, release 3, planted
+`spec/brief.yaml` is the ledger: one entry for each row, cell, view, bench and fault the
+specification asks for, in groups (the table of figures, release 1, release 2, release 3, planted
 faults, CI, options). A built entry names its evidence: the tests (pytest node ids) and committed
-files that show it; an entry without evidence is not built. A row entry holds the brief's own
-figure and the spec rows that carry it, and the spec does not load if one of them differs (a
+files that show it; an entry without evidence is not built. A row entry holds the specification's
+own figure and the spec rows that carry it, and the spec does not load if one of them differs (a
 limit never changes: 55 dB stays 55 dB, 3 % stays 3 %).
 
 `odemux unmet` (`make unmet`) prints ONE list, which CI prints too: first every figure not yet met
 (`spec/unmet.yaml`, with its corner and reason; a row shown out of reach by three recorded
-attempts and an analysis is printed with its best figure), then every entry of the brief not yet
+attempts and an analysis is printed with its best figure), then every entry of the ledger not yet
 built, by group, with how many of the group are built. Its last line counts the list
 (`N entries on the list`); it reads `0 entries on the list` only when every entry is built and
 every row met. `odemux unmet --check` (CI runs it) also checks that the ledger is honest: each
@@ -46,7 +46,7 @@ exits 1 on a miss.
 ## Releases
 
 None yet. A release is a version section in `CHANGELOG.md` plus a git tag, cut only when the list
-is empty (save rows shown out of reach). 0.1.0 was cut while most of the brief was not built and
+is empty (save rows shown out of reach). 0.1.0 was cut while most of the specification was not built and
 is withdrawn. What milestone 1 holds (`CHANGELOG.md`, `docs/milestone-1.md`): one channel at
 schematic level with its benches over the corners and the Monte Carlo, the OTA at schematic level,
 and the input switch signed off with its layout and extraction. A binding miss that is not on the
@@ -175,7 +175,7 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
 | `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
 | `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), the demultiplexer's operating point (`multiplex`), each cell's bench conditions (`operating`) and the rows; validated on load |
 | `spec/unmet.yaml` | the figures not yet met, the only place a miss may stand |
-| `spec/brief.yaml`, `src/odemux/ledger.py` | the brief as data and the one list `odemux unmet` prints (with the unmet figures); its checks |
+| `spec/brief.yaml`, `src/odemux/ledger.py` | the ledger of the specification's deliverables and the one list `odemux unmet` prints (with the unmet figures); its checks |
 | `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 
