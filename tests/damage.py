@@ -26,6 +26,7 @@ import klayout.db as db
 
 from odemux.errors import ParameterError
 from odemux.kit import tech
+from odemux.signoff import layout_checks
 from odemux.tools import require_file
 
 BRIDGE_W_NM = 300
@@ -69,19 +70,11 @@ def _layer(layout: db.Layout, name: str) -> int:
 
 
 def pin_box(layout: db.Layout, cell: db.Cell, label: str) -> tuple[str, db.Box]:
-    """(metal, box of the .pin shape under the label `label`)."""
-    for metal, number in tech.PIN_METALS.items():
-        texts = layout.find_layer(number, tech.LABEL_DATATYPE)
-        pins = layout.find_layer(number, tech.PIN_DATATYPE)
-        if texts is None or pins is None:
-            continue
-        for shape in cell.shapes(texts).each():
-            if shape.is_text() and shape.text.string == label:
-                p = db.Point(shape.text.x, shape.text.y)
-                for pshape in cell.shapes(pins).each():
-                    if pshape.bbox().contains(p):
-                        return metal, pshape.bbox()
-    raise ParameterError(f"net label {label!r}: no pin label over a .pin shape in {cell.name}")
+    """(metal, box of the .pin shape under the label `label`), the product's own lookup."""
+    found = layout_checks.pin_box(layout, cell, label)
+    if found is None:
+        raise ParameterError(f"net label {label!r}: no pin label over a .pin shape in {cell.name}")
+    return found
 
 
 def short_nets(gds: Path, out: Path, net_a_label: str, net_b_label: str, top: str | None = None) -> Path:

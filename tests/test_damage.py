@@ -22,12 +22,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-import yaml
 
 import damage
 import odemux
-from odemux.cells.common import Mos, from_params
+from odemux.cells.common import Mos
 from odemux.cells.registry import CELL_FLOWS, cell_flow
+from odemux.cli import load_params
+from odemux.flow import top_of
 from odemux.signoff.klayout import LVS_TOLERANCES
 from odemux.spec import current
 
@@ -51,13 +52,15 @@ SOURCE_PATCHES = {
 
 
 def _top(cell: str) -> str:
-    return cell_flow(cell).cell_type.__dataclass_fields__["name"].default
+    return top_of(cell_flow(cell))
+
+
+def published_params(cell: str) -> Path:
+    return ROOT / "views" / cell / f"{_top(cell)}.params.yaml"
 
 
 def published_cell(cell: str):
-    flow = cell_flow(cell)
-    path = ROOT / "views" / cell / f"{_top(cell)}.params.yaml"
-    return from_params(flow.cell_type, yaml.safe_load(path.read_text()), str(path))
+    return load_params(cell_flow(cell), published_params(cell))
 
 
 def pins_of_kind(cell: str, direction: str, use: str | None = None) -> list[str]:
@@ -95,10 +98,8 @@ def draw_with_patched_source(cell: str, kind: str, folder: Path) -> Path:
     """The published cell drawn by a scratch copy of the generator with the patches of `kind`."""
     src = scratch_source(folder / "src", SOURCE_PATCHES[kind])
     out = folder / f"{_top(cell)}.gds"
-    script = ("import sys, yaml\nfrom pathlib import Path\nfrom odemux.cells.common import from_params\n"
-              f"from odemux.cells.registry import cell_flow\nflow = cell_flow({cell!r})\n"
-              f"p = Path({str(ROOT / 'views' / cell / (_top(cell) + '.params.yaml'))!r})\n"
-              f"from_params(flow.cell_type, yaml.safe_load(p.read_text()), str(p)).write_gds(Path({str(out)!r}))\n")
+    script = ("from pathlib import Path\nfrom odemux.cli import load_params\nfrom odemux.cells.registry import cell_flow\n"
+              f"load_params(cell_flow({cell!r}), Path({str(published_params(cell))!r})).write_gds(Path({str(out)!r}))\n")
     env = dict(os.environ, PYTHONPATH=str(src))
     proc = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert proc.returncode == 0 and out.is_file(), proc.stderr
@@ -229,8 +230,13 @@ def runs(drawn, tmp_path_factory) -> dict[tuple[str, str], tuple[subprocess.Comp
     return done
 
 
+def target_of(cell: str, command: str) -> str:
+    """The build folder a run lands in: build/<cell>-verify, or build/<cell>-gds for signoff --gds."""
+    return f"{cell}-{'verify' if command == 'verify' else 'gds'}"
+
+
 def report_of(build: Path, cell: str, command: str) -> dict:
-    target = f"{cell}-{'verify' if command == 'verify' else 'gds'}"
+    target = target_of(cell, command)
     (folder,) = [p for p in build.iterdir() if p.name == target or p.name.startswith(f"{target}.failed-")]
     return json.loads((folder / ("verify.json" if command == "verify" else "signoff.json")).read_text())
 
@@ -246,7 +252,7 @@ def test_exit_code_and_where_the_run_lands(runs, case):
     change inside the LVS tolerance) passes with exit 0 and lands in build/<cell>-verify."""
     proc, build, _, _ = runs[(case.cell, case.name)]
     assert proc.returncode == (0 if case.passes else 1), proc.stdout + proc.stderr
-    target = f"{case.cell}-{'verify' if case.command == 'verify' else 'gds'}"
+    target = target_of(case.cell, case.command)
     landed = [p.name for p in build.iterdir() if not p.name.startswith(".")]
     assert landed == ([target] if case.passes else [n for n in landed if n.startswith(f"{target}.failed-")]) and len(landed) == 1, landed
 

@@ -131,8 +131,8 @@ def build_parser() -> argparse.ArgumentParser:
     p = command("cases", cmd_cases, "write the generated stimuli: every bench deck at the short corners")
     p.add_argument("--folder", type=Path, default=Path("tests/cases"), metavar="DIR", help="where (default tests/cases); decks go to DIR/<cell>/")
     command("spec", cmd_spec, "print the spec table", cell=False)
-    p = command("unmet", cmd_unmet, "print the one list: every figure not yet met (spec/unmet.yaml) and every entry of the "
-                "brief not yet built (spec/brief.yaml); its last line counts them", cell=False)
+    p = command("unmet", cmd_unmet, "print the one list: every figure not yet met (spec/unmet.yaml) and every deliverable of the "
+                "specification not yet built (the ledger, spec/brief.yaml); its last line counts them", cell=False)
     p.add_argument("--check", action="store_true",
                    help="also check the ledger is honest: every evidence test is collected by pytest, every evidence file is "
                         "tracked, no row changed since first committed, no release while the list holds an entry (exit 1 on a miss)")
@@ -248,7 +248,7 @@ def _print_summary(report: dict) -> None:
 def cmd_run(args) -> int:
     from odemux.cells.registry import cell_flow
     from odemux.datasheet import publishes
-    from odemux.flow import given_layout, run_cell
+    from odemux.flow import given_layout, run_cell, top_of
 
     flow = cell_flow(args.cell)
     if args.command == "signoff" and not flow.has_layout:
@@ -263,35 +263,32 @@ def cmd_run(args) -> int:
     if gds is not None:
         if not flow.has_layout:
             raise ParameterError(f"--gds: cell {args.cell!r} has no layout yet")
-        gds, cdl = given_layout(flow, gds, cdl, _top(flow))
+        gds, cdl = given_layout(flow, gds, cdl, top_of(flow))
         args.params = args.params or _published(flow, "params.yaml", "--params")
         target, args.publish = f"{args.cell}-gds", False
     return _run_in_build(args, target, lambda flow, folder, given: run_cell(flow.name, args.command, folder, args.workers, given, gds, cdl))
 
 
-def _top(flow) -> str:
-    return flow.cell_type.__dataclass_fields__["name"].default
-
-
 def _published(flow, suffix: str, option: str) -> Path:
     """views/<cell>/<top>.<suffix> of the checkout: what the last sign-off published."""
+    from odemux.flow import top_of
     from odemux.spec import current
 
     root = current().root
-    path = (root / "views" / flow.name / f"{_top(flow)}.{suffix}") if root else None
+    path = (root / "views" / flow.name / f"{top_of(flow)}.{suffix}") if root else None
     if path is None or not path.is_file():
-        raise ParameterError(f"{option}: cell {flow.name!r} has no published {_top(flow)}.{suffix} in views/{flow.name}/; give {option} FILE")
+        raise ParameterError(f"{option}: cell {flow.name!r} has no published {top_of(flow)}.{suffix} in views/{flow.name}/; give {option} FILE")
     return path
 
 
 def cmd_verify(args) -> int:
     from odemux.cells.registry import cell_flow
-    from odemux.flow import given_layout, verify_layout
+    from odemux.flow import given_layout, top_of, verify_layout
 
     flow = cell_flow(args.cell)
     if not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: nothing to verify a GDS against")
-    gds, cdl = given_layout(flow, args.gds, args.cdl or _published(flow, "cdl", "--cdl"), _top(flow))
+    gds, cdl = given_layout(flow, args.gds, args.cdl or _published(flow, "cdl", "--cdl"), top_of(flow))
     reports = {}
 
     def work(flow, folder, given):
@@ -314,14 +311,14 @@ def cmd_verify(args) -> int:
 
 def cmd_check_layout(args) -> int:
     from odemux.cells.registry import cell_flow
-    from odemux.flow import layout_checks
+    from odemux.flow import layout_checks, top_of
     from odemux.tools import require_file
 
     flow = cell_flow(args.cell)
     if not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: nothing to check a GDS against")
     gds = require_file(args.gds, "--gds")
-    top = args.top or _top(flow)
+    top = args.top or top_of(flow)
     checks = layout_checks(flow, gds, top)
     for name, result in checks.items():
         print(f"  {'pass' if result['pass'] else 'FAIL'}  {name}: {result['detail']}")

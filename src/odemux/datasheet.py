@@ -8,7 +8,7 @@ from pathlib import Path
 
 from odemux.cells.base import CellFlow
 from odemux.errors import SetupError
-from odemux.signoff.klayout import LVS_TOLERANCES
+from odemux.signoff.klayout import KLAYOUT_RELATIVE_TOLERANCE
 from odemux.signoff.magic import parse_lef
 from odemux.spec import current
 from odemux.tools import write_atomic
@@ -39,8 +39,9 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
         "",
         "## Specification",
         "",
-        "A limit never changes: the rows the brief names carry its own figures (`spec/brief.yaml`, the ledger). What the "
-        "product still lacks, a figure not yet met or an entry of the brief not yet built, is on the one list that "
+        "A limit never changes: each row carries the specification's own figure, held to it by the ledger "
+        "(`spec/brief.yaml`). What the product still lacks, a figure not yet met or a deliverable of the specification "
+        "not yet built, is on the one list that "
         "`odemux unmet` prints (CI prints it; its last line counts the entries).",
         "",
         "| row | kind | limit | conditions |",
@@ -106,7 +107,7 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
             f"- DRC (kit KLayout deck, density off for a block): {report['drc']['errors']} errors",
             f"- LVS (kit KLayout deck against the CDL): {'match' if report['lvs']['match'] else 'NO MATCH'}; port order "
             f"{report['lvs']['port_order']}. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative "
-            f"{LVS_TOLERANCES[('rppd', 'l')]:g} (its built-in tolerance: the deck sets none for these devices)",
+            f"{KLAYOUT_RELATIVE_TOLERANCE:g} (its built-in tolerance: the deck sets none for these devices)",
             "- Extraction: Magic, RC variant paired per corner as in the table above",
         ]
     else:

@@ -23,7 +23,6 @@ from odemux.cells.common import params_of, params_yaml
 from odemux.cells.registry import cell_flow
 from odemux.errors import ParameterError
 from odemux.kit import Corner, Kit
-from odemux.signoff.klayout import PARENT_REASON
 from odemux.sim.ngspice import Dut
 from odemux.sim.pool import parallel_map
 from odemux.spec import SIGNOFF_SET, Check, Spec, check, current, judge, worst_by_row
@@ -153,7 +152,7 @@ def summary(checks: list[Check], spec: Spec) -> list[dict]:
     ]
 
 
-def gate_problems(layout_problems: list[str], drc: signoff.DrcResult, lvs: signoff.LvsResult) -> list[str]:
+def gate_problems(layout_problems: list[str], drc: signoff.DrcResult, lvs: signoff.LvsResult | signoff.SignoffLvs) -> list[str]:
     """What the layout gates say: each layout-check problem, DRC's total error count with its
     rules, and LVS's reasons; empty when the layout passes all three."""
     problems = [f"layout: {p}" for p in layout_problems]
@@ -176,14 +175,19 @@ def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit:
     lvs = signoff.signoff_lvs(gds, cdl, top, flow.ports, out / "lvs", kit)
     report = {"layout": {"problems": layout_problems}, "layout_check": layout_check,
               "drc": {"errors": drc.errors, "by_rule": drc.by_rule},
-              "lvs": {"match": lvs.match, "flat": all(r.startswith(PARENT_REASON) for r in lvs.reasons), "as_parent": lvs.parent.match,
-                      "reasons": list(lvs.reasons), "port_order": PORT_ORDER_NOTE}}
+              "lvs": {"match": lvs.match, "flat": lvs.flat.match, "as_parent": lvs.parent.match, "reasons": lvs.reasons,
+                      "port_order": PORT_ORDER_NOTE}}
     return report, gate_problems(layout_problems, drc, lvs)
 
 
 PORT_ORDER_NOTE = ("compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, "
                    "one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped "
                    ".SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name")
+
+
+def top_of(flow: CellFlow) -> str:
+    """The cell's subcircuit and layout top cell: its dataclass's default name."""
+    return flow.cell_type.__dataclass_fields__["name"].default
 
 
 def given_layout(flow: CellFlow, gds: Path, cdl: Path | None, top: str) -> tuple[Path, Path | None]:
@@ -215,7 +219,7 @@ def verify_layout(cell_name: str, gds: Path, cdl: Path, out: Path) -> dict:
     the report (also out/verify.json). Nothing is published."""
     flow = cell_flow(cell_name)
     kit = current().kit()
-    top = flow.cell_type.__dataclass_fields__["name"].default
+    top = top_of(flow)
     names = ["layout checks", "DRC", "LVS", "report"]
     gates, problems = layout_gates(flow, gds, cdl, top, out, kit, lambda name: progress.step(names.index(name) + 1, len(names), name))
     progress.step(len(names), len(names), "report")

@@ -12,7 +12,7 @@
   a wrapper cell holds one instance of `top` with its pins' shapes and labels copied up, and the
   schematic is the CDL plus one X call in the declared port order: a swapped header then connects
   the wrong nets, which the deck's strict port mode and the name check both see.
-- `signoff_lvs(...)`: both comparisons; a match only when both match.
+- `signoff_lvs(...)`: both comparisons (SignoffLvs); a match only when both match.
 
 The tolerances the kit's deck applies are data (LVS_TOLERANCES): it sets none for MOS, rppd and
 cmim, so KLayout compares their W, L, w and l to its built-in relative 1e-6 (measured on the switch:
@@ -32,14 +32,11 @@ from odemux.tools import require_file, run_tool
 
 LVS_PASS = "Congratulations! Netlists match."
 PARENT_SUFFIX = "_parent"  # the wrapper cell of lvs_as_parent: <top>_parent
-PARENT_REASON = "as its parent sees it: "  # how signoff_lvs marks the parent view's reasons
+PARENT_REASON = "as its parent sees it: "  # how SignoffLvs marks the parent view's reasons
+KLAYOUT_RELATIVE_TOLERANCE = 1e-6  # the kit deck's compare of device sizes it sets no tolerance for (measured)
 # Relative tolerance per (device model, parameter) of the kit's KLayout LVS (see the module docstring).
-LVS_TOLERANCES = {
-    ("sg13_hv_nmos", "w"): 1e-6, ("sg13_hv_nmos", "l"): 1e-6,
-    ("sg13_hv_pmos", "w"): 1e-6, ("sg13_hv_pmos", "l"): 1e-6,
-    ("rppd", "w"): 1e-6, ("rppd", "l"): 1e-6,
-    ("cap_cmim", "w"): 1e-6, ("cap_cmim", "l"): 1e-6,
-}
+LVS_TOLERANCES = dict.fromkeys(
+    [(model, size) for model in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim") for size in ("w", "l")], KLAYOUT_RELATIVE_TOLERANCE)
 
 
 def _fresh_run_dir(run_dir: Path, patterns: tuple[str, ...]) -> Path:
@@ -105,7 +102,6 @@ class LvsResult:
     lvsdb: Path | None = None
     log: Path | None = None
     seconds: float = 0.0
-    parent: "LvsResult | None" = None  # signoff_lvs: the comparison as the cell's parent sees it
 
 
 def lvsdb_mismatches(lvsdb: Path, top: str | None = None) -> list[str]:
@@ -201,6 +197,7 @@ def parent_view(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], out_dir:
     import klayout.db as db
 
     from odemux.kit import tech
+    from odemux.signoff.layout_checks import pin_box
 
     gds, cdl = require_file(gds, "gds"), require_file(cdl, "cdl")
     layout = db.Layout()
@@ -213,21 +210,14 @@ def parent_view(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], out_dir:
         raise ParameterError(f"{gds.name} already holds a cell {parent_name!r}; the parent view needs that name")
     parent = layout.create_cell(parent_name)
     parent.insert(db.CellInstArray(child.cell_index(), db.Trans()))
-    for number in tech.PIN_METALS.values():
-        texts = layout.find_layer(number, tech.LABEL_DATATYPE)
-        pins = layout.find_layer(number, tech.PIN_DATATYPE)
-        if texts is None or pins is None:
+    for port in ports:  # a port without a pin stays unconnected up here: LVS then names it
+        found = pin_box(layout, child, port)
+        if found is None:
             continue
-        drawing = layout.layer(number, 0)
-        for text in child.shapes(texts).each():
-            if not (text.is_text() and text.text.string in ports):
-                continue
-            at = db.Point(text.text.x, text.text.y)
-            for pin in child.shapes(pins).each():
-                if pin.bbox().contains(at):
-                    parent.shapes(pins).insert(pin.bbox())
-                    parent.shapes(drawing).insert(pin.bbox())
-            parent.shapes(texts).insert(text.text)
+        metal, box = found
+        for datatype in (0, tech.PIN_DATATYPE):
+            parent.shapes(layout.layer(tech.PIN_METALS[metal], datatype)).insert(box)
+        parent.shapes(layout.layer(tech.PIN_METALS[metal], tech.LABEL_DATATYPE)).insert(db.Text(port, db.Trans(box.center())))
     out_dir.mkdir(parents=True, exist_ok=True)
     parent_gds = out_dir / f"{parent_name}.gds"
     layout.write(str(parent_gds))
@@ -244,11 +234,23 @@ def lvs_as_parent(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_di
     return lvs(parent_gds, parent_cdl, parent_name, run_dir, kit)
 
 
-def signoff_lvs(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_dir: Path, kit: Kit) -> LvsResult:
-    """The sign-off's LVS: the flat top cell against the CDL, and the cell as its parent sees it;
-    a match only when both match. The result is the flat one's, with the parent view's reasons
-    added (prefixed 'as its parent sees it:')."""
-    flat = lvs(gds, cdl, top, Path(run_dir) / "flat", kit)
-    parent = lvs_as_parent(gds, cdl, top, ports, Path(run_dir) / "parent", kit)
-    reasons = flat.reasons + [PARENT_REASON + r for r in parent.reasons]
-    return LvsResult(not reasons, reasons, flat.lvsdb, flat.log, flat.seconds + parent.seconds, parent)
+@dataclass
+class SignoffLvs:
+    """The sign-off's LVS: the flat comparison and the parent view's; it matches only when both do,
+    and its reasons are both's (the parent view's prefixed PARENT_REASON)."""
+
+    flat: LvsResult
+    parent: LvsResult
+
+    @property
+    def match(self) -> bool:
+        return self.flat.match and self.parent.match
+
+    @property
+    def reasons(self) -> list[str]:
+        return self.flat.reasons + [PARENT_REASON + r for r in self.parent.reasons]
+
+
+def signoff_lvs(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], run_dir: Path, kit: Kit) -> SignoffLvs:
+    """The flat top cell against the CDL, and the cell as its parent sees it."""
+    return SignoffLvs(lvs(gds, cdl, top, Path(run_dir) / "flat", kit), lvs_as_parent(gds, cdl, top, ports, Path(run_dir) / "parent", kit))

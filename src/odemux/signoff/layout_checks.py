@@ -76,6 +76,22 @@ def check_pins(layout: db.Layout, cell: db.Cell, pins: Iterable[str]) -> list[st
     return problems
 
 
+def pin_box(layout: db.Layout, cell: db.Cell, label: str) -> tuple[str, db.Box] | None:
+    """(metal, box of the .pin shape under the label `label`) in `cell` itself; None if none."""
+    for metal, number in tech.PIN_METALS.items():
+        texts = layout.find_layer(number, tech.LABEL_DATATYPE)
+        pins = layout.find_layer(number, tech.PIN_DATATYPE)
+        if texts is None or pins is None:
+            continue
+        for shape in cell.shapes(texts).each():
+            if shape.is_text() and shape.text.string == label:
+                p = db.Point(shape.text.x, shape.text.y)
+                for pshape in cell.shapes(pins).each():
+                    if pshape.bbox().contains(p):
+                        return metal, pshape.bbox()
+    return None
+
+
 def check_boundary(layout: db.Layout, cell: db.Cell) -> list[str]:
     layer, datatype = tech.LAYERS["prBoundary"]
     boundary = _region(layout, cell, layer, datatype)
