@@ -31,8 +31,11 @@ LAYERS: dict[str, tuple[int, int]] = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "PolyRes": (128, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "ThickGateOx": (44, 0),
@@ -44,7 +47,7 @@ LAYERS: dict[str, tuple[int, int]] = {
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 # Metals that may carry pins, by drawing layer number.
-PIN_METALS = {"Metal1": 8, "Metal2": 10}
+PIN_METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50}
 
 # The metal stack from Metal1 up, and the via between each metal and the one above it.
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")

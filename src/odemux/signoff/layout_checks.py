@@ -35,18 +35,10 @@ def _region(layout: db.Layout, cell: db.Cell, layer: int, datatype: int) -> db.R
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def _texts(layout: db.Layout, cell: db.Cell, layer: int, datatype: int) -> list[db.Text]:
+def _own_texts(layout: db.Layout, cell: db.Cell, layer: int, datatype: int) -> list[db.Text]:
+    """The labels of `cell` itself: a pin of a cell is labelled in it, not only in a child."""
     index = layout.find_layer(layer, datatype)
-    if index is None:
-        return []
-    out = []
-    it = cell.begin_shapes_rec(index)
-    while not it.at_end():
-        shape = it.shape()
-        if shape.is_text():
-            out.append(shape.text.transformed(it.trans()))
-        it.next()
-    return out
+    return [] if index is None else [s.text for s in cell.shapes(index).each() if s.is_text()]
 
 
 def check_pins(layout: db.Layout, cell: db.Cell, pins: Iterable[str]) -> list[str]:
@@ -55,7 +47,7 @@ def check_pins(layout: db.Layout, cell: db.Cell, pins: Iterable[str]) -> list[st
         found_label = False
         ok = False
         for metal, number in tech.PIN_METALS.items():
-            labels = [t for t in _texts(layout, cell, number, tech.LABEL_DATATYPE) if t.string == name]
+            labels = [t for t in _own_texts(layout, cell, number, tech.LABEL_DATATYPE) if t.string == name]
             if not labels:
                 continue
             found_label = True

@@ -12,6 +12,7 @@ outp and outn at vss, the OTA's inputs fall to vref R1/(R1 + R2) and the output 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from odemux.cells.common import RppdChain, bind_kit, default_kit_name
 from odemux.cells.ota.cell import PINS as OTA_PINS
@@ -97,3 +98,9 @@ class Channel:
         lines = [self.switch.cdl().rstrip(), self.ota.cdl().rstrip(), f"* {self.name} CDL for LVS",
                  f".SUBCKT {self.name} {' '.join(PINS)}", *self._body("out", "cdl_cards"), ".ENDS", ""]
         return "\n".join(lines)
+
+    def write_gds(self, out: Path) -> Path:
+        """The channel's GDS: the blocks' own layouts placed, the resistor arrays and wiring drawn."""
+        from odemux.cells.channel.layout import write_gds
+
+        return write_gds(self, out)
