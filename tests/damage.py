@@ -247,3 +247,49 @@ def open_site(gds: Path, top: str, pins: tuple[str, ...]) -> str:
     if not columns:
         raise ParameterError(f"{cell.name}: no pin of {list(pins)} sits over a Via1")
     return min(columns, key=lambda name: (columns[name], pins.index(name)))
+
+
+# ---- resistor arrays (found from the GDS: resistor_arrays.units_of names each unit's head nets) ----
+
+
+def unit_with_head(gds: Path, top: str, net: str, high: bool):
+    """The one drawn rppd unit of `top` whose high (or low) head is on net `net`."""
+    from odemux.signoff.resistor_arrays import units_of
+
+    found = [u for u in units_of(gds, top) if u.heads[1 if high else 0] == net]
+    if len(found) != 1:
+        raise ParameterError(f"{top}: {len(found)} units with a {'high' if high else 'low'} head on {net!r}; expected one")
+    return found[0]
+
+
+def bridge(gds: Path, out: Path, layer: str, box: db.Box, top: str | None = None) -> Path:
+    """One box of `layer` added to the top cell (a short where it joins two nets)."""
+    layout, cell = _load(gds, top)
+    cell.shapes(_layer(layout, layer)).insert(box)
+    return _save(layout, out)
+
+
+def cut(gds: Path, out: Path, layer: str, box: db.Box, top: str | None = None) -> Path:
+    """`box` cleared of the top cell's own `layer` shapes (an open where it crosses a wire)."""
+    layout, cell = _load(gds, top)
+    index = _layer(layout, layer)
+    kept = db.Region(cell.shapes(index)) - db.Region(box)
+    if kept.area() == db.Region(cell.shapes(index)).area():
+        raise ParameterError(f"cut: no {layer} of {cell.name} inside {box}")
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+    return _save(layout, out)
+
+
+def shorten_bodies(gds: Path, out: Path, bodies: list[tuple[int, int, int, int]], fraction: float, top: str | None = None) -> Path:
+    """Each rppd body (its PolyRes box, nm) kept at `fraction` of its length from its low end: the
+    rest of the poly under the salicide block becomes plain poly, so the resistor is that much shorter."""
+    layout, cell = _load(gds, top)
+    index = _layer(layout, "PolyRes")
+    region = db.Region(cell.shapes(index))
+    for x0, y0, x1, y1 in bodies:
+        keep = (round((y1 - y0) * fraction) // tech.GRID_NM) * tech.GRID_NM
+        region -= db.Region(db.Box(x0, y0 + keep, x1, y1))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+    return _save(layout, out)

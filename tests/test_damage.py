@@ -41,8 +41,11 @@ PARALLEL_RUNS = max(1, len(os.sched_getaffinity(0)))
 # Patches to a scratch copy of the generator's source: the faults only a generator draws.
 # (file under src/odemux, text that must occur exactly once, its replacement)
 OTA_GENERATOR = "cells/ota/layout_klayout.py"
+CHANNEL_LAYOUT = "cells/channel/layout.py"
 SWAP = '{"inn": "inp", "inp": "inn"}'
 SOURCE_PATCHES = {
+    # the channel's arrays drawn A A A A A B B B B B between their dummies, wired right
+    "no_interleave": [(CHANNEL_LAYOUT, 'return "D" + "AB" * units + "D"', 'return "D" + "A" * units + "B" * units + "D"')],
     # row 2's halves exchange their gate wiring: each input's two halves share a column
     "cross_quad_swap": [(OTA_GENERATOR, "ry = rail[net]", f"ry = rail[net if r == 0 else {SWAP}[net]]"),
                         (OTA_GENERATOR, "stubs[net].append(gx)", f"stubs[net if r == 0 else {SWAP}[net]].append(gx)")],
@@ -140,10 +143,13 @@ class Case:
 
 
 def cases_of(cell: str) -> list[Case]:
-    names = ["good", "short", "open", "spacing", "missized", "w_grid", "l_grid", "w_inside_tolerance", "w_past_tolerance",
-             "swap_inputs", "swap_output_supply"]
+    names = ["good", "spacing", "w_grid", "l_grid", "w_inside_tolerance", "w_past_tolerance", "swap_inputs", "swap_output_supply"]
+    if cell == "channel":
+        names += ["short_out_vref", "open_r1", "r2_half_length", "rppd_l_grid", "cmim_w_grid", "no_interleave"]
+    else:
+        names += ["short", "open", "missized"]
     if cell == "ota":
-        names += ["rppd_l_grid", "cmim_w_grid", "ring_gap", *SOURCE_PATCHES]
+        names += ["rppd_l_grid", "cmim_w_grid", "ring_gap", "cross_quad_swap", "side_by_side"]
     passing = {"good", "w_inside_tolerance"}
     given = [Case(cell, "metal1_sheet", "signoff")] + ([Case(cell, "good_signoff", "signoff", passes=True)] if cell == "switch" else [])
     return [Case(cell, n, passes=n in passing) for n in names] + given
@@ -183,6 +189,18 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
         damage.metal_spacing(gds, out_gds, "Metal1", (damage.SPACING_RULES_NM["Metal1"] - damage.SPACING_CUT_NM) / 1000, top=top)
     elif case.name == "missized":
         narrower(cell).write_gds(out_gds)
+    elif case.name == "short_out_vref":
+        # R2's far unit: a Metal3 bar from its out pick-up up onto the vref rail just above it
+        unit = damage.unit_with_head(gds, top, "out", high=True)
+        rail = damage.pin_box(*damage._load(gds, top), "vref")[1]
+        cx = (unit.box[0] + unit.box[2]) // 2
+        damage.bridge(gds, out_gds, "Metal3", damage.db.Box(cx - 150, rail.bottom - 1000, cx + 150, rail.bottom + 150), top=top)
+    elif case.name == "open_r1":
+        # R1 (the unit on the switch's outp): its Metal1 stub cut just above its high head
+        unit = damage.unit_with_head(gds, top, "outp", high=True)
+        damage.cut(gds, out_gds, "Metal1", damage.db.Box(unit.box[0] - 500, unit.box[3] + 500, unit.box[2] + 500, unit.box[3] + 700), top=top)
+    elif case.name == "r2_half_length":
+        damage.shorten_bodies(gds, out_gds, [u.box for u in r2_units(gds, top)], 0.5, top=top)
     elif case.name == "metal1_sheet":
         damage.metal_sheet(gds, out_gds, "Metal1", top=top)
     elif case.name == "ring_gap":
@@ -192,6 +210,16 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
     else:
         assert case.name in ("good", "good_signoff"), case.name
     return out_gds, out_cdl
+
+
+def r2_units(gds: Path, top: str) -> list:
+    """The drawn units of the chain that ends on out (R2), read from the GDS."""
+    from odemux.signoff.resistor_arrays import chains, is_terminal, units_of
+
+    units = units_of(gds, top)
+    terminals = {n for u in units for n in u.heads if is_terminal(n)}
+    (r2,) = [c for c in chains([u.heads for u in units], terminals) if any("out" in units[i].heads for i in c)]
+    return [units[i] for i in r2]
 
 
 def _published() -> dict[str, bytes]:
@@ -265,6 +293,10 @@ EXPECTED = {
     "missized": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
     "spacing": ("FAIL: DRC: 1 errors {'M1.b': 1}", "DRC 1 errors, LVS match", "layout checks passed"),
     "ring_gap": ("FAIL: layout: guard ring: ring open", "DRC 0 errors, LVS match", "layout checks FAILED"),
+    "short_out_vref": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
+    "open_r1": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
+    "r2_half_length": ("FAIL: LVS: no match:", "LVS NO MATCH", "FAIL: layout: resistor units:"),
+    "no_interleave": ("FAIL: layout: interleave: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
     "cross_quad_swap": ("FAIL: layout: diagonal: ", LVS_ONLY, "layout checks FAILED"),
     "side_by_side": ("FAIL: layout: diagonal: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
     **{name: ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed")
@@ -292,7 +324,7 @@ def test_the_unchanged_copies_pass_every_gate(runs, cell):
         assert f"verify PASS: {cell}" in proc.stdout
 
 
-@pytest.mark.parametrize("cell", LAID_OUT)
+@pytest.mark.parametrize("cell", [c for c in LAID_OUT if c != "channel"])
 def test_lvs_names_what_was_broken(runs, drawn, cell):
     """The bridged pins as one net, the opened pin, the mis-sized and the re-sized devices by name."""
     top, text = _top(cell), drawn[cell][1].read_text()

@@ -78,7 +78,9 @@ def figure_records(results: list[dict]) -> list[dict]:
 
 
 def dut_of(flow: CellFlow, cell: Cell, netlist: str | None = None) -> Dut:
-    return Dut(cell.name, flow.bench_netlist(cell) if netlist is None else netlist, flow.bench_conditions(cell))
+    """The cell for its benches: its own netlist, or an extracted `netlist` (with its variants)."""
+    text = flow.bench_netlist(cell) if netlist is None else flow.extracted_bench_netlist(cell, netlist)
+    return Dut(cell.name, text, flow.bench_conditions(cell))
 
 
 def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path, workers: int | None, runs: int | None = None,
@@ -90,11 +92,12 @@ def monte_carlo(flow: CellFlow, cell: Cell, kit: Kit, spec: Spec, run_root: Path
     return dict(result, corner=mc.corner.name, view=view)
 
 
-def layout_checks(flow: CellFlow, gds: Path, top: str) -> dict[str, dict]:
+def layout_checks(flow: CellFlow, gds: Path, top: str, cell: Cell | None = None) -> dict[str, dict]:
     """Every check of the cell `top` of a GDS that is not DRC or LVS: the pins, prBoundary and grid
-    of every cell, then the cell's own (e.g. its matching): {check: {'pass': bool, 'detail': str}}."""
+    of every cell, then the cell's own (e.g. its matching) for the sized `cell` (None: the
+    published one): {check: {'pass': bool, 'detail': str}}."""
     generic = signoff.check_layout(gds, top, flow.ports)
-    return {"pins, boundary, grid": {"pass": not generic, "detail": "; ".join(generic) or "clean"}, **flow.layout_checks(gds, top)}
+    return {"pins, boundary, grid": {"pass": not generic, "detail": "; ".join(generic) or "clean"}, **flow.layout_checks(gds, top, cell)}
 
 
 def size_and_draw(flow: CellFlow, out: Path, kit: Kit, workers: int | None, given: Cell | None = None) -> tuple[Sizing, Path | None]:
@@ -163,11 +166,13 @@ def gate_problems(layout_problems: list[str], drc: signoff.DrcResult, lvs: signo
     return problems
 
 
-def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit: Kit, step=lambda name: None) -> tuple[dict, list[str]]:
-    """The layout gates on `gds`: the layout checks, the kit's DRC and LVS against `cdl` (flat,
-    and as a parent sees the cell); (report keys, problems). `step(name)` announces each gate."""
+def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit: Kit, step=lambda name: None,
+                 cell: Cell | None = None) -> tuple[dict, list[str]]:
+    """The layout gates on `gds`: the layout checks (for the sized `cell`; None: the published
+    one), the kit's DRC and LVS against `cdl` (flat, and as a parent sees the cell); (report keys,
+    problems). `step(name)` announces each gate."""
     step("layout checks")
-    layout_check = layout_checks(flow, gds, top)
+    layout_check = layout_checks(flow, gds, top, cell)
     layout_problems = [f"{name}: {c['detail']}" for name, c in layout_check.items() if not c["pass"]]
     step("DRC")
     drc = signoff.drc(gds, top, out / "drc", kit)
@@ -283,7 +288,7 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
     if layout:
         files["gds"] = gds.name
         layout_report.update(source)
-        gates, problems = layout_gates(flow, gds, out / files["cdl"], cell.name, out, kit, step)
+        gates, problems = layout_gates(flow, gds, out / files["cdl"], cell.name, out, kit, step, cell)
         layout_report.update(gates)
         if problems:  # nothing downstream of a layout that fails its gates means anything
             return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)

@@ -74,6 +74,10 @@ class CellFlow(Protocol):
         """What the benches include as the DUT's netlist: the cell's spice, and any variant its benches use."""
         ...
 
+    def extracted_bench_netlist(self, cell: Cell, netlist: str) -> str:
+        """What the benches include for an extracted view: the extracted subcircuit, and any variant its benches use."""
+        ...
+
     def bench_conditions(self, cell: Cell) -> dict[str, float]:
         """What the sized cell sets for its benches (e.g. its bias current): the Dut's conditions."""
         ...
@@ -98,8 +102,9 @@ class CellFlow(Protocol):
         """What the first layout tells the sizing (keyword arguments of size); {} when nothing."""
         ...
 
-    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
-        """The cell's own checks of the cell `top` of a GDS (e.g. its matching): {check: {'pass': bool, 'detail': str}}."""
+    def layout_checks(self, gds: Path, top: str, cell: Cell | None = None) -> dict[str, dict]:
+        """The cell's own checks of the cell `top` of a GDS (e.g. its matching) for the sized `cell`
+        (None: the published one): {check: {'pass': bool, 'detail': str}}."""
         ...
 
     def extraction_report(self, cell: Cell, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
@@ -136,7 +141,10 @@ class FlowDefaults:
     def bench_netlist(self, cell: Cell) -> str:
         return cell.spice()
 
-    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
+    def extracted_bench_netlist(self, cell: Cell, netlist: str) -> str:
+        return netlist
+
+    def layout_checks(self, gds: Path, top: str, cell: Cell | None = None) -> dict[str, dict]:
         return {}
 
     def extraction_report(self, cell: Cell, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:

@@ -66,7 +66,7 @@ def spice_number(text: str) -> float:
     return value * _SUFFIX[m.group(2).lower()] if m.group(2) else value
 
 
-def _logical_lines(netlist: str) -> list[str]:
+def logical_lines(netlist: str) -> list[str]:
     """Netlist lines with `+` continuations joined and comments dropped."""
     out: list[str] = []
     for raw in netlist.splitlines():
@@ -109,7 +109,7 @@ class ExtractedMos:
 def extracted_devices(netlist: str, models: tuple[str, ...] = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")) -> list[ExtractedMos]:
     """MOS X calls of a netlist, terminals mapped back to their nets (extresist node pieces merged)."""
     found = []
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split(";")[0].split("$")[0].split()
         if not words or words[0][0] not in "Xx" or len(words) < 6 or words[5] not in models:
             continue
@@ -164,7 +164,7 @@ class Parasitics:
 def parasitics(netlist: str) -> Parasitics:
     c = r = 0.0
     nc = nr = 0
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split("$")[0].split()
         if len(words) < 4:
             continue
@@ -181,7 +181,7 @@ def parasitics(netlist: str) -> Parasitics:
 def coupling(netlist: str, net_a: str, net_b: str) -> float:
     """Total capacitance (F) between two nets, extresist's node pieces included."""
     total = 0.0
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split("$")[0].split()
         if len(words) >= 4 and words[0][0].upper() == "C" and {base_net(words[1]), base_net(words[2])} == {net_a, net_b}:
             total += spice_number(words[3])
@@ -191,7 +191,7 @@ def coupling(netlist: str, net_a: str, net_b: str) -> float:
 def net_capacitance(netlist: str, net: str) -> float:
     """Total capacitance (F) of every C element on `net` (to anything, extresist's pieces included)."""
     total = 0.0
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split("$")[0].split()
         if len(words) >= 4 and words[0][0].upper() == "C" and net in (base_net(words[1]), base_net(words[2])):
             total += spice_number(words[3])
@@ -201,7 +201,7 @@ def net_capacitance(netlist: str, net: str) -> float:
 def device_calls(netlist: str, model: str) -> list[tuple[list[str], dict[str, str]]]:
     """(nodes as nets, parameters) of every X call of `model` (e.g. the kit's cap_cmim)."""
     found = []
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split()
         if words and words[0][0] in "Xx" and model in words:
             at = words.index(model)
@@ -210,7 +210,7 @@ def device_calls(netlist: str, model: str) -> list[tuple[list[str], dict[str, st
 
 
 def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
             return tuple(w for w in words[2:] if "=" not in w)
@@ -416,7 +416,7 @@ def tie_resistor_bodies(netlist: str, bodies: list[ResistorBody], substrate: str
             raise ToolFailedError(f"two resistors share the region node {res.body!r}")
         regions[res.body] = res
     calls = []
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split()
         if words and words[0][0] in "Xx" and len(words) >= 4:
             calls.append((words[1], words[2], words[3:]))
@@ -464,7 +464,7 @@ def floating_nodes(netlist: str, ports: tuple[str, ...] = ()) -> list[str]:
     DC path and the operating point fails on it (singular matrix)."""
     capacitive: set[str] = set()
     conductive: set[str] = set()
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("."):
             continue
@@ -747,3 +747,55 @@ def lef(gds: Path, top: str, run_dir: Path, kit: Kit, pins: dict[str, tuple[str,
     if extra:
         raise ToolFailedError(f"LEF has PIN(s) {extra} that are not in pins (labels on a .pin layer?); see {log}")
     return write_atomic(out, lef_text)
+
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def lumped(netlist: str, top: str, name: str) -> str:
+    """The subcircuit `top` of an extresist netlist reduced for long transients, as `.subckt name`:
+    each net's pieces joined (its metal resistors dropped), its capacitors summed per pair of nets,
+    and the parallel fingers of each MOS (one model, gate, bulk, drain/source pair and length) one
+    call of their summed width and area with ng fingers. Passives and every other call keep their
+    nodes' nets."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == top:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(words)
+    if ports is None:
+        raise ParameterError(f"no .subckt {top} in the netlist")
+    caps: dict[tuple[str, str], float] = defaultdict(float)
+    fingers: dict[tuple, list[dict[str, str]]] = defaultdict(list)
+    others = []
+    for words in body:
+        kind = words[0][0].upper()
+        if kind == "R":
+            if base_net(words[1]) != base_net(words[2]):
+                raise ToolFailedError(f"{words[0]} joins two nets ({words[1]}, {words[2]}): not a metal resistor of one net")
+        elif kind == "C":
+            a, b = sorted((base_net(words[1]), base_net(words[2])))
+            if a != b:
+                caps[(a, b)] += spice_number(words[3])
+        elif kind == "X" and len(words) > 5 and words[5] in MOS_MODELS:
+            d, g, s, b = (base_net(w) for w in words[1:5])
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            key = (words[5], g, b, tuple(sorted((d, s))), params["l"])
+            fingers[key].append(dict(params, d=d, s=s))
+        else:
+            at = next((i for i, w in enumerate(words) if "=" in w), len(words))
+            nodes = [base_net(w) for w in words[1:at - 1]]
+            others.append(" ".join([words[0], *nodes, *words[at - 1:]]))
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for k, ((model, g, b, _, l), group) in enumerate(sorted(fingers.items())):
+        first = group[0]
+        total = {p: sum(spice_number(f[p]) for f in group) for p in ("w", "ad", "as", "pd", "ps") if p in first}
+        sizes = " ".join(f"{p}={v:.6g}" for p, v in total.items())
+        lines.append(f"XM{k} {first['d']} {g} {first['s']} {b} {model} {sizes} l={l} ng={len(group)} mm_ok=1")
+    lines += others
+    lines += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
+    return "\n".join([*lines, f".ends {name}", ""])

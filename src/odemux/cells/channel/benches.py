@@ -30,7 +30,7 @@ LOOP_SUFFIX = "_loop"  # the loop variant's subcircuit: <cell>_loop with pin fb 
 AC_FREQ = 1e3  # Hz: closed-loop gain and PSRR
 AC_SWEEP = {"points_per_decade": 50, "f_start": 10, "f_stop": 1e9}
 TF_HALF = 0.05  # V of Vdp either side (vd = +-0.1 V, out +-0.5 V): inside the swing at every corner
-MC_HALF, MC_STEP = 0.005, 1e-5  # V of Vdp: wider than any Monte Carlo offset, 20 uV of vd per point
+MC_HALF = 0.005  # V of Vdp: the two points of the Monte Carlo null, wider than any offset
 MC_CHUNK = 5  # runs per ngspice process; run i always draws with seed + i, whatever the chunking
 # The four-slot bench
 SETTLE_PERIODS, FIT_PERIODS = 1, 2  # tone periods: start-up, then the fit window
@@ -53,7 +53,10 @@ def gain(op: dict[str, float]) -> float:
 
 
 def setup(corner: Corner, kit: Kit, op: dict[str, float], mismatch: bool = False) -> str:
-    return "\n".join([*bench_header(corner, kit, DUT_FILE, mismatch), f"Vref vref 0 DC {op['vref']:g}"])
+    """Every channel bench's first lines: the corner, the operating point found by gmin stepping
+    from the start (noopiter: the OTA's reason, cells/ota/benches.setup; the extracted channel's
+    Monte Carlo found the pinched Rz point by the direct iteration in one run of five), and vref."""
+    return "\n".join([*bench_header(corner, kit, DUT_FILE, mismatch), ".option noopiter", f"Vref vref 0 DC {op['vref']:g}"])
 
 
 def dut_lines(cell: str, conditions: dict[str, float], op: dict[str, float], suffix: str = "", loop: bool = False,
@@ -163,8 +166,7 @@ MC_DECKS = ("mc_op", "mc_tf")
 
 
 def mc_deck(bench: str, dut: Dut, corner: Corner, kit: Kit, first: int, runs: int, seed: int) -> str:
-    return deck(bench, dut, corner, kit, mismatch=True, first=first, runs=runs, seed=seed,
-                half_start=-MC_HALF, half_stop=MC_HALF, half_step=MC_STEP / 2)
+    return deck(bench, dut, corner, kit, mismatch=True, first=first, runs=runs, seed=seed, half=MC_HALF)
 
 
 def monte_carlo_levels(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, bench: str, first: int, runs: int, seed: int) -> dict[str, np.ndarray]:

@@ -14,6 +14,10 @@ from odemux.cells.channel.cell import PINS, TOP, Channel
 from odemux.cells.channel.sizing import ChannelSizing, size_channel
 from odemux.cells.common import crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota.cell import BIAS_SENSE
+from odemux.cells.ota.flow import CENTROID_TOLERANCE_NM as OTA_FLOW_CENTROID_NM
+from odemux.errors import ToolFailedError
+from odemux.signoff.magic import base_net, logical_lines, lumped
+from odemux.signoff.resistor_arrays import gain_ratio
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
 from odemux.spec import current
@@ -28,6 +32,7 @@ GAIN_AGREEMENT = 0.005  # AC against the DC slope
 PHASE_AGREEMENT_DEG = 0.5  # four-slot: least squares of the filtered outputs against the DFT of the raw ones
 AMPLITUDE_AGREEMENT = 0.005
 CROSSTALK_AGREEMENT_DB = 3.0
+LUMPED_SUFFIX = "_lumped"  # an extracted view's variant for the long transients (extracted_bench_netlist)
 # Below this (dB), far under the crosstalk limit, both ways read the transient's numerical floor.
 CROSSTALK_FLOOR_DB = -80.0
 PLOT_POINTS = 200  # per channel and period of the tone, in the report's curve
@@ -37,8 +42,18 @@ class ChannelFlow(FlowDefaults):
     name = "channel"
     cell_type = Channel
     ports = PINS
-    has_layout = False
-    lef_pins: dict[str, tuple[str, str]] = {}
+    has_layout = True
+    lef_pins = {
+        "inp": ("INPUT", "ANALOG"),
+        "inn": ("INPUT", "ANALOG"),
+        "en": ("INPUT", "SIGNAL"),
+        "en_b": ("INPUT", "SIGNAL"),
+        "vref": ("INPUT", "ANALOG"),
+        "out": ("OUTPUT", "ANALOG"),
+        "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND"),
+        "ibias": ("INOUT", "ANALOG"),
+    }
     characterise_sets = ("full",)  # every per-corner row at every corner; the four-slot rows at the short set
     signoff_set_rows = FOUR_SLOT_ROWS
     crosscheck_note = (
@@ -63,6 +78,31 @@ class ChannelFlow(FlowDefaults):
     def bench_netlist(self, cell: Channel) -> str:
         """The channel and its loop-gain variant (the probe's break inside the difference amplifier)."""
         return cell.spice() + cell.loop_spice()
+
+    def extracted_bench_netlist(self, cell: Channel, netlist: str) -> str:
+        """An extracted channel, its loop-gain variant opened as the schematic's is (opened_loop),
+        and its lumped variant for the long transients (magic.lumped: the metal's resistance
+        dropped, parallel fingers joined; the full extraction runs the other benches)."""
+        return netlist + opened_loop(netlist, cell) + lumped(netlist, cell.name, cell.name + LUMPED_SUFFIX)
+
+    def layout_checks(self, gds: Path, top: str, cell: Channel | None = None) -> dict[str, dict]:
+        """The resistor arrays read back from the GDS (units, chains, interleave, end dummies;
+        signoff/resistor_arrays.py), and the OTA's cross-quad and guard ring on its placed cell."""
+        from odemux.cells.channel.sizing import published_cell
+        from odemux.signoff.matching import layout_checks as pair_checks
+        from odemux.signoff.resistor_arrays import array_checks
+
+        cell = cell or published_cell("channel")
+        counts = (cell.r_in.segments, cell.r_in.segments, cell.r_fb.segments, cell.r_fb.segments)
+        checks = array_checks(gds, top, counts, (cell.r_in.w, cell.r_in.l))
+        ota = pair_checks(gds, cell.ota.name, inputs=("inp", "inn"), tolerance_nm=OTA_FLOW_CENTROID_NM)
+        return {**checks, **{f"OTA {name}": c for name, c in ota.items()}}
+
+    def extraction_report(self, cell: Channel, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
+        """R2/R1 read from each extracted netlist beside the design's, and how the loop is opened."""
+        return {"resistor_ratio": {"design": cell.r_fb.segments / cell.r_in.segments,
+                                   "variants": {v: gain_ratio(text, cell.name, kit.rppd.model, PINS, "out") for v, text in netlists.items()}},
+                "loop_opening": LOOP_OPENING}
 
     def report_extras(self, cell: Channel) -> dict:
         spec = current()
@@ -97,10 +137,19 @@ class ChannelFlow(FlowDefaults):
         g = benches.gain(op)
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
         loop, psrr = benches.open_loop(dut, corner, kit, run_dir / "loop_ol")
-        off_tran = benches.off_transient(dut, corner, kit, run_dir / "off_tran")
+        tran = transient_dut(dut)
+        off_tran = benches.off_transient(tran, corner, kit, run_dir / "off_tran")
         crossover_ol, pm_ol = unity_gain_by_interpolation(loop.freq, loop.gain)
-        return [
+        ratio = gain_ratio(dut.netlist, dut.cell, kit.rppd.model, PINS, "out")
+        reduced = []
+        if tran is not dut:  # the lumped variant against the full extraction, where both run
+            on_lumped = benches.on_state(tran, corner, kit, run_dir / "on_ac_lumped")
+            reduced = [crosscheck("gain", "V/V", "AC 1 kHz: the lumped variant of the long transients / the full extraction",
+                                  on_lumped["gain"], on["gain"], GAIN_AGREEMENT, relative=True)]
+        return reduced + [
             crosscheck("gain", "V/V", "AC 1 kHz / DC slope", on["gain"], abs(tf["slope"]), GAIN_AGREEMENT, relative=True),
+            crosscheck("gain", "V/V", f"AC 1 kHz / R2/R1 read from the netlist ({ratio['r2_units']} units over {ratio['r1_units']})",
+                       on["gain"], ratio["ratio"], GAIN_AGREEMENT, relative=True),
             crosscheck("gain sense", "deg", "AC phase at 1 kHz / DC slope (180 when falling)", abs(on["gain_phase"]),
                        180.0 if tf["slope"] < 0 else 0.0, 2.0),
             crosscheck("phase_margin", "deg", "probe / choke-broken loop, interpolated apart", pm, pm_ol, 2.0),
@@ -120,17 +169,19 @@ class ChannelFlow(FlowDefaults):
     def _four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, result: dict) -> None:
         """The four-slot rows: phase error, switched gain and crosstalk, with the per-channel table."""
         mux = current().multiplex
-        run = benches.run_four_slot(dut, corner, kit, run_dir / "four_slot")
+        tran = transient_dut(dut)
+        run = benches.run_four_slot(tran, corner, kit, run_dir / "four_slot")
         rec = benches.recovered(run, mux)
         errors = benches.phase_errors(rec["phase"], mux)
         ideal = ideal_switched_gain(mux)
-        talk = benches.run_four_slot(dut, corner, kit, run_dir / "crosstalk", tones_on=(benches.CROSSTALK_ANTENNA,))
+        talk = benches.run_four_slot(tran, corner, kit, run_dir / "crosstalk", tones_on=(benches.CROSSTALK_ANTENNA,))
         rec_talk = benches.recovered(talk, mux)
         result["rows"].update(four_slot_rows(rec["phase"], rec["amplitude"], rec_talk["amplitude"], mux))
         result["figures"][BALANCE] = float((rec["amplitude"].max() / rec["amplitude"].min() - 1) * 100)
         result["phase"] = [{"channel": c, "phase": float(rec["phase"][c]), "error": float(errors[c]), "amplitude": float(rec["amplitude"][c]),
                             "switched_gain": float(rec["amplitude"][c] / mux.amplitude)} for c in range(mux.channels)]
         result["phase_ideal_switched_gain"] = ideal
+        result["four_slot_netlist"] = "lumped variant" if tran is not dut else "as given"
         last = benches.window(run.t, mux.tone, 1)
         step = max(1, len(last) // PLOT_POINTS)
         result["four_slot_curve"] = {"t": (run.t[last][::step] - run.t[last][0]).tolist(),
@@ -169,9 +220,14 @@ class ChannelFlow(FlowDefaults):
     def plots(self, results: list[dict], folder: Path) -> dict[str, str]:
         from odemux.cells.channel.plots import recovered_png
 
+        from odemux.plots import layout_png
+
         curves = [r for r in results if "four_slot_curve" in r and r["view"] == "schematic"]
-        return {"recovered": recovered_png(curves[0]["four_slot_curve"], curves[0]["corner"], current().multiplex,
-                                           folder / "channel_recovered.png").name} if curves else {}
+        pictures = {"recovered": recovered_png(curves[0]["four_slot_curve"], curves[0]["corner"], current().multiplex,
+                                               folder / "channel_recovered.png").name} if curves else {}
+        for gds in sorted(folder.glob("*.gds")):  # a sign-off's layout (the run's one GDS)
+            pictures["layout"] = layout_png(gds, gds.stem, folder / "channel_layout.png", f"{gds.stem}: the layout, flattened").name
+        return pictures
 
     def report_results(self, results: list[dict]) -> dict:
         """The four-slot table per corner: each channel's fitted phase, error and amplitude."""
@@ -179,6 +235,40 @@ class ChannelFlow(FlowDefaults):
                           for r in results if "phase" in r and r["view"] == "schematic"}}
 
     def datasheet_lines(self, report: dict) -> list[str]:
+        return self._layout_lines(report) + self._four_slot_lines(report)
+
+    @staticmethod
+    def _layout_lines(report: dict) -> list[str]:
+        """The layout: floorplan, resistor arrays and OTA checks as read back from the GDS, the
+        extracted R2/R1, how the loop is opened and what the long transients run on."""
+        if "layout_check" not in report:
+            return []
+        size = report["size_um"]
+        lines = ["", "## Layout", "",
+                 f"{size['width']:g} um x {size['height']:g} um ({size['area_um2']:g} um^2 inside the prBoundary). The switch and the OTA "
+                 "are their own signed-off layouts placed as child cells. The switch sits on top (inp, inn, en, en_b and ibias leave "
+                 "the top edge), the resistor arrays under it, the OTA to their right (out leaves the bottom edge). vdd, vref and "
+                 "vss are Metal3 rails across the whole width, so channels placed side by side share them by abutment.", "",
+                 "- Resistors: one unbent rppd unit of "
+                 f"{report['params']['r_in']['w']:g} um x {report['params']['r_in']['l']:g} um throughout; R1 and R3 in one array, R2 and R4 "
+                 "in another, A B alternating, a dummy unit (both heads on vss) at each end of each array.",
+                 "- Checks of the GDS (read back from the shapes and their connectivity, not the generator's intent):", ""]
+        lines += [f"  - {name}: {'pass' if c['pass'] else 'FAIL'} ({c['detail']})" for name, c in report["layout_check"].items()]
+        ratio = report.get("resistor_ratio")
+        if ratio:
+            lines += ["", f"R2/R1 read from each netlist (the units' squares, l / w), beside the design's {ratio['design']:g}: "
+                      + "; ".join(f"{v}: {r['ratio']:.4f} ({r['r2_units']} units over {r['r1_units']})" for v, r in ratio["variants"].items())
+                      + ". The cross-checks below set it against the AC gain, per corner and view."]
+        if "loop_opening" in report:
+            lines += ["", f"Loop gain: {report['loop_opening']}."]
+        lines += ["", "The four-slot and off-state transients of the extracted view run on its lumped variant (each net's metal "
+                  "resistance dropped, its capacitance kept and summed per pair of nets, parallel fingers joined into one call): "
+                  "the full extraction takes several minutes per transient with four channels. Every other bench, and the Monte "
+                  "Carlo, runs on the full extraction; the lumped variant's AC gain is checked against the full one's per corner."]
+        return lines
+
+    @staticmethod
+    def _four_slot_lines(report: dict) -> list[str]:
         mux = current().multiplex
         lines = ["", "## Four-slot phase bench", "",
                  f"{mux.channels} channels share the multiplexed input; slot {mux.slot * 1e6:g} us, gap {mux.gap * 1e9:g} ns, tone {mux.tone / 1e3:g} kHz,"
@@ -197,10 +287,18 @@ class ChannelFlow(FlowDefaults):
     def write_cases(self, folder: Path, corners: tuple[Corner, ...]) -> list[Path]:
         """The decks name the DUT's subcircuit and its bias current only (its netlist is dut.spice):
         the published OTA's current."""
-        from odemux.cells.channel.sizing import published_block
+        from odemux.cells.channel.sizing import published_cell
 
-        dut = Dut(TOP, "", {"ibias": published_block("ota").ibias})
+        dut = Dut(TOP, "", {"ibias": published_cell("ota").ibias})
         return benches.write_cases(folder, dut, corners, current().kit())
+
+
+def transient_dut(dut: Dut) -> Dut:
+    """What the long transients run on: an extracted view's lumped variant where the netlist has
+    one, else the DUT itself (a schematic)."""
+    lumped_name = dut.cell + LUMPED_SUFFIX
+    has = any(line.split()[:2] == [".subckt", lumped_name] for line in dut.netlist.splitlines())
+    return Dut(lumped_name, dut.netlist, dut.conditions) if has else dut
 
 
 def per_corner_rows(on: dict[str, float], pm: float, off: float) -> dict[str, float]:
@@ -244,6 +342,41 @@ def crosstalk_crosscheck(fit_db: float, dft_db: float) -> dict:
     return {"quantity": "crosstalk", "unit": "dB", "at": "filtered least squares / raw DFT", "bench": fit_db, "independent": dft_db,
             "tolerance": f"{CROSSTALK_AGREEMENT_DB:g} dB, or both below {CROSSTALK_FLOOR_DB:g} dB (the transient's floor)",
             "agree": bool(abs(fit_db - dft_db) <= CROSSTALK_AGREEMENT_DB or max(fit_db, dft_db) < CROSSTALK_FLOOR_DB)}
+
+
+LOOP_OPENING = ("the loop is opened in the netlist at R2's output end: in the extracted netlist, the one rppd terminal on net out "
+                "(R2's last unit) moves to a new pin fb, the schematic's loop variant does the same; the probe (a 0 V source and a 0 A "
+                "current source) then sits between out and fb. Checked a second way: a choke-broken loop on the same opening (fb follows out "
+                "through 1e12 H at DC and is driven through 1 F at AC) gives the crossover and phase margin again")
+
+
+def opened_loop(netlist: str, cell: Channel) -> str:
+    """The loop-gain variant of an extracted channel: its subcircuit renamed cell.loop_name with pin
+    fb added, and the one rppd terminal on net out moved to fb (the probe goes between out and fb)."""
+    rppd = cell.kit.rppd.model
+    lines, inside, moved = [], False, 0
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell.name:
+            inside = True
+            lines.append(" ".join([".subckt", cell.loop_name, *words[2:], "fb"]))
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            lines.append(f".ends {cell.loop_name}")
+            break
+        if words[0][0] in "Xx" and rppd in words:
+            at = words.index(rppd)
+            for k in range(1, min(at, 3)):
+                if base_net(words[k]) == "out":
+                    words[k] = "fb"
+                    moved += 1
+            line = " ".join(words)
+        lines.append(line)
+    if moved != 1:
+        raise ToolFailedError(f"the extracted {cell.name} has {moved} rppd terminals on out; the loop opens at exactly one (R2's end)")
+    return "\n".join(lines) + "\n"
 
 
 FLOW = ChannelFlow()

@@ -55,18 +55,18 @@ UNITS = {"gain": "V/V", "phase_margin": "deg", "crossover": "MHz", "offset_sigma
 RELATIVE = ("crossover", "offset_sigma", "off_sigma", "current")  # gaps shown in %
 ROW_OF = {"gain": "channel.gain_low", "phase_margin": "channel.phase_margin", "off_level": "channel.off_level",
           "current": "channel.supply_current"}
-BLOCKS = {"switch": SwitchPair, "ota": MillerOta}
+PUBLISHED = {"switch": SwitchPair, "ota": MillerOta, "channel": Channel}
 
 
-def published_block(name: str) -> SwitchPair | MillerOta:
-    """The block as published in views/<name>/ (its params file), validated like any cell."""
+def published_cell(name: str) -> SwitchPair | MillerOta | Channel:
+    """The cell as published in views/<name>/ (its params file), validated like any cell."""
     root = current().root
     if root is None:
-        raise SpecError(f"the channel uses the published {name}: run inside an odemux checkout (views/{name}/), or pass --params")
+        raise SpecError(f"the published {name} is read from views/{name}/: run inside an odemux checkout, or pass --params")
     files = sorted((root / "views" / name).glob("*.params.yaml"))
     if len(files) != 1:
         raise SpecError(f"views/{name}/ must hold exactly one params file (the published {name}); found {[f.name for f in files]}")
-    return from_params(BLOCKS[name], yaml.safe_load(files[0].read_text()), str(files[0]))
+    return from_params(PUBLISHED[name], yaml.safe_load(files[0].read_text()), str(files[0]))
 
 
 @dataclass
@@ -227,7 +227,7 @@ def size_channel(run_root: Path, workers: int | None = None, given: Channel | No
     segments = int(round(segments))
     notes: list[str] = []
     if given is None:
-        switch, ota = published_block("switch"), published_block("ota")
+        switch, ota = published_cell("switch"), published_cell("ota")
         # The unit's width from matching: measure a reference unit, then scale sigma as 1/width.
         ref_data = passives(kit, corners[0], REF_W, run_root / "rppd_ref")
         ref = _unit(kit, ref_data, op["r_in"])

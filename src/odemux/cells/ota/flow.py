@@ -84,7 +84,7 @@ class OtaFlow(FlowDefaults):
     def layout_feedback(self, gds: Path, cell: MillerOta, run_dir: Path, kit: Kit) -> dict:
         return {}
 
-    def layout_checks(self, gds: Path, top: str) -> dict[str, dict]:
+    def layout_checks(self, gds: Path, top: str, cell: MillerOta | None = None) -> dict[str, dict]:
         """The input pair read back from the GDS: cross-quad (halves, common centroid, diagonal,
         dummies) and the guard ring (signoff/matching.py)."""
         from odemux.signoff.matching import layout_checks
