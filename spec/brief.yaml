@@ -195,6 +195,11 @@ entries:
   - id: r2.channel_layout
     group: release2
     what: the channel laid out whole (the signed-off switch and OTA, matched rppd arrays)
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_resistor_arrays.py::test_the_drawn_arrangement_passes_every_check
+      files: [src/odemux/cells/channel/layout_klayout.py, docs/datasheets/channel.md]
   - id: r2.ota_cross_quad
     group: release2
     what: the OTA's input pair as a 2 x 2 cross-quad with dummies
@@ -239,6 +244,11 @@ entries:
   - id: r2.drc.channel
     group: release2
     what: "the channel: the kit's KLayout DRC, zero errors (density only on a finished tile)"
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-spacing]
+      files: [docs/datasheets/channel.md]
   - id: r2.lvs.switch
     group: release2
     what: "the switch: the kit's KLayout LVS matches the CDL with pins and device sizes"
@@ -258,6 +268,11 @@ entries:
   - id: r2.lvs.channel
     group: release2
     what: "the channel: the kit's KLayout LVS matches with pins and device sizes"
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-r2_half_length]
+      files: [views/channel/odemux_channel.cdl]
   - id: r2.extraction.switch
     group: release2
     what: "the switch: Magic RC extraction per back-end corner, every row re-simulated on it"
@@ -279,6 +294,13 @@ entries:
   - id: r2.extraction.channel
     group: release2
     what: "the channel: Magic RC extraction, every row, the four-slot bench and the Monte Carlo re-simulated on it"
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_every_row_met_where_the_issue_runs_it
+        - tests/test_channel_sim.py::test_the_extracted_netlists_hold_every_device_drawing_mismatch
+        - tests/test_channel_sim.py::test_the_extracted_monte_carlo_draws_like_the_schematic
+        - tests/test_channel_sim.py::test_the_lumped_variant_keeps_the_devices_and_the_capacitance
+      files: [docs/datasheets/channel.md]
   - id: r2.lef.switch
     group: release2
     what: "the switch: LEF by Magic"
@@ -298,6 +320,11 @@ entries:
   - id: r2.lef.channel
     group: release2
     what: "the channel: LEF by Magic"
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
+        - tests/test_channel_sim.py::test_committed_datasheet_plot_and_views_are_current
+      files: [views/channel/odemux_channel.lef]
   - id: r2.symbol
     group: release2
     what: the channel's schematic symbol
@@ -307,6 +334,10 @@ entries:
   - id: r2.datasheet
     group: release2
     what: the signed-off channel's datasheet with its extracted figures
+    evidence:
+      tests:
+        - tests/test_channel_sim.py::test_committed_datasheet_plot_and_views_are_current
+      files: [docs/datasheets/channel.md, docs/datasheets/channel_layout.png]
 
   # ---- release 3 ---------------------------------------------------------------------------
   - id: r3.four_channels
@@ -491,9 +522,22 @@ entries:
   - id: fault.channel.lvs_size
     group: faults
     what: "the channel, LVS alone: one MOS W and one MOS L (and an rppd, a cmim) just past the LVS tolerance on a copy of the CDL fail"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-w_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-l_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-rppd_l_grid]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-cmim_w_grid]
+        - tests/test_damage.py::test_lvs_tolerance_is_the_data_s[channel]
+      files: [tests/test_damage.py]
   - id: fault.channel.port_swap
     group: faults
     what: "the channel, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL fail"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_a_swapped_header_fails_only_as_the_parent_sees_it[channel]
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-swap_inputs]
+      files: [tests/test_damage.py]
   - id: fault.controller.lvs_size
     group: faults
     what: "the controller, LVS alone: one transistor's W or L just past the LVS tolerance on a copy of the CDL fails"
@@ -503,15 +547,35 @@ entries:
   - id: fault.channel.missized
     group: faults
     what: "the channel: a key device mis-sized fails"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain
+        - tests/test_switch_sim.py::test_quarter_width_series_switch_fails_ron
+      files: [tests/damage.py]
   - id: fault.channel.short
     group: faults
     what: "the channel: a net shorted fails"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-short_out_vref]
+        - tests/test_damage.py::test_the_channel_damage_is_named_where_it_was_done
+      files: [tests/damage.py]
   - id: fault.channel.open
     group: faults
     what: "the channel: a net opened fails"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-open_r1]
+        - tests/test_damage.py::test_the_channel_damage_is_named_where_it_was_done
+      files: [tests/damage.py]
   - id: fault.channel.spacing
     group: faults
     what: "the channel: a spacing cut fails DRC"
+    evidence:
+      tests:
+        - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-spacing]
+        - tests/test_damage.py::test_the_spacing_damage_sits_just_under_the_rule
+      files: [tests/damage.py]
   - id: fault.controller.missized
     group: faults
     what: "the controller: a key cell mis-sized fails"

@@ -1,7 +1,9 @@
-"""The channel through the chain: `characterise channel` composes the published switch and OTA with
-its rppd difference amplifier, runs every per-corner row at the 135 corners, the four-slot rows at
-the short set and the Monte Carlo, checks each figure against an independent bench, and writes the
-report and the datasheet. These tests read that run, and plant the issue's two faults."""
+"""The channel through the chain: `signoff channel` composes the published switch and OTA with its
+rppd difference amplifier, lays it out (the blocks' own layouts placed, the resistor arrays drawn),
+runs the layout gates, extracts it per RC variant, runs every per-corner row at the 135 corners on
+the schematic and at the short set on both views, the four-slot rows at the short set and the
+Monte Carlo on both views, checks each figure against an independent bench, and writes the report
+and the datasheet. These tests read that run, and plant faults in copies."""
 
 from __future__ import annotations
 
@@ -15,10 +17,11 @@ import yaml
 
 from odemux.cells.channel import benches
 from odemux.cells.channel.cell import Channel
-from odemux.cells.channel.flow import FLOW, PHASE_AGREEMENT_DEG
+from odemux.cells.channel.flow import FLOW, PHASE_AGREEMENT_DEG, opened_loop
 from odemux.cells.common import from_params, params_of
 from odemux.cli import main
 from odemux.flow import check_rows, dut_of
+from odemux.signoff.magic import base_net, device_calls, lumped, spice_number
 from odemux.sim.ngspice import run_deck
 from odemux.spec import SIGNOFF_SET, check, current
 
@@ -33,9 +36,9 @@ FOUR_SLOT_ROWS = ["channel.phase_error", "channel.switched_gain_error", "channel
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     build = tmp_path_factory.mktemp("channel")
-    code = main(["characterise", "channel", "--build", str(build), "--workers", WORKERS, "--no-publish"])
+    code = main(["signoff", "channel", "--build", str(build), "--workers", WORKERS, "--no-publish"])
     folder = build / "channel"
-    report = json.loads((folder / "characterise.json").read_text())
+    report = json.loads((folder / "signoff.json").read_text())
     assert code == 0, report["problems"]
     return report, folder
 
@@ -50,14 +53,69 @@ def test_every_row_met_where_the_issue_runs_it(run):
     short = {c.name for c in current().corner_set(SIGNOFF_SET)}
     assert report["pass"] and not report["problems"] and not current().unmet
     for row in PER_CORNER_ROWS:
-        got = [r for r in report["rows"] if r["row"] == row]
-        assert {r["corner"] for r in got} == full and all(r["pass"] for r in got), row
+        for view, corners in (("schematic", full), ("extracted", short)):
+            got = [r for r in report["rows"] if r["row"] == row and r["view"] == view]
+            assert {r["corner"] for r in got} == corners and all(r["pass"] for r in got), (row, view)
     for row in FOUR_SLOT_ROWS:
-        got = [r for r in report["rows"] if r["row"] == row]
-        assert {r["corner"] for r in got} == short and all(r["pass"] for r in got), row
-    (offset,) = [r for r in report["rows"] if r["row"] == "channel.offset_3sigma"]
-    assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
-    assert offset["value"] == pytest.approx(3 * np.std(report["mc"]["schematic"]["offsets"], ddof=1), rel=1e-4)
+        for view in ("schematic", "extracted"):
+            got = [r for r in report["rows"] if r["row"] == row and r["view"] == view]
+            assert {r["corner"] for r in got} == short and all(r["pass"] for r in got), (row, view)
+    for view in ("schematic", "extracted"):
+        (offset,) = [r for r in report["rows"] if r["row"] == "channel.offset_3sigma" and r["view"] == view]
+        assert offset["corner"] == current().monte_carlo.corner.name and offset["pass"]
+        assert offset["value"] == pytest.approx(3 * np.std(report["mc"][view]["offsets"], ddof=1), rel=1e-4)
+
+
+def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
+    report, folder = run
+    assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"]["match"] and report["lvs"]["flat"] and report["lvs"]["as_parent"]
+    checks = report["layout_check"]
+    assert set(checks) == {"pins, boundary, grid", "resistor units", "resistor chains", "interleave", "end dummies",
+                           "OTA pair halves", "OTA common centroid", "OTA diagonal", "OTA dummies", "OTA guard ring"}
+    assert all(c["pass"] for c in checks.values()), checks
+    assert "DABABABABABD" in checks["interleave"]["detail"] and "DABD" in checks["interleave"]["detail"]
+    assert set(report["extracted"]) == set(report["rc_pairing"].values()) == {"nominal", "hrhc", "lrlc"}
+    assert (folder / report["files"]["lef"]).is_file() and report["size_um"]["area_um2"] > 0
+    assert set(report) >= {"files", "drc", "lvs", "rows", "extracted", "layout_check", "mc", "phase", "resistor_ratio", "loop_opening"}
+
+
+def test_the_extracted_netlists_hold_every_device_drawing_mismatch(run):
+    """Every kit device of each RC variant carries mm_ok=1; R2/R1 read from each is the design's 5
+    (5 units over 1), and the loop opens at one rppd terminal on out."""
+    report, folder = run
+    for variant, path in report["extracted"].items():
+        text = (folder / path).read_text()
+        calls = [line for line in text.splitlines() if line.startswith("X")]
+        assert calls and all(line.endswith("mm_ok=1") for line in calls), variant
+        assert report["resistor_ratio"]["variants"][variant] == {"ratio": pytest.approx(5.0), "r2_units": 5, "r1_units": 1}
+        opened = opened_loop(text, cell_of(folder))
+        assert opened.count(" fb ") == 1 and opened.splitlines()[0].endswith(" fb")
+
+
+def test_the_extracted_monte_carlo_draws_like_the_schematic(run):
+    """The extracted view's offset sigma is not zero and within 40 % of the schematic's."""
+    report, _ = run
+    mc = report["mc"]
+    assert mc["extracted"]["runs"] == mc["schematic"]["runs"] == current().monte_carlo.runs
+    assert mc["extracted"]["sigma"] > 0 and abs(mc["extracted"]["sigma"] / mc["schematic"]["sigma"] - 1) < 0.4, mc
+
+
+def test_the_lumped_variant_keeps_the_devices_and_the_capacitance(run):
+    """The long transients' variant of each extraction: no resistor of the metal, every MOS's width
+    kept (fingers joined), the capacitance between different nets kept, and the same gain at 1 kHz."""
+    report, folder = run
+    for variant, path in report["extracted"].items():
+        full = (folder / path).read_text()
+        reduced = lumped(full, "odemux_channel", "reduced")
+        assert not [line for line in reduced.splitlines() if line.startswith("R")]
+        for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            widths = [sum(spice_number(p["w"]) for _, p in device_calls(t, model)) for t in (full, reduced)]
+            assert widths[0] == pytest.approx(widths[1], rel=1e-9) and len(device_calls(reduced, model)) < len(device_calls(full, model))
+        between = sum(float(line.split()[3]) for line in full.splitlines()
+                      if line.startswith("C") and base_net(line.split()[1]) != base_net(line.split()[2]))
+        assert sum(float(line.split()[3]) for line in reduced.splitlines() if line.startswith("C")) == pytest.approx(between, rel=1e-5)
+    lumped_checks = [x for x in report["crosschecks"] if "lumped variant" in x["at"]]
+    assert len(lumped_checks) == 3 and all(x["agree"] and x["view"] == "extracted" for x in lumped_checks)
 
 
 def test_report_has_the_keys_of_the_issue(run):
@@ -135,7 +193,11 @@ def test_each_figure_agrees_with_an_independent_bench(run):
     for x in report["crosschecks"]:
         seen.setdefault(x["quantity"], set()).add(x["tolerance"])
     assert kinds == set(tolerances) and seen == tolerances
-    assert len([x for x in report["crosschecks"] if x["quantity"] == "gain"]) == 135
+    gains = [x for x in report["crosschecks"] if x["quantity"] == "gain"]
+    # per corner: the DC slope and R2/R1 read from the netlist; the extracted view also its lumped variant
+    assert len([x for x in gains if x["view"] == "schematic"]) == 2 * 135 and len([x for x in gains if x["view"] == "extracted"]) == 3 * 3
+    ratios = [x for x in gains if "R2/R1 read from the netlist" in x["at"]]
+    assert len(ratios) == 135 + 3 and all(x["independent"] == pytest.approx(5.0) for x in ratios)
     for corner in short:
         got = [x for x in report["crosschecks"] if x["corner"] == corner and x["quantity"] == "phase"]
         # channel k recovers antenna k: k phase steps ahead of channel 0
@@ -224,11 +286,36 @@ def test_params_file_rebuilds_the_characterised_cell(run):
 
 
 def test_committed_datasheet_plot_and_views_are_current(run):
-    """What a passing characterise publishes is what the checkout holds: run `make characterise CELL=channel` and commit."""
+    """What a passing sign-off publishes is what the checkout holds: run `make signoff CELL=channel` and commit."""
     report, folder = run
-    targets = assert_published_current(report, folder, {"plot_recovered"})
+    targets = assert_published_current(report, folder, {"plot_recovered", "plot_layout"})
     assert targets["plot_recovered"].name == "channel_recovered.png" and PUBLISHED == targets["params"]
+    assert targets["plot_layout"].name == "channel_layout.png" and targets["lef"].name == "odemux_channel.lef"
     sheet = targets["datasheet"].read_text()
     for text in ("## Monte Carlo", "## Four-slot phase bench", "![recovered](channel_recovered.png)", "hand against simulation",
-                 "135 corners of the full set"):
+                 "135 corners of the full set", "## Layout", "![layout](channel_layout.png)", "R2/R1 read from each netlist",
+                 "Loop gain: the loop is opened", "lumped variant", "- extracted: 40 runs"):
         assert text in sheet
+
+
+def test_the_blocks_are_placed_as_signed_off(run, tmp_path):
+    """The channel's switch and OTA cells hold exactly the shapes their own generators draw from the
+    published sizes (the layouts signed off on their own): an XOR of every layer is empty, and each
+    block is placed once."""
+    import klayout.db as db
+
+    report, folder = run
+    channel = db.Layout()
+    channel.read(str(folder / report["files"]["gds"]))
+    cell = cell_of(folder)
+    for block in (cell.switch, cell.ota):
+        alone = db.Layout()
+        alone.read(str(block.write_gds(tmp_path / f"{block.name}.gds")))
+        placed = channel.cell(block.name)
+        assert len([i for i in channel.cell(cell.name).each_inst() if i.cell_index == placed.cell_index()]) == 1
+        for index in alone.layer_indexes():
+            info = alone.get_info(index)
+            mine = channel.find_layer(info.layer, info.datatype)
+            theirs = db.Region(alone.top_cell().begin_shapes_rec(index))
+            ours = db.Region() if mine is None else db.Region(placed.begin_shapes_rec(mine))
+            assert (theirs ^ ours).is_empty(), (block.name, info)

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import odemux.flow
+from odemux.cells.registry import CELL_FLOWS
 from odemux.cli import main
 
 from conftest import write_spec_folder
@@ -141,19 +142,21 @@ def _gds_with_top(path: Path, top: str) -> Path:
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["verify", "channel", "--gds", "{gds}"], "cell 'channel' has no layout yet"),
+    (["verify", "divider", "--gds", "{gds}"], "cell 'divider' has no layout yet"),
     (["verify", "switch", "--gds", "{missing}"], "--gds"),
     (["verify", "switch", "--gds", "{other}"], "no cell 'odemux_switch'"),
     (["verify", "switch", "--gds", "{gds}", "--cdl", "{nosubckt}"], "no '.SUBCKT odemux_switch ...' line"),
     (["verify", "switch", "--gds", "{gds}", "--cdl", "{binary}"], "--cdl"),
     (["verify", "switch", "--gds", "{text}"], "not a layout KLayout reads"),
     (["signoff", "switch", "--cdl", "{nosubckt}"], "--cdl: goes with --gds"),
-    (["signoff", "channel", "--gds", "{gds}"], "has no layout yet"),
+    (["signoff", "divider", "--gds", "{gds}"], "has no layout yet"),
     (["signoff", "switch", "--gds", "{other}"], "no cell 'odemux_switch'"),
 ], ids=["no-layout", "missing-gds", "wrong-top", "cdl-without-subckt", "cdl-binary", "gds-not-a-layout", "cdl-alone",
         "signoff-no-layout", "signoff-wrong-top"])
-def test_a_given_layout_is_checked_before_anything_runs(tmp_path, capsys, argv, message):
-    """Bad input to verify and signoff --gds: exit 2, one line naming the option, nothing created."""
+def test_a_given_layout_is_checked_before_anything_runs(tmp_path, capsys, monkeypatch, argv, message):
+    """Bad input to verify and signoff --gds: exit 2, one line naming the option, nothing created
+    (the toy divider of tests/toy_cell.py is the cell without a layout)."""
+    monkeypatch.setitem(CELL_FLOWS, "divider", "toy_cell")
     files = {"gds": _gds_with_top(tmp_path / "good.gds", "odemux_switch"), "other": _gds_with_top(tmp_path / "other.gds", "something"),
              "missing": tmp_path / "missing.gds", "nosubckt": tmp_path / "x.cdl", "binary": tmp_path / "b.cdl", "text": tmp_path / "t.gds"}
     files["nosubckt"].write_text(".SUBCKT other a b\n.ENDS\n")

@@ -413,3 +413,39 @@ def test_a_patch_that_no_longer_applies_is_refused(tmp_path):
     fails here rather than drawing the unchanged cell and calling it damaged."""
     with pytest.raises(AssertionError, match="exactly once"):
         scratch_source(tmp_path, [(OTA_GENERATOR, "no such text in the generator", "x")])
+
+
+def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(runs, tmp_path):
+    """The channel's R2 drawn at half length (its five units' bodies halved in a GDS copy): LVS
+    names R2's units; extracted as it is (LVS set aside), the gain rows fail near 2.5 V/V and R2/R1
+    read from the netlist says 2.5 too."""
+    from odemux.cells.channel.flow import FLOW
+    from odemux.flow import check_rows, dut_of
+    from odemux.signoff import extract
+    from odemux.signoff.resistor_arrays import gain_ratio
+    from odemux.spec import SIGNOFF_SET
+
+    proc, build, gds, _ = runs[("channel", "r2_half_length")]
+    reasons = report_of(build, "channel", "verify")["lvs"]["reasons"]
+    assert any("schematic=RR2_" in r for r in reasons), reasons
+    spec, kit, top = current(), current().kit(), _top("channel")
+    corner = spec.corner_set(SIGNOFF_SET)[0]
+    netlist = extract(gds, top, tmp_path / "extract", kit, corner.rc, cell_flow("channel").ports).read_text()
+    assert gain_ratio(netlist, top, kit.rppd.model, cell_flow("channel").ports, "out")["ratio"] == pytest.approx(2.5, rel=1e-3)
+    result = FLOW.measure(dut_of(FLOW, published_cell("channel"), netlist), corner, kit, tmp_path / "benches", signoff_set=False)
+    checks, problems = check_rows(FLOW, spec, [dict(result, corner=corner.name, view="extracted")], with_monte_carlo=False, with_signoff_set=False)
+    (gain,) = [c for c in checks if c.row == "channel.gain_low"]
+    assert not gain.passed and gain.value == pytest.approx(2.5, rel=0.02) and any(p.startswith("channel.gain_low") for p in problems)
+
+
+def test_the_channel_damage_is_named_where_it_was_done(runs):
+    """The bridge joins out and vref; the cut opens R1 (the switch's outp no longer reaches it); the
+    re-placed arrays keep LVS and fail only the interleave."""
+    short = lvs_reasons(runs, "channel", "short_out_vref")
+    assert any("out,vref" in r or "vref,out" in r for r in short), short
+    opened = lvs_reasons(runs, "channel", "open_r1")
+    assert opened and any("RR1_0" in r or "SW_P" in r for r in opened), opened
+    grouped = report_of(runs[("channel", "no_interleave")][1], "channel", "verify")
+    assert grouped["lvs"]["match"] and grouped["drc"]["errors"] == 0
+    assert [name for name, c in grouped["layout_check"].items() if not c["pass"]] == ["interleave"]
+    assert "DAAAAABBBBBD" in grouped["layout_check"]["interleave"]["detail"]

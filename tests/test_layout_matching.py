@@ -430,10 +430,13 @@ def test_check_layout_command_on_a_closed_ring_and_a_ring_gap(tmp_path, capsys, 
     assert ("pass  guard ring: one closed ntap ring" if code == 0 else "FAIL  guard ring: ring open") in out
 
 
-def test_check_layout_command_on_bad_input_exits_2(tmp_path, capsys):
+def test_check_layout_command_on_bad_input_exits_2(tmp_path, capsys, monkeypatch):
+    from odemux.cells.registry import CELL_FLOWS
     from odemux.cli import main
+
+    monkeypatch.setitem(CELL_FLOWS, "divider", "toy_cell")  # tests/toy_cell.py: a cell without a layout
 
     assert main(["check-layout", "ota", "--gds", str(tmp_path / "missing.gds")]) == 2
     assert "--gds" in capsys.readouterr().err
-    assert main(["check-layout", "channel", "--gds", str(tmp_path / "missing.gds")]) == 2
+    assert main(["check-layout", "divider", "--gds", str(tmp_path / "missing.gds")]) == 2
     assert "has no layout yet" in capsys.readouterr().err

@@ -15,6 +15,7 @@ from odemux.cells.common import Cmim, Mos, Rppd, crosscheck
 from odemux.cells.ota import benches
 from odemux.cells.ota.cell import PINS, MillerOta
 from odemux.cells.ota.flow import FLOW
+from odemux.cells.registry import CELL_FLOWS
 from odemux.cli import main
 from odemux.errors import ParameterError, SpecError, UnknownKitError
 from odemux.spec import current
@@ -147,12 +148,13 @@ def test_the_rows_are_the_issues():
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["signoff", "channel"], "cell 'channel' has no layout yet: `odemux characterise channel` is its sign-off at schematic level"),
+    (["signoff", "divider"], "cell 'divider' has no layout yet: `odemux characterise divider` is its sign-off at schematic level"),
     (["mc", "switch"], "cell 'switch' has no Monte Carlo rows"),
     (["mc", "ota", "--runs", "1"], "--runs: must be a whole number of Monte Carlo runs >= 2, got '1'"),
     (["mc", "ota", "--runs", "forty"], "--runs: must be a whole number of Monte Carlo runs >= 2, got 'forty'"),
 ])
-def test_bad_command_line(argv, message, tmp_path, capsys):
+def test_bad_command_line(argv, message, tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(CELL_FLOWS, "divider", "toy_cell")  # tests/toy_cell.py: a cell without a layout
     assert main([*argv, "--build", str(tmp_path / "build")]) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "build").exists()

@@ -138,7 +138,7 @@ class ChannelFlow(FlowDefaults):
         tf = benches.dc_transfer(dut, corner, kit, run_dir / "dc_tf")
         loop, psrr = benches.open_loop(dut, corner, kit, run_dir / "loop_ol")
         tran = transient_dut(dut)
-        off_tran = benches.off_transient(tran, corner, kit, run_dir / "off_tran")
+        off_tran = benches.off_transient(dut, corner, kit, run_dir / "off_tran")
         crossover_ol, pm_ol = unity_gain_by_interpolation(loop.freq, loop.gain)
         ratio = gain_ratio(dut.netlist, dut.cell, kit.rppd.model, PINS, "out")
         reduced = []
@@ -261,10 +261,10 @@ class ChannelFlow(FlowDefaults):
                       + ". The cross-checks below set it against the AC gain, per corner and view."]
         if "loop_opening" in report:
             lines += ["", f"Loop gain: {report['loop_opening']}."]
-        lines += ["", "The four-slot and off-state transients of the extracted view run on its lumped variant (each net's metal "
+        lines += ["", "The four-slot transients of the extracted view run on its lumped variant (each net's metal "
                   "resistance dropped, its capacitance kept and summed per pair of nets, parallel fingers joined into one call): "
-                  "the full extraction takes several minutes per transient with four channels. Every other bench, and the Monte "
-                  "Carlo, runs on the full extraction; the lumped variant's AC gain is checked against the full one's per corner."]
+                  "the full extraction takes several minutes per transient with four channels. Every other bench (the off-state "
+                  "transient too), and the Monte Carlo, runs on the full extraction; the lumped variant's AC gain is checked against the full one's per corner."]
         return lines
 
     @staticmethod

@@ -9,6 +9,7 @@
 .include dut.spice
 Vdd vdd 0 DC 3 AC 0
 Vss vss 0 DC 0 AC 0
+.option noopiter
 Vref vref 0 DC 1.65
 Vcm cm 0 DC 1.65
 Vdp inp cm DC 0 SIN(0 0.075 12500)

@@ -7,6 +7,26 @@ stands beside a non-empty list.
 
 ## Unreleased
 
+- The channel is laid out and signed off (issue 14): `make signoff CELL=channel` places the
+  switch's and the OTA's own layouts (drawn by their generators from the published sizes, as
+  signed off) as child cells and draws R1..R4 as two arrays of the one unbent rppd unit (R1 R3 and
+  R2 R4, A B alternating, a dummy unit on vss at each end), Metal3 rails for vdd, vref and vss
+  across the whole width, inputs on the top edge and out on the bottom. Its layout check reads the
+  arrays back from the GDS (units, chains traced through the metal, interleave, end dummies) and
+  runs the OTA's cross-quad and ring checks on the placed OTA cell. KLayout DRC 0, LVS match (flat
+  and as a parent sees it), Magic extraction per RC variant, every row on the extracted view at
+  the short set, the four-slot bench with four extracted channels and the 40-run Monte Carlo on
+  the extracted view; LEF, datasheet with a picture of the layout. On the extracted view the loop
+  opens at R2's end (the one rppd terminal on out moves to a pin fb); the four-slot transients run
+  on a lumped variant of the extraction (metal resistance dropped, capacitance kept, parallel
+  fingers joined; the full extraction took over four minutes per four-channel transient against
+  82 s), whose AC gain is checked against the full one's. R2/R1 is read from each netlist and
+  checked against the AC gain. The channel's benches now find operating points by gmin stepping
+  (`noopiter`), and its Monte Carlo null comes from two operating points instead of a DC sweep:
+  on the extracted view a direct Newton start found the rppd's pinched-off point (Rz's end at
+  -400 V) in one run of five. `check-layout`'s pins are the top cell's own labels (a block's
+  labels inside no longer stand in for the parent's pins); Metal3 and Metal4 may carry pins.
+
 - Planted faults leave the product (issue 22): `--plant-fault`, `run_cell(fault=)`, the fault
   tables and sites of the cells, the OTA generator's fault variants, the four-slot bench's slot
   `order=` and `measure(crosschecks=False)` are gone. A designer's own layout has a user path:

@@ -65,11 +65,11 @@ the command.
 |---|---|---|
 | `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make signoff CELL=ota` | `odemux signoff ota` | the OTA: as the switch, with its own layout check (the cross-quad input pair and its guard ring, read back from the GDS), every row at the 135 corners of the full set (schematic) and at the short set on both views, the 40-run Monte Carlo on both views, the extracted capacitance around the Miller cap; writes `build/ota/signoff.json` and publishes, with a Bode plot |
-| `odemux check-layout ota --gds FILE` | | the layout checks alone on any GDS (pins, prBoundary, grid and the cell's own); exit 0 clean, 1 on a miss, 2 on bad input |
+| `odemux check-layout channel --gds FILE` | | the layout checks alone on any GDS (pins, prBoundary, grid and the cell's own); exit 0 clean, 1 on a miss, 2 on bad input |
 | `odemux verify switch --gds FILE [--cdl FILE]` | | the layout gates alone on a layout you drew or edited: the cell's layout checks, the kit's DRC, and LVS against the published CDL (or yours), flat and as a parent sees the cell; builds into `build/<cell>-verify`, publishes nothing; exit 0 / 1 / 2 |
 | `odemux signoff switch --gds FILE [--cdl FILE]` | | the whole sign-off of that layout instead of a drawn one, at the published sizes (or `--params`): its layout gates first, then the sizing's analysis, extraction, benches on both views, spec and LEF; builds into `build/<cell>-gds`, never publishes |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
-| `make characterise CELL=channel` | `odemux characterise channel` | one channel (the published switch and OTA with the rppd difference amplifier): every per-corner row at the 135 corners, the four-slot phase bench at the short set, the 40-run Monte Carlo with resistor mismatch; writes `build/channel/characterise.json` (with `phase` and `operating_point`) and publishes |
+| `make signoff CELL=channel` | `odemux signoff channel` | one channel (the published switch and OTA with the rppd difference amplifier), laid out: the blocks' own layouts placed, the resistor arrays drawn; its layout check (the arrays' units, chains, interleave and end dummies, and the OTA's pair on its placed cell), DRC, LVS, extraction per RC variant; every per-corner row at the 135 corners (schematic) and at the short set on both views, the four-slot phase bench at the short set on both views, the 40-run Monte Carlo on both views; writes `build/channel/signoff.json` (with `phase`, `operating_point`, `resistor_ratio`) and publishes, with a picture of the layout |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
 | `make mc CELL=ota RUNS=200` | `odemux mc ota --runs 200` | the cell's Monte Carlo alone at the spec's corner and seed; run i always draws with seed + i, so the first 40 runs are the spec's |
 | `make size CELL=switch PARAMS_OUT=my_switch.yaml` | `odemux size switch --write-params my_switch.yaml` | the sizing report; writes the sized cell's params |
@@ -143,7 +143,10 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
   nothing is published.
 - The quarter Miller cap is a sizes file: `odemux signoff ota --params` with Cc's sides halved
   passes its layout gates and fails the phase margin on the extracted view. R2 at half length is a
-  params file of the channel; the reversed slot order is an edited copy of the four-slot deck.
+  params file of the channel (the gain rows fail) and, drawn, a GDS copy with R2's five bodies
+  halved (LVS fails; extracted as it is, the gain rows fail at 2.5); the channel's arrays drawn
+  without interleave (a patch of a scratch copy of its generator) pass DRC and LVS and fail the
+  layout check alone; the reversed slot order is an edited copy of the four-slot deck.
 - Any sign-off whose layout fails its checks, DRC or LVS stops there with exit 1: nothing is
   extracted from a layout that does not match its schematic.
 - Each row is pinned to its bench by a test on a case whose answer is known without the bench
@@ -203,7 +206,7 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   bands, Rz and Cc on the right; pins on Metal2 at the edge. `signoff/matching.py` reads the
   cross-quad and the ring back from the GDS. See `docs/datasheets/ota.md`.
 
-- `channel` — `Channel`: one demultiplexer channel at schematic level. The published `SwitchPair`
+- `channel` — `Channel`: one demultiplexer channel, laid out and signed off. The published `SwitchPair`
   feeds the published `MillerOta` wired as a difference amplifier: R1 from the switch's outp to the
   OTA's inverting input, R2 from out back to it, R3 from outn to the other input, R4 from there to
   `vref`; every resistor a chain of one unbent rppd unit (R1 = R3 one unit, R2 = R4 five), so the
@@ -214,7 +217,13 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   0.15 V per antenna at k x 30 deg). Rows: gain within 3 % each side, loop phase margin, off level,
   supply current (stretch) at every corner; the four-slot bench's phase error, switched gain and
   crosstalk (stretch) at the short set; input offset 3 sigma from the Monte Carlo. The four-slot
-  bench's stimulus is written by Python as PWL into `tests/cases/channel/`. See
+  bench's stimulus is written by Python as PWL into `tests/cases/channel/`. The layout places the
+  switch's and the OTA's own layouts as child cells, the resistors as two arrays of the one unit
+  (R1 R3 and R2 R4, alternating, a dummy at each end), vdd, vref and vss as Metal3 rails across the
+  whole width (channels side by side share them), inputs on the top edge and out on the bottom.
+  On the extracted view the loop is opened at R2's end (the one rppd terminal on out moves to a
+  pin fb), and the four-slot transients run on its lumped variant (metal resistance dropped,
+  fingers joined; its AC gain checked against the full extraction's). See
   `docs/datasheets/channel.md` and `docs/milestone-1.md` (the rows confirmed against hand analysis).
 
 ## As a library
