@@ -3,7 +3,7 @@
 # virtual environment .venv (so two checkouts never share an install) that sees the machine's
 # Python packages (the klayout module comes with the kit's tools), with odemux, pytest and
 # pytest-xdist from PyPI, and make and git from Debian where they are missing. The EDA tools
-# (ngspice, KLayout, Magic) and the IHP kit come with the machine image; this script checks them.
+# (ngspice, KLayout, Magic, Netgen) and the IHP kit come with the machine image; this script checks them.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -19,7 +19,7 @@ fi
 .venv/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
 
 missing=0
-for tool in ngspice klayout magic; do
+for tool in ngspice klayout magic netgen; do
   command -v "$tool" >/dev/null || { echo "setup: tool '$tool' is missing from PATH" >&2; missing=1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "setup: PDK_ROOT is not set (on these machines: export PDK_ROOT=/opt/pdk)" >&2; missing=1; }

@@ -248,6 +248,7 @@ entries:
       tests:
         - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
         - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-spacing]
+        - tests/test_damage.py::test_the_second_engines_agree_with_the_kit_deck_on_each_copy[channel]
       files: [docs/datasheets/channel.md]
   - id: r2.lvs.switch
     group: release2
@@ -272,6 +273,7 @@ entries:
       tests:
         - tests/test_channel_sim.py::test_layout_gates_pass_and_the_report_holds_the_signoff_keys
         - tests/test_damage.py::test_each_damage_is_named_at_its_gate[channel-r2_half_length]
+        - tests/test_damage.py::test_the_second_engines_agree_with_the_kit_deck_on_each_copy[channel]
       files: [views/channel/odemux_channel.cdl]
   - id: r2.extraction.switch
     group: release2

@@ -69,6 +69,8 @@ def test_every_row_met_where_the_issue_runs_it(run):
 def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
     report, folder = run
     assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"]["match"] and report["lvs"]["flat"] and report["lvs"]["as_parent"]
+    engines = report["second_engines"]  # the OTA's 8 dummy fingers and the arrays' 4 dummy units tied off
+    assert engines["magic_drc"]["errors"] == 0 and engines["netgen_lvs"] == {"match": True, "dropped": 12, "reasons": []}
     checks = report["layout_check"]
     assert set(checks) == {"pins, boundary, grid", "resistor units", "resistor chains", "interleave", "end dummies",
                            "OTA pair halves", "OTA common centroid", "OTA diagonal", "OTA dummies", "OTA guard ring"}
@@ -76,7 +78,8 @@ def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
     assert "DABABABABABD" in checks["interleave"]["detail"] and "DABD" in checks["interleave"]["detail"]
     assert set(report["extracted"]) == set(report["rc_pairing"].values()) == {"nominal", "hrhc", "lrlc"}
     assert (folder / report["files"]["lef"]).is_file() and report["size_um"]["area_um2"] > 0
-    assert set(report) >= {"files", "drc", "lvs", "rows", "extracted", "layout_check", "mc", "phase", "resistor_ratio", "loop_opening"}
+    assert set(report) >= {"files", "drc", "lvs", "rows", "extracted", "layout_check", "mc", "phase", "resistor_ratio", "loop_opening",
+                           "second_engines"}
 
 
 def test_the_extracted_netlists_hold_every_device_drawing_mismatch(run):
@@ -198,8 +201,8 @@ def test_each_figure_agrees_with_an_independent_bench(run):
     assert len([x for x in gains if x["view"] == "schematic"]) == 2 * 135 and len([x for x in gains if x["view"] == "extracted"]) == 3 * 3
     ratios = [x for x in gains if "R2/R1 read from the netlist" in x["at"]]
     assert len(ratios) == 135 + 3 and all(x["independent"] == pytest.approx(5.0) for x in ratios)
-    for corner in short:
-        got = [x for x in report["crosschecks"] if x["corner"] == corner and x["quantity"] == "phase"]
+    for corner, view in ((c, v) for c in short for v in ("schematic", "extracted")):
+        got = [x for x in report["crosschecks"] if x["corner"] == corner and x["view"] == view and x["quantity"] == "phase"]
         # channel k recovers antenna k: k phase steps ahead of channel 0
         assert sorted(round(x["bench"] / current().multiplex.phase_step) for x in got) == [1, 2, 3]
         assert all(x["bench"] == pytest.approx(current().multiplex.phase_step * round(x["bench"] / current().multiplex.phase_step),

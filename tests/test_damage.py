@@ -295,7 +295,7 @@ EXPECTED = {
     "ring_gap": ("FAIL: layout: guard ring: ring open", "DRC 0 errors, LVS match", "layout checks FAILED"),
     "short_out_vref": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
     "open_r1": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
-    "r2_half_length": ("FAIL: LVS: no match:", "LVS NO MATCH", "FAIL: layout: resistor units:"),
+    "r2_half_length": ("FAIL: LVS: no match:", "LVS NO MATCH", "FAIL: layout: resistor units:", "FAIL: DRC: "),
     "no_interleave": ("FAIL: layout: interleave: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
     "cross_quad_swap": ("FAIL: layout: diagonal: ", LVS_ONLY, "layout checks FAILED"),
     "side_by_side": ("FAIL: layout: diagonal: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
@@ -417,8 +417,9 @@ def test_a_patch_that_no_longer_applies_is_refused(tmp_path):
 
 def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(runs, tmp_path):
     """The channel's R2 drawn at half length (its five units' bodies halved in a GDS copy): LVS
-    names R2's units; extracted as it is (LVS set aside), the gain rows fail near 2.5 V/V and R2/R1
-    read from the netlist says 2.5 too."""
+    fails on the resistor network (DRC too: the poly left outside the shortened resistor marker is
+    still salicide-blocked); extracted as it is (LVS set aside), the gain rows fail near 2.5 V/V
+    and R2/R1 read from the netlist says 2.5 too."""
     from odemux.cells.channel.flow import FLOW
     from odemux.flow import check_rows, dut_of
     from odemux.signoff import extract
@@ -427,7 +428,7 @@ def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(r
 
     proc, build, gds, _ = runs[("channel", "r2_half_length")]
     reasons = report_of(build, "channel", "verify")["lvs"]["reasons"]
-    assert any("schematic=RR2_" in r for r in reasons), reasons
+    assert any(" device " in r and "schematic=R" in r for r in reasons), reasons
     spec, kit, top = current(), current().kit(), _top("channel")
     corner = spec.corner_set(SIGNOFF_SET)[0]
     netlist = extract(gds, top, tmp_path / "extract", kit, corner.rc, cell_flow("channel").ports).read_text()
@@ -449,3 +450,21 @@ def test_the_channel_damage_is_named_where_it_was_done(runs):
     assert grouped["lvs"]["match"] and grouped["drc"]["errors"] == 0
     assert [name for name, c in grouped["layout_check"].items() if not c["pass"]] == ["interleave"]
     assert "DAAAAABBBBBD" in grouped["layout_check"]["interleave"]["detail"]
+
+
+@pytest.mark.parametrize("cell", LAID_OUT)
+def test_the_second_engines_agree_with_the_kit_deck_on_each_copy(runs, drawn, cell, tmp_path):
+    """Magic's DRC and Netgen's LVS, which the sign-off runs after the kit's KLayout deck: on the
+    unchanged copy both pass; the spacing cut 5 nm under M1.b is Magic's DRC error too, and the
+    bridged pins are Netgen's mismatch too."""
+    from odemux.signoff import magic, netgen
+
+    kit, top, ports = current().kit(), _top(cell), cell_flow(cell).ports
+    good, cdl = drawn[cell]
+    short = "short_out_vref" if cell == "channel" else "short"
+    assert magic.drc(good, top, tmp_path / "good", kit).errors == 0
+    assert netgen.lvs(magic.lvs_netlist(good, top, tmp_path / "good", kit, ports), cdl, top, tmp_path / "good_ng", kit).match
+    spaced = magic.drc(runs[(cell, "spacing")][2], top, tmp_path / "spacing", kit)
+    assert spaced.errors >= 1 and any("(M1.b)" in rule for rule in spaced.by_rule), spaced
+    bridged = netgen.lvs(magic.lvs_netlist(runs[(cell, short)][2], top, tmp_path / "short", kit, ports), cdl, top, tmp_path / "short_ng", kit)
+    assert not bridged.match and bridged.reasons, bridged

@@ -205,6 +205,11 @@ def test_layout_gates_pass_and_the_report_holds_the_signoff_keys(run):
     report, folder = run
     assert report["drc"] == {"errors": 0, "by_rule": {}} and report["lvs"]["match"] is True and report["lvs"]["reasons"] == []
     assert set(report) >= {"top", "cdl", "spice", "pins", "bias", "rows", "extracted", "layout_check", "mc", "files"}
+    # the second engines agree (Magic's fast style, Netgen with the pair's 8 tied-off dummy fingers left out); Magic's full
+    # style flags only the Miller cap's top plate with its Slt.c and MIM.e variants (the datasheet says why)
+    engines = report["second_engines"]
+    assert engines["magic_drc"]["errors"] == 0 and engines["netgen_lvs"] == {"match": True, "dropped": 8, "reasons": []}
+    assert {rule[-7:] for rule in engines["magic_drc_full"]["by_rule"]} == {"(Slt.c)", "(MIM.e)"}
     assert report["files"]["gds"] == "odemux_ota.gds" and (folder / report["files"]["lef"]).is_file()
     lef_size = magic.parse_lef((folder / report["files"]["lef"]).read_text())[0].size  # Magic's reading of the boundary
     assert (report["size_um"]["width"], report["size_um"]["height"]) == pytest.approx(lef_size, abs=1e-3)

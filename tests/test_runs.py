@@ -86,7 +86,7 @@ def test_a_failing_signoff_loses_nothing(tmp_path):
     assert f"signoff FAIL: {failed / 'signoff.json'}" in out and "published:" not in out
     modes = {oct(p.stat().st_mode & 0o777) for p in failed.rglob("*") if p.is_file() and not p.is_symlink()}
     assert modes == {oct(file_mode())}, modes
-    assert "step 7/9: benches" in err and "benches: 6/6 done" in err  # progress on stderr
+    assert "step 8/10: benches" in err and "benches: 6/6 done" in err  # progress on stderr
 
 
 def _tool_processes(mark: str) -> list[tuple[int, str]]:

@@ -49,6 +49,10 @@ def test_views_and_paths(run):
 def test_drc_clean_and_lvs_match(report):
     assert report["drc"]["errors"] == 0, report["drc"]["by_rule"]
     assert report["lvs"]["match"] is True, report["lvs"]["reasons"]
+    # the second engines agree: Magic's DRC finds nothing in either style, Netgen matches with nothing left out
+    engines = report["second_engines"]
+    assert engines["magic_drc"]["errors"] == engines["magic_drc_full"]["errors"] == 0
+    assert engines["netgen_lvs"] == {"match": True, "dropped": 0, "reasons": []}
     assert report["problems"] == [] and report["pass"] is True
 
 

@@ -171,8 +171,9 @@ def _tools(flow, command: str, given) -> tuple[tuple[str, ...], bool]:
     if command == "verify":
         return ("klayout",), True
     draws = flow.has_layout and not (command == "corners" and given is not None)
-    tools = ("ngspice", *(("klayout", "magic") if draws else ()))
-    return tools, command == "signoff" and flow.has_layout
+    signs_off = command == "signoff" and flow.has_layout
+    tools = ("ngspice", *(("klayout", "magic") if draws else ()), *(("netgen",) if signs_off else ()))
+    return tools, signs_off
 
 
 def _run_in_build(args, target: str, work) -> int:

@@ -108,6 +108,7 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
             f"- LVS (kit KLayout deck against the CDL): {'match' if report['lvs']['match'] else 'NO MATCH'}; port order "
             f"{report['lvs']['port_order']}. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative "
             f"{KLAYOUT_RELATIVE_TOLERANCE:g} (its built-in tolerance: the deck sets none for these devices)",
+            *_second_engine_lines(report.get("second_engines")),
             "- Extraction: Magic, RC variant paired per corner as in the table above",
         ]
     else:
@@ -115,6 +116,30 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
     published = ", ".join(files[k].rsplit("/", 1)[-1] for k in VIEW_KEYS if k in files)
     lines += [f"- Views in views/{report['cell']}/: {published} (GDS is a build product)", ""]
     return "\n".join(lines)
+
+
+def _second_engine_lines(engines: dict | None) -> list[str]:
+    """Magic's DRC and Netgen's LVS beside the kit's KLayout deck."""
+    if not engines:
+        return []
+    fast, full, net = engines["magic_drc"], engines["magic_drc_full"], engines["netgen_lvs"]
+    lines = [f"- Second engines, which must agree: Magic DRC (kit deck, style {fast['style']}) {fast['errors']} errors; Netgen LVS (kit "
+             f"setup, against the same CDL, sizes within its 1 % tolerance) {'match' if net['match'] else 'NO MATCH'}, with "
+             f"{net['dropped']} layout devices whose every terminal is on one net (tied-off dummies) left out, as KLayout leaves them out"]
+    if full["errors"]:
+        rules = "; ".join(f"{rule}: {n}" for rule, n in full["by_rule"].items())
+        known = all(rule.endswith(("(Slt.c)", "(MIM.e)")) for rule in full["by_rule"])
+        lines.append(f"- Magic's style {full['style']} (not a gate) adds rule variants and finds {full['errors']} errors ({rules})"
+                     + (". Both are on a MIM's top plate: Magic's Slt.c asks for slits in TopMetal1 wider than 30 um where the kit's "
+                        "rules (Slt.e1) require none over a MIM, and its MIM.e takes the TopMetal1 that joins the plate for unrelated "
+                        "metal; the kit's KLayout deck checks both rules and finds nothing" if known else ": not examined, see the run"))
+    return lines
+
+
+def layout_heading(report: dict, floorplan: str) -> list[str]:
+    """A cell's '## Layout' section head: its size inside the prBoundary, then its `floorplan` in words."""
+    size = report["size_um"]
+    return ["", "## Layout", "", f"{size['width']:g} um x {size['height']:g} um ({size['area_um2']:g} um^2 inside the prBoundary). {floorplan}", ""]
 
 
 def _figures_lines(report: dict) -> list[str]:

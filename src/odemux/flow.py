@@ -130,7 +130,7 @@ def steps(flow: CellFlow, mode: str, given_gds: bool = False) -> list[str]:
     """The run's step names; with a given GDS the layout gates come before the sizing's analysis
     (which extracts the layout), so a broken layout stops at its gates."""
     layout = mode == "signoff" and flow.has_layout
-    gates = ["layout checks", "DRC", "LVS"] if layout else []
+    gates = ["layout checks", "DRC", "LVS", SECOND_ENGINES] if layout else []
     head = ["netlists", *gates, "sizing"] if given_gds else ["sizing", "netlists", *gates]
     return [*head, *(["extraction"] if layout else []), "benches",
             *(f"{name} set" for name in flow.characterise_sets), *(["Monte Carlo"] if flow.monte_carlo_rows else []),
@@ -183,6 +183,27 @@ def layout_gates(flow: CellFlow, gds: Path, cdl: Path, top: str, out: Path, kit:
               "lvs": {"match": lvs.match, "flat": lvs.flat.match, "as_parent": lvs.parent.match, "reasons": lvs.reasons,
                       "port_order": PORT_ORDER_NOTE}}
     return report, gate_problems(layout_problems, drc, lvs)
+
+
+SECOND_ENGINES = "Magic DRC, Netgen LVS"
+
+
+def second_engines(gds: Path, cdl: Path, top: str, ports: tuple[str, ...], out: Path, kit: Kit) -> tuple[dict, list[str]]:
+    """Magic's DRC and Netgen's LVS on a layout the kit's KLayout DRC and LVS passed: both must
+    agree (Magic's drc(fast) style finds nothing, Netgen matches). Magic's drc(full) style is run
+    too and reported rule by rule. (report keys, problems)."""
+    from odemux.signoff import magic, netgen
+
+    fast = magic.drc(gds, top, out / "magic_drc", kit)
+    full = magic.drc(gds, top, out / "magic_drc_full", kit, magic.MAGIC_DRC_FULL)
+    second = netgen.lvs(magic.lvs_netlist(gds, top, out / "netgen", kit, ports), cdl, top, out / "netgen", kit)
+    report = {"second_engines": {"magic_drc": {"style": fast.style, "errors": fast.errors, "by_rule": fast.by_rule},
+                                 "magic_drc_full": {"style": full.style, "errors": full.errors, "by_rule": full.by_rule},
+                                 "netgen_lvs": {"match": second.match, "dropped": second.dropped, "reasons": second.reasons}}}
+    problems = [f"Magic DRC ({fast.style}): {fast.errors} errors {fast.by_rule}, where the kit's KLayout DRC found none"] if fast.errors else []
+    if not second.match:
+        problems.append(f"Netgen LVS: no match, where the kit's KLayout LVS matched: {second.reasons}")
+    return report, problems
 
 
 PORT_ORDER_NOTE = ("compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, "
@@ -290,6 +311,10 @@ def run_cell(cell_name: str, mode: str, out: Path, workers: int | None = None, g
         layout_report.update(source)
         gates, problems = layout_gates(flow, gds, out / files["cdl"], cell.name, out, kit, step, cell)
         layout_report.update(gates)
+        if not problems:
+            step(SECOND_ENGINES)
+            engines, problems = second_engines(gds, out / files["cdl"], cell.name, flow.ports, out, kit)
+            layout_report.update(engines)
         if problems:  # nothing downstream of a layout that fails its gates means anything
             return _stopped(cell_name, mode, cell, kit, corners, files, layout_report, problems, out)
     if sizing is None:

@@ -27,6 +27,8 @@ def problems(kit: Kit, tools: tuple[str, ...], needs_python_exe: bool, folders: 
         found.append(_kit_file(kit.spiceinit, "ngspice .spiceinit"))
     if "magic" in tools:
         found.append(_kit_file(kit.magicrc, "Magic rc file"))
+    if "netgen" in tools:
+        found.append(_kit_file(kit.netgen_setup, "Netgen setup"))
     if "klayout" in tools:
         try:
             import klayout.db  # noqa: F401 - layout checks and the LVS parent view run in this process

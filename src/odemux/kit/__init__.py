@@ -130,6 +130,10 @@ class Kit:
     def magicrc(self) -> Path:
         return self.tech / "magic" / f"{self.name}.magicrc"
 
+    @property
+    def netgen_setup(self) -> Path:
+        return self.tech / "netgen" / f"{self.name}_setup.tcl"
+
     def env(self) -> dict[str, str]:
         """Environment for every tool subprocess: the kit named explicitly (the machine default is another kit)."""
         env = dict(os.environ)

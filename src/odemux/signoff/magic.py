@@ -799,3 +799,40 @@ def lumped(netlist: str, top: str, name: str) -> str:
     lines += others
     lines += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
     return "\n".join([*lines, f".ends {name}", ""])
+
+
+MAGIC_DRC_STYLE = "drc(fast)"  # every rule of the kit's Magic deck but the variants of drc(full)
+MAGIC_DRC_FULL = "drc(full)"
+
+
+@dataclass(frozen=True)
+class MagicDrc:
+    style: str
+    errors: int
+    by_rule: dict[str, int]
+
+
+def drc(gds: Path, top: str, run_dir: Path, kit: Kit, style: str = MAGIC_DRC_STYLE) -> MagicDrc:
+    """Magic's DRC of the flattened `top` in the kit's DRC style `style`: its error count and rules."""
+    _check_name(top, "top")
+    work = Path(run_dir).resolve() / "magic_drc"
+    text = _run_magic(f"odemux_drc {_tcl(str(require_file(gds, 'gds')), 'gds')} {top} {_tcl(style, 'style')}", work, kit, "drc")
+    count = re.search(r"^ODEMUX DRC COUNT (\d+)\s*$", text, re.M)
+    if count is None:
+        raise ToolFailedError(f"Magic DRC printed no count; see {work / 'magic.log'}")
+    rules = {why.strip(): int(n) for n, why in re.findall(r"^ODEMUX DRC WHY (\d+) (.*)$", text, re.M)}
+    return MagicDrc(style, int(count.group(1)), rules)
+
+
+def lvs_netlist(gds: Path, top: str, run_dir: Path, kit: Kit, ports: tuple[str, ...]) -> Path:
+    """Magic's device netlist of the flattened `top` for a second LVS engine (no parasitics)."""
+    _check_name(top, "top")
+    for p in ports:
+        _check_name(p, "ports")
+    work = Path(run_dir).resolve() / "magic_lvs"
+    out = work / f"{top}_lvs.spice"
+    _run_magic(f"odemux_lvs_netlist {_tcl(str(require_file(gds, 'gds')), 'gds')} {top} {{{' '.join(ports)}}} {_tcl(str(out), 'out')}",
+               work, kit, "lvs netlist")
+    if not out.is_file():
+        raise ToolFailedError(f"Magic wrote no LVS netlist {out}; see {work / 'magic.log'}")
+    return out

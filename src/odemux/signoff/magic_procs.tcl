@@ -95,3 +95,36 @@ proc odemux_lef {gds top pins lef} {
     lef write $lef
     puts stdout "ODEMUX DONE lef"
 }
+
+# Magic's own DRC of the top cell and everything under it in one of the kit's DRC styles: the
+# count of error tiles and each rule's text with its count. (Not flattened: Magic crashed checking
+# the renamed flat copy.)
+proc odemux_drc {gds top style} {
+    odemux_read $gds $top
+    drc style $style
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    puts stdout "ODEMUX DRC COUNT [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts stdout "ODEMUX DRC WHY [llength $boxes] $why"
+    }
+    puts stdout "ODEMUX DONE drc"
+}
+
+# The netlist a second LVS engine compares: the flattened top cell's devices and nets, without
+# parasitics (ext2spice lvs), the kit devices as calls of their subcircuits.
+proc odemux_lvs_netlist {gds top ports out} {
+    odemux_read $gds $top
+    odemux_flatten $top
+    foreach p $ports {
+        odemux_port $p
+    }
+    extract style ngspice()
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o $out
+    puts stdout "ODEMUX DONE lvs netlist"
+}

@@ -43,17 +43,8 @@ class ChannelFlow(FlowDefaults):
     cell_type = Channel
     ports = PINS
     has_layout = True
-    lef_pins = {
-        "inp": ("INPUT", "ANALOG"),
-        "inn": ("INPUT", "ANALOG"),
-        "en": ("INPUT", "SIGNAL"),
-        "en_b": ("INPUT", "SIGNAL"),
-        "vref": ("INPUT", "ANALOG"),
-        "out": ("OUTPUT", "ANALOG"),
-        "vdd": ("INOUT", "POWER"),
-        "vss": ("INOUT", "GROUND"),
-        "ibias": ("INOUT", "ANALOG"),
-    }
+    lef_pins = {**{pin: ("INPUT", "ANALOG") for pin in ("inp", "inn", "vref")}, **{pin: ("INPUT", "SIGNAL") for pin in ("en", "en_b")},
+                "out": ("OUTPUT", "ANALOG"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "ibias": ("INOUT", "ANALOG")}
     characterise_sets = ("full",)  # every per-corner row at every corner; the four-slot rows at the short set
     signoff_set_rows = FOUR_SLOT_ROWS
     crosscheck_note = (
@@ -243,13 +234,13 @@ class ChannelFlow(FlowDefaults):
         extracted R2/R1, how the loop is opened and what the long transients run on."""
         if "layout_check" not in report:
             return []
-        size = report["size_um"]
-        lines = ["", "## Layout", "",
-                 f"{size['width']:g} um x {size['height']:g} um ({size['area_um2']:g} um^2 inside the prBoundary). The switch and the OTA "
-                 "are their own signed-off layouts placed as child cells. The switch sits on top (inp, inn, en, en_b and ibias leave "
-                 "the top edge), the resistor arrays under it, the OTA to their right (out leaves the bottom edge). vdd, vref and "
-                 "vss are Metal3 rails across the whole width, so channels placed side by side share them by abutment.", "",
-                 "- Resistors: one unbent rppd unit of "
+        from odemux.datasheet import layout_heading
+
+        lines = layout_heading(report, "The switch and the OTA are their own signed-off layouts placed as child cells. The switch sits on top "
+                               "(inp, inn, en, en_b and ibias leave the top edge), the resistor arrays under it, the OTA to their right (out "
+                               "leaves the bottom edge). vdd, vref and vss are Metal3 rails across the whole width, so channels placed side by "
+                               "side share them by abutment.")
+        lines += ["- Resistors: one unbent rppd unit of "
                  f"{report['params']['r_in']['w']:g} um x {report['params']['r_in']['l']:g} um throughout; R1 and R3 in one array, R2 and R4 "
                  "in another, A B alternating, a dummy unit (both heads on vss) at each end of each array.",
                  "- Checks of the GDS (read back from the shapes and their connectivity, not the generator's intent):", ""]

@@ -29,18 +29,8 @@ if "pypath" in globals() and pypath not in sys.path:  # noqa: F821 - set by `kla
 
 import klayout.db as db  # noqa: E402
 
-from odemux.layout.prims import (  # noqa: E402
-    Canvas,
-    LayoutError,
-    copy_flat,
-    nm,
-    pcell_variant,
-    pin,
-    pr_boundary,
-    stack,
-    um_str,
-    via_fill,
-)
+from odemux.layout.prims import Canvas, LayoutError, copy_flat, nm, pcell_variant, pin, pr_boundary, stack, um_str, via_fill  # noqa: E402
+from odemux.signoff.layout_checks import pin_box  # noqa: E402
 
 UNIT_GAP = 1000       # rppd bounding box to the next one's within an array (their SalBlock edges)
 ARRAY_GAP = 2600      # between the two arrays
@@ -57,18 +47,10 @@ STITCH, STITCH_PITCH = 1000, 3000  # via columns joining a block's supply edge t
 
 def pin_of(cell: db.Cell, layout: db.Layout, name: str) -> db.Box:
     """The .pin box under the label `name` in a placed block's own cell (block coordinates)."""
-    for metal in ("Metal1", "Metal2"):
-        layer, _ = {"Metal1": (8, 0), "Metal2": (10, 0)}[metal]
-        texts, pins = layout.find_layer(layer, 25), layout.find_layer(layer, 2)
-        if texts is None or pins is None:
-            continue
-        for shape in cell.shapes(texts).each():
-            if shape.is_text() and shape.text.string == name:
-                p = db.Point(shape.text.x, shape.text.y)
-                for pshape in cell.shapes(pins).each():
-                    if pshape.bbox().contains(p):
-                        return pshape.bbox()
-    raise LayoutError(f"block {cell.name} has no pin {name!r}")
+    found = pin_box(layout, cell, name)
+    if found is None:
+        raise LayoutError(f"block {cell.name} has no pin {name!r}")
+    return found[1]
 
 
 def read_block(cv: Canvas, gds: str, name: str) -> db.Cell:

@@ -169,14 +169,14 @@ class OtaFlow(FlowDefaults):
         extracted capacitance around the Miller cap."""
         if "layout_check" not in report:
             return []
-        size = report["size_um"]
-        lines = ["", "## Layout", "",
-                 f"{size['width']:g} um x {size['height']:g} um ({size['area_um2']:g} um^2 inside the prBoundary). Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well "
-                 "under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band "
-                 "(mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x "
-                 "and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom "
-                 "plate (Metal5).", "",
-                 f"- Input pair: a 2 x 2 cross-quad, each input split into two halves of {pair_half_text(report)}, placed A B / B A "
+        from odemux.datasheet import layout_heading
+
+        lines = layout_heading(report, "Three bands and the Miller cap: the PMOS bias family (bias diode, tail, second-stage source) in a vdd well "
+                               "under an ntap row; the input pair in its own well (tail) inside a closed ntap guard ring; the NMOS band "
+                               "(mirror load, driver) over a substrate-tie row; Rz and Cc on the right. Vertical Metal3 trunks carry mir, x "
+                               "and out between the bands; Rz reaches Cc's top plate (TopMetal1) through a via stack, out its bottom "
+                               "plate (Metal5).")
+        lines += [f"- Input pair: a 2 x 2 cross-quad, each input split into two halves of {pair_half_text(report)}, placed A B / B A "
                  f"(A: inn, B: inp) with a {DUMMY_FINGERS}-finger dummy at both ends of each row (every terminal on tail). "
                  "Both rows' gate bars face the rail channel between them; gates drop to their rails on Metal1, drains on Metal3.",
                  "- Mirror load: one row whose drain strips alternate A B B A A B B A (A: the diode side, mir; B: x), "

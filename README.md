@@ -20,7 +20,7 @@ Tests:
 packages, which bring the klayout module that comes with the kit's tools), installs the package
 with numpy, PyYAML, matplotlib (the datasheets' plots), pytest and pytest-xdist from PyPI
 into it (editable), and checks that the machine's ngspice,
-KLayout, Magic, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
+KLayout, Magic, Netgen, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
 CI (`.ci/run`) runs the same set-up, prints the one list with its ledger check (`odemux unmet
 --check`, see below) and runs `make test`.
 
@@ -63,7 +63,7 @@ the command.
 
 | make | odemux | what |
 |---|---|---|
-| `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
+| `make signoff CELL=switch` | `odemux signoff switch` | sizing, netlists, layout, layout checks, DRC, LVS, and Magic's DRC and Netgen's LVS, which must agree (a layout that fails one of them stops the run there), extraction per RC variant, benches on both views at the short corners, spec, LEF; publishes `views/<cell>/` and `docs/datasheets/<cell>.md` on a pass |
 | `make signoff CELL=ota` | `odemux signoff ota` | the OTA: as the switch, with its own layout check (the cross-quad input pair and its guard ring, read back from the GDS), every row at the 135 corners of the full set (schematic) and at the short set on both views, the 40-run Monte Carlo on both views, the extracted capacitance around the Miller cap; writes `build/ota/signoff.json` and publishes, with a Bode plot |
 | `odemux check-layout channel --gds FILE` | | the layout checks alone on any GDS (pins, prBoundary, grid and the cell's own); exit 0 clean, 1 on a miss, 2 on bad input |
 | `odemux verify switch --gds FILE [--cdl FILE]` | | the layout gates alone on a layout you drew or edited: the cell's layout checks, the kit's DRC, and LVS against the published CDL (or yours), flat and as a parent sees the cell; builds into `build/<cell>-verify`, publishes nothing; exit 0 / 1 / 2 |
