@@ -785,6 +785,10 @@ def lumped(netlist: str, top: str, name: str) -> str:
             d, g, s, b = (base_net(w) for w in words[1:5])
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
             key = (words[5], g, b, tuple(sorted((d, s))), params["l"])
+            if fingers[key] and fingers[key][0]["d"] != d:  # a finger the other way round: its areas by the first's sides
+                params = dict(params, ad=params.get("as"), **{"as": params.get("ad")}, pd=params.get("ps"), ps=params.get("pd"))
+                params = {k: v for k, v in params.items() if v is not None}
+                d, s = s, d
             fingers[key].append(dict(params, d=d, s=s))
         else:
             at = next((i for i, w in enumerate(words) if "=" in w), len(words))

@@ -38,7 +38,7 @@ OTA_GAP = 6000        # input array to the OTA: the ibias and out verticals run 
 STUB = 500            # Metal1 stubs from the heads; Metal2 jumper tracks are as tall
 TRACK_PITCH = 1000
 AMP_TRACK = 400       # amp_p / amp_n tracks: as tall as the OTA's input pins they run into
-RAIL = 2000           # Metal3 rails
+RAIL = 2000           # Metal3 rails: 2 um carry the channel's supply current (under 0.3 mA) many times over
 VERT = 1000           # Metal4 / Metal5 vertical lines
 PAD = 800             # via stacks of the pick-ups
 EDGE = 1000           # rails and pins to the cell's edges
@@ -90,7 +90,7 @@ def chains_of(order: str) -> dict[str, list[int]]:
 def build(p: dict) -> Canvas:
     cv = Canvas.new(p["name"])
     w, l = nm(p["unit"]["w"]), nm(p["unit"]["l"])
-    unit, boxes = pcell_variant(cv, "rppd", {"w": um_str(w), "l": um_str(l), "b": 0}, ("Metal1", "GatPoly", "PolyRes"))
+    unit, _ = pcell_variant(cv, "rppd", {"w": um_str(w), "l": um_str(l), "b": 0}, ("Metal1", "GatPoly", "PolyRes"))
     unit_bb = cv.layout.cell(unit).bbox()
     heads = sorted((s.bbox() for s in cv.layout.cell(unit).shapes(cv.li("Metal1")).each()), key=lambda b: b.bottom)
     if len(heads) != 2:
@@ -156,9 +156,9 @@ def build(p: dict) -> Canvas:
         cv.box("Metal1", cx - h, min(head.bottom, y - h), cx + h, max(head.top, y + h))
         via_fill(cv, "Via1", db.Box(cx - h, y - h, cx + h, y + h))
 
-    def track(x_a: int, x_b: int, y: int, height: int = STUB) -> db.Box:
-        h = height // 2
-        return cv.box("Metal2", min(x_a, x_b) - STUB // 2, y - h, max(x_a, x_b) + STUB // 2, y + h)
+    def track(x_a: int, x_b: int, y: int) -> db.Box:
+        """A Metal2 jumper track from x_a to x_b, centred on y."""
+        return cv.box("Metal2", min(x_a, x_b) - STUB // 2, y - STUB // 2, max(x_a, x_b) + STUB // 2, y + STUB // 2)
 
     # ---- resistor chains: jumpers, ends --------------------------------------------------------
     far_end = {}

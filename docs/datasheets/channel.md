@@ -30,8 +30,8 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | channel.off_level | 1.28 mV | ss_wcs_3.0V_125C | extracted | <= 20 mV | +18.72 mV | yes |
 | channel.supply_current | 0.28 mA | ff_typ_3.6V_125C | schematic | <= 1 mA | +0.72 mA | yes |
 | channel.phase_error | 0.00 deg | ff_bcs_3.6V_-40C | schematic | <= 5 deg | +5.00 deg | yes |
-| channel.switched_gain_error | 1.11 % | ss_wcs_3.0V_125C | extracted | <= 3 % | +1.89 % | yes |
-| channel.crosstalk | -137.48 dB | ss_wcs_3.0V_125C | extracted | <= -40 dB | +97.48 dB | yes |
+| channel.switched_gain_error | 1.10 % | ss_wcs_3.0V_125C | extracted | <= 3 % | +1.90 % | yes |
+| channel.crosstalk | -137.78 dB | ss_wcs_3.0V_125C | extracted | <= -40 dB | +97.78 dB | yes |
 | channel.offset_3sigma | 2.85 mV | tt_typ_3.3V_27C | schematic | <= 6 mV | +3.15 mV | yes |
 
 ## Results at the 3 corners of the short set
@@ -47,9 +47,9 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | channel.phase_error | tt_typ_3.3V_27C | nominal | 0.00 deg | 0.00 deg | <= 5 deg | yes |
 | channel.phase_error | ss_wcs_3.0V_125C | hrhc | 0.00 deg | 0.00 deg | <= 5 deg | yes |
 | channel.phase_error | ff_bcs_3.6V_-40C | lrlc | 0.00 deg | 0.00 deg | <= 5 deg | yes |
-| channel.switched_gain_error | tt_typ_3.3V_27C | nominal | 0.79 % | 0.90 % | <= 3 % | yes |
-| channel.switched_gain_error | ss_wcs_3.0V_125C | hrhc | 0.99 % | 1.11 % | <= 3 % | yes |
-| channel.switched_gain_error | ff_bcs_3.6V_-40C | lrlc | 0.65 % | 0.74 % | <= 3 % | yes |
+| channel.switched_gain_error | tt_typ_3.3V_27C | nominal | 0.79 % | 0.89 % | <= 3 % | yes |
+| channel.switched_gain_error | ss_wcs_3.0V_125C | hrhc | 0.99 % | 1.10 % | <= 3 % | yes |
+| channel.switched_gain_error | ff_bcs_3.6V_-40C | lrlc | 0.65 % | 0.73 % | <= 3 % | yes |
 | channel.off_level | tt_typ_3.3V_27C | nominal | 0.23 mV | 0.63 mV | <= 20 mV | yes |
 | channel.off_level | ss_wcs_3.0V_125C | hrhc | 0.11 mV | 1.28 mV | <= 20 mV | yes |
 | channel.off_level | ff_bcs_3.6V_-40C | lrlc | 0.35 mV | 0.30 mV | <= 20 mV | yes |
@@ -58,8 +58,8 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | channel.phase_margin | ff_bcs_3.6V_-40C | lrlc | 78.94 deg | 78.05 deg | >= 55 deg | yes |
 | channel.offset_3sigma | tt_typ_3.3V_27C | nominal | 2.85 mV | 2.44 mV | <= 6 mV | yes |
 | channel.crosstalk | tt_typ_3.3V_27C | nominal | -171.55 dB | -142.79 dB | <= -40 dB | yes |
-| channel.crosstalk | ss_wcs_3.0V_125C | hrhc | -149.15 dB | -137.48 dB | <= -40 dB | yes |
-| channel.crosstalk | ff_bcs_3.6V_-40C | lrlc | -199.35 dB | -146.38 dB | <= -40 dB | yes |
+| channel.crosstalk | ss_wcs_3.0V_125C | hrhc | -149.15 dB | -137.78 dB | <= -40 dB | yes |
+| channel.crosstalk | ff_bcs_3.6V_-40C | lrlc | -199.35 dB | -146.20 dB | <= -40 dB | yes |
 | channel.supply_current | tt_typ_3.3V_27C | nominal | 0.28 mA | 0.28 mA | <= 1 mA | yes |
 | channel.supply_current | ss_wcs_3.0V_125C | hrhc | 0.28 mA | 0.28 mA | <= 1 mA | yes |
 | channel.supply_current | ff_bcs_3.6V_-40C | lrlc | 0.28 mA | 0.28 mA | <= 1 mA | yes |
@@ -88,19 +88,19 @@ Over the 3 corners of the short set and the 135 corners of the full set, and the
 | PSRR+ at 1 kHz (dB) | tt_typ_3.3V_27C | extracted | 100.3 |
 | PSRR- at 1 kHz (dB) | tt_typ_3.3V_27C | extracted | 64.34 |
 | loop crossover (MHz) | tt_typ_3.3V_27C | extracted | 1.587 |
-| four-slot amplitude balance, max/min - 1 (%) | tt_typ_3.3V_27C | extracted | 0.0001516 |
+| four-slot amplitude balance, max/min - 1 (%) | tt_typ_3.3V_27C | extracted | 0.0001528 |
 | PSRR+ at 1 kHz (dB) | ss_wcs_3.0V_125C | extracted | 93.72 |
 | PSRR- at 1 kHz (dB) | ss_wcs_3.0V_125C | extracted | 61.54 |
 | loop crossover (MHz) | ss_wcs_3.0V_125C | extracted | 1.128 |
-| four-slot amplitude balance, max/min - 1 (%) | ss_wcs_3.0V_125C | extracted | 0.0001531 |
+| four-slot amplitude balance, max/min - 1 (%) | ss_wcs_3.0V_125C | extracted | 0.0002154 |
 | PSRR+ at 1 kHz (dB) | ff_bcs_3.6V_-40C | extracted | 104.1 |
 | PSRR- at 1 kHz (dB) | ff_bcs_3.6V_-40C | extracted | 66.71 |
 | loop crossover (MHz) | ff_bcs_3.6V_-40C | extracted | 2.128 |
-| four-slot amplitude balance, max/min - 1 (%) | ff_bcs_3.6V_-40C | extracted | 8.418e-05 |
+| four-slot amplitude balance, max/min - 1 (%) | ff_bcs_3.6V_-40C | extracted | 0.0003929 |
 | PSRR+ at 1 kHz (dB) | range over 138 corner runs | | 93.72 (ss_wcs_3.0V_125C) to 104.4 (sf_bcs_3.6V_-40C) |
 | PSRR- at 1 kHz (dB) | range over 138 corner runs | | 61.54 (ss_wcs_3.0V_125C) to 66.8 (ff_bcs_3.6V_-40C) |
 | loop crossover (MHz) | range over 138 corner runs | | 1.128 (ss_wcs_3.0V_125C) to 2.166 (ff_bcs_3.6V_-40C) |
-| four-slot amplitude balance, max/min - 1 (%) | range over 6 corner runs | | 8.418e-05 (ff_bcs_3.6V_-40C) to 0.0006229 (ss_wcs_3.0V_125C) |
+| four-slot amplitude balance, max/min - 1 (%) | range over 6 corner runs | | 0.0001431 (tt_typ_3.3V_27C) to 0.0006229 (ss_wcs_3.0V_125C) |
 
 ## Layout
 
@@ -243,7 +243,7 @@ At the short corners (and the Monte Carlo); 1447 of 1447 checks over every corne
 | switched gain | tt_typ_3.3V_27C | extracted | channel 2: filtered least squares / raw DFT | 1.177 | 1.177 | 0.5% | yes |
 | switched gain | tt_typ_3.3V_27C | extracted | channel 3: filtered least squares / raw DFT | 1.177 | 1.177 | 0.5% | yes |
 | amplitude balance | tt_typ_3.3V_27C | extracted | filtered least squares / raw DFT | 0.000 | 0.000 | 0.1 % | yes |
-| crosstalk | tt_typ_3.3V_27C | extracted | filtered least squares / raw DFT | -142.794 | -140.951 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| crosstalk | tt_typ_3.3V_27C | extracted | filtered least squares / raw DFT | -142.794 | -140.919 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ss_wcs_3.0V_125C | extracted | AC 1 kHz: the lumped variant of the long transients / the full extraction | 4.980 | 4.982 | 0.5% | yes |
 | gain | ss_wcs_3.0V_125C | extracted | AC 1 kHz / DC slope | 4.982 | 4.982 | 0.5% | yes |
 | gain | ss_wcs_3.0V_125C | extracted | AC 1 kHz / R2/R1 read from the netlist (5 units over 1) | 4.982 | 5.000 | 0.5% | yes |
@@ -264,7 +264,7 @@ At the short corners (and the Monte Carlo); 1447 of 1447 checks over every corne
 | switched gain | ss_wcs_3.0V_125C | extracted | channel 2: filtered least squares / raw DFT | 1.174 | 1.174 | 0.5% | yes |
 | switched gain | ss_wcs_3.0V_125C | extracted | channel 3: filtered least squares / raw DFT | 1.174 | 1.174 | 0.5% | yes |
 | amplitude balance | ss_wcs_3.0V_125C | extracted | filtered least squares / raw DFT | 0.000 | 0.000 | 0.1 % | yes |
-| crosstalk | ss_wcs_3.0V_125C | extracted | filtered least squares / raw DFT | -137.482 | -134.539 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| crosstalk | ss_wcs_3.0V_125C | extracted | filtered least squares / raw DFT | -137.778 | -135.126 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | gain | ff_bcs_3.6V_-40C | extracted | AC 1 kHz: the lumped variant of the long transients / the full extraction | 4.993 | 4.994 | 0.5% | yes |
 | gain | ff_bcs_3.6V_-40C | extracted | AC 1 kHz / DC slope | 4.994 | 4.994 | 0.5% | yes |
 | gain | ff_bcs_3.6V_-40C | extracted | AC 1 kHz / R2/R1 read from the netlist (5 units over 1) | 4.994 | 5.000 | 0.5% | yes |
@@ -285,7 +285,7 @@ At the short corners (and the Monte Carlo); 1447 of 1447 checks over every corne
 | switched gain | ff_bcs_3.6V_-40C | extracted | channel 2: filtered least squares / raw DFT | 1.179 | 1.179 | 0.5% | yes |
 | switched gain | ff_bcs_3.6V_-40C | extracted | channel 3: filtered least squares / raw DFT | 1.179 | 1.179 | 0.5% | yes |
 | amplitude balance | ff_bcs_3.6V_-40C | extracted | filtered least squares / raw DFT | 0.000 | 0.000 | 0.1 % | yes |
-| crosstalk | ff_bcs_3.6V_-40C | extracted | filtered least squares / raw DFT | -146.378 | -143.777 | 3 dB, or both below -80 dB (the transient's floor) | yes |
+| crosstalk | ff_bcs_3.6V_-40C | extracted | filtered least squares / raw DFT | -146.197 | -142.487 | 3 dB, or both below -80 dB (the transient's floor) | yes |
 | offset sigma | tt_typ_3.3V_27C | schematic | 40 runs: operating point / DC transfer null | 0.950 | 0.952 | 2% | yes |
 | offset | tt_typ_3.3V_27C | schematic | run 1 (largest gap): operating point / DC transfer null | -2.144 | -2.150 | 0.02 mV | yes |
 | offset sigma | tt_typ_3.3V_27C | extracted | 40 runs: operating point / DC transfer null | 0.813 | 0.815 | 2% | yes |
@@ -347,5 +347,7 @@ Bias: 20 uA out of pin ibias (into an external sink); input common mode 1.65 V.
 
 - DRC (kit KLayout deck, density off for a block): 0 errors
 - LVS (kit KLayout deck against the CDL): match; port order compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped .SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative 1e-06 (its built-in tolerance: the deck sets none for these devices)
+- Second engines, which must agree: Magic DRC (kit deck, style drc(fast)) 0 errors; Netgen LVS (kit setup, against the same CDL, sizes within its 1 % tolerance) match, with 12 layout devices whose every terminal is on one net (tied-off dummies) left out, as KLayout leaves them out
+- Magic's style drc(full) (not a gate) adds rule variants and finds 4 errors (Metal6 maximum width without slots < 30 (Slt.c): 5; MiM cap spacing to unrelated metal6 < 0.6um (MIM.e): 4). Both are on a MIM's top plate: Magic's Slt.c asks for slits in TopMetal1 wider than 30 um where the kit's rules (Slt.e1) require none over a MIM, and its MIM.e takes the TopMetal1 that joins the plate for unrelated metal; the kit's KLayout deck checks both rules and finds nothing
 - Extraction: Magic, RC variant paired per corner as in the table above
 - Views in views/channel/: odemux_channel.spice, odemux_channel.cdl, odemux_channel.lef, odemux_channel.params.yaml (GDS is a build product)

@@ -274,5 +274,7 @@ Bias: 20 uA out of pin ibias (into an external sink); input common mode 1.65 V.
 
 - DRC (kit KLayout deck, density off for a block): 0 errors
 - LVS (kit KLayout deck against the CDL): match; port order compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped .SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative 1e-06 (its built-in tolerance: the deck sets none for these devices)
+- Second engines, which must agree: Magic DRC (kit deck, style drc(fast)) 0 errors; Netgen LVS (kit setup, against the same CDL, sizes within its 1 % tolerance) match, with 8 layout devices whose every terminal is on one net (tied-off dummies) left out, as KLayout leaves them out
+- Magic's style drc(full) (not a gate) adds rule variants and finds 4 errors (Metal6 maximum width without slots < 30 (Slt.c): 5; MiM cap spacing to unrelated metal6 < 0.6um (MIM.e): 4). Both are on a MIM's top plate: Magic's Slt.c asks for slits in TopMetal1 wider than 30 um where the kit's rules (Slt.e1) require none over a MIM, and its MIM.e takes the TopMetal1 that joins the plate for unrelated metal; the kit's KLayout deck checks both rules and finds nothing
 - Extraction: Magic, RC variant paired per corner as in the table above
 - Views in views/ota/: odemux_ota.spice, odemux_ota.cdl, odemux_ota.lef, odemux_ota.params.yaml (GDS is a build product)

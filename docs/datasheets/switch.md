@@ -137,5 +137,6 @@ Cell odemux_switch, 69.24 um x 12.755 um (LEF SIZE, from the prBoundary).
 
 - DRC (kit KLayout deck, density off for a block): 0 errors
 - LVS (kit KLayout deck against the CDL): match; port order compared twice: the flat top cell against its CDL (pins pair by name), and the cell as its parent sees it, one instance in a wrapper cell against the CDL plus one X call in the declared port order (a swapped .SUBCKT header then joins the wrong nets); in both, every paired port net must carry the same name. The deck compares MOS W and L, rppd w and l, and cmim w and l to a relative 1e-06 (its built-in tolerance: the deck sets none for these devices)
+- Second engines, which must agree: Magic DRC (kit deck, style drc(fast)) 0 errors; Netgen LVS (kit setup, against the same CDL, sizes within its 1 % tolerance) match, with 0 layout devices whose every terminal is on one net (tied-off dummies) left out, as KLayout leaves them out
 - Extraction: Magic, RC variant paired per corner as in the table above
 - Views in views/switch/: odemux_switch.spice, odemux_switch.cdl, odemux_switch.lef, odemux_switch.params.yaml (GDS is a build product)
