@@ -12,6 +12,9 @@
 - `ring_gap(gds, out)`: one contact pitch cut out of the top side of the cell's closed tap ring.
 - `open_site(gds, top, pins)`: the pin whose Metal2 pin shape sits over the fewest Via1 columns
   (where open_net takes the most off a pin), found from the GDS.
+- `unit_with_head(gds, top, net, high)`: the drawn rppd unit whose high (or low) head is on `net`
+  (read back by the product's resistor-array check); `bridge` adds one metal box (a short where
+  it joins two nets) and `cut` clears one box of a metal (an open where it crosses a wire).
 
 Each writes `out` atomically and leaves `gds` as it was.
 """
@@ -278,18 +281,4 @@ def cut(gds: Path, out: Path, layer: str, box: db.Box, top: str | None = None) -
         raise ParameterError(f"cut: no {layer} of {cell.name} inside {box}")
     cell.shapes(index).clear()
     cell.shapes(index).insert(kept)
-    return _save(layout, out)
-
-
-def shorten_bodies(gds: Path, out: Path, bodies: list[tuple[int, int, int, int]], fraction: float, top: str | None = None) -> Path:
-    """Each rppd body (its PolyRes box, nm) kept at `fraction` of its length from its low end: the
-    rest of the poly under the salicide block becomes plain poly, so the resistor is that much shorter."""
-    layout, cell = _load(gds, top)
-    index = _layer(layout, "PolyRes")
-    region = db.Region(cell.shapes(index))
-    for x0, y0, x1, y1 in bodies:
-        keep = (round((y1 - y0) * fraction) // tech.GRID_NM) * tech.GRID_NM
-        region -= db.Region(db.Box(x0, y0 + keep, x1, y1))
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(region)
     return _save(layout, out)

@@ -42,10 +42,23 @@ PARALLEL_RUNS = max(1, len(os.sched_getaffinity(0)))
 # (file under src/odemux, text that must occur exactly once, its replacement)
 OTA_GENERATOR = "cells/ota/layout_klayout.py"
 CHANNEL_LAYOUT = "cells/channel/layout.py"
+CHANNEL_GENERATOR = "cells/channel/layout_klayout.py"
+R2_HALF = """            if (array, kind) == ("feedback", "A"):
+                half, _ = pcell_variant(cv, "rppd", {"w": um_str(w), "l": um_str(l // 10 * 5), "b": 0}, ("Metal1",))
+                copy_flat(cv, half, ox, 0)
+                head = max((s.bbox() for s in cv.layout.cell(half).shapes(cv.li("Metal1")).each()), key=lambda b: b.top)
+                cv.box("Metal1", ox + head.left, head.bottom, ox + head.right, high_head.top)
+                cv.layout.delete_cell(half)
+            else:
+                copy_flat(cv, unit, ox, 0)
+"""
 SWAP = '{"inn": "inp", "inp": "inn"}'
 SOURCE_PATCHES = {
     # the channel's arrays drawn A A A A A B B B B B between their dummies, wired right
     "no_interleave": [(CHANNEL_LAYOUT, 'return "D" + "AB" * units + "D"', 'return "D" + "A" * units + "B" * units + "D"')],
+    # R2's five units drawn at half length, each top head joined up on Metal1 to where a whole unit's head sits
+    "r2_half_length": [(CHANNEL_GENERATOR, "for i, _ in enumerate(order):", "for i, kind in enumerate(order):"),
+                       (CHANNEL_GENERATOR, "            copy_flat(cv, unit, ox, 0)\n", R2_HALF)],
     # row 2's halves exchange their gate wiring: each input's two halves share a column
     "cross_quad_swap": [(OTA_GENERATOR, "ry = rail[net]", f"ry = rail[net if r == 0 else {SWAP}[net]]"),
                         (OTA_GENERATOR, "stubs[net].append(gx)", f"stubs[net if r == 0 else {SWAP}[net]].append(gx)")],
@@ -145,7 +158,7 @@ class Case:
 def cases_of(cell: str) -> list[Case]:
     names = ["good", "spacing", "w_grid", "l_grid", "w_inside_tolerance", "w_past_tolerance", "swap_inputs", "swap_output_supply"]
     if cell == "channel":
-        names += ["short_out_vref", "open_r1", "r2_half_length", "rppd_l_grid", "cmim_w_grid", "no_interleave"]
+        names += ["short_out_vref", "open_r1", "rppd_l_grid", "cmim_w_grid", "no_interleave", "r2_half_length"]
     else:
         names += ["short", "open", "missized"]
     if cell == "ota":
@@ -199,8 +212,6 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
         # R1 (the unit on the switch's outp): its Metal1 stub cut just above its high head
         unit = damage.unit_with_head(gds, top, "outp", high=True)
         damage.cut(gds, out_gds, "Metal1", damage.db.Box(unit.box[0] - 500, unit.box[3] + 500, unit.box[2] + 500, unit.box[3] + 700), top=top)
-    elif case.name == "r2_half_length":
-        damage.shorten_bodies(gds, out_gds, [u.box for u in r2_units(gds, top)], 0.5, top=top)
     elif case.name == "metal1_sheet":
         damage.metal_sheet(gds, out_gds, "Metal1", top=top)
     elif case.name == "ring_gap":
@@ -210,16 +221,6 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
     else:
         assert case.name in ("good", "good_signoff"), case.name
     return out_gds, out_cdl
-
-
-def r2_units(gds: Path, top: str) -> list:
-    """The drawn units of the chain that ends on out (R2), read from the GDS."""
-    from odemux.signoff.resistor_arrays import chains, is_terminal, units_of
-
-    units = units_of(gds, top)
-    terminals = {n for u in units for n in u.heads if is_terminal(n)}
-    (r2,) = [c for c in chains([u.heads for u in units], terminals) if any("out" in units[i].heads for i in c)]
-    return [units[i] for i in r2]
 
 
 def _published() -> dict[str, bytes]:
@@ -295,7 +296,7 @@ EXPECTED = {
     "ring_gap": ("FAIL: layout: guard ring: ring open", "DRC 0 errors, LVS match", "layout checks FAILED"),
     "short_out_vref": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
     "open_r1": ("FAIL: LVS: no match:", LVS_ONLY, "layout checks passed"),
-    "r2_half_length": ("FAIL: LVS: no match:", "LVS NO MATCH", "FAIL: layout: resistor units:", "FAIL: DRC: "),
+    "r2_half_length": ("FAIL: LVS: no match:", LVS_ONLY, "FAIL: layout: resistor units:"),
     "no_interleave": ("FAIL: layout: interleave: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
     "cross_quad_swap": ("FAIL: layout: diagonal: ", LVS_ONLY, "layout checks FAILED"),
     "side_by_side": ("FAIL: layout: diagonal: ", "DRC 0 errors, LVS match", "layout checks FAILED"),
@@ -416,10 +417,9 @@ def test_a_patch_that_no_longer_applies_is_refused(tmp_path):
 
 
 def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(runs, tmp_path):
-    """The channel's R2 drawn at half length (its five units' bodies halved in a GDS copy): LVS
-    fails on the resistor network (DRC too: the poly left outside the shortened resistor marker is
-    still salicide-blocked); extracted as it is (LVS set aside), the gain rows fail near 2.5 V/V
-    and R2/R1 read from the netlist says 2.5 too."""
+    """The channel's R2 drawn at half length (a patched scratch copy of its generator): DRC passes,
+    LVS fails on the resistor network; extracted as it is (LVS set aside), the gain rows fail near
+    2.5 V/V and R2/R1 read from the netlist says 2.5 too."""
     from odemux.cells.channel.flow import FLOW
     from odemux.flow import check_rows, dut_of
     from odemux.signoff import extract
