@@ -418,8 +418,8 @@ def test_a_patch_that_no_longer_applies_is_refused(tmp_path):
 
 def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(runs, tmp_path):
     """The channel's R2 drawn at half length (a patched scratch copy of its generator): DRC passes,
-    LVS fails on the resistor network; extracted as it is (LVS set aside), the gain rows fail near
-    2.5 V/V and R2/R1 read from the netlist says 2.5 too."""
+    LVS fails on the resistor network; extracted as it is (LVS set aside), R2/R1 read from the
+    netlist says 2.5 and the gain rows fail at the difference amplifier's gain with R4 left whole."""
     from odemux.cells.channel.flow import FLOW
     from odemux.flow import check_rows, dut_of
     from odemux.signoff import extract
@@ -436,7 +436,11 @@ def test_r2_at_half_length_fails_lvs_and_with_lvs_set_aside_the_extracted_gain(r
     result = FLOW.measure(dut_of(FLOW, published_cell("channel"), netlist), corner, kit, tmp_path / "benches", signoff_set=False)
     checks, problems = check_rows(FLOW, spec, [dict(result, corner=corner.name, view="extracted")], with_monte_carlo=False, with_signoff_set=False)
     (gain,) = [c for c in checks if c.row == "channel.gain_low"]
-    assert not gain.passed and gain.value == pytest.approx(2.5, rel=0.02) and any(p.startswith("channel.gain_low") for p in problems)
+    # R2 halved, R4 whole: the differential gain of the difference amplifier, inputs at +-vd/2, is
+    # (R2/R1 + (1 + R2/R1) R4/(R3 + R4)) / 2 = (2.5 + 3.5 x 5/6) / 2 = 2.71
+    r21, r43 = 2.5, 5.0
+    assert not gain.passed and gain.value == pytest.approx((r21 + (1 + r21) * r43 / (1 + r43)) / 2, rel=0.02)
+    assert any(p.startswith("channel.gain_low") for p in problems)
 
 
 def test_the_channel_damage_is_named_where_it_was_done(runs):
