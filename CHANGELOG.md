@@ -26,6 +26,11 @@ stands beside a non-empty list.
   on the extracted view a direct Newton start found the rppd's pinched-off point (Rz's end at
   -400 V) in one run of five. `check-layout`'s pins are the top cell's own labels (a block's
   labels inside no longer stand in for the parent's pins); Metal3 and Metal4 may carry pins.
+  Every laid-out cell's sign-off now also runs Magic's DRC (style drc(fast), the gate; drc(full)
+  reported: on the Miller cap's top plate it adds Slt.c and MIM.e findings that the kit's KLayout
+  deck, which checks both rules, does not have) and Netgen's LVS against the CDL (tied-off dummies
+  left out, as KLayout leaves them out); both must agree with the kit's KLayout deck. Netgen joins
+  the tools `scripts/setup.sh` checks.
 
 - Planted faults leave the product (issue 22): `--plant-fault`, `run_cell(fault=)`, the fault
   tables and sites of the cells, the OTA generator's fault variants, the four-slot bench's slot
