@@ -265,6 +265,11 @@ def unit_with_head(gds: Path, top: str, net: str, high: bool):
     return found[0]
 
 
+def pin_shape(gds: Path, top: str, label: str) -> db.Box:
+    """The .pin shape under the label `label` of the cell `top` of a GDS."""
+    return pin_box(*_load(gds, top), label)[1]
+
+
 def bridge(gds: Path, out: Path, layer: str, box: db.Box, top: str | None = None) -> Path:
     """One box of `layer` added to the top cell (a short where it joins two nets)."""
     layout, cell = _load(gds, top)

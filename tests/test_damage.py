@@ -21,6 +21,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import damage
@@ -205,13 +206,13 @@ def prepare(case: Case, folder: Path, gds: Path, cdl: Path) -> tuple[Path, Path]
     elif case.name == "short_out_vref":
         # R2's far unit: a Metal3 bar from its out pick-up up onto the vref rail just above it
         unit = damage.unit_with_head(gds, top, "out", high=True)
-        rail = damage.pin_box(*damage._load(gds, top), "vref")[1]
+        rail = damage.pin_shape(gds, top, "vref")
         cx = (unit.box[0] + unit.box[2]) // 2
-        damage.bridge(gds, out_gds, "Metal3", damage.db.Box(cx - 150, rail.bottom - 1000, cx + 150, rail.bottom + 150), top=top)
+        damage.bridge(gds, out_gds, "Metal3", db.Box(cx - 150, rail.bottom - 1000, cx + 150, rail.bottom + 150), top=top)
     elif case.name == "open_r1":
         # R1 (the unit on the switch's outp): its Metal1 stub cut just above its high head
         unit = damage.unit_with_head(gds, top, "outp", high=True)
-        damage.cut(gds, out_gds, "Metal1", damage.db.Box(unit.box[0] - 500, unit.box[3] + 500, unit.box[2] + 500, unit.box[3] + 700), top=top)
+        damage.cut(gds, out_gds, "Metal1", db.Box(unit.box[0] - 500, unit.box[3] + 500, unit.box[2] + 500, unit.box[3] + 700), top=top)
     elif case.name == "metal1_sheet":
         damage.metal_sheet(gds, out_gds, "Metal1", top=top)
     elif case.name == "ring_gap":

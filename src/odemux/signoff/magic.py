@@ -209,12 +209,24 @@ def device_calls(netlist: str, model: str) -> list[tuple[list[str], dict[str, st
     return found
 
 
-def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
+def subckt(netlist: str, top: str) -> tuple[tuple[str, ...], list[list[str]]]:
+    """The ports of `.subckt top` and the words of each line up to its `.ends` (continuations
+    joined, comments dropped)."""
+    ports, body = None, []
     for line in logical_lines(netlist):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
-            return tuple(w for w in words[2:] if "=" not in w)
-    raise ToolFailedError(f"no '.subckt {top}' in the netlist")
+        if ports is None:
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
+                ports = tuple(w for w in words[2:] if "=" not in w)
+        elif words[0].lower() == ".ends":
+            return ports, body
+        else:
+            body.append(words)
+    raise ToolFailedError(f"no '.subckt {top}' (through its .ends) in the netlist")
+
+
+def subckt_ports(netlist: str, top: str) -> tuple[str, ...]:
+    return subckt(netlist, top)[0]
 
 
 def reorder_ports(netlist: str, top: str, ports: tuple[str, ...]) -> str:
@@ -758,17 +770,7 @@ def lumped(netlist: str, top: str, name: str) -> str:
     and the parallel fingers of each MOS (one model, gate, bulk, drain/source pair and length) one
     call of their summed width and area with ng fingers. Passives and every other call keep their
     nodes' nets."""
-    ports, body, inside = None, [], False
-    for line in logical_lines(netlist):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == top:
-            ports, inside = words[2:], True
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise ParameterError(f"no .subckt {top} in the netlist")
+    ports, body = subckt(netlist, top)
     caps: dict[tuple[str, str], float] = defaultdict(float)
     fingers: dict[tuple, list[dict[str, str]]] = defaultdict(list)
     others = []

@@ -48,7 +48,8 @@ proc odemux_port {name} {
     }
 }
 
-proc odemux_extract {gds top variant ports resist} {
+# The flattened top cell, its ports made, extracted in the style ngspice(<variant>).
+proc odemux_extract_flat {gds top variant ports} {
     odemux_read $gds $top
     odemux_flatten $top
     foreach p $ports {
@@ -59,6 +60,10 @@ proc odemux_extract {gds top variant ports resist} {
     extract style
     extract do local
     extract all
+}
+
+proc odemux_extract {gds top variant ports resist} {
+    odemux_extract_flat $gds $top $variant $ports
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0
@@ -116,14 +121,7 @@ proc odemux_drc {gds top style} {
 # The netlist a second LVS engine compares: the flattened top cell's devices and nets, without
 # parasitics (ext2spice lvs), the kit devices as calls of their subcircuits.
 proc odemux_lvs_netlist {gds top ports out} {
-    odemux_read $gds $top
-    odemux_flatten $top
-    foreach p $ports {
-        odemux_port $p
-    }
-    extract style ngspice()
-    extract do local
-    extract all
+    odemux_extract_flat $gds $top {} $ports
     ext2spice lvs
     ext2spice -o $out
     puts stdout "ODEMUX DONE lvs netlist"

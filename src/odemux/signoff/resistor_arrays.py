@@ -232,20 +232,6 @@ def judge_arrays(units: list[Unit], want: list[int], unit_um: tuple[float, float
     return result
 
 
-def subckt_body(netlist: str, name: str) -> str:
-    """The lines of `.subckt name ...` through its `.ends` (continuations joined)."""
-    lines, inside = [], False
-    for line in magic.logical_lines(netlist):
-        head = line.split()[0].lower()
-        if head == ".subckt" and line.split()[1] == name:
-            inside = True
-        elif inside and head == ".ends":
-            return "\n".join(lines) + "\n"
-        elif inside:
-            lines.append(line)
-    raise ParameterError(f"no .subckt {name} in the netlist")
-
-
 def netlist_chains(netlist: str, model: str, ports: Iterable[str]) -> list[list[tuple[str, str, float, float]]]:
     """The resistor chains of a netlist's device lines: each a list of (net, net, w, l) per unit of
     `model` (nets are base nets: Magic's pieces of one net joined), from one terminal to another;
@@ -270,7 +256,7 @@ def gain_ratio(netlist: str, top: str, model: str, ports: Iterable[str], out: st
     """R2/R1 of a difference amplifier read from the subcircuit `top` of a netlist: R2 is the
     chain that ends on `out`, R1 the other chain that ends on R2's other end; each resistance is
     its units' squares (l / w: the sheet, the heads left out). Also each chain's unit count."""
-    found = netlist_chains(subckt_body(netlist, top), model, ports)
+    found = netlist_chains("\n".join(" ".join(words) for words in magic.subckt(netlist, top)[1]), model, ports)
     r2 = [c for c in found if out in chain_ends(c)]
     if len(r2) != 1:
         raise ParameterError(f"{top}: {len(r2)} resistor chains end on {out!r}; expected one (R2)")

@@ -14,9 +14,8 @@ from odemux.cells.channel.cell import PINS, TOP, Channel
 from odemux.cells.channel.sizing import ChannelSizing, size_channel
 from odemux.cells.common import crosscheck, unity_gain_by_interpolation
 from odemux.cells.ota.cell import BIAS_SENSE
-from odemux.cells.ota.flow import CENTROID_TOLERANCE_NM as OTA_FLOW_CENTROID_NM
 from odemux.errors import ToolFailedError
-from odemux.signoff.magic import base_net, logical_lines, lumped
+from odemux.signoff.magic import base_net, lumped, subckt
 from odemux.signoff.resistor_arrays import gain_ratio
 from odemux.kit import Corner, Kit
 from odemux.sim.ngspice import Dut
@@ -80,13 +79,13 @@ class ChannelFlow(FlowDefaults):
         """The resistor arrays read back from the GDS (units, chains, interleave, end dummies;
         signoff/resistor_arrays.py), and the OTA's cross-quad and guard ring on its placed cell."""
         from odemux.cells.channel.sizing import published_cell
-        from odemux.signoff.matching import layout_checks as pair_checks
+        from odemux.cells.ota.flow import FLOW as OTA_FLOW
         from odemux.signoff.resistor_arrays import array_checks
 
         cell = cell or published_cell("channel")
         counts = (cell.r_in.segments, cell.r_in.segments, cell.r_fb.segments, cell.r_fb.segments)
         checks = array_checks(gds, top, counts, (cell.r_in.w, cell.r_in.l))
-        ota = pair_checks(gds, cell.ota.name, inputs=("inp", "inn"), tolerance_nm=OTA_FLOW_CENTROID_NM)
+        ota = OTA_FLOW.layout_checks(gds, cell.ota.name, cell.ota)
         return {**checks, **{f"OTA {name}": c for name, c in ota.items()}}
 
     def extraction_report(self, cell: Channel, netlists: dict[str, str], run_dir: Path, kit: Kit) -> dict:
@@ -345,26 +344,16 @@ def opened_loop(netlist: str, cell: Channel) -> str:
     """The loop-gain variant of an extracted channel: its subcircuit renamed cell.loop_name with pin
     fb added, and the one rppd terminal on net out moved to fb (the probe goes between out and fb)."""
     rppd = cell.kit.rppd.model
-    lines, inside, moved = [], False, 0
-    for line in logical_lines(netlist):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == cell.name:
-            inside = True
-            lines.append(" ".join([".subckt", cell.loop_name, *words[2:], "fb"]))
-            continue
-        if not inside:
-            continue
-        if words[0].lower() == ".ends":
-            lines.append(f".ends {cell.loop_name}")
-            break
+    ports, body = subckt(netlist, cell.name)
+    lines, moved = [" ".join([".subckt", cell.loop_name, *ports, "fb"])], 0
+    for words in body:
         if words[0][0] in "Xx" and rppd in words:
-            at = words.index(rppd)
-            for k in range(1, min(at, 3)):
+            for k in range(1, min(words.index(rppd), 3)):
                 if base_net(words[k]) == "out":
-                    words[k] = "fb"
+                    words = [*words[:k], "fb", *words[k + 1:]]
                     moved += 1
-            line = " ".join(words)
-        lines.append(line)
+        lines.append(" ".join(words))
+    lines.append(f".ends {cell.loop_name}")
     if moved != 1:
         raise ToolFailedError(f"the extracted {cell.name} has {moved} rppd terminals on out; the loop opens at exactly one (R2's end)")
     return "\n".join(lines) + "\n"
