@@ -1,5 +1,5 @@
 # Figures not yet met: the ONE place a miss may stand. `odemux unmet` prints these with every entry
-# of the brief not yet built (spec/brief.yaml): that is the one list CI prints.
+# of the specification not yet built (spec/ledger.yaml): that is the one list CI prints.
 # Entry: {row: <spec row name>, corner: <corner name or "all">, reason: <why, and the plan>}.
 # A row that analysis and three recorded attempts show out of reach also carries
 #   attempts: [{commit: <id>, tried: <what>, figure: <the figure reached>}, ...]  (three at least)

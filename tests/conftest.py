@@ -68,7 +68,7 @@ def write_spec_folder(folder: Path, data: dict | str, unmet: str = "unmet: []\n"
     path = folder / "odemux.yaml"
     path.write_text(data if isinstance(data, str) else yaml.safe_dump(data, sort_keys=False))
     (folder / "unmet.yaml").write_text(unmet)
-    shutil.copy(CHECKOUT_BRIEF, folder / "brief.yaml")
+    shutil.copy(CHECKOUT_BRIEF, folder / "ledger.yaml")
     return path
 
 

@@ -1,4 +1,4 @@
-"""The ledger (spec/brief.yaml) and the one list `odemux unmet` prints: the brief's rows held to the
+"""The ledger (spec/ledger.yaml) and the one list `odemux unmet` prints: the brief's rows held to the
 brief's own figures, every evidence test collected and every evidence file tracked, no row of ours
 changed since it was first committed, no release while the list holds an entry; and the code's
 constants against the spec file. Each gate with its case just past the limit, through the command."""
@@ -66,7 +66,7 @@ def test_the_list_is_empty_only_when_every_entry_is_built_and_met(tmp_path, caps
     for e in built["entries"]:
         e["evidence"] = {"tests": ["tests/test_ledger.py::test_the_checkout_ledger_is_honest"]}
     path = write_spec_folder(tmp_path / "all", SPEC.file.read_text())
-    path.with_name("brief.yaml").write_text(yaml.safe_dump(built, sort_keys=False))
+    path.with_name("ledger.yaml").write_text(yaml.safe_dump(built, sort_keys=False))
     code, out, _ = unmet_cli(["--spec", str(path)], capsys)
     assert code == 0 and out.splitlines()[-1] == "0 entries on the list" and "figures not yet met: none" in out
     # one figure not met
@@ -76,7 +76,7 @@ def test_the_list_is_empty_only_when_every_entry_is_built_and_met(tmp_path, caps
     # one entry not built
     path.with_name("unmet.yaml").write_text("unmet: []\n")
     del entry(built, "option.lv_build")["evidence"]
-    path.with_name("brief.yaml").write_text(yaml.safe_dump(built, sort_keys=False))
+    path.with_name("ledger.yaml").write_text(yaml.safe_dump(built, sort_keys=False))
     code, out, _ = unmet_cli(["--spec", str(path)], capsys)
     assert out.splitlines()[-1] == "1 entry on the list" and re.search(r"^    option\.lv_build  a 1\.2 V build", out, re.M)
 
@@ -135,7 +135,7 @@ def test_a_row_sourced_from_the_brief_must_be_in_the_brief(tmp_path):
     data = copy.deepcopy(RAW)
     data["rows"].append(dict(raw_row(data, "ota.gbw"), name="ota.slew_rate", unit="V/us"))
     path = write_spec_folder(tmp_path, data)
-    with pytest.raises(SpecError, match=r"row ota\.slew_rate: its source is the brief, but no row entry of .*brief\.yaml names it"):
+    with pytest.raises(SpecError, match=r"row ota\.slew_rate: its source is the brief, but no row entry of .*ledger\.yaml names it"):
         spec_module.load(path, path.with_name("unmet.yaml"))
 
 
@@ -170,17 +170,17 @@ BROKEN_BRIEF = [
 @pytest.mark.parametrize("change, message", [b[1:] for b in BROKEN_BRIEF], ids=[b[0] for b in BROKEN_BRIEF])
 def test_a_broken_brief_is_a_clear_error(tmp_path, change, message):
     path = write_spec_folder(tmp_path, SPEC.file.read_text())
-    path.with_name("brief.yaml").write_text(yaml.safe_dump(_brief_edit(change), sort_keys=False))
+    path.with_name("ledger.yaml").write_text(yaml.safe_dump(_brief_edit(change), sort_keys=False))
     with pytest.raises(SpecError, match=message) as err:
         spec_module.load(path, path.with_name("unmet.yaml"))
-    assert "brief.yaml" in str(err.value)
+    assert "ledger.yaml" in str(err.value)
 
 
 def test_a_missing_brief_is_a_clear_error(tmp_path, capsys):
     path = write_spec_folder(tmp_path, SPEC.file.read_text())
-    path.with_name("brief.yaml").unlink()
+    path.with_name("ledger.yaml").unlink()
     code, _, err = unmet_cli(["--spec", str(path)], capsys)
-    assert code == 2 and "brief.yaml: the brief (the ledger) does not exist" in err
+    assert code == 2 and "ledger.yaml: the ledger does not exist" in err
 
 
 # ---- the ledger check on a checkout of our own --------------------------------------------------
@@ -208,7 +208,7 @@ def checkout(tmp_path, monkeypatch):
     def make(brief: dict | None = None, unmet: str = "unmet: []\n") -> Path:
         root = tmp_path / "checkout"
         write_spec_folder(root / "spec", SPEC.file.read_text(), unmet)
-        (root / "spec" / "brief.yaml").write_text(yaml.safe_dump(brief or tiny_brief(), sort_keys=False))
+        (root / "spec" / "ledger.yaml").write_text(yaml.safe_dump(brief or tiny_brief(), sort_keys=False))
         (root / "tests").mkdir()
         (root / "tests" / "test_tiny.py").write_text("def test_one():\n    assert 1 + 1 == 2\n")
         (root / "docs").mkdir()
@@ -230,7 +230,7 @@ def edit_yaml(path: Path, change) -> None:
 
 
 def edit_brief(root: Path, entry_id: str, **evidence) -> None:
-    edit_yaml(root / "spec" / "brief.yaml", lambda d: entry(d, entry_id)["evidence"].update(evidence))
+    edit_yaml(root / "spec" / "ledger.yaml", lambda d: entry(d, entry_id)["evidence"].update(evidence))
 
 
 def edit_our_row(root: Path, name: str, commit: bool = False, **change) -> None:

@@ -132,7 +132,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--folder", type=Path, default=Path("tests/cases"), metavar="DIR", help="where (default tests/cases); decks go to DIR/<cell>/")
     command("spec", cmd_spec, "print the spec table", cell=False)
     p = command("unmet", cmd_unmet, "print the one list: every figure not yet met (spec/unmet.yaml) and every deliverable of the "
-                "specification not yet built (the ledger, spec/brief.yaml); its last line counts them", cell=False)
+                "specification not yet built (the ledger, spec/ledger.yaml); its last line counts them", cell=False)
     p.add_argument("--check", action="store_true",
                    help="also check the ledger is honest: every evidence test is collected by pytest, every evidence file is "
                         "tracked, no row changed since first committed, no release while the list holds an entry (exit 1 on a miss)")

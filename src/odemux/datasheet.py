@@ -40,7 +40,7 @@ def render(report: dict, folder: Path, flow: CellFlow) -> str:
         "## Specification",
         "",
         "A limit never changes: each row carries the specification's own figure, held to it by the ledger "
-        "(`spec/brief.yaml`). What the product still lacks, a figure not yet met or a deliverable of the specification "
+        "(`spec/ledger.yaml`). What the product still lacks, a figure not yet met or a deliverable of the specification "
         "not yet built, is on the one list that "
         "`odemux unmet` prints (CI prints it; its last line counts the entries).",
         "",

@@ -1,4 +1,4 @@
-"""The ledger: the brief as data (spec/brief.yaml, beside the spec file) and the ONE list that CI
+"""The ledger: the specification's deliverables as data (spec/ledger.yaml, beside the spec file) and the ONE list that CI
 prints, which holds every figure not yet met (spec/unmet.yaml) and every entry of the brief not
 yet built. It is empty only when every entry is built and every row met.
 
@@ -88,7 +88,7 @@ class Brief:
 
 def load_brief(path: Path, rows: dict[str, Row], spec_file: Path) -> Brief:
     """The validated brief; every row entry's spec rows carry its figure exactly."""
-    data = _mapping(_read_yaml(path, "brief (the ledger)"), str(path), ("groups", "entries"))
+    data = _mapping(_read_yaml(path, "ledger"), str(path), ("groups", "entries"))
     groups = data["groups"]
     if not isinstance(groups, dict) or not groups or ROW_GROUP not in groups:
         raise SpecError(f"{path}: field 'groups' must map group ids to titles and hold {ROW_GROUP!r}")

@@ -1,10 +1,10 @@
-"""The spec (spec/odemux.yaml), the unmet list (spec/unmet.yaml) and the brief (spec/brief.yaml,
+"""The spec (spec/odemux.yaml), the unmet list (spec/unmet.yaml) and the ledger (spec/ledger.yaml,
 read by odemux.ledger): loaded, validated against the kit they name and against each other, and
 the checker that holds measured figures against the rows.
 
 The files are found from the checkout the command runs in: the nearest folder at or above the
 working directory that holds spec/odemux.yaml. `using(FILE)` (the command line's --spec) picks
-another spec file; its unmet list and brief are the unmet.yaml and brief.yaml beside it. Nothing is
+another spec file; its unmet list and ledger are the unmet.yaml and ledger.yaml beside it. Nothing is
 read from wherever the package happens to be installed. Every error names the file, the row (or
 entry) and the field.
 """
@@ -30,7 +30,7 @@ if TYPE_CHECKING:
 
 SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
 UNMET_NAME = "unmet.yaml"  # beside the spec file
-BRIEF_NAME = "brief.yaml"  # beside the spec file: the ledger (odemux.ledger)
+LEDGER_NAME = "ledger.yaml"  # beside the spec file: the ledger (odemux.ledger)
 TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "multiplex", "operating", "rows")
 MONTE_CARLO_KEYS = ("corner", "runs", "seed")
 MULTIPLEX_KEYS = ("channels", "band", "channel_rate", "gap", "tone", "amplitude", "phase_step")
@@ -56,7 +56,7 @@ def is_number(value: object) -> bool:
 @dataclass(frozen=True)
 class Row:
     """A figure the product is held to. Its limit never changes: the brief's rows are held to the
-    brief's own figures (spec/brief.yaml), ours to the figure they were first committed with."""
+    specification's own figures (spec/ledger.yaml), ours to the figure they were first committed with."""
 
     name: str
     cell: str
@@ -164,7 +164,7 @@ class Spec:
     operating: dict[str, dict[str, float]]  # cell -> the bench conditions every bench of it uses
     rows: dict[str, Row]
     unmet: tuple[UnmetEntry, ...]
-    brief: Brief  # the ledger (spec/brief.yaml beside the spec file)
+    brief: Brief  # the ledger (spec/ledger.yaml beside the spec file)
 
     def kit(self) -> Kit:
         return get_kit(self.kit_name)
@@ -242,7 +242,7 @@ def current() -> Spec:
 
 def load(spec_file: Path, unmet_file: Path, root: Path | None = None) -> Spec:
     """The validated spec, with the brief beside it; cached until one of the three files changes."""
-    brief_file = spec_file.with_name(BRIEF_NAME)
+    brief_file = spec_file.with_name(LEDGER_NAME)
     key = (spec_file, _stamp(spec_file), unmet_file, _stamp(unmet_file), brief_file, _stamp(brief_file), root)
     if key not in _cache:
         _cache[key] = _parse(spec_file, unmet_file, root)
@@ -308,7 +308,7 @@ def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
     operating = _operating(data["operating"], f"{spec_file}: operating")
     rows = _rows(data["rows"], spec_file)
     unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
-    brief = load_brief(spec_file.with_name(BRIEF_NAME), rows, spec_file)
+    brief = load_brief(spec_file.with_name(LEDGER_NAME), rows, spec_file)
     return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, operating, rows, unmet, brief)
 
 

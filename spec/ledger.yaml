@@ -1,17 +1,17 @@
-# The brief as data: one entry for each row, cell, view, bench and fault that the brief asks for,
-# in our own short words. This file is the ledger of how far the product is from the brief.
+# The specification's deliverables as data: one entry for each row, cell, view, bench and fault it
+# asks for, in our own short words. This file is the ledger of how far the product is from it.
 #
 # Entry: id, group (one of `groups`), what (one line), evidence. While an entry is not built its
 # evidence is empty and `odemux unmet` prints it on the one list. Once it is built, its evidence
 # holds `tests` (pytest node ids that show it, at least one) and `files` (committed files that show
 # it). `odemux unmet --check` fails when a test is not collected by pytest or a file is not tracked.
 #
-# A row entry also holds the brief's own figure and the spec rows (spec/odemux.yaml) that carry it:
+# A row entry also holds the specification's own figure and the spec rows (spec/odemux.yaml) that carry it:
 # each named row must have exactly that direction, limit, unit and kind, or the spec does not load.
 # direction `within` is a nominal value with a tolerance in percent on both sides: two spec rows,
 # one ">=" value x (1 - percent/100) and one "<=" value x (1 + percent/100). A limit never changes.
 groups:
-  rows: the brief's table of figures
+  rows: the specification's table of figures
   release1: "release 1: one channel at schematic level, its benches, corners and Monte Carlo"
   release2: "release 2: the channel laid out whole, signed off and extracted, with its views"
   release3: "release 3: four channels and the blocks around them"
@@ -614,7 +614,7 @@ entries:
       tests:
         - tests/test_ledger.py::test_the_checkout_ledger_is_honest
         - tests/test_ledger.py::test_a_release_while_the_list_holds_an_entry_fails
-      files: [spec/brief.yaml, spec/unmet.yaml, .ci/run]
+      files: [spec/ledger.yaml, spec/unmet.yaml, .ci/run]
   - id: ci.within_an_hour
     group: ci
     what: CI on a clean clone ends within 60 minutes on a machine with 2 cores

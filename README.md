@@ -26,7 +26,7 @@ CI (`.ci/run`) runs the same set-up, prints the one list with its ledger check (
 
 ## How far the product is from its specification: the ledger
 
-`spec/brief.yaml` is the ledger: one entry for each row, cell, view, bench and fault the
+`spec/ledger.yaml` is the ledger: one entry for each row, cell, view, bench and fault the
 specification asks for, in groups (the table of figures, release 1, release 2, release 3, planted
 faults, CI, options). A built entry names its evidence: the tests (pytest node ids) and committed
 files that show it; an entry without evidence is not built. A row entry holds the specification's
@@ -58,7 +58,7 @@ is shown out of reach.
 The command line is `.venv/bin/odemux` (`odemux --help` lists the commands, the choices of every
 argument and the exit codes); the Makefile wraps it. It runs inside a checkout: the spec and the
 unmet list are read from `spec/` of the checkout around the working folder (or `--spec FILE`, with
-`unmet.yaml` and `brief.yaml` beside it), never from where the package is installed. Options go before or after
+`unmet.yaml` and `ledger.yaml` beside it), never from where the package is installed. Options go before or after
 the command.
 
 | make | odemux | what |
@@ -178,7 +178,7 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
 | `src/odemux/build.py`, `preflight.py`, `progress.py` | run folders and the cell lock, the checks before a run, progress on stderr |
 | `spec/odemux.yaml` | the spec as data, the one source of the kit name, the back-end corners (RES, CAP, Magic RC variant paired), the corner sets, the Monte Carlo (corner, runs, seed), the demultiplexer's operating point (`multiplex`), each cell's bench conditions (`operating`) and the rows; validated on load |
 | `spec/unmet.yaml` | the figures not yet met, the only place a miss may stand |
-| `spec/brief.yaml`, `src/odemux/ledger.py` | the ledger of the specification's deliverables and the one list `odemux unmet` prints (with the unmet figures); its checks |
+| `spec/ledger.yaml`, `src/odemux/ledger.py` | the ledger of the specification's deliverables and the one list `odemux unmet` prints (with the unmet figures); its checks |
 | `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 
