@@ -1,5 +1,5 @@
 """The ledger: the specification's deliverables as data (spec/ledger.yaml, beside the spec file) and the ONE list that CI
-prints, which holds every figure not yet met (spec/unmet.yaml) and every entry of the brief not
+prints, which holds every figure not yet met (spec/unmet.yaml) and every entry of the specification not
 yet built. It is empty only when every entry is built and every row met.
 
 Loading the spec loads the brief and holds the spec's rows to the brief's own figures (a limit
@@ -194,7 +194,7 @@ def _hold_rows_to_brief(brief: Brief, rows: dict[str, Row], spec_file: Path) -> 
 def render(spec: Spec) -> list[str]:
     """The list as CI prints it; the last line counts its entries."""
     brief = spec.brief
-    lines = [f"The one list: every figure not yet met ({spec.unmet_file}) and every entry of the brief not yet built "
+    lines = [f"The one list: every figure not yet met ({spec.unmet_file}) and every entry of the specification not yet built "
              f"({brief.file}).", "", f"figures not yet met: {len(spec.unmet) or 'none'}"]
     for e in spec.unmet:
         lines.append(f"  {e.row} at {e.corner}: {e.reason}")
@@ -204,7 +204,7 @@ def render(spec: Spec) -> list[str]:
             lines.append(f"    out of reach after {len(e.attempts)} attempts; best figure {best.figure:g} {row.unit} "
                          f"({best.commit[:10]}: {best.tried}); analysis: {e.analysis}")
     unbuilt = brief.unbuilt()
-    lines += ["", f"not yet built: {len(unbuilt)} of {len(brief.entries)} entries of the brief"]
+    lines += ["", f"not yet built: {len(unbuilt)} of {len(brief.entries)} entries of the specification"]
     for gid, title in brief.groups.items():
         mine = [e for e in brief.entries if e.group == gid]
         missing = [e for e in mine if not e.built]
