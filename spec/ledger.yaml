@@ -351,6 +351,15 @@ entries:
   - id: r3.controller
     group: release3
     what: the one-hot ring-counter controller from sg13g2_stdcell
+    evidence:
+      tests:
+        - tests/test_controller_signoff.py::test_every_row_met_at_every_level
+        - tests/test_controller_signoff.py::test_the_layout_gates_pass_on_the_routed_block
+        - tests/test_controller_signoff.py::test_each_level_agrees_with_the_one_before
+        - tests/test_controller_signoff.py::test_the_committed_views_are_what_the_signoff_writes
+        - tests/test_controller_eight.py::test_eight_slots_walk_in_order_at_every_level
+        - tests/test_controller_cell.py::test_the_rtl_walks_the_slots_in_order_after_reset[8]
+      files: [docs/datasheets/controller.md, views/controller/odemux_controller.v, views/controller/odemux_controller.routed.v, views/controller/odemux_controller.cdl, views/controller/odemux_controller.lef]
   - id: r3.non_overlapping_drives
     group: release3
     what: non-overlapping complementary switch drives from the controller
@@ -389,6 +398,12 @@ entries:
   - id: fault.ring_counter_reversed
     group: faults
     what: the ring counter's slot order reversed flips the phase progression's sign and fails the phase row
+    evidence:
+      tests:
+        - tests/test_controller_reversed.py::test_the_order_row_fails_at_every_level_and_only_it
+        - tests/test_controller_reversed.py::test_the_channel_driven_by_the_reversed_controller_fails_the_phase_row
+        - tests/test_controller_cell.py::test_the_slot_order_reversed_in_the_rtl_fails_the_order_row_alone[4]
+      files: [tests/test_controller_reversed.py]
   - id: fault.cross_quad_swap
     group: faults
     what: the cross-quad's gate wiring swapped in the GDS fails LVS
@@ -543,9 +558,18 @@ entries:
   - id: fault.controller.lvs_size
     group: faults
     what: "the controller, LVS alone: one transistor's W or L just past the LVS tolerance on a copy of the CDL fails"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_a_master_transistor_just_past_the_tolerance_fails_lvs_alone
+        - tests/test_controller_faults.py::test_the_pristine_copy_passes_with_a_master_just_inside_the_tolerance
+      files: [tests/test_controller_faults.py]
   - id: fault.controller.port_swap
     group: faults
     what: "the controller, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL fail"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[ports_swapped]
+      files: [tests/test_controller_faults.py]
   - id: fault.channel.missized
     group: faults
     what: "the channel: a key device mis-sized fails"
@@ -581,15 +605,32 @@ entries:
   - id: fault.controller.missized
     group: faults
     what: "the controller: a key cell mis-sized fails"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[key_cell_missized]
+        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[flip_flop_removed]
+      files: [tests/test_controller_faults.py]
   - id: fault.controller.short
     group: faults
     what: "the controller: a net shorted fails"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_two_nets_shorted_in_the_gds_fail_lvs
+      files: [tests/damage.py]
   - id: fault.controller.open
     group: faults
     what: "the controller: a net opened fails"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_a_net_opened_in_the_gds_fails_lvs
+      files: [tests/test_controller_faults.py]
   - id: fault.controller.spacing
     group: faults
     what: "the controller: a spacing cut fails DRC"
+    evidence:
+      tests:
+        - tests/test_controller_faults.py::test_a_spacing_cut_just_under_its_rule_fails_drc_alone
+      files: [tests/damage.py]
 
   # ---- CI ----------------------------------------------------------------------------------
   - id: ci.limits_and_rc_pairs
@@ -604,9 +645,23 @@ entries:
   - id: ci.sdc_and_derates
     group: ci
     what: the controller's SDC and derates compared with the spec's values by a test
+    evidence:
+      tests:
+        - tests/test_controller_cell.py::test_every_number_of_the_sdc_is_the_specs[4]
+        - tests/test_controller_cell.py::test_a_just_past_edit_of_each_sdc_number_fails[1-derate_late]
+        - tests/test_controller_cell.py::test_the_digital_corners_are_the_kits_liberties_at_their_own_supply_and_temperature
+      files: [spec/odemux.yaml, views/controller/odemux_controller.sdc]
   - id: ci.liberty_vs_simulation
     group: ci
     what: each Liberty entry type we write compared with an independent simulation
+    evidence:
+      tests:
+        - tests/test_controller_signoff.py::test_each_view_agrees_with_its_own_benches[slow]
+        - tests/test_controller_signoff.py::test_an_entry_at_a_factor_of_two_fails[2.0-sel[2]-cell_rise-slow]
+        - tests/test_controller_signoff.py::test_an_arc_with_rise_and_fall_exchanged_fails[slow-sel[0]]
+        - tests/test_controller_signoff.py::test_another_corners_view_in_a_corners_place_fails[slow-fast]
+        - tests/test_controller_signoff.py::test_recovery_and_removal_exchanged_fail
+      files: [views/controller/odemux_controller__slow.lib, src/odemux/cells/controller/liberty_check.py]
   - id: ci.one_list
     group: ci
     what: one list of everything not yet met or built, printed by CI; no release while it holds an entry

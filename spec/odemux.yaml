@@ -46,6 +46,26 @@ multiplex:
   amplitude: 0.15  # V: differential, per antenna
   phase_step: 30.0  # deg: antenna k at k x phase_step
 
+# The controller's 1.2 V core (the kit's sg13g2_stdcell). Each corner pairs one of the kit's
+# standard-cell liberties with the cornerMOSlv section, supply and temperature its
+# transistor-level benches run. The clock period is one slot of `multiplex`; the controller's
+# SDC is written from these numbers and the slot, nothing else (times in ns, loads in pF).
+digital:
+  corners:
+    typ: {liberty: sg13g2_stdcell_typ_1p20V_25C, mos: mos_tt, vdd: 1.2, temp: 25}
+    slow: {liberty: sg13g2_stdcell_slow_1p08V_125C, mos: mos_ss, vdd: 1.08, temp: 125}
+    fast: {liberty: sg13g2_stdcell_fast_1p32V_m40C, mos: mos_ff, vdd: 1.32, temp: -40}
+  synthesis: typ  # the liberty Yosys maps to and the flow places and routes with
+  sta: [slow, fast]  # the corners whose setup and hold slack are rows
+  clock_uncertainty: 0.1  # ns, on setup and hold checks
+  input_delay: 20  # % of the period: rst_n comes from a block clocked by the same clock
+  output_delay: 95  # % of the period: each sel settles within the slot's first 5 % (the clk_to_out row)
+  derate: {early: 0.95, late: 1.05}  # on every cell and net delay: on-chip variation
+  input_transition: 0.1  # ns at clk and rst_n
+  output_load: 0.01  # pF on each sel: a level shifter's input
+  die: {width: 130, height: 130, core_margin: 25}  # um: a smaller core leaves the power grid no room
+  hold_margin: 0.15  # ns: the flow repairs hold to this slack at the synthesis corner, so the fast corner keeps some
+
 # Bench conditions per cell, used by every bench of that cell (volts, ohms, farads).
 operating:
   ota:
@@ -299,3 +319,65 @@ rows:
     conditions: the current out of vdd, switch on, inputs at 1.65 V (the bias reference included); every corner
     source: brief
     reason: four channels within a 4 mA budget of the receiver's baseband
+  - name: controller.setup_slack
+    cell: controller
+    kind: binding
+    direction: ">="
+    limit: 0
+    unit: ns
+    conditions: >-
+      OpenSTA on the routed netlist with the flow's parasitics against the controller's SDC
+      (spec `digital`), the worst setup or recovery slack of any path; at the `digital.sta` corners
+    source: design target
+    reason: a ring counter that misses a clock edge loses its one-hot state and the slot order
+  - name: controller.hold_slack
+    cell: controller
+    kind: binding
+    direction: ">="
+    limit: 0
+    unit: ns
+    conditions: as controller.setup_slack, the worst hold or removal slack of any path
+    source: design target
+    reason: a hold miss lets a bit pass two flip-flops in one edge and breaks the one-hot state
+  - name: controller.one_hot_misses
+    cell: controller
+    kind: binding
+    direction: "<="
+    limit: 0
+    unit: count
+    conditions: >-
+      two full rotations after reset, sampled in the middle and at the end of every slot: the
+      number of samples where not exactly one sel is high (at VDD/2 on the transistor view);
+      RTL and the routed gate netlist in iverilog, the transistor netlist at every digital corner
+    source: design target
+    reason: two channels on at once join two antennas in one output; none on loses a slot
+  - name: controller.order_misses
+    cell: controller
+    kind: binding
+    direction: "<="
+    limit: 0
+    unit: count
+    conditions: as controller.one_hot_misses, the number of slots whose high output is not the one after the previous slot's (0, 1, ..., N-1, 0)
+    source: design target
+    reason: the channels must walk the antennas in slot order or the phase progression is lost
+  - name: controller.reset_misses
+    cell: controller
+    kind: binding
+    direction: "<="
+    limit: 0
+    unit: count
+    conditions: as controller.one_hot_misses, the samples during and in the first slot after reset where sel is not slot 0 alone
+    source: design target
+    reason: the receiver's frame starts at antenna 0 after reset
+  - name: controller.clk_to_out
+    cell: controller
+    kind: binding
+    direction: "<="
+    limit: 5
+    unit: "%"
+    conditions: >-
+      the transistor netlist (kit stdcell netlists, the flow's net capacitances) at every digital
+      corner, each sel loaded by digital.output_load: the largest delay from clk at VDD/2 to a
+      sel edge at VDD/2, in % of a slot
+    source: design target
+    reason: the switch drives take the slot's first 5 %; the rest is the channel's settling

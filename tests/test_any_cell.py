@@ -13,7 +13,7 @@ import yaml
 
 import odemux
 from odemux import spec
-from odemux.cells.base import CellFlow
+from odemux.cells.base import CellFlow, DigitalFlow
 from odemux.cells.registry import CELL_FLOWS, cell_flow
 from odemux.cli import main
 
@@ -26,7 +26,7 @@ CELL_WORDS = re.compile(r"\b(switch|SwitchPair|series|shunt|ron|isolation|odemux
 def test_every_registered_cell_implements_the_protocol():
     for name in CELL_FLOWS:
         flow = cell_flow(name)
-        assert isinstance(flow, CellFlow) and flow.name == name
+        assert isinstance(flow, DigitalFlow if getattr(flow, "kind", "analog") == "digital" else CellFlow) and flow.name == name
         assert set(flow.lef_pins) <= set(flow.ports) and (not flow.has_layout or set(flow.lef_pins) == set(flow.ports))
 
 

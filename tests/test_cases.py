@@ -13,17 +13,18 @@ CASES = Path(__file__).parent / "cases" / "switch"
 CORNERS = [c.name for c in current().corner_set("short")]
 
 
-@pytest.mark.parametrize("cell, count", [("switch", 3 * 4), ("ota", 3 * 10 + 2), ("channel", 3 * 7 + 2 + 2)])
+@pytest.mark.parametrize("cell, count", [("switch", 3 * 4), ("ota", 3 * 10 + 2), ("channel", 3 * 7 + 2 + 2), ("controller", 1 + 3 * 6)])
 def test_committed_cases_are_current(cell, count, tmp_path):
     """Every deck at the short corners (the OTA and the channel add both Monte Carlo decks at the
-    spec's corner, the channel the four-slot bench's two PWL stimuli)."""
+    spec's corner, the channel the four-slot bench's two PWL stimuli); the controller's iverilog
+    bench and its six decks at each digital corner."""
     folder = Path(__file__).parent / "cases" / cell
     written = cell_flow(cell).write_cases(tmp_path, current().corner_set("short"))
     assert len(written) == count
     for path in written:
         committed = folder / path.relative_to(tmp_path)
         assert committed.read_text() == path.read_text(), f"{committed} is stale: run `make cases CELL={cell}`"
-    committed = [p for pattern in ("*.cir", "*.inc") for p in folder.rglob(pattern)]
+    committed = [p for pattern in ("*.cir", "*.inc", "*.v") for p in folder.rglob(pattern)]
     assert sorted(p.relative_to(folder) for p in committed) == sorted(p.relative_to(tmp_path) for p in written)
 
 

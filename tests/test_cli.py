@@ -67,7 +67,7 @@ def test_version_and_help(capsys):
     assert capsys.readouterr().out.startswith("odemux 0.")
     assert main(["signoff", "--help"]) == 0
     out = capsys.readouterr().out
-    for text in ("{channel,ota,switch}", "--params FILE", "exit codes:", "0    done", "1    a miss", "2    bad input"):
+    for text in ("{channel,controller,ota,switch}", "--params FILE", "exit codes:", "0    done", "1    a miss", "2    bad input"):
         assert text in out
 
 

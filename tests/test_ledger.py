@@ -353,16 +353,20 @@ def deck_sections(text: str) -> dict[str, str]:
     return dict(re.findall(r"^\.lib corner(MOShv|RES|CAP)\.lib (\S+)$", text, re.M))
 
 
+ANALOG = [cell for cell in sorted(CELL_FLOWS) if getattr(cell_flow(cell), "kind", "analog") == "analog"]
+
+
 def test_the_decks_use_the_files_backend_pairing(tmp_path):
-    """Each generated deck at a short corner loads the resistor and capacitor sections the file pairs
-    with the corner's back end (their mismatch sections in a Monte Carlo deck), and each short
-    corner extracts with the file's Magic RC variant; an edited pairing changes the decks."""
+    """Each generated deck of an analog cell at a short corner loads the resistor and capacitor
+    sections the file pairs with the corner's back end (their mismatch sections in a Monte Carlo
+    deck), and each short corner extracts with the file's Magic RC variant; an edited pairing
+    changes the decks. (The controller's decks run the digital corners: test_controller_cell.py.)"""
     def sections_by_corner(data: dict, folder: Path) -> dict[str, dict[str, str]]:
         expected = {}
         for point in data["corners"]["short"]:
             backend = data["backend"][point["backend"]]
             expected[corner_name(point)] = {"MOShv": point["mos"], "RES": backend["res"], "CAP": backend["cap"]}
-        for cell in sorted(CELL_FLOWS):
+        for cell in ANALOG:
             for deck in sorted((folder / cell).rglob("*.cir")):
                 found = deck_sections(deck.read_text())
                 want = expected[deck.parent.name]
@@ -371,7 +375,7 @@ def test_the_decks_use_the_files_backend_pairing(tmp_path):
                 assert found == {k: v for k, v in want.items() if k in found} and "MOShv" in found, deck
         return expected
 
-    for cell in sorted(CELL_FLOWS):
+    for cell in ANALOG:
         cell_flow(cell).write_cases(tmp_path / "file" / cell, SPEC.corner_set("short"))
     sections_by_corner(RAW, tmp_path / "file")
     assert any("RES" in deck_sections(p.read_text()) for p in (tmp_path / "file").rglob("*.cir"))
@@ -381,7 +385,7 @@ def test_the_decks_use_the_files_backend_pairing(tmp_path):
     edited = copy.deepcopy(RAW)
     edited["backend"]["wcs"]["res"] = "res_bcs"
     with spec_module.using(write_spec_folder(tmp_path / "edited_spec", edited)) as spec:
-        for cell in sorted(CELL_FLOWS):
+        for cell in ANALOG:
             cell_flow(cell).write_cases(tmp_path / "edited" / cell, spec.corner_set("short"))
     sections_by_corner(edited, tmp_path / "edited")
     assert deck_sections((tmp_path / "edited" / "ota" / "ss_wcs_3.0V_125C" / "ol_ac.cir").read_text())["RES"] == "res_bcs"

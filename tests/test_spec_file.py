@@ -78,7 +78,7 @@ def test_editing_a_corner_changes_what_runs(tmp_path, capsys):
 # Each broken file: the error names the file, the row (or entry, or section) and the field.
 BROKEN = [
     ("broken_yaml", "rows: [\n  - name: x\n", r"odemux\.yaml: the spec file is not valid YAML at line \d+"),
-    ("not_a_mapping", "- just a list\n", r"odemux\.yaml: must be a mapping with fields \['kit', 'backend', 'corners', 'monte_carlo', 'multiplex', 'operating', 'rows'\]"),
+    ("not_a_mapping", "- just a list\n", r"odemux\.yaml: must be a mapping with fields \['kit', 'backend', 'corners', 'monte_carlo', 'multiplex', 'digital', 'operating', 'rows'\]"),
     ("unknown_top_field", edited(lambda d: d.update(rc_pairing={})), r"odemux\.yaml: unknown field\(s\) \['rc_pairing'\]"),
     ("missing_top_field", edited(lambda d: d.pop("backend")), r"odemux\.yaml: missing field\(s\) \['backend'\]"),
     ("nokit", edited(lambda d: d.update(kit="nokit")), r"odemux\.yaml: field 'kit' = 'nokit': nokit"),
@@ -88,7 +88,7 @@ BROKEN = [
     ("limit_boolean", edited(lambda d: row(d, "switch.isolation").update(limit=True)), r"row switch\.isolation: field 'limit' = True is not a finite number"),
     ("unknown_kind", edited(lambda d: row(d, "switch.ron").update(kind="nice")), r"row switch\.ron: kind 'nice' is not one of \['binding', 'stretch'\]"),
     ("unknown_direction", edited(lambda d: row(d, "switch.ron").update(direction="<")), r"row switch\.ron: direction '<' is not one of \['<=', '>='\]"),
-    ("unknown_cell", edited(lambda d: row(d, "switch.ron").update(cell="opamp")), r"row switch\.ron: field 'cell' = 'opamp' is not one of the cells \['channel', 'ota', 'switch'\]"),
+    ("unknown_cell", edited(lambda d: row(d, "switch.ron").update(cell="opamp")), r"row switch\.ron: field 'cell' = 'opamp' is not one of the cells \['channel', 'controller', 'ota', 'switch'\]"),
     ("empty_reason", edited(lambda d: row(d, "switch.ron").update(reason="")), r"row switch\.ron: field 'reason': must be a non-empty text"),
     ("row_twice", edited(lambda d: d["rows"].append(dict(row(d, "switch.ron")))), r"row switch\.ron: the row name is used twice"),
     ("limit_change_is_gone", edited(lambda d: row(d, "switch.ron").update(limit=201, original=100, change="why")),

@@ -166,10 +166,15 @@ def _build_root(args) -> Path:
     return (root / "build") if root else Path("build")
 
 
+DIGITAL_TOOLS = ("iverilog", "vvp", "yosys", "openroad", "sta", "make", "klayout", "ngspice")
+
+
 def _tools(flow, command: str, given) -> tuple[tuple[str, ...], bool]:
     """(tools, needs $PYTHON_EXE) of a command on a cell."""
     if command == "verify":
         return ("klayout",), True
+    if _digital(flow):
+        return DIGITAL_TOOLS, True
     draws = flow.has_layout and not (command == "corners" and given is not None)
     signs_off = command == "signoff" and flow.has_layout
     tools = ("ngspice", *(("klayout", "magic") if draws else ()), *(("netgen",) if signs_off else ()))
@@ -246,12 +251,31 @@ def _print_summary(report: dict) -> None:
 # ---------------------------------------------------------------------------------------------
 
 
+def _digital(flow) -> bool:
+    return getattr(flow, "kind", "analog") == "digital"
+
+
+def _analog_only(flow, command: str) -> None:
+    """A digital cell's whole chain is its sign-off (and verify); other commands are the analog chain's."""
+    if _digital(flow):
+        raise ParameterError(f"cell {flow.name!r} is digital: `odemux signoff {flow.name}` runs its whole chain (RTL, synthesis, place "
+                             f"and route, DRC, LVS, timing, simulation at three levels) and `odemux verify {flow.name}` its layout "
+                             f"gates; `{command}` is a command of the analog cells")
+
+
 def cmd_run(args) -> int:
     from odemux.cells.registry import cell_flow
     from odemux.datasheet import publishes
     from odemux.flow import given_layout, run_cell, top_of
 
     flow = cell_flow(args.cell)
+    if _digital(flow):
+        if args.command != "signoff" or getattr(args, "gds", None) is not None or getattr(args, "cdl", None) is not None:
+            _analog_only(flow, args.command + (" --gds/--cdl" if args.command == "signoff" else ""))
+        from odemux.digital.orfs import flow_home
+
+        flow_home()  # the flow scripts are found before anything is created
+        return _run_in_build(args, args.cell, lambda flow, folder, given: flow.signoff(folder, args.workers, given))
     if args.command == "signoff" and not flow.has_layout:
         raise ParameterError(f"cell {args.cell!r} has no layout yet: `odemux characterise {args.cell}` is its sign-off at schematic level")
     # The cell's highest level (sign-off once it has a layout, else characterise) builds build/<cell>;
@@ -332,6 +356,9 @@ def cmd_corners(args) -> int:
     from odemux.flow import run_corners
     from odemux.spec import current
 
+    from odemux.cells.registry import cell_flow
+
+    _analog_only(cell_flow(args.cell), "corners")
     current().corner_set(args.set)  # an unknown set is bad input, before anything runs
     return _run_in_build(args, f"{args.cell}-corners-{args.set}", lambda flow, folder, given: run_corners(flow.name, args.set, folder, args.workers, given))
 
@@ -340,6 +367,7 @@ def cmd_mc(args) -> int:
     from odemux.cells.registry import cell_flow
     from odemux.flow import run_monte_carlo
 
+    _analog_only(cell_flow(args.cell), "mc")
     if not cell_flow(args.cell).monte_carlo_rows:
         raise ParameterError(f"cell {args.cell!r} has no Monte Carlo rows")
     return _run_in_build(args, f"{args.cell}-mc", lambda flow, folder, given: run_monte_carlo(flow.name, folder, args.runs, args.workers, given))
@@ -357,6 +385,9 @@ def cmd_size(args) -> int:
     from odemux.cells.common import params_yaml
     from odemux.tools import write_atomic
 
+    from odemux.cells.registry import cell_flow
+
+    _analog_only(cell_flow(args.cell), "size")
     out = args.write_params
     if out is not None:
         if out.is_dir():
@@ -377,6 +408,9 @@ def cmd_size(args) -> int:
 
 
 def cmd_netlist(args) -> int:
+    from odemux.cells.registry import cell_flow
+
+    _analog_only(cell_flow(args.cell), "netlist")
     cells = {}
 
     def work(flow, folder, given):

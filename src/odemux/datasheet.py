@@ -174,12 +174,18 @@ def _plots(report: dict) -> list[str]:
     return [k for k in report["files"] if k.startswith("plot_")]
 
 
+def _views(report: dict) -> list[str]:
+    """The report's view files: the ones it names (`view_keys`, a cell with views of its own kinds),
+    else the analog cells' kinds that it holds."""
+    return [k for k in report.get("view_keys", VIEW_KEYS) if k in report["files"]]
+
+
 def targets(report: dict) -> dict[str, Path]:
     """Where a passing run's datasheet (with its pictures beside it) and views go in the checkout."""
     where = folders(report["cell"])
     out = {"datasheet": where["datasheet folder"] / f"{report['cell']}.md"}
     out.update({k: where["datasheet folder"] / report["files"][k] for k in _plots(report)})
-    out.update({k: where["views folder"] / Path(report["files"][k]).name for k in VIEW_KEYS if k in report["files"]})
+    out.update({k: where["views folder"] / Path(report["files"][k]).name for k in _views(report)})
     return out
 
 
@@ -187,5 +193,5 @@ def publish(report: dict, folder: Path) -> list[Path]:
     """Copy the datasheet, its pictures and the views of a passing run from its folder into the checkout."""
     if not report["pass"]:
         raise SetupError("a failing run publishes nothing")
-    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in (*VIEW_KEYS, *_plots(report)) if k in report["files"]}}
+    sources = {"datasheet": folder / "datasheet.md", **{k: folder / report["files"][k] for k in (*_views(report), *_plots(report))}}
     return [write_atomic(target, sources[key].read_bytes()) for key, target in targets(report).items()]

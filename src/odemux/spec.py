@@ -31,9 +31,14 @@ if TYPE_CHECKING:
 SPEC_PATH = Path("spec") / "odemux.yaml"  # inside a checkout
 UNMET_NAME = "unmet.yaml"  # beside the spec file
 LEDGER_NAME = "ledger.yaml"  # beside the spec file: the ledger (odemux.ledger)
-TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "multiplex", "operating", "rows")
+TOP_KEYS = ("kit", "backend", "corners", "monte_carlo", "multiplex", "digital", "operating", "rows")
 MONTE_CARLO_KEYS = ("corner", "runs", "seed")
 MULTIPLEX_KEYS = ("channels", "band", "channel_rate", "gap", "tone", "amplitude", "phase_step")
+DIGITAL_KEYS = ("corners", "synthesis", "sta", "clock_uncertainty", "input_delay", "output_delay", "derate",
+                "input_transition", "output_load", "die", "hold_margin")
+DIGITAL_CORNER_KEYS = ("liberty", "mos", "vdd", "temp")
+DERATE_KEYS = ("early", "late")
+DIE_KEYS = ("width", "height", "core_margin")
 BACKEND_KEYS = ("res", "cap", "rc")
 CORNER_KEYS = ("mos", "backend", "vdd", "temp")
 ROW_FIELDS = ("name", "cell", "kind", "direction", "limit", "unit", "conditions", "source", "reason")
@@ -152,6 +157,38 @@ class Multiplex:
 
 
 @dataclass(frozen=True)
+class DigitalCorner:
+    """A corner of the 1.2 V core: the kit's standard-cell liberty and the cornerMOSlv section,
+    supply and temperature of the transistor-level benches that stand beside it."""
+
+    name: str
+    liberty: str
+    mos: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Digital:
+    """The controller's core and its timing constraints (ns, pF); the clock period is one slot."""
+
+    corners: dict[str, DigitalCorner]
+    synthesis: str
+    sta: tuple[str, ...]
+    clock_uncertainty: float
+    input_delay: float  # % of the period
+    output_delay: float  # % of the period
+    derate_early: float
+    derate_late: float
+    input_transition: float
+    output_load: float
+    die_width: float  # um
+    die_height: float
+    core_margin: float
+    hold_margin: float  # ns: the slack the flow repairs hold to at the synthesis corner
+
+
+@dataclass(frozen=True)
 class Spec:
     file: Path
     unmet_file: Path
@@ -161,6 +198,7 @@ class Spec:
     corner_sets: dict[str, tuple[Corner, ...]]
     monte_carlo: MonteCarlo
     multiplex: Multiplex
+    digital: Digital
     operating: dict[str, dict[str, float]]  # cell -> the bench conditions every bench of it uses
     rows: dict[str, Row]
     unmet: tuple[UnmetEntry, ...]
@@ -305,11 +343,12 @@ def _parse(spec_file: Path, unmet_file: Path, root: Path | None) -> Spec:
     corner_sets = _corner_sets(data["corners"], f"{spec_file}: corners", kit, backends)
     monte_carlo = _monte_carlo(data["monte_carlo"], f"{spec_file}: monte_carlo", kit, backends)
     multiplex = _multiplex(data["multiplex"], f"{spec_file}: multiplex")
+    digital = _digital(data["digital"], f"{spec_file}: digital", kit)
     operating = _operating(data["operating"], f"{spec_file}: operating")
     rows = _rows(data["rows"], spec_file)
-    unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs})
+    unmet = _unmet(unmet_file, rows, {c.name for cs in corner_sets.values() for c in cs} | set(digital.corners))
     brief = load_brief(spec_file.with_name(LEDGER_NAME), rows, spec_file)
-    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, operating, rows, unmet, brief)
+    return Spec(spec_file, unmet_file, root, kit_name, backends, corner_sets, monte_carlo, multiplex, digital, operating, rows, unmet, brief)
 
 
 def _monte_carlo(raw: object, where: str, kit: Kit, backends: dict[str, dict[str, str]]) -> MonteCarlo:
@@ -340,6 +379,55 @@ def _multiplex(raw: object, where: str) -> Multiplex:
     if not mux.gap < mux.slot / 2:
         raise SpecError(f"{where}: gap {mux.gap:g} s must be under half a slot ({mux.slot / 2:g} s)")
     return mux
+
+
+def _number(value: object, where: str, low: float, high: float = math.inf) -> float:
+    if not is_number(value) or not low <= value <= high:
+        raise SpecError(f"{where} = {value!r} must be a number from {low:g} to {high:g}")
+    return float(value)
+
+
+def _digital(raw: object, where: str, kit: Kit) -> Digital:
+    entry = _mapping(raw, where, DIGITAL_KEYS)
+    if not isinstance(entry["corners"], dict) or not entry["corners"]:
+        raise SpecError(f"{where}.corners: must map corner names to {{{', '.join(DIGITAL_CORNER_KEYS)}}}")
+    corners = {}
+    for name, value in entry["corners"].items():
+        here = f"{where}.corners.{name}"
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9]*", name):
+            raise SpecError(f"{here}: a digital corner name is lower-case letters and digits")
+        c = _mapping(value, here, DIGITAL_CORNER_KEYS)
+        if not isinstance(c["liberty"], str) or not kit.stdcell_file("lib", c["liberty"]).is_file():
+            raise SpecError(f"{here}: field 'liberty' = {c['liberty']!r}: no {kit.stdcell_file('lib', str(c['liberty']))} in kit {kit.name}")
+        if c["mos"] not in kit.lv_mos_corners:
+            raise SpecError(f"{here}: field 'mos' = {c['mos']!r} is not one of {list(kit.lv_mos_corners)} of {kit.lv_mos_lib}")
+        vdd = _number(c["vdd"], f"{here}: field 'vdd'", *kit.lv_supply_range)
+        temp = _number(c["temp"], f"{here}: field 'temp'", *kit.temp_range)
+        corners[name] = DigitalCorner(name, c["liberty"], c["mos"], vdd, temp)
+    if entry["synthesis"] not in corners:
+        raise SpecError(f"{where}: field 'synthesis' = {entry['synthesis']!r} is not one of the corners {sorted(corners)}")
+    sta = _list(entry["sta"], f"{where}: field 'sta'")
+    unknown = [c for c in sta if c not in corners]
+    if unknown or len(set(sta)) != len(sta):
+        raise SpecError(f"{where}: field 'sta' = {sta!r} must name each of the corners {sorted(corners)} at most once")
+    derate = _mapping(entry["derate"], f"{where}.derate", DERATE_KEYS)
+    die = _mapping(entry["die"], f"{where}.die", DIE_KEYS)
+    width, height = (_number(die[k], f"{where}.die: field '{k}'", 1.0, 10000.0) for k in ("width", "height"))
+    margin = _number(die["core_margin"], f"{where}.die: field 'core_margin'", 0.0, min(width, height) / 2)
+    if min(width, height) - 2 * margin <= 0:
+        raise SpecError(f"{where}.die: core_margin {margin:g} um leaves no core in a {width:g} x {height:g} um die")
+    return Digital(
+        corners, entry["synthesis"], tuple(sta),
+        clock_uncertainty=_number(entry["clock_uncertainty"], f"{where}: field 'clock_uncertainty'", 0.0),
+        input_delay=_number(entry["input_delay"], f"{where}: field 'input_delay' (% of the period)", 0.0, 100.0),
+        output_delay=_number(entry["output_delay"], f"{where}: field 'output_delay' (% of the period)", 0.0, 100.0),
+        derate_early=_number(derate["early"], f"{where}.derate: field 'early'", 0.5, 1.0),
+        derate_late=_number(derate["late"], f"{where}.derate: field 'late'", 1.0, 2.0),
+        input_transition=_number(entry["input_transition"], f"{where}: field 'input_transition'", 0.0),
+        output_load=_number(entry["output_load"], f"{where}: field 'output_load'", 0.0),
+        die_width=width, die_height=height, core_margin=margin,
+        hold_margin=_number(entry["hold_margin"], f"{where}: field 'hold_margin'", 0.0, 10.0),
+    )
 
 
 def _operating(raw: object, where: str) -> dict[str, dict[str, float]]:

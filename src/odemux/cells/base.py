@@ -129,6 +129,29 @@ class CellFlow(Protocol):
         ...
 
 
+@runtime_checkable
+class DigitalFlow(Protocol):
+    """A cell whose whole chain is its own sign-off (the controller: RTL, the digital flow, timing,
+    simulation at three levels); the command line knows it by `kind`."""
+
+    name: str
+    cell_type: type
+    kind: str  # "digital"
+    has_layout: bool
+    ports: tuple[str, ...]
+    lef_pins: dict[str, tuple[str, str]]
+
+    def signoff(self, out: Path, workers: int | None, given: Cell | None = None) -> dict:
+        """The sign-off into the fresh folder `out`: the report (also out/signoff.json, with the datasheet)."""
+        ...
+
+    def layout_checks(self, gds: Path, top: str, cell: Cell | None = None) -> dict[str, dict]:
+        ...
+
+    def write_cases(self, folder: Path, corners=None) -> list[Path]:
+        ...
+
+
 class FlowDefaults:
     """What a CellFlow has when the cell needs none of it: no extra corner sets, no Monte Carlo,
     no rows kept to the sign-off set, no layout checks of its own, no

@@ -6,7 +6,8 @@ import importlib
 
 from odemux.errors import ParameterError
 
-CELL_FLOWS = {"switch": "odemux.cells.switch.flow", "ota": "odemux.cells.ota.flow", "channel": "odemux.cells.channel.flow"}
+CELL_FLOWS = {"switch": "odemux.cells.switch.flow", "ota": "odemux.cells.ota.flow", "channel": "odemux.cells.channel.flow",
+              "controller": "odemux.cells.controller.flow"}
 
 
 def cell_flow(name: str):

@@ -84,6 +84,11 @@ class Kit:
     supply_range: tuple[float, float]  # V, the HV devices' rated supply
     temp_range: tuple[float, float]  # degC, where the models are qualified
     mismatch_suffix: str  # a corner section plus this suffix adds mismatch (mos_tt -> mos_tt_mismatch)
+    # The 1.2 V core: sections of cornerMOSlv.lib and the standard-cell library's supply range
+    # (its liberties span 1.08 V slow to 1.65 V fast).
+    lv_mos_corners: tuple[str, ...]
+    lv_supply_range: tuple[float, float]
+    stdcell_library: str  # the standard-cell library under libs.ref
 
     def mismatch_sections(self, corner: Corner) -> dict[str, str]:
         """The library sections that add device mismatch to `corner` (for Monte Carlo)."""
@@ -127,6 +132,20 @@ class Kit:
         return self.tech / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
     @property
+    def stdcells(self) -> Path:
+        return self.root / "libs.ref" / self.stdcell_library
+
+    def stdcell_file(self, kind: str, name: str | None = None) -> Path:
+        """The standard-cell library's file of one kind (cdl, spice, lef, gds, verilog, lib):
+        <library>.<kind>, or `name`.<kind> (a liberty corner, the tech LEF)."""
+        suffix = {"verilog": "v", "lib": "lib"}.get(kind, kind)
+        return self.stdcells / kind / f"{name or self.stdcell_library}.{suffix}"
+
+    @property
+    def lv_mos_lib(self) -> str:
+        return "cornerMOSlv.lib"
+
+    @property
     def magicrc(self) -> Path:
         return self.tech / "magic" / f"{self.name}.magicrc"
 
@@ -159,6 +178,9 @@ def _ihp_sg13g2(name: str, root: Path) -> Kit:
         supply_range=(3.0, 3.6),
         temp_range=(-40.0, 125.0),
         mismatch_suffix="_mismatch",
+        lv_mos_corners=("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"),
+        lv_supply_range=(1.08, 1.65),
+        stdcell_library="sg13g2_stdcell",
     )
 
 

@@ -47,7 +47,7 @@ LAYERS: dict[str, tuple[int, int]] = {
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 # Metals that may carry pins, by drawing layer number.
-PIN_METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50}
+PIN_METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "TopMetal1": 126}
 
 # The metal stack from Metal1 up, and the via between each metal and the one above it.
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")

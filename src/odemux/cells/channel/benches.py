@@ -238,19 +238,40 @@ def filter_response(mux: Multiplex, f: float) -> complex:
     return 1 / (1 + 1j * f / mux.band) ** FILTER_POLES
 
 
-def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex) -> str:
-    """Every channel with its enables, load and filter. Channel c is on in slot c."""
+def driven_enables(c: int, on: tuple[float, float], vdd: float, mux: Multiplex, tstop: float) -> list[str]:
+    """Channel c's enables held high over the interval `on` (s from each frame's start, the end
+    may pass the frame and wrap into the next) of every frame up to `tstop`: PWL sources."""
+    rise, fall = on
+    points = [(0.0, 0.0)]
+    for frame in range(-1, int(tstop / mux.frame) + 1):
+        t0 = frame * mux.frame
+        for t, v in ((t0 + rise - TSTEP / 2, 0.0), (t0 + rise + TSTEP / 2, 1.0), (t0 + fall - TSTEP / 2, 1.0), (t0 + fall + TSTEP / 2, 0.0)):
+            if points[-1][0] < t <= tstop:
+                points.append((t, v))
+            elif t <= 0:
+                points[0] = (0.0, v)
+    lines = []
+    for name, level in ((f"en{c}", lambda v: v * vdd), (f"en_b{c}", lambda v: (1 - v) * vdd)):
+        words = [f"{t:.9g} {level(v):g}" for t, v in points]
+        lines += [f"V{name.replace('_', '')} {name} 0 PWL(", *("+ " + " ".join(words[i:i + 8]) for i in range(0, len(words), 8)), "+ )"]
+    return lines
+
+
+def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex, drives: list[tuple[float, float]] | None = None) -> str:
+    """Every channel with its enables, load and filter. Channel c is on in slot c; or, given
+    `drives`, over drives[c] (rise, fall in s from each frame's start) of every frame."""
     edge = TSTEP
     width = mux.on_time - edge  # the pulse's width at half height is the on-time
     cap = filter_capacitance(mux)
+    tstop = (SETTLE_PERIODS + FIT_PERIODS) / mux.tone
     lines = []
     for c in range(mux.channels):
         delay = c * mux.slot + mux.gap / 2 - edge / 2
         pulse = f"{delay:.6g} {edge:g} {edge:g} {width:.6g} {mux.frame:.6g}"
+        enables = [f"Ven{c} en{c} 0 PULSE(0 {corner.vdd:g} {pulse})", f"Venb{c} en_b{c} 0 PULSE({corner.vdd:g} 0 {pulse})"]
         lines += [
-            f"* channel {c}: on in slot {c}",
-            f"Ven{c} en{c} 0 PULSE(0 {corner.vdd:g} {pulse})",
-            f"Venb{c} en_b{c} 0 PULSE({corner.vdd:g} 0 {pulse})",
+            f"* channel {c}: on in slot {c}" if drives is None else f"* channel {c}: driven over {drives[c][0] * 1e6:.4f} to {drives[c][1] * 1e6:.4f} us of every frame",
+            *(enables if drives is None else driven_enables(c, drives[c], corner.vdd, mux, tstop)),
             dut_lines(dut.cell, dut.conditions, op, suffix=str(c), nets={"inp": "mux_p", "inn": "mux_n", "en": f"en{c}", "en_b": f"en_b{c}"}),
         ]
         node, ref = f"out{c}", "vref"
@@ -262,12 +283,12 @@ def channel_lines(dut: Dut, corner: Corner, op: dict[str, float], mux: Multiplex
     return "\n".join(lines)
 
 
-def four_slot_deck(dut: Dut, corner: Corner, kit: Kit) -> str:
+def four_slot_deck(dut: Dut, corner: Corner, kit: Kit, drives: list[tuple[float, float]] | None = None) -> str:
     op, mux = operating(), current().multiplex
     vectors = " ".join([*(f"v(out{c})" for c in range(mux.channels)), *(f"v(flt{c})" for c in range(mux.channels))])
     return fill(bench_template("channel", "four_slot"), {
         "setup": setup(corner, kit, op), "channels": mux.channels, "gap": f"{mux.gap:g}", "filter_corner": f"{mux.band:g}",
-        "channel_lines": channel_lines(dut, corner, op, mux), "vectors": vectors,
+        "channel_lines": channel_lines(dut, corner, op, mux, drives), "vectors": vectors,
         "tstep": f"{TSTEP:g}", "tstop": f"{(SETTLE_PERIODS + FIT_PERIODS) / mux.tone:.6g}",
     })
 
@@ -317,11 +338,14 @@ class FourSlot:
     filtered: np.ndarray
 
 
-def run_four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, tones_on: tuple[int, ...] | None = None) -> FourSlot:
+def run_four_slot(dut: Dut, corner: Corner, kit: Kit, run_dir: Path, tones_on: tuple[int, ...] | None = None,
+                  drives: list[tuple[float, float]] | None = None) -> FourSlot:
+    """The four-slot bench; `drives` (per channel, the interval it is on in each frame) replaces
+    the ideal slot-by-slot enables, e.g. by a controller's outputs."""
     op, mux = operating(), current().multiplex
     tones_on = tuple(range(mux.channels)) if tones_on is None else tones_on
     files = {DUT_FILE: dut.netlist, STIMULUS_FILE: pwl_stimulus(mux, op, tones_on)}
-    return four_slot_columns(run_deck(four_slot_deck(dut, corner, kit), run_dir, kit, files).columns("four_slot"), mux.channels)
+    return four_slot_columns(run_deck(four_slot_deck(dut, corner, kit, drives), run_dir, kit, files).columns("four_slot"), mux.channels)
 
 
 def four_slot_columns(cols: np.ndarray, channels: int) -> FourSlot:

@@ -1,0 +1,25 @@
+* The controller's rotation bench, transistor level: odemux_controller (dut.spice: the routed gate netlist on
+* the kit's cell netlists with the flow's net capacitances) at slow. clk rises every 1e-08 s
+* from 5e-09 s with 1.66667e-10 s edges, rst_n (low from the start) is released at 1.25e-08 s,
+* each sel is loaded by 3e-13 F. Ideal sources are test equipment.
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+.option num_threads=1
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include dut.spice
+Vdd VDD 0 DC 1.08
+Vss VSS 0 DC 0
+Vclk clk 0 PULSE(0 1.08 4.91667e-09 1.66667e-10 1.66667e-10 4.83333e-09 1e-08)
+Vrst rst_n 0 PWL(0 0 1.24167e-08 0 1.25833e-08 1.08)
+Xdut clk rst_n sel_0 sel_1 sel_2 sel_3 VDD VSS odemux_controller
+Cload0 sel_0 0 3e-13
+Cload1 sel_1 0 3e-13
+Cload2 sel_2 0 3e-13
+Cload3 sel_3 0 3e-13
+.control
+save v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) v(xdut.clknet_1_0__leaf_clk) v(xdut.clknet_1_1__leaf_clk)
+tran 1e-11 6e-08
+wrdata rotation.dat v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) v(xdut.clknet_1_0__leaf_clk) v(xdut.clknet_1_1__leaf_clk)
+quit
+.endc
+.end

@@ -70,6 +70,7 @@ the command.
 | `odemux signoff switch --gds FILE [--cdl FILE]` | | the whole sign-off of that layout instead of a drawn one, at the published sizes (or `--params`): its layout gates first, then the sizing's analysis, extraction, benches on both views, spec and LEF; builds into `build/<cell>-gds`, never publishes |
 | `make characterise CELL=...` | `odemux characterise CELL` | the schematic part of any cell: sizing, netlists, benches, spec, datasheet (published only for a cell without a layout yet) |
 | `make signoff CELL=channel` | `odemux signoff channel` | one channel (the published switch and OTA with the rppd difference amplifier), laid out: the blocks' own layouts placed, the resistor arrays drawn; its layout check (the arrays' units, chains, interleave and end dummies, and the OTA's pair on its placed cell), DRC, LVS, extraction per RC variant; every per-corner row at the 135 corners (schematic) and at the short set on both views, the four-slot phase bench at the short set on both views, the 40-run Monte Carlo on both views; writes `build/channel/signoff.json` (with `phase`, `operating_point`, `resistor_ratio`) and publishes, with a picture of the layout |
+| `make signoff CELL=controller` | `odemux signoff controller` | the controller, a digital cell: RTL and SDC written from the spec (`digital`, the clock one slot of `multiplex`), simulated in iverilog; Yosys and the OpenROAD flow scripts (`FLOW_HOME`) on the kit's cells, a fixed die; the layout checks, the kit's DRC and LVS (against OpenROAD's CDL, flat and as a parent sees it); OpenSTA at the three digital corners (setup and hold slack rows at slow and fast) with a Liberty view written at each; the routed netlist in iverilog; the transistor netlist (the kit's cell netlists, the flow's net capacitances) in ngspice at each corner; each Liberty entry type against its own transistor bench; the published channel's four-slot bench driven by the controller's outputs; publishes `views/controller/` (RTL, routed Verilog, SDC, CDL, LEF, Liberty x 3, params) and its datasheet. `--params` with `channels: 8` signs off the eight-slot ring. `odemux verify controller --gds --cdl` runs its layout gates on a copy |
 | `make corners CELL=switch` | `odemux corners switch --set full` | schematic benches over a corner set of the spec (full: 5 MOS x 3 back end x 3 V x 3 T) on parallel workers; prints the worst case per row |
 | `make mc CELL=ota RUNS=200` | `odemux mc ota --runs 200` | the cell's Monte Carlo alone at the spec's corner and seed; run i always draws with seed + i, so the first 40 runs are the spec's |
 | `make size CELL=switch PARAMS_OUT=my_switch.yaml` | `odemux size switch --write-params my_switch.yaml` | the sizing report; writes the sized cell's params |
@@ -130,6 +131,16 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
   LVS pass, only the ring check fails) and two generator faults drawn by a patched scratch copy of
   its source: row 2's halves with their gate wiring exchanged (LVS and the cross-quad check fail)
   and the halves side by side, A A / B B, wired right (only the cross-quad check fails).
+- The controller (`tests/test_controller_faults.py`, through `odemux verify controller`): a
+  flip-flop removed from a copy of the CDL, an output buffer written one size up, sel[0] and sel[1]
+  swapped in the `.SUBCKT` line (matches flat, fails as the parent sees it), one transistor of the
+  flip-flop master 2x the deck's tolerance wide in a copy of the kit's cell CDL (0.5x passes), the
+  routed wire cut where it leaves a pin, two pins bridged, a Metal2 box 5 nm under M2.b. The slot
+  order reversed is a patched scratch copy of the RTL generator signed off whole
+  (`tests/test_controller_reversed.py`): the order row fails at RTL, gate and transistor level and
+  the channel's four-slot bench driven by it fails the phase row. Each Liberty entry type is shown
+  failing at a factor of 2 (both ways), with rise and fall exchanged, with another corner's view in
+  its place and with recovery and removal exchanged (`tests/test_controller_signoff.py`).
 - LVS-only damage on a copy of the CDL, the GDS untouched (DRC 0): one MOS W and one MOS L a grid
   step (5 nm) past the drawn value, the OTA's rppd l and cmim w the same; W moved by 1.1 of the
   deck's tolerance fails and by 0.9 of it passes (the kit's KLayout deck, the sign-off's one LVS
@@ -180,6 +191,7 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
 | `spec/unmet.yaml` | the figures not yet met, the only place a miss may stand |
 | `spec/ledger.yaml`, `src/odemux/ledger.py` | the ledger of the specification's deliverables and the one list `odemux unmet` prints (with the unmet figures); its checks |
 | `docs/datasheets/`, `views/<cell>/` | what a passing sign-off (characterise for a cell without a layout) publishes (committed): datasheet and its plots; spice, CDL, LEF and params |
+| `src/odemux/digital/` | the digital half's tools: the OpenROAD flow scripts, OpenSTA, Icarus Verilog, the gate netlist and SPEF readers, a Liberty reader |
 | `tests/` | pytest; `tests/cases/` generated stimuli, `tests/fixtures/` files from elsewhere |
 
 Build products (GDS, run folders, extraction, logs) go to `build/` and are never committed.
@@ -225,6 +237,19 @@ Build products (GDS, run folders, extraction, logs) go to `build/` and are never
   pin fb), and the four-slot transients run on its lumped variant (metal resistance dropped,
   fingers joined; its AC gain checked against the full extraction's). See
   `docs/datasheets/channel.md` and `docs/milestone-1.md` (the rows confirmed against hand analysis).
+- `controller` — `RingCounter`: the one-hot ring counter that walks the channels in slot order, a
+  digital cell of the kit's sg13g2_stdcell (1.2 V core). Pins `clk rst_n sel[0..N-1] VDD VSS`;
+  N from the spec's `multiplex.channels` (4; 8 with a params file `channels: 8`), the clock period
+  one slot (1 us at 4 channels and 250 kHz per channel), rst_n active low loading slot 0. The spec's
+  `digital` section pairs each liberty corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V
+  -40 C) with its cornerMOSlv section and holds the SDC's numbers (uncertainty, input and output
+  delays as shares of the period, derates, input transition, output load) and the die. Rows:
+  setup and hold slack (OpenSTA at slow and fast), and at every level (RTL and gate netlist in
+  iverilog, transistor netlist at the three corners) exactly one output high at every sample, the
+  order 0 -> 1 -> ... -> N-1, reset to slot 0; clock-to-output under 5 % of a slot (transistor).
+  The 3.3 V level shifters and non-overlapping drives are not part of it yet (`r3.non_overlapping_drives`
+  on the one list); the channel bench it drives gets them as ideal test equipment. See
+  `docs/datasheets/controller.md`.
 
 ## As a library
 
