@@ -658,7 +658,7 @@ entries:
       tests:
         - tests/test_controller_signoff.py::test_each_view_agrees_with_its_own_benches[slow]
         - tests/test_controller_signoff.py::test_an_entry_at_a_factor_of_two_fails[2.0-sel[2]-cell_rise-slow]
-        - tests/test_controller_signoff.py::test_an_arc_with_rise_and_fall_exchanged_fails[slow-sel[0]]
+        - tests/test_controller_signoff.py::test_an_arc_with_rise_and_fall_exchanged_fails[sel[0]-slow]
         - tests/test_controller_signoff.py::test_another_corners_view_in_a_corners_place_fails[slow-fast]
         - tests/test_controller_signoff.py::test_recovery_and_removal_exchanged_fail
       files: [views/controller/odemux_controller__slow.lib, src/odemux/cells/controller/liberty_check.py]

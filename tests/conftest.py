@@ -86,3 +86,16 @@ def assert_published_current(report: dict, folder: Path, plots: set[str]) -> dic
     for key in plots:
         assert targets[key].parent == targets["datasheet"].parent and targets[key].stat().st_size < 100_000
     return targets
+
+
+def signed_off(build: Path, cell: str, workers: str, *options: str) -> tuple[dict, Path]:
+    """`odemux signoff CELL` into `build` (nothing published), which must pass: (report, folder)."""
+    import json
+
+    from odemux.cli import main
+
+    code = main(["signoff", cell, "--build", str(build), "--workers", workers, "--no-publish", *options])
+    folder = build / cell
+    report = json.loads((folder / "signoff.json").read_text())
+    assert code == 0, report["problems"]
+    return report, folder

@@ -25,7 +25,7 @@ from odemux.signoff.magic import base_net, device_calls, lumped, spice_number
 from odemux.sim.ngspice import run_deck
 from odemux.spec import SIGNOFF_SET, check, current
 
-from conftest import assert_published_current
+from conftest import assert_published_current, signed_off
 
 WORKERS = "4"  # the test run shares the machine with the other test files
 PUBLISHED = current().root / "views" / "channel" / "odemux_channel.params.yaml"
@@ -35,12 +35,7 @@ FOUR_SLOT_ROWS = ["channel.phase_error", "channel.switched_gain_error", "channel
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    build = tmp_path_factory.mktemp("channel")
-    code = main(["signoff", "channel", "--build", str(build), "--workers", WORKERS, "--no-publish"])
-    folder = build / "channel"
-    report = json.loads((folder / "signoff.json").read_text())
-    assert code == 0, report["problems"]
-    return report, folder
+    return signed_off(tmp_path_factory.mktemp("channel"), "channel", WORKERS)
 
 
 def cell_of(folder: Path) -> Channel:

@@ -7,6 +7,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 import yaml
 
@@ -201,3 +202,73 @@ def test_the_liberty_reader_takes_back_what_the_writer_wrote():
     assert liberty.arc(pins["rst_n"], "recovery_rising", "clk") and liberty.arc(pins["rst_n"], "removal_rising", "clk")
     with pytest.raises(ParameterError):
         liberty.arc(pins["rst_n"], "setup_rising", "clk")
+
+
+# ---------------------------------------------------------------------------------------------
+# The greatest and least values the transistor benches report, on planted waves in both orders
+# ---------------------------------------------------------------------------------------------
+
+
+def ramp(t, start, rising, width=0.02e-9, vdd=1.2):
+    x = np.clip((t - start) / width, 0, 1)
+    return vdd * (x if rising else 1 - x)
+
+
+def planted_waves(delays: list[float], probes: list[float], rising: list[bool]) -> benches.Waves:
+    """clk rises at 1 ns; output k changes `delays[k]` after it (rising or not); probe k rises
+    `probes[k]` after it and falls that long after clk falls at 3 ns."""
+    t = np.linspace(0, 5e-9, 50001)
+    clk = ramp(t, 1e-9, True) - ramp(t, 3e-9, True) + 0
+    sel = np.column_stack([ramp(t, 1e-9 + d, r) for d, r in zip(delays, rising)])
+    leaves = np.column_stack([ramp(t, 1e-9 + d, True) * (t < 3e-9 + d) + ramp(t, 3e-9 + d, False) * (t >= 3e-9 + d) for d in probes])
+    return benches.Waves(t, clk, np.full_like(t, 1.2), sel, leaves)
+
+
+@pytest.mark.parametrize("order", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+def test_the_clock_to_output_is_the_latest_edge_in_either_order(order):
+    edges = benches.output_edges(planted_waves(list(order), [0.1e-9], [True, False]), 1.2, 0.5e-9)
+    assert max(e.delay for e in edges) == pytest.approx(0.5e-9, abs=2e-12)
+    assert min(e.delay for e in edges) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [(0.2e-9, 0.35e-9), (0.35e-9, 0.2e-9)])
+def test_the_clock_tree_reports_its_least_and_greatest_leaf_in_either_order(order):
+    from odemux.cells.controller.flow import _clock_tree
+
+    tree = _clock_tree(planted_waves([0.3e-9], list(order), [True]), 1.2)
+    for sense in ("rise", "fall"):
+        least, greatest = tree[sense]
+        assert least == pytest.approx(0.2, abs=1e-3) and greatest == pytest.approx(0.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.4e-9, 0.6e-9), (0.6e-9, 0.4e-9)])
+def test_an_arc_takes_its_outputs_latest_edge_in_either_order(order):
+    """Every output rises twice (after two clock edges), 0.4 and 0.6 ns late: each arc holds 0.6;
+    an output that never moves is an error, not a zero."""
+    from odemux.cells.controller.flow import ARCS_PERIOD, _arcs
+
+    t = np.linspace(0, 60e-9, 600001)
+    edges_at = [benches.RELEASE * ARCS_PERIOD + 5e-9, benches.RELEASE * ARCS_PERIOD + 25e-9]
+    clk = sum(ramp(t, e, True) - ramp(t, e + 5e-9, True) for e in edges_at)
+    sel = sum(ramp(t, e + late, True) - ramp(t, e + 8e-9, True) for e, late in zip(edges_at, order))
+    steady = np.full_like(t, 1.2)
+    arcs = _arcs(benches.Waves(t, clk, steady, np.column_stack([sel] * 4), np.zeros((len(t), 0))), RingCounter(), 1.2)
+    assert all(arcs[f"sel[{k}]"]["rise"][0] == pytest.approx(0.6, abs=1e-3) for k in range(4))
+    with pytest.raises(ParameterError, match=r"sel\[1\] has no rise edge"):
+        _arcs(benches.Waves(t, clk, steady, np.column_stack([sel, 0 * sel, sel, sel]), np.zeros((len(t), 0))), RingCounter(), 1.2)
+
+
+@pytest.mark.parametrize("command", [["characterise"], ["size"], ["netlist"], ["corners"], ["mc"], ["signoff", "--gds", "x.gds"]])
+def test_the_analog_chains_commands_refuse_the_digital_cell_before_anything_runs(command, tmp_path, capsys):
+    code = main([command[0], "controller", *command[1:], "--build", str(tmp_path / "build")])
+    err = capsys.readouterr().err
+    assert code == 2 and "cell 'controller' is digital: `odemux signoff controller` runs its whole chain" in err, err
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_params_file_past_the_channel_bound_is_bad_input(tmp_path, capsys):
+    params = tmp_path / "p.yaml"
+    params.write_text(f"channels: {CHANNELS_MAX + 1}\n")
+    assert main(["signoff", "controller", "--params", str(params), "--build", str(tmp_path / "build")]) == 2
+    assert f"channels = {CHANNELS_MAX + 1}: must be a whole number of channels from 2 to {CHANNELS_MAX}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -5,11 +5,9 @@ four-channel multiplex point, so it is not run here, and the report says why."""
 
 from __future__ import annotations
 
-import json
-
 import pytest
 
-from odemux.cli import main
+from conftest import signed_off
 
 WORKERS = "4"
 
@@ -19,10 +17,7 @@ def eight(tmp_path_factory):
     folder = tmp_path_factory.mktemp("eight")
     params = folder / "eight.params.yaml"
     params.write_text("channels: 8\n")
-    code = main(["signoff", "controller", "--params", str(params), "--no-publish", "--build", str(folder / "build"), "--workers", WORKERS])
-    report = json.loads((folder / "build" / "controller" / "signoff.json").read_text())
-    assert code == 0, report["problems"]
-    return report, folder / "build" / "controller"
+    return signed_off(folder / "build", "controller", WORKERS, "--params", str(params))
 
 
 def test_eight_slots_walk_in_order_at_every_level(eight):

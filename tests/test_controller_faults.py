@@ -6,7 +6,6 @@ opened and a net shorted in the GDS, and a spacing cut just under its rule. The 
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -156,8 +155,7 @@ def test_two_nets_shorted_in_the_gds_fail_lvs(routed, tmp_path):
 
 def test_a_spacing_cut_just_under_its_rule_fails_drc_alone(routed, tmp_path):
     gds, cdl = routed
-    space = (damage.SPACING_RULES_NM["Metal2"] - damage.SPACING_CUT_NM) / 1000
-    out = damage.metal_spacing(gds, tmp_path / f"{TOP}.gds", "Metal2", space_um=space, top=TOP)
+    space = (damage.SPACING_RULES_NM["Metal1"] - damage.SPACING_CUT_NM) / 1000
+    out = damage.metal_spacing(gds, tmp_path / f"{TOP}.gds", "Metal1", space_um=space, top=TOP)
     proc = verify(out, cdl, tmp_path / "build")
-    assert proc.returncode == 1 and "FAIL: DRC: 1 errors {'M2.b': 1}" in proc.stdout and "FAIL: LVS" not in proc.stdout, proc.stdout
-    shutil.rmtree(tmp_path / "build", ignore_errors=True)
+    assert proc.returncode == 1 and "FAIL: DRC: 1 errors {'M1.b': 1}" in proc.stdout and "FAIL: LVS" not in proc.stdout, proc.stdout

@@ -5,15 +5,15 @@ driven by the controller. These tests read that run and plant errors in copies o
 
 from __future__ import annotations
 
-import json
 import re
 from pathlib import Path
 
 import pytest
 
 from odemux.cells.controller import liberty_check
-from odemux.cli import main
 from odemux.spec import current
+
+from conftest import signed_off
 
 WORKERS = "4"
 SAMPLE_ROWS = ("controller.one_hot_misses", "controller.order_misses", "controller.reset_misses")
@@ -23,12 +23,7 @@ VIEWS = current().root / "views" / "controller"
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    build = tmp_path_factory.mktemp("controller")
-    code = main(["signoff", "controller", "--build", str(build), "--workers", WORKERS, "--no-publish"])
-    folder = build / "controller"
-    report = json.loads((folder / "signoff.json").read_text())
-    assert code == 0, report["problems"]
-    return report, folder
+    return signed_off(tmp_path_factory.mktemp("controller"), "controller", WORKERS)
 
 
 def rows_of(report: dict, row: str) -> dict[tuple[str, str], dict]:
@@ -180,3 +175,114 @@ def test_the_committed_views_are_what_the_signoff_writes(run):
     for text in ("## Timing (OpenSTA", "## Liberty views against transistor-level simulation", "## The channel driven by the controller",
                  "![rotation](controller_rotation.png)", "Not run on the controller: Magic's DRC"):
         assert text in sheet
+
+
+# ---------------------------------------------------------------------------------------------
+# Each tolerance just past and just inside, one entry among many
+# ---------------------------------------------------------------------------------------------
+
+
+def set_entry(text: str, pin: str, what: str, value: float) -> str:
+    """`text` with one entry of `pin` set to `value`: its capacitance, or every value of the first
+    table of kind `what` after the pin's head (a one-point table: the clock tree, the constraints)."""
+    start = text.index(f'pin("{pin}")')
+    if what == "capacitance":
+        m = re.compile(r"capacitance : ([0-9.]+);").search(text, start)
+        return text[:m.start(1)] + f"{value:.9f}" + text[m.end(1):]
+    head = text.index(what, start)
+    m = re.compile(r'values\("([^"]+)"\)').search(text, head)
+    values = m.group(1).split(",")
+    values[-1] = f"{value:.9f}"
+    return text[:m.start(1)] + ",".join(values) + text[m.end(1):]
+
+
+EDGE = 1e-4  # relative: how far past or inside a tolerance the planted entry sits
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("pin, what, tolerance", [("clk", "capacitance", liberty_check.PIN_CAP_TOLERANCE),
+                                                  ("sel[1]", "cell_fall", liberty_check.ARC_TOLERANCE),
+                                                  ("sel[3]", "rise_transition", liberty_check.ARC_TOLERANCE)])
+def test_one_entry_just_past_its_tolerance_fails_and_just_inside_passes(run, side, pin, what, tolerance):
+    report, folder = run
+    sims = report["liberty_sims"]["slow"]
+    if what == "capacitance":
+        simulated = sims["pin_cap"][pin]
+    else:
+        sense = "rise" if "rise" in what else "fall"
+        simulated = sims["arcs"][pin][sense][0 if what.startswith("cell") else 1]
+    text = view_text(folder, report, "slow")
+    past = set_entry(text, pin, what, simulated * (1 + side * tolerance * (1 + EDGE)))
+    inside = set_entry(text, pin, what, simulated * (1 + side * tolerance * (1 - EDGE)))
+    assert disagreements(past, report, "slow") == [f"{what} {pin}"]
+    assert disagreements(inside, report, "slow") == []
+
+
+@pytest.mark.parametrize("kind, sense", [("min_clock_tree_path", "rise"), ("max_clock_tree_path", "fall")])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_the_clock_tree_just_past_its_tolerance_fails(run, kind, sense, side):
+    report, folder = run
+    least, greatest = report["liberty_sims"]["typ"]["clock_tree"][sense]
+    simulated = least if kind.startswith("min") else greatest
+    text = view_text(folder, report, "typ")
+    start = text.index(f"timing_type : {kind}")
+    head = text.index(f"cell_{sense}", start)
+    tol = liberty_check.CLOCK_TREE_TOLERANCE
+
+    def planted(value):
+        m = re.compile(r'values\("([^"]+)"\)').search(text, head)
+        return text[:m.start(1)] + f"{value:.9f}" + text[m.end(1):]
+
+    assert disagreements(planted(simulated * (1 + side * tol * (1 + EDGE))), report, "typ") == [f"{kind} cell_{sense}"]
+    assert disagreements(planted(simulated * (1 + side * tol * (1 - EDGE))), report, "typ") == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_recovery_and_removal_just_past_each_end_of_their_window(run, corner):
+    """Recovery: from RESET_COVER_NS under the boundary to its reach over it; removal (negated):
+    from its reach under the boundary to RESET_COVER_NS over it."""
+    report, folder = run
+    sims = report["liberty_sims"][corner]["reset"]
+    text = view_text(folder, report, corner)
+    cover, eps = liberty_check.RESET_COVER_NS, 1e-5
+    for kind, boundary, quantity, sign in (("recovery_rising", sims["moves_from"], "recovery_rising rst_n", 1),
+                                          ("removal_rising", sims["holds_up_to"], "removal_rising rst_n (negated)", -1)):
+        reach = liberty_check.RESET_REACH_NS + liberty_check.RESET_REACH_SHARE * abs(boundary)
+        low, high = (boundary - cover, boundary + reach) if sign > 0 else (boundary - reach, boundary + cover)
+        for value, agree in ((low - eps, False), (low + eps, True), (high - eps, True), (high + eps, False)):
+            planted = set_entry(text, "rst_n", kind, sign * value)
+            assert (quantity not in disagreements(planted, report, corner)) == agree, (kind, value)
+
+
+# ---------------------------------------------------------------------------------------------
+# The slack rows just past each side, through OpenSTA on the routed block
+# ---------------------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("which, corner", [("setup", "slow"), ("hold", "fast")])
+def test_a_constraint_just_past_the_slack_fails_and_just_inside_passes(run, tmp_path, which, corner):
+    """The SDC copy tightened by the measured slack plus or minus 5 ps: the output delay (setup), the
+    hold uncertainty (hold). OpenSTA then reads a slack of -5 ps (the row fails) or +5 ps (met)."""
+    from odemux.digital import sta
+    from odemux.spec import check
+
+    report, folder = run
+    top, files = report["top"], report["files"]
+    slack = report["sta"][corner][f"{which}_slack"]
+    text = (folder / files["sdc"]).read_text()
+    outputs = tuple(f"sel[{k}]" for k in range(4))
+    liberty = current().kit().stdcell_file("lib", current().digital.corners[corner].liberty)
+    row = current().rows[f"controller.{which}_slack"]
+    for shift, met in ((slack - 0.005, True), (slack + 0.005, False)):
+        if which == "setup":
+            delay = float(re.search(r"set_output_delay (\S+)", text).group(1))
+            edited = text.replace(f"set_output_delay {delay:g}", f"set_output_delay {delay + shift:.6f}")
+        else:
+            edited = text + f"set_clock_uncertainty -hold {current().digital.clock_uncertainty + shift:.6f} [get_clocks clk]\n"
+        sdc = tmp_path / f"{which}_{met}.sdc"
+        sdc.write_text(edited)
+        timing = sta.run(top, folder / files["netlist"], folder / files["spef"], sdc, liberty, outputs, f"m_{met}", tmp_path / f"sta_{met}",
+                         current().kit())
+        value = timing.setup_slack if which == "setup" else timing.hold_slack
+        assert value == pytest.approx(0.005 if met else -0.005, abs=0.0015)
+        assert check(row, value, corner, "routed").passed == met

@@ -24,7 +24,7 @@ from odemux.flow import dut_of
 from odemux.signoff import magic
 from odemux.spec import current
 
-from conftest import assert_published_current
+from conftest import assert_published_current, signed_off
 
 WORKERS = "4"  # the test run shares the machine with the other test files
 PUBLISHED = current().root / "views" / "ota" / "odemux_ota.params.yaml"
@@ -49,12 +49,7 @@ def quarter_run(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory, quarter_run):
-    build = tmp_path_factory.mktemp("ota")
-    code = main(["signoff", "ota", "--build", str(build), "--workers", WORKERS, "--no-publish"])
-    folder = build / "ota"
-    report = json.loads((folder / "signoff.json").read_text())
-    assert code == 0, report["problems"]
-    return report, folder
+    return signed_off(tmp_path_factory.mktemp("ota"), "ota", WORKERS)
 
 
 def test_every_row_met_at_every_corner_and_in_the_monte_carlo(run):

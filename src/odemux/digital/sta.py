@@ -42,8 +42,8 @@ def run(top: str, netlist: Path, spef: Path, sdc: Path, liberty: Path, outputs: 
         f"read_sdc {sdc.absolute()}",
         f"read_spef {spef.absolute()}",
         "set_propagated_clock [all_clocks]",  # routed: the clock tree's own delays, not an ideal clock
-        "report_worst_slack -max",
-        "report_worst_slack -min",
+        "report_worst_slack -max -digits 4",
+        "report_worst_slack -min -digits 4",
         f"report_checks -path_delay min_max -group_path_count 20 -format full_clock_expanded > {report.absolute()}",
     ]
     for name in outputs:  # the output delay removed: the arrival alone, clock edge to output

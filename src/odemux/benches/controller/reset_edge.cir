@@ -1,6 +1,6 @@
 * The controller's reset release against one clock edge, transistor level, at {{corner}}: rst_n rises
 * (edge {{edge}} s) {{lead}} s before clk does (at {{clk_edge}} s; negative: after it); the outputs
-* {{settle}} s after the edge tell whether the edge moved the ring (slot 1) or not (slot 0).
+* {{settle}} s after the edge tell whether the edge moved the ring (another slot alone) or not (slot 0 alone).
 .lib cornerMOSlv.lib {{mos}}
 .temp {{temp}}
 .option num_threads=1

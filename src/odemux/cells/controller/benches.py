@@ -29,10 +29,11 @@ SLOT_SAMPLES = (0.5, 0.95)  # x T after each edge
 RELEASE = 1.25  # x T
 FIRST_EDGE = 0.5  # x T
 EDGE_FRACTION_OF_SWING = 1 / 0.6  # a 20-80 % transition t is a full ramp of t / 0.6
-TSTEP_PER_PERIOD = 1e-3  # the rotation bench's largest step: a thousandth of a slot
-SETTLE_AFTER_EDGE = 3e-9  # s: the reset bench reads the outputs this long after the edge
+TSTEP_PER_PERIOD = 5e-3  # the rotation bench's largest step: 5 ns in a 1 us slot (1 ns moved its delays by 2e-5)
+SETTLE_AFTER_EDGE = 2e-9  # s: the reset bench reads the outputs this long after the edge (clk to sel: 0.8 ns at slow)
 SEARCH_RESOLUTION = 5e-12  # s: the reset bench's bisection stops here
-SEARCH_SPAN = (-1.5e-9, 1.5e-9)  # s: rst_n's lead on the edge, from well after it to well before it
+SEARCH_SPAN = (-1e-9, 1e-9)  # s: rst_n's lead on the edge, from well after it to well before it
+RESET_TSTEP = 20e-12  # s: a lead next to the boundary gave the same outputs at 10 ps
 
 
 @dataclass(frozen=True)
@@ -222,21 +223,22 @@ def pin_capacitance(cell: RingCounter, netlist: str, corner: DigitalCorner, kit:
 def reset_deck(cell: RingCounter, corner: DigitalCorner, kit: Kit, lead: float, transition: float) -> str:
     """rst_n released `lead` s before one clk edge; the deck prints each sel after the edge."""
     edge = transition * EDGE_FRACTION_OF_SWING
-    clk_edge = 2e-9 + max(SEARCH_SPAN)
+    clk_edge = 0.5e-9 + max(SEARCH_SPAN)
     measures = [f"meas tran s{k} find v(sel_{k}) at={clk_edge + SETTLE_AFTER_EDGE:g}\necho RESULT s{k} $&s{k}" for k in range(cell.channels)]
     return fill(bench_template("controller", "reset_edge"), {
         **_common(cell, corner, kit), "edge": f"{edge:g}", "lead": f"{lead:.6g}", "clk_edge": f"{clk_edge:g}", "settle": f"{SETTLE_AFTER_EDGE:g}",
         "clk_start": f"{clk_edge - edge / 2:.6g}", "clk_end": f"{clk_edge + edge / 2:.6g}",
         "rst_start": f"{clk_edge - lead - edge / 2:.6g}", "rst_end": f"{clk_edge - lead + edge / 2:.6g}",
-        "measures": "\n".join(measures), "tstep": "10p", "tstop": f"{clk_edge + SETTLE_AFTER_EDGE:g}",
+        "measures": "\n".join(measures), "tstep": f"{RESET_TSTEP:g}", "tstop": f"{clk_edge + SETTLE_AFTER_EDGE:g}",
     })
 
 
 def reset_outcome(cell: RingCounter, netlist: str, corner: DigitalCorner, kit: Kit, lead: float, transition: float, run_dir: Path) -> str:
-    """'moved' (slot 1 alone), 'held' (slot 0 alone) or 'neither', when rst_n rises `lead` s before clk."""
+    """'held' (slot 0 alone), 'moved' (another slot alone: the edge was taken, whichever way the
+    ring turns) or 'neither', when rst_n rises `lead` s before clk."""
     result = run_deck(reset_deck(cell, corner, kit, lead, transition), run_dir, kit, {"dut.spice": netlist})
     bits = [int(result[f"s{k}"] > corner.vdd / 2) for k in range(cell.channels)]
-    return "moved" if bits == [int(k == 1) for k in range(cell.channels)] else "held" if bits == [int(k == 0) for k in range(cell.channels)] else "neither"
+    return "neither" if sum(bits) != 1 else "held" if bits[0] else "moved"
 
 
 def reset_boundary(cell: RingCounter, netlist: str, corner: DigitalCorner, kit: Kit, transition: float, side: str, run_dir: Path) -> float:

@@ -250,7 +250,7 @@ def _bench(job) -> object:
 # The arcs bench's load: the last index of the timing model's load tables (OpenSTA's writer uses
 # these seven points), so the view's figure is read at a table point, not interpolated.
 ARCS_LOAD_PF = 0.3
-ARCS_TSTEP = 10e-12  # s
+ARCS_TSTEP = 20e-12  # s: its delays within 0.3 % of a 10 ps step's (50 ps moved them by up to 1.7 %)
 
 
 def transistor_benches(cell: RingCounter, dut: str, digital, kit: Kit, period: float, leaves: tuple[str, ...], folder: Path,

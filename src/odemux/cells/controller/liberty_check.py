@@ -13,7 +13,7 @@ Each entry the view carries is compared with its own bench at the same corner:
   edge stops holding the ring and starts moving it. The view's window, from removal's mirror up to
   recovery, must hold that boundary (within RESET_COVER_NS: the view's characterisation and
   this bench judge an edge by different criteria), and each side may lie at most
-  RESET_REACH_NS plus RESET_REACH_SHARE of the boundary away from it.
+  RESET_REACH_NS plus RESET_REACH_SHARE of the boundary away from it on its safe side.
 """
 
 from __future__ import annotations
@@ -30,7 +30,10 @@ PIN_CAP_TOLERANCE = 0.2
 ARC_TOLERANCE = 0.1
 CLOCK_TREE_TOLERANCE = 0.2
 RESET_COVER_NS = 0.005  # the bisection's resolution
-RESET_REACH_NS, RESET_REACH_SHARE = 0.03, 0.5
+# The view's recovery and removal (the cells' own characterisation, another criterion than this
+# bench's) lie 19-35 % of the boundary beyond it on the safe side (measured, every corner); a
+# factor of 2 moves either by 50 % or more of it.
+RESET_REACH_NS, RESET_REACH_SHARE = 0.0, 0.55
 
 
 def compare(text: str, cell_name: str, sims: dict) -> list[dict]:

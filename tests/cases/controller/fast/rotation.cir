@@ -18,7 +18,7 @@ Cload2 sel_2 0 1e-14
 Cload3 sel_3 0 1e-14
 .control
 save v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) 
-tran 1e-09 9.5e-06
+tran 5e-09 9.5e-06
 wrdata rotation.dat v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) 
 quit
 .endc

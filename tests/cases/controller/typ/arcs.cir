@@ -18,7 +18,7 @@ Cload2 sel_2 0 3e-13
 Cload3 sel_3 0 3e-13
 .control
 save v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) v(xdut.clknet_1_0__leaf_clk) v(xdut.clknet_1_1__leaf_clk)
-tran 1e-11 6e-08
+tran 2e-11 6e-08
 wrdata rotation.dat v(clk) v(rst_n) v(sel_0) v(sel_1) v(sel_2) v(sel_3) v(xdut.clknet_1_0__leaf_clk) v(xdut.clknet_1_1__leaf_clk)
 quit
 .endc

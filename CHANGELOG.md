@@ -7,6 +7,30 @@ stands beside a non-empty list.
 
 ## Unreleased
 
+- The controller (issue 15): `make signoff CELL=controller` signs off the one-hot ring counter of
+  the kit's sg13g2_stdcell that walks the channels in slot order. Its RTL and SDC are written from
+  the spec (a new `digital` section: the liberty corners typ/slow/fast each paired with its
+  cornerMOSlv section, supply and temperature; the clock one slot of `multiplex`; uncertainty, I/O
+  delays, derates, load, die, hold margin). Yosys and the OpenROAD flow scripts route it on a fixed
+  130 x 130 um die on the kit's own cell files; the kit's DRC (0) and LVS (match, flat and as a
+  parent sees it, against OpenROAD's CDL with the kit's cell CDL as masters by a quoted include);
+  OpenSTA at the three corners with the flow's parasitics and a propagated clock (setup and hold
+  slack rows at slow and fast: 48.4 ns and 0.27 ns at worst) writes a Liberty view per corner (the
+  reset's checks relabelled recovery and removal). The RTL and the routed netlist run in iverilog
+  (the kit's cell models through an ifnone-stripped copy made in the build folder), the transistor
+  netlist (kit cell netlists plus the SPEF's net capacitances) in ngspice at the three corners:
+  one-hot, order and reset rows at every level, clock-to-output 0.14 % of a slot at worst. Each
+  Liberty entry type is held against its own transistor bench (pin capacitance, clock-to-output
+  delay and transition at the table's largest load, the clock tree's least and greatest insertion
+  delay, recovery and removal against a bisection of the reset's release). The published channel's
+  four-slot bench runs with its enables taken from the controller's transistor outputs (ideal level
+  shifting and gap as test equipment): phase error 0.00 deg. Faults: a flip-flop removed, a cell
+  mis-sized, a master transistor past the deck's tolerance, ports swapped, a net opened, a net
+  shorted, a spacing cut (each through `odemux verify controller`), the slot order reversed (a
+  patched scratch copy of the generator: the order row fails at RTL, gate and transistor level and
+  the driven channel bench fails the phase row). `channels: 8` in a params file signs off the
+  eight-slot ring. The analog-only commands (size, netlist, corners, mc, characterise) refuse a
+  digital cell with a clear error; `odemux cases controller` writes its benches to tests/cases/.
 - The channel is laid out and signed off (issue 14): `make signoff CELL=channel` places the
   switch's and the OTA's own layouts (drawn by their generators from the published sizes, as
   signed off) as child cells and draws R1..R4 as two arrays of the one unbent rppd unit (R1 R3 and

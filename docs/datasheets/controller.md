@@ -27,10 +27,10 @@ Over the RTL and the routed gate netlist (zero delay, corner `ideal`), OpenSTA o
 | controller.order_misses | 0 count | ideal | rtl | <= 0 count | +0 count | yes |
 | controller.reset_misses | 0 count | ideal | rtl | <= 0 count | +0 count | yes |
 | controller.setup_slack | 48.43 ns | slow | routed | >= 0 ns | +48.43 ns | yes |
-| controller.hold_slack | 0.27 ns | fast | routed | >= 0 ns | +0.27 ns | yes |
-| controller.clk_to_out | 0.142 % | slow | transistor | <= 5 % | +4.858 % | yes |
-| channel.phase_error | 3.344e-05 deg | tt_typ_3.3V_27C | driven by the controller | <= 5 deg | +5 deg | yes |
-| channel.switched_gain_error | 0.7936 % | tt_typ_3.3V_27C | driven by the controller | <= 3 % | +2.206 % | yes |
+| controller.hold_slack | 0.266 ns | fast | routed | >= 0 ns | +0.266 ns | yes |
+| controller.clk_to_out | 0.1424 % | slow | transistor | <= 5 % | +4.858 % | yes |
+| channel.phase_error | 5.705e-05 deg | tt_typ_3.3V_27C | driven by the controller | <= 5 deg | +5 deg | yes |
+| channel.switched_gain_error | 0.7935 % | tt_typ_3.3V_27C | driven by the controller | <= 3 % | +2.206 % | yes |
 
 ## Every result
 
@@ -40,9 +40,9 @@ Over the RTL and the routed gate netlist (zero delay, corner `ideal`), OpenSTA o
 | controller.order_misses | ideal | rtl | 0 | yes |
 | controller.reset_misses | ideal | rtl | 0 | yes |
 | controller.setup_slack | slow | routed | 48.43 | yes |
-| controller.hold_slack | slow | routed | 0.77 | yes |
+| controller.hold_slack | slow | routed | 0.7733 | yes |
 | controller.setup_slack | fast | routed | 49.26 | yes |
-| controller.hold_slack | fast | routed | 0.27 | yes |
+| controller.hold_slack | fast | routed | 0.266 | yes |
 | controller.one_hot_misses | ideal | gate | 0 | yes |
 | controller.order_misses | ideal | gate | 0 | yes |
 | controller.reset_misses | ideal | gate | 0 | yes |
@@ -53,13 +53,13 @@ Over the RTL and the routed gate netlist (zero delay, corner `ideal`), OpenSTA o
 | controller.one_hot_misses | slow | transistor | 0 | yes |
 | controller.order_misses | slow | transistor | 0 | yes |
 | controller.reset_misses | slow | transistor | 0 | yes |
-| controller.clk_to_out | slow | transistor | 0.142 | yes |
+| controller.clk_to_out | slow | transistor | 0.1424 | yes |
 | controller.one_hot_misses | fast | transistor | 0 | yes |
 | controller.order_misses | fast | transistor | 0 | yes |
 | controller.reset_misses | fast | transistor | 0 | yes |
 | controller.clk_to_out | fast | transistor | 0.06046 | yes |
-| channel.phase_error | tt_typ_3.3V_27C | driven by the controller | 3.344e-05 | yes |
-| channel.switched_gain_error | tt_typ_3.3V_27C | driven by the controller | 0.7936 | yes |
+| channel.phase_error | tt_typ_3.3V_27C | driven by the controller | 5.705e-05 | yes |
+| channel.switched_gain_error | tt_typ_3.3V_27C | driven by the controller | 0.7935 | yes |
 
 ## Corners
 
@@ -73,9 +73,9 @@ Over the RTL and the routed gate netlist (zero delay, corner `ideal`), OpenSTA o
 
 | corner | setup slack (ns) | hold slack (ns) | latest clk to sel arrival (ns) | transistor clk to sel (ns) |
 |---|---|---|---|---|
-| typ | 48.960 | 0.450 | 0.937 | 0.906 |
-| slow | 48.430 | 0.770 | 1.467 | 1.420 |
-| fast | 49.260 | 0.270 | 0.641 | 0.605 |
+| typ | 48.963 | 0.447 | 0.937 | 0.906 |
+| slow | 48.432 | 0.773 | 1.467 | 1.424 |
+| fast | 49.259 | 0.266 | 0.641 | 0.605 |
 
 ## Liberty views against transistor-level simulation
 
@@ -85,76 +85,76 @@ Each entry type of each corner's view (files `liberty_*` below) beside its own b
 |---|---|---|---|---|---|
 | typ | capacitance clk | 0.0092 pF | 0.009642 pF | 20% | yes |
 | typ | capacitance rst_n | 0.0102 pF | 0.01057 pF | 20% | yes |
-| typ | cell_rise sel[0] | 1.706 ns | 1.644 ns | 10% | yes |
-| typ | rise_transition sel[0] | 1.22 ns | 1.241 ns | 10% | yes |
-| typ | cell_fall sel[0] | 1.526 ns | 1.467 ns | 10% | yes |
-| typ | fall_transition sel[0] | 0.9115 ns | 0.9233 ns | 10% | yes |
-| typ | cell_rise sel[1] | 1.315 ns | 1.253 ns | 10% | yes |
+| typ | cell_rise sel[0] | 1.706 ns | 1.65 ns | 10% | yes |
+| typ | rise_transition sel[0] | 1.22 ns | 1.24 ns | 10% | yes |
+| typ | cell_fall sel[0] | 1.526 ns | 1.471 ns | 10% | yes |
+| typ | fall_transition sel[0] | 0.9115 ns | 0.9232 ns | 10% | yes |
+| typ | cell_rise sel[1] | 1.315 ns | 1.256 ns | 10% | yes |
 | typ | rise_transition sel[1] | 1.22 ns | 1.223 ns | 10% | yes |
-| typ | cell_fall sel[1] | 1.138 ns | 1.075 ns | 10% | yes |
+| typ | cell_fall sel[1] | 1.138 ns | 1.08 ns | 10% | yes |
 | typ | fall_transition sel[1] | 0.9115 ns | 0.9105 ns | 10% | yes |
-| typ | cell_rise sel[2] | 1.308 ns | 1.244 ns | 10% | yes |
+| typ | cell_rise sel[2] | 1.308 ns | 1.247 ns | 10% | yes |
 | typ | rise_transition sel[2] | 1.22 ns | 1.222 ns | 10% | yes |
-| typ | cell_fall sel[2] | 1.132 ns | 1.069 ns | 10% | yes |
+| typ | cell_fall sel[2] | 1.132 ns | 1.073 ns | 10% | yes |
 | typ | fall_transition sel[2] | 0.9115 ns | 0.9095 ns | 10% | yes |
-| typ | cell_rise sel[3] | 1.311 ns | 1.252 ns | 10% | yes |
+| typ | cell_rise sel[3] | 1.311 ns | 1.255 ns | 10% | yes |
 | typ | rise_transition sel[3] | 1.22 ns | 1.23 ns | 10% | yes |
-| typ | cell_fall sel[3] | 1.135 ns | 1.075 ns | 10% | yes |
-| typ | fall_transition sel[3] | 0.9115 ns | 0.9152 ns | 10% | yes |
-| typ | min_clock_tree_path cell_rise | 0.2071 ns | 0.1814 ns | 20% | yes |
-| typ | max_clock_tree_path cell_rise | 0.2094 ns | 0.1817 ns | 20% | yes |
-| typ | min_clock_tree_path cell_fall | 0.1791 ns | 0.1611 ns | 20% | yes |
-| typ | max_clock_tree_path cell_fall | 0.1815 ns | 0.1613 ns | 20% | yes |
-| typ | recovery_rising rst_n | 0.107 ns | 0.08496 ns | 0.07996 to 0.1574 ns | yes |
-| typ | removal_rising rst_n (negated) | 0.05959 ns | 0.08203 ns | 0.01102 to 0.08703 ns | yes |
+| typ | cell_fall sel[3] | 1.135 ns | 1.079 ns | 10% | yes |
+| typ | fall_transition sel[3] | 0.9115 ns | 0.9151 ns | 10% | yes |
+| typ | min_clock_tree_path cell_rise | 0.2071 ns | 0.183 ns | 20% | yes |
+| typ | max_clock_tree_path cell_rise | 0.2094 ns | 0.1832 ns | 20% | yes |
+| typ | min_clock_tree_path cell_fall | 0.1791 ns | 0.1625 ns | 20% | yes |
+| typ | max_clock_tree_path cell_fall | 0.1815 ns | 0.1627 ns | 20% | yes |
+| typ | recovery_rising rst_n | 0.107 ns | 0.08594 ns | 0.08094 to 0.1332 ns | yes |
+| typ | removal_rising rst_n (negated) | 0.05959 ns | 0.08203 ns | 0.03691 to 0.08703 ns | yes |
 | slow | capacitance clk | 0.0089 pF | 0.009397 pF | 20% | yes |
 | slow | capacitance rst_n | 0.0101 pF | 0.01042 pF | 20% | yes |
-| slow | cell_rise sel[0] | 2.669 ns | 2.572 ns | 10% | yes |
+| slow | cell_rise sel[0] | 2.669 ns | 2.576 ns | 10% | yes |
 | slow | rise_transition sel[0] | 1.882 ns | 1.918 ns | 10% | yes |
-| slow | cell_fall sel[0] | 2.446 ns | 2.356 ns | 10% | yes |
+| slow | cell_fall sel[0] | 2.446 ns | 2.359 ns | 10% | yes |
 | slow | fall_transition sel[0] | 1.504 ns | 1.531 ns | 10% | yes |
-| slow | cell_rise sel[1] | 2.04 ns | 1.945 ns | 10% | yes |
+| slow | cell_rise sel[1] | 2.04 ns | 1.947 ns | 10% | yes |
 | slow | rise_transition sel[1] | 1.882 ns | 1.891 ns | 10% | yes |
-| slow | cell_fall sel[1] | 1.836 ns | 1.739 ns | 10% | yes |
+| slow | cell_fall sel[1] | 1.836 ns | 1.742 ns | 10% | yes |
 | slow | fall_transition sel[1] | 1.504 ns | 1.51 ns | 10% | yes |
-| slow | cell_rise sel[2] | 2.029 ns | 1.932 ns | 10% | yes |
+| slow | cell_rise sel[2] | 2.029 ns | 1.934 ns | 10% | yes |
 | slow | rise_transition sel[2] | 1.882 ns | 1.889 ns | 10% | yes |
-| slow | cell_fall sel[2] | 1.826 ns | 1.728 ns | 10% | yes |
+| slow | cell_fall sel[2] | 1.826 ns | 1.73 ns | 10% | yes |
 | slow | fall_transition sel[2] | 1.504 ns | 1.508 ns | 10% | yes |
-| slow | cell_rise sel[3] | 2.033 ns | 1.944 ns | 10% | yes |
+| slow | cell_rise sel[3] | 2.033 ns | 1.946 ns | 10% | yes |
 | slow | rise_transition sel[3] | 1.882 ns | 1.901 ns | 10% | yes |
-| slow | cell_fall sel[3] | 1.83 ns | 1.739 ns | 10% | yes |
+| slow | cell_fall sel[3] | 1.83 ns | 1.741 ns | 10% | yes |
 | slow | fall_transition sel[3] | 1.504 ns | 1.518 ns | 10% | yes |
-| slow | min_clock_tree_path cell_rise | 0.3034 ns | 0.2625 ns | 20% | yes |
-| slow | max_clock_tree_path cell_rise | 0.3065 ns | 0.2628 ns | 20% | yes |
-| slow | min_clock_tree_path cell_fall | 0.2558 ns | 0.2277 ns | 20% | yes |
-| slow | max_clock_tree_path cell_fall | 0.2589 ns | 0.228 ns | 20% | yes |
-| slow | recovery_rising rst_n | 0.1822 ns | 0.1436 ns | 0.1386 to 0.2453 ns | yes |
-| slow | removal_rising rst_n (negated) | 0.1144 ns | 0.1406 ns | 0.04031 to 0.1456 ns | yes |
+| slow | min_clock_tree_path cell_rise | 0.3034 ns | 0.2633 ns | 20% | yes |
+| slow | max_clock_tree_path cell_rise | 0.3065 ns | 0.2636 ns | 20% | yes |
+| slow | min_clock_tree_path cell_fall | 0.2558 ns | 0.2283 ns | 20% | yes |
+| slow | max_clock_tree_path cell_fall | 0.2589 ns | 0.2286 ns | 20% | yes |
+| slow | recovery_rising rst_n | 0.1822 ns | 0.1445 ns | 0.1395 to 0.224 ns | yes |
+| slow | removal_rising rst_n (negated) | 0.1144 ns | 0.1406 ns | 0.06328 to 0.1456 ns | yes |
 | fast | capacitance clk | 0.0095 pF | 0.009903 pF | 20% | yes |
 | fast | capacitance rst_n | 0.0104 pF | 0.01072 pF | 20% | yes |
-| fast | cell_rise sel[0] | 1.129 ns | 1.086 ns | 10% | yes |
-| fast | rise_transition sel[0] | 0.7859 ns | 0.7952 ns | 10% | yes |
-| fast | cell_fall sel[0] | 1.039 ns | 0.9974 ns | 10% | yes |
-| fast | fall_transition sel[0] | 0.6273 ns | 0.6323 ns | 10% | yes |
-| fast | cell_rise sel[1] | 0.862 ns | 0.8195 ns | 10% | yes |
-| fast | rise_transition sel[1] | 0.7859 ns | 0.7841 ns | 10% | yes |
-| fast | cell_fall sel[1] | 0.7738 ns | 0.7313 ns | 10% | yes |
-| fast | fall_transition sel[1] | 0.6274 ns | 0.6236 ns | 10% | yes |
-| fast | cell_rise sel[2] | 0.8581 ns | 0.8143 ns | 10% | yes |
-| fast | rise_transition sel[2] | 0.7859 ns | 0.7833 ns | 10% | yes |
-| fast | cell_fall sel[2] | 0.7705 ns | 0.7269 ns | 10% | yes |
-| fast | fall_transition sel[2] | 0.6273 ns | 0.6229 ns | 10% | yes |
-| fast | cell_rise sel[3] | 0.8599 ns | 0.8193 ns | 10% | yes |
-| fast | rise_transition sel[3] | 0.7859 ns | 0.7882 ns | 10% | yes |
-| fast | cell_fall sel[3] | 0.7721 ns | 0.7312 ns | 10% | yes |
-| fast | fall_transition sel[3] | 0.6274 ns | 0.6268 ns | 10% | yes |
-| fast | min_clock_tree_path cell_rise | 0.1496 ns | 0.1344 ns | 20% | yes |
-| fast | max_clock_tree_path cell_rise | 0.1514 ns | 0.1346 ns | 20% | yes |
-| fast | min_clock_tree_path cell_fall | 0.1268 ns | 0.1153 ns | 20% | yes |
-| fast | max_clock_tree_path cell_fall | 0.129 ns | 0.1154 ns | 20% | yes |
-| fast | recovery_rising rst_n | 0.06232 ns | 0.04688 ns | 0.04188 to 0.1003 ns | yes |
-| fast | removal_rising rst_n (negated) | 0.02857 ns | 0.04395 ns | -0.008027 to 0.04895 ns | yes |
+| fast | cell_rise sel[0] | 1.129 ns | 1.093 ns | 10% | yes |
+| fast | rise_transition sel[0] | 0.7859 ns | 0.7953 ns | 10% | yes |
+| fast | cell_fall sel[0] | 1.039 ns | 1.005 ns | 10% | yes |
+| fast | fall_transition sel[0] | 0.6273 ns | 0.6325 ns | 10% | yes |
+| fast | cell_rise sel[1] | 0.862 ns | 0.8243 ns | 10% | yes |
+| fast | rise_transition sel[1] | 0.7859 ns | 0.7843 ns | 10% | yes |
+| fast | cell_fall sel[1] | 0.7738 ns | 0.7379 ns | 10% | yes |
+| fast | fall_transition sel[1] | 0.6274 ns | 0.6238 ns | 10% | yes |
+| fast | cell_rise sel[2] | 0.8581 ns | 0.8195 ns | 10% | yes |
+| fast | rise_transition sel[2] | 0.7859 ns | 0.7834 ns | 10% | yes |
+| fast | cell_fall sel[2] | 0.7705 ns | 0.7336 ns | 10% | yes |
+| fast | fall_transition sel[2] | 0.6273 ns | 0.6231 ns | 10% | yes |
+| fast | cell_rise sel[3] | 0.8599 ns | 0.8245 ns | 10% | yes |
+| fast | rise_transition sel[3] | 0.7859 ns | 0.7883 ns | 10% | yes |
+| fast | cell_fall sel[3] | 0.7721 ns | 0.7379 ns | 10% | yes |
+| fast | fall_transition sel[3] | 0.6274 ns | 0.627 ns | 10% | yes |
+| fast | min_clock_tree_path cell_rise | 0.1496 ns | 0.136 ns | 20% | yes |
+| fast | max_clock_tree_path cell_rise | 0.1514 ns | 0.1362 ns | 20% | yes |
+| fast | min_clock_tree_path cell_fall | 0.1268 ns | 0.1167 ns | 20% | yes |
+| fast | max_clock_tree_path cell_fall | 0.129 ns | 0.1169 ns | 20% | yes |
+| fast | recovery_rising rst_n | 0.06232 ns | 0.04688 ns | 0.04188 to 0.07266 ns | yes |
+| fast | removal_rising rst_n (negated) | 0.02857 ns | 0.04297 ns | 0.01934 to 0.04797 ns | yes |
 
 ## The channel driven by the controller
 
@@ -167,7 +167,7 @@ The published channel's four-slot bench at tt_typ_3.3V_27C, each channel's enabl
 | 2 | 2.0005 | 3.0005 | 59.56 |
 | 3 | 3.0005 | 4.0005 | 89.56 |
 
-- channel.phase_error: 3.34e-05
+- channel.phase_error: 5.7e-05
 - channel.switched_gain_error: 0.794
 
 ![rotation](controller_rotation.png)
