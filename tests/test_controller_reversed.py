@@ -50,9 +50,11 @@ def test_the_order_row_fails_at_every_level_and_only_it(reversed_run):
 
 
 def test_the_channel_driven_by_the_reversed_controller_fails_the_phase_row(reversed_run):
-    """Channel k is on in slot N - k: channel 1 recovers antenna 3's tone, so the progression runs
-    backwards: errors of about -60, +120 (wrapped) and +60 deg."""
+    """Channel k is on in slot (4 - k) mod 4: channels 1, 2, 3 recover antennas 3, 2, 1 (90, 60 and
+    30 deg after channel 0), errors of +60, 0 and -60 deg against k x 30."""
     proc, report, _ = reversed_run
     (phase,) = [r for r in report["rows"] if r["row"] == "channel.phase_error"]
-    assert phase["view"] == "driven by the controller" and not phase["pass"] and phase["value"] > 100
+    assert phase["view"] == "driven by the controller" and not phase["pass"] and phase["value"] == pytest.approx(60, abs=1)
+    recovered = report["channel_driven"]["phase"]
+    assert [round((p - recovered[0]) % 360) for p in recovered] == [0, 90, 60, 30]
     assert "FAIL: channel.phase_error at tt_typ_3.3V_27C (driven by the controller): missed" in proc.stdout

@@ -212,8 +212,9 @@ def test_one_entry_just_past_its_tolerance_fails_and_just_inside_passes(run, sid
         sense = "rise" if "rise" in what else "fall"
         simulated = sims["arcs"][pin][sense][0 if what.startswith("cell") else 1]
     text = view_text(folder, report, "slow")
-    past = set_entry(text, pin, what, simulated * (1 + side * tolerance * (1 + EDGE)))
-    inside = set_entry(text, pin, what, simulated * (1 + side * tolerance * (1 - EDGE)))
+    # the tolerance is relative to the view's entry: |simulated / entry - 1| = t at entry = simulated / (1 - side t)
+    past = set_entry(text, pin, what, simulated / (1 - side * tolerance * (1 + EDGE)))
+    inside = set_entry(text, pin, what, simulated / (1 - side * tolerance * (1 - EDGE)))
     assert disagreements(past, report, "slow") == [f"{what} {pin}"]
     assert disagreements(inside, report, "slow") == []
 
@@ -233,8 +234,8 @@ def test_the_clock_tree_just_past_its_tolerance_fails(run, kind, sense, side):
         m = re.compile(r'values\("([^"]+)"\)').search(text, head)
         return text[:m.start(1)] + f"{value:.9f}" + text[m.end(1):]
 
-    assert disagreements(planted(simulated * (1 + side * tol * (1 + EDGE))), report, "typ") == [f"{kind} cell_{sense}"]
-    assert disagreements(planted(simulated * (1 + side * tol * (1 - EDGE))), report, "typ") == []
+    assert disagreements(planted(simulated / (1 - side * tol * (1 + EDGE))), report, "typ") == [f"{kind} cell_{sense}"]
+    assert disagreements(planted(simulated / (1 - side * tol * (1 - EDGE))), report, "typ") == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -35,8 +35,7 @@ def parse(text: str) -> Group:
     """The top `library (...) { ... }` group of a Liberty text (comments removed)."""
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
     tokens = TOKEN.findall(text)
-    group, end = _group(tokens, 0)
-    return group
+    return _group(tokens, 0)[0]
 
 
 def _unquote(token: str) -> str:

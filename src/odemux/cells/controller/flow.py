@@ -17,7 +17,7 @@ import numpy as np
 from odemux import progress, signoff
 from odemux.cells.common import crosscheck, params_of, params_yaml
 from odemux.cells.controller import benches, liberty_check
-from odemux.cells.controller.cell import TOP, RingCounter, period_ns, sdc
+from odemux.cells.controller.cell import RingCounter, period_ns, sdc
 from odemux.digital import iverilog, netlist, orfs, sta
 from odemux.errors import ParameterError
 from odemux.kit import Kit
@@ -27,7 +27,6 @@ from odemux.tools import write_atomic
 
 RTL_VIEW, GATE_VIEW, TRANSISTOR_VIEW = "rtl", "gate", "transistor"
 IDEAL = "ideal"  # the corner name of the zero-delay levels (RTL and the gate netlist in iverilog)
-SAMPLE_ROWS = ("controller.one_hot_misses", "controller.order_misses", "controller.reset_misses")
 STA_AGREEMENT = 0.1  # relative: OpenSTA's clock-to-output arrival against the rotation bench's
 ARCS_PERIOD = 10e-9  # s: the arcs bench's clock, fast enough to be short and slow enough to settle at the largest load
 STEPS = ("RTL", "synthesis, place and route", "layout checks", "DRC", "LVS", "STA", "gate-level simulation",

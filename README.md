@@ -20,7 +20,8 @@ Tests:
 packages, which bring the klayout module that comes with the kit's tools), installs the package
 with numpy, PyYAML, matplotlib (the datasheets' plots), pytest and pytest-xdist from PyPI
 into it (editable), and checks that the machine's ngspice,
-KLayout, Magic, Netgen, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
+KLayout, Magic, Netgen, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`, their flow folder),
+OpenSTA, Icarus Verilog, `$PDK_ROOT` with the kit and `$PYTHON_EXE` (the kit scripts' Python) are there.
 CI (`.ci/run`) runs the same set-up, prints the one list with its ledger check (`odemux unmet
 --check`, see below) and runs `make test`.
 
