@@ -1,7 +1,9 @@
 """KLayout sign-off with the kit's own decks: full DRC and LVS.
 
-- `drc(gds, top, run_dir, kit)` runs `run_drc.py --mp=1 --no_density` and counts the items of its
-  `*_full.lyrdb` per rule. The deck exits 1 when it finds violations; that is a result, not a failure.
+- `drc(gds, top, run_dir, kit)` runs `run_drc.py --mp=1 --no_density --run_mode=flat` and counts the
+  items of its `*_full.lyrdb` per rule. Flat runs the same rules on the flattened cell; on these
+  blocks it is the faster mode (measured, one core: the controller 26 s against 62 s deep, the
+  OTA 17 s against 25 s, the channel 22 s against 25 s, the switch 17 s against 18 s). The deck exits 1 when it finds violations; that is a result, not a failure.
 - `lvs(gds, cdl, top, run_dir, kit)` runs `run_lvs.py --run_mode=deep`. The deck exits 0 even on a
   mismatch or a crash, so a match needs all of: the log line "Congratulations! Netlists match.", the
   .lvsdb present, every cross-reference pair (circuits, nets, devices, pins, subcircuits) with
@@ -79,7 +81,7 @@ def drc(gds: Path, top: str, run_dir: Path, kit: Kit) -> DrcResult:
     run_dir = _fresh_run_dir(run_dir, ("*.lyrdb",))
     cmd = [
         python_exe(), str(kit.drc_script),
-        f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--mp=1", "--no_density",
+        f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--mp=1", "--no_density", "--run_mode=flat",
     ]
     t0 = time.monotonic()
     proc = run_tool(cmd, run_dir, kit, "odemux_drc.txt", check=False)

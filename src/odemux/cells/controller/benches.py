@@ -241,23 +241,25 @@ def reset_outcome(cell: RingCounter, netlist: str, corner: DigitalCorner, kit: K
     return "neither" if sum(bits) != 1 else "held" if bits[0] else "moved"
 
 
-def reset_boundary(cell: RingCounter, netlist: str, corner: DigitalCorner, kit: Kit, transition: float, side: str, run_dir: Path) -> float:
-    """By bisection to SEARCH_RESOLUTION: side 'moves', the least lead of rst_n on clk that moves
-    the ring; side 'holds', the greatest lead that still holds it (s)."""
+def reset_boundaries(cell: RingCounter, netlist: str, corner: DigitalCorner, kit: Kit, transition: float, run_dir: Path) -> dict[str, float]:
+    """One bisection to SEARCH_RESOLUTION on whether the edge moves the ring: the least lead of
+    rst_n on clk seen to move it ('moves_from') and the greatest seen to hold it ('holds_up_to', s).
+    A lead that does neither counts as not moving, and holds nothing."""
     count = iter(range(1000))
+    seen: dict[float, str] = {}
 
-    def outcome(lead: float) -> str:
-        return reset_outcome(cell, netlist, corner, kit, lead, transition, run_dir / f"lead_{next(count)}")
+    def moved(lead: float) -> bool:
+        seen[lead] = reset_outcome(cell, netlist, corner, kit, lead, transition, run_dir / f"lead_{next(count)}")
+        return seen[lead] == "moved"
 
-    crossed = (lambda o: o == "moved") if side == "moves" else (lambda o: o != "held")
     lo, hi = SEARCH_SPAN
-    if crossed(outcome(lo)) or not crossed(outcome(hi)):
+    if moved(lo) or not moved(hi) or seen[lo] != "held":
         raise ToolFailedError(f"reset bench at {corner.name}: rst_n {hi * 1e9:g} ns before clk must move the ring and "
                               f"{-lo * 1e9:g} ns after it must hold it; see {run_dir}")
     while hi - lo > SEARCH_RESOLUTION:
         mid = (lo + hi) / 2
-        if crossed(outcome(mid)):
+        if moved(mid):
             hi = mid
         else:
             lo = mid
-    return hi if side == "moves" else lo
+    return {"moves_from": hi, "holds_up_to": max(lead for lead, outcome in seen.items() if outcome == "held")}

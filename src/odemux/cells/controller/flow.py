@@ -222,7 +222,7 @@ def _cell_count(verilog: str) -> dict[str, int]:
 # Transistor level: every bench at every digital corner, on parallel workers
 # ---------------------------------------------------------------------------------------------
 
-BENCHES = ("rotation", "arcs", "cap_clk", "cap_rst_n", "reset_moves", "reset_holds")
+BENCHES = ("rotation", "arcs", "cap_clk", "cap_rst_n", "reset")
 
 
 def decks(cell: RingCounter, corner: DigitalCorner, kit: Kit, digital, period: float, leaves: tuple[str, ...]) -> dict[str, str]:
@@ -243,7 +243,7 @@ def _bench(job) -> object:
         return benches.rotation(cell, dut, decks(cell, corner, kit, digital, period, leaves)[kind], kit, run_dir)
     if kind.startswith("cap_"):
         return benches.pin_capacitance(cell, dut, corner, kit, kind.removeprefix("cap_"), run_dir)
-    return benches.reset_boundary(cell, dut, corner, kit, digital.input_transition * 1e-9, kind.removeprefix("reset_"), run_dir)
+    return benches.reset_boundaries(cell, dut, corner, kit, digital.input_transition * 1e-9, run_dir)
 
 
 # The arcs bench's load: the last index of the timing model's load tables (OpenSTA's writer uses
@@ -269,7 +269,7 @@ def transistor_benches(cell: RingCounter, dut: str, digital, kit: Kit, period: f
             "liberty": {
                 "pin_cap": {"clk": done[c.name, "cap_clk"] * 1e12, "rst_n": done[c.name, "cap_rst_n"] * 1e12},
                 "load": ARCS_LOAD_PF, "arcs": _arcs(arcs, cell, c.vdd), "clock_tree": _clock_tree(arcs, c.vdd),
-                "reset": {"moves_from": done[c.name, "reset_moves"] * 1e9, "holds_up_to": done[c.name, "reset_holds"] * 1e9},
+                "reset": {side: lead * 1e9 for side, lead in done[c.name, "reset"].items()},
             },
         }
     return out
