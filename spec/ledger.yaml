@@ -560,16 +560,16 @@ entries:
     what: "the controller, LVS alone: one transistor's W or L just past the LVS tolerance on a copy of the CDL fails"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_a_master_transistor_just_past_the_tolerance_fails_lvs_alone
-        - tests/test_controller_faults.py::test_the_pristine_copy_passes_with_a_master_just_inside_the_tolerance
-      files: [tests/test_controller_faults.py]
+        - tests/test_controller_signoff.py::test_a_master_transistor_just_past_the_tolerance_fails_lvs_alone
+        - tests/test_controller_signoff.py::test_the_pristine_copy_passes_with_a_master_just_inside_the_tolerance
+      files: [tests/test_controller_signoff.py]
   - id: fault.controller.port_swap
     group: faults
     what: "the controller, LVS alone: two ports swapped in the .SUBCKT line of a copy of the CDL fail"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[ports_swapped]
-      files: [tests/test_controller_faults.py]
+        - tests/test_controller_signoff.py::test_a_cdl_fault_fails_lvs_alone[ports_swapped]
+      files: [tests/test_controller_signoff.py]
   - id: fault.channel.missized
     group: faults
     what: "the channel: a key device mis-sized fails"
@@ -607,29 +607,29 @@ entries:
     what: "the controller: a key cell mis-sized fails"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[key_cell_missized]
-        - tests/test_controller_faults.py::test_a_cdl_fault_fails_lvs_alone[flip_flop_removed]
-      files: [tests/test_controller_faults.py]
+        - tests/test_controller_signoff.py::test_a_cdl_fault_fails_lvs_alone[key_cell_missized]
+        - tests/test_controller_signoff.py::test_a_cdl_fault_fails_lvs_alone[flip_flop_removed]
+      files: [tests/test_controller_signoff.py]
   - id: fault.controller.short
     group: faults
     what: "the controller: a net shorted fails"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_two_nets_shorted_in_the_gds_fail_lvs
+        - tests/test_controller_signoff.py::test_two_nets_shorted_in_the_gds_fail_lvs
       files: [tests/damage.py]
   - id: fault.controller.open
     group: faults
     what: "the controller: a net opened fails"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_a_net_opened_in_the_gds_fails_lvs
-      files: [tests/test_controller_faults.py]
+        - tests/test_controller_signoff.py::test_a_net_opened_in_the_gds_fails_lvs
+      files: [tests/test_controller_signoff.py]
   - id: fault.controller.spacing
     group: faults
     what: "the controller: a spacing cut fails DRC"
     evidence:
       tests:
-        - tests/test_controller_faults.py::test_a_spacing_cut_just_under_its_rule_fails_drc_alone
+        - tests/test_controller_signoff.py::test_a_spacing_cut_just_under_its_rule_fails_drc_alone
       files: [tests/damage.py]
 
   # ---- CI ----------------------------------------------------------------------------------

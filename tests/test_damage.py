@@ -34,7 +34,7 @@ from odemux.signoff.klayout import LVS_TOLERANCES
 from odemux.spec import current
 
 ROOT = current().root
-# The analog cells with a layout (the controller's faults: test_controller_faults.py).
+# The analog cells with a layout (the controller's faults: test_controller_signoff.py).
 LAID_OUT = [name for name in sorted(CELL_FLOWS) if cell_flow(name).has_layout and getattr(cell_flow(name), "kind", "analog") == "analog"]
 GRID_UM = 0.005  # one step of the layout grid
 MISSIZE_PER_FINGER_UM = 0.1  # a mis-sized copy draws its first device this much narrower per finger

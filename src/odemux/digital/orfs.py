@@ -67,6 +67,7 @@ def config(top: str, rtl: Path, sdc: Path, kit: Kit, die: tuple[float, float, fl
         f"export GDS_FILES = {kit.stdcell_file('gds')}",
         f"export FILL_CELLS = {' '.join(FILL_CELLS)}",
         f"export HOLD_SLACK_MARGIN = {hold_margin:g}",
+        "export SKIP_REPORT_METRICS = 1",  # the flow's own metrics: this chain reads its own reports
         "",
     ])
 

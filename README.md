@@ -132,7 +132,7 @@ a COPY -- of a GDS, a CDL, a stimulus or the source -- never an option of the pr
   LVS pass, only the ring check fails) and two generator faults drawn by a patched scratch copy of
   its source: row 2's halves with their gate wiring exchanged (LVS and the cross-quad check fail)
   and the halves side by side, A A / B B, wired right (only the cross-quad check fails).
-- The controller (`tests/test_controller_faults.py`, through `odemux verify controller`): a
+- The controller (`tests/test_controller_signoff.py`, through `odemux verify controller`): a
   flip-flop removed from a copy of the CDL, an output buffer written one size up, sel[0] and sel[1]
   swapped in the `.SUBCKT` line (matches flat, fails as the parent sees it), one transistor of the
   flip-flop master 2x the deck's tolerance wide in a copy of the kit's cell CDL (0.5x passes), the
