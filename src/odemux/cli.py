@@ -15,7 +15,7 @@ from pathlib import Path
 import yaml
 
 from odemux import progress
-from odemux.cells.registry import CELL_FLOWS
+from odemux.cells.registry import CELL_FLOWS, cell_flow
 from odemux.errors import OdemuxError, ParameterError
 
 EXIT_MET, EXIT_MISS, EXIT_ERROR, EXIT_INTERRUPTED = 0, 1, 2, 130
@@ -185,7 +185,6 @@ def _run_in_build(args, target: str, work) -> int:
     """Check, lock the cell, run `work(folder, given)` in a fresh folder, keep it only if it passes."""
     from odemux import datasheet, preflight
     from odemux.build import BuildRun, CellLock
-    from odemux.cells.registry import cell_flow
     from odemux.spec import current
 
     flow = cell_flow(args.cell)
@@ -264,7 +263,6 @@ def _analog_only(flow, command: str) -> None:
 
 
 def cmd_run(args) -> int:
-    from odemux.cells.registry import cell_flow
     from odemux.datasheet import publishes
     from odemux.flow import given_layout, run_cell, top_of
 
@@ -307,7 +305,6 @@ def _published(flow, suffix: str, option: str) -> Path:
 
 
 def cmd_verify(args) -> int:
-    from odemux.cells.registry import cell_flow
     from odemux.flow import given_layout, top_of, verify_layout
 
     flow = cell_flow(args.cell)
@@ -335,7 +332,6 @@ def cmd_verify(args) -> int:
 
 
 def cmd_check_layout(args) -> int:
-    from odemux.cells.registry import cell_flow
     from odemux.flow import layout_checks, top_of
     from odemux.tools import require_file
 
@@ -356,15 +352,12 @@ def cmd_corners(args) -> int:
     from odemux.flow import run_corners
     from odemux.spec import current
 
-    from odemux.cells.registry import cell_flow
-
     _analog_only(cell_flow(args.cell), "corners")
     current().corner_set(args.set)  # an unknown set is bad input, before anything runs
     return _run_in_build(args, f"{args.cell}-corners-{args.set}", lambda flow, folder, given: run_corners(flow.name, args.set, folder, args.workers, given))
 
 
 def cmd_mc(args) -> int:
-    from odemux.cells.registry import cell_flow
     from odemux.flow import run_monte_carlo
 
     _analog_only(cell_flow(args.cell), "mc")
@@ -384,8 +377,6 @@ def cmd_size(args) -> int:
     from odemux.build import writable_folder
     from odemux.cells.common import params_yaml
     from odemux.tools import write_atomic
-
-    from odemux.cells.registry import cell_flow
 
     _analog_only(cell_flow(args.cell), "size")
     out = args.write_params
@@ -408,8 +399,6 @@ def cmd_size(args) -> int:
 
 
 def cmd_netlist(args) -> int:
-    from odemux.cells.registry import cell_flow
-
     _analog_only(cell_flow(args.cell), "netlist")
     cells = {}
 
@@ -424,7 +413,6 @@ def cmd_netlist(args) -> int:
 
 def cmd_cases(args) -> int:
     from odemux.build import writable_folder
-    from odemux.cells.registry import cell_flow
     from odemux.spec import SIGNOFF_SET, current
 
     folder = writable_folder(args.folder, "--folder") / args.cell
