@@ -1,7 +1,7 @@
 # odemux specification table: the figures every cell is held to, as data.
 # The code reads the kit, the back-end pairing, the corner sets and the rows from here; nothing
 # repeats them in Python. Rows: name, cell, kind (binding | stretch), direction (<= | >=), limit,
-# unit, conditions, source, reason. A limit never changes: a row whose source is the brief carries
+# unit, conditions, source, reason. A limit never changes: a row whose source is `brief` (a requirement of the specification) carries
 # the specification's own figure (spec/ledger.yaml, checked on load), and every row keeps the direction,
 # limit, unit and kind it was first committed with (`odemux unmet --check` reads the history).
 kit: ihp-sg13g2

@@ -59,7 +59,7 @@ CHECKOUT_BRIEF = current().brief.file  # read before a test leaves the checkout
 
 def write_spec_folder(folder: Path, data: dict | str, unmet: str = "unmet: []\n") -> Path:
     """A spec file of our own in `folder` (a mapping is dumped as YAML), with its unmet list and the
-    checkout's brief beside it, as --spec reads them; returns the spec file."""
+    checkout's ledger beside it, as --spec reads them; returns the spec file."""
     import shutil
 
     import yaml

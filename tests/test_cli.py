@@ -72,7 +72,7 @@ def test_version_and_help(capsys):
 
 
 def test_unmet_list_printout(tmp_path, capsys):
-    """The one list: the unmet figure first, then the brief's unbuilt entries; the last line counts both."""
+    """The one list: the unmet figure first, then the ledger's unbuilt entries; the last line counts both."""
     from odemux.spec import current
 
     spec = write_spec_folder(tmp_path, current().file.read_text(),

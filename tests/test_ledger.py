@@ -135,7 +135,7 @@ def test_a_row_sourced_from_the_brief_must_be_in_the_brief(tmp_path):
     data = copy.deepcopy(RAW)
     data["rows"].append(dict(raw_row(data, "ota.gbw"), name="ota.slew_rate", unit="V/us"))
     path = write_spec_folder(tmp_path, data)
-    with pytest.raises(SpecError, match=r"row ota\.slew_rate: its source is the brief, but no row entry of .*ledger\.yaml names it"):
+    with pytest.raises(SpecError, match=r"row ota\.slew_rate: its source is the specification, but no row entry of .*ledger\.yaml names it"):
         spec_module.load(path, path.with_name("unmet.yaml"))
 
 

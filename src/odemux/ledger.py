@@ -2,7 +2,7 @@
 prints, which holds every figure not yet met (spec/unmet.yaml) and every entry of the specification not
 yet built. It is empty only when every entry is built and every row met.
 
-Loading the spec loads the brief and holds the spec's rows to the brief's own figures (a limit
+Loading the spec loads the ledger and holds the spec's rows to the specification's own figures (a limit
 never changes). `audit` checks what only the checkout can show: every evidence test is collected
 by pytest, every evidence file is tracked by git, no row of ours has changed or gone since it was
 first committed, and no release (a version section in CHANGELOG.md or a version tag) stands while
@@ -36,7 +36,7 @@ RELEASE_TAG = re.compile(r"v?\d+\.\d+\.\d+")
 
 @dataclass(frozen=True)
 class Figure:
-    """The brief's own figure for a row: a one-sided limit, or a value within a percentage."""
+    """The specification's own figure for a row: a one-sided limit, or a value within a percentage."""
 
     direction: str
     value: float
@@ -82,12 +82,12 @@ class Brief:
 
 
 # ---------------------------------------------------------------------------------------------
-# Loading, and the spec held to the brief
+# Loading, and the spec held to the specification's figures
 # ---------------------------------------------------------------------------------------------
 
 
 def load_brief(path: Path, rows: dict[str, Row], spec_file: Path) -> Brief:
-    """The validated brief; every row entry's spec rows carry its figure exactly."""
+    """The validated ledger; every row entry's spec rows carry its figure exactly."""
     data = _mapping(_read_yaml(path, "ledger"), str(path), ("groups", "entries"))
     groups = data["groups"]
     if not isinstance(groups, dict) or not groups or ROW_GROUP not in groups:
@@ -157,13 +157,13 @@ def _figure(raw: object, where: str) -> Figure:
 
 
 def _hold_rows_to_brief(brief: Brief, rows: dict[str, Row], spec_file: Path) -> None:
-    """Every spec row a brief row names carries the brief's figure, and every row whose source is
-    the brief is named by one: else the spec does not load."""
+    """Every spec row a ledger row entry names carries the specification's figure, and every row
+    whose source is `brief` (a requirement of the specification) is named by one: else the spec does not load."""
     named = set()
     for entry in brief.entries:
         if entry.figure is None:
             continue
-        limits, where = entry.figure.limits(), f"({brief.file}: entry {entry.id}: the brief's {entry.figure.text()}; a limit never changes)"
+        limits, where = entry.figure.limits(), f"({brief.file}: entry {entry.id}: the specification's {entry.figure.text()}; a limit never changes)"
         sides = set()
         for name in entry.spec_rows:
             if name not in rows:
@@ -183,7 +183,7 @@ def _hold_rows_to_brief(brief: Brief, rows: dict[str, Row], spec_file: Path) -> 
             raise SpecError(f"{brief.file}: entry {entry.id}: the spec rows {list(entry.spec_rows)} must hold every side of {entry.figure.text()}")
     for name, row in rows.items():
         if row.source == "brief" and name not in named:
-            raise SpecError(f"{spec_file}: row {name}: its source is the brief, but no row entry of {brief.file} names it")
+            raise SpecError(f"{spec_file}: row {name}: its source is the specification, but no row entry of {brief.file} names it")
 
 
 # ---------------------------------------------------------------------------------------------

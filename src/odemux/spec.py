@@ -60,7 +60,7 @@ def is_number(value: object) -> bool:
 
 @dataclass(frozen=True)
 class Row:
-    """A figure the product is held to. Its limit never changes: the brief's rows are held to the
+    """A figure the product is held to. Its limit never changes: the specification's rows are held to the
     specification's own figures (spec/ledger.yaml), ours to the figure they were first committed with."""
 
     name: str
@@ -279,7 +279,7 @@ def current() -> Spec:
 
 
 def load(spec_file: Path, unmet_file: Path, root: Path | None = None) -> Spec:
-    """The validated spec, with the brief beside it; cached until one of the three files changes."""
+    """The validated spec, with the ledger beside it; cached until one of the three files changes."""
     brief_file = spec_file.with_name(LEDGER_NAME)
     key = (spec_file, _stamp(spec_file), unmet_file, _stamp(unmet_file), brief_file, _stamp(brief_file), root)
     if key not in _cache:
